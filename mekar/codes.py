@@ -1,0 +1,129 @@
+"""Lane codes from transistor runs of the front end: tap weights, h1, data level, spacing, sampling phase."""
+import argparse
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+from mekar import lane, prbs, spice
+
+ROOT = spice.ROOT
+UI = lane.UI
+CURSORS = 60
+PHASES = 20
+
+
+class CodesError(RuntimeError):
+    pass
+
+
+def fit_cursors(t, v, sequence, start, phases=PHASES, cursors=CURSORS, skip=CURSORS):
+    """Least-squares pulse cursors h[phase, j] of v at start + (k + j) UI + phase for bit k.
+
+    Bits are taken as +-1 and a constant is fitted too. Samples whose cursor
+    window reaches before the first bit are skipped.
+    """
+    symbols = 2.0 * np.asarray(sequence, dtype=float) - 1
+    rows = np.arange(skip, len(symbols))
+    design = np.stack([symbols[rows - j] for j in range(cursors)] + [np.ones(len(rows))], axis=1)
+    if design.shape[0] < 2 * design.shape[1]:
+        raise CodesError(f"{design.shape[0]} samples are too few to fit {cursors} cursors")
+    table = np.zeros((phases, cursors))
+    for index in range(phases):
+        times = start + rows * UI + index * UI / phases
+        if times[-1] > t[-1]:
+            raise CodesError("the record ends before the last fitted sample")
+        values = np.interp(times, t, v)
+        solution, *_ = np.linalg.lstsq(design, values, rcond=None)
+        table[index] = solution[:cursors]
+    return table
+
+
+def peak_distortion(cursors, main):
+    """Inner eye estimate (differential, peak to peak) with h1 cancelled by the DFE."""
+    others = np.abs(cursors).sum() - abs(cursors[main]) - abs(cursors[main + 1])
+    return 2 * (cursors[main] - others)
+
+
+def choose_weights(responses, weights=range(-63, 1, 3)):
+    """Pre and post weights (main at +63) whose combined response gives the widest eye."""
+    pre, main, post = responses
+    best = None
+    for pre_weight in weights:
+        for post_weight in weights:
+            combined = (pre_weight * pre + 63 * main + post_weight * post) / 63
+            for phase in range(combined.shape[0]):
+                row = combined[phase]
+                centre = int(np.argmax(row[:-1]))
+                eye = peak_distortion(row, centre)
+                if best is None or eye > best[0]:
+                    best = (eye, pre_weight, post_weight, phase, centre)
+    return best
+
+
+def derive(corner, folder, lsb_mv, spacing):
+    context = lane.context_for(corner, folder, 0)
+    count = 200
+    sequence = prbs.prbs7(count)
+    stop = lane.DATA_START + count * UI
+    start = lane.DATA_START
+
+    # each tap alone at full weight
+    responses = []
+    base = {"h1": 0, "dlev": 0, "spacing": spacing}
+    for name in ("tap_m1", "tap_0", "tap_p1"):
+        codes = dict(base, tap_m1=0, tap_0=0, tap_p1=0)
+        codes[name] = 63
+        t, v = front_end(context, codes, sequence, stop, name)
+        responses.append(fit_cursors(t, v, sequence, start))
+
+    eye, pre_weight, post_weight, phase, centre = choose_weights(responses)
+
+    # all taps together, refitted, so h1 and the level carry the real compression
+    codes = dict(base, tap_m1=pre_weight, tap_0=63, tap_p1=post_weight)
+    t, v = front_end(context, codes, sequence, stop, "trained")
+    table = fit_cursors(t, v, sequence, start)
+    row = table[phase]
+    centre = int(np.argmax(row[:-1]))
+    main, h1 = row[centre], row[centre + 1]
+    if h1 <= 0:
+        raise CodesError(f"the first post-cursor is {h1 * 1e3:.1f} mV; the DFE expects a positive h1")
+    return {
+        "tap_m1": pre_weight, "tap_0": 63, "tap_p1": post_weight,
+        "h1": int(round(h1 * 1e3 / lsb_mv)), "dlev": int(round(main * 1e3 / lsb_mv)),
+        "spacing": spacing, "lsb_mv": lsb_mv,
+        "centre_ps": round((centre + phase / PHASES) * UI * 1e12, 1),
+        "main_mv": round(main * 1e3, 2), "h1_mv": round(h1 * 1e3, 2),
+        "eye_estimate_mv": round(peak_distortion(row, centre) * 1e3, 2),
+    }
+
+
+def front_end(context, codes, sequence, stop, name):
+    deck = lane.lane_deck(context, codes, sequence, 0.0, stop, stop)
+    deck = deck.replace("wrdata lane.txt", f"wrdata {name}.txt")
+    spice.run(deck, context["folder"], name=name)
+    waves = lane.read_columns(context["folder"] / f"{name}.txt")
+    return waves["time"], waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--lsb-mv", type=float, default=2.0)
+    parser.add_argument("--spacing", type=int, required=True)
+    parser.add_argument("--out", default=str(lane.CODES))
+    args = parser.parse_args(argv)
+    path = pathlib.Path(args.out)
+    table = json.loads(path.read_text()) if path.is_file() else {}
+    for corner in args.corners:
+        found = derive(corner, ROOT / "build" / "codes" / corner, args.lsb_mv, args.spacing)
+        print(corner, found)
+        table[corner] = found
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(table, indent=2, sort_keys=True) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,354 @@
+"""Transistor lane: PRBS7 through the board channel into the whole receive slice."""
+import argparse
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from mekar import measure, prbs, spice
+
+ROOT = spice.ROOT
+CODES = ROOT / "lane" / "codes.json"
+
+UI = 500e-12
+CLOCK_PERIOD = 2 * UI
+BIT_RATE = 1 / UI
+TX_SWING = 0.8
+TX_CM = 0.6
+TX_RAMP = 100e-12
+CLOCK_SWING = 0.6
+CLOCK_RAMP = 50e-12
+DATA_START = 2e-9
+WORD_PERIOD = 8 * UI
+SLICERS = ["ehp", "ehn", "ee", "ohp", "ohn", "oe"]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# codes
+
+def bits(value, width):
+    """Two's complement bits of value, LSB first; fails outside the range."""
+    low, high = -(1 << (width - 1)), (1 << (width - 1)) - 1
+    if not low <= value <= high:
+        raise LaneError(f"code {value} is outside {width}-bit two's complement")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def tap_bits(weight):
+    """Sign and magnitude of a tap weight: six magnitude bits, then the sign bit."""
+    if not -63 <= weight <= 63:
+        raise LaneError(f"tap weight {weight} is outside -63..63")
+    magnitude = abs(weight)
+    return [(magnitude >> index) & 1 for index in range(6)] + [int(weight < 0)]
+
+
+def thresholds(codes):
+    """Threshold codes of the six slicers from trim, h1 and the data level."""
+    h1, level = codes["h1"], codes["dlev"]
+    trim = codes.get("trim", {})
+    wanted = {"ehp": h1, "ehn": -h1, "ee": level + h1, "ohp": h1, "ohn": -h1, "oe": level + h1}
+    return {name: max(-128, min(127, value + trim.get(name, 0))) for name, value in wanted.items()}
+
+
+def load_codes(corner, path=CODES):
+    if not pathlib.Path(path).is_file():
+        raise LaneError(f"no codes file {path}; run 'make codes'")
+    table = json.loads(pathlib.Path(path).read_text())
+    if corner not in table:
+        raise LaneError(f"{path} has no codes for corner {corner!r}; run 'make codes'")
+    found = table[corner]
+    for key in ("tap_m1", "tap_0", "tap_p1", "h1", "dlev", "spacing", "centre_ps", "lsb_mv"):
+        if key not in found:
+            raise LaneError(f"codes for {corner} lack {key!r}")
+    return found
+
+
+# stimulus
+
+def tx_wave(sequence, start=DATA_START, swing=TX_SWING):
+    """Differential PWL points of an NRZ stream that starts at 0 V differential."""
+    points = [(0.0, 0.0), (start, 0.0)]
+    level = 0.0
+    for index, bit in enumerate(sequence):
+        edge = start + index * UI
+        target = swing / 2 if bit else -swing / 2
+        if target != level:
+            points.append((edge + TX_RAMP, target))
+            level = target
+        points.append((edge + UI, level))
+    return points
+
+
+def pwl(points, centre, sign):
+    body = " ".join(f"{time:.6e} {centre + sign * value / 2:.6f}" for time, value in points)
+    return f"PWL({body})"
+
+
+def code_sources(prefix_bits):
+    lines = []
+    for net, value in prefix_bits:
+        lines.append(f"v{net} {net} 0 {{{value}*vdd}}")
+    return lines
+
+
+def code_nets(codes):
+    nets = []
+    taps = [("cm", codes["tap_m1"]), ("c0", codes["tap_0"]), ("cp", codes["tap_p1"])]
+    for prefix, weight in taps:
+        values = tap_bits(weight)
+        nets += [(f"{prefix}{index}", values[index]) for index in range(6)]
+        nets.append((f"{prefix}_neg", values[6]))
+    nets += [(f"sp{index}", (codes["spacing"] >> index) & 1) for index in range(4)]
+    for name, value in thresholds(codes).items():
+        nets += [(f"t_{name}{index}", bit) for index, bit in enumerate(bits(value, 8))]
+    return nets
+
+
+def slice_instance(nets):
+    order = ["pad_p", "pad_n", "ck_p", "ck_n", "rst", "cal", "sp0", "sp1", "sp2", "sp3"]
+    order += [f"{prefix}{index}" for prefix in ("cm", "c0", "cp") for index in list(range(6)) + ["_neg"]]
+    order += [f"t_{name}{index}" for name in SLICERS for index in range(8)]
+    order += [f"dout{index}" for index in range(8)] + ["eout0", "eout1", "clk_word", "vdd", "0"]
+    known = {net for net, _ in nets} | {"pad_p", "pad_n", "ck_p", "ck_n", "rst", "cal", "vdd", "0", "clk_word",
+                                        "eout0", "eout1"} | {f"dout{index}" for index in range(8)}
+    missing = [net for net in order if net not in known]
+    if missing:
+        raise LaneError(f"slice ports without a driver: {missing}")
+    lines, row = [], "xslice"
+    for net in order:
+        if len(row) > 90:
+            lines.append(row)
+            row = "+"
+        row += " " + net
+    lines.append(row + " mekar_slice")
+    return lines
+
+
+def clock_sources(delay):
+    """1 GHz differential clock, rising crossing of ck_p at delay + n ns, through 50 ohm legs."""
+    low, high = 0.85 - CLOCK_SWING / 4, 0.85 + CLOCK_SWING / 4
+    width = CLOCK_PERIOD / 2 - CLOCK_RAMP
+    start = delay - CLOCK_RAMP / 2
+    return [
+        f"vckp ckp_src 0 PULSE({low} {high} {start:.6e} {CLOCK_RAMP} {CLOCK_RAMP} {width:.6e} {CLOCK_PERIOD})",
+        f"vckn ckn_src 0 PULSE({high} {low} {start:.6e} {CLOCK_RAMP} {CLOCK_RAMP} {width:.6e} {CLOCK_PERIOD})",
+        "rckp ckp_src ck_p 50",
+        "rckn ckn_src ck_n 50",
+    ]
+
+
+# clock to sampling latency
+
+def latency_deck(context, step_time):
+    """A slicer on the lane's own clock buffer, with a 40 mV input step at step_time."""
+    level = 0.02
+    edge = 20e-12
+    lines = [f"clock latency at {context['corner']}", *context["prelude"], "vdd vdd 0 {vdd}",
+             "xbias vcm nbias pbias vdd 0 bias", *clock_sources(0.0),
+             "xclk ck_p ck_n clk clkb vcm vdd 0 clk_buf",
+             f"vip ip_src 0 PWL(0 {0.85 - level / 2} {step_time:.6e} {0.85 - level / 2} "
+             f"{step_time + edge:.6e} {0.85 + level / 2})",
+             f"vin in_src 0 PWL(0 {0.85 + level / 2} {step_time:.6e} {0.85 + level / 2} "
+             f"{step_time + edge:.6e} {0.85 - level / 2})",
+             "rip ip_src in_p 200", "rin in_src in_n 200",
+             "vzero zero 0 0"]
+    zero_bits = " ".join(["zero"] * 8)
+    lines.append(f"xsut in_p in_n clk q qb {zero_bits} nbias vdd 0 slicer")
+    for index, clock in enumerate(["clk", "clk", "clkb", "clkb", "clkb"]):
+        lines.append(f"xload{index} vcm vcm {clock} ql{index} qlb{index} {zero_bits} nbias vdd 0 slicer")
+    lines += ["xsel q ql0 ql2 ql3 clk clkb de do vdd 0 dfe_select",
+              "vrst rst 0 0",
+              "xdmx de do ql1 ql4 clk clkb rst w0 w1 w2 w3 w4 w5 w6 w7 e0 e1 cw vdd 0 demux",
+              ".control", "tran 2p 4.6n", "meas tran decided find v(q) at=3.9n",
+              "echo \"decided = $&decided\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_latency(context, steps=11):
+    """Delay from the clock's rising crossing to the instant a slicer samples, by bisection."""
+    edge = 3 * CLOCK_PERIOD
+    early, late = -200e-12, 700e-12
+    folder = context["folder"] / "latency"
+
+    def decided(offset, tag):
+        log = spice.run(latency_deck(context, edge + offset), folder, name=f"step{tag}")
+        value = spice.figures(log).get("decided")
+        if value is None:
+            raise LaneError("latency run printed no decision")
+        return value > context["vdd"] / 2
+
+    if not decided(early, "early") or decided(late, "late"):
+        raise LaneError("a step before the clock edge must give 1 and one after it 0")
+    for step in range(steps):
+        middle = (early + late) / 2
+        if decided(middle, step):
+            early = middle
+        else:
+            late = middle
+    return (early + late) / 2
+
+
+# the lane
+
+def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
+    nets = code_nets(codes)
+    points = tx_wave(sequence)
+    lines = [f"MEKAR lane at {context['corner']}", *context["prelude"],
+             f".include {context['channel']}",
+             "vdd vdd 0 {vdd}",
+             "vcal cal 0 0",
+             *code_sources(nets),
+             f"vtxp txp_src 0 {pwl(points, TX_CM, 2)}",
+             f"vtxn txn_src 0 {pwl(points, TX_CM, -2)}",
+             "rtxp txp_src tx_p 50", "rtxn txn_src tx_n 50",
+             "xchannel tx_p tx_n pad_p pad_n channel_16db",
+             *clock_sources(clock_delay),
+             f"vrst rst_src 0 PWL(0 {{vdd}} {reset_time:.6e} {{vdd}} {reset_time + 50e-12:.6e} 0)",
+             "rrst rst_src rst 100",
+             *slice_instance(nets + [("rst", 0), ("cal", 0)]),
+             ".control",
+             f"tran 5p {stop:.6e} 0 10p",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "wrdata lane.txt v(xslice.sum_p) v(xslice.sum_n) v(clk_word) "
+             + " ".join(f"v(dout{index})" for index in range(8)) + " i(vdd) v(ck_p) v(ck_n)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LaneError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        if not names:
+            raise LaneError(f"{path} is empty")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise LaneError(f"{path} has a garbled line: {error}") from error
+    if data.shape[1] != len(names) or data.shape[0] < 10:
+        raise LaneError(f"{path} has {data.shape} values for {len(names)} names")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def rising_crossings(t, v, level):
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def decode_words(waves, vdd, after):
+    """Bits of every word captured on clk_word rising after a time, dout0 first."""
+    edges = rising_crossings(waves["time"], waves["v(clk_word)"], vdd / 2)
+    edges = edges[edges > after]
+    if len(edges) < 2:
+        raise LaneError("clk_word has too few rising edges; the demux divider did not run")
+    stream = []
+    for edge in edges:
+        for index in range(8):
+            level = np.interp(edge, waves["time"], waves[f"v(dout{index})"])
+            if abs(level - vdd / 2) < 0.25 * vdd:
+                raise LaneError(f"dout{index} at {edge * 1e9:.3f} ns is {level:.3f} V, not a logic level")
+            stream.append(int(level > vdd / 2))
+    return stream, edges
+
+
+def run(context, codes, reset_time=None, words=None):
+    corner = context["corner"]
+    vdd = context["vdd"]
+    latency = clock_latency(context)
+    centre = codes["centre_ps"] * 1e-12
+    # even clock edge lands on the centre of a data bit, less the clock-to-sample latency
+    target = DATA_START + centre - latency
+    clock_delay = target % CLOCK_PERIOD
+    if reset_time is None:
+        reset_time = 8e-9 + clock_delay + CLOCK_PERIOD / 2
+    words = words or context["words"]
+    settle = DATA_START + centre + 8 * UI
+    stop = settle + (words + 3) * WORD_PERIOD
+    count = int(np.ceil((stop - DATA_START) / UI)) + 4
+    sequence = prbs.prbs7(count)
+    log = spice.run(lane_deck(context, codes, sequence, clock_delay, reset_time, stop), context["folder"],
+                    name="lane")
+    waves = read_columns(context["folder"] / "lane.txt")
+    t = waves["time"]
+
+    # bits out, aligned against the sequence sent
+    stream, edges = decode_words(waves, vdd, settle + 2 * WORD_PERIOD)
+    count = prbs.align_and_count(stream, prbs.prbs7(127), min_bits=127)
+
+    # summing node at the sampling instants
+    samples_at = np.arange(target + latency, stop - UI, UI)
+    index = np.round((samples_at - DATA_START - centre) / UI).astype(int)
+    keep = (samples_at > settle) & (index >= 1) & (index < len(sequence))
+    differential = waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
+    samples = measure.sample_waveform(t, differential, samples_at[keep])
+    truth = np.array(sequence)[index[keep]]
+    h1_volts = codes["h1"] * codes["lsb_mv"] * 1e-3
+    eye = measure.inner_eye(samples, truth, h1_volts)
+
+    # energy over the compared words
+    energy = measure.energy_per_bit(t, waves["i(vdd)"], vdd, edges[0], edges[-1], BIT_RATE)
+
+    # summing node before data arrives
+    before = (t > 4e-9) & (t < DATA_START + centre - 2 * UI)
+    if not before.any():
+        raise LaneError("no time before data to measure the summing node's level")
+    offset_mv = 1e3 * abs(np.mean(differential[before]))
+
+    return {
+        "errors": count.errors, "bits": count.bits, "inner_eye_mv": eye * 1e3, "energy_pj_per_bit": energy,
+        "sum_offset_mv": offset_mv, "clock_latency_ps": latency * 1e12, "clock_delay_ps": clock_delay * 1e12,
+        "reset_ns": reset_time * 1e9, "word_offset": count.offset,
+    }
+
+
+def context_for(corner, folder, words):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if header and cells:
+        prelude = [f".include {header}", f".include {cells}"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        (folder / "header.spice").write_text(spice.header(corner))
+        (folder / "cells.spice").write_text(spice.netlist())
+        prelude = [f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}"]
+        vdd = spice.corner(corner)["vdd"]
+    prelude += [f".include {ROOT / 'spice' / 'ffe.sp'}", f".include {ROOT / 'spice' / 'slice.sp'}"]
+    spice.spiceinit(folder)
+    channel = ROOT / "channel" / "channel_16db.sp"
+    return {"corner": corner, "folder": folder, "prelude": prelude, "vdd": vdd, "words": words,
+            "channel": channel}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--words", type=int, default=18)
+    parser.add_argument("--reset-ns", type=float, help="release the divider reset at this time")
+    args = parser.parse_args(argv)
+    folder = args.folder or ROOT / "build" / "lane" / args.corner
+    context = context_for(args.corner, folder, args.words)
+    codes = load_codes(args.corner)
+    reset = args.reset_ns * 1e-9 if args.reset_ns else None
+    result = run(context, codes, reset_time=reset)
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, spice.SpiceError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)
