@@ -131,7 +131,8 @@ def slice_instance(nets):
 
 def clock_sources(delay):
     """1 GHz differential clock, rising crossing of ck_p at delay + n ns, through 50 ohm legs."""
-    low, high = 0.85 - CLOCK_SWING / 4, 0.85 + CLOCK_SWING / 4
+    # open-circuit legs, so CLOCK_SWING lands differentially on the 100 ohm termination
+    low, high = 0.85 - CLOCK_SWING / 2, 0.85 + CLOCK_SWING / 2
     width = CLOCK_PERIOD / 2 - CLOCK_RAMP
     start = delay - CLOCK_RAMP / 2
     return [
