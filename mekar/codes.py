@@ -1,5 +1,6 @@
 """Lane codes from transistor runs of the front end: tap weights, h1, data level, spacing, sampling phase."""
 import argparse
+import concurrent.futures
 import json
 import pathlib
 import sys
@@ -10,7 +11,8 @@ from mekar import lane, prbs, spice
 
 ROOT = spice.ROOT
 UI = lane.UI
-CURSORS = 60
+CURSORS = 24
+PRECURSORS = 4
 PHASES = 20
 
 
@@ -18,15 +20,33 @@ class CodesError(RuntimeError):
     pass
 
 
-def fit_cursors(t, v, sequence, start, phases=PHASES, cursors=CURSORS, skip=CURSORS):
-    """Least-squares pulse cursors h[phase, j] of v at start + (k + j) UI + phase for bit k.
+def latency(t, v, sequence, start, longest=80):
+    """Whole UIs from a bit's start to its largest response, by correlation with the bits sent."""
+    symbols = 2.0 * np.asarray(sequence, dtype=float) - 1
+    count = len(symbols)
+    if count < 2 * longest:
+        raise CodesError(f"{count} bits are too few to find a latency of up to {longest} UI")
+    rows = np.arange(longest, count)
+    times = start + (rows + 0.5) * UI
+    if times[-1] > t[-1]:
+        raise CodesError("the record ends before the last bit")
+    values = np.interp(times, t, v)
+    score = [abs(np.dot(values - values.mean(), symbols[rows - lag])) for lag in range(longest)]
+    return int(np.argmax(score))
+
+
+def fit_cursors(t, v, sequence, start, first=0, phases=PHASES, cursors=CURSORS):
+    """Least-squares pulse cursors h[phase, j] of v at start + (k + first + j) UI + phase for bit k.
 
     Bits are taken as +-1 and a constant is fitted too. Samples whose cursor
     window reaches before the first bit are skipped.
     """
     symbols = 2.0 * np.asarray(sequence, dtype=float) - 1
+    skip = first + cursors
     rows = np.arange(skip, len(symbols))
-    design = np.stack([symbols[rows - j] for j in range(cursors)] + [np.ones(len(rows))], axis=1)
+    if len(rows) == 0:
+        raise CodesError(f"{len(symbols)} bits do not reach past the cursor window")
+    design = np.stack([symbols[rows - first - j] for j in range(cursors)] + [np.ones(len(rows))], axis=1)
     if design.shape[0] < 2 * design.shape[1]:
         raise CodesError(f"{design.shape[0]} samples are too few to fit {cursors} cursors")
     table = np.zeros((phases, cursors))
@@ -62,28 +82,32 @@ def choose_weights(responses, weights=range(-63, 1, 3)):
     return best
 
 
-def derive(corner, folder, lsb_mv, spacing):
+def derive(corner, folder, lsb_mv, spacing, jobs=3):
     context = lane.context_for(corner, folder, 0)
-    count = 200
+    count = 160
     sequence = prbs.prbs7(count)
     stop = lane.DATA_START + count * UI
     start = lane.DATA_START
 
     # each tap alone at full weight
-    responses = []
     base = {"h1": 0, "dlev": 0, "spacing": spacing}
-    for name in ("tap_m1", "tap_0", "tap_p1"):
+
+    def alone(name):
         codes = dict(base, tap_m1=0, tap_0=0, tap_p1=0)
         codes[name] = 63
-        t, v = front_end(context, codes, sequence, stop, name)
-        responses.append(fit_cursors(t, v, sequence, start))
+        return front_end(context, codes, sequence, stop, name)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        waves = list(pool.map(alone, ("tap_m1", "tap_0", "tap_p1")))
+    first = latency(*waves[1], sequence, start) - PRECURSORS
+    responses = [fit_cursors(t, v, sequence, start, first) for t, v in waves]
 
     eye, pre_weight, post_weight, phase, centre = choose_weights(responses)
 
     # all taps together, refitted, so h1 and the level carry the real compression
     codes = dict(base, tap_m1=pre_weight, tap_0=63, tap_p1=post_weight)
     t, v = front_end(context, codes, sequence, stop, "trained")
-    table = fit_cursors(t, v, sequence, start)
+    table = fit_cursors(t, v, sequence, start, first)
     row = table[phase]
     centre = int(np.argmax(row[:-1]))
     main, h1 = row[centre], row[centre + 1]
@@ -93,7 +117,7 @@ def derive(corner, folder, lsb_mv, spacing):
         "tap_m1": pre_weight, "tap_0": 63, "tap_p1": post_weight,
         "h1": int(round(h1 * 1e3 / lsb_mv)), "dlev": int(round(main * 1e3 / lsb_mv)),
         "spacing": spacing, "lsb_mv": lsb_mv,
-        "centre_ps": round((centre + phase / PHASES) * UI * 1e12, 1),
+        "centre_ps": round((first + centre + phase / PHASES) * UI * 1e12, 1),
         "main_mv": round(main * 1e3, 2), "h1_mv": round(h1 * 1e3, 2),
         "eye_estimate_mv": round(peak_distortion(row, centre) * 1e3, 2),
     }
@@ -113,11 +137,12 @@ def main(argv=None):
     parser.add_argument("--lsb-mv", type=float, default=2.0)
     parser.add_argument("--spacing", type=int, required=True)
     parser.add_argument("--out", default=str(lane.CODES))
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
     path = pathlib.Path(args.out)
     table = json.loads(path.read_text()) if path.is_file() else {}
     for corner in args.corners:
-        found = derive(corner, ROOT / "build" / "codes" / corner, args.lsb_mv, args.spacing)
+        found = derive(corner, ROOT / "build" / "codes" / corner, args.lsb_mv, args.spacing, args.jobs)
         print(corner, found)
         table[corner] = found
     path.parent.mkdir(parents=True, exist_ok=True)

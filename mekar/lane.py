@@ -90,9 +90,11 @@ def pwl(points, centre, sign):
 
 
 def code_sources(prefix_bits):
+    """Static code bits, each from a source through 1 kohm as a register's output would be."""
     lines = []
     for net, value in prefix_bits:
-        lines.append(f"v{net} {net} 0 {{{value}*vdd}}")
+        lines.append(f"v{net} {net}_src 0 {{{value}*vdd}}")
+        lines.append(f"r{net} {net}_src {net} 1k")
     return lines
 
 
@@ -143,55 +145,99 @@ def clock_sources(delay):
     ]
 
 
+def nodeset(prefix):
+    """A start for the bias loop, whose operating point gmin stepping can miss."""
+    return [f".nodeset v({prefix}nbias)=0.72 v({prefix}pbias)=0.55"]
+
+
 # clock to sampling latency
 
-def latency_deck(context, step_time):
-    """A slicer on the lane's own clock buffer, with a 40 mV input step at step_time."""
-    level = 0.02
+LATENCY_LEVEL = 0.02
+LATENCY_CYCLES = range(2, 8)
+PHASE_CLOCKS = {"even": "clk", "odd": "clkb"}
+
+
+def step_pulses(offsets, phase_delay, sign):
+    """One leg of a +-20 mV input that steps up at each cycle's edge plus its offset."""
+    low, high = 0.85 - sign * LATENCY_LEVEL / 2, 0.85 + sign * LATENCY_LEVEL / 2
     edge = 20e-12
+    points = [(0.0, low)]
+    for cycle, offset in zip(LATENCY_CYCLES, offsets):
+        rise = cycle * CLOCK_PERIOD + phase_delay + offset
+        fall = cycle * CLOCK_PERIOD + phase_delay + 0.75 * CLOCK_PERIOD
+        if not points[-1][0] < rise < fall - edge:
+            raise LaneError(f"latency offset {offset * 1e12:.0f} ps does not fit in a cycle")
+        points += [(rise, low), (rise + edge, high), (fall, high), (fall + edge, low)]
+    return "PWL(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
+
+
+def latency_deck(context, offsets):
+    """Six slicers on the lane's clock buffer, each fed a 40 mV step once a cycle.
+
+    offsets[phase][slicer][cycle] is the step's time after that phase's clock edge.
+    The clock buffer carries the lane's load: three slicers per phase and the
+    selection latches; the demux's clock load is its measured 18 fF a clock.
+    """
+    zero_bits = " ".join(["zero"] * 8)
     lines = [f"clock latency at {context['corner']}", *context["prelude"], "vdd vdd 0 {vdd}",
              "xbias vcm nbias pbias vdd 0 bias", *clock_sources(0.0),
              "xclk ck_p ck_n clk clkb vcm vdd 0 clk_buf",
-             f"vip ip_src 0 PWL(0 {0.85 - level / 2} {step_time:.6e} {0.85 - level / 2} "
-             f"{step_time + edge:.6e} {0.85 + level / 2})",
-             f"vin in_src 0 PWL(0 {0.85 + level / 2} {step_time:.6e} {0.85 + level / 2} "
-             f"{step_time + edge:.6e} {0.85 - level / 2})",
-             "rip ip_src in_p 200", "rin in_src in_n 200",
-             "vzero zero 0 0"]
-    zero_bits = " ".join(["zero"] * 8)
-    lines.append(f"xsut in_p in_n clk q qb {zero_bits} nbias vdd 0 slicer")
-    for index, clock in enumerate(["clk", "clk", "clkb", "clkb", "clkb"]):
-        lines.append(f"xload{index} vcm vcm {clock} ql{index} qlb{index} {zero_bits} nbias vdd 0 slicer")
-    lines += ["xsel q ql0 ql2 ql3 clk clkb de do vdd 0 dfe_select",
-              "vrst rst 0 0",
-              "xdmx de do ql1 ql4 clk clkb rst w0 w1 w2 w3 w4 w5 w6 w7 e0 e1 cw vdd 0 demux",
-              ".control", "tran 2p 4.6n", "meas tran decided find v(q) at=3.9n",
-              "echo \"decided = $&decided\"", ".endc", ".end"]
+             "cw_demux_clk clk 0 18f", "cw_demux_clkb clkb 0 18f",
+             *code_sources([("zero", 0)])]
+    for phase, delay in (("even", 0.0), ("odd", CLOCK_PERIOD / 2)):
+        for index, row in enumerate(offsets[phase]):
+            name = f"{phase}{index}"
+            lines += [f"vp_{name} p_{name}_src 0 {step_pulses(row, delay, 1)}",
+                      f"vn_{name} n_{name}_src 0 {step_pulses(row, delay, -1)}",
+                      f"rp_{name} p_{name}_src p_{name} 200", f"rn_{name} n_{name}_src n_{name} 200",
+                      f"x{name} p_{name} n_{name} {PHASE_CLOCKS[phase]} q_{name} qb_{name} {zero_bits} "
+                      "nbias vdd 0 slicer"]
+    lines += ["xsel q_even0 q_even1 q_odd0 q_odd1 clk clkb de do vdd 0 dfe_select", *nodeset("")]
+    stop = (max(LATENCY_CYCLES) + 1.6) * CLOCK_PERIOD
+    lines += [".control", f"tran 2p {stop:.6e} 0 20p"]
+    for phase, delay in (("even", 0.0), ("odd", CLOCK_PERIOD / 2)):
+        for index in range(len(offsets[phase])):
+            for cycle in LATENCY_CYCLES:
+                at = cycle * CLOCK_PERIOD + delay + 0.95 * CLOCK_PERIOD
+                lines += [f"meas tran d_{phase}{index}_{cycle} find v(q_{phase}{index}) at={at:.6e}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def clock_latency(context, steps=11):
-    """Delay from the clock's rising crossing to the instant a slicer samples, by bisection."""
-    edge = 3 * CLOCK_PERIOD
-    early, late = -200e-12, 700e-12
+def flip_point(decisions):
+    """Midpoint between the last offset that gave 1 and the first that gave 0."""
+    ordered = sorted(decisions)
+    values = [value for _, value in ordered]
+    if not values or values[0] != 1 or values[-1] != 0:
+        raise LaneError("a step well before the sampling instant must give 1 and one well after it 0")
+    first_zero = values.index(0)
+    if any(values[first_zero:]):
+        raise LaneError(f"decisions against step time are not monotonic: {values}")
+    return (ordered[first_zero - 1][0] + ordered[first_zero][0]) / 2
+
+
+def clock_latency(context, slicers=3):
+    """Delay from each phase's clock crossing to the instant its slicers sample, in two passes."""
     folder = context["folder"] / "latency"
-
-    def decided(offset, tag):
-        log = spice.run(latency_deck(context, edge + offset), folder, name=f"step{tag}")
-        value = spice.figures(log).get("decided")
-        if value is None:
-            raise LaneError("latency run printed no decision")
-        return value > context["vdd"] / 2
-
-    if not decided(early, "early") or decided(late, "late"):
-        raise LaneError("a step before the clock edge must give 1 and one after it 0")
-    for step in range(steps):
-        middle = (early + late) / 2
-        if decided(middle, step):
-            early = middle
-        else:
-            late = middle
-    return (early + late) / 2
+    count = slicers * len(LATENCY_CYCLES)
+    grids = {phase: np.linspace(-150e-12, 700e-12, count) for phase in PHASE_CLOCKS}
+    found = {}
+    for attempt in ("coarse", "fine"):
+        offsets = {phase: grids[phase].reshape(slicers, -1) for phase in PHASE_CLOCKS}
+        log = spice.run(latency_deck(context, offsets), folder, name=attempt)
+        values = spice.figures(log)
+        for phase in PHASE_CLOCKS:
+            decisions = []
+            for index in range(slicers):
+                for cycle_index, cycle in enumerate(LATENCY_CYCLES):
+                    key = f"d_{phase}{index}_{cycle}"
+                    if key not in values:
+                        raise LaneError(f"latency run printed no {key}")
+                    decisions.append((offsets[phase][index, cycle_index], int(values[key] > context["vdd"] / 2)))
+            found[phase] = flip_point(decisions)
+            step = grids[phase][1] - grids[phase][0]
+            grids[phase] = np.linspace(found[phase] - step, found[phase] + step, count)
+    return found
 
 
 # the lane
@@ -202,8 +248,7 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
     lines = [f"MEKAR lane at {context['corner']}", *context["prelude"],
              f".include {context['channel']}",
              "vdd vdd 0 {vdd}",
-             "vcal cal 0 0",
-             *code_sources(nets),
+             *code_sources(nets + [("cal", 0)]),
              f"vtxp txp_src 0 {pwl(points, TX_CM, 2)}",
              f"vtxn txn_src 0 {pwl(points, TX_CM, -2)}",
              "rtxp txp_src tx_p 50", "rtxn txn_src tx_n 50",
@@ -212,8 +257,8 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
              f"vrst rst_src 0 PWL(0 {{vdd}} {reset_time:.6e} {{vdd}} {reset_time + 50e-12:.6e} 0)",
              "rrst rst_src rst 100",
              *slice_instance(nets + [("rst", 0), ("cal", 0)]),
-             ".control",
-             f"tran 5p {stop:.6e} 0 10p",
+             *nodeset("xslice."), ".control",
+             f"tran 5p {stop:.6e} 0 25p",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.txt v(xslice.sum_p) v(xslice.sum_n) v(clk_word) "
              + " ".join(f"v(dout{index})" for index in range(8)) + " i(vdd) v(ck_p) v(ck_n)",
@@ -263,7 +308,8 @@ def decode_words(waves, vdd, after):
 def run(context, codes, reset_time=None, words=None):
     corner = context["corner"]
     vdd = context["vdd"]
-    latency = clock_latency(context)
+    latencies = clock_latency(context)
+    latency = latencies["even"]
     centre = codes["centre_ps"] * 1e-12
     # even clock edge lands on the centre of a data bit, less the clock-to-sample latency
     target = DATA_START + centre - latency
@@ -305,7 +351,8 @@ def run(context, codes, reset_time=None, words=None):
 
     return {
         "errors": count.errors, "bits": count.bits, "inner_eye_mv": eye * 1e3, "energy_pj_per_bit": energy,
-        "sum_offset_mv": offset_mv, "clock_latency_ps": latency * 1e12, "clock_delay_ps": clock_delay * 1e12,
+        "sum_offset_mv": offset_mv, "clock_latency_ps": latency * 1e12,
+        "clock_latency_odd_ps": latencies["odd"] * 1e12, "clock_delay_ps": clock_delay * 1e12,
         "reset_ns": reset_time * 1e9, "word_offset": count.offset,
     }
 
@@ -336,10 +383,11 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--words", type=int, default=18)
     parser.add_argument("--reset-ns", type=float, help="release the divider reset at this time")
+    parser.add_argument("--codes", default=str(CODES), help="codes file written by mekar.codes")
     args = parser.parse_args(argv)
     folder = args.folder or ROOT / "build" / "lane" / args.corner
     context = context_for(args.corner, folder, args.words)
-    codes = load_codes(args.corner)
+    codes = load_codes(args.corner, args.codes)
     reset = args.reset_ns * 1e-9 if args.reset_ns else None
     result = run(context, codes, reset_time=reset)
     for key, value in result.items():

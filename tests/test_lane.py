@@ -122,7 +122,7 @@ def test_fit_cursors_recovers_a_known_pulse():
     sequence = prbs.prbs7(160)
     cursors = [0.0, 0.01, 0.1, 0.03, -0.01]
     t, v = synthetic(cursors, sequence, delay=0.0)
-    table = codes.fit_cursors(t, v, sequence, 1e-9, phases=10, cursors=8, skip=8)
+    table = codes.fit_cursors(t, v, sequence, 1e-9, first=0, phases=10, cursors=8)
     assert table[0, :5] == pytest.approx(cursors, abs=1e-6)
     main = int(np.argmax(table[0]))
     assert main == 2 and table[0, main + 1] > 0
@@ -132,7 +132,23 @@ def test_fit_cursors_needs_enough_samples():
     sequence = prbs.prbs7(20)
     t, v = synthetic([0.1], sequence, 0.0)
     with pytest.raises(codes.CodesError):
-        codes.fit_cursors(t, v, sequence, 1e-9, cursors=12, skip=12)
+        codes.fit_cursors(t, v, sequence, 1e-9, cursors=12)
+
+
+def test_fit_cursors_with_a_latency_window():
+    sequence = prbs.prbs7(200)
+    cursors = [0.0] * 20 + [0.02, 0.12, 0.04, 0.01]
+    t, v = synthetic(cursors, sequence, delay=0.0)
+    assert codes.latency(t, v, sequence, 1e-9, longest=40) == 21
+    table = codes.fit_cursors(t, v, sequence, 1e-9, first=19, phases=4, cursors=8)
+    assert table[0, :5] == pytest.approx([0.0, 0.02, 0.12, 0.04, 0.01], abs=1e-6)
+
+
+def test_latency_needs_a_long_record():
+    sequence = prbs.prbs7(60)
+    t, v = synthetic([0.1], sequence, 0.0)
+    with pytest.raises(codes.CodesError):
+        codes.latency(t, v, sequence, 1e-9, longest=40)
 
 
 def test_peak_distortion_ignores_h1_only():
@@ -152,3 +168,36 @@ def test_choose_weights_cancels_the_second_post_cursor():
     eye, pre_weight, post_weight, phase, centre = codes.choose_weights([pre, main, post])
     assert centre == 2 and pre_weight == 0
     assert post_weight < 0
+
+
+# clock latency
+
+def test_flip_point_between_last_one_and_first_zero():
+    decisions = [(30e-12, 0), (10e-12, 1), (20e-12, 1), (40e-12, 0)]
+    assert lane.flip_point(decisions) == pytest.approx(25e-12)
+
+
+def test_flip_point_rejects_reversed_and_broken_runs():
+    with pytest.raises(lane.LaneError):
+        lane.flip_point([(10e-12, 0), (20e-12, 1)])
+    with pytest.raises(lane.LaneError, match="monotonic"):
+        lane.flip_point([(10e-12, 1), (20e-12, 0), (30e-12, 1), (40e-12, 0)])
+    with pytest.raises(lane.LaneError):
+        lane.flip_point([])
+
+
+def test_step_pulses_rise_at_the_offset_and_fall_before_the_next_cycle():
+    wave = lane.step_pulses([100e-12] * len(lane.LATENCY_CYCLES), 0.0, 1)
+    values = [float(token) for token in wave[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    first = min(lane.LATENCY_CYCLES) * lane.CLOCK_PERIOD
+    assert times[1] == pytest.approx(first + 100e-12)
+    assert levels[1] == pytest.approx(0.84) and levels[2] == pytest.approx(0.86)
+    assert times[3] < first + lane.CLOCK_PERIOD
+    negative = lane.step_pulses([100e-12] * len(lane.LATENCY_CYCLES), 0.0, -1)
+    assert "0.8400" in negative and negative.index("0.8600") < negative.index("0.8400")
+
+
+def test_step_pulses_reject_an_offset_past_the_cycle():
+    with pytest.raises(lane.LaneError):
+        lane.step_pulses([800e-12] * len(lane.LATENCY_CYCLES), 0.0, 1)
