@@ -1,0 +1,365 @@
+* ffe bench: tap spacing trim, boost, section gain and loss, tap range
+.include spice/ffe.sp
+.csparam vdd_value={vdd}
+
+* supplies, one sense source per block
+vdd vdd 0 {vdd}
+vdd_ffe vdd_f vdd 0
+vdd_bias vdd_b vdd 0
+
+xbias vcm nbias pbias vdd_b 0 bias
+
+* 100 ohm differential source at vcm, into the pad termination
+vsig sig 0 dc 0 ac 1
+esig_p src_p vcm sig 0 0.5
+esig_n src_n vcm sig 0 -0.5
+rs_p src_p pad_p 50
+rs_n src_n pad_n 50
+xterm pad_p pad_n vcm vdd 0 rx_term
+
+vcal cal 0 0
+
+* spacing code, both sections
+vsp0 sp0 0 0
+vsp1 sp1 0 0
+vsp2 sp2 0 0
+vsp3 sp3 0 0
+
+* tap codes
+vcm0 cm0 0 0
+vcm1 cm1 0 0
+vcm2 cm2 0 0
+vcm3 cm3 0 0
+vcm4 cm4 0 0
+vcm5 cm5 0 0
+vcmn cm_neg 0 0
+vc00 c00 0 0
+vc01 c01 0 0
+vc02 c02 0 0
+vc03 c03 0 0
+vc04 c04 0 0
+vc05 c05 0 0
+vc0n c0_neg 0 0
+vcp0 cp0 0 0
+vcp1 cp1 0 0
+vcp2 cp2 0 0
+vcp3 cp3 0 0
+vcp4 cp4 0 0
+vcp5 cp5 0 0
+vcpn cp_neg 0 0
+
+xffe pad_p pad_n sum_p sum_n cal sp0 sp1 sp2 sp3
++ cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
++ vcm nbias pbias vdd_f 0 ffe
+
+* six slicer inputs, 10 fF a side each
+cslicer_p sum_p 0 60f
+cslicer_n sum_n 0 60f
+
+* a second tap block for each tap's own large-signal curve
+* Its inputs come from ideal sources at the CM of the buffer and section
+* outputs, and its summing nodes are held at 0.85 V, so the curve is the
+* tap's alone; the delay line itself saturates near 380 mVppd, below the
+* taps' compression point.
+vdd_alone vdd_a vdd 0
+vcm_am am_cm 0 1.0
+vcm_a0 a0_cm 0 1.0
+vcm_ap ap_cm 0 1.0
+vsw_m swm 0 0
+vsw_0 sw0 0 0
+vsw_p swp 0 0
+eam_p am_p am_cm swm 0 0.5
+eam_n am_n am_cm swm 0 -0.5
+ea0_p a0_p a0_cm sw0 0 0.5
+ea0_n a0_n a0_cm sw0 0 -0.5
+eap_p ap_p ap_cm swp 0 0.5
+eap_n ap_n ap_cm swp 0 -0.5
+xalone am_p am_n a0_p a0_n ap_p ap_n held_p held_n
++ cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
++ nbias pbias vdd_a 0 ffe_taps
+vheld_p held_p 0 0.85
+vheld_n held_n 0 0.85
+
+* operating-point hints for the tap cells' common-mode loop
+.nodeset v(sum_p)=0.85 v(sum_n)=0.85 v(xffe.xtaps.pg)=0.33 v(xffe.xtaps.o1)=0.7
+.nodeset v(xffe.xtaps.od)=0.7 v(xffe.xtaps.ct)=0.22 v(xffe.xtaps.vtail)=0.44
+.nodeset v(xffe.xtaps.cms)=0.85 v(xffe.xtaps.ref)=0.85
+.nodeset v(xalone.vtail)=0.44 v(xalone.ref)=0.85
+
+.control
+set noaskquit
+
+* tap settings, one case each
+* 0 boost (main +63, post -63, pre 0), 1 main +63 alone, 2 post +63 alone,
+* 3 all taps at 0, 4 all at +63, 5 all at -63, 6 to 11 the tap range
+* cases (pre, main, post, each at 63 and 16, the others at 0)
+compose code_m values 0 0 0 0 63 63 63 16 0 0 0 0
+compose code_0 values 63 63 0 0 63 63 0 0 63 16 0 0
+compose code_p values 63 0 63 0 63 63 0 0 0 0 63 16
+compose neg_0 values 0 0 0 0 0 1 0 0 0 0 0 0
+compose neg_p values 1 0 0 0 0 1 0 0 0 0 0 0
+compose neg_m values 0 0 0 0 0 1 0 0 0 0 0 0
+let cm_min = 10
+let cm_max = 0
+let p1db = vector(6) * 0
+
+let ncase = 0
+while ncase < 12
+  setplot const
+  let codev = code_m[$&ncase]
+  let b0 = (floor(codev / 1) % 2) * vdd_value
+  let b1 = (floor(codev / 2) % 2) * vdd_value
+  let b2 = (floor(codev / 4) % 2) * vdd_value
+  let b3 = (floor(codev / 8) % 2) * vdd_value
+  let b4 = (floor(codev / 16) % 2) * vdd_value
+  let b5 = (floor(codev / 32) % 2) * vdd_value
+  let bn = neg_m[$&ncase] * vdd_value
+  alter vcm0 dc = $&b0
+  alter vcm1 dc = $&b1
+  alter vcm2 dc = $&b2
+  alter vcm3 dc = $&b3
+  alter vcm4 dc = $&b4
+  alter vcm5 dc = $&b5
+  alter vcmn dc = $&bn
+  let codev = code_0[$&ncase]
+  let b0 = (floor(codev / 1) % 2) * vdd_value
+  let b1 = (floor(codev / 2) % 2) * vdd_value
+  let b2 = (floor(codev / 4) % 2) * vdd_value
+  let b3 = (floor(codev / 8) % 2) * vdd_value
+  let b4 = (floor(codev / 16) % 2) * vdd_value
+  let b5 = (floor(codev / 32) % 2) * vdd_value
+  let bn = neg_0[$&ncase] * vdd_value
+  alter vc00 dc = $&b0
+  alter vc01 dc = $&b1
+  alter vc02 dc = $&b2
+  alter vc03 dc = $&b3
+  alter vc04 dc = $&b4
+  alter vc05 dc = $&b5
+  alter vc0n dc = $&bn
+  let codev = code_p[$&ncase]
+  let b0 = (floor(codev / 1) % 2) * vdd_value
+  let b1 = (floor(codev / 2) % 2) * vdd_value
+  let b2 = (floor(codev / 4) % 2) * vdd_value
+  let b3 = (floor(codev / 8) % 2) * vdd_value
+  let b4 = (floor(codev / 16) % 2) * vdd_value
+  let b5 = (floor(codev / 32) % 2) * vdd_value
+  let bn = neg_p[$&ncase] * vdd_value
+  alter vcp0 dc = $&b0
+  alter vcp1 dc = $&b1
+  alter vcp2 dc = $&b2
+  alter vcp3 dc = $&b3
+  alter vcp4 dc = $&b4
+  alter vcp5 dc = $&b5
+  alter vcpn dc = $&bn
+
+  if ncase = 0
+    * spacing code search
+    * The spacing is section one's group delay at 500 MHz (the Nyquist
+    * frequency at 2 Gb/s) from the pre tap's input to the main tap's
+    * input, both loaded by the tap cells, taken from the phase step
+    * between 490 and 510 MHz. The same code goes to both sections.
+    setplot const
+    let delay = vector(16) * 0
+    let spc = 0
+    while spc < 16
+      setplot const
+      let s0 = (floor(spc / 1) % 2) * vdd_value
+      let s1 = (floor(spc / 2) % 2) * vdd_value
+      let s2 = (floor(spc / 4) % 2) * vdd_value
+      let s3 = (floor(spc / 8) % 2) * vdd_value
+      alter vsp0 dc = $&s0
+      alter vsp1 dc = $&s1
+      alter vsp2 dc = $&s2
+      alter vsp3 dc = $&s3
+      ac lin 3 490e6 510e6
+      let hm = v(xffe.xm_p) - v(xffe.xm_n)
+      let h0 = v(xffe.x0_p) - v(xffe.x0_n)
+      let turn = (h0[2] / hm[2]) / (h0[0] / hm[0])
+      let result = -cph(turn) / (2 * pi * 20e6) * 1e12
+      set r_delay = "$&result"
+      destroy
+      setplot const
+      let delay[$&spc] = $r_delay
+      let spc = spc + 1
+    end
+    let miss = abs(delay - 500)
+    let best = 0
+    let spc = 1
+    while spc < 16
+      if miss[$&spc] lt miss[$&best]
+        let best = spc
+      end
+      let spc = spc + 1
+    end
+    let s0 = (floor(best / 1) % 2) * vdd_value
+    let s1 = (floor(best / 2) % 2) * vdd_value
+    let s2 = (floor(best / 4) % 2) * vdd_value
+    let s3 = (floor(best / 8) % 2) * vdd_value
+    alter vsp0 dc = $&s0
+    alter vsp1 dc = $&s1
+    alter vsp2 dc = $&s2
+    alter vsp3 dc = $&s3
+    echo spacing_code = $&best
+    let result = delay[$&best]
+    echo spacing_ps = $&result
+    let result = delay[0]
+    echo spacing_code0_ps = $&result
+    let result = delay[15]
+    echo spacing_code15_ps = $&result
+
+    * operating point at the boost setting
+    * current_ma is the whole ffe level (buffer, both sections, taps).
+    op
+    let result = -i(vdd_ffe) * 1e3
+    echo current_ma = $&result
+    let result = -i(vdd_bias) * 1e3
+    echo bias_current_ma = $&result
+    let cmv = (v(sum_p) + v(sum_n)) / 2
+    echo sum_cm_v = $&cmv
+    set r_cm = "$&cmv"
+    let cm_in = (v(xffe.xm_p) + v(xffe.xm_n)) / 2
+    alter vcm_am dc = $&cm_in
+    let cm_in = (v(xffe.x0_p) + v(xffe.x0_n)) / 2
+    alter vcm_a0 dc = $&cm_in
+    let cm_in = (v(xffe.xp_p) + v(xffe.xp_n)) / 2
+    alter vcm_ap dc = $&cm_in
+    destroy
+    setplot const
+    let cm_min = $r_cm
+    let cm_max = $r_cm
+
+    * boost, and each section's gain and loss
+    * Gains are DC (1 MHz) and losses are the drop from DC to 1 GHz, in dB.
+    ac dec 10 1e6 1e9
+    let hpad = v(pad_p) - v(pad_n)
+    let hm = v(xffe.xm_p) - v(xffe.xm_n)
+    let h0 = v(xffe.x0_p) - v(xffe.x0_n)
+    let hp = v(xffe.xp_p) - v(xffe.xp_n)
+    let hs = v(sum_p) - v(sum_n)
+    let gsum = db(hs / hpad)
+    let gbuf = db(hm / hpad)
+    let gsec1 = db(h0 / hm)
+    let gsec2 = db(hp / h0)
+    meas ac sum_dc find gsum at=1e6
+    meas ac sum_1g find gsum at=1e9
+    meas ac buf_dc find gbuf at=1e6
+    meas ac buf_1g find gbuf at=1e9
+    meas ac sec1_dc find gsec1 at=1e6
+    meas ac sec1_1g find gsec1 at=1e9
+    meas ac sec2_dc find gsec2 at=1e6
+    meas ac sec2_1g find gsec2 at=1e9
+    let result = sum_1g - sum_dc
+    echo boost_db = $&result
+    echo gain1_db = $&sec1_dc
+    let result = sec1_dc - sec1_1g
+    echo loss1_db = $&result
+    echo gain2_db = $&sec2_dc
+    let result = sec2_dc - sec2_1g
+    echo loss2_db = $&result
+    echo buf_gain_db = $&buf_dc
+    let result = buf_1g - buf_dc
+    echo buf_boost_db = $&result
+    destroy
+  end
+
+  if ncase = 1
+    * main tap alone at +63
+    * bw_ghz is the -3 dB frequency of the main tap path, from the main
+    * tap's input to the summing node, relative to its own DC gain.
+    ac dec 40 1e6 20e9
+    let hpad = v(pad_p) - v(pad_n)
+    let h0 = v(xffe.x0_p) - v(xffe.x0_n)
+    let hs = v(sum_p) - v(sum_n)
+    let hmain = mag(hs / h0)
+    let hmain_dc = hmain[0]
+    meas ac bw when hmain=0.7071*hmain_dc fall=1
+    let result = bw / 1e9
+    echo bw_ghz = $&result
+    echo main_gain_full = $&hmain_dc
+    let hpath = mag(hs / hpad)
+    meas ac pad_sum_1g find hpath at=1e9
+    let result = db(pad_sum_1g)
+    echo pad_to_sum_1g_db = $&result
+    let result = mag(hs[0])
+    set r_main = "$&result"
+    destroy
+  end
+
+  if ncase = 2
+    * post tap alone at +63
+    * r is the post tap's DC response at the summing node over the main
+    * tap's, both driven from the pads, which is g x post full scale over
+    * main full scale.
+    ac lin 1 1e6 1e6
+    let result = mag(v(sum_p) - v(sum_n)) / $r_main
+    echo r = $&result
+    destroy
+  end
+
+  if ncase ge 3
+    if ncase le 5
+      op
+      let cmv = (v(sum_p) + v(sum_n)) / 2
+      set r_cm = "$&cmv"
+      destroy
+      setplot const
+      let cm_min = cm_min * (cm_min le $r_cm) + $r_cm * (cm_min gt $r_cm)
+      let cm_max = cm_max * (cm_max ge $r_cm) + $r_cm * (cm_max lt $r_cm)
+    end
+  end
+
+  if ncase ge 6
+    * tap range
+    * DC sweep of the tap's input on the second tap block. The compression
+    * point is where the tap's output current falls 1 dB below its
+    * small-signal slope times the input, found as the zero of
+    * |io| - 0.891 |g0 vi|, which stays positive near zero input. The
+    * smaller of the two polarities, in mVppd differential.
+    if ncase le 7
+      dc vsw_m -0.4 0.4 0.005
+      let vi = v(am_p) - v(am_n)
+    end
+    if ncase ge 8
+      if ncase le 9
+        dc vsw_0 -0.4 0.4 0.005
+        let vi = v(a0_p) - v(a0_n)
+      end
+    end
+    if ncase ge 10
+      dc vsw_p -0.4 0.4 0.005
+      let vi = v(ap_p) - v(ap_n)
+    end
+    let io = i(vheld_p) - i(vheld_n)
+    let slope = deriv(io)
+    let g0 = slope[80]
+    let excess = abs(io) - 0.891 * abs(g0 * vi)
+    meas dc vneg find vi when excess=0 cross=1
+    meas dc vpos find vi when excess=0 cross=last
+    let result = 2e3 * (abs(vneg) lt abs(vpos)) * abs(vneg) + 2e3 * (abs(vneg) ge abs(vpos)) * abs(vpos)
+    set r_p1 = "$&result"
+    destroy
+    setplot const
+    let index = ncase - 6
+    let p1db[$&index] = $r_p1
+  end
+
+  let ncase = ncase + 1
+end
+
+echo sum_cm_min_v = $&cm_min
+echo sum_cm_max_v = $&cm_max
+let result = p1db[0]
+echo p1db_pre_full_mv = $&result
+let result = p1db[1]
+echo p1db_pre_quarter_mv = $&result
+let result = p1db[2]
+echo p1db_main_full_mv = $&result
+let result = p1db[3]
+echo p1db_main_quarter_mv = $&result
+let result = p1db[4]
+echo p1db_post_full_mv = $&result
+let result = p1db[5]
+echo p1db_post_quarter_mv = $&result
+.endc
+
+.end

@@ -1,0 +1,209 @@
+"""Checks of the measurements in benches/ffe.sp and benches/ffe_taps.sp.
+
+Both benches run as written on linear fake cells from tests/cases/ffe, whose
+answers follow in closed form from the fakes' netlists.
+"""
+import cmath
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ffe"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
+
+FAKES = {
+    "bias": "fake_bias.sp",
+    "rx_term": "fake_rx_term.sp",
+    "ffe_buf": "fake_ffe_buf.sp",
+    "ffe_delay": "fake_ffe_delay.sp",
+    "ffe_taps": "fake_ffe_taps.sp",
+}
+BASE = {"vdd": 1.2, "gu": 20e-6, "v0m": 0.3, "v00": 0.35, "v0p": 0.4, "kcm": 0.004,
+        "cin": 30e-15, "bit5": 32, "gsec": 0.9, "cbase": 100e-15, "cunit": 4e-15}
+LOAD_F = 20e-15 + 60e-15 + 20e-15  # fake's own, six slicers, summing bus in spice/ffe.sp
+
+
+def run(tmp_path, bench, cells, params):
+    """Run a bench with fake leaf cells, as signoff supplies them, and the real ffe level."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RuntimeError("ngspice is not on the PATH")
+    (tmp_path / "spice").mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "spice" / "ffe.sp", tmp_path / "spice" / "ffe.sp")
+    for cell in cells:
+        shutil.copy(CASES / FAKES[cell], tmp_path / "spice" / f"{cell}.sp")
+    cells_text = "".join((CASES / FAKES[cell]).read_text() for cell in cells)
+    (tmp_path / "cells.sp").write_text(cells_text)
+    deck = (ROOT / "benches" / bench).read_text()
+    title, body = deck.split("\n", 1)
+    # signoff drops a deck's own include of a leaf cell and supplies the cell itself
+    body = re.sub(r"^\.include spice/(?!ffe\.sp)\S+\n", "", body, flags=re.M)
+    header = ".include cells.sp\n" + "".join(f".param {k}={v}\n" for k, v in params.items())
+    (tmp_path / "run.sp").write_text(title + "\n" + header + body)
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=600)
+    log = result.stdout + result.stderr
+    figures = {}
+    for name, value in FIGURE.findall(log):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
+    return figures, log
+
+
+def figure(figures, name):
+    assert name in figures, f"the bench printed no figure {name}"
+    return figures[name]
+
+
+# closed forms of the fakes
+
+def buffer(f):
+    s = 2j * math.pi * f
+    r1, r2, c1 = 1e3, 1e3, 0.2e-12
+    return r2 * (1 + s * r1 * c1) / (r2 * (1 + s * r1 * c1) + r1)
+
+
+def section(f, p, code):
+    tau = 1e3 * (p["cbase"] + code * p["cunit"])
+    return p["gsec"] / (1 + 2j * math.pi * f * tau) ** 4
+
+
+def load(f):
+    return 1e3 / (1 + 2j * math.pi * f * 1e3 * LOAD_F)
+
+
+def group_delay_ps(p, code):
+    turn = section(510e6, p, code) / section(490e6, p, code)
+    return -cmath.phase(turn) / (2 * math.pi * 20e6) * 1e12
+
+
+def p1db_mv(v0):
+    lo, hi = 0.1, 2.0
+    for _ in range(60):
+        x = (lo + hi) / 2
+        if math.tanh(x) / x > 0.891:
+            lo = x
+        else:
+            hi = x
+    return 2e3 * x * v0
+
+
+def db(x):
+    return 20 * math.log10(abs(x))
+
+
+def expected_ffe(p):
+    delays = [group_delay_ps(p, code) for code in range(16)]
+    code = min(range(16), key=lambda k: abs(delays[k] - 500))
+    gm = p["gu"]
+
+    def summing(f, wm, w0, wp):
+        h = buffer(f) * (wm + w0 * section(f, p, code) + wp * section(f, p, code) ** 2)
+        return 2 * gm * h * load(f)
+
+    main = lambda f: summing(f, 0, 63, 0)
+    bw = 1 / (2 * math.pi * 1e3 * LOAD_F) / 1e9
+    return {
+        "spacing_code": code,
+        "spacing_ps": delays[code],
+        "spacing_code0_ps": delays[0],
+        "spacing_code15_ps": delays[15],
+        "current_ma": 1.2 / 1.2e3 * 1e3 + 2 * 1.2 / 600 * 1e3 + 1.2 / 800 * 1e3,
+        "bias_current_ma": 0.5,
+        "sum_cm_v": 0.85 + 2 * p["kcm"],
+        "boost_db": db(summing(1e9, 0, 63, -63)) - db(summing(1e6, 0, 63, -63)),
+        "gain1_db": db(section(1e6, p, code)),
+        "loss1_db": db(section(1e6, p, code)) - db(section(1e9, p, code)),
+        "gain2_db": db(section(1e6, p, code)),
+        "loss2_db": db(section(1e6, p, code)) - db(section(1e9, p, code)),
+        "buf_gain_db": db(buffer(1e6)),
+        "buf_boost_db": db(buffer(1e9)) - db(buffer(1e6)),
+        "bw_ghz": bw,
+        "main_gain_full": 2 * gm * 63 * 1e3,
+        "pad_to_sum_1g_db": db(main(1e9)),
+        "r": p["gsec"],
+        "sum_cm_min_v": min(0.85, 0.85 + 2 * p["kcm"]),
+        "sum_cm_max_v": max(0.85, 0.85 + 2 * p["kcm"]),
+        "p1db_pre_full_mv": p1db_mv(p["v0m"]),
+        "p1db_pre_quarter_mv": p1db_mv(0.9 * p["v0m"]),
+        "p1db_main_full_mv": p1db_mv(p["v00"]),
+        "p1db_main_quarter_mv": p1db_mv(0.9 * p["v00"]),
+        "p1db_post_full_mv": p1db_mv(p["v0p"]),
+        "p1db_post_quarter_mv": p1db_mv(0.9 * p["v0p"]),
+    }
+
+
+TOLERANCE = {"_ps": 0.5, "_mv": 2.0, "_db": 0.05, "_v": 2e-4, "_ma": 1e-3, "_ghz": 0.01}
+
+
+def tolerance(name, value):
+    for suffix, tol in TOLERANCE.items():
+        if name.endswith(suffix):
+            return tol
+    return max(1e-3, 2e-3 * abs(value))
+
+
+# ffe bench
+
+@pytest.mark.parametrize("changes", [{}, {"cbase": 120e-15, "kcm": -0.004, "gsec": 1.1}])
+def test_ffe_bench_known_answers(tmp_path, changes):
+    params = dict(BASE, **changes)
+    figures, log = run(tmp_path, "ffe.sp", FAKES, params)
+    for name, value in expected_ffe(params).items():
+        assert figure(figures, name) == pytest.approx(value, abs=tolerance(name, value)), name
+
+
+def test_ffe_bench_picks_code_in_both_orders(tmp_path):
+    light = expected_ffe(BASE)["spacing_code"]
+    heavy = expected_ffe(dict(BASE, cbase=120e-15))["spacing_code"]
+    assert light > heavy
+    figures, _ = run(tmp_path, "ffe.sp", FAKES, dict(BASE, cbase=120e-15))
+    assert figure(figures, "spacing_code") == heavy
+
+
+def test_ffe_bench_without_taps_fails(tmp_path):
+    cells = [cell for cell in FAKES if cell != "ffe_taps"]
+    figures, log = run(tmp_path, "ffe.sp", cells, BASE)
+    assert "boost_db" not in figures
+    assert re.search(r"could not find|can't find|unknown subckt|error", log, re.I), log[-2000:]
+
+
+# ffe_taps bench
+
+def test_taps_bench_known_answers(tmp_path):
+    figures, _ = run(tmp_path, "ffe_taps.sp", ["bias", "ffe_taps"], BASE)
+    gain = 2 * BASE["gu"] * 63 * 1e3
+    assert figure(figures, "current_ma") == pytest.approx(1.5, rel=1e-3)
+    assert figure(figures, "monotonic") == 1
+    assert figure(figures, "step_min_lsb") == pytest.approx(1.0, abs=1e-3)
+    assert figure(figures, "step_max_lsb") == pytest.approx(1.0, abs=1e-3)
+    for tap in ("pre", "main", "post"):
+        assert figure(figures, f"{tap}_gain_full") == pytest.approx(gain, rel=1e-3)
+        assert figure(figures, f"{tap}_gain_full_neg") == pytest.approx(-gain, rel=1e-3)
+    assert figure(figures, "post_over_main") == pytest.approx(1.0, abs=1e-3)
+    assert figure(figures, "sum_cm_min_v") == pytest.approx(0.85 - BASE["kcm"], abs=2e-4)
+    assert figure(figures, "sum_cm_max_v") == pytest.approx(0.85 + BASE["kcm"], abs=2e-4)
+    assert figure(figures, "bw_ghz") == pytest.approx(1 / (2 * math.pi * 1e3 * 100e-15) / 1e9,
+                                                      abs=0.01)
+    assert figure(figures, "tap_cin_ff") == pytest.approx(30.0, abs=0.1)
+    x = p1db_mv(BASE["v00"]) / (2e3 * BASE["v00"])
+    swing = 2e3 * gain * BASE["v00"] * math.tanh(x)
+    assert figure(figures, "sum_p1db_out_mvpp") == pytest.approx(swing, abs=3)
+    for tap, v0 in (("pre", "v0m"), ("main", "v00"), ("post", "v0p")):
+        assert figure(figures, f"p1db_{tap}_code8_mv") == pytest.approx(p1db_mv(0.9 * BASE[v0]), abs=2)
+        assert figure(figures, f"p1db_{tap}_code16_mv") == pytest.approx(p1db_mv(0.9 * BASE[v0]), abs=2)
+        assert figure(figures, f"p1db_{tap}_code63_mv") == pytest.approx(p1db_mv(BASE[v0]), abs=2)
+
+
+def test_taps_bench_flags_a_short_msb(tmp_path):
+    # Bit 5 worth 30 units makes code 32 weigh less than code 31.
+    figures, _ = run(tmp_path, "ffe_taps.sp", ["bias", "ffe_taps"], dict(BASE, bit5=30))
+    assert figure(figures, "monotonic") == 0
+    assert figure(figures, "step_min_lsb") < 0

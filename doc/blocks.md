@@ -50,3 +50,13 @@ The even phase samples on the rising edge of `clk` and the odd phase on the risi
 Within a word, `dout0` is the earliest bit. Even decisions go to even indices, so bits alternate even, odd, even, and so on. `eout0` is an even error sample and `eout1` an odd one.
 
 `rst` is the demux divider's synchronous reset, active high, sampled on `clk`. The bench releases it; it is not held in any register of the logic, because stopping the divider stops `clk_word`.
+
+## Levels
+
+A level wires leaf cells together and holds no devices of its own other than estimated wire loads (`cw*`). Port order is exactly as listed.
+
+| Level | Ports |
+|---|---|
+| `ffe` | `in_p in_n sum_p sum_n cal sp0 sp1 sp2 sp3 cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg vcm nbias pbias vdd vss` |
+
+In `ffe` the buffer takes the pads (`in_p`, `in_n`), the two `ffe_delay` sections follow it in series on one spacing code, and the pre, main and post taps take the buffer output, the first section's output and the second section's output.
