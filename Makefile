@@ -2,7 +2,6 @@
 PYTHON ?= python3
 CORNER ?= typical
 CORNERS = typical slow fast
-SPACING ?= 8
 
 .PHONY: lane test check signoff codes channel plots reset-check ffe-offset noise clean
 
@@ -20,10 +19,20 @@ signoff:
 	done; exit $$status
 
 codes:
-	$(PYTHON) -m mekar.codes $(CORNERS) --spacing $(SPACING)
+	for corner in $(CORNERS); do $(PYTHON) -m mekar.codes $$corner --out build/codes/$$corner.json & done; wait
+	$(PYTHON) -m mekar.codes --merge $(foreach corner,$(CORNERS),build/codes/$(corner).json)
 
 channel:
 	$(PYTHON) -m mekar.channel
+
+# DR4: the divider reset released three clock periods later must give the same bits in the same order
+reset-check:
+	$(PYTHON) -m mekar.lane --corner typical --folder build/reset/first
+	$(PYTHON) -m mekar.lane --corner typical --folder build/reset/late --reset-shift 3
+	$(PYTHON) -m mekar.lane_compare build/reset/first build/reset/late | tee doc/runs/reset_check.txt
+
+plots:
+	$(PYTHON) -m mekar.plots build/lane/typical
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ class CodesError(RuntimeError):
     pass
 
 
-def latency(t, v, sequence, start, longest=80):
+def latency(t, v, sequence, start, longest=50):
     """Whole UIs from a bit's start to its largest response, by correlation with the bits sent."""
     symbols = 2.0 * np.asarray(sequence, dtype=float) - 1
     count = len(symbols)
@@ -82,9 +82,22 @@ def choose_weights(responses, weights=range(-63, 1, 3)):
     return best
 
 
-def derive(corner, folder, lsb_mv, spacing, jobs=3):
+def ffe_spacing(context):
+    """The spacing code that the ffe bench trims to 500 ps at this corner."""
+    deck = (ROOT / "benches" / "ffe.sp").read_text()
+    title, _, body = deck.partition("\n")
+    log = spice.run("\n".join([title, *context["prelude"][:2], body]), context["folder"], name="ffe")
+    found = spice.figures(log)
+    if "spacing_code" not in found:
+        raise CodesError("the ffe bench printed no spacing_code")
+    return int(found["spacing_code"])
+
+
+def derive(corner, folder, lsb_mv, spacing=None, jobs=3):
     context = lane.context_for(corner, folder, 0)
-    count = 160
+    if spacing is None:
+        spacing = ffe_spacing(context)
+    count = 140
     sequence = prbs.prbs7(count)
     stop = lane.DATA_START + count * UI
     start = lane.DATA_START
@@ -131,20 +144,38 @@ def front_end(context, codes, sequence, stop, name):
     return waves["time"], waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
 
 
+GENERATOR = "written by python3 -m mekar.codes (make codes); do not edit"
+
+
+def merge(paths, out):
+    table = {"_generator": GENERATOR}
+    for path in paths:
+        found = json.loads(pathlib.Path(path).read_text())
+        table.update({key: value for key, value in found.items() if not key.startswith("_")})
+    pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(out).write_text(json.dumps(table, indent=2, sort_keys=True) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corners", nargs="+")
+    parser.add_argument("corners", nargs="*")
     parser.add_argument("--lsb-mv", type=float, default=2.0)
-    parser.add_argument("--spacing", type=int, required=True)
+    parser.add_argument("--spacing", type=int, help="spacing code; by default the ffe bench's trim at each corner")
     parser.add_argument("--out", default=str(lane.CODES))
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
+    parser.add_argument("--merge", nargs="+", metavar="JSON", help="join per-corner files into --out")
     args = parser.parse_args(argv)
-    path = pathlib.Path(args.out)
-    table = json.loads(path.read_text()) if path.is_file() else {}
+    if args.merge:
+        merge(args.merge, args.out)
+        return 0
+    if not args.corners:
+        parser.error("name at least one corner")
+    table = {"_generator": GENERATOR}
     for corner in args.corners:
         found = derive(corner, ROOT / "build" / "codes" / corner, args.lsb_mv, args.spacing, args.jobs)
         print(corner, found)
         table[corner] = found
+    path = pathlib.Path(args.out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(table, indent=2, sort_keys=True) + "\n")
     return 0

@@ -305,7 +305,17 @@ def decode_words(waves, vdd, after):
     return stream, edges
 
 
-def run(context, codes, reset_time=None, words=None):
+def sent_index(offset, edge, centre, period=127, pipeline=12):
+    """Index in the sent sequence of dout0 of the word captured at edge.
+
+    The alignment gives it modulo the PRBS period; the capture time, less a
+    demux pipeline of about twelve bits, picks the period.
+    """
+    estimate = (edge - DATA_START - centre) / UI - pipeline
+    return offset + period * int(round((estimate - offset) / period))
+
+
+def run(context, codes, reset_shift=0, words=None):
     corner = context["corner"]
     vdd = context["vdd"]
     latencies = clock_latency(context)
@@ -314,8 +324,7 @@ def run(context, codes, reset_time=None, words=None):
     # even clock edge lands on the centre of a data bit, less the clock-to-sample latency
     target = DATA_START + centre - latency
     clock_delay = target % CLOCK_PERIOD
-    if reset_time is None:
-        reset_time = 8e-9 + clock_delay + CLOCK_PERIOD / 2
+    reset_time = 8e-9 + clock_delay + CLOCK_PERIOD / 2 + reset_shift * CLOCK_PERIOD
     words = words or context["words"]
     settle = DATA_START + centre + 8 * UI
     stop = settle + (words + 3) * WORD_PERIOD
@@ -329,6 +338,7 @@ def run(context, codes, reset_time=None, words=None):
     # bits out, aligned against the sequence sent
     stream, edges = decode_words(waves, vdd, settle + 2 * WORD_PERIOD)
     count = prbs.align_and_count(stream, prbs.prbs7(127), min_bits=127)
+    first_bit = sent_index(count.offset, edges[0], centre)
 
     # summing node at the sampling instants
     samples_at = np.arange(target + latency, stop - UI, UI)
@@ -353,8 +363,9 @@ def run(context, codes, reset_time=None, words=None):
         "errors": count.errors, "bits": count.bits, "inner_eye_mv": eye * 1e3, "energy_pj_per_bit": energy,
         "sum_offset_mv": offset_mv, "clock_latency_ps": latency * 1e12,
         "clock_latency_odd_ps": latencies["odd"] * 1e12, "clock_delay_ps": clock_delay * 1e12,
-        "reset_ns": reset_time * 1e9, "word_offset": count.offset,
-    }
+        "reset_ns": reset_time * 1e9, "dout0_even": int(first_bit % 2 == 0),
+    }, {"corner": corner, "first_sample_s": float(samples_at[keep][0]), "stop_s": stop,
+        "h1_mv": h1_volts * 1e3, "stream": stream}
 
 
 def context_for(corner, folder, words):
@@ -382,14 +393,17 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--words", type=int, default=18)
-    parser.add_argument("--reset-ns", type=float, help="release the divider reset at this time")
+    parser.add_argument("--reset-shift", type=int, default=0,
+                        help="release the divider reset this many clock periods later than usual")
     parser.add_argument("--codes", default=str(CODES), help="codes file written by mekar.codes")
     args = parser.parse_args(argv)
     folder = args.folder or ROOT / "build" / "lane" / args.corner
     context = context_for(args.corner, folder, args.words)
     codes = load_codes(args.corner, args.codes)
-    reset = args.reset_ns * 1e-9 if args.reset_ns else None
-    result = run(context, codes, reset_time=reset)
+    result, extra = run(context, codes, reset_shift=args.reset_shift)
+    record = {key: float(value) for key, value in result.items()}
+    record.update(extra)
+    (pathlib.Path(folder) / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
     for key, value in result.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0

@@ -201,3 +201,29 @@ def test_step_pulses_rise_at_the_offset_and_fall_before_the_next_cycle():
 def test_step_pulses_reject_an_offset_past_the_cycle():
     with pytest.raises(lane.LaneError):
         lane.step_pulses([800e-12] * len(lane.LATENCY_CYCLES), 0.0, 1)
+
+
+def test_sent_index_picks_the_period_from_the_capture_time():
+    centre = 14e-9
+    edge = lane.DATA_START + centre + (150 + 12) * lane.UI
+    assert lane.sent_index(23, edge, centre) == 150
+    assert lane.sent_index(23, edge - 127 * lane.UI, centre) == 23
+    assert lane.sent_index(24, edge, centre) == 151
+
+
+def write_run(folder, errors=0, even=1, bits=152):
+    folder.mkdir()
+    (folder / "figures.json").write_text(json.dumps(
+        {"reset_ns": 8.7, "errors": errors, "bits": bits, "dout0_even": even}))
+    return str(folder)
+
+
+def test_lane_compare_needs_both_runs_clean_and_in_order(tmp_path, capsys):
+    from mekar import lane_compare
+    first = write_run(tmp_path / "a")
+    assert lane_compare.main([first, write_run(tmp_path / "b")]) == 0
+    assert "same_bits = 1" in capsys.readouterr().out
+    assert lane_compare.main([first, write_run(tmp_path / "c", even=0)]) == 1
+    assert lane_compare.main([write_run(tmp_path / "d", errors=2), first]) == 1
+    assert lane_compare.main([first, write_run(tmp_path / "e", bits=100)]) == 1
+    assert lane_compare.main([first, str(tmp_path / "missing")]) == 1
