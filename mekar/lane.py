@@ -146,8 +146,12 @@ def clock_sources(delay):
 
 
 def nodeset(prefix):
-    """A start for the bias loop, whose operating point gmin stepping can miss."""
-    return [f".nodeset v({prefix}nbias)=0.72 v({prefix}pbias)=0.55"]
+    """A start for the bias loop, whose operating point gmin stepping can miss.
+
+    The trim capacitors' switch nodes float at DC while their switch is off,
+    so every node also gets 1 Tohm to ground for the operating point's sake.
+    """
+    return [f".nodeset v({prefix}nbias)=0.72 v({prefix}pbias)=0.55", ".option rshunt=1e12"]
 
 
 # clock to sampling latency
