@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CORNERS = typical slow fast
 
-.PHONY: lane test check signoff codes channel plots reset-check ffe-offset noise clean
+.PHONY: lane test check signoff codes channel plots reset-check design-benches ffe-offset noise cal-feedthrough clean
 
 lane:
 	$(PYTHON) -m mekar.lane --corner $(CORNER)
@@ -30,6 +30,25 @@ reset-check:
 	$(PYTHON) -m mekar.lane --corner typical --folder build/reset/first
 	$(PYTHON) -m mekar.lane --corner typical --folder build/reset/late --reset-shift 3
 	$(PYTHON) -m mekar.lane_compare build/reset/first build/reset/late | tee doc/runs/reset_check.txt
+
+# block benches that no locked row runs, at every corner; their figures are recorded in doc/runs
+design-benches:
+	@for bench in clk_buf backend delay bias; do for corner in $(CORNERS); do \
+	  signoff sim signoff/mekar.toml $$bench --corner $$corner || exit 1; \
+	done; done | tee doc/runs/design_benches.txt
+
+# DR2: FFE output offset with the calibration switch closed, 20 fixed seeds
+ffe-offset:
+	signoff sim signoff/mekar.toml ffe_offset --corner typical --samples 20 | tee doc/runs/ffe_offset.txt
+
+# DR7 and the calibration feedthrough, at every corner
+noise:
+	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml noise --corner $$corner || exit 1; done \
+	  | tee doc/runs/noise.txt
+
+cal-feedthrough:
+	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml cal_feedthrough --corner $$corner || exit 1; done \
+	  | tee doc/runs/cal_feedthrough.txt
 
 plots:
 	$(PYTHON) -m mekar.plots build/lane/typical

@@ -136,7 +136,8 @@ def clock_sources(delay):
     # open-circuit legs, so CLOCK_SWING lands differentially on the 100 ohm termination
     low, high = 0.85 - CLOCK_SWING / 2, 0.85 + CLOCK_SWING / 2
     width = CLOCK_PERIOD / 2 - CLOCK_RAMP
-    start = delay - CLOCK_RAMP / 2
+    # the first ramp starts at or after zero, so the operating point sees a settled clock
+    start = (delay - CLOCK_RAMP / 2) % CLOCK_PERIOD
     return [
         f"vckp ckp_src 0 PULSE({low} {high} {start:.6e} {CLOCK_RAMP} {CLOCK_RAMP} {width:.6e} {CLOCK_PERIOD})",
         f"vckn ckn_src 0 PULSE({high} {low} {start:.6e} {CLOCK_RAMP} {CLOCK_RAMP} {width:.6e} {CLOCK_PERIOD})",
@@ -145,13 +146,16 @@ def clock_sources(delay):
     ]
 
 
-def nodeset(prefix):
-    """A start for the bias loop, whose operating point gmin stepping can miss.
+def op_hints(latches, vdd):
+    """Aids for the operating point of a deck full of latches.
 
-    The trim capacitors' switch nodes float at DC while their switch is off,
-    so every node also gets 1 Tohm to ground for the operating point's sake.
+    At time zero half of the slicers evaluate a zero input, so their latches
+    sit at a metastable point unless a nodeset picks a state; the trim
+    capacitors' switch nodes float at DC, so every node also gets 1 Tohm to
+    ground.
     """
-    return [f".nodeset v({prefix}nbias)=0.72 v({prefix}pbias)=0.55", ".option rshunt=1e12"]
+    states = " ".join(f"v({prefix}q_{name})=0 v({prefix}qb_{name})={vdd}" for prefix, name in latches)
+    return [f".nodeset {states}", ".option rshunt=1e12"]
 
 
 # clock to sampling latency
@@ -196,7 +200,9 @@ def latency_deck(context, offsets):
                       f"rp_{name} p_{name}_src p_{name} 200", f"rn_{name} n_{name}_src n_{name} 200",
                       f"x{name} p_{name} n_{name} {PHASE_CLOCKS[phase]} q_{name} qb_{name} {zero_bits} "
                       "nbias vdd 0 slicer"]
-    lines += ["xsel q_even0 q_even1 q_odd0 q_odd1 clk clkb de do vdd 0 dfe_select", *nodeset("")]
+    latches = [("", f"{phase}{index}") for phase in offsets for index in range(len(offsets[phase]))]
+    lines += ["xsel q_even0 q_even1 q_odd0 q_odd1 clk clkb de do vdd 0 dfe_select",
+              *op_hints(latches, context["vdd"])]
     stop = (max(LATENCY_CYCLES) + 1.6) * CLOCK_PERIOD
     lines += [".control", f"tran 2p {stop:.6e} 0 20p"]
     for phase, delay in (("even", 0.0), ("odd", CLOCK_PERIOD / 2)):
@@ -261,7 +267,7 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
              f"vrst rst_src 0 PWL(0 {{vdd}} {reset_time:.6e} {{vdd}} {reset_time + 50e-12:.6e} 0)",
              "rrst rst_src rst 100",
              *slice_instance(nets + [("rst", 0), ("cal", 0)]),
-             *nodeset("xslice."), ".control",
+             *op_hints([("xslice.", name) for name in SLICERS], context["vdd"]), ".control",
              f"tran 5p {stop:.6e} 0 25p",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.txt v(xslice.sum_p) v(xslice.sum_n) v(clk_word) "

@@ -227,3 +227,17 @@ def test_lane_compare_needs_both_runs_clean_and_in_order(tmp_path, capsys):
     assert lane_compare.main([write_run(tmp_path / "d", errors=2), first]) == 1
     assert lane_compare.main([first, write_run(tmp_path / "e", bits=100)]) == 1
     assert lane_compare.main([first, str(tmp_path / "missing")]) == 1
+
+
+def test_op_hints_pick_a_latch_state_and_add_shunts():
+    lines = lane.op_hints([("xslice.", "ehp"), ("", "odd1")], 1.14)
+    assert "v(xslice.q_ehp)=0" in lines[0] and "v(xslice.qb_ehp)=1.14" in lines[0]
+    assert "v(q_odd1)=0" in lines[0]
+    assert lines[1] == ".option rshunt=1e12"
+
+
+def test_clock_starts_settled_at_time_zero():
+    for delay in (0.0, 10e-12, 975e-12):
+        start = float(lane.clock_sources(delay)[0].split()[5])
+        assert 0 <= start < lane.CLOCK_PERIOD
+        assert (start + lane.CLOCK_RAMP / 2 - delay) % lane.CLOCK_PERIOD == pytest.approx(0, abs=1e-15)
