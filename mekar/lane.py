@@ -161,7 +161,8 @@ def op_hints(latches, vdd):
 # clock to sampling latency
 
 LATENCY_LEVEL = 0.02
-LATENCY_CYCLES = range(2, 8)
+# The first cycles are left out: at the slow corner the clock buffer's bias is still settling.
+LATENCY_CYCLES = range(4, 10)
 PHASE_CLOCKS = {"even": "clk", "odd": "clkb"}
 
 
