@@ -34,12 +34,12 @@ First review
      - Two free-running dividers power up in one of four relative states, and three of them misorder the odd nibble.
      - serious
      - One divide-by-4 on ``clk`` with a synchronous reset serves both phases; the odd load is retimed onto ``clkb``.
-     - ``backend`` bench checks the bit order with the reset released at two times; ``make reset-check`` runs the lane with the reset released at a second time and compares the bits out.
+     - ``backend`` bench checks the bit order with the reset released at two times (``make design-benches``); ``make reset-check`` runs the lane with the reset released three clock periods later, checks zero errors and that ``dout0`` still carries an even-phase bit, and records the result in ``doc/runs/reset_check.txt``.
    * - DR5
      - The bench's clock phase ignored clock insertion and slicer aperture delay, so the transistors sampled 60 ps or more off centre.
      - serious
      - The lane measures the delay from the clock input to the slicer's sampling instant at its own corner and moves the clock by it.
-     - ``clk_buf`` bench prints insertion delay, duty cycle and skew at every corner; the lane prints ``clock_latency_ps``.
+     - ``make design-benches`` prints the ``clk_buf`` bench's insertion delay, duty cycle and skew at every corner (``doc/runs/design_benches.txt``); the lane prints ``clock_latency_ps`` for each phase at its corner.
    * - DR6
      - The AC-coupling capacitors charge to the first bit's level and put a slowly decaying offset at the summing node.
      - serious
@@ -82,12 +82,12 @@ Second reading of the plan
      - No timing was agreed between the demux outputs and the logic's capture edge.
      - serious
      - ``dout`` and ``eout`` change on the falling edge of ``clk_word``, half a word period from the capture edge.
-     - ``backend`` bench prints the output delay after the falling edge at every corner. Constraining the flow's inputs with those figures is release two (pending).
+     - ``backend`` bench prints the output delay after the falling edge at every corner (34 to 137 ps over the three corners, ``doc/runs/design_benches.txt``). Constraining the flow's inputs with those figures is release two (pending).
    * - R4
      - LMS steps the error threshold by 2 h1, but the DAC's settling and the demux latency were not budgeted.
      - serious
-     - The DAC's settling after a 60 mV step is measured at every corner; the logic discards samples for that time after each threshold change.
-     - ``slicer_timing`` deck prints the settling time. The model and logic parts are release two (pending).
+     - The logic must discard error samples for the DAC's settling time after each threshold change, and the model must carry that time and the demux latency.
+     - Still open. No bench prints the DAC's settling yet; a scratch run of the R-2R ladder at typical took about 54 ns to settle to 1 LSB after a full-range step, about 14 words. The bench, the model and the logic's wait are on the pending list.
    * - R5
      - Only a block bench could find the tap-spacing code, so a slow or fast part would stay at its reset code.
      - serious
