@@ -36,16 +36,16 @@ def main(argv=None):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=80)
     for trace in traces:
-        axes.plot(grid * 1e12, trace, color="tab:blue", linewidth=0.4, alpha=0.35)
+        axes.plot(grid * 1e12, trace, color="tab:blue", linewidth=0.5, antialiased=False)
     h1 = figures["h1_mv"]
     for level in (h1, -h1):
         axes.axhline(level, color="tab:red", linewidth=0.8, linestyle="--")
     axes.axvline(0, color="black", linewidth=0.8)
     axes.set_xlabel("time from sampling instant (ps)")
     axes.set_ylabel("summing node, differential (mV)")
-    axes.set_title(f"{figures['corner']}: {figures['bits']} bits, {figures['errors']} errors, "
+    axes.set_title(f"{figures['corner']}: {int(figures['bits'])} bits, {int(figures['errors'])} errors, "
                    f"inner eye {figures['inner_eye_mv']:.0f} mV (schematic)", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -15,18 +15,22 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), run by the command named beside it at the corner given. The lane compares the bits at the demux outputs with the PRBS7 that was sent; a short run proves no low error rate.
+Every figure below comes from the schematic (no layout is drawn yet), made by the run named beside it. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. The model rows (timing margin, agreement) wait for the model of release two.
+
+![Summing-node eye at typical](doc/img/eye_typical.png)
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors through the 16 dB channel, typical | RESULT_ERRORS errors in RESULT_BITS bits | 0 in at least 127 | `make lane` (schematic) |
-| Inner eye at the slicer inputs after h1, typical | RESULT_EYE mV | 50 mV at slow | `make lane` (schematic) |
-| Energy per bit, clock buffer included, typical | RESULT_ENERGY pJ/bit | 40 pJ/bit | `make lane` (schematic) |
-| Summing node before data | RESULT_OFFSET mV | 5 mV | `make lane` (schematic) |
-| FFE boost at 1 GHz, largest weight code | 26.7 / 17.3 / 30.3 dB (typical / slow / fast) | 9 dB | `ffe` bench (schematic) |
-| Tap spacing after trim | 494.9 / 496.7 / 499.8 ps | 460 to 540 ps | `ffe` bench (schematic) |
-| Differential input return loss to 1 GHz | 24.4 / 22.2 / 23.3 dB | 10 dB | `rx_input` bench (schematic) |
-| Clock insertion delay, duty cycle | 180 / 255 / 127 ps, 49.8 to 50.1 % | duty 50 +-2.5 % | `clk_buf` bench (schematic) |
+| PRBS7 errors through the 16 dB channel | 0 in 152 bits at each of typical, slow and fast | 0 in at least 127 | `lane` bench in `signoff run` (schematic) |
+| Inner eye at the slicer inputs after h1 | 151 / 131 / 152 mV (typical / slow / fast) | 50 mV at slow | `lane` bench in `signoff run` (schematic) |
+| Energy per bit, clock buffer included | 9.27 / 8.24 / 10.46 pJ/bit | 40 pJ/bit at typical | `lane` bench in `signoff run` (schematic) |
+| Summing node before data arrives | 0.10 / 0.16 / 0.05 mV | 5 mV | `lane` bench in `signoff run` (schematic) |
+| Clock input to slicer sampling instant, even / odd phase | 175 / 181 ps at typical, 257 / 269 ps at slow, 119 / 119 ps at fast | | `lane` bench in `signoff run` (schematic) |
+| Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, from a trim range of at least 246 mV | 10 mV, range 40 mV | `slicer` bench in `signoff run` (schematic) |
+| FFE boost at 1 GHz, largest weight code | 26.7 / 17.3 / 30.3 dB (typical / slow / fast) | 9 dB | `ffe` bench in `signoff sim` (schematic) |
+| Tap spacing after trim | 494.9 / 496.7 / 499.8 ps | 460 to 540 ps | `ffe` bench in `signoff sim` (schematic) |
+| Differential input return loss to 1 GHz | 24.4 / 22.2 / 23.3 dB | 10 dB | `rx_input` bench in `signoff sim` (schematic) |
+| Clock buffer insertion delay, duty cycle | 180 / 255 / 127 ps, 49.8 to 50.1 % | duty 50 +-2.5 % | `make design-benches` (schematic) |
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, with its reason. `make test` prints it at the end.
 
@@ -45,6 +49,18 @@ make test
 ```
 
 Both need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, matplotlib and pytest (`.ci/run` installs them), and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
+
+Other targets, whose output is recorded under `doc/runs/` where it backs a figure:
+
+| Target | What it runs |
+|---|---|
+| `make check` | the unit tests alone |
+| `make codes` | the code derivation at every corner, into `lane/codes.json` |
+| `make design-benches` | the `clk_buf`, `backend`, `delay` and `bias` benches at every corner |
+| `make reset-check` | the lane twice, the divider reset released three clock periods later the second time |
+| `make ffe-offset` | the FFE's output offset with the calibration switch closed, 20 mismatch seeds |
+| `make noise`, `make cal-feedthrough` | the front end's `.noise` and the residual at the summing node during calibration while the far end transmits |
+| `make channel` | regenerates the channel models and their loss plot |
 
 ## How the lane is run
 
