@@ -24,7 +24,7 @@ First review
      - Calibrating at zero weights misses the offsets of the buffer, delay cells and tap pairs, about 21 mV sigma at the trained summing node.
      - serious
      - Calibration switch in ``ffe_buf``; calibrate at the start weights and again at the trained weights, then a short LMS pass.
-     - ``make ffe-offset`` prints the FFE's output offset over 20 fixed seeds with the switch closed. The recalibration sequence belongs to the logic (release two, pending).
+     - ``make ffe-offset`` prints the FFE's output offset over 20 fixed seeds with the switch closed: -38 to +33 mV (sigma 17.7 mV) at the start weights and -39 to +30 mV (sigma 18.5 mV) at main +63, post -21, pre -6 (``doc/runs/ffe_offset.txt``), well inside the slicer's trim range of at least 246 mV. The recalibration sequence belongs to the logic (release two, pending).
    * - DR3
      - A data slicer reaches the logic only through the selection latch, so a trim search on one slicer is masked by its untrimmed partner.
      - serious
