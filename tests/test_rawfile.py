@@ -114,12 +114,12 @@ def test_two_plots_in_one_file(runs):
 
 
 def test_hand_written_cases():
-    tran = read_raw(CASES / "tiny_tran.raw")
+    tran = read_raw(CASES / "tiny_tran_raw.txt")
     assert list(tran.keys()) == ["time", "v(out)", "i(v1)"]
     assert tran["v(out)"] == pytest.approx([0.0, 1 - np.exp(-1), 1 - np.exp(-2)], abs=1e-15)
     assert tran.scale == pytest.approx([0.0, 1e-6, 2e-6])
 
-    ac = read_raw(CASES / "tiny_ac.raw")
+    ac = read_raw(CASES / "tiny_ac_raw.txt")
     assert ac.scale == pytest.approx([F_CORNER, 10 * F_CORNER])
     assert ac["v(out)"] == pytest.approx(1 / (1 + 1j * ac.scale / F_CORNER), abs=1e-15)
     with pytest.raises(KeyError, match="no vector"):
@@ -155,7 +155,7 @@ def test_truncated_ascii_fails(runs, tmp_path):
     ("-1.000000000000000e-03", "nan", "NaN"),
 ])
 def test_garbled_ascii_fails(tmp_path, old, new, message):
-    text = (CASES / "tiny_tran.raw").read_text()
+    text = (CASES / "tiny_tran_raw.txt").read_text()
     assert old in text
     (tmp_path / "bad.raw").write_text(text.replace(old, new, 1))
     with pytest.raises(RawFileError, match=message):
@@ -163,7 +163,7 @@ def test_garbled_ascii_fails(tmp_path, old, new, message):
 
 
 def test_garbled_complex_value_fails(tmp_path):
-    text = (CASES / "tiny_ac.raw").read_text()
+    text = (CASES / "tiny_ac_raw.txt").read_text()
     (tmp_path / "bad.raw").write_text(text.replace("5.000000000000000e-01,-5", "5.000000000000000e-01;-5", 1))
     with pytest.raises(RawFileError, match="garbled complex value"):
         read_raw(tmp_path / "bad.raw")
