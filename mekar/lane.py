@@ -339,10 +339,8 @@ def run(context, codes, reset_shift=0, words=None):
     words = words or context["words"]
     settle = DATA_START + centre + 8 * UI
     stop = settle + (words + 3) * WORD_PERIOD
-    count = int(np.ceil((stop - DATA_START) / UI)) + 4
-    sequence = prbs.prbs7(count)
-    log = spice.run(lane_deck(context, codes, sequence, clock_delay, reset_time, stop), context["folder"],
-                    name="lane")
+    sequence = prbs.prbs7(int(np.ceil((stop - DATA_START) / UI)) + 4)
+    spice.run(lane_deck(context, codes, sequence, clock_delay, reset_time, stop), context["folder"], name="lane")
     waves = read_columns(context["folder"] / "lane.txt")
     t = waves["time"]
 
