@@ -49,7 +49,7 @@ First review
      - Fourteen light delay cells put 1.5 to 2.9 mV rms at the summing node, beyond what the model assumes.
      - serious
      - Few cells with low load resistance, possible because the buffer's DC gain of 0.5 halves the low-frequency swing.
-     - ``make noise`` runs a ``.noise`` of the front end and of the slicer referred to the summing node.
+     - ``make noise`` runs a ``.noise`` of the front end referred to the summing node at every corner. It has not yet been run to completion and recorded, and the slicer's own noise has no bench yet (pending).
    * - DR8
      - A tail-current weight shrinks the pair's linear range, so a half-weight post tap saturates near 90 mV.
      - serious
@@ -77,7 +77,7 @@ Second reading of the plan
      - A calibration short across terminated pads leaves a residual signal while the far end transmits, which can bias the trim by 20 mV.
      - serious
      - Series switches between the pads and the buffer open during calibration, while shunt switches hold the buffer's gates at ``vcm``.
-     - ``make cal-feedthrough`` drives the transmitter through the channel with the switches set for calibration and prints the residual at the summing node.
+     - ``make cal-feedthrough`` drives the transmitter through the channel with the switches set for calibration and prints the residual at the summing node. It has not yet been run to completion and recorded; a small-signal check of the buffer alone gave -103 to -106 dB of pad-to-output feedthrough at 1 GHz with ``cal`` high.
    * - R3
      - No timing was agreed between the demux outputs and the logic's capture edge.
      - serious
