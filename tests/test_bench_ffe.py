@@ -12,9 +12,10 @@ from pathlib import Path
 
 import pytest
 
+from benchlog import figure, figures_from
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ffe"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
 
 FAKES = {
     "bias": "fake_bias.sp",
@@ -48,18 +49,7 @@ def run(tmp_path, bench, cells, params):
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return figures, log
-
-
-def figure(figures, name):
-    assert name in figures, f"the bench printed no figure {name}"
-    return figures[name]
+    return figures_from(log), log
 
 
 # closed forms of the fakes

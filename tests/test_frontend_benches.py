@@ -13,9 +13,10 @@ from pathlib import Path
 
 import pytest
 
+from benchlog import figure, figures_from
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "frontend"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
 
 
 def kit_header():
@@ -54,18 +55,7 @@ def run_deck(tmp_path, deck_text, cells, params, models=False):
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, env=env,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return figures, log
-
-
-def figure(figures, name):
-    assert name in figures, f"the bench printed no figure {name}"
-    return figures[name]
+    return figures_from(log), log
 
 
 # ffe_delay bench on linear fakes
