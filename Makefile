@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CORNERS = typical slow fast
 
-.PHONY: lane test check signoff codes channel plots reset-check design-benches ffe-offset noise cal-feedthrough clean
+.PHONY: lane test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough clean
 
 lane:
 	$(PYTHON) -m mekar.lane --corner $(CORNER)
@@ -18,17 +18,14 @@ signoff:
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
-codes:
-	for corner in $(CORNERS); do $(PYTHON) -m mekar.codes $$corner --out build/codes/$$corner.json & done; wait
-	$(PYTHON) -m mekar.codes --merge $(foreach corner,$(CORNERS),build/codes/$(corner).json)
-
 channel:
 	$(PYTHON) -m mekar.channel
 
 # DR4: the divider reset released three clock periods later must give the same bits in the same order
 reset-check:
 	$(PYTHON) -m mekar.lane --corner typical --folder build/reset/first
-	$(PYTHON) -m mekar.lane --corner typical --folder build/reset/late --reset-shift 3
+	$(PYTHON) -m mekar.lane --corner typical --folder build/reset/late --reset-shift 3 \
+	  --trained build/reset/first/trained.json
 	$(PYTHON) -m mekar.lane_compare build/reset/first build/reset/late | tee doc/runs/reset_check.txt
 
 # block benches that no locked row runs, at every corner; their figures are recorded in doc/runs

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from mekar import lane, measure, prbs, rawfile, spice
+from mekar import lane, measure, prbs, rawfile, spice, train
 
 ROOT = spice.ROOT
 CELLS = ["rx_term", "bias", "ffe_buf", "ffe_delay", "ffe_taps", "slicer"]
@@ -186,10 +186,10 @@ def context_for(corner, folder, cells=CELLS):
     }
 
 
-def codes_for(corner, path=lane.CODES):
+def codes_for(corner, path):
     try:
-        return lane.load_codes(corner, path)
-    except lane.LaneError as error:
+        return train.load(path, corner)["codes"]
+    except train.TrainError as error:
         raise FrontEndError(str(error)) from None
 
 
@@ -416,7 +416,7 @@ def main(argv=None):
     parser.add_argument("check", choices=["noise", "feedthrough"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--codes", default=str(lane.CODES))
+    parser.add_argument("--codes", required=True, help="trained.json of a lane or model run at this corner")
     args = parser.parse_args(argv)
     folder = args.folder or ROOT / "build" / "frontend" / args.check / args.corner
     codes = codes_for(args.corner, args.codes)

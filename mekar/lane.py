@@ -10,7 +10,6 @@ import numpy as np
 from mekar import measure, prbs, spice
 
 ROOT = spice.ROOT
-CODES = ROOT / "lane" / "codes.json"
 
 UI = 500e-12
 CLOCK_PERIOD = 2 * UI
@@ -47,25 +46,23 @@ def tap_bits(weight):
     return [(magnitude >> index) & 1 for index in range(6)] + [int(weight < 0)]
 
 
-def thresholds(codes):
-    """Threshold codes of the six slicers from trim, h1 and the data level."""
-    h1, level = codes["h1"], codes["dlev"]
-    trim = codes.get("trim", {})
-    wanted = {"ehp": h1, "ehn": -h1, "ee": level + h1, "ohp": h1, "ohn": -h1, "oe": level + h1}
-    return {name: max(-128, min(127, value + trim.get(name, 0))) for name, value in wanted.items()}
+TAP_KEYS = ("tap_m1", "tap_0", "tap_p1")
 
 
-def load_codes(corner, path=CODES):
-    if not pathlib.Path(path).is_file():
-        raise LaneError(f"no codes file {path}; run 'make codes'")
-    table = json.loads(pathlib.Path(path).read_text())
-    if corner not in table:
-        raise LaneError(f"{path} has no codes for corner {corner!r}; run 'make codes'")
-    found = table[corner]
-    for key in ("tap_m1", "tap_0", "tap_p1", "h1", "dlev", "spacing", "centre_ps", "lsb_mv"):
-        if key not in found:
-            raise LaneError(f"codes for {corner} lack {key!r}")
-    return found
+def check_codes(codes):
+    """The logic's codes at lock: tap weights, spacing, h1, dlev and the six thresholds as sent."""
+    missing = [key for key in TAP_KEYS + ("spacing", "h1", "dlev", "thr") if key not in codes]
+    if missing:
+        raise LaneError(f"codes lack {missing}")
+    for key in TAP_KEYS:
+        tap_bits(int(codes[key]))
+    if not 0 <= int(codes["spacing"]) <= 15:
+        raise LaneError(f"spacing code {codes['spacing']} is outside 0..15")
+    if len(codes["thr"]) != len(SLICERS):
+        raise LaneError(f"{len(codes['thr'])} thresholds for {len(SLICERS)} slicers")
+    for value in codes["thr"]:
+        bits(int(value), 8)
+    return codes
 
 
 # stimulus
@@ -99,15 +96,16 @@ def code_sources(prefix_bits):
 
 
 def code_nets(codes):
+    check_codes(codes)
     nets = []
     taps = [("cm", codes["tap_m1"]), ("c0", codes["tap_0"]), ("cp", codes["tap_p1"])]
     for prefix, weight in taps:
-        values = tap_bits(weight)
+        values = tap_bits(int(weight))
         nets += [(f"{prefix}{index}", values[index]) for index in range(6)]
         nets.append((f"{prefix}_neg", values[6]))
-    nets += [(f"sp{index}", (codes["spacing"] >> index) & 1) for index in range(4)]
-    for name, value in thresholds(codes).items():
-        nets += [(f"t_{name}{index}", bit) for index, bit in enumerate(bits(value, 8))]
+    nets += [(f"sp{index}", (int(codes["spacing"]) >> index) & 1) for index in range(4)]
+    for name, value in zip(SLICERS, codes["thr"]):
+        nets += [(f"t_{name}{index}", bit) for index, bit in enumerate(bits(int(value), 8))]
     return nets
 
 
@@ -326,12 +324,41 @@ def sent_index(offset, edge, centre, period=127, pipeline=12):
     return offset + period * int(round((estimate - offset) / period))
 
 
-def run(context, codes, reset_shift=0, words=None):
+def sample_instants(first, stop, skew):
+    """Sampling instant of every bit from first to stop; odd bits come skew later (the odd clock path)."""
+    instants = np.arange(first, stop, UI)
+    instants[1::2] += skew
+    return instants
+
+
+def lane_cursors(samples, symbols, before=2, after=10):
+    """Cursors of the summing node at the sampling instants by least squares on the symbols sent.
+
+    symbols[k] is +-1 for the bit sampled in samples[k]; cursor j multiplies
+    symbols[k - j], from -before to after, with a constant. Returns the main
+    cursor (j = 0) and h1 (j = 1).
+    """
+    samples = measure.as_array(samples, "samples")
+    symbols = measure.as_array(symbols, "symbols")
+    measure.same_length(("samples", samples), ("symbols", symbols))
+    if not np.all(np.abs(symbols) == 1):
+        raise LaneError("symbols must be +1 or -1")
+    rows = np.arange(after, len(samples) - before)
+    columns = [symbols[rows - j] for j in range(-before, after + 1)] + [np.ones(len(rows))]
+    design = np.stack(columns, axis=1)
+    if design.shape[0] < 3 * design.shape[1]:
+        raise LaneError(f"{len(rows)} samples are too few to fit {design.shape[1]} cursors")
+    solution, *_ = np.linalg.lstsq(design, samples[rows], rcond=None)
+    return {"main": float(solution[before]), "h1": float(solution[before + 1])}
+
+
+def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
+    """The transistor lane on the logic's codes, sampled at the model's instant centre (s after a bit starts)."""
     corner = context["corner"]
     vdd = context["vdd"]
-    latencies = clock_latency(context)
+    latencies = latencies or clock_latency(context)
     latency = latencies["even"]
-    centre = codes["centre_ps"] * 1e-12
+    skew = latencies["odd"] - latencies["even"]
     # even clock edge lands on the centre of a data bit, less the clock-to-sample latency
     target = DATA_START + centre - latency
     clock_delay = target % CLOCK_PERIOD
@@ -349,15 +376,16 @@ def run(context, codes, reset_shift=0, words=None):
     count = prbs.align_and_count(stream, prbs.prbs7(127), min_bits=127)
     first_bit = sent_index(count.offset, edges[0], centre)
 
-    # summing node at the sampling instants
-    samples_at = np.arange(target + latency, stop - UI, UI)
-    index = np.round((samples_at - DATA_START - centre) / UI).astype(int)
+    # summing node at each bit's own phase's instant; bit 0 is an even bit
+    samples_at = sample_instants(DATA_START + centre, stop - UI, skew)
+    index = np.arange(len(samples_at))
     keep = (samples_at > settle) & (index >= 1) & (index < len(sequence))
     differential = waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
     samples = measure.sample_waveform(t, differential, samples_at[keep])
     truth = np.array(sequence)[index[keep]]
-    h1_volts = codes["h1"] * codes["lsb_mv"] * 1e-3
+    h1_volts = int(codes["h1"]) * lsb
     eye = measure.inner_eye(samples, truth, h1_volts)
+    cursors = lane_cursors(samples, 2.0 * truth - 1)
 
     # energy over the compared words
     energy = measure.energy_per_bit(t, waves["i(vdd)"], vdd, edges[0], edges[-1], BIT_RATE)
@@ -373,8 +401,18 @@ def run(context, codes, reset_shift=0, words=None):
         "sum_offset_mv": offset_mv, "clock_latency_ps": latency * 1e12,
         "clock_latency_odd_ps": latencies["odd"] * 1e12, "clock_delay_ps": clock_delay * 1e12,
         "reset_ns": reset_time * 1e9, "dout0_even": int(first_bit % 2 == 0),
+        "lane_main_mv": cursors["main"] * 1e3, "lane_h1_mv": cursors["h1"] * 1e3,
     }, {"corner": corner, "first_sample_s": float(samples_at[keep][0]), "stop_s": stop,
-        "h1_mv": h1_volts * 1e3, "stream": stream}
+        "h1_mv": h1_volts * 1e3, "stream": stream, "skew_s": skew}
+
+
+def percent_error(model, reference, name):
+    """|model - reference| over |reference|, in per cent."""
+    if not np.isfinite(model) or not np.isfinite(reference):
+        raise LaneError(f"{name}: no finite value to compare")
+    if reference == 0:
+        raise LaneError(f"{name}: the transistor figure is zero")
+    return float(100 * abs(model - reference) / abs(reference))
 
 
 def context_for(corner, folder, words):
@@ -404,15 +442,26 @@ def main(argv=None):
     parser.add_argument("--words", type=int, default=18)
     parser.add_argument("--reset-shift", type=int, default=0,
                         help="release the divider reset this many clock periods later than usual")
-    parser.add_argument("--codes", default=str(CODES), help="codes file written by mekar.codes")
+    parser.add_argument("--trained", help="trained.json of an earlier run at this corner, in place of training")
     args = parser.parse_args(argv)
-    folder = args.folder or ROOT / "build" / "lane" / args.corner
+    folder = pathlib.Path(args.folder or ROOT / "build" / "lane" / args.corner)
     context = context_for(args.corner, folder, args.words)
-    codes = load_codes(args.corner, args.codes)
-    result, extra = run(context, codes, reset_shift=args.reset_shift)
+
+    from mekar import train
+    model = train.load(args.trained, args.corner) if args.trained else train.bring_up(context)
+    result, extra = run(context, model["codes"], model["sample_s"], model["lsb_v"],
+                        latencies=model["latencies"], reset_shift=args.reset_shift)
+
+    # model against transistors
+    figures = model["figures"]
+    result["eye_error_pct"] = percent_error(figures["inner_eye_mv"], result["inner_eye_mv"], "inner eye")
+    result["main_error_pct"] = percent_error(figures["main_mv"], result["lane_main_mv"], "main cursor")
+    result["h1_error_pct"] = percent_error(figures["h1_mv"], result["lane_h1_mv"], "h1")
+    result["model_eye_mv"] = figures["inner_eye_mv"]
+
     record = {key: float(value) for key, value in result.items()}
     record.update(extra)
-    (pathlib.Path(folder) / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
+    (folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
     for key, value in result.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0
@@ -421,6 +470,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, spice.SpiceError, ValueError) as error:
+    except (LaneError, spice.SpiceError, ValueError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -145,7 +145,7 @@ def test_arrival_of_the_data():
 # decks
 
 CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "h1": 10, "dlev": 40, "spacing": 8,
-         "centre_ps": 600.0, "lsb_mv": 2.0}
+         "thr": [10, -10, 50, 10, -10, 50]}
 
 
 def context(slicer):
@@ -175,14 +175,22 @@ def test_feedthrough_deck_cal_level():
 
 # codes
 
+def trained_file(path, corner="typical"):
+    path.write_text(json.dumps({"corner": corner, "codes": CODES, "sample_s": 14.3e-9, "lsb_v": 2e-3,
+                                "latencies": {"even": 175e-12, "odd": 181e-12}, "figures": {}}))
+    return path
+
+
 def test_missing_codes_file_or_corner_fails(tmp_path):
-    with pytest.raises(frontend.FrontEndError, match="no codes file"):
+    with pytest.raises(frontend.FrontEndError, match="no trained codes file"):
         frontend.codes_for("typical", tmp_path / "none.json")
-    path = tmp_path / "codes.json"
-    path.write_text(json.dumps({"typical": CODES}))
+    path = trained_file(tmp_path / "trained.json")
     assert frontend.codes_for("typical", path)["tap_p1"] == -21
-    with pytest.raises(frontend.FrontEndError, match="no codes for corner 'slow'"):
+    with pytest.raises(frontend.FrontEndError, match="trained at typical, not slow"):
         frontend.codes_for("slow", path)
+    path.write_text("{ not json")
+    with pytest.raises(frontend.FrontEndError, match="not JSON"):
+        frontend.codes_for("typical", path)
 
 
 def test_command_exits_non_zero_without_codes(tmp_path):
@@ -190,5 +198,5 @@ def test_command_exits_non_zero_without_codes(tmp_path):
                            "--codes", str(tmp_path / "none.json"), "--folder", str(tmp_path)],
                           capture_output=True, text=True, cwd=frontend.ROOT)
     assert done.returncode != 0
-    assert "no codes file" in done.stderr
+    assert "no trained codes file" in done.stderr
     assert "frontend_noise_mv" not in done.stdout

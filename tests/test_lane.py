@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from mekar import codes, lane, prbs
+from mekar import lane, prbs, train
 
 
 # code words
@@ -23,23 +23,44 @@ def test_tap_bits_sign_and_magnitude():
         lane.tap_bits(64)
 
 
-def test_thresholds_follow_h1_and_level():
-    found = lane.thresholds({"h1": 15, "dlev": 40, "trim": {"ehn": -3}})
-    assert found["ehp"] == 15 and found["ohp"] == 15
-    assert found["ehn"] == -18 and found["ohn"] == -15
-    assert found["ee"] == 55
-    assert lane.thresholds({"h1": 100, "dlev": 100})["ee"] == 127
+CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "spacing": 9, "h1": 11, "dlev": 47,
+         "thr": [11, -12, 58, 10, -11, 57]}
 
 
-def test_codes_file_missing_and_incomplete(tmp_path):
-    with pytest.raises(lane.LaneError, match="no codes file"):
-        lane.load_codes("typical", tmp_path / "none.json")
-    path = tmp_path / "codes.json"
-    path.write_text(json.dumps({"typical": {"tap_0": 63}}))
+def test_code_nets_send_the_thresholds_as_given():
+    nets = dict(lane.code_nets(CODES))
+    assert [nets[f"t_ehn{index}"] for index in range(8)] == lane.bits(-12, 8)
+    assert [nets[f"t_oe{index}"] for index in range(8)] == lane.bits(57, 8)
+    assert [nets[f"sp{index}"] for index in range(4)] == [1, 0, 0, 1]
+    assert nets["cp_neg"] == 1 and nets["c0_neg"] == 0
+    assert [nets[f"cp{index}"] for index in range(6)] == [1, 0, 1, 0, 1, 0]
+
+
+def test_codes_missing_or_out_of_range_fail():
     with pytest.raises(lane.LaneError, match="lack"):
-        lane.load_codes("typical", path)
-    with pytest.raises(lane.LaneError, match="no codes for corner"):
-        lane.load_codes("slow", path)
+        lane.check_codes({key: value for key, value in CODES.items() if key != "thr"})
+    with pytest.raises(lane.LaneError, match="thresholds"):
+        lane.check_codes(dict(CODES, thr=[0] * 5))
+    with pytest.raises(lane.LaneError):
+        lane.check_codes(dict(CODES, thr=[0, 0, 128, 0, 0, 0]))
+    with pytest.raises(lane.LaneError, match="spacing"):
+        lane.check_codes(dict(CODES, spacing=16))
+    with pytest.raises(lane.LaneError):
+        lane.check_codes(dict(CODES, tap_p1=-64))
+
+
+def test_trained_file_missing_incomplete_or_other_corner(tmp_path):
+    with pytest.raises(train.TrainError, match="no trained codes file"):
+        train.load(tmp_path / "none.json")
+    path = tmp_path / "trained.json"
+    path.write_text(json.dumps({"corner": "typical", "codes": CODES}))
+    with pytest.raises(train.TrainError, match="lacks"):
+        train.load(path)
+    path.write_text(json.dumps({"corner": "typical", "codes": CODES, "sample_s": 1e-8, "lsb_v": 2e-3,
+                                "latencies": {"even": 1e-10, "odd": 1.1e-10}, "figures": {}}))
+    assert train.load(path, "typical")["codes"]["dlev"] == 47
+    with pytest.raises(train.TrainError, match="not slow"):
+        train.load(path, "slow")
 
 
 # stimulus
@@ -104,70 +125,44 @@ def test_decode_words_needs_a_running_divider():
         lane.decode_words(waves, 1.2, 0.0)
 
 
-# cursor fit
+# sampling and cursors
 
-def synthetic(cursors, sequence, delay, start=1e-9):
-    """Sum of shifted, linearly ramped pulses: an NRZ through a known FIR, sampled finely."""
-    symbols = 2.0 * np.asarray(sequence) - 1
-    t = np.arange(start - 1e-9, start + (len(sequence) + 8) * lane.UI, 5e-12)
-    v = np.zeros_like(t)
-    for k, symbol in enumerate(symbols):
-        for j, value in enumerate(cursors):
-            centre = start + (k + j) * lane.UI + delay
-            v += symbol * value * np.clip(1 - np.abs(t - centre) / lane.UI, 0, None)
-    return t, v
+def test_odd_bits_sample_later_by_the_skew():
+    instants = lane.sample_instants(10e-9, 10e-9 + 4 * lane.UI, 8e-12)
+    assert instants == pytest.approx([10e-9, 10.508e-9, 11e-9, 11.508e-9])
+    earlier = lane.sample_instants(10e-9, 10e-9 + 2 * lane.UI, -8e-12)
+    assert earlier[1] == pytest.approx(10.492e-9)
 
 
-def test_fit_cursors_recovers_a_known_pulse():
-    sequence = prbs.prbs7(160)
-    cursors = [0.0, 0.01, 0.1, 0.03, -0.01]
-    t, v = synthetic(cursors, sequence, delay=0.0)
-    table = codes.fit_cursors(t, v, sequence, 1e-9, first=0, phases=10, cursors=8)
-    assert table[0, :5] == pytest.approx(cursors, abs=1e-6)
-    main = int(np.argmax(table[0]))
-    assert main == 2 and table[0, main + 1] > 0
+def test_lane_cursors_recover_main_and_h1():
+    symbols = 2.0 * np.array(prbs.prbs7(200)) - 1
+    samples = (0.09 * symbols + 0.02 * np.roll(symbols, 1) - 0.005 * np.roll(symbols, 2)
+               + 0.01 * np.roll(symbols, -1))
+    found = lane.lane_cursors(samples, symbols)
+    assert found["main"] == pytest.approx(0.09, abs=1e-9)
+    assert found["h1"] == pytest.approx(0.02, abs=1e-9)
+    swapped = lane.lane_cursors(0.02 * symbols + 0.09 * np.roll(symbols, 1), symbols)
+    assert swapped["main"] == pytest.approx(0.02, abs=1e-9) and swapped["h1"] == pytest.approx(0.09, abs=1e-9)
 
 
-def test_fit_cursors_needs_enough_samples():
-    sequence = prbs.prbs7(20)
-    t, v = synthetic([0.1], sequence, 0.0)
-    with pytest.raises(codes.CodesError):
-        codes.fit_cursors(t, v, sequence, 1e-9, cursors=12)
+def test_lane_cursors_refuse_bad_input():
+    symbols = 2.0 * np.array(prbs.prbs7(20)) - 1
+    with pytest.raises(lane.LaneError, match="too few"):
+        lane.lane_cursors(0.1 * symbols, symbols)
+    with pytest.raises(lane.LaneError, match="symbols"):
+        lane.lane_cursors(np.zeros(200), np.zeros(200))
+    with pytest.raises(ValueError):
+        lane.lane_cursors(np.zeros(100), np.ones(90))
 
 
-def test_fit_cursors_with_a_latency_window():
-    sequence = prbs.prbs7(200)
-    cursors = [0.0] * 20 + [0.02, 0.12, 0.04, 0.01]
-    t, v = synthetic(cursors, sequence, delay=0.0)
-    assert codes.latency(t, v, sequence, 1e-9, longest=40) == 21
-    table = codes.fit_cursors(t, v, sequence, 1e-9, first=19, phases=4, cursors=8)
-    assert table[0, :5] == pytest.approx([0.0, 0.02, 0.12, 0.04, 0.01], abs=1e-6)
-
-
-def test_latency_needs_a_long_record():
-    sequence = prbs.prbs7(60)
-    t, v = synthetic([0.1], sequence, 0.0)
-    with pytest.raises(codes.CodesError):
-        codes.latency(t, v, sequence, 1e-9, longest=40)
-
-
-def test_peak_distortion_ignores_h1_only():
-    row = np.array([0.01, 0.1, 0.04, -0.02])
-    assert codes.peak_distortion(row, 1) == pytest.approx(2 * (0.1 - 0.03))
-    swapped = np.array([0.04, 0.1, 0.01, -0.02])
-    assert codes.peak_distortion(swapped, 1) == pytest.approx(2 * (0.1 - 0.06))
-
-
-def test_choose_weights_cancels_the_second_post_cursor():
-    main = np.zeros((1, 6))
-    main[0, 1:5] = [0.0, 0.1, 0.03, 0.02]
-    pre = np.zeros((1, 6))
-    pre[0, 0:4] = [0.0, 0.1, 0.03, 0.02]
-    post = np.zeros((1, 6))
-    post[0, 2:6] = [0.0, 0.1, 0.03, 0.02]
-    eye, pre_weight, post_weight, phase, centre = codes.choose_weights([pre, main, post])
-    assert centre == 2 and pre_weight == 0
-    assert post_weight < 0
+def test_percent_error_against_the_transistors():
+    assert lane.percent_error(90.0, 100.0, "eye") == pytest.approx(10.0)
+    assert lane.percent_error(110.0, 100.0, "eye") == pytest.approx(10.0)
+    assert lane.percent_error(100.0, 50.0, "eye") == pytest.approx(100.0)
+    with pytest.raises(lane.LaneError, match="zero"):
+        lane.percent_error(1.0, 0.0, "eye")
+    with pytest.raises(lane.LaneError, match="finite"):
+        lane.percent_error(float("nan"), 1.0, "eye")
 
 
 # clock latency
