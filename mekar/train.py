@@ -3,6 +3,7 @@ import argparse
 import json
 import os
 import pathlib
+import subprocess
 import sys
 
 from mekar import spice
@@ -30,3 +31,137 @@ def load(path, corner=None):
     if corner is not None and found["corner"] != corner:
         raise TrainError(f"{path} was trained at {found['corner']}, not {corner}")
     return found
+
+
+def command(arguments, folder, name, what):
+    """Run one step, keep its output in the run folder, and fail with its last lines."""
+    log = pathlib.Path(folder) / f"{name}.log"
+    try:
+        done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise TrainError(f"{what}: {error}") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-8:]
+        raise TrainError(f"{what} failed ({done.returncode}), see {log}: " + " | ".join(tail))
+    return done.stdout
+
+
+def figures_of(text, what, needed=()):
+    found = spice.figures(text)
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise TrainError(f"{what} printed no {missing}")
+    return found
+
+
+def build(folder):
+    """The model's evaluator and the logic's bench, from source, into this run's folder."""
+    folder = pathlib.Path(folder)
+    command(["make", "--no-print-directory", "model", f"MODEL_BUILD={folder / 'model'}"], folder,
+            "build_model", "building the model")
+    command(["make", "--no-print-directory", "logic-build", f"LOGIC_BUILD={folder / 'logic'}",
+             f"MODEL_BUILD={folder / 'model'}"], folder, "build_logic", "building the logic bench")
+    return {"eval": folder / "model" / "mekar_eval", "bench": folder / "logic" / "obj" / "Vlogic_tb"}
+
+
+def bring_up_on(tools, params, folder, name):
+    """The logic trains the model lane on one parameter file; returns its codes at lock."""
+    codes_path = pathlib.Path(folder) / f"codes_{name}.json"
+    trace_path = pathlib.Path(folder) / f"trace_{name}.csv"
+    command([str(tools["bench"]), "+train", f"+params={params}", f"+codes={codes_path}",
+             f"+trace={trace_path}"], folder, f"train_{name}", f"training on {params}")
+    if not codes_path.is_file():
+        raise TrainError(f"training on {params} wrote no {codes_path}")
+    codes = json.loads(codes_path.read_text())
+    for key in ("tap_m1", "tap_0", "tap_p1", "spacing", "h1", "dlev", "thr", "trim", "lock_us"):
+        if key not in codes:
+            raise TrainError(f"{codes_path} lacks {key}")
+    return codes
+
+
+def evaluate(tools, params, codes, folder, name, sigma_mv=None):
+    arguments = [str(tools["eval"]), str(params)]
+    for key, flag in (("tap_m1", "--tap-m1"), ("tap_0", "--tap-0"), ("tap_p1", "--tap-p1"),
+                      ("spacing", "--spacing"), ("h1", "--h1"), ("dlev", "--dlev")):
+        arguments += [flag, str(int(codes[key]))]
+    arguments += ["--bathtub", str(pathlib.Path(folder) / f"bathtub_{name}.csv")]
+    if sigma_mv is not None:
+        arguments += ["--sigma-mv", f"{sigma_mv:.6g}"]
+    needed = ["sample_s", "main_mv", "h1_mv", "inner_eye_mv", "margin_ui"]
+    if sigma_mv is not None:
+        needed.append("margin_sim_ui")
+    return figures_of(command(arguments, folder, f"eval_{name}", f"evaluating the model on {params}"),
+                      f"the model's evaluator on {params}", needed)
+
+
+def bring_up(context, samples=0):
+    """Block benches at the corner, the model's parameters, training through the logic, model figures."""
+    from mekar import budget, fit
+
+    folder = pathlib.Path(context["folder"])
+    corner = context["corner"]
+    tools = build(folder)
+
+    # parameters of both channels from one set of block benches
+    files, fitted, _, notes = fit.run(corner, folder / "fit", list(CHANNELS), samples=samples)
+    params = {}
+    for channel in CHANNELS:
+        params[channel] = folder / f"params_{channel}.txt"
+        fit.write_params(params[channel], files[channel], notes)
+
+    # the logic trains each channel's lane
+    codes = {channel: bring_up_on(tools, params[channel], folder, channel) for channel in CHANNELS}
+    model = {channel: evaluate(tools, params[channel], codes[channel], folder, channel) for channel in CHANNELS}
+
+    # noise and jitter of the circuit against the model's assumption
+    noise = budget.noise_ratio(context, codes["16db"])
+    jitter = budget.jitter_ratio(context)
+    simulated = evaluate(tools, params["16db"], codes["16db"], folder, "16db_sim", sigma_mv=noise["total_mv"])
+
+    main = model["16db"]
+    figures = {
+        "margin_ui": main["margin_ui"], "margin_19db_ui": model["19db"]["margin_ui"],
+        "margin_sim_ui": simulated["margin_sim_ui"], "train_us": codes["16db"]["lock_us"],
+        "noise_ratio": noise["noise_ratio"], "jitter_ratio": jitter["jitter_ratio"],
+        "inner_eye_mv": main["inner_eye_mv"], "main_mv": main["main_mv"], "h1_mv": main["h1_mv"],
+        "sample_ps": main["sample_s"] * 1e12, "noise_sim_mv": noise["total_mv"],
+        "noise_allowed_mv": noise["allowed_mv"], "jitter_ps": jitter["jitter_ps"],
+        "spacing": codes["16db"]["spacing"], "tap_m1": codes["16db"]["tap_m1"], "tap_0": codes["16db"]["tap_0"],
+        "tap_p1": codes["16db"]["tap_p1"], "h1": codes["16db"]["h1"], "dlev": codes["16db"]["dlev"],
+    }
+    for key in ("latency_even_ps", "latency_odd_ps", "dac_lsb_mv", "dac_settle_ns"):
+        figures[key] = fitted[key]
+
+    trained = {"corner": corner, "codes": codes["16db"], "sample_s": main["sample_s"],
+               "lsb_v": files["16db"]["dac_lsb_v"],
+               "latencies": {"even": files["16db"]["latency_even_s"], "odd": files["16db"]["latency_odd_s"]},
+               "figures": figures, "codes_19db": codes["19db"]}
+    (folder / "trained.json").write_text(json.dumps(trained, indent=1) + "\n")
+    return trained
+
+
+CHANNELS = ("16db", "19db")
+
+
+def main(argv=None):
+    from mekar import lane
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder or ROOT / "build" / "model" / args.corner)
+    context = lane.context_for(args.corner, folder, 0)
+    trained = bring_up(context)
+    for key, value in trained["figures"].items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TrainError, spice.SpiceError, ValueError, RuntimeError) as error:
+        print(f"train: {error}", file=sys.stderr)
+        sys.exit(1)
