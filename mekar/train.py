@@ -115,18 +115,19 @@ def bring_up(context, samples=0):
     model = {channel: evaluate(tools, params[channel], codes[channel], folder, channel) for channel in CHANNELS}
 
     # noise and jitter of the circuit against the model's assumption
-    noise = budget.noise_ratio(context, codes["16db"])
-    jitter = budget.jitter_ratio(context)
-    simulated = evaluate(tools, params["16db"], codes["16db"], folder, "16db_sim", sigma_mv=noise["total_mv"])
+    noise = budget.budget(context, codes["16db"], jobs=2)
+    simulated = evaluate(tools, params["16db"], codes["16db"], folder, "16db_sim",
+                         sigma_mv=noise["total_noise_mv"])
 
     main = model["16db"]
     figures = {
         "margin_ui": main["margin_ui"], "margin_19db_ui": model["19db"]["margin_ui"],
         "margin_sim_ui": simulated["margin_sim_ui"], "train_us": codes["16db"]["lock_us"],
-        "noise_ratio": noise["noise_ratio"], "jitter_ratio": jitter["jitter_ratio"],
+        "noise_ratio": noise["noise_ratio"], "jitter_ratio": noise["jitter_ratio"],
         "inner_eye_mv": main["inner_eye_mv"], "main_mv": main["main_mv"], "h1_mv": main["h1_mv"],
-        "sample_ps": main["sample_s"] * 1e12, "noise_sim_mv": noise["total_mv"],
-        "noise_allowed_mv": noise["allowed_mv"], "jitter_ps": jitter["jitter_ps"],
+        "sample_ps": main["sample_s"] * 1e12, "noise_sim_mv": noise["total_noise_mv"],
+        "noise_allowed_mv": noise["allowance_mv"], "frontend_noise_mv": noise["frontend_noise_mv"],
+        "slicer_noise_mv": noise["slicer_noise_mv"], "jitter_ps": noise["clock_jitter_ps"],
         "spacing": codes["16db"]["spacing"], "tap_m1": codes["16db"]["tap_m1"], "tap_0": codes["16db"]["tap_0"],
         "tap_p1": codes["16db"]["tap_p1"], "h1": codes["16db"]["h1"], "dlev": codes["16db"]["dlev"],
     }
