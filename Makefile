@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNER ?= typical
 CORNERS = typical slow fast
 
-.PHONY: lane test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough clean
+.PHONY: lane test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough crossed \
+	crossed-lane clean
 
 lane:
 	$(PYTHON) -m mekar.lane --corner $(CORNER)
@@ -46,6 +47,17 @@ noise:
 cal-feedthrough:
 	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml cal_feedthrough --corner $$corner || exit 1; done \
 	  | tee doc/runs/cal_feedthrough.txt
+
+# block benches at the crossed corners of benches/crossed_corners.toml and, for comparison, at the locked
+# corners; nominal devices, no mismatch
+crossed:
+	$(PYTHON) -m mekar.crossed benches --corners slow_cold fast_hot slow_bcs fast_wcs typical slow fast \
+	  --record doc/runs/crossed_corners.txt
+
+# the lane at the crossed corners on codes trained at typical, from a full typical lane or model run
+TRAINED ?= build/lane/typical/trained.json
+crossed-lane:
+	$(PYTHON) -m mekar.crossed lane --trained $(TRAINED) --trained-at typical --record doc/runs/crossed_lane.txt
 
 plots:
 	$(PYTHON) -m mekar.plots build/lane/typical

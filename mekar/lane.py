@@ -443,24 +443,40 @@ def main(argv=None):
     parser.add_argument("--reset-shift", type=int, default=0,
                         help="release the divider reset this many clock periods later than usual")
     parser.add_argument("--trained", help="trained.json of an earlier run at this corner, in place of training")
+    parser.add_argument("--trained-at", help="corner at which --trained was trained, if not this one")
     args = parser.parse_args(argv)
+    if args.trained_at and not args.trained:
+        raise LaneError("--trained-at needs --trained")
     folder = pathlib.Path(args.folder or ROOT / "build" / "lane" / args.corner)
     context = context_for(args.corner, folder, args.words)
 
     from mekar import train
-    model = train.load(args.trained, args.corner) if args.trained else train.bring_up(context)
+    trained_at = args.trained_at or args.corner
+    model = train.load(args.trained, trained_at) if args.trained else train.bring_up(context)
+    crossed = trained_at != args.corner
+
+    # Codes from another corner keep their eye centre in the UI, but the clock-to-sample
+    # latency is measured here, because it moves by up to 80 ps between corners.
+    if crossed:
+        print(f"codes and sampling point trained at {trained_at}, run at {args.corner}; "
+              f"clock latency measured at {args.corner}")
     result, extra = run(context, model["codes"], model["sample_s"], model["lsb_v"],
-                        latencies=model["latencies"], reset_shift=args.reset_shift)
+                        latencies=None if crossed else model["latencies"], reset_shift=args.reset_shift)
 
     # model against transistors
-    figures = model["figures"]
-    result["eye_error_pct"] = percent_error(figures["inner_eye_mv"], result["inner_eye_mv"], "inner eye")
-    result["main_error_pct"] = percent_error(figures["main_mv"], result["lane_main_mv"], "main cursor")
-    result["h1_error_pct"] = percent_error(figures["h1_mv"], result["lane_h1_mv"], "h1")
-    result["model_eye_mv"] = figures["inner_eye_mv"]
+    # The model's figures belong to the corner it was trained at, so no agreement is printed across corners.
+    if crossed:
+        print(f"no model agreement: the model figures are from {trained_at}")
+    else:
+        figures = model["figures"]
+        result["eye_error_pct"] = percent_error(figures["inner_eye_mv"], result["inner_eye_mv"], "inner eye")
+        result["main_error_pct"] = percent_error(figures["main_mv"], result["lane_main_mv"], "main cursor")
+        result["h1_error_pct"] = percent_error(figures["h1_mv"], result["lane_h1_mv"], "h1")
+        result["model_eye_mv"] = figures["inner_eye_mv"]
 
     record = {key: float(value) for key, value in result.items()}
     record.update(extra)
+    record["trained_at"] = trained_at
     (folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
     for key, value in result.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")

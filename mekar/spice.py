@@ -6,6 +6,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mekar.limits.toml"
+CROSSED = ROOT / "benches" / "crossed_corners.toml"
 CELLS = ["rx_term", "bias", "ffe_buf", "ffe_delay", "ffe_taps", "slicer", "dfe_select", "demux", "clk_buf"]
 
 CORNER_LIBS = {
@@ -30,16 +31,45 @@ def pdk_models():
     return models
 
 
+def read_corners(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no corner file {path}")
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path} is not TOML: {error}") from None
+    found = {}
+    for entry in table.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SpiceError(f"a corner in {path} lacks {missing}")
+        found[entry["name"]] = entry
+    if not found:
+        raise SpiceError(f"{path} holds no [[corner]] table")
+    return found
+
+
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    return read_corners(LIMITS)
 
 
-def corner(name):
-    table = corners()
+def crossed_corners(path=None):
+    return read_corners(path or CROSSED)
+
+
+def corner(name, limits=None, crossed=None):
+    """A locked corner from the limits file, else a crossed one for hand runs."""
+    table = read_corners(limits or LIMITS)
     if name not in table:
-        raise SpiceError(f"unknown corner {name!r}; the limits name {sorted(table)}")
+        # Read the crossed file only for a name the limits lack. A broken crossed file
+        # then never stops a run at a locked corner.
+        extra = crossed_corners(crossed)
+        if name not in extra:
+            raise SpiceError(f"unknown corner {name!r}; the limits name {sorted(table)} "
+                             f"and the crossed corners {sorted(extra)}")
+        table = extra
     found = dict(table[name])
     found.setdefault("res", "typ")
     found.setdefault("cap", "typ")
