@@ -1,59 +1,46 @@
-* ffe_taps: three signed tap cells, the summing load and its common-mode loop
+* ffe_taps: three signed tap cells on switched-resistor mirrors, the summing load and its common-mode loop
 
-* One binary slice of a tap, n unit slices wide. Every slice runs its pair
-* at the same current density, so a tap's linear range is the same at
-* every code and its weight is exactly proportional to the code.
-.subckt ffe_taps_slice x_p x_n sum_p sum_n gpos gneg gdum dum vss n=1
+* One binary group of a tap: n pair fingers and the mirror leg under them.
+* The leg is n copies of the unit leg, so its fingers run at the unit's
+* current density at every code. Its switch closes only while both sel
+* and sign are high.
+.subckt ffe_taps_group x_p x_n out_a out_b line sel sign vss n=1
 
-* positive pair
-xpa sum_n x_p spa vss sg13_lv_nmos w={n*0.36u} l=0.13u ng={n}
+* pair fingers
+xa out_a x_p tail vss sg13_lv_nmos w={n*0.36u} l=0.13u ng={n}
 + ad={n==1 ? 0.1224p : n*0.0684p} pd={n==1 ? 1.4u : n*0.74u}
-+ as={n==1 ? 0.1224p : 0.36u*(0.68u+(n-2)*0.19u)} ps={n==1 ? 1.4u : 2*(0.36u*(1+n/2)+0.68u+(n-2)*0.19u)} $ 0.36u unit at 35 uA/um, 1 dB at about 400 mVppd
-xpb sum_p x_n spb vss sg13_lv_nmos w={n*0.36u} l=0.13u ng={n}
++ as={n==1 ? 0.1224p : 0.36u*(0.68u+(n-2)*0.19u)} ps={n==1 ? 1.4u : 2*(0.36u*(1+n/2)+0.68u+(n-2)*0.19u)} $ 0.36u a finger at 35 uA/um, 1 dB near 400 mVppd
+xb out_b x_n tail vss sg13_lv_nmos w={n*0.36u} l=0.13u ng={n}
 + ad={n==1 ? 0.1224p : n*0.0684p} pd={n==1 ? 1.4u : n*0.74u}
-+ as={n==1 ? 0.1224p : 0.36u*(0.68u+(n-2)*0.19u)} ps={n==1 ? 1.4u : 2*(0.36u*(1+n/2)+0.68u+(n-2)*0.19u)} $ matches xpa
-xrp spa spb vss rppd w=1u l=1.5u m={n} $ 0.46 kohm a unit, light degeneration
-xtpa spa gpos vss vss sg13_lv_nmos w=2u l=1u m={n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ quarter-density unit, 12.5 uA
-xtpb spb gpos vss vss sg13_lv_nmos w=2u l=1u m={n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xtpa
++ as={n==1 ? 0.1224p : 0.36u*(0.68u+(n-2)*0.19u)} ps={n==1 ? 1.4u : 2*(0.36u*(1+n/2)+0.68u+(n-2)*0.19u)} $ matches xa
 
-* negative pair, drains crossed
-xna sum_p x_p sna vss sg13_lv_nmos w={n*0.36u} l=0.13u ng={n}
-+ ad={n==1 ? 0.1224p : n*0.0684p} pd={n==1 ? 1.4u : n*0.74u}
-+ as={n==1 ? 0.1224p : 0.36u*(0.68u+(n-2)*0.19u)} ps={n==1 ? 1.4u : 2*(0.36u*(1+n/2)+0.68u+(n-2)*0.19u)} $ matches xpa
-xnb sum_n x_n snb vss sg13_lv_nmos w={n*0.36u} l=0.13u ng={n}
-+ ad={n==1 ? 0.1224p : n*0.0684p} pd={n==1 ? 1.4u : n*0.74u}
-+ as={n==1 ? 0.1224p : 0.36u*(0.68u+(n-2)*0.19u)} ps={n==1 ? 1.4u : 2*(0.36u*(1+n/2)+0.68u+(n-2)*0.19u)} $ matches xpa
-xrn sna snb vss rppd w=1u l=1.5u m={n} $ matches xrp
-xtna sna gneg vss vss sg13_lv_nmos w=2u l=1u m={n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xtpa
-xtnb snb gneg vss vss sg13_lv_nmos w=2u l=1u m={n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xtpa
+* mirror leg
+xleg tail line src vss sg13_lv_nmos w=8u l=1u m={2*n} ad=2.72p as=2.72p pd=16.68u ps=16.68u $ two units a finger at low density, saturated down to 0.12 V of Vds
+xres src sw vss rppd w=1u l=8u m={n} $ 2.2 kohm a finger, 55 mV, all the slow corner's headroom allows
+xsel sw sel mid vss sg13_lv_nmos w=2u l=0.13u m={n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ about 8 mV a finger, matched by the reference
+xsign mid sign vss vss sg13_lv_nmos w=2u l=0.13u m={n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xsel
 
-* dummy tail, on while the slice is off
-xtd dum gdum vss vss sg13_lv_nmos w=2u l=1u m={2*n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ both sides' tail current
+.ends ffe_taps_group
 
-.ends ffe_taps_slice
-
-* bias-line switch: passes the line while en is high, grounds it otherwise
-.subckt ffe_taps_gate line out en enb vss
-xpass line en out vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u $ DC only, passes up to 0.6 V at slow
-xoff out enb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u $ holds the tails off
-.ends ffe_taps_gate
+* The twin of a leg, on while its bit is 0, feeds the tap's dummy pair so
+* that the summing nodes carry the same current at every code.
+.subckt ffe_taps_twin dum line selb vss n=1
+xleg dum line src vss sg13_lv_nmos w=8u l=1u m={2*n} ad=2.72p as=2.72p pd=16.68u ps=16.68u $ copy of the group's leg
+xres src sw vss rppd w=1u l=8u m={n} $ copy of the group's resistor
+xsel sw selb vss vss sg13_lv_nmos w=1u l=0.13u m={n} ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half width, as the group's two switches in series
+.ends ffe_taps_twin
 
 .subckt ffe_taps_inv a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u $ static logic, minimum
 xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u $ static logic, minimum
 .ends ffe_taps_inv
 
-* One signed tap. The sign steers the tail gate line to the positive or
-* the negative pairs, and each code bit switches its slice's tails
-* between that line and the dummy.
-.subckt ffe_taps_cell x_p x_n sum_p sum_n b0 b1 b2 b3 b4 b5 neg vtail vdd vss
+* One signed tap. A set bit closes the leg under its positive or its
+* negative group, as the sign says, and a clear bit closes the twin.
+.subckt ffe_taps_cell x_p x_n sum_p sum_n b0 b1 b2 b3 b4 b5 neg line vdd vss
 
-* sign lines
-xineg neg negb vdd vss ffe_taps_inv
-xsp vtail vpos negb neg vss ffe_taps_gate
-xsn vtail vneg neg negb vss ffe_taps_gate
-
-* bit inverters
+* sign and bit inverters
+xineg neg pos vdd vss ffe_taps_inv
 xi0 b0 b0b vdd vss ffe_taps_inv
 xi1 b1 b1b vdd vss ffe_taps_inv
 xi2 b2 b2b vdd vss ffe_taps_inv
@@ -61,33 +48,29 @@ xi3 b3 b3b vdd vss ffe_taps_inv
 xi4 b4 b4b vdd vss ffe_taps_inv
 xi5 b5 b5b vdd vss ffe_taps_inv
 
-* tail gate steering
-xgp0 vpos gp0 b0 b0b vss ffe_taps_gate
-xgn0 vneg gn0 b0 b0b vss ffe_taps_gate
-xgd0 vtail gd0 b0b b0 vss ffe_taps_gate
-xgp1 vpos gp1 b1 b1b vss ffe_taps_gate
-xgn1 vneg gn1 b1 b1b vss ffe_taps_gate
-xgd1 vtail gd1 b1b b1 vss ffe_taps_gate
-xgp2 vpos gp2 b2 b2b vss ffe_taps_gate
-xgn2 vneg gn2 b2 b2b vss ffe_taps_gate
-xgd2 vtail gd2 b2b b2 vss ffe_taps_gate
-xgp3 vpos gp3 b3 b3b vss ffe_taps_gate
-xgn3 vneg gn3 b3 b3b vss ffe_taps_gate
-xgd3 vtail gd3 b3b b3 vss ffe_taps_gate
-xgp4 vpos gp4 b4 b4b vss ffe_taps_gate
-xgn4 vneg gn4 b4 b4b vss ffe_taps_gate
-xgd4 vtail gd4 b4b b4 vss ffe_taps_gate
-xgp5 vpos gp5 b5 b5b vss ffe_taps_gate
-xgn5 vneg gn5 b5 b5b vss ffe_taps_gate
-xgd5 vtail gd5 b5b b5 vss ffe_taps_gate
+* positive groups
+xp0 x_p x_n sum_n sum_p line b0 pos vss ffe_taps_group n=1
+xp1 x_p x_n sum_n sum_p line b1 pos vss ffe_taps_group n=2
+xp2 x_p x_n sum_n sum_p line b2 pos vss ffe_taps_group n=4
+xp3 x_p x_n sum_n sum_p line b3 pos vss ffe_taps_group n=8
+xp4 x_p x_n sum_n sum_p line b4 pos vss ffe_taps_group n=16
+xp5 x_p x_n sum_n sum_p line b5 pos vss ffe_taps_group n=32
 
-* binary slices
-xs0 x_p x_n sum_p sum_n gp0 gn0 gd0 dum vss ffe_taps_slice n=1
-xs1 x_p x_n sum_p sum_n gp1 gn1 gd1 dum vss ffe_taps_slice n=2
-xs2 x_p x_n sum_p sum_n gp2 gn2 gd2 dum vss ffe_taps_slice n=4
-xs3 x_p x_n sum_p sum_n gp3 gn3 gd3 dum vss ffe_taps_slice n=8
-xs4 x_p x_n sum_p sum_n gp4 gn4 gd4 dum vss ffe_taps_slice n=16
-xs5 x_p x_n sum_p sum_n gp5 gn5 gd5 dum vss ffe_taps_slice n=32
+* negative groups, drains crossed
+xn0 x_p x_n sum_p sum_n line b0 neg vss ffe_taps_group n=1
+xn1 x_p x_n sum_p sum_n line b1 neg vss ffe_taps_group n=2
+xn2 x_p x_n sum_p sum_n line b2 neg vss ffe_taps_group n=4
+xn3 x_p x_n sum_p sum_n line b3 neg vss ffe_taps_group n=8
+xn4 x_p x_n sum_p sum_n line b4 neg vss ffe_taps_group n=16
+xn5 x_p x_n sum_p sum_n line b5 neg vss ffe_taps_group n=32
+
+* twins
+xd0 dum line b0b vss ffe_taps_twin n=1
+xd1 dum line b1b vss ffe_taps_twin n=2
+xd2 dum line b2b vss ffe_taps_twin n=4
+xd3 dum line b3b vss ffe_taps_twin n=8
+xd4 dum line b4b vss ffe_taps_twin n=16
+xd5 dum line b5b vss ffe_taps_twin n=32
 
 * dummy pair
 xda sum_p vdd dum vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=0.9p pd=3.52u ps=5.6u $ small drain on the summing node, 0.8 mA at code 0
@@ -99,16 +82,23 @@ xdb sum_n vdd dum vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=0.9p pd=3.52u p
 + cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
 + nbias pbias vdd vss
 
-* tail line at a quarter of the unit's current density
-* The tails then need only about 0.1 V, which leaves room for the pairs
-* at the low end of the delay line's output CM.
-xptl vtail pbias vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ PMOS unit, Iu
-xntl vtail vtail vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ four NMOS units
+* mirror reference
+* Iu comes from an NMOS unit on nbias, turned round by a wide PMOS pair.
+* A PMOS unit on pbias ran 8 % high at fast and put the full-scale
+* current outside its budget. Both switches of the reference are held
+* closed, so every closed leg sees the same switch drop.
+xnin turn nbias vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS unit, Iu
+xpin turn turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ wide, so xnin keeps its Vds at slow
+xpref line turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ matches xpin
+xnref line line rsrc vss sg13_lv_nmos w=8u l=1u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ two fingers' worth of leg units
+xrref rsrc rsw vss rppd w=1u l=8u m=2 $ two fingers' resistors
+xsref rsw vdd rmid vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsel
+xgref rmid vdd vss vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsign
 
 * taps: pre, main, post
-xtm xm_p xm_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg vtail vdd vss ffe_taps_cell
-xt0 x0_p x0_n sum_p sum_n c00 c01 c02 c03 c04 c05 c0_neg vtail vdd vss ffe_taps_cell
-xtp xp_p xp_n sum_p sum_n cp0 cp1 cp2 cp3 cp4 cp5 cp_neg vtail vdd vss ffe_taps_cell
+xtm xm_p xm_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg line vdd vss ffe_taps_cell
+xt0 x0_p x0_n sum_p sum_n c00 c01 c02 c03 c04 c05 c0_neg line vdd vss ffe_taps_cell
+xtp xp_p xp_n sum_p sum_n cp0 cp1 cp2 cp3 cp4 cp5 cp_neg line vdd vss ffe_taps_cell
 
 * summing load
 xrlp vdd sum_p vss rppd w=2u l=7u $ 0.95 kohm, carries about 0.4 mA
@@ -121,7 +111,7 @@ cw_sum_n sum_n vss 10f
 * common-mode reference
 * A divider from vdd, from an nbias replica and to vss gives 0.826,
 * 0.849 and 0.875 V at slow, typical and fast. The replica rises at slow
-* where vdd falls, so the reference moves less than vdd; it still drops
+* where vdd falls, so the reference moves less than vdd. It still drops
 * a little at slow to give the summing sources headroom. Legs of 3, 9
 * and 9 units.
 xpvx vx pbias vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ PMOS unit
@@ -152,6 +142,12 @@ xrc9 rc8 vss vss rhigh w=0.5u l=12u
 xrsp sum_p cms vss rhigh w=0.5u l=15u $ 41 kohm, under 1 % of the differential load
 xrsn sum_n cms vss rhigh w=0.5u l=15u $ matches xrsp
 
+* error amplifier tail line
+* The amplifier keeps a plain quarter-density mirror of its own. Its tail
+* sits near 0.25 V at slow, too low for a degenerated leg.
+xpam vamp pbias vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ PMOS unit, Iu
+xnam vamp vamp vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ four NMOS units
+
 * error amplifier
 * The output stage copies xm3's current density, so o1 sits within a few
 * tens of mV of od at every corner. The kit's long devices have low
@@ -159,7 +155,7 @@ xrsn sum_n cms vss rhigh w=0.5u l=15u $ matches xrsp
 * shows up directly as CM error.
 xm1 o1 ref ct vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 25 uA, leaves 0.3 V of Vds at slow
 xm2 od cms ct vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xm1
-xmt ct vtail vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ tail line, Iu at 0.1 V of headroom
+xmt ct vamp vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ Iu at 0.1 V of headroom
 xm3 od od vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ near weak inversion, small gate so the mirror pole stays near 300 MHz
 xm4 o1 od vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ matches xm3
 xcc o1 vdd cap_cmim w=60u l=60u $ 5.4 pF, dominant pole, about 50 degrees of margin at fast
