@@ -82,29 +82,27 @@ vheld_n held_n 0 0.85
 
 * operating-point hints for the tap cells' common-mode loop
 .nodeset v(sum_p)=0.85 v(sum_n)=0.85 v(xffe.xtaps.pg)=0.33 v(xffe.xtaps.o1)=0.7
-.nodeset v(xffe.xtaps.od)=0.7 v(xffe.xtaps.ct)=0.22 v(xffe.xtaps.vtail)=0.44
-.nodeset v(xffe.xtaps.cms)=0.85 v(xffe.xtaps.ref)=0.85
-.nodeset v(xalone.vtail)=0.44 v(xalone.ref)=0.85
+.nodeset v(xffe.xtaps.od)=0.7 v(xffe.xtaps.ct)=0.22 v(xffe.xtaps.vamp)=0.44
+.nodeset v(xffe.xtaps.cms)=0.85 v(xffe.xtaps.ref)=0.85 v(xffe.xtaps.line)=0.38
+.nodeset v(xalone.vamp)=0.44 v(xalone.ref)=0.85 v(xalone.line)=0.38
 
 .control
 set noaskquit
 
 * tap settings, one case each
 * 0 boost (main +63, post -63, pre 0), 1 main +63 alone, 2 post +63 alone,
-* 3 all taps at 0, 4 all at +63, 5 all at -63, 6 to 11 the tap range
-* cases (pre, main, post, each at 63 and 16, the others at 0)
-compose code_m values 0 0 0 0 63 63 63 16 0 0 0 0
-compose code_0 values 63 63 0 0 63 63 0 0 63 16 0 0
-compose code_p values 63 0 63 0 63 63 0 0 0 0 63 16
-compose neg_0 values 0 0 0 0 0 1 0 0 0 0 0 0
-compose neg_p values 1 0 0 0 0 1 0 0 0 0 0 0
-compose neg_m values 0 0 0 0 0 1 0 0 0 0 0 0
+* 3 all taps at 0, 4 all at +63, 5 all at -63
+compose code_m values 0 0 0 0 63 63
+compose code_0 values 63 63 0 0 63 63
+compose code_p values 63 0 63 0 63 63
+compose neg_0 values 0 0 0 0 0 1
+compose neg_p values 1 0 0 0 0 1
+compose neg_m values 0 0 0 0 0 1
 let cm_min = 10
 let cm_max = 0
-let p1db = vector(6) * 0
 
 let ncase = 0
-while ncase < 12
+while ncase < 6
   setplot const
   let codev = code_m[$&ncase]
   let b0 = (floor(codev / 1) % 2) * vdd_value
@@ -219,10 +217,13 @@ while ncase < 12
     set r_cm = "$&cmv"
     let cm_in = (v(xffe.xm_p) + v(xffe.xm_n)) / 2
     alter vcm_am dc = $&cm_in
+    set r_in_m = "$&cm_in"
     let cm_in = (v(xffe.x0_p) + v(xffe.x0_n)) / 2
     alter vcm_a0 dc = $&cm_in
+    set r_in_0 = "$&cm_in"
     let cm_in = (v(xffe.xp_p) + v(xffe.xp_n)) / 2
     alter vcm_ap dc = $&cm_in
+    set r_in_p = "$&cm_in"
     destroy
     setplot const
     let cm_min = $r_cm
@@ -308,24 +309,175 @@ while ncase < 12
     end
   end
 
-  if ncase ge 6
-    * tap range
-    * DC sweep of the tap's input on the second tap block. The compression
-    * point is where the tap's output current falls 1 dB below its
-    * small-signal slope times the input, found as the zero of
-    * |io| - 0.891 |g0 vi|, which stays positive near zero input. The
-    * smaller of the two polarities, in mVppd differential.
-    if ncase le 7
+  let ncase = ncase + 1
+end
+
+* weight over code
+* One tap at a time at positive sign, the others at 0. The weight is the
+* summing node's response at 1 MHz over the tap's own input, driven from
+* the pads. The legs are binary, so the codes on each side of every carry
+* are enough for the monotonic check.
+compose steps values 0 1 2 3 4 7 8 15 16 31 32 63
+setplot const
+let weight = vector(192) * 0
+let tap = 0
+while tap < 3
+  let k = 0
+  while k < 12
+    let code = steps[$&k]
+    setplot const
+    let cm = (tap = 0) * code
+    let c0 = (tap = 1) * code
+    let cp = (tap = 2) * code
+    let b0 = (floor(cm / 1) % 2) * vdd_value
+    let b1 = (floor(cm / 2) % 2) * vdd_value
+    let b2 = (floor(cm / 4) % 2) * vdd_value
+    let b3 = (floor(cm / 8) % 2) * vdd_value
+    let b4 = (floor(cm / 16) % 2) * vdd_value
+    let b5 = (floor(cm / 32) % 2) * vdd_value
+    alter vcm0 dc = $&b0
+    alter vcm1 dc = $&b1
+    alter vcm2 dc = $&b2
+    alter vcm3 dc = $&b3
+    alter vcm4 dc = $&b4
+    alter vcm5 dc = $&b5
+    alter vcmn dc = 0
+    let b0 = (floor(c0 / 1) % 2) * vdd_value
+    let b1 = (floor(c0 / 2) % 2) * vdd_value
+    let b2 = (floor(c0 / 4) % 2) * vdd_value
+    let b3 = (floor(c0 / 8) % 2) * vdd_value
+    let b4 = (floor(c0 / 16) % 2) * vdd_value
+    let b5 = (floor(c0 / 32) % 2) * vdd_value
+    alter vc00 dc = $&b0
+    alter vc01 dc = $&b1
+    alter vc02 dc = $&b2
+    alter vc03 dc = $&b3
+    alter vc04 dc = $&b4
+    alter vc05 dc = $&b5
+    alter vc0n dc = 0
+    let b0 = (floor(cp / 1) % 2) * vdd_value
+    let b1 = (floor(cp / 2) % 2) * vdd_value
+    let b2 = (floor(cp / 4) % 2) * vdd_value
+    let b3 = (floor(cp / 8) % 2) * vdd_value
+    let b4 = (floor(cp / 16) % 2) * vdd_value
+    let b5 = (floor(cp / 32) % 2) * vdd_value
+    alter vcp0 dc = $&b0
+    alter vcp1 dc = $&b1
+    alter vcp2 dc = $&b2
+    alter vcp3 dc = $&b3
+    alter vcp4 dc = $&b4
+    alter vcp5 dc = $&b5
+    alter vcpn dc = 0
+    ac lin 1 1e6 1e6
+    let hs = v(sum_p) - v(sum_n)
+    let hi = v(xffe.xm_p) - v(xffe.xm_n)
+    if tap = 1
+      let hi = v(xffe.x0_p) - v(xffe.x0_n)
+    end
+    if tap = 2
+      let hi = v(xffe.xp_p) - v(xffe.xp_n)
+    end
+    let result = real(hs / hi)
+    set r_weight = "$&result"
+    destroy
+    setplot const
+    let index = tap * 64 + code
+    let weight[$&index] = $r_weight
+    let k = k + 1
+  end
+  let tap = tap + 1
+end
+
+* monotonic
+* Every carry must raise the weight by more than a tenth of the tap's
+* mean step.
+let step_min = vector(3) * 0
+let tap = 0
+while tap < 3
+  let base = tap * 64
+  let lsb = (weight[base + 63] - weight[base]) / 63
+  let low = weight[base + 0] + 0 * steps
+  let high = low
+  let k = 1
+  while k < 12
+    let code = steps[$&k]
+    let before = steps[$&k - 1]
+    let high[$&k] = weight[base + code]
+    let low[$&k] = weight[base + before]
+    let k = k + 1
+  end
+  let result = vecmin(high[1, 11] - low[1, 11]) / lsb
+  set r_step = "$&result"
+  let step_min[$&tap] = $r_step
+  let tap = tap + 1
+end
+
+* each tap at codes 1, 8, 16, 32 and 63
+* The range is the tap's 1 dB compression point on the second tap block,
+* found as the zero of |io| - 0.891 |g0 vi|, the smaller polarity, in
+* mVppd. The summing CM and the held nodes' current are read at zero
+* input. At code 63 the tap's input CM is then pulled to 0 V, and the held
+* nodes lose exactly the tap's tail current, since its twins are all open.
+compose codes values 1 8 16 32 63
+let p1db = vector(15) * 0
+let fullscale = vector(3) * 0
+let tap = 0
+while tap < 3
+  let k = 0
+  while k < 5
+    setplot const
+    let code = codes[$&k]
+    let cm = (tap = 0) * code
+    let c0 = (tap = 1) * code
+    let cp = (tap = 2) * code
+    let b0 = (floor(cm / 1) % 2) * vdd_value
+    let b1 = (floor(cm / 2) % 2) * vdd_value
+    let b2 = (floor(cm / 4) % 2) * vdd_value
+    let b3 = (floor(cm / 8) % 2) * vdd_value
+    let b4 = (floor(cm / 16) % 2) * vdd_value
+    let b5 = (floor(cm / 32) % 2) * vdd_value
+    alter vcm0 dc = $&b0
+    alter vcm1 dc = $&b1
+    alter vcm2 dc = $&b2
+    alter vcm3 dc = $&b3
+    alter vcm4 dc = $&b4
+    alter vcm5 dc = $&b5
+    alter vcmn dc = 0
+    let b0 = (floor(c0 / 1) % 2) * vdd_value
+    let b1 = (floor(c0 / 2) % 2) * vdd_value
+    let b2 = (floor(c0 / 4) % 2) * vdd_value
+    let b3 = (floor(c0 / 8) % 2) * vdd_value
+    let b4 = (floor(c0 / 16) % 2) * vdd_value
+    let b5 = (floor(c0 / 32) % 2) * vdd_value
+    alter vc00 dc = $&b0
+    alter vc01 dc = $&b1
+    alter vc02 dc = $&b2
+    alter vc03 dc = $&b3
+    alter vc04 dc = $&b4
+    alter vc05 dc = $&b5
+    alter vc0n dc = 0
+    let b0 = (floor(cp / 1) % 2) * vdd_value
+    let b1 = (floor(cp / 2) % 2) * vdd_value
+    let b2 = (floor(cp / 4) % 2) * vdd_value
+    let b3 = (floor(cp / 8) % 2) * vdd_value
+    let b4 = (floor(cp / 16) % 2) * vdd_value
+    let b5 = (floor(cp / 32) % 2) * vdd_value
+    alter vcp0 dc = $&b0
+    alter vcp1 dc = $&b1
+    alter vcp2 dc = $&b2
+    alter vcp3 dc = $&b3
+    alter vcp4 dc = $&b4
+    alter vcp5 dc = $&b5
+    alter vcpn dc = 0
+    if tap = 0
       dc vsw_m -0.4 0.4 0.005
       let vi = v(am_p) - v(am_n)
     end
-    if ncase ge 8
-      if ncase le 9
-        dc vsw_0 -0.4 0.4 0.005
-        let vi = v(a0_p) - v(a0_n)
-      end
+    if tap = 1
+      dc vsw_0 -0.4 0.4 0.005
+      let vi = v(a0_p) - v(a0_n)
     end
-    if ncase ge 10
+    if tap = 2
       dc vsw_p -0.4 0.4 0.005
       let vi = v(ap_p) - v(ap_n)
     end
@@ -337,29 +489,148 @@ while ncase < 12
     meas dc vpos find vi when excess=0 cross=last
     let result = 2e3 * (abs(vneg) lt abs(vpos)) * abs(vneg) + 2e3 * (abs(vneg) ge abs(vpos)) * abs(vpos)
     set r_p1 = "$&result"
+    let both = v(sum_p) + v(sum_n)
+    let result = both[80] / 2
+    set r_cm = "$&result"
+    let held = i(vheld_p) + i(vheld_n)
+    let result = held[80]
+    set r_on = "$&result"
     destroy
     setplot const
-    let index = ncase - 6
+    let index = tap * 5 + k
     let p1db[$&index] = $r_p1
-  end
+    let cm_min = cm_min * (cm_min le $r_cm) + $r_cm * (cm_min gt $r_cm)
+    let cm_max = cm_max * (cm_max ge $r_cm) + $r_cm * (cm_max lt $r_cm)
 
-  let ncase = ncase + 1
+    if k = 4
+      if tap = 0
+        alter vcm_am dc = 0
+      end
+      if tap = 1
+        alter vcm_a0 dc = 0
+      end
+      if tap = 2
+        alter vcm_ap dc = 0
+      end
+      op
+      let result = (i(vheld_p) + i(vheld_n) - $r_on) * 1e6
+      set r_full = "$&result"
+      destroy
+      setplot const
+      let fullscale[$&tap] = $r_full
+      alter vcm_am dc = $r_in_m
+      alter vcm_a0 dc = $r_in_0
+      alter vcm_ap dc = $r_in_p
+    end
+    let k = k + 1
+  end
+  let tap = tap + 1
 end
 
 echo sum_cm_min_v = $&cm_min
 echo sum_cm_max_v = $&cm_max
+
+* pre tap
+let result = weight[1]
+echo weight_pre_c1 = $&result
+let result = weight[8]
+echo weight_pre_c8 = $&result
+let result = weight[16]
+echo weight_pre_c16 = $&result
+let result = weight[32]
+echo weight_pre_c32 = $&result
+let result = weight[63]
+echo weight_pre_c63 = $&result
 let result = p1db[0]
-echo p1db_pre_full_mv = $&result
+echo p1db_pre_c1_mv = $&result
 let result = p1db[1]
-echo p1db_pre_quarter_mv = $&result
+echo p1db_pre_c8_mv = $&result
 let result = p1db[2]
-echo p1db_main_full_mv = $&result
+echo p1db_pre_c16_mv = $&result
 let result = p1db[3]
-echo p1db_main_quarter_mv = $&result
+echo p1db_pre_c32_mv = $&result
 let result = p1db[4]
-echo p1db_post_full_mv = $&result
+echo p1db_pre_c63_mv = $&result
+let result = p1db[4]
+echo p1db_pre_full_mv = $&result
+let result = p1db[2]
+echo p1db_pre_quarter_mv = $&result
+let result = vecmin(20 * log10(p1db[0, 3] / p1db[4]))
+echo p1db_pre_vs_full_db = $&result
+let result = step_min[0]
+echo weight_pre_step_min_lsb = $&result
+let result = step_min[0] gt 0.1
+echo weight_pre_monotonic = $&result
+let result = fullscale[0]
+echo tap_fullscale_pre_ua = $&result
+
+* main tap
+let result = weight[65]
+echo weight_main_c1 = $&result
+let result = weight[72]
+echo weight_main_c8 = $&result
+let result = weight[80]
+echo weight_main_c16 = $&result
+let result = weight[96]
+echo weight_main_c32 = $&result
+let result = weight[127]
+echo weight_main_c63 = $&result
 let result = p1db[5]
+echo p1db_main_c1_mv = $&result
+let result = p1db[6]
+echo p1db_main_c8_mv = $&result
+let result = p1db[7]
+echo p1db_main_c16_mv = $&result
+let result = p1db[8]
+echo p1db_main_c32_mv = $&result
+let result = p1db[9]
+echo p1db_main_c63_mv = $&result
+let result = p1db[9]
+echo p1db_main_full_mv = $&result
+let result = p1db[7]
+echo p1db_main_quarter_mv = $&result
+let result = vecmin(20 * log10(p1db[5, 8] / p1db[9]))
+echo p1db_main_vs_full_db = $&result
+let result = step_min[1]
+echo weight_main_step_min_lsb = $&result
+let result = step_min[1] gt 0.1
+echo weight_main_monotonic = $&result
+let result = fullscale[1]
+echo tap_fullscale_main_ua = $&result
+
+* post tap
+let result = weight[129]
+echo weight_post_c1 = $&result
+let result = weight[136]
+echo weight_post_c8 = $&result
+let result = weight[144]
+echo weight_post_c16 = $&result
+let result = weight[160]
+echo weight_post_c32 = $&result
+let result = weight[191]
+echo weight_post_c63 = $&result
+let result = p1db[10]
+echo p1db_post_c1_mv = $&result
+let result = p1db[11]
+echo p1db_post_c8_mv = $&result
+let result = p1db[12]
+echo p1db_post_c16_mv = $&result
+let result = p1db[13]
+echo p1db_post_c32_mv = $&result
+let result = p1db[14]
+echo p1db_post_c63_mv = $&result
+let result = p1db[14]
+echo p1db_post_full_mv = $&result
+let result = p1db[12]
 echo p1db_post_quarter_mv = $&result
+let result = vecmin(20 * log10(p1db[10, 13] / p1db[14]))
+echo p1db_post_vs_full_db = $&result
+let result = step_min[2]
+echo weight_post_step_min_lsb = $&result
+let result = step_min[2] gt 0.1
+echo weight_post_monotonic = $&result
+let result = fullscale[2]
+echo tap_fullscale_post_ua = $&result
 .endc
 
 .end

@@ -25,7 +25,8 @@ FAKES = {
     "ffe_taps": "fake_ffe_taps.sp",
 }
 BASE = {"vdd": 1.2, "gu": 20e-6, "v0m": 0.3, "v00": 0.35, "v0p": 0.4, "kcm": 0.004,
-        "cin": 30e-15, "bit5": 32, "gsec": 0.9, "cbase": 100e-15, "cunit": 4e-15}
+        "cin": 30e-15, "bit5": 32, "gsec": 0.9, "cbase": 100e-15, "cunit": 4e-15,
+        "iu_m": 20e-6, "iu_0": 25e-6, "iu_p": 30e-6}
 LOAD_F = 20e-15 + 60e-15 + 20e-15  # fake's own, six slicers, summing bus in spice/ffe.sp
 
 
@@ -119,18 +120,34 @@ def expected_ffe(p):
         "main_gain_full": 2 * gm * 63 * 1e3,
         "pad_to_sum_1g_db": db(main(1e9)),
         "r": p["gsec"],
-        "sum_cm_min_v": min(0.85, 0.85 + 2 * p["kcm"]),
-        "sum_cm_max_v": max(0.85, 0.85 + 2 * p["kcm"]),
+        "sum_cm_min_v": min(0.85 + m * p["kcm"] for m in (-1, 0, 1, 2)),
+        "sum_cm_max_v": max(0.85 + m * p["kcm"] for m in (-1, 0, 1, 2)),
         "p1db_pre_full_mv": p1db_mv(p["v0m"]),
         "p1db_pre_quarter_mv": p1db_mv(0.9 * p["v0m"]),
         "p1db_main_full_mv": p1db_mv(p["v00"]),
         "p1db_main_quarter_mv": p1db_mv(0.9 * p["v00"]),
         "p1db_post_full_mv": p1db_mv(p["v0p"]),
         "p1db_post_quarter_mv": p1db_mv(0.9 * p["v0p"]),
+        **expected_codes(p),
     }
 
 
-TOLERANCE = {"_ps": 0.5, "_mv": 2.0, "_db": 0.05, "_v": 2e-4, "_ma": 1e-3, "_ghz": 0.01}
+def expected_codes(p):
+    """Each tap's weight, range and full-scale current at the printed codes."""
+    found = {}
+    load_1m = load(1e6).real
+    for tap, v0, unit in (("pre", "v0m", "iu_m"), ("main", "v00", "iu_0"), ("post", "v0p", "iu_p")):
+        for code in (1, 8, 16, 32, 63):
+            weight = code if code < 32 else code - 32 + p["bit5"]
+            found[f"weight_{tap}_c{code}"] = 2 * p["gu"] * weight * load_1m
+            found[f"p1db_{tap}_c{code}_mv"] = p1db_mv((0.9 if code < 32 else 1) * p[v0])
+        found[f"p1db_{tap}_vs_full_db"] = db(0.9)
+        found[f"tap_fullscale_{tap}_ua"] = 63 * p[unit] * 1e6
+    return found
+
+
+TOLERANCE = {"_ps": 0.5, "_mv": 2.0, "_db": 0.05, "_v": 2e-4, "_ma": 1e-3, "_ghz": 0.01,
+             "_ua": 0.05}
 
 
 def tolerance(name, value):
@@ -156,6 +173,22 @@ def test_ffe_bench_picks_code_in_both_orders(tmp_path):
     assert light > heavy
     figures, _ = run(tmp_path, "ffe.sp", FAKES, dict(BASE, cbase=120e-15))
     assert figure(figures, "spacing_code") == heavy
+
+
+def test_ffe_bench_monotonic(tmp_path):
+    figures, _ = run(tmp_path, "ffe.sp", FAKES, BASE)
+    for tap in ("pre", "main", "post"):
+        assert figure(figures, f"weight_{tap}_monotonic") == 1
+        assert figure(figures, f"weight_{tap}_step_min_lsb") == pytest.approx(1.0, abs=1e-3)
+
+
+def test_ffe_bench_flags_a_short_msb(tmp_path):
+    # Bit 5 worth 30 steps makes code 32 weigh less than code 31, a step of -1
+    # against a mean step of 61 / 63.
+    figures, _ = run(tmp_path, "ffe.sp", FAKES, dict(BASE, bit5=30))
+    for tap in ("pre", "main", "post"):
+        assert figure(figures, f"weight_{tap}_monotonic") == 0
+        assert figure(figures, f"weight_{tap}_step_min_lsb") == pytest.approx(-63 / 61, abs=1e-3)
 
 
 def test_ffe_bench_without_taps_fails(tmp_path):
