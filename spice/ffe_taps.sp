@@ -23,7 +23,9 @@ xsign mid sign vss vss sg13_lv_nmos w=2u l=0.13u m={n} ad=0.68p as=0.68p pd=4.68
 .ends ffe_taps_group
 
 * The twin of a leg, on while its bit is 0, feeds the tap's dummy pair so
-* that the summing nodes carry the same current at every code.
+* that the summing nodes carry nearly the same current at every code. At
+* code 0 the dummy leaves the twins only 0.1 to 0.2 V of Vds, and the
+* common-mode loop takes up their shortfall.
 .subckt ffe_taps_twin dum line selb vss n=1
 xleg dum line src vss sg13_lv_nmos w=8u l=1u m={2*n} ad=2.72p as=2.72p pd=16.68u ps=16.68u $ copy of the group's leg
 xres src sw vss rppd w=1u l=8u m={n} $ copy of the group's resistor
@@ -144,7 +146,7 @@ xrsn sum_n cms vss rhigh w=0.5u l=15u $ matches xrsp
 
 * error amplifier tail line
 * The amplifier keeps a plain quarter-density mirror of its own. Its tail
-* sits near 0.25 V at slow, too low for a degenerated leg.
+* sits near 0.17 V at slow, too low for a degenerated leg.
 xpam vamp pbias vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ PMOS unit, Iu
 xnam vamp vamp vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ four NMOS units
 

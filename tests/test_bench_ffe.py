@@ -191,6 +191,14 @@ def test_ffe_bench_flags_a_short_msb(tmp_path):
         assert figure(figures, f"weight_{tap}_step_min_lsb") == pytest.approx(-63 / 61, abs=1e-3)
 
 
+def test_ffe_bench_flags_a_range_beyond_the_sweep(tmp_path):
+    # A main tap that stays linear over the whole sweep leaves no 1 dB point,
+    # and the failed search must show in the log.
+    figures, log = run(tmp_path, "ffe.sp", FAKES, dict(BASE, v00=50))
+    assert len(re.findall(r"meas dc vneg .* failed", log)) == 5, log[-2000:]
+    assert figure(figures, "p1db_pre_c63_mv") == pytest.approx(p1db_mv(BASE["v0m"]), abs=2)
+
+
 def test_ffe_bench_without_taps_fails(tmp_path):
     cells = [cell for cell in FAKES if cell != "ffe_taps"]
     figures, log = run(tmp_path, "ffe.sp", cells, BASE)
