@@ -86,6 +86,12 @@ vheld_n held_n 0 0.85
 .nodeset v(xffe.xtaps.cms)=0.85 v(xffe.xtaps.ref)=0.85 v(xffe.xtaps.line)=0.38
 .nodeset v(xalone.vamp)=0.44 v(xalone.ref)=0.85 v(xalone.line)=0.38
 
+* Start the buffer and section outputs near their CM. Without this the
+* first Newton step meets a singular rppd node in the delay cells, and
+* every operating point falls back on gmin stepping at about 4 s each.
+.nodeset v(xffe.xm_p)=1.0 v(xffe.xm_n)=1.0 v(xffe.x0_p)=1.0 v(xffe.x0_n)=1.0
+.nodeset v(xffe.xp_p)=1.0 v(xffe.xp_n)=1.0
+
 .control
 set noaskquit
 
