@@ -55,3 +55,27 @@ plots:
 
 clean:
 	rm -rf build
+
+# lane model: static and shared library from position-independent objects, and its evaluator
+MODEL_BUILD = build/model
+MODEL_SOURCES = $(filter-out model/eval.cpp,$(wildcard model/*.cpp))
+MODEL_OBJECTS = $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_SOURCES))
+MODEL_CXXFLAGS = -std=c++17 -O2 -fPIC -Wall -Wextra
+
+.PHONY: model
+
+model: $(MODEL_BUILD)/libmekar_model.a $(MODEL_BUILD)/libmekar_model.so $(MODEL_BUILD)/mekar_eval
+
+$(MODEL_BUILD)/%.o: model/%.cpp $(wildcard model/*.h)
+	@mkdir -p $(MODEL_BUILD)
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+$(MODEL_BUILD)/libmekar_model.a: $(MODEL_OBJECTS)
+	rm -f $@
+	$(AR) rcs $@ $^
+
+$(MODEL_BUILD)/libmekar_model.so: $(MODEL_OBJECTS)
+	$(CXX) -shared -o $@ $^
+
+$(MODEL_BUILD)/mekar_eval: $(MODEL_BUILD)/eval.o $(MODEL_BUILD)/libmekar_model.a
+	$(CXX) -o $@ $^

@@ -1,0 +1,133 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <memory>
+#include <string>
+
+#include "lane.h"
+#include "mekar_model.h"
+
+namespace {
+
+std::unique_ptr<mekar::Lane> lane;
+
+const char *const slicer_names[mekar::slicers] = {"ehp", "ehn", "ee", "ohp", "ohn", "oe"};
+
+// A bad value from the logic ends the simulation, because a bench must never train on a code the
+// slice cannot take.
+[[noreturn]] void refuse(const std::string &text)
+{
+    std::fprintf(stderr, "mekar_model: error: %s\n", text.c_str());
+    std::fflush(stderr);
+    std::exit(3);
+}
+
+mekar::Lane &opened(const char *function)
+{
+    if (!lane)
+        refuse(std::string(function) + " called with no lane open");
+    return *lane;
+}
+
+void check_range(const char *function, const char *name, int value, int low, int high)
+{
+    if (value < low || value > high)
+        refuse(std::string(function) + ": " + name + " = " + std::to_string(value) + " is outside " +
+               std::to_string(low) + " to " + std::to_string(high));
+}
+
+}
+
+extern "C" {
+
+int mekar_model_open(const char *params, int noise_seed)
+{
+    lane.reset();
+    if (!params) {
+        std::fprintf(stderr, "mekar_model_open: no parameter file named\n");
+        return 1;
+    }
+    try {
+        mekar::Params read;
+        std::string error;
+        if (!mekar::read_params(params, read, error)) {
+            std::fprintf(stderr, "mekar_model_open: %s\n", error.c_str());
+            return 1;
+        }
+        lane = std::make_unique<mekar::Lane>(mekar::Model(std::move(read)), noise_seed);
+    } catch (const std::exception &exception) {
+        std::fprintf(stderr, "mekar_model_open: %s\n", exception.what());
+        return 1;
+    }
+    return 0;
+}
+
+void mekar_model_prbs(int mode)
+{
+    mekar::Lane &found = opened("mekar_model_prbs");
+    check_range("mekar_model_prbs", "mode", mode, 0, 1);
+    found.prbs(mode);
+}
+
+void mekar_model_mismatch(int seed)
+{
+    opened("mekar_model_mismatch").mismatch(seed);
+}
+
+void mekar_model_set_offset(int slicer, double volts)
+{
+    mekar::Lane &found = opened("mekar_model_set_offset");
+    check_range("mekar_model_set_offset", "slicer", slicer, 0, mekar::slicers - 1);
+    if (!std::isfinite(volts))
+        refuse("mekar_model_set_offset: the offset of " + std::string(slicer_names[slicer]) + " is not finite");
+    found.set_offset(slicer, volts);
+}
+
+void mekar_model_word(int tap_m1, int tap_0, int tap_p1, int spacing, int cal_short, int thr_ehp, int thr_ehn,
+                      int thr_ee, int thr_ohp, int thr_ohn, int thr_oe, int *dout, int *eout)
+{
+    const char *function = "mekar_model_word";
+    mekar::Lane &found = opened(function);
+    check_range(function, "tap_m1", tap_m1, -63, 63);
+    check_range(function, "tap_0", tap_0, -63, 63);
+    check_range(function, "tap_p1", tap_p1, -63, 63);
+    check_range(function, "spacing", spacing, 0, 15);
+    check_range(function, "cal_short", cal_short, 0, 1);
+    std::array<int, mekar::slicers> thresholds = {thr_ehp, thr_ehn, thr_ee, thr_ohp, thr_ohn, thr_oe};
+    for (int slicer = 0; slicer < mekar::slicers; slicer++)
+        check_range(function, (std::string("thr_") + slicer_names[slicer]).c_str(), thresholds[slicer], -128, 127);
+    if (!dout || !eout)
+        refuse(std::string(function) + ": null output pointer");
+
+    mekar::Codes codes;
+    codes.tap = {tap_m1, tap_0, tap_p1};
+    codes.spacing = spacing;
+    mekar::Word word = found.word(codes, cal_short != 0, thresholds);
+    *dout = word.dout;
+    *eout = word.eout;
+}
+
+double mekar_model_offset(int slicer)
+{
+    mekar::Lane &found = opened("mekar_model_offset");
+    check_range("mekar_model_offset", "slicer", slicer, 0, mekar::slicers - 1);
+    return found.offset(slicer);
+}
+
+double mekar_model_sample_s(void)
+{
+    return opened("mekar_model_sample_s").sample_s();
+}
+
+double mekar_model_time_s(void)
+{
+    return opened("mekar_model_time_s").time_s();
+}
+
+void mekar_model_close(void)
+{
+    lane.reset();
+}
+
+}

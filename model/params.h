@@ -1,0 +1,40 @@
+// Parameter file of the lane model
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace mekar {
+
+constexpr int taps = 3;
+constexpr int spacing_codes = 16;
+constexpr int slicers = 6;
+
+// tap order everywhere: pre (m1), main (0), post (p1)
+extern const char *const tap_suffix[taps];
+
+struct Params {
+    std::string path;
+    std::string corner;
+    std::string channel;
+    double ui_s = 0;
+    double step_s = 0;
+    double pulse_start_s = 0;
+    std::array<std::array<std::vector<double>, spacing_codes>, taps> pulse;
+    std::vector<double> tap_codes;
+    std::array<std::vector<double>, taps> weight;
+    std::array<std::vector<double>, taps> sat;
+    std::array<std::array<double, 9>, spacing_codes> noise_gram{};
+    double latency_even_s = 0;
+    double latency_odd_s = 0;
+    double dac_lsb_v = 0;
+    double dac_tau_s = 0;
+    double slicer_offset_sigma_v = 0;
+    double ffe_offset_sigma_v = 0;
+};
+
+// Reads and checks a parameter file; on failure returns false with the reason in error.
+bool read_params(const std::string &path, Params &params, std::string &error);
+
+}
