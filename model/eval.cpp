@@ -89,7 +89,7 @@ void check_range(const std::string &name, int value, int low, int high)
 
 void print(const char *name, double value)
 {
-    std::printf("%s = %.6g\n", name, value);
+    std::printf("%s = %.10g\n", name, value);
 }
 
 void write_samples(const std::string &path, const std::vector<mekar::BitSample> &samples)

@@ -52,7 +52,7 @@ def parameters(main=None, pre=None, post=None, **changes):
     }
     for tap in TAPS:
         items[f"weight_{tap}"] = [code / 63 for code in items["tap_codes"]]
-        items[f"sat_{tap}"] = [1e3] * 5
+        items[f"sat_{tap}"] = [1e6] * 5
         for spacing in range(16):
             items[f"pulse_{tap}_{spacing}"] = pulses[tap]
     for spacing in range(16):

@@ -1,0 +1,458 @@
+"""Lane model: known answers from synthetic parameter files."""
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import modelcase as mc
+from mekar import measure, prbs
+
+CODES = ("--tap-m1", 0, "--tap-0", 63, "--tap-p1", 0, "--spacing", 0)
+
+
+@pytest.fixture(scope="module")
+def lib():
+    mc.build()
+    return mc.library()
+
+
+@pytest.fixture
+def lane(lib):
+    opened = []
+
+    def start(params, noise_seed=0):
+        found = mc.Lane(lib, params, noise_seed)
+        opened.append(found)
+        return found
+
+    yield start
+    for found in opened:
+        found.close()
+
+
+def q(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def solve(function, low, high):
+    """Root of an increasing function by bisection."""
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+# inner eye and cursors
+
+def test_single_cursor_eye_is_twice_the_cursor(lib, tmp_path):
+    params = mc.write(tmp_path / "p.txt", mc.parameters(main=mc.triangle(0.1)))
+    found = mc.evaluate(params, *CODES, "--h1", 0)
+    assert found["inner_eye_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert found["main_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert found["h1_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["sample_s"] == pytest.approx(mc.PEAK * mc.STEP, abs=1e-15)
+
+
+def test_h1_and_precursor_move_the_eye(lib, tmp_path):
+    # main 100 mV, pre-cursor -10 mV, post-cursor 30 mV against an h1 of 12 steps of 2 mV
+    main = mc.cursors({-1: -0.010, 0: 0.100, 1: 0.030})
+    params = mc.write(tmp_path / "p.txt", mc.parameters(main=main))
+    found = mc.evaluate(params, *CODES, "--h1", 12)
+    assert found["main_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert found["h1_mv"] == pytest.approx(30.0, abs=1e-6)
+
+    # 2 x (100 - 10 - (30 - 24)); a doubled h1 gives 144 and a swapped sign 120
+    assert found["inner_eye_mv"] == pytest.approx(168.0, abs=1e-6)
+
+    # h1 code 15 cancels the post-cursor exactly
+    assert mc.evaluate(params, *CODES, "--h1", 15)["inner_eye_mv"] == pytest.approx(180.0, abs=1e-6)
+
+
+def test_taps_add_with_their_signs_and_curves(lib, tmp_path):
+    # the post tap's pulse lands one UI after the main one, so post -21 cancels part of h1
+    main = mc.cursors({0: 0.100, 1: 0.030})
+    post = mc.cursors({0: 0.090}, peak=mc.PEAK + mc.STEPS)
+    weights = [0.02, 0.15, 0.3, 0.55, 1.0]
+    params = mc.write(tmp_path / "p.txt", mc.parameters(main=main, post=post, weight_p1=weights))
+    found = mc.evaluate(params, *CODES[:5], -21, *CODES[6:], "--h1", 0)
+    post_weight = 0.3 + (21 - 16) / (32 - 16) * (0.55 - 0.3)
+    h1 = 0.030 - post_weight * 0.090
+    assert found["h1_mv"] == pytest.approx(h1 * 1e3, abs=1e-6)
+    assert found["inner_eye_mv"] == pytest.approx(2 * (0.100 - abs(h1)) * 1e3, abs=1e-6)
+
+    # a saturating main tap at code 40: y = S tanh(W x / S)
+    sat = [0.05, 0.06, 0.07, 0.08, 0.09]
+    params = mc.write(tmp_path / "q.txt", mc.parameters(main=mc.triangle(0.1), sat_0=sat))
+    found = mc.evaluate(params, "--tap-m1", 0, "--tap-0", 40, "--tap-p1", 0, "--spacing", 0, "--h1", 0)
+    weight = (32 + (40 - 32) / 31 * (63 - 32)) / 63
+    level = 0.08 + (40 - 32) / 31 * 0.01
+    expected = level * math.tanh(weight * 0.1 / level)
+    assert found["inner_eye_mv"] == pytest.approx(2e3 * expected, abs=1e-6)
+    negative = mc.evaluate(params, "--tap-m1", 0, "--tap-0", -40, "--tap-p1", 0, "--spacing", 0, "--h1", 0)
+    assert negative["inner_eye_mv"] == pytest.approx(-2e3 * expected, abs=1e-6)
+
+
+def test_spacing_code_picks_its_own_pulse(lib, tmp_path):
+    items = mc.parameters()
+    items["pulse_0_4"] = mc.triangle(0.07, peak=mc.PEAK + 3)
+    params = mc.write(tmp_path / "p.txt", items)
+    found = mc.evaluate(params, *CODES[:7], 4, "--h1", 0)
+    assert found["sample_s"] == pytest.approx((mc.PEAK + 3) * mc.STEP, abs=1e-15)
+    assert found["inner_eye_mv"] == pytest.approx(140.0, abs=1e-6)
+
+
+def test_odd_bits_use_the_odd_instant(lib, tmp_path):
+    # unequal rise and fall, odd phase 47 ps late
+    main = mc.triangle(0.1, rise=0.6 * mc.UI, fall=1.7 * mc.UI)
+    items = mc.parameters(main=main, latency_even_s=175e-12, latency_odd_s=222e-12)
+    params = mc.write(tmp_path / "p.txt", items)
+    samples_file = tmp_path / "samples.csv"
+    found = mc.evaluate(params, *CODES, "--h1", 9, "--samples", samples_file)
+    assert found["sample_odd_s"] - found["sample_s"] == pytest.approx(47e-12, abs=1e-15)
+
+    rows = np.genfromtxt(samples_file, delimiter=",", names=True, dtype=None, encoding="ascii")
+    assert len(rows) == 255
+    index, bits, volts = rows["index"], rows["bit"], rows["volts"]
+    odd = rows["phase"] == "odd"
+    assert np.array_equal(odd, index % 2 == 1)
+
+    # the same sums in Python, the periodic PRBS7 through the pulse table
+    pattern = prbs.prbs7(127)
+    t_table = np.arange(mc.LENGTH) * mc.STEP
+    expected = []
+    for n in index:
+        instant = found["sample_odd_s"] if n % 2 else found["sample_s"]
+        offsets = np.arange(-30, 31)
+        symbols = 2 * pattern[(n - offsets) % 127] - 1
+        values = np.interp(instant + offsets * mc.UI, t_table, main, left=0, right=0)
+        expected.append(np.dot(symbols, values))
+    assert np.array_equal(bits, pattern[index % 127])
+    assert np.allclose(volts, expected, atol=1e-12)
+
+    # the even instant would give other odd samples, so the test can see a wrong phase
+    at_even = [np.dot(2 * pattern[(n - np.arange(-30, 31)) % 127] - 1,
+                      np.interp(found["sample_s"] + np.arange(-30, 31) * mc.UI, t_table, main, left=0, right=0))
+               for n in index[odd]]
+    assert np.abs(volts[odd] - at_even).max() > 5e-3
+
+    eye = measure.inner_eye(volts, bits, 9 * 2e-3)
+    assert found["inner_eye_mv"] == pytest.approx(eye * 1e3, abs=1e-6)
+
+
+# transmitter and word order
+
+def test_prbs7_period_and_polynomial(lib, lane, tmp_path):
+    received, _ = lane(mc.write(tmp_path / "p.txt", mc.parameters())).bits(64)
+    assert np.array_equal(received, prbs.prbs7(len(received)))
+    assert np.array_equal(received[127:254], received[:127])
+    assert not any(np.array_equal(received[shift:shift + 127], received[:127]) for shift in range(1, 127))
+    n = np.arange(7, len(received))
+    assert np.array_equal(received[n], received[n - 7] ^ received[n - 6])
+
+
+def test_prbs31_polynomial(lib, lane, tmp_path):
+    found = lane(mc.write(tmp_path / "p.txt", mc.parameters()))
+    found.lib.mekar_model_prbs(1)
+    received, _ = found.bits(600)
+    assert np.array_equal(received, prbs.prbs31(len(received)))
+    n = np.arange(31, len(received))
+    assert np.array_equal(received[n], received[n - 31] ^ received[n - 28])
+    assert received[:127].tolist() != prbs.prbs7(127).tolist()
+
+
+def test_word_order_and_error_samples(lib, lane, tmp_path):
+    found = lane(mc.write(tmp_path / "p.txt", mc.parameters()))
+
+    # even error slicer at +50 mV and odd one at -50 mV; the data swing is +-100 mV
+    received, errors = found.bits(40, thresholds=[0, 0, 25, 0, 0, -25])
+    sent = prbs.prbs7(len(received))
+    assert np.array_equal(received, sent)
+    words = sent.reshape(-1, 8)
+    assert [e[0] for e in errors] == words[:, 6].tolist()
+    assert [e[1] for e in errors] == words[:, 7].tolist()
+
+    # a dout word holds bit 0 earliest
+    dout, _ = found.word()
+    following = prbs.prbs7(len(received) + 8)[-8:]
+    assert dout == sum(int(bit) << j for j, bit in enumerate(following))
+
+
+def test_unrolled_selection_follows_the_other_phase(lib, lane, tmp_path):
+    # even +h1 slicer never fires and even -h1 slicer always does, so an even decision is
+    # the inverse of the odd decision before it
+    found = lane(mc.write(tmp_path / "p.txt", mc.parameters()))
+    received, _ = found.bits(20, thresholds=[127, -128, 0, 0, 0, 0])
+    sent = prbs.prbs7(len(received))
+    odd = np.arange(1, len(received), 2)
+    even = np.arange(2, len(received), 2)
+    assert np.array_equal(received[odd], sent[odd])
+    assert np.array_equal(received[even], 1 - received[even - 1])
+
+
+# thresholds, offsets and noise
+
+def test_dac_settles_with_tau(lib, lane, tmp_path):
+    tau = 20e-9
+    params = mc.write(tmp_path / "p.txt", mc.parameters(dac_tau_s=tau))
+    word_s = 8 * mc.UI
+    code = 50
+    for fraction in (0.3, 0.6, 0.9):
+        found = lane(params)
+        found.lib.mekar_model_set_offset(2, fraction * code * 2e-3)
+        assert found.word(cal_short=1, thresholds=[0] * 6)[1] & 1 == 1
+
+        # the code changes half a UI before the word's first sample; eout0 is taken at bit 6
+        flips = None
+        for word in range(1, 40):
+            _, eout = found.word(thresholds=[0, 0, code, 0, 0, 0])
+            if eout & 1 == 0:
+                flips = word
+                break
+        crossing = -tau * math.log(1 - fraction)
+        settle = [(w - 1) * word_s + 6.5 * mc.UI for w in range(1, 40)]
+        expected = next(w for w, elapsed in zip(range(1, 40), settle) if elapsed > crossing)
+        assert flips == expected
+        found.close()
+
+
+def test_offsets_and_calibration_short(lib, lane, tmp_path):
+    found = lane(mc.write(tmp_path / "p.txt", mc.parameters()))
+    found.word()
+
+    # mismatch is drawn, repeatable, and cleared by seed 0
+    found.lib.mekar_model_mismatch(7)
+    first = [found.lib.mekar_model_offset(s) for s in range(6)]
+    found.lib.mekar_model_mismatch(7)
+    assert [found.lib.mekar_model_offset(s) for s in range(6)] == first
+    assert len(set(first)) == 6
+    found.lib.mekar_model_mismatch(0)
+    assert [found.lib.mekar_model_offset(s) for s in range(6)] == [0.0] * 6
+
+    # the FFE's share follows the small-signal weights of the applied taps
+    found.lib.mekar_model_mismatch(7)
+    for s in range(6):
+        found.lib.mekar_model_set_offset(s, 0.0)
+    full = found.lib.mekar_model_offset(0)
+    assert full != 0
+    found.word(taps=(0, 32, 0))
+    assert found.lib.mekar_model_offset(3) == pytest.approx(full * 32 / 63, rel=1e-12)
+    found.word(taps=(0, 0, 0))
+    assert found.lib.mekar_model_offset(5) == 0.0
+
+    # with the short, only the offsets reach the slicers: ee at +5 mV against 4 mV and 6 mV
+    found.lib.mekar_model_mismatch(0)
+    found.lib.mekar_model_set_offset(2, 5e-3)
+    assert found.lib.mekar_model_offset(2) == pytest.approx(5e-3)
+    ones = [found.word(taps=(0, 63, 0), cal_short=1, thresholds=[0, 0, 2, 0, 0, 0])[1] & 1 for _ in range(20)]
+    zeros = [found.word(cal_short=1, thresholds=[0, 0, 3, 0, 0, 0])[1] & 1 for _ in range(20)]
+    assert ones == [1] * 20 and zeros == [0] * 20
+
+
+def test_noise_sigma_follows_the_gram_and_weights(lib, lane, tmp_path):
+    # 4 mV rms on the main tap at full code for 1 mV at the pads
+    gram = np.diag([0.0, 16e-6, 0.0]).ravel()
+    items = mc.parameters(**{f"noise_gram_{s}": gram for s in range(16)})
+    params = mc.write(tmp_path / "p.txt", items)
+    for taps, sigma in (((0, 63, 0), 4e-3), ((0, 32, 0), 4e-3 * 32 / 63)):
+        found = lane(params, noise_seed=11)
+        words = 3000
+        ones = sum(found.word(taps=taps, cal_short=1, thresholds=[0, 0, 2, 0, 0, 0])[1] & 1 for _ in range(words))
+        expected = q(4e-3 / sigma)
+        assert ones / words == pytest.approx(expected, abs=4 * math.sqrt(expected * (1 - expected) / words) + 1e-3)
+        found.close()
+
+    # seed 0 is silent
+    found = lane(params, noise_seed=0)
+    assert sum(found.word(cal_short=1, thresholds=[0, 0, 0, 0, 0, 0])[1] & 1 for _ in range(200)) == 0
+
+
+# timing margin
+
+def margin_no_jitter(amplitude, sigma, ber=1e-12):
+    x = solve(lambda x: -(0.5 * q(x) + 0.5 * q(amplitude / sigma) - ber), 0, 40)
+    return 1 - x * sigma / amplitude
+
+
+def test_margin_of_a_clean_cursor_with_noise(lib, tmp_path):
+    # 5 mV rms at the summing node from 1 mV at the pads
+    gram = np.diag([0.0, 25e-6, 0.0]).ravel()
+    items = mc.parameters(**{f"noise_gram_{s}": gram for s in range(16)})
+    params = mc.write(tmp_path / "p.txt", items)
+    found = mc.evaluate(params, *CODES, "--h1", 0, "--jitter-ps", 0)
+    assert found["noise_mv"] == pytest.approx(5.0, rel=1e-9)
+    assert found["margin_ui"] == pytest.approx(margin_no_jitter(0.1, 5e-3), abs=1e-3)
+
+    # four times the noise power closes it further, by the analytic amount
+    wider = mc.evaluate(params, *CODES, "--h1", 0, "--jitter-ps", 0, "--noise-mv", 2)
+    assert wider["margin_ui"] == pytest.approx(margin_no_jitter(0.1, 10e-3), abs=1e-3)
+    assert wider["margin_ui"] < found["margin_ui"] - 0.3
+
+
+def test_margin_with_jitter(lib, tmp_path):
+    params = mc.write(tmp_path / "p.txt", mc.parameters())
+    found = mc.evaluate(params, *CODES, "--h1", 0, "--sigma-mv", 5)
+    assert found["noise_mv"] == pytest.approx(0.5, rel=1e-9)
+
+    # BER(phase) = E_j[ Q(A/s)/2 + Q(A(1 - 2|phase + j|)/s)/2 ], j Gaussian of 8 ps
+    jitter = 8e-12 / mc.UI
+    j = np.linspace(-9 * jitter, 9 * jitter, 4001)
+    weight = np.exp(-0.5 * (j / jitter) ** 2)
+    weight /= weight.sum()
+    erfc = np.vectorize(math.erfc)
+
+    def ber(phase, sigma):
+        inner = 0.1 * (1 - 2 * np.abs(phase + j)) / sigma
+        return np.dot(weight, 0.25 * erfc(inner / math.sqrt(2)) + 0.5 * q(0.1 / sigma))
+
+    for name, sigma in (("margin_ui", 0.5e-3), ("margin_sim_ui", 5e-3)):
+        side = solve(lambda phase: ber(phase, sigma) - 1e-12, 0, 0.5)
+        assert found[name] == pytest.approx(2 * side, abs=2e-3), name
+    assert found["margin_sim_ui"] < found["margin_ui"] - 0.15
+
+
+def test_margin_takes_the_worse_side(lib, tmp_path):
+    # falls twice as fast as it rises: the right side sees the next bit and the faster fall
+    amplitude, sigma = 0.1, 10e-3
+    slow_fast = mc.triangle(amplitude, rise=mc.UI, fall=0.5 * mc.UI)
+    fast_slow = mc.triangle(amplitude, rise=0.5 * mc.UI, fall=mc.UI)
+    right = solve(lambda p: math.log(0.5 * q(amplitude * (1 - p) / sigma) + 0.5 * q(amplitude * (1 - 3 * p) / sigma))
+                  - math.log(1e-12), 0, 1 / 3)
+    left = solve(lambda p: math.log(q(amplitude * (1 - p) / sigma)) - math.log(1e-12), 0, 0.5)
+    assert left > 2 * right
+
+    figures = []
+    for name, pulse in (("slow_fast", slow_fast), ("fast_slow", fast_slow)):
+        params = mc.write(tmp_path / f"{name}.txt", mc.parameters(main=pulse))
+        figures.append(mc.evaluate(params, *CODES, "--h1", 0, "--jitter-ps", 0, "--sigma-mv", 10)) 
+    first, second = figures
+    assert first["margin_sim_right_ui"] == pytest.approx(right, abs=1e-3)
+    assert first["margin_sim_left_ui"] == pytest.approx(left, abs=1e-3)
+    assert second["margin_sim_left_ui"] == pytest.approx(right, abs=1e-3)
+    assert second["margin_sim_right_ui"] == pytest.approx(left, abs=1e-3)
+    for found in figures:
+        assert found["margin_sim_ui"] == pytest.approx(2 * right, abs=2e-3)
+
+
+def test_bathtub_file(lib, tmp_path):
+    params = mc.write(tmp_path / "p.txt", mc.parameters())
+    path = tmp_path / "tub.csv"
+    found = mc.evaluate(params, *CODES, "--h1", 0, "--sigma-mv", 2, "--bathtub", path)
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    assert table.dtype.names == ("phase_ui", "log10_ber", "log10_ber_even", "log10_ber_odd", "log10_ber_sim")
+    assert table["phase_ui"][0] == pytest.approx(-0.5) and table["phase_ui"][-1] == pytest.approx(0.5)
+    inside = np.abs(table["phase_ui"]) < found["margin_ui"] / 2 - 0.01
+    assert np.all(table["log10_ber"][inside] < -12)
+    assert np.all(table["log10_ber_sim"] >= table["log10_ber"] - 1e-9)
+
+
+# refused inputs
+
+@pytest.mark.parametrize("change, message", [
+    ({"dac_tau_s": None}, "missing key 'dac_tau_s'"),
+    ({"pulse_p1_7": None}, "missing key 'pulse_p1_7'"),
+])
+def test_missing_key_is_named(lib, tmp_path, capfd, change, message):
+    params = mc.write(tmp_path / "p.txt", mc.parameters(**change))
+    assert lib.mekar_model_open(str(params).encode(), 0) != 0
+    assert message in capfd.readouterr().err
+    result = mc.evaluate(params, *CODES, "--h1", 0, check=False)
+    assert result.returncode != 0 and message in result.stderr
+
+
+def line_of(path, key):
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.split()[:1] == [key]:
+            return number
+    raise AssertionError(f"{key} not in {path}")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("ui_s", "5OOe-12", "is not a number"),
+    ("dac_lsb_v", "nan", "is not a number"),
+    ("weight_0", "0.1 0.2 0.3 1", "has 4 values, but tap_codes has 5"),
+    ("pulse_0_3", "0.1 0.2", "has 2 values, but pulse_m1_0 has"),
+    ("noise_gram_2", "1 0 0 0 1 0 0 0", "takes 9 values, found 8"),
+    ("noise_gram_5", "1e-6 2e-6 0 2e-6 1e-6 0 0 0 1e-6", "not a positive semidefinite"),
+    ("tap_codes", "1 8 16 32 60", "the last of tap_codes must be 63"),
+    ("channel", "nokit", "channel must be 16db or 19db"),
+    ("sat_m1", "1 1 0 1 1", "sat_m1 must be positive"),
+])
+def test_garbled_item_names_its_line(lib, tmp_path, capfd, key, value, message):
+    path = mc.write(tmp_path / "p.txt", mc.parameters())
+    lines = path.read_text().splitlines()
+    number = line_of(path, key)
+    lines[number - 1] = f"{key} {value}"
+    path.write_text("\n".join(lines) + "\n")
+    assert lib.mekar_model_open(str(path).encode(), 0) != 0
+    err = capfd.readouterr().err
+    assert f"{path}:{number}:" in err and message in err
+
+
+def test_unknown_and_repeated_keys(lib, tmp_path, capfd):
+    path = mc.write(tmp_path / "p.txt", mc.parameters())
+    path.write_text(path.read_text() + "pulse_0_16 1 2 3\n")
+    assert lib.mekar_model_open(str(path).encode(), 0) != 0
+    assert "unknown key 'pulse_0_16'" in capfd.readouterr().err
+
+    path = mc.write(tmp_path / "q.txt", mc.parameters())
+    path.write_text(path.read_text() + "ui_s 5e-10\n")
+    assert lib.mekar_model_open(str(path).encode(), 0) != 0
+    assert "ui_s given again" in capfd.readouterr().err
+
+
+def test_missing_or_empty_file(lib, tmp_path, capfd):
+    assert lib.mekar_model_open(str(tmp_path / "none.txt").encode(), 0) != 0
+    assert "cannot open" in capfd.readouterr().err
+    empty = tmp_path / "empty.txt"
+    empty.write_text("# nothing\n")
+    result = mc.evaluate(empty, *CODES, "--h1", 0, check=False)
+    assert result.returncode != 0 and "no parameters" in result.stderr
+
+
+def test_pulse_without_peak_is_refused(lib, tmp_path, capfd):
+    items = mc.parameters()
+    items["pulse_0_9"] = -mc.triangle(0.1)
+    params = mc.write(tmp_path / "p.txt", items)
+    assert lib.mekar_model_open(str(params).encode(), 0) != 0
+    assert "pulse_0_9 has no positive peak" in capfd.readouterr().err
+
+
+def test_evaluator_codes_file(lib, tmp_path):
+    params = mc.write(tmp_path / "p.txt", mc.parameters())
+    codes = tmp_path / "codes.txt"
+    codes.write_text("tap_m1 = 0\ntap_0 = 63\ntap_p1 = 0\nspacing = 0\nh1 = 0\ndlev = 47\n")
+    found = mc.evaluate(params, "--codes", codes, "--jitter-ps", 0)
+    assert found["inner_eye_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert found["dlev_mv"] == pytest.approx(94.0)
+
+    codes.write_text("tap_m1 = 0\ntap_0 = 6x\n")
+    result = mc.evaluate(params, "--codes", codes, check=False)
+    assert result.returncode != 0 and f"{codes}:2: tap_0" in result.stderr
+    codes.write_text("tap_m1 = 0\ntap_0 = 63\ntap_p1 = 0\nspacing = 0\n")
+    result = mc.evaluate(params, "--codes", codes, check=False)
+    assert result.returncode != 0 and "no h1 code given" in result.stderr
+    result = mc.evaluate(params, *CODES[:3], 64, *CODES[4:], "--h1", 0, check=False)
+    assert result.returncode != 0 and "tap_0 = 64 is outside -63 to 63" in result.stderr
+
+
+@pytest.mark.parametrize("call, message", [
+    ("lib.mekar_model_word(0, 64, 0, 0, 0, 0, 0, 0, 0, 0, 0, byref(d), byref(e))", "tap_0 = 64"),
+    ("lib.mekar_model_word(0, 63, 0, 16, 0, 0, 0, 0, 0, 0, 0, byref(d), byref(e))", "spacing = 16"),
+    ("lib.mekar_model_word(0, 63, 0, 0, 0, 0, 0, -129, 0, 0, 0, byref(d), byref(e))", "thr_ee = -129"),
+    ("lib.mekar_model_set_offset(6, 0.0)", "slicer = 6"),
+])
+def test_bad_code_from_the_logic_stops_the_run(lib, tmp_path, call, message):
+    params = mc.write(tmp_path / "p.txt", mc.parameters())
+    script = "\n".join([
+        "import sys", f"sys.path.insert(0, {str(mc.ROOT / 'tests')!r})",
+        "from ctypes import byref, c_int", "import modelcase",
+        "lib = modelcase.library()", f"assert lib.mekar_model_open({str(params)!r}.encode(), 0) == 0",
+        "d, e = c_int(), c_int()", call, "print('returned')"])
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 3 and "returned" not in result.stdout
+    assert "mekar_model: error:" in result.stderr and message in result.stderr

@@ -46,4 +46,75 @@ Declared in `model/mekar_model.h` with C linkage. Slicers are numbered 0 to 5 in
 | `double mekar_model_time_s(void)` | time since `mekar_model_open` |
 | `void mekar_model_close(void)` | releases the lane |
 
-A slicer's `q` is 1 when v + n + offset exceeds its threshold, where v is the summing node at its phase's sampling instant, n the noise and the threshold the DAC's output settling towards `thr x dac_lsb_v`. With `cal_short` set, v is zero and only the offsets remain. The even data decision is `ehp` when the previous (odd) decision was 1, and `ehn` otherwise; the odd phase mirrors it.
+A slicer's `q` is 1 when v + n + offset exceeds its threshold, where v is the summing node at its phase's sampling instant, n the noise and the threshold the DAC's output settling towards `thr x dac_lsb_v`. With `cal_short` set, v is zero and only the offsets and the noise remain (the 1 mV at the pads stands for the circuit's own noise too, and that does not stop with the short). The even data decision is `ehp` when the previous (odd) decision was 1, and `ehn` otherwise; the odd phase mirrors it.
+
+## Timing of a word
+
+Bit n leaves the transmitter n UI after `mekar_model_open`, and word w carries bits 8w to 8w + 7. The even instant t_e is the maximum of the main tap's full-code pulse at the present spacing code, taken at a table point because the table is interpolated linearly. The odd instant is t_o = t_e + `latency_odd_s` - `latency_even_s`. Bit n is sampled at n UI + t_e when n is even and n UI + t_o when n is odd. Before the first bit the line is idle (a = 0), so the first words carry a partial eye, as in the transistor lane.
+
+The codes given with a word apply to all eight of its bits. A tap weight or spacing code takes effect at once. A new threshold code starts the DAC's step half a UI before the word's first sample (t_c), and from then on
+
+    thr(t) = target + (start - target) exp(-(t - t_c) / dac_tau_s)
+
+where start is the DAC's output at t_c. A change of PRBS mode restarts the generator from all ones at the first bit that has not yet been sent. `mekar_model_time_s()` is the number of words so far times 8 UI, and `mekar_model_sample_s()` is t_e at the spacing code of the last word (code 0 before the first).
+
+An out-of-range code, a slicer number outside 0 to 5, or any call before a successful `mekar_model_open` prints `mekar_model: error:` with the argument and its value on stderr and ends the process with exit status 3. We stop the run because the logic must never send such a value, so the bench must fail rather than train on it.
+
+## Equations
+
+The summing node is
+
+    v(t) = sum over taps j of s_j S_j tanh(W_j y_j(t) / S_j),    y_j(t) = sum over k of a_k h_j(t - kT)
+
+with h_j the tap's pulse at the present spacing code and W_j, S_j taken at the tap's code magnitude. Below the first listed code W falls linearly to W(0) = 0 and S holds its first value.
+
+The noise at the summing node has the power w^T G w for 1 mV rms at the pads, where G is `noise_gram_S` at the present spacing code and w_j = s_j W_j is each tap's signed small-signal weight. One Gaussian value is drawn for each bit and shared by the three slicers of its phase, because they sample the same node at the same instant. Noise is independent from bit to bit, since white noise to 4 GHz is correlated over well under a UI.
+
+`mekar_model_mismatch(seed)` draws each slicer's own offset from `slicer_offset_sigma_v` and one offset x_j per tap path from `ffe_offset_sigma_v`. The FFE's offset at the summing node is the sum of w_j x_j, so with the main tap alone at full code it has the file's sigma, and it moves when the weights move. This is what makes the second calibration at the trained weights matter. The FFE offset run (`make ffe-offset`, schematic) gave 17.7 mV rms at the start weights and 18.5 mV rms at the trained weights, so much of the real offset does not follow the weights. Our scaling overstates the change between the two calibrations, which is the side that exercises the logic. The mismatch seed and the noise seed drive separate generators (xoshiro256** with polar Gaussian pairs), so a run repeats exactly on every platform.
+
+## Evaluator
+
+`make model` builds `build/model/libmekar_model.a`, `build/model/libmekar_model.so` (both from the same position-independent objects) and `build/model/mekar_eval`. Programs that link the static library need the C++ runtime, which Verilator's link with g++ brings.
+
+    build/model/mekar_eval PARAMS --codes CODES [options]
+    build/model/mekar_eval PARAMS --tap-m1 -6 --tap-0 63 --tap-p1 -21 --spacing 4 --h1 11 --dlev 47
+
+A codes file holds `name = value` lines for `tap_m1`, `tap_0`, `tap_p1`, `spacing`, `h1` and `dlev` (h1 and dlev in DAC steps). A flag overrides the file. Every code except `dlev` must be given.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--noise-mv` | 1 | rms white noise to 4 GHz at the pads, through the noise gram |
+| `--jitter-ps` | 8 | rms Gaussian jitter of the sampling clock |
+| `--ber` | 1e-12 | error ratio at the edge of the margin |
+| `--sigma-mv` | none | summing-node noise given directly (for instance the simulated front end and slicer), for `margin_sim_*` |
+| `--patterns` | 14 | cursors enumerated through the tap curves, 2 to 22 |
+| `--samples` | none | CSV of the inner eye's per-bit samples (`index,phase,bit,volts`) |
+| `--bathtub` | none | CSV of `phase_ui` and log10 of the error ratio, both phases and each alone (and `log10_ber_sim` with `--sigma-mv`), every UI/256 |
+
+It prints `name = value` lines:
+
+| Name | Meaning |
+|---|---|
+| `sample_s`, `sample_odd_s` | t_e and t_o at the trained spacing code |
+| `main_mv`, `h1_mv` | cursors 0 and 1 of the trained summing node at t_e |
+| `dlev_mv` | the `dlev` code times `dac_lsb_v`, when given |
+| `inner_eye_mv` | noiseless inner eye after h1 on PRBS7 |
+| `noise_mv` | summing-node noise for `--noise-mv` at the pads |
+| `margin_ui`, `margin_left_ui`, `margin_right_ui` | timing margin with the assumed noise, and the distance from t_e to each edge |
+| `margin_sim_ui`, `margin_sim_left_ui`, `margin_sim_right_ui` | the same with `--sigma-mv` |
+
+The cursors are found the way the transistor lane's code derivation finds them: noiseless PRBS7 in steady state is sampled at t_e for every bit, and the cursors (from 20 UI before the main one to 100 in all) and a constant are fitted by least squares over one period. With linear taps this returns the pulses' values exactly. With compressing taps it gives the same effective cursors that the lane's fit of a transistor run gives.
+
+The inner eye follows `inner_eye` in `mekar/measure.py` exactly. Two periods of PRBS7 in steady state are sampled, each bit at its own phase's instant, so every bit of the period is seen in both phases. The level of bit k is v_k - h1 (2 d_(k-1) - 1) with h1 = `h1` x `dac_lsb_v`, and the eye is the lowest level of a 1 less the highest level of a 0. The samples file holds 255 rows, the first serving only as the previous bit of the second, so `measure.inner_eye` applied to it gives the same figure.
+
+## Timing margin
+
+The margin is found on a bathtub, the estimated error ratio against a shift τ of the sampling clock from t_e (both phases move together).
+
+With an ideal clock, the error ratio of one phase at τ is formed from the cursors of every tap at t_p + τ + mT. The decision bit, the previous bit and the 12 largest other cursors (ranked by the sum over taps of |w_j h_j|) are enumerated, and each pattern goes through the tap curves, so the compression of every tap is carried exactly for these bits. The DFE is taken as deciding the previous bit correctly, so the level is v - h1 a_(k-1) and the pattern's error probability is Q(level / sigma). We hold the decision bit at +1, because the curves are odd and the other half of the patterns mirrors it. The remaining cursors are small and many, so we add their small-signal contributions as Gaussian ISI of the same variance to the noise. This is the usual treatment of residual ISI. A sum of many small terms of random sign has a tail close to a Gaussian's and ends at the sum of their magnitudes.
+
+Jitter enters as a Gaussian shift of the sampling instant, drawn independently for each bit, which moves the whole waveform early or late. The ratio with jitter is the ideal-clock ratio averaged over that shift out to 8 sigma. We work on a grid of UI/256 for the ideal-clock ratio and UI/2048 for the jitter average, interpolating the logarithm of the ratio between grid points. The lane's ratio is the mean of the even and odd phases, since each carries half the bits.
+
+The margin is twice the smaller of the two distances from τ = 0 to where the ratio first rises above 1e-12, so it is the widest window centred on the model's sampling instant. A side that stays below the ratio for half a UI is capped there, with a warning on stderr. When the ratio at τ = 0 is already above the target, the margin is 0.
+
+The error ratio is an estimate. It holds only for the assumed noise (1 mV rms white to 4 GHz at the pads, through the front end at the trained weights, Gaussian) and jitter (8 ps rms Gaussian, random), with trimmed slicer offsets, settled thresholds and no DFE error propagation. Transmitter jitter, duty-cycle error beyond the measured odd-phase latency, crosstalk and the threshold DAC's step are not in it.
