@@ -214,6 +214,8 @@ void read_all(const std::string &path, Params &params)
     size_t samples = reader.entry(first).values.size();
     if (samples < 2)
         reader.fail(reader.entry(first).line, first + " needs at least two samples");
+    if (double(samples - 1) * params.step_s > 4096 * params.ui_s)
+        reader.fail(reader.entry(first).line, first + " spans more than 4096 UI");
     for (int tap = 0; tap < taps; tap++) {
         for (int code = 0; code < spacing_codes; code++) {
             std::string key = "pulse_" + std::string(tap_suffix[tap]) + "_" + std::to_string(code);
