@@ -32,7 +32,7 @@ where y63 is the tap's linear output at full code from its pulse, and W and S ar
 
 ## DPI-C interface
 
-Declared in `model/mekar_model.h` with C linkage. Slicers are numbered 0 to 5 in the order `ehp ehn ee ohp ohn oe`, which is also the order of `thr[0..5]` in the logic. A tap weight is a signed integer from -63 to 63; a threshold code is a signed integer from -128 to 127.
+Declared in `model/mekar_model.h` with C linkage, and `model/mekar_model.svh` holds the matching SystemVerilog imports. Slicers are numbered 0 to 5 in the order `ehp ehn ee ohp ohn oe`, which is also the order of `thr[0..5]` in the logic. A tap weight is a signed integer from -63 to 63; a threshold code is a signed integer from -128 to 127.
 
 | Function | Use |
 |---|---|
@@ -103,7 +103,7 @@ It prints `name = value` lines:
 | `margin_ui`, `margin_left_ui`, `margin_right_ui` | timing margin with the assumed noise, and the distance from t_e to each edge |
 | `margin_sim_ui`, `margin_sim_left_ui`, `margin_sim_right_ui` | the same with `--sigma-mv` |
 
-The cursors are found the way the transistor lane's code derivation finds them: noiseless PRBS7 in steady state is sampled at t_e for every bit, and the cursors (from 20 UI before the main one to 100 in all) and a constant are fitted by least squares over one period. With linear taps this returns the pulses' values exactly. With compressing taps it gives the same effective cursors that the lane's fit of a transistor run gives.
+The cursors are found as the transistor lane's code derivation finds them. Noiseless PRBS7 in steady state is sampled at t_e for every bit, and the cursors and a constant are fitted by least squares over one period. The window starts at most 20 UI before the main cursor and holds at most 100 cursors, so it never aliases within the period of 127. With linear taps this returns the pulses' values exactly. With compressing taps it gives the same effective cursors that the lane's fit of a transistor run gives.
 
 The inner eye follows `inner_eye` in `mekar/measure.py` exactly. Two periods of PRBS7 in steady state are sampled, each bit at its own phase's instant, so every bit of the period is seen in both phases. The level of bit k is v_k - h1 (2 d_(k-1) - 1) with h1 = `h1` x `dac_lsb_v`, and the eye is the lowest level of a 1 less the highest level of a 0. The samples file holds 255 rows, the first serving only as the previous bit of the second, so `measure.inner_eye` applied to it gives the same figure.
 
@@ -111,7 +111,7 @@ The inner eye follows `inner_eye` in `mekar/measure.py` exactly. Two periods of 
 
 The margin is found on a bathtub, the estimated error ratio against a shift τ of the sampling clock from t_e (both phases move together).
 
-With an ideal clock, the error ratio of one phase at τ is formed from the cursors of every tap at t_p + τ + mT. The decision bit, the previous bit and the 12 largest other cursors (ranked by the sum over taps of |w_j h_j|) are enumerated, and each pattern goes through the tap curves, so the compression of every tap is carried exactly for these bits. The DFE is taken as deciding the previous bit correctly, so the level is v - h1 a_(k-1) and the pattern's error probability is Q(level / sigma). We hold the decision bit at +1, because the curves are odd and the other half of the patterns mirrors it. The remaining cursors are small and many, so we add their small-signal contributions as Gaussian ISI of the same variance to the noise. This is the usual treatment of residual ISI. A sum of many small terms of random sign has a tail close to a Gaussian's and ends at the sum of their magnitudes.
+With an ideal clock, the error ratio of one phase at τ is formed from the cursors of every tap at t_p + τ + mT, where t_p is that phase's instant (t_e or t_o). The decision bit, the previous bit and the 12 largest other cursors (ranked by the sum over taps of |w_j h_j|) are enumerated, and each pattern goes through the tap curves, so the compression of every tap is carried exactly for these bits. The DFE is taken as deciding the previous bit correctly, so the level is v - h1 a_(k-1) and the pattern's error probability is Q(level / sigma). We hold the decision bit at +1, because the curves are odd and the other half of the patterns mirrors it. The remaining cursors are small and many, so we add their small-signal contributions as Gaussian ISI of the same variance to the noise. This is the usual treatment of residual ISI. A sum of many small terms of random sign has a tail close to a Gaussian's and ends at the sum of their magnitudes.
 
 Jitter enters as a Gaussian shift of the sampling instant, drawn independently for each bit, which moves the whole waveform early or late. The ratio with jitter is the ideal-clock ratio averaged over that shift out to 8 sigma. We work on a grid of UI/256 for the ideal-clock ratio and UI/2048 for the jitter average, interpolating the logarithm of the ratio between grid points. The lane's ratio is the mean of the even and odd phases, since each carries half the bits.
 
