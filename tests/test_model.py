@@ -85,6 +85,13 @@ def test_taps_add_with_their_signs_and_curves(lib, tmp_path):
     assert found["h1_mv"] == pytest.approx(h1 * 1e3, abs=1e-6)
     assert found["inner_eye_mv"] == pytest.approx(2 * (0.100 - abs(h1)) * 1e3, abs=1e-6)
 
+    # the pre tap's pulse lands one UI before the main one, so pre -6 adds a pre-cursor
+    pre = mc.cursors({0: 0.050}, peak=mc.PEAK - mc.STEPS)
+    params = mc.write(tmp_path / "r.txt", mc.parameters(main=main, pre=pre, post=post, weight_p1=weights))
+    found = mc.evaluate(params, "--tap-m1", -6, *CODES[2:5], -21, *CODES[6:], "--h1", 0)
+    pre_cursor = -6 / 63 * 0.050
+    assert found["inner_eye_mv"] == pytest.approx(2e3 * (0.100 - abs(h1) - abs(pre_cursor)), abs=1e-6)
+
     # a saturating main tap at code 40: y = S tanh(W x / S)
     sat = [0.05, 0.06, 0.07, 0.08, 0.09]
     params = mc.write(tmp_path / "q.txt", mc.parameters(main=mc.triangle(0.1), sat_0=sat))
@@ -180,6 +187,8 @@ def test_word_order_and_error_samples(lib, lane, tmp_path):
     dout, _ = found.word()
     following = prbs.prbs7(len(received) + 8)[-8:]
     assert dout == sum(int(bit) << j for j, bit in enumerate(following))
+    assert found.lib.mekar_model_time_s() == pytest.approx(41 * 8 * mc.UI, rel=1e-12)
+    assert found.lib.mekar_model_sample_s() == pytest.approx(mc.PEAK * mc.STEP, rel=1e-12)
 
 
 def test_unrolled_selection_follows_the_other_phase(lib, lane, tmp_path):
