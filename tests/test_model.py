@@ -465,3 +465,18 @@ def test_bad_code_from_the_logic_stops_the_run(lib, tmp_path, call, message):
     result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=60)
     assert result.returncode == 3 and "returned" not in result.stdout
     assert "mekar_model: error:" in result.stderr and message in result.stderr
+
+
+def test_mismatch_spread_matches_the_sigmas(lib, lane, tmp_path):
+    found = lane(mc.write(tmp_path / "p.txt", mc.parameters(slicer_offset_sigma_v=3e-3, ffe_offset_sigma_v=10e-3)))
+    found.word()
+    own, ffe = [], []
+    for seed in range(1, 401):
+        found.lib.mekar_model_mismatch(seed)
+        totals = [found.lib.mekar_model_offset(s) for s in range(6)]
+        found.lib.mekar_model_set_offset(0, 0.0)
+        shared = found.lib.mekar_model_offset(0)
+        ffe.append(shared)
+        own += [total - shared for total in totals]
+    assert np.std(own) == pytest.approx(3e-3, rel=0.08)
+    assert np.std(ffe) == pytest.approx(10e-3, rel=0.15)
