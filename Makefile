@@ -58,8 +58,8 @@ clean:
 
 # lane model: static and shared library from position-independent objects, and its evaluator
 MODEL_BUILD = build/model
-MODEL_SOURCES = $(filter-out model/eval.cpp,$(wildcard model/*.cpp))
-MODEL_OBJECTS = $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_SOURCES))
+MODEL_LIBRARY_SOURCES = $(filter-out model/main.cpp,$(wildcard model/*.cpp))
+MODEL_OBJECTS = $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_LIBRARY_SOURCES))
 MODEL_CXXFLAGS = -std=c++17 -O2 -fPIC -Wall -Wextra
 
 .PHONY: model
@@ -77,5 +77,5 @@ $(MODEL_BUILD)/libmekar_model.a: $(MODEL_OBJECTS)
 $(MODEL_BUILD)/libmekar_model.so: $(MODEL_OBJECTS)
 	$(CXX) -shared -o $@ $^
 
-$(MODEL_BUILD)/mekar_eval: $(MODEL_BUILD)/eval.o $(MODEL_BUILD)/libmekar_model.a
+$(MODEL_BUILD)/mekar_eval: $(MODEL_BUILD)/main.o $(MODEL_BUILD)/libmekar_model.a
 	$(CXX) -o $@ $^

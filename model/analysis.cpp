@@ -14,6 +14,7 @@ namespace mekar {
 namespace {
 
 constexpr int prbs7_period = 127;
+constexpr double pi = 3.14159265358979323846;
 constexpr double minus_infinity = -std::numeric_limits<double>::infinity();
 
 std::vector<int> prbs7_period_bits()
@@ -154,7 +155,7 @@ double log_q(double x)
         return std::log(0.5 * std::erfc(x / std::sqrt(2.0)));
     double inverse = 1 / (x * x);
     double series = 1 - inverse + 3 * inverse * inverse - 15 * inverse * inverse * inverse;
-    return -0.5 * x * x - std::log(x) - 0.5 * std::log(2 * M_PI) + std::log(series);
+    return -0.5 * x * x - std::log(x) - 0.5 * std::log(2 * pi) + std::log(series);
 }
 
 std::vector<BitSample> prbs7_samples(const Model &model, const Codes &codes)
