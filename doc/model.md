@@ -24,7 +24,7 @@ A parameter file is plain text, one item a line: a key, then one or more values 
 | `slicer_offset_sigma_v` | 1 | one slicer's input offset, one sigma, from mismatch |
 | `ffe_offset_sigma_v` | 1 | the FFE's output offset at the summing node at full main code, one sigma, from mismatch |
 
-A pulse is defined with the transmitter of the lane bench: a symbol a = +1 or -1 drives the open-circuit differential source to +-400 mV for one UI, with 100 ps linear edges, through 50 ohm a leg. With every tap at full code the summing node is then v(t) = sum over k of a_k h(t - kT), one h per tap, and the file holds those h. A tap at code c (sign s) adds
+A pulse is defined with the transmitter of the lane bench (`mekar/lane.py`). A symbol a = +1 or -1 drives each leg's open-circuit source 400 mV above or below the common mode for one UI, with 100 ps linear edges, through 50 ohm a leg. The open-circuit differential source therefore swings +-800 mV, which is 800 mVppd into a matched 100 ohm load. With every tap at full code the summing node is then v(t) = sum over k of a_k h(t - kT), one h per tap, and the file holds those h. A tap at code c (sign s) adds
 
     y = s S(c) tanh(W(c) y63 / S(c))
 
