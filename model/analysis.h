@@ -32,7 +32,7 @@ struct BathtubOptions {
     double noise_sigma_v = 0;  // at the summing node
     double jitter_rms_s = 8e-12;
     int patterns = 14;          // cursors enumerated through the tap curves, decision and h1 included
-    int steps_per_ui = 256;     // grid of the noiseless-clock error ratio
+    int steps_per_ui = 256;     // grid of the ideal-clock error ratio
     int fine_steps_per_ui = 2048;
 };
 
