@@ -1,0 +1,273 @@
+import math
+
+import numpy as np
+import pytest
+
+from mekar import fit, lane
+
+UI = fit.UI
+GRID = np.arange(1, 2049) / fit.FFT_PERIOD
+
+
+def pole_pulse(t, delay, corner, amplitude=1.0):
+    """Response of a delay and a first-order pole to the transmitter's trapezoid symbol."""
+    tau = 1 / (2 * math.pi * corner)
+    ramp = lane.TX_RAMP
+
+    def ramp_response(x):
+        x = np.maximum(x, 0)
+        return (x - tau * (1 - np.exp(-x / tau))) / ramp
+
+    x = t - delay
+    shape = ramp_response(x) - ramp_response(x - ramp) - ramp_response(x - UI) + ramp_response(x - UI - ramp)
+    return amplitude * lane.TX_SWING / 2 * shape
+
+
+def pole(freq, delay, corner, gain=1.0):
+    return gain * np.exp(-2j * np.pi * freq * delay) / (1 + 1j * freq / corner)
+
+
+# pulses
+
+# The longer delay turns the first bin's phase past 90 degrees, as the channel's 13 ns does.
+@pytest.mark.parametrize("delay", [3.2e-9, 17.3e-9])
+def test_pulse_of_a_delay_and_a_pole(delay):
+    corner = 2e9
+    h = fit.pulse(GRID, pole(GRID, delay, corner))
+    t = np.arange(len(h)) * fit.STEP
+    expected = pole_pulse(t, delay, corner)
+    assert np.abs(h - expected).max() < 0.004 * expected.max()
+    top, at = fit.peak(h)
+    assert top == pytest.approx(expected.max(), rel=0.005)
+    assert at == pytest.approx(t[np.argmax(expected)], abs=fit.STEP)
+
+
+def test_pulse_time_reference_gain_and_sign():
+    delay, corner = 3.2e-9, 2e9
+    base = fit.pulse(GRID, pole(GRID, delay, corner))
+    later = fit.pulse(GRID, pole(GRID, delay + UI, corner))
+    doubled = fit.pulse(GRID, pole(GRID, delay, corner, gain=2.0))
+    flipped = fit.pulse(GRID, pole(GRID, delay, corner, gain=-1.0))
+    shift = int(round(UI / fit.STEP))
+    assert np.allclose(later[shift:], base[:-shift], atol=1e-6)
+    assert fit.peak(doubled)[0] == pytest.approx(2 * fit.peak(base)[0], rel=1e-9)
+    assert fit.peak(flipped)[0] < 0.01 * fit.peak(base)[0]
+    assert fit.peak(-flipped)[0] == pytest.approx(fit.peak(base)[0], rel=1e-9)
+
+
+def test_pulse_of_a_flat_channel_is_the_symbol_from_time_zero():
+    h = fit.pulse(GRID, np.ones(GRID.size))
+    t = np.arange(len(h)) * fit.STEP
+    middle = (t > lane.TX_RAMP + 50e-12) & (t < UI - 50e-12)
+    assert np.allclose(h[middle], lane.TX_SWING / 2, rtol=0.02)
+    assert np.abs(h[(t > UI + lane.TX_RAMP + 100e-12) & (t < 20e-9)]).max() < 0.01
+    # half way up the first ramp
+    assert np.interp(lane.TX_RAMP / 2, t, h) == pytest.approx(lane.TX_SWING / 4, rel=0.03)
+
+
+def test_pulse_refuses_a_wrong_grid_or_shape():
+    with pytest.raises(fit.FitError, match="grid"):
+        fit.pulse(GRID * 1.01, np.ones(GRID.size))
+    with pytest.raises(fit.FitError, match="does not match"):
+        fit.pulse(GRID, np.ones(GRID.size - 1))
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.pulse(GRID, np.full(GRID.size, np.nan))
+
+
+def test_window_and_cut_tail():
+    pulses = {}
+    for code in fit.SPACINGS:
+        pulses[("m1", code)] = fit.pulse(GRID, pole(GRID, 10e-9 + code * 1e-12, 2e9))
+    start, count = fit.window(pulses)
+    assert start * fit.STEP == pytest.approx(10e-9 + 0.4e-9 - fit.PRECURSOR_UI * UI, abs=0.2e-9)
+    assert count == fit.WINDOW_UI * 32
+    assert fit.tail_fraction(pulses[("m1", 0)], start, count) < 1e-3
+    # an echo of a tenth, 80 UI later, is cut whole
+    echo = fit.pulse(GRID, pole(GRID, 10e-9, 2e9) + 0.1 * pole(GRID, 10e-9 + 80 * UI, 2e9))
+    assert fit.tail_fraction(echo, start, count) == pytest.approx(0.1, abs=0.002)
+
+
+def test_spacing_delay_from_tap_transfers():
+    transfers = {}
+    for code in fit.SPACINGS:
+        transfers[("m1", code)] = pole(GRID, 0.3e-9, 3e9)
+        transfers[("0", code)] = pole(GRID, 0.3e-9 + 450e-12 + code * 10e-12, 3e9)
+    delays = fit.spacing_delays(GRID, transfers)
+    assert delays[0] == pytest.approx(450e-12, rel=1e-6)
+    assert delays[5] == pytest.approx(500e-12, rel=1e-6)
+
+
+# noise gram
+
+def test_noise_gram_of_flat_transfers():
+    ones = np.ones(GRID.size)
+    gram = fit.noise_gram(GRID, [ones, 2 * ones, -ones])
+    power = fit.NOISE_RMS ** 2
+    assert gram[0, 0] == pytest.approx(power, rel=1e-9)
+    assert gram[1, 1] == pytest.approx(4 * power, rel=1e-9)
+    assert gram[0, 2] == pytest.approx(-power, rel=1e-9)
+    assert gram[1, 2] == gram[2, 1]
+
+
+def test_noise_gram_of_a_pole_and_a_short_sweep():
+    corner = 1e9
+    gram = fit.noise_gram(GRID, [pole(GRID, 0.0, corner)])
+    expected = fit.NOISE_RMS ** 2 / fit.NOISE_BAND * corner * math.atan(fit.NOISE_BAND / corner)
+    assert gram[0, 0] == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(fit.FitError, match="short of the noise band"):
+        fit.noise_gram(GRID[:100], [np.ones(100)])
+
+
+# large-signal curves
+
+def test_tanh_fit_recovers_gain_and_saturation():
+    vin = np.arange(-0.5, 0.5001, 0.01)
+    vout = 0.003 + 0.35 * np.tanh(1.6 * vin / 0.35)
+    gain, level, worst = fit.tanh_fit(vin, vout)
+    assert gain == pytest.approx(1.6, rel=0.01)
+    assert level == pytest.approx(0.35, rel=0.01)
+    assert worst < 0.005
+
+
+def test_tanh_fit_refuses_a_negative_or_garbled_curve():
+    vin = np.arange(-0.5, 0.5001, 0.01)
+    with pytest.raises(fit.FitError, match="sign"):
+        fit.tanh_fit(vin, -np.tanh(vin))
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.tanh_fit(vin[::-1], np.tanh(vin))
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.tanh_fit(vin, np.where(vin > 0.2, np.nan, vin))
+
+
+def test_weights_relative_to_full_code_and_monotonic():
+    found = {}
+    for tap in fit.TAPS:
+        for code in fit.TAP_CODES:
+            found[(tap, code)] = {"gain": 0.03 * code, "sat": 0.006 * code, "misfit": 0.0}
+    params = fit.curve_parameters(found)
+    assert params["weight_0"] == pytest.approx([code / 63 for code in fit.TAP_CODES])
+    assert params["sat_p1"][-1] == pytest.approx(0.378)
+    found[("p1", 16)]["gain"] = 0.03 * 40
+    with pytest.raises(fit.FitError, match="p1.*monotonic"):
+        fit.curve_parameters(found)
+
+
+# threshold DAC
+
+def test_settling_of_a_first_order_step():
+    t = np.linspace(0, 200e-9, 20001)
+    tau, size, lsb = 10e-9, 0.5, 0.002
+    start = 5e-9
+    v = np.where(t < start, 0.0, size * (1 - np.exp(-(t - start) / tau)))
+    fitted, settle = fit.settling(t, v, start, 200e-9, lsb)
+    assert fitted == pytest.approx(tau, rel=0.01)
+    assert settle == pytest.approx(tau * math.log(size / lsb), rel=0.01)
+    falling, _ = fit.settling(t, size - v, start, 200e-9, -lsb)
+    assert falling == pytest.approx(tau, rel=0.01)
+
+
+def test_settling_refuses_a_step_still_moving():
+    t = np.linspace(0, 200e-9, 2001)
+    v = 0.5 * (1 - np.exp(-t / 80e-9))
+    with pytest.raises(fit.FitError, match="still moving"):
+        fit.settling(t, v, 0.0, 200e-9, 0.002)
+
+
+# slicer offset from the ramp
+
+def test_ramp_flips_average_both_directions():
+    edges = fit.SLICER_CLOCK_START + np.arange(200) * lane.CLOCK_PERIOD
+    inputs = fit.slicer_ramp_input(edges)
+    offset, hysteresis = 0.011, 0.003
+    state, decisions = 0, []
+    for value in inputs:
+        state = int(value > offset + (-hysteresis if state else hysteresis))
+        decisions.append(state)
+    times = np.sort(np.concatenate([edges + 0.5e-9, edges + 0.99e-9]))
+    q = np.repeat(np.array(decisions, dtype=float) * 1.2, 2)
+    found = fit.ramp_flips(times, q, 1.2)
+    assert found == pytest.approx(offset, abs=1.5e-3)
+
+
+def test_ramp_flips_out_of_range():
+    edges = fit.SLICER_CLOCK_START + np.arange(200) * lane.CLOCK_PERIOD
+    times = np.sort(np.concatenate([edges + 0.5e-9, edges + 0.99e-9]))
+    with pytest.raises(fit.FitError, match="out of the ramp"):
+        fit.ramp_flips(times, np.zeros(times.size), 1.2)
+
+
+def test_sigma_refuses_samples_without_mismatch():
+    assert fit.sigma([1.0, -1.0, 1.0, -1.0], "x") == pytest.approx(math.sqrt(4 / 3))
+    with pytest.raises(fit.FitError, match="did not act"):
+        fit.sigma([0.002] * 8, "slicer offset")
+
+
+# parameter file
+
+def full_params():
+    params = {"corner": "typical", "channel": "16db", "ui_s": UI, "step_s": fit.STEP, "pulse_start_s": 11e-9,
+              "tap_codes": list(fit.TAP_CODES), "latency_even_s": 175e-12, "latency_odd_s": 181e-12,
+              "dac_lsb_v": 0.002, "dac_tau_s": 11e-9, "slicer_offset_sigma_v": 0.008,
+              "ffe_offset_sigma_v": 0.018}
+    for tap in fit.TAPS:
+        params[f"weight_{tap}"] = [code / 63 for code in fit.TAP_CODES]
+        params[f"sat_{tap}"] = [0.006 * code for code in fit.TAP_CODES]
+        for code in fit.SPACINGS:
+            params[f"pulse_{tap}_{code}"] = [0.0, 0.1, 0.25, -0.01]
+    for code in fit.SPACINGS:
+        params[f"noise_gram_{code}"] = list(np.eye(3).flatten() * 1e-7)
+    return params
+
+
+def test_parameter_file_format(tmp_path):
+    path = tmp_path / "typical_16db.txt"
+    fit.write_params(path, full_params(), ["typical corner"])
+    lines = path.read_text().splitlines()
+    assert lines[0] == f"# {fit.GENERATOR}"
+    assert "make params" in lines[0] and "do not edit" in lines[0]
+    body = [line for line in lines if not line.startswith("#")]
+    assert [line.split()[0] for line in body] == fit.keys()
+    found = fit.read_params(path)
+    assert found["corner"] == ["typical"]
+    assert found["tap_codes"] == ["1", "8", "16", "32", "63"]
+    assert [float(value) for value in found["pulse_p1_15"]] == [0.0, 0.1, 0.25, -0.01]
+    assert len(found["noise_gram_3"]) == 9
+    assert float(found["latency_odd_s"][0]) == 181e-12
+
+
+def test_parameter_writer_refuses_missing_unknown_and_nan(tmp_path):
+    params = full_params()
+    del params["dac_tau_s"]
+    with pytest.raises(fit.FitError, match="dac_tau_s"):
+        fit.write_params(tmp_path / "a.txt", params)
+    params = dict(full_params(), pulse_0_16=[0.0])
+    with pytest.raises(fit.FitError, match="pulse_0_16"):
+        fit.write_params(tmp_path / "b.txt", params)
+    params = dict(full_params(), dac_lsb_v=float("nan"))
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.write_params(tmp_path / "c.txt", params)
+
+
+# ngspice output
+
+def test_missing_or_garbled_raw_file(tmp_path):
+    with pytest.raises(fit.FitError, match="wrote no ffe_ac.raw"):
+        fit.read_plots(tmp_path / "ffe_ac.raw", 48, "tap transfers")
+    garbled = tmp_path / "curves.raw"
+    garbled.write_text("Title: x\nPlotname: DC\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n")
+    with pytest.raises(fit.FitError, match="curves.raw is garbled"):
+        fit.read_plots(garbled, 15, "large-signal curves")
+
+
+def test_short_raw_file_names_what_is_missing(tmp_path):
+    path = tmp_path / "curves.raw"
+    path.write_text("Title: t\nDate: d\nPlotname: DC transfer characteristic\nFlags: real\n"
+                    "No. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tvin\tvoltage\n\t1\tvout\tvoltage\n"
+                    "Values:\n 0\t-0.1\n\t-0.2\n 1\t0.1\n\t0.2\n")
+    with pytest.raises(fit.FitError, match="holds 1 plots where the large-signal curves need 15"):
+        fit.read_plots(path, 15, "large-signal curves")
+
+
+def test_missing_figure_in_a_log():
+    with pytest.raises(fit.FitError, match="printed no ffe_offset_3"):
+        fit.figure({"ffe_offset_0": 0.01}, "ffe_offset_3", "FFE offset")
