@@ -59,12 +59,13 @@ clean:
 # model parameter files of every corner for both channels, corners side by side
 .PHONY: params
 PARAMS_JOBS ?= 1
+PARAMS_SAMPLES ?= 16
 
 params:
 	$(MAKE) -j3 $(foreach corner,$(CORNERS),params-$(corner))
 
 params-%:
 	mkdir -p build/params/$*
-	$(PYTHON) -m mekar.fit --corner $* --channel 16db 19db --jobs $(PARAMS_JOBS) --folder build/params/$* \
+	$(PYTHON) -m mekar.fit --corner $* --channel 16db 19db --jobs $(PARAMS_JOBS) --samples $(PARAMS_SAMPLES) --folder build/params/$* \
 	  --out model/params/$*_16db.txt model/params/$*_19db.txt > build/params/$*/fit.txt
 	cat build/params/$*/fit.txt

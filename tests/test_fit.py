@@ -8,6 +8,9 @@ from mekar import fit, lane
 UI = fit.UI
 GRID = np.arange(1, 2049) / fit.FFT_PERIOD
 
+# the lane's legs swing +-400 mV each, so a symbol is +-800 mV differential open-circuit
+LEVEL = 0.8
+
 
 def pole_pulse(t, delay, corner, amplitude=1.0):
     """Response of a delay and a first-order pole to the transmitter's trapezoid symbol."""
@@ -20,7 +23,7 @@ def pole_pulse(t, delay, corner, amplitude=1.0):
 
     x = t - delay
     shape = ramp_response(x) - ramp_response(x - ramp) - ramp_response(x - UI) + ramp_response(x - UI - ramp)
-    return amplitude * lane.TX_SWING / 2 * shape
+    return amplitude * LEVEL * shape
 
 
 def pole(freq, delay, corner, gain=1.0):
@@ -59,10 +62,34 @@ def test_pulse_of_a_flat_channel_is_the_symbol_from_time_zero():
     h = fit.pulse(GRID, np.ones(GRID.size))
     t = np.arange(len(h)) * fit.STEP
     middle = (t > lane.TX_RAMP + 50e-12) & (t < UI - 50e-12)
-    assert np.allclose(h[middle], lane.TX_SWING / 2, rtol=0.02)
-    assert np.abs(h[(t > UI + lane.TX_RAMP + 100e-12) & (t < 20e-9)]).max() < 0.01
+    assert np.allclose(h[middle], LEVEL, rtol=0.02)
+    assert np.abs(h[(t > UI + lane.TX_RAMP + 100e-12) & (t < 20e-9)]).max() < 0.02
     # half way up the first ramp
-    assert np.interp(lane.TX_RAMP / 2, t, h) == pytest.approx(lane.TX_SWING / 4, rel=0.03)
+    assert np.interp(lane.TX_RAMP / 2, t, h) == pytest.approx(LEVEL / 2, rel=0.03)
+
+
+def pwl_values(text, times):
+    numbers = [float(word) for word in text[4:-1].split()]
+    return np.interp(times, numbers[0::2], numbers[1::2])
+
+
+def test_symbol_matches_the_lane_pwl():
+    """Bits 1, 0, 1 through the lane's own PWL equal the sum of three symbols from the start of data."""
+    points = lane.tx_wave([1, 0, 1])
+    t = lane.DATA_START + np.arange(-12, 95) * fit.STEP
+    lane_source = pwl_values(lane.pwl(points, lane.TX_CM, 2), t) - pwl_values(lane.pwl(points, lane.TX_CM, -2), t)
+    full = np.arange(1, 4097) / fit.FFT_PERIOD
+    h = fit.pulse(full, np.ones(full.size))
+    steps = np.arange(len(h)) * fit.STEP
+
+    def symbol(x):
+        return np.interp(x, steps, h, left=0.0)
+
+    relative = t - lane.DATA_START
+    summed = symbol(relative) - symbol(relative - UI) + symbol(relative - 2 * UI)
+    # the band-limited corners ring by up to 2 % of a 1.6 V edge; one step of shift would leave 0.25 V
+    assert np.abs(summed - lane_source).max() < 0.04 * LEVEL
+    assert fit.symbol_level() == pytest.approx(LEVEL)
 
 
 def test_pulse_refuses_a_wrong_grid_or_shape():
@@ -246,6 +273,17 @@ def test_parameter_writer_refuses_missing_unknown_and_nan(tmp_path):
     params = dict(full_params(), dac_lsb_v=float("nan"))
     with pytest.raises(fit.FitError, match="not finite"):
         fit.write_params(tmp_path / "c.txt", params)
+
+
+def test_committed_sigmas(tmp_path):
+    path = tmp_path / "typical_16db.txt"
+    fit.write_params(path, full_params())
+    assert fit.committed_sigmas("typical", path) == {"slicer_offset_sigma_v": 0.008, "ffe_offset_sigma_v": 0.018}
+    with pytest.raises(fit.FitError, match="make params"):
+        fit.committed_sigmas("typical", tmp_path / "slow_16db.txt")
+    path.write_text(path.read_text().replace("ffe_offset_sigma_v 0.018", "ffe_offset_sigma_v 18mV"))
+    with pytest.raises(fit.FitError, match="does not parse"):
+        fit.committed_sigmas("typical", path)
 
 
 # ngspice output
