@@ -1,0 +1,83 @@
+# Model parameters from the blocks
+
+The model's parameter file (doc/model.md) is measured at one corner by `mekar/fit.py`, from short ngspice runs of the transistor blocks. Under the sign-off tool the runs include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and work in `$SIGNOFF_DIR`. By hand they write their own header and netlist from `spice/` into a folder under `build/`. Each run is one ngspice process, and at most `--jobs` of them run at once.
+
+    python3 -m mekar.fit --corner typical --channel 16db 19db --out A.txt B.txt [--samples 16]
+    make params
+
+`make params` runs the three corners side by side, one ngspice process each, with 16 mismatch samples, and writes `model/params/{corner}_{16db,19db}.txt`. These files are committed, and the logic's testbench reads them.
+
+## Runs
+
+| Run | Circuit | Analysis | Parameters |
+|---|---|---|---|
+| `channel_16db`, `channel_19db` | the lane's transmitter source (50 ohm a leg) through the channel into the pads on `rx_term` and the FFE | one AC sweep | channel transfer V_pad / V_source |
+| `ffe` | pads on a 100 ohm source, `rx_term`, the FFE | AC of each tap alone at +63, at every spacing code (48 sweeps) | `pulse_*`, `noise_gram_*` |
+| `curves` | operating point of the FFE for the common modes of the buffer and section outputs, then a lone `ffe_taps` fed at those common modes | DC sweep of one tap's input, +-0.5 V differential, at codes 1, 8, 16, 32 and 63 | `tap_codes`, `weight_*`, `sat_*` |
+| `latency` | the lane's clock buffer, six slicers and the selection latches (`lane.clock_latency`) | two transients | `latency_even_s`, `latency_odd_s` |
+| `dac` | one slicer, clock held low | transient of a code step from -128 to +127 and back | `dac_lsb_v`, `dac_tau_s` |
+| `ffe_offset` | 16 copies of bias, `rx_term` and FFE with the calibration short, main tap at +63 | one operating point with the kit's mismatch libraries | `ffe_offset_sigma_v` |
+| `slicer_offset` | 16 slicers at threshold code 0 on a slow input ramp | transient with the kit's mismatch libraries | `slicer_offset_sigma_v` |
+
+The summing node carries 60 fF a side for the six slicer inputs in the AC runs, as in the ffe bench. With the real slicers in precharge the `ffe` run took twice as long and the main cursor moved by 0.2 % at typical.
+
+## Pulses
+
+The AC sweeps run on a grid of 7.8125 MHz up to 6 GHz, which is also the grid of the inverse FFT (a period of 256 UI, sampled at UI/32). At 6 GHz the 16 dB channel is 69 dB down, and the spectrum above it moves a pulse by about 1 uV. A pulse is the product of the channel, the tap's transfer and the spectrum of one transmitter symbol. The symbol is taken from the lane's own PWL (`lane.tx_wave` and `lane.pwl`), so t = 0 is the start of the bit at the transmitter, as `DATA_START` in the lane. Each leg of that PWL swings +-400 mV, so a symbol is +-800 mV differential open-circuit, 800 mVppd into a matched load.
+
+The board channel is AC-coupled and its skin-effect tail outlasts the FFT period, so the DC bin is chosen to hold the last quarter of the period at zero. The file keeps 64 UI of each pulse from 4 UI before the earliest pre-tap peak. The fit sums the cursors cut after that window at each pulse's peak phase and fails above 5 % of the peak. At typical the sum is 2.0 % on the 16 dB channel and 2.7 % on the 19 dB channel, made of cursors below 0.1 % of the peak each.
+
+The spacing code nearest 500 ps is found from the same transfers, as the group delay of the main tap's path over the pre tap's at 500 MHz.
+
+## Large-signal curves
+
+For each tap and code, the small-signal gain g is the slope of the differential output over +-20 mV of input, and the saturation S is the least-squares fit of S tanh(g v / S) over the whole sweep with g held. The weight is g over g at code 63. The largest misfit at full code is about 7 mV on a 414 mV saturation at typical.
+
+## Noise gram
+
+Entry (i, j) for spacing code S is N0 times the integral from DC to 4 GHz of Re(H_i conj(H_j)), where H_i is tap i's pad-to-summing-node transfer at +63 and N0 is (1 mV)^2 / 4 GHz. The noise power at weights w is then w G w'.
+
+## Threshold DAC and offsets
+
+`dac_lsb_v` is the change of the ladder's differential output from code -128 to +127, over 255. The slicer's threshold pair equals its input pair, so this is the input-referred step. `dac_tau_s` is the slower of the two first-order fits (rising and falling) between 50 % and 1 % of the step, and the fit also prints `dac_settle_ns`, the time to settle within one LSB.
+
+Each slicer's offset is the mean of the inputs at which it turns to 1 on the rising ramp and back to 0 on the falling one, which cancels the latch's state-dependent threshold and its aperture delay. The ramp steps 4 mV a clock cycle. The sigmas are sample standard deviations of 16 samples with seed 7, so each is known to about 18 %.
+
+The two mismatch runs cost about as much as all the other runs together. The `model` and `lane` benches therefore call the fit without `--samples`, and it takes both sigmas from the corner's committed 16 dB file. A file that is missing fails the fit with a message that names `make params`.
+
+## Results
+
+Schematic runs of `make params` on this branch, tap cells as in `spice/ffe_taps.sp` before the switched-resistor mirror.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| spacing code nearest 500 ps | 5 (501.5 ps) | 2 (501.3 ps) | 9 (504.2 ps) |
+| main tap's main cursor at that code, 16 dB (mV) | 114.5 | 110.4 | 111.8 |
+| its peak after the bit's start (ns) | 14.411 | 14.442 | 14.411 |
+| its h1, 16 dB (mV) | 49.1 | 49.0 | 51.8 |
+| main cursor and h1, 19 dB (mV) | 96.8, 47.3 | 93.5, 46.9 | 94.7, 49.4 |
+| cursors cut, 16 dB and 19 dB (% of peak) | 2.0, 2.7 | 2.2, 3.0 | 1.9, 2.7 |
+| tap saturation at code 63, pre, main, post (mV) | 413, 414, 414 | 377, 378, 378 | 451, 452, 452 |
+| clock latency, even and odd (ps) | 175, 181 | 257, 269 | 119, 119 |
+| threshold DAC step (mV) | 2.04 | 1.94 | 2.14 |
+| DAC time constant (ns) | 11.3 | 13.6 | 9.4 |
+| DAC settling to 1 LSB after a full-range step (ns) | 65.3 | 78.6 | 54.1 |
+| slicer offset, one sigma (mV) | 14.1 | 13.1 | 16.8 |
+| FFE offset at the summing node, one sigma (mV) | 15.6 | 12.6 | 17.1 |
+| summing-node noise of the main path for 1 mV at the pads (mV rms) | 0.45 | 0.41 | 0.45 |
+
+The latency search steps 5.9 ps in its second pass, so the even and odd figures at fast are equal within that step.
+
+At typical the runs took 165 s (`ffe`), 160 s (`slicer_offset`), 122 s (`ffe_offset`), 56 s (`curves`), 30 s (`latency`), 4 s for each channel and 1 s (`dac`), one at a time. Under `signoff sim signoff/mekar.toml fit --corner typical`, without the mismatch runs and three at a time, the fit took 2.8 minutes and 4.9 CPU minutes, and gave the same figures.
+
+## Cross-check
+
+A transient of the lane's front end on the 16 dB channel (`python3 -m mekar.fit --crosscheck model/params/typical_16db.txt --spacing 5`, 140 bits of PRBS7, main tap alone at +63) gives the cursors by a least-squares fit at 32 phases. They are compared with the file's `pulse_0_5` at the same instants.
+
+| Figure | transient | file | difference |
+|---|---|---|---|
+| main cursor (mV) | 109.0 | 114.5 | +5.0 % |
+| h1 (mV) | 47.0 | 49.7 | +5.9 % |
+| main cursor through the file's tanh curve at code 63 (mV) | 109.0 | 111.7 | +2.4 % |
+
+The transient's main cursor falls at 14.406 ns after the bit's start, against the pulse's peak at 14.411 ns, so the time reference holds. The file's pulses are linear, and the model compresses them through the taps' curves only. What remains after the tap's curve is about the compression of the buffer and the delay line at this swing.
