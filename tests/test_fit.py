@@ -114,6 +114,14 @@ def test_window_and_cut_tail():
     assert fit.tail_fraction(echo, start, count) == pytest.approx(0.1, abs=0.002)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_starts_at_the_earliest_pre_tap_peak_in_either_order(order):
+    pulses = {("m1", code): fit.pulse(GRID, pole(GRID, 10e-9 + order * code * 20e-12, 2e9)) for code in fit.SPACINGS}
+    start, _ = fit.window(pulses)
+    earliest = min(fit.peak(h)[1] for h in pulses.values())
+    assert start * fit.STEP == pytest.approx(earliest - fit.PRECURSOR_UI * UI, abs=fit.STEP)
+
+
 def test_spacing_delay_from_tap_transfers():
     transfers = {}
     for code in fit.SPACINGS:
@@ -191,6 +199,32 @@ def test_settling_of_a_first_order_step():
     assert settle == pytest.approx(tau * math.log(size / lsb), rel=0.01)
     falling, _ = fit.settling(t, size - v, start, 200e-9, -lsb)
     assert falling == pytest.approx(tau, rel=0.01)
+
+
+def dac_run(rise_tau, fall_tau, lsb=0.002):
+    t = np.linspace(0, fit.DAC_STEP_AT + 2 * fit.DAC_HOLD, 40001)
+    back = fit.DAC_STEP_AT + fit.DAC_HOLD
+    size = 255 * lsb
+    low = -128 * lsb
+    up = low + size * (1 - np.exp(-np.clip(t - fit.DAC_STEP_AT, 0, None) / rise_tau))
+    at_back = low + size * (1 - math.exp(-fit.DAC_HOLD / rise_tau))
+    down = low + (at_back - low) * np.exp(-np.clip(t - back, 0, None) / fall_tau)
+    return t, np.where(t < back, up, down)
+
+
+@pytest.mark.parametrize("rise, fall", [(10e-9, 14e-9), (14e-9, 10e-9)])
+def test_dac_takes_the_slower_edge(rise, fall):
+    found = fit.dac_figures(*dac_run(rise, fall))
+    assert found["dac_lsb_v"] == pytest.approx(0.002, rel=1e-3)
+    assert found["dac_tau_s"] == pytest.approx(14e-9, rel=0.01)
+    assert found["settle_s"] == pytest.approx(14e-9 * math.log(255), rel=0.01)
+
+
+def test_dac_step_of_the_wrong_sign_is_kept():
+    t, threshold = dac_run(10e-9, 10e-9)
+    found = fit.dac_figures(t, -threshold)
+    assert found["dac_lsb_v"] == pytest.approx(-0.002, rel=1e-3)
+    assert found["dac_tau_s"] == pytest.approx(10e-9, rel=0.01)
 
 
 def test_settling_refuses_a_step_still_moving():
@@ -304,6 +338,15 @@ def test_short_raw_file_names_what_is_missing(tmp_path):
                     "Values:\n 0\t-0.1\n\t-0.2\n 1\t0.1\n\t0.2\n")
     with pytest.raises(fit.FitError, match="holds 1 plots where the large-signal curves need 15"):
         fit.read_plots(path, 15, "large-signal curves")
+
+
+def test_garbled_waveform_table(tmp_path):
+    path = tmp_path / "dac.txt"
+    path.write_text("time v(xdut.dac_p) v(xdut.dac_n)\n" + "0 0.8 0.9\n" * 12 + "1e-9 0.8 nine\n")
+    with pytest.raises(fit.FitError, match="threshold DAC run: .*garbled"):
+        fit.read_table(path, "threshold DAC run")
+    with pytest.raises(fit.FitError, match="threshold DAC run: no waveform file"):
+        fit.read_table(tmp_path / "none.txt", "threshold DAC run")
 
 
 def test_missing_figure_in_a_log():
