@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from mekar import codes, frontend, lane, prbs, rawfile, spice
+from mekar import frontend, lane, prbs, rawfile, spice
 
 ROOT = spice.ROOT
 UI = lane.UI
@@ -807,15 +807,61 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
 
 # cross-check against the lane's front end
 
+CURSORS = 24
+PRECURSORS = 4
+PHASES = 20
+
+
+def latency(t, v, sequence, start, longest=50):
+    """Whole UIs from a bit's start to its largest response, by correlation with the bits sent."""
+    symbols = 2.0 * np.asarray(sequence, dtype=float) - 1
+    count = len(symbols)
+    if count < 2 * longest:
+        raise FitError(f"{count} bits are too few to find a latency of up to {longest} UI")
+    rows = np.arange(longest, count)
+    times = start + (rows + 0.5) * UI
+    if times[-1] > t[-1]:
+        raise FitError("the record ends before the last bit")
+    values = np.interp(times, t, v)
+    score = [abs(np.dot(values - values.mean(), symbols[rows - lag])) for lag in range(longest)]
+    return int(np.argmax(score))
+
+
+def fit_cursors(t, v, sequence, start, first=0, phases=PHASES, cursors=CURSORS):
+    """Least-squares pulse cursors h[phase, j] of v at start + (k + first + j) UI + phase for bit k.
+
+    Bits are taken as +-1 and a constant is fitted too. Samples whose cursor
+    window reaches before the first bit are skipped.
+    """
+    symbols = 2.0 * np.asarray(sequence, dtype=float) - 1
+    skip = first + cursors
+    rows = np.arange(skip, len(symbols))
+    if len(rows) == 0:
+        raise FitError(f"{len(symbols)} bits do not reach past the cursor window")
+    design = np.stack([symbols[rows - first - j] for j in range(cursors)] + [np.ones(len(rows))], axis=1)
+    if design.shape[0] < 2 * design.shape[1]:
+        raise FitError(f"{design.shape[0]} samples are too few to fit {cursors} cursors")
+    table = np.zeros((phases, cursors))
+    for index in range(phases):
+        times = start + rows * UI + index * UI / phases
+        if times[-1] > t[-1]:
+            raise FitError("the record ends before the last fitted sample")
+        values = np.interp(times, t, v)
+        solution, *_ = np.linalg.lstsq(design, values, rcond=None)
+        table[index] = solution[:cursors]
+    return table
+
+
+
 def crosscheck_cursors(params, spacing, first, phases):
     """The model pulse of the main tap at the instants where a transient fit takes its cursors."""
     h = np.array([float(value) for value in params[f"pulse_0_{spacing}"]])
     start = float(params["pulse_start_s"][0])
     step = float(params["step_s"][0])
     times = start + np.arange(h.size) * step
-    table = np.zeros((phases, codes.CURSORS))
+    table = np.zeros((phases, CURSORS))
     for phase in range(phases):
-        at = (first + np.arange(codes.CURSORS)) * UI + phase * UI / phases
+        at = (first + np.arange(CURSORS)) * UI + phase * UI / phases
         table[phase] = np.interp(at, times, h, left=0.0, right=0.0)
     return table
 
@@ -838,7 +884,7 @@ def crosscheck(corner, folder, params_path, spacing, bits=140, phases=32):
     context = lane.context_for(corner, folder, 0)
     sequence = prbs.prbs7(bits)
     stop = lane.DATA_START + bits * UI
-    setting = {"tap_m1": 0, "tap_0": FULL_CODE, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": spacing}
+    setting = {"tap_m1": 0, "tap_0": FULL_CODE, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": spacing, "thr": [0] * 6}
     deck = lane.lane_deck(context, setting, sequence, 0.0, stop, stop).replace("wrdata lane.txt", "wrdata crosscheck.txt")
 
     # The lane's operating point at spacing code 5 fell into true gmin stepping under SPARSE and failed, so
@@ -847,8 +893,8 @@ def crosscheck(corner, folder, params_path, spacing, bits=140, phases=32):
     spice.run(deck, context["folder"], name="crosscheck")
     waves = read_table(context["folder"] / "crosscheck.txt", "cross-check run")
     t, v = waves["time"], waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
-    first = codes.latency(t, v, sequence, lane.DATA_START) - codes.PRECURSORS
-    transient = codes.fit_cursors(t, v, sequence, lane.DATA_START, first, phases=phases)
+    first = latency(t, v, sequence, lane.DATA_START) - PRECURSORS
+    transient = fit_cursors(t, v, sequence, lane.DATA_START, first, phases=phases)
     model = crosscheck_cursors(params, spacing, first, phases)
     found, phase, main = compare_cursors(transient, model)
     found["main_instant_ns"] = ((first + main) * UI + phase * UI / phases) * 1e9
@@ -894,7 +940,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FitError, codes.CodesError, lane.LaneError, frontend.FrontEndError, spice.SpiceError,
+    except (FitError, lane.LaneError, frontend.FrontEndError, spice.SpiceError,
             rawfile.RawFileError) as error:
         print(f"fit: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mekar import fit, lane
+from mekar import fit, lane, prbs
 
 UI = fit.UI
 GRID = np.arange(1, 2049) / fit.FFT_PERIOD
@@ -352,3 +352,50 @@ def test_garbled_waveform_table(tmp_path):
 def test_missing_figure_in_a_log():
     with pytest.raises(fit.FitError, match="printed no ffe_offset_3"):
         fit.figure({"ffe_offset_0": 0.01}, "ffe_offset_3", "FFE offset")
+
+
+# transient cursor fit of the cross-check
+
+def synthetic(cursors, sequence, delay, start=1e-9):
+    """Sum of shifted, linearly ramped pulses: an NRZ through a known FIR, sampled finely."""
+    symbols = 2.0 * np.asarray(sequence) - 1
+    t = np.arange(start - 1e-9, start + (len(sequence) + 8) * lane.UI, 5e-12)
+    v = np.zeros_like(t)
+    for k, symbol in enumerate(symbols):
+        for j, value in enumerate(cursors):
+            centre = start + (k + j) * lane.UI + delay
+            v += symbol * value * np.clip(1 - np.abs(t - centre) / lane.UI, 0, None)
+    return t, v
+
+
+def test_fit_cursors_recovers_a_known_pulse():
+    sequence = prbs.prbs7(160)
+    cursors = [0.0, 0.01, 0.1, 0.03, -0.01]
+    t, v = synthetic(cursors, sequence, delay=0.0)
+    table = fit.fit_cursors(t, v, sequence, 1e-9, first=0, phases=10, cursors=8)
+    assert table[0, :5] == pytest.approx(cursors, abs=1e-6)
+    main = int(np.argmax(table[0]))
+    assert main == 2 and table[0, main + 1] > 0
+
+
+def test_fit_cursors_needs_enough_samples():
+    sequence = prbs.prbs7(20)
+    t, v = synthetic([0.1], sequence, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_cursors(t, v, sequence, 1e-9, cursors=12)
+
+
+def test_fit_cursors_with_a_latency_window():
+    sequence = prbs.prbs7(200)
+    cursors = [0.0] * 20 + [0.02, 0.12, 0.04, 0.01]
+    t, v = synthetic(cursors, sequence, delay=0.0)
+    assert fit.latency(t, v, sequence, 1e-9, longest=40) == 21
+    table = fit.fit_cursors(t, v, sequence, 1e-9, first=19, phases=4, cursors=8)
+    assert table[0, :5] == pytest.approx([0.0, 0.02, 0.12, 0.04, 0.01], abs=1e-6)
+
+
+def test_latency_needs_a_long_record():
+    sequence = prbs.prbs7(60)
+    t, v = synthetic([0.1], sequence, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.latency(t, v, sequence, 1e-9, longest=40)
