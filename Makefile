@@ -55,3 +55,37 @@ plots:
 
 clean:
 	rm -rf build
+
+# training logic
+RTL = rtl/gearbox.sv rtl/prbs.sv rtl/offset_cal.sv rtl/lms.sv rtl/spacing_search.sv \
+      rtl/sequencer.sv rtl/regs.sv rtl/mekar_logic.sv
+MODEL_SOURCES ?= $(filter-out model/main.cpp,$(wildcard model/*.cpp))
+MODEL_INCLUDE ?= model
+LOGIC_PARAMS ?= model/params
+LOGIC_BIN = build/logic/obj/Vlogic_tb
+
+.PHONY: lint synth logic-build logic-bench logic-reset
+
+lint:
+	verilator --lint-only -Wall --top-module mekar_logic $(RTL)
+
+# fails on a Yosys warning or any latch
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top mekar_logic; \
+	  synth -top mekar_logic; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_* t:\$$sr; \
+	  tee -q -o build/synth/stat.txt stat"
+	@! grep -E '^Warning:' build/synth/yosys.log
+
+logic-build: $(LOGIC_BIN)
+
+$(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(MODEL_SOURCES)
+	@mkdir -p build/logic
+	verilator --binary --timing --assert -Wno-fatal -j 2 --top-module logic_tb \
+	  --timescale 1ns/1ps -Mdir build/logic/obj -CFLAGS "-O2 -I$(abspath $(MODEL_INCLUDE))" \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2" \
+	  $(RTL) tb/logic_tb.sv $(abspath $(MODEL_SOURCES)) > build/logic/build.log 2>&1 \
+	  || { tail -40 build/logic/build.log; exit 1; }
+
+logic-bench: logic-build
+	@$(LOGIC_BIN) +params_dir=$(LOGIC_PARAMS)

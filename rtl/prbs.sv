@@ -1,0 +1,90 @@
+// PRBS7 and PRBS31 generator and self-synchronising checker
+//
+// The generator and the checker share one recurrence, b[n] = b[n-order] ^ b[n-tap], with
+// order 7, tap 6 or order 31, tap 28, and bit 0 of a word is the earliest bit. The checker
+// predicts each received bit from the bits it has received before, so it needs no seed and
+// locks after one register length; every line error then shows as three bit errors.
+module prbs (
+  input  logic        clk_word,
+  input  logic        reset,
+  input  logic        enable,
+  input  logic        mode,
+  input  logic [15:0] received,
+  input  logic        check,
+  input  logic        clear,
+  output logic [15:0] pattern,
+  output logic [15:0] errors
+);
+
+  function automatic logic feedback(input logic [3:0] stages, input logic long);
+    return long ? stages[3] ^ stages[2] : stages[1] ^ stages[0];
+  endfunction
+
+  // generator
+  logic [30:0] state;
+  logic [30:0] state_next;
+  logic [15:0] pattern_next;
+
+  always_comb begin
+    state_next = state;
+    for (int i = 0; i < 16; i++) begin
+      pattern_next[i] = feedback({state_next[30], state_next[27], state_next[6], state_next[5]}, mode);
+      state_next      = {state_next[29:0], pattern_next[i]};
+    end
+
+    // A PRBS7 register of zeros left behind by PRBS31 would lock up, so we refill it.
+    if (!mode && state_next[6:0] == 7'd0)
+      state_next[0] = 1'b1;
+  end
+
+  always_ff @(posedge clk_word or posedge reset) begin
+    if (reset) begin
+      state   <= '1;
+      pattern <= '0;
+    end else if (enable) begin
+      state   <= state_next;
+      pattern <= pattern_next;
+    end
+  end
+
+  // checker
+  logic [30:0] history;
+  logic [30:0] history_next;
+  logic [4:0]  miss_count;
+  logic [1:0]  primed;
+
+  always_comb begin
+    history_next = history;
+    miss_count   = '0;
+    for (int i = 0; i < 16; i++) begin
+      miss_count   = miss_count + 5'(received[i] ^ feedback({history_next[30], history_next[27], history_next[6], history_next[5]}, mode));
+      history_next = {history_next[29:0], received[i]};
+    end
+  end
+
+  // error counter
+  logic [16:0] sum;
+  assign sum = {1'b0, errors} + {12'd0, miss_count};
+
+  always_ff @(posedge clk_word or posedge reset) begin
+    if (reset) begin
+      history <= '0;
+      primed  <= '0;
+      errors  <= '0;
+    end else begin
+      if (enable)
+        history <= history_next;
+
+      if (clear || !check) begin
+        primed <= '0;
+        errors <= '0;
+      end else if (enable) begin
+        if (primed != 2'd2)
+          primed <= primed + 2'd1;
+        else
+          errors <= sum[16] ? 16'hffff : sum[15:0];
+      end
+    end
+  end
+
+endmodule

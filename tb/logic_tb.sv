@@ -1,0 +1,459 @@
+// Logic testbench around the lane model
+module logic_tb;
+
+  import "DPI-C" function int mekar_model_open(input string params, input int noise_seed);
+  import "DPI-C" function void mekar_model_prbs(input int mode);
+  import "DPI-C" function void mekar_model_mismatch(input int seed);
+  import "DPI-C" function void mekar_model_set_offset(input int slicer, input real volts);
+  import "DPI-C" function void mekar_model_word(
+    input int tap_m1, input int tap_0, input int tap_p1, input int spacing, input int cal_short,
+    input int thr_ehp, input int thr_ehn, input int thr_ee, input int thr_ohp, input int thr_ohn,
+    input int thr_oe, output int dout, output int eout);
+  import "DPI-C" function real mekar_model_offset(input int slicer);
+  import "DPI-C" function real mekar_model_time_s();
+  import "DPI-C" function void mekar_model_close();
+
+  // register addresses and status codes
+  localparam logic [5:0] STATUS        = 6'h00;
+  localparam logic [5:0] CONTROL       = 6'h01;
+  localparam logic [5:0] DLEV          = 6'h06;
+  localparam logic [5:0] SPACING       = 6'h07;
+  localparam logic [5:0] SPACING_FORCE = 6'h08;
+  localparam logic [5:0] TRIM          = 6'h10;
+  localparam logic [5:0] PRBS_MODE     = 6'h16;
+  localparam logic [5:0] PRBS_ERRORS   = 6'h17;
+  localparam logic [5:0] RAIL          = 6'h22;
+
+  localparam logic [3:0] CALIBRATE = 4'd1;
+  localparam logic [3:0] SEARCH    = 4'd2;
+  localparam logic [3:0] TRAIN     = 4'd3;
+  localparam logic [3:0] LOCK      = 4'd6;
+  localparam logic [3:0] CAL_FAIL  = 4'd8;
+  localparam int CAL_LIMIT = 8192;
+
+  localparam int BRING_UP_WORDS = 600000;
+  localparam int CHECK_WORDS    = 8000;
+  localparam int SEEDS          = 20;
+  localparam real RESIDUAL_LIMIT_V = 10e-3;
+
+  // slice and logic
+  logic        clk_word = 1'b0;
+  logic        rst = 1'b0;
+  logic        running = 1'b0;
+  logic [7:0]  dout = '0;
+  logic [1:0]  eout = '0;
+  logic [5:0]  host_address = '0;
+  logic        host_write = 1'b0;
+  logic [15:0] host_write_data = '0;
+  logic [15:0] host_read_data;
+  logic [6:0]  tap_m1, tap_0, tap_p1;
+  logic [3:0]  spacing;
+  logic        cal_short;
+  logic [7:0]  thr_ehp, thr_ehn, thr_ee, thr_ohp, thr_ohn, thr_oe;
+  logic [15:0] word, prbs_pattern;
+  logic        word_valid;
+  logic [3:0]  status;
+  logic        locked;
+
+  mekar_logic dut (.*);
+
+  // clk_word, 250 MHz
+  initial begin
+    forever begin
+      #2;
+      if (running)
+        clk_word = ~clk_word;
+    end
+  end
+
+  function automatic int weight(input logic [6:0] code);
+    return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
+  endfunction
+
+  function automatic int threshold(input logic [7:0] code);
+    return int'(signed'(code));
+  endfunction
+
+  // one model word per falling edge
+  int     words = 0;
+  int     assertion_failures = 0;
+  logic   model_open = 1'b0;
+
+  always @(negedge clk_word) begin
+    int d, e;
+
+    assert (!$isunknown({tap_m1, tap_0, tap_p1, spacing, cal_short}))
+      else begin
+        $display("assertion: unknown tap, spacing or cal_short code at word %0d", words);
+        assertion_failures++;
+      end
+    assert (!$isunknown({thr_ehp, thr_ehn, thr_ee, thr_ohp, thr_ohn, thr_oe}))
+      else begin
+        $display("assertion: unknown threshold code at word %0d", words);
+        assertion_failures++;
+      end
+    assert (tap_m1 != 7'h40 && tap_0 != 7'h40 && tap_p1 != 7'h40)
+      else begin
+        $display("assertion: negative zero tap code at word %0d", words);
+        assertion_failures++;
+      end
+
+    if (model_open) begin
+      mekar_model_word(weight(tap_m1), weight(tap_0), weight(tap_p1), int'(spacing), int'(cal_short),
+                       threshold(thr_ehp), threshold(thr_ehn), threshold(thr_ee),
+                       threshold(thr_ohp), threshold(thr_ohn), threshold(thr_oe), d, e);
+      assert (d >= 0 && d <= 255 && e >= 0 && e <= 3)
+        else begin
+          $display("assertion: model returned dout %0d eout %0d at word %0d", d, e, words);
+          assertion_failures++;
+        end
+      dout <= d[7:0];
+      eout <= e[1:0];
+    end
+    words++;
+  end
+
+  always @(posedge clk_word) begin
+    assert (!$isunknown({status, locked, word_valid, host_read_data}))
+      else begin
+        $display("assertion: unknown status, valid or read data at word %0d", words);
+        assertion_failures++;
+      end
+  end
+
+  // host port
+  task automatic host_put(input logic [5:0] address, input logic [15:0] data);
+    @(negedge clk_word);
+    host_address    = address;
+    host_write_data = data;
+    host_write      = 1'b1;
+    @(negedge clk_word);
+    host_write = 1'b0;
+  endtask
+
+  task automatic host_get(input logic [5:0] address, output logic [15:0] data);
+    @(negedge clk_word);
+    host_address = address;
+    @(posedge clk_word);
+    @(negedge clk_word);
+    data = host_read_data;
+  endtask
+
+  task automatic run_words(input int count);
+    repeat (count) @(posedge clk_word);
+  endtask
+
+  // rst with clk_word stopped, then the clock runs
+  task automatic reset_slice();
+    if (running)
+      @(negedge clk_word);
+    running = 1'b0;
+    #10 rst = 1'b1;
+    #40 rst = 1'b0;
+    #10 running = 1'b1;
+
+    // the register block leaves reset on the second edge
+    run_words(2);
+  endtask
+
+  task automatic open_lane(input string params, input int prbs_mode, input int mismatch_seed);
+    if (model_open)
+      mekar_model_close();
+    if (mekar_model_open(params, 1) != 0)
+      $fatal(1, "the lane model could not open %s", params);
+    mekar_model_prbs(prbs_mode);
+    mekar_model_mismatch(mismatch_seed);
+    model_open = 1'b1;
+  endtask
+
+  // training trace
+  int  trace_file = 0;
+  int  trace_every = 64;
+
+  task automatic trace_line();
+    $fwrite(trace_file, "%.4f,%0d,%0d,%0d,%0d,%0d,%0d,%0d", mekar_model_time_s() * 1e6, status,
+            weight(tap_m1), weight(tap_0), weight(tap_p1), spacing, dut.h1, dut.dlev);
+    for (int i = 0; i < 6; i++)
+      $fwrite(trace_file, ",%0d", threshold(dut.thr[i]));
+    for (int i = 0; i < 6; i++)
+      $fwrite(trace_file, ",%0d", threshold(dut.trim[i]));
+    $fwrite(trace_file, "\n");
+  endtask
+
+  // bring-up until lock or a failure code
+  int  bring_up_words;
+  real bring_up_us;
+  bit  searched;
+
+  task automatic bring_up();
+    real start_s;
+    start_s        = mekar_model_time_s();
+    bring_up_words = 0;
+    searched       = 0;
+    while (status != LOCK && status < CAL_FAIL && bring_up_words < BRING_UP_WORDS) begin
+      @(posedge clk_word);
+      bring_up_words++;
+      if (status == SEARCH)
+        searched = 1;
+      if (trace_file != 0 && bring_up_words % trace_every == 0)
+        trace_line();
+    end
+    bring_up_us = (mekar_model_time_s() - start_s) * 1e6;
+    if (trace_file != 0)
+      trace_line();
+  endtask
+
+  task automatic prbs_errors(input int count, output int errors);
+    logic [15:0] value;
+    host_put(PRBS_ERRORS, 16'd0);
+    run_words(count);
+    host_get(PRBS_ERRORS, value);
+    errors = int'(value);
+  endtask
+
+  // case bookkeeping
+  int cases = 0;
+  int failures = 0;
+
+  task automatic report(input string name, input bit pass, input string why);
+    cases++;
+    if (!pass)
+      failures++;
+    $display("case %s: %s, %s", name, pass ? "pass" : "fail", why);
+  endtask
+
+  function automatic string lock_text();
+    return $sformatf("status %0d after %.1f us", status, bring_up_us);
+  endfunction
+
+  // cases
+  task automatic case_bring_up(input string corner, input string params);
+    int errors, assertions_before;
+    open_lane(params, 0, 0);
+    assertions_before = assertion_failures;
+    reset_slice();
+    bring_up();
+    if (status != LOCK) begin
+      report({"bring_up_", corner}, 0, {"no lock, ", lock_text()});
+      return;
+    end
+    prbs_errors(CHECK_WORDS, errors);
+    report({"bring_up_", corner}, errors == 0 && assertion_failures == assertions_before,
+           $sformatf("lock in %.1f us at spacing %0d, %0d PRBS7 errors in %0d bits, %0d assertion failures",
+                     bring_up_us, spacing, errors, CHECK_WORDS * 8, assertion_failures - assertions_before));
+  endtask
+
+  task automatic case_prbs31(input string params);
+    int errors, crossed, assertions_before;
+    open_lane(params, 1, 0);
+    assertions_before = assertion_failures;
+    reset_slice();
+    host_put(PRBS_MODE, 16'd1);
+    bring_up();
+    if (status != LOCK) begin
+      report("prbs31", 0, {"no lock, ", lock_text()});
+      return;
+    end
+    prbs_errors(CHECK_WORDS, errors);
+
+    // a PRBS7 checker on PRBS31 data must count
+    host_put(PRBS_MODE, 16'd0);
+    prbs_errors(64, crossed);
+    report("prbs31", errors == 0 && crossed > 0 && assertion_failures == assertions_before,
+           $sformatf("lock in %.1f us, %0d PRBS31 errors in %0d bits, %0d errors with the PRBS7 checker",
+                     bring_up_us, errors, CHECK_WORDS * 8, crossed));
+  endtask
+
+  task automatic case_cal_fail(input string params);
+    logic [15:0] rail;
+    open_lane(params, 0, 0);
+    mekar_model_set_offset(1, 0.2);
+    reset_slice();
+    bring_up();
+    host_get(RAIL, rail);
+    report("cal_fail", status == CAL_FAIL && bring_up_words <= CAL_LIMIT && rail == 16'h0002,
+           $sformatf("ehn offset 200 mV ends in status %0d after %0d words (time-out %0d), rail flags %b",
+                     status, bring_up_words, CAL_LIMIT, rail[5:0]));
+  endtask
+
+  task automatic case_reset_in_lms(input string params);
+    int errors, wait_words;
+    bit known;
+    open_lane(params, 0, 0);
+    reset_slice();
+    wait_words = 0;
+    while (status != TRAIN && status < CAL_FAIL && wait_words < BRING_UP_WORDS) begin
+      @(posedge clk_word);
+      wait_words++;
+    end
+    if (status != TRAIN) begin
+      report("reset_in_lms", 0, $sformatf("LMS never started, status %0d", status));
+      return;
+    end
+    run_words(500);
+
+    // rst with the clock stopped clears every output
+    @(negedge clk_word);
+    running = 1'b0;
+    #10 rst = 1'b1;
+    #10;
+    known = !$isunknown({tap_m1, tap_0, tap_p1, spacing, cal_short, thr_ehp, thr_ehn, thr_ee,
+                         thr_ohp, thr_ohn, thr_oe, word, word_valid, status, locked});
+    known = known && status == 0 && cal_short == 1'b0 && tap_0 == 7'd0;
+    #30 rst = 1'b0;
+    #10 running = 1'b1;
+    bring_up();
+    if (status != LOCK) begin
+      report("reset_in_lms", 0, {"no lock after reset, ", lock_text()});
+      return;
+    end
+    prbs_errors(CHECK_WORDS, errors);
+    report("reset_in_lms", known && errors == 0,
+           $sformatf("outputs %s during reset, second lock in %.1f us, %0d PRBS7 errors in %0d bits",
+                     known ? "cleared" : "not cleared", bring_up_us, errors, CHECK_WORDS * 8));
+  endtask
+
+  task automatic case_forced_spacing(input string params, input int code);
+    int errors;
+    open_lane(params, 0, 0);
+    reset_slice();
+    host_put(SPACING, 16'(code));
+    host_put(SPACING_FORCE, 16'd1);
+    host_put(CONTROL, 16'd1);
+    bring_up();
+    if (status != LOCK) begin
+      report("forced_spacing", 0, {"no lock, ", lock_text()});
+      return;
+    end
+    prbs_errors(CHECK_WORDS, errors);
+    report("forced_spacing", !searched && int'(spacing) == code && errors == 0,
+           $sformatf("code %0d forced, search %s, spacing %0d at lock in %.1f us, %0d PRBS7 errors",
+                     code, searched ? "ran" : "skipped", spacing, bring_up_us, errors));
+  endtask
+
+  task automatic case_mismatch(input string params, input real lsb);
+    int good;
+    real worst;
+    string misses;
+    good   = 0;
+    worst  = 0.0;
+    misses = "";
+    for (int seed = 1; seed <= SEEDS; seed++) begin
+      real residual, seed_worst;
+      logic [15:0] value;
+      open_lane(params, 0, seed);
+      reset_slice();
+      bring_up();
+      seed_worst = 0.0;
+      for (int i = 0; i < 6; i++) begin
+        host_get(TRIM + 6'(i), value);
+        residual = mekar_model_offset(i) - real'(threshold(value[7:0])) * lsb;
+        if (residual < 0.0)
+          residual = -residual;
+        if (residual > seed_worst)
+          seed_worst = residual;
+      end
+      if (seed_worst > worst)
+        worst = seed_worst;
+      if (status == LOCK && seed_worst <= RESIDUAL_LIMIT_V)
+        good++;
+      else
+        misses = {misses, $sformatf(" seed %0d (status %0d, residual %.1f mV)", seed, status,
+                                    seed_worst * 1e3)};
+    end
+    report("mismatch", good == SEEDS,
+           $sformatf("%0d of %0d seeds lock with every residual offset within %.0f mV, worst %.1f mV%s",
+                     good, SEEDS, RESIDUAL_LIMIT_V * 1e3, worst * 1e3,
+                     misses == "" ? "" : {", misses:", misses}));
+  endtask
+
+  // parameter file reading
+  function automatic real dac_lsb(input string params);
+    int    file;
+    string line, key;
+    real   value;
+    value = 0.0;
+    file  = $fopen(params, "r");
+    if (file == 0)
+      $fatal(1, "cannot read %s", params);
+    while ($fgets(line, file) != 0)
+      if ($sscanf(line, "%s %f", key, value) == 2 && key == "dac_lsb_v")
+        break;
+    $fclose(file);
+    if (key != "dac_lsb_v")
+      $fatal(1, "%s holds no dac_lsb_v", params);
+    return value;
+  endfunction
+
+  // training mode writes the codes at lock
+  task automatic train_once(input string params, input string codes, input string trace);
+    int file;
+    open_lane(params, 0, 0);
+    if (trace != "") begin
+      trace_file = $fopen(trace, "w");
+      if (trace_file == 0)
+        $fatal(1, "cannot write %s", trace);
+      $fwrite(trace_file, "time_us,status,tap_m1,tap_0,tap_p1,spacing,h1,dlev");
+      $fwrite(trace_file, ",thr_ehp,thr_ehn,thr_ee,thr_ohp,thr_ohn,thr_oe");
+      $fwrite(trace_file, ",trim_ehp,trim_ehn,trim_ee,trim_ohp,trim_ohn,trim_oe\n");
+    end
+    reset_slice();
+    bring_up();
+    if (trace_file != 0)
+      $fclose(trace_file);
+
+    file = $fopen(codes, "w");
+    if (file == 0)
+      $fatal(1, "cannot write %s", codes);
+    $fwrite(file, "{\n  \"params\": \"%s\",\n", params);
+    $fwrite(file, "  \"tap_m1\": %0d,\n  \"tap_0\": %0d,\n  \"tap_p1\": %0d,\n",
+            weight(tap_m1), weight(tap_0), weight(tap_p1));
+    $fwrite(file, "  \"spacing\": %0d,\n  \"h1\": %0d,\n  \"dlev\": %0d,\n", spacing, dut.h1, dut.dlev);
+    $fwrite(file, "  \"thr\": [%0d, %0d, %0d, %0d, %0d, %0d],\n", threshold(thr_ehp),
+            threshold(thr_ehn), threshold(thr_ee), threshold(thr_ohp), threshold(thr_ohn),
+            threshold(thr_oe));
+    $fwrite(file, "  \"trim\": [%0d, %0d, %0d, %0d, %0d, %0d],\n", threshold(dut.trim[0]),
+            threshold(dut.trim[1]), threshold(dut.trim[2]), threshold(dut.trim[3]),
+            threshold(dut.trim[4]), threshold(dut.trim[5]));
+    $fwrite(file, "  \"status\": %0d,\n  \"lock_us\": %.2f\n}\n", status, bring_up_us);
+    $fclose(file);
+
+    $display("training on %s: status %0d after %.1f us", params, status, bring_up_us);
+    if (status != LOCK)
+      $fatal(1, "no lock on %s", params);
+  endtask
+
+  initial begin
+    string folder, params, codes, trace, typical;
+
+    if ($value$plusargs("params=%s", params)) begin
+      if (!$value$plusargs("codes=%s", codes))
+        $fatal(1, "training needs +codes=FILE");
+      if (!$value$plusargs("trace=%s", trace))
+        trace = "";
+      train_once(params, codes, trace);
+    end else begin
+      if (!$value$plusargs("params_dir=%s", folder))
+        folder = "model/params";
+      typical = {folder, "/typical_16db.txt"};
+
+      case_bring_up("typical", typical);
+      case_bring_up("slow", {folder, "/slow_16db.txt"});
+      case_bring_up("fast", {folder, "/fast_16db.txt"});
+      case_prbs31(typical);
+      case_cal_fail(typical);
+      case_reset_in_lms(typical);
+      case_forced_spacing(typical, 5);
+      case_mismatch(typical, dac_lsb(typical));
+
+      if (assertion_failures != 0)
+        $display("assertion failures outside the cases: %0d", assertion_failures);
+      $display("failures = %0d", failures + (assertion_failures != 0 ? 1 : 0));
+      $display("cases = %0d", cases);
+    end
+
+    mekar_model_close();
+    $finish;
+  end
+
+endmodule
