@@ -56,11 +56,34 @@ plots:
 clean:
 	rm -rf build
 
+# lane model: static and shared library from position-independent objects, and its evaluator
+MODEL_BUILD = build/model
+MODEL_SOURCES = $(filter-out model/eval.cpp,$(wildcard model/*.cpp))
+MODEL_OBJECTS = $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_SOURCES))
+MODEL_CXXFLAGS = -std=c++17 -O2 -fPIC -Wall -Wextra
+
+.PHONY: model
+
+model: $(MODEL_BUILD)/libmekar_model.a $(MODEL_BUILD)/libmekar_model.so $(MODEL_BUILD)/mekar_eval
+
+$(MODEL_BUILD)/%.o: model/%.cpp $(wildcard model/*.h)
+	@mkdir -p $(MODEL_BUILD)
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+$(MODEL_BUILD)/libmekar_model.a: $(MODEL_OBJECTS)
+	rm -f $@
+	$(AR) rcs $@ $^
+
+$(MODEL_BUILD)/libmekar_model.so: $(MODEL_OBJECTS)
+	$(CXX) -shared -o $@ $^
+
+$(MODEL_BUILD)/mekar_eval: $(MODEL_BUILD)/eval.o $(MODEL_BUILD)/libmekar_model.a
+	$(CXX) -o $@ $^
 # training logic
 RTL = rtl/gearbox.sv rtl/prbs.sv rtl/offset_cal.sv rtl/lms.sv rtl/spacing_search.sv \
       rtl/sequencer.sv rtl/regs.sv rtl/mekar_logic.sv
-MODEL_SOURCES ?= $(filter-out model/main.cpp,$(wildcard model/*.cpp))
-MODEL_INCLUDE ?= model
+LOGIC_MODEL ?= $(MODEL_SOURCES)
+LOGIC_MODEL_INCLUDE ?= model
 LOGIC_PARAMS ?= model/params
 LOGIC_BIN = build/logic/obj/Vlogic_tb
 
@@ -79,12 +102,12 @@ synth:
 
 logic-build: $(LOGIC_BIN)
 
-$(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(MODEL_SOURCES)
+$(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(LOGIC_MODEL)
 	@mkdir -p build/logic
-	verilator --binary --timing --assert -Wno-fatal -j 2 --top-module logic_tb \
-	  --timescale 1ns/1ps -Mdir build/logic/obj -CFLAGS "-O2 -I$(abspath $(MODEL_INCLUDE))" \
+	verilator --binary --timing --assert -j 2 --top-module logic_tb \
+	  --timescale 1ns/1ps +incdir+$(LOGIC_MODEL_INCLUDE) -Mdir build/logic/obj -CFLAGS "-O2 -I$(abspath $(LOGIC_MODEL_INCLUDE))" \
 	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2" \
-	  $(RTL) tb/logic_tb.sv $(abspath $(MODEL_SOURCES)) > build/logic/build.log 2>&1 \
+	  $(RTL) tb/logic_tb.sv $(abspath $(LOGIC_MODEL)) > build/logic/build.log 2>&1 \
 	  || { tail -40 build/logic/build.log; exit 1; }
 
 logic-bench: logic-build

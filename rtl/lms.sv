@@ -6,10 +6,12 @@
 // threshold's sign). At the block's end every loop moves by one step against the sign of its
 // sum, the polarity flips, and the next block starts. A scan holds the threshold at a level in
 // place of dlev for one block of each polarity and counts the samples that fall below it.
+// The target dlev is lowered by one step after any block that leaves the main tap at full code.
 module lms (
   input  logic                clk_word,
   input  logic                reset,
   input  logic                load,
+  input  logic                load_best,
   input  logic                train,
   input  logic                scan,
   input  logic [11:0]         blocks,
@@ -19,11 +21,16 @@ module lms (
   input  logic [9:0]          scan_words,
   input  logic [7:0]          settle_words,
   input  logic [3:0]          latency_words,
-  input  logic [6:0]          dlev,
+  input  logic [6:0]          start_dlev,
   input  logic signed [6:0]   start_m1,
   input  logic signed [6:0]   start_0,
   input  logic signed [6:0]   start_p1,
   input  logic [6:0]          start_h1,
+  input  logic signed [6:0]   best_m1,
+  input  logic signed [6:0]   best_0,
+  input  logic signed [6:0]   best_p1,
+  input  logic [6:0]          best_h1,
+  input  logic [6:0]          best_dlev,
   input  logic [7:0]          trim_even,
   input  logic [7:0]          trim_odd,
   input  logic [7:4]          dout_late,
@@ -33,6 +40,7 @@ module lms (
   output logic signed [6:0]   tap_0,
   output logic signed [6:0]   tap_p1,
   output logic [6:0]          h1,
+  output logic [6:0]          dlev,
   output logic [7:0]          thr_even,
   output logic [7:0]          thr_odd,
   output logic [10:0]         misses,
@@ -151,6 +159,7 @@ module lms (
       tap_0       <= '0;
       tap_p1      <= '0;
       h1          <= '0;
+      dlev        <= '0;
       done        <= 1'b0;
     end else begin
       last_dout <= dout_late;
@@ -164,6 +173,13 @@ module lms (
             tap_0  <= start_0;
             tap_p1 <= start_p1;
             h1     <= start_h1;
+            dlev   <= start_dlev;
+          end else if (load_best) begin
+            tap_m1 <= best_m1;
+            tap_0  <= best_0;
+            tap_p1 <= best_p1;
+            h1     <= best_h1;
+            dlev   <= best_dlev;
           end
 
           if (train || scan) begin
@@ -209,6 +225,11 @@ module lms (
             tap_0  <= move_tap(tap_0, sum_0, step);
             tap_p1 <= move_tap(tap_p1, sum_p1, step);
             h1     <= move_h1(h1, sum_h1, step);
+
+            // A main tap held at full code cannot reach the target, and the other loops then
+            // see a one-sided error, so we lower the target instead.
+            if (tap_0 == 7'sd63 && sum_0 < 13'sd0 && dlev != 7'd0)
+              dlev <= dlev - 7'd1;
           end
 
           polarity    <= ~polarity;

@@ -3,7 +3,7 @@
 // The host reads and writes one 16-bit word per clk_word cycle, and read data follows the
 // address by one cycle. Writing a code word (taps, h1, spacing) sets the value that training
 // starts from or that the host forces, while reading it returns the code applied to the slice
-// now. A write to prbs_errors clears the count, and bit 0 of control restarts the bring-up.
+// now, and dlev behaves the same way. A write to prbs_errors clears the count, and bit 0 of control restarts the bring-up.
 module regs (
   input  logic              clk_word,
   input  logic              reset,
@@ -18,7 +18,7 @@ module regs (
   output logic [6:0]        start_0,
   output logic [6:0]        start_p1,
   output logic [6:0]        start_h1,
-  output logic [6:0]        dlev,
+  output logic [6:0]        start_dlev,
   output logic [3:0]        spacing_host,
   output logic              spacing_force,
   output logic              prbs_mode,
@@ -39,6 +39,7 @@ module regs (
   input  logic [6:0]        tap_0,
   input  logic [6:0]        tap_p1,
   input  logic [6:0]        h1,
+  input  logic [6:0]        dlev,
   input  logic [3:0]        spacing,
   input  logic              cal_short,
   input  logic [5:0][7:0]   thr,
@@ -83,7 +84,7 @@ module regs (
       start_0       <= 7'd63;
       start_p1      <= 7'd0;
       start_h1      <= 7'd0;
-      dlev          <= 7'd40;
+      start_dlev    <= 7'd40;
       spacing_host  <= 4'd8;
       spacing_force <= 1'b0;
       prbs_mode     <= 1'b0;
@@ -107,7 +108,7 @@ module regs (
           TAP_0:         start_0       <= write_data[6:0];
           TAP_P1:        start_p1      <= write_data[6:0];
           H1:            start_h1      <= write_data[6:0];
-          DLEV:          dlev          <= write_data[6:0];
+          DLEV:          start_dlev    <= write_data[6:0];
           SPACING:       spacing_host  <= write_data[3:0];
           SPACING_FORCE: spacing_force <= write_data[0];
           PRBS_MODE:     prbs_mode     <= write_data[0];

@@ -1,17 +1,7 @@
 // Logic testbench around the lane model
 module logic_tb;
 
-  import "DPI-C" function int mekar_model_open(input string params, input int noise_seed);
-  import "DPI-C" function void mekar_model_prbs(input int mode);
-  import "DPI-C" function void mekar_model_mismatch(input int seed);
-  import "DPI-C" function void mekar_model_set_offset(input int slicer, input real volts);
-  import "DPI-C" function void mekar_model_word(
-    input int tap_m1, input int tap_0, input int tap_p1, input int spacing, input int cal_short,
-    input int thr_ehp, input int thr_ehn, input int thr_ee, input int thr_ohp, input int thr_ohn,
-    input int thr_oe, output int dout, output int eout);
-  import "DPI-C" function real mekar_model_offset(input int slicer);
-  import "DPI-C" function real mekar_model_time_s();
-  import "DPI-C" function void mekar_model_close();
+  `include "mekar_model.svh"
 
   // register addresses and status codes
   localparam logic [5:0] STATUS        = 6'h00;
@@ -34,6 +24,7 @@ module logic_tb;
   localparam int BRING_UP_WORDS = 600000;
   localparam int CHECK_WORDS    = 8000;
   localparam int SEEDS          = 20;
+  localparam int SEED_CHECK_WORDS = 2000;
   localparam real RESIDUAL_LIMIT_V = 10e-3;
 
   // slice and logic
@@ -156,9 +147,15 @@ module logic_tb;
     run_words(2);
   endtask
 
+  // Each case opens the lane with the clock stopped, so its noise does not depend on the cases before it.
   task automatic open_lane(input string params, input int prbs_mode, input int mismatch_seed);
-    if (model_open)
+    if (running)
+      @(negedge clk_word);
+    running = 1'b0;
+    if (model_open) begin
+      model_open = 1'b0;
       mekar_model_close();
+    end
     if (mekar_model_open(params, 1) != 0)
       $fatal(1, "the lane model could not open %s", params);
     mekar_model_prbs(prbs_mode);
@@ -222,6 +219,11 @@ module logic_tb;
     $display("case %s: %s, %s", name, pass ? "pass" : "fail", why);
   endtask
 
+  function automatic string codes_text();
+    return $sformatf("taps %0d %0d %0d, h1 %0d, dlev %0d", weight(tap_m1), weight(tap_0), weight(tap_p1),
+                     dut.h1, dut.dlev);
+  endfunction
+
   function automatic string lock_text();
     return $sformatf("status %0d after %.1f us", status, bring_up_us);
   endfunction
@@ -239,8 +241,9 @@ module logic_tb;
     end
     prbs_errors(CHECK_WORDS, errors);
     report({"bring_up_", corner}, errors == 0 && assertion_failures == assertions_before,
-           $sformatf("lock in %.1f us at spacing %0d, %0d PRBS7 errors in %0d bits, %0d assertion failures",
-                     bring_up_us, spacing, errors, CHECK_WORDS * 8, assertion_failures - assertions_before));
+           $sformatf("lock in %.1f us at spacing %0d, %s, %0d PRBS7 errors in %0d bits, %0d assertion failures",
+                     bring_up_us, spacing, codes_text(), errors, CHECK_WORDS * 8,
+                     assertion_failures - assertions_before));
   endtask
 
   task automatic case_prbs31(input string params);
@@ -341,9 +344,13 @@ module logic_tb;
     for (int seed = 1; seed <= SEEDS; seed++) begin
       real residual, seed_worst;
       logic [15:0] value;
+      int errors;
       open_lane(params, 0, seed);
       reset_slice();
       bring_up();
+      errors = 0;
+      if (status == LOCK)
+        prbs_errors(SEED_CHECK_WORDS, errors);
       seed_worst = 0.0;
       for (int i = 0; i < 6; i++) begin
         host_get(TRIM + 6'(i), value);
@@ -355,15 +362,15 @@ module logic_tb;
       end
       if (seed_worst > worst)
         worst = seed_worst;
-      if (status == LOCK && seed_worst <= RESIDUAL_LIMIT_V)
+      if (status == LOCK && errors == 0 && seed_worst <= RESIDUAL_LIMIT_V)
         good++;
       else
-        misses = {misses, $sformatf(" seed %0d (status %0d, residual %.1f mV)", seed, status,
-                                    seed_worst * 1e3)};
+        misses = {misses, $sformatf(" seed %0d (status %0d, %0d PRBS7 errors, residual %.1f mV)", seed,
+                                    status, errors, seed_worst * 1e3)};
     end
     report("mismatch", good == SEEDS,
-           $sformatf("%0d of %0d seeds lock with every residual offset within %.0f mV, worst %.1f mV%s",
-                     good, SEEDS, RESIDUAL_LIMIT_V * 1e3, worst * 1e3,
+           $sformatf("%0d of %0d seeds lock with no PRBS7 error in %0d bits and every residual offset within %.0f mV, worst %.1f mV%s",
+                     good, SEEDS, SEED_CHECK_WORDS * 8, RESIDUAL_LIMIT_V * 1e3, worst * 1e3,
                      misses == "" ? "" : {", misses:", misses}));
   endtask
 
@@ -424,7 +431,7 @@ module logic_tb;
   endtask
 
   initial begin
-    string folder, params, codes, trace, typical;
+    string folder, params, codes, trace, typical, only;
 
     if ($value$plusargs("params=%s", params)) begin
       if (!$value$plusargs("codes=%s", codes))
@@ -437,14 +444,25 @@ module logic_tb;
         folder = "model/params";
       typical = {folder, "/typical_16db.txt"};
 
-      case_bring_up("typical", typical);
-      case_bring_up("slow", {folder, "/slow_16db.txt"});
-      case_bring_up("fast", {folder, "/fast_16db.txt"});
-      case_prbs31(typical);
-      case_cal_fail(typical);
-      case_reset_in_lms(typical);
-      case_forced_spacing(typical, 5);
-      case_mismatch(typical, dac_lsb(typical));
+      if (!$value$plusargs("case=%s", only))
+        only = "";
+
+      if (only == "" || only == "bring_up_typical")
+        case_bring_up("typical", typical);
+      if (only == "" || only == "bring_up_slow")
+        case_bring_up("slow", {folder, "/slow_16db.txt"});
+      if (only == "" || only == "bring_up_fast")
+        case_bring_up("fast", {folder, "/fast_16db.txt"});
+      if (only == "" || only == "prbs31")
+        case_prbs31(typical);
+      if (only == "" || only == "cal_fail")
+        case_cal_fail(typical);
+      if (only == "" || only == "reset_in_lms")
+        case_reset_in_lms(typical);
+      if (only == "" || only == "forced_spacing")
+        case_forced_spacing(typical, 5);
+      if (only == "" || only == "mismatch")
+        case_mismatch(typical, dac_lsb(typical));
 
       if (assertion_failures != 0)
         $display("assertion failures outside the cases: %0d", assertion_failures);
@@ -452,6 +470,7 @@ module logic_tb;
       $display("cases = %0d", cases);
     end
 
+    model_open = 1'b0;
     mekar_model_close();
     $finish;
   end
