@@ -87,7 +87,7 @@ LOGIC_MODEL_INCLUDE ?= model
 LOGIC_PARAMS ?= model/params
 LOGIC_BIN = build/logic/obj/Vlogic_tb
 
-.PHONY: lint synth logic-build logic-bench logic-reset
+.PHONY: lint synth logic-build logic-bench logic-reset logic-train
 
 lint:
 	verilator --lint-only -Wall --top-module mekar_logic $(RTL)
@@ -112,3 +112,18 @@ $(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(LOGIC_MODEL)
 
 logic-bench: logic-build
 	@$(LOGIC_BIN) +params_dir=$(LOGIC_PARAMS)
+
+# every output known after rst with clk_word stopped, in Icarus
+logic-reset:
+	@mkdir -p build/logic_reset
+	@iverilog -g2012 -o build/logic_reset/sim -s logic_reset $(RTL) tb/logic_reset.sv \
+	  > build/logic_reset/build.log 2>&1 || { cat build/logic_reset/build.log; exit 1; }
+	@vvp -n build/logic_reset/sim
+
+# one bring-up on a parameter file, codes at lock as JSON and the trace as CSV
+TRAIN_PARAMS ?= model/params/typical_16db.txt
+TRAIN_CODES ?= build/logic/codes.json
+TRAIN_TRACE ?= build/logic/trace.csv
+
+logic-train: logic-build
+	@$(LOGIC_BIN) +params=$(TRAIN_PARAMS) +codes=$(TRAIN_CODES) +trace=$(TRAIN_TRACE)

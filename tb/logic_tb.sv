@@ -224,6 +224,15 @@ module logic_tb;
                      dut.h1, dut.dlev);
   endfunction
 
+  // the main tap must carry the main cursor
+  function automatic bit main_largest();
+    int pre, main, post;
+    pre  = weight(tap_m1);
+    main = weight(tap_0);
+    post = weight(tap_p1);
+    return main > 0 && main >= (pre < 0 ? -pre : pre) && main >= (post < 0 ? -post : post);
+  endfunction
+
   function automatic string lock_text();
     return $sformatf("status %0d after %.1f us", status, bring_up_us);
   endfunction
@@ -240,7 +249,7 @@ module logic_tb;
       return;
     end
     prbs_errors(CHECK_WORDS, errors);
-    report({"bring_up_", corner}, errors == 0 && assertion_failures == assertions_before,
+    report({"bring_up_", corner}, errors == 0 && main_largest() && assertion_failures == assertions_before,
            $sformatf("lock in %.1f us at spacing %0d, %s, %0d PRBS7 errors in %0d bits, %0d assertion failures",
                      bring_up_us, spacing, codes_text(), errors, CHECK_WORDS * 8,
                      assertion_failures - assertions_before));
@@ -262,9 +271,9 @@ module logic_tb;
     // a PRBS7 checker on PRBS31 data must count
     host_put(PRBS_MODE, 16'd0);
     prbs_errors(64, crossed);
-    report("prbs31", errors == 0 && crossed > 0 && assertion_failures == assertions_before,
-           $sformatf("lock in %.1f us, %0d PRBS31 errors in %0d bits, %0d errors with the PRBS7 checker",
-                     bring_up_us, errors, CHECK_WORDS * 8, crossed));
+    report("prbs31", errors == 0 && crossed > 0 && main_largest() && assertion_failures == assertions_before,
+           $sformatf("lock in %.1f us, %s, %0d PRBS31 errors in %0d bits, %0d errors with the PRBS7 checker",
+                     bring_up_us, codes_text(), errors, CHECK_WORDS * 8, crossed));
   endtask
 
   task automatic case_cal_fail(input string params);
@@ -311,9 +320,10 @@ module logic_tb;
       return;
     end
     prbs_errors(CHECK_WORDS, errors);
-    report("reset_in_lms", known && errors == 0,
-           $sformatf("outputs %s during reset, second lock in %.1f us, %0d PRBS7 errors in %0d bits",
-                     known ? "cleared" : "not cleared", bring_up_us, errors, CHECK_WORDS * 8));
+    report("reset_in_lms", known && errors == 0 && main_largest(),
+           $sformatf("outputs %s during reset, second lock in %.1f us, %s, %0d PRBS7 errors in %0d bits",
+                     known ? string'("cleared") : string'("not cleared"), bring_up_us, codes_text(), errors,
+                     CHECK_WORDS * 8));
   endtask
 
   task automatic case_forced_spacing(input string params, input int code);
@@ -329,9 +339,9 @@ module logic_tb;
       return;
     end
     prbs_errors(CHECK_WORDS, errors);
-    report("forced_spacing", !searched && int'(spacing) == code && errors == 0,
-           $sformatf("code %0d forced, search %s, spacing %0d at lock in %.1f us, %0d PRBS7 errors",
-                     code, searched ? "ran" : "skipped", spacing, bring_up_us, errors));
+    report("forced_spacing", !searched && int'(spacing) == code && errors == 0 && main_largest(),
+           $sformatf("code %0d forced, search %s, spacing %0d at lock in %.1f us, %s, %0d PRBS7 errors",
+                     code, searched ? "ran" : "skipped", spacing, bring_up_us, codes_text(), errors));
   endtask
 
   task automatic case_mismatch(input string params, input real lsb);
@@ -362,11 +372,11 @@ module logic_tb;
       end
       if (seed_worst > worst)
         worst = seed_worst;
-      if (status == LOCK && errors == 0 && seed_worst <= RESIDUAL_LIMIT_V)
+      if (status == LOCK && errors == 0 && main_largest() && seed_worst <= RESIDUAL_LIMIT_V)
         good++;
       else
-        misses = {misses, $sformatf(" seed %0d (status %0d, %0d PRBS7 errors, residual %.1f mV)", seed,
-                                    status, errors, seed_worst * 1e3)};
+        misses = {misses, $sformatf(" seed %0d (status %0d, %s, %0d PRBS7 errors, residual %.1f mV)",
+                                    seed, status, codes_text(), errors, seed_worst * 1e3)};
     end
     report("mismatch", good == SEEDS,
            $sformatf("%0d of %0d seeds lock with no PRBS7 error in %0d bits and every residual offset within %.0f mV, worst %.1f mV%s",
