@@ -111,7 +111,7 @@ $(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(LOGIC_MODEL)
 	  || { tail -40 build/logic/build.log; exit 1; }
 
 logic-bench: logic-build
-	@$(LOGIC_BIN) +params_dir=$(LOGIC_PARAMS)
+	@$(LOGIC_BIN) +verilator+quiet +params_dir=$(LOGIC_PARAMS)
 
 # every output known after rst with clk_word stopped, in Icarus
 logic-reset:
@@ -126,4 +126,4 @@ TRAIN_CODES ?= build/logic/codes.json
 TRAIN_TRACE ?= build/logic/trace.csv
 
 logic-train: logic-build
-	@$(LOGIC_BIN) +params=$(TRAIN_PARAMS) +codes=$(TRAIN_CODES) +trace=$(TRAIN_TRACE)
+	@$(LOGIC_BIN) +verilator+quiet +params=$(TRAIN_PARAMS) +codes=$(TRAIN_CODES) +trace=$(TRAIN_TRACE)

@@ -482,7 +482,7 @@ module logic_tb;
 
     model_open = 1'b0;
     mekar_model_close();
-    $finish;
+    $finish(0);
   end
 
 endmodule
