@@ -79,10 +79,11 @@ $(MODEL_BUILD)/libmekar_model.so: $(MODEL_OBJECTS)
 
 $(MODEL_BUILD)/mekar_eval: $(MODEL_BUILD)/main.o $(MODEL_BUILD)/libmekar_model.a
 	$(CXX) -o $@ $^
+
 # training logic
 RTL = rtl/gearbox.sv rtl/prbs.sv rtl/offset_cal.sv rtl/lms.sv rtl/spacing_search.sv \
       rtl/sequencer.sv rtl/regs.sv rtl/mekar_logic.sv
-LOGIC_MODEL ?= $(MODEL_SOURCES)
+LOGIC_MODEL ?= $(MODEL_LIBRARY_SOURCES)
 LOGIC_MODEL_INCLUDE ?= model
 LOGIC_PARAMS ?= model/params
 LOGIC_BIN = build/logic/obj/Vlogic_tb
@@ -102,7 +103,7 @@ synth:
 
 logic-build: $(LOGIC_BIN)
 
-$(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(LOGIC_MODEL)
+$(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(LOGIC_MODEL) $(wildcard $(LOGIC_MODEL_INCLUDE)/*.h $(LOGIC_MODEL_INCLUDE)/*.svh)
 	@mkdir -p build/logic
 	verilator --binary --timing --assert -j 2 --top-module logic_tb \
 	  --timescale 1ns/1ps +incdir+$(LOGIC_MODEL_INCLUDE) -Mdir build/logic/obj -CFLAGS "-O2 -I$(abspath $(LOGIC_MODEL_INCLUDE))" \
