@@ -60,3 +60,82 @@ A level wires leaf cells together and holds no devices of its own other than est
 | `ffe` | `in_p in_n sum_p sum_n cal sp0 sp1 sp2 sp3 cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg vcm nbias pbias vdd vss` |
 
 In `ffe` the buffer takes the pads (`in_p`, `in_n`), the two `ffe_delay` sections follow it in series on one spacing code, and the pre, main and post taps take the buffer output, the first section's output and the second section's output.
+
+## Logic
+
+The training logic is SystemVerilog in `rtl/`, one module a file, with `mekar_logic` at the top. Every register runs on `clk_word`. The slice's `rst` pin clears the logic asynchronously, and the logic leaves reset on the second rising edge of `clk_word` after the divider runs again. A host restart (bit 0 of `control`) passes through the same synchroniser but leaves the register block as it is.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `clk_word` | in | 1 | word clock from the demux, 250 MHz |
+| `rst` | in | 1 | the slice's reset pin, active high |
+| `dout` | in | 8 | demux data, captured on the rising edge of `clk_word` |
+| `eout` | in | 2 | error samples taken with `dout6` and `dout7` |
+| `host_address` | in | 6 | register address |
+| `host_write` | in | 1 | writes `host_write_data` on the next rising edge |
+| `host_write_data` | in | 16 | write data |
+| `host_read_data` | out | 16 | the word at `host_address`, one cycle later |
+| `tap_m1`, `tap_0`, `tap_p1` | out | 7 | FFE weights to `ffe_taps`, bit 6 the sign (`cm_neg`, `c0_neg`, `cp_neg`) |
+| `spacing` | out | 4 | `sp0` to `sp3` of both delay sections |
+| `cal_short` | out | 1 | `cal` of `ffe_buf` |
+| `thr_ehp`, `thr_ehn`, `thr_ee`, `thr_ohp`, `thr_ohn`, `thr_oe` | out | 8 | `t0` to `t7` of the six slicers |
+| `word` | out | 16 | gearbox output, bit 0 the earliest (`dout0` of the earlier word) |
+| `word_valid` | out | 1 | high for the one `clk_word` cycle in two that follows a new `word` (125 MHz) |
+| `prbs_pattern` | out | 16 | PRBS generator word in the mode of `prbs_mode`, bit 0 the earliest |
+| `status` | out | 4 | sequencer state or failure code |
+| `locked` | out | 1 | `status` is 6 |
+
+### Registers
+
+Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `dlev`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds and trims are two's complement.
+
+| Address | Word | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | `status` | 4 | read | 0 | see the status codes below |
+| 0x01 | `control` | 1 | write | 0 | writing 1 to bit 0 restarts the bring-up |
+| 0x02 | `tap_m1` | 7 | read, write | 0 | pre tap |
+| 0x03 | `tap_0` | 7 | read, write | 63 | main tap |
+| 0x04 | `tap_p1` | 7 | read, write | 0 | post tap |
+| 0x05 | `h1` | 7 | read, write | 0 | DFE tap in DAC steps |
+| 0x06 | `dlev` | 7 | read, write | 40 | data-level target in DAC steps |
+| 0x07 | `spacing` | 4 | read, write | 8 | tap spacing code |
+| 0x08 | `spacing_force` | 1 | read, write | 0 | 1 skips the search and uses the written `spacing` |
+| 0x09 | `cal_short` | 1 | read | 0 | calibration switches closed |
+| 0x0a to 0x0f | `thr[0..5]` | 8 | read | | thresholds sent to `ehp ehn ee ohp ohn oe` |
+| 0x10 to 0x15 | `trim[0..5]` | 8 | read | 0 | calibrated offsets of the same slicers |
+| 0x16 | `prbs_mode` | 1 | read, write | 0 | 0 for PRBS7, 1 for PRBS31 |
+| 0x17 | `prbs_errors` | 16 | read, write clears | 0 | checker errors since lock or the last write, saturating |
+| 0x18 | `lms_step` | 3 | read, write | 1 | LMS step in codes |
+| 0x19 | `block_words` | 10 | read, write | 64 | words counted in one LMS block |
+| 0x1a | `lms_blocks` | 12 | read, write | 96 | blocks of the main LMS |
+| 0x1b | `short_blocks` | 12 | read, write | 32 | blocks of the short LMS after the second calibration |
+| 0x1c | `search_blocks` | 12 | read, write | 48 | blocks of the LMS at each spacing code |
+| 0x1d | `scan_words` | 10 | read, write | 128 | words counted at each eye-scan level and polarity |
+| 0x1e | `cal_words` | 8 | read, write | 32 | words counted at each trim step |
+| 0x1f | `settle_words` | 8 | read, write | 16 | DAC settling wait after a threshold change |
+| 0x20 | `latency_words` | 4 | read, write | 3 | words from a code change to the first word that shows it |
+| 0x21 | `eye` | 7 | read | 0 | top of the inner eye at the chosen spacing code, in DAC steps |
+| 0x22 | `rail` | 6 | read | 0 | slicers whose trim ended on a rail, bit i for slicer i |
+
+The settling wait of 16 words (64 ns) covers the threshold DAC's 54 ns to 1 LSB at typical. The latency of 3 words counts the input capture, the one word the LMS holds to see d(k+1), and the word in flight in the demux.
+
+### Status codes
+
+Each state has a time-out counted in words from its entry. A failure code holds until `rst` or a restart, with the codes left as they were.
+
+| Code | State | Time-out (words) |
+|---|---|---|
+| 0 | reset | |
+| 1 | offset calibration at the start weights | 8192 |
+| 2 | spacing search | 393216 |
+| 3 | LMS | 32768 |
+| 4 | second calibration at the trained weights | 8192 |
+| 5 | short LMS | 16384 |
+| 6 | locked | |
+| 8 | a trim reached a rail in the first calibration | |
+| 9 | a trim reached a rail in the second calibration | |
+| 10 | time-out in the first calibration | |
+| 11 | time-out in the spacing search | |
+| 12 | time-out in the LMS | |
+| 13 | time-out in the second calibration | |
+| 14 | time-out in the short LMS | |

@@ -1,0 +1,67 @@
+# Training logic
+
+The logic brings the slice up from reset and then carries the received data to the host as 16-bit words. Its ports, registers and status codes are in `doc/blocks.md`.
+
+## Bring-up
+
+The sequencer runs the steps below in order, each under its own time-out, and shows the step in `status`.
+
+1. Offset calibration at the start weights, with `cal_short` asserted.
+2. Spacing search over the 16 codes, or the host's code when `spacing_force` is set.
+3. LMS from the weights that the search found best at its chosen code (from the start weights when the code is forced).
+4. A second calibration at the trained weights, because the FFE's own offset moves with the weights.
+5. A short LMS, then lock.
+
+A calibration that leaves any trim on a rail stops the sequence with code 8 or 9, and the `rail` register names the slicer.
+
+```
+ reset ─► calibrate ─┬─► search ─┬─► LMS ─► recalibrate ─► short LMS ─► lock
+          │          └─ forced ──┘          │
+          └─► 8 rail, 10 time-out           └─► 9 rail, 13 time-out      (11, 12, 14: time-outs)
+```
+
+## Calibration
+
+With the FFE input shorted, each slicer's trim is found by a binary search over -64 to 63 for the code at which the slicer gives half ones. We look at a data slicer only through the selection latch, so in each of four passes the other phase's data thresholds are driven to a rail. At -128 that phase always decides 1 and the latch selects the +h1 slicer under test, and at 127 it selects the -h1 slicer. Each error slicer is searched alongside its phase's +h1 slicer. After every threshold step we wait `settle_words` plus `latency_words` before counting `cal_words` words. A search that ends at -64 or at the virtual code 64 means no crossing was seen, and that slicer is flagged.
+
+## LMS
+
+The four loops are sign-sign. The error sample e(k) is 1 when the summing node is above the error slicer's threshold, trim + dlev + h1 or trim + dlev - h1. A block holds one of the two, so only samples with d(k) = 1 and d(k-1) equal to the threshold's sign are used. At the end of a block each loop moves by `lms_step` against the sign of its summed product:
+
+| Loop | Regressor | Move when the sum is positive |
+|---|---|---|
+| c-1 | d(k+1) | down |
+| c0 | d(k), always 1 here | down |
+| h1 | d(k-1) | up |
+| c+1 | d(k-2) | down |
+
+Codes saturate at -63 and 63 (h1 at 0 and 127). After every block the polarity flips and the first `settle_words + latency_words` words are dropped, since the error threshold has moved by 2 h1. When the main tap sits at 63 and its loop still asks for more, we lower `dlev` by one step instead, so the other loops never train against a one-sided error.
+
+## Spacing search
+
+No circuit measures the section delay, so at each spacing code the LMS runs `search_blocks` blocks from the start weights. A binary search on the error threshold then finds the highest level below `dlev` under which no fitting sample falls in `scan_words` words of each polarity. That level is the top of the inner eye as the error slicer sees it. We keep the code with the highest level, and its weights seed the main LMS. Levels that cannot beat the best code so far are skipped.
+
+## Benches
+
+| Command | What it runs |
+|---|---|
+| `make lint` | `verilator --lint-only -Wall` on `rtl/`, failing on any warning |
+| `make synth` | Yosys `read_slang` and `synth`, failing on a warning or a latch |
+| `make logic-reset` | the reset test in Icarus (bench `logic_reset`) |
+| `make logic-bench` | the Verilator bench around the lane model (bench `logic`) |
+| `make logic-train` | one bring-up on `TRAIN_PARAMS`, writing `TRAIN_CODES` (JSON) and `TRAIN_TRACE` (CSV) |
+
+The reset test asserts `rst` while `clk_word` is stopped, releases it, starts the clock and checks every output bit for 0 or 1 three times. It prints `unknowns` and `checked`.
+
+The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edge of `clk_word` with the logic's codes, and the logic captures the word on the next rising edge. Assertions check that no code that crosses is unknown, that no tap code is a negative zero and that the model's words are in range. It opens the lane with noise seed 1 and prints one line per case and then `failures` and `cases`:
+
+| Case | Passes when |
+|---|---|
+| `bring_up_typical`, `bring_up_slow`, `bring_up_fast` | lock on `model/params/CORNER_16db.txt`, no PRBS7 error in 64000 bits, the main tap the largest |
+| `prbs31` | lock and no PRBS31 error in 64000 bits, and the PRBS7 checker counts errors on the same data |
+| `cal_fail` | 200 mV on `ehn` (`mekar_model_set_offset`) ends in code 8 within the calibration time-out, with only slicer 1 flagged |
+| `reset_in_lms` | `rst` with the clock stopped during LMS clears the outputs, and a second bring-up locks with no error |
+| `forced_spacing` | code 5 forced by the host, no search, lock at code 5 with no error |
+| `mismatch` | all 20 seeds of `mekar_model_mismatch` lock with no PRBS7 error in 16000 bits and every residual offset within 10 mV |
+
+The residual of a slicer is `mekar_model_offset` less its trim times `dac_lsb_v`, read at lock. The same binary trains once with `+params=FILE +codes=FILE [+trace=FILE]`, with no mismatch and no forced code. It writes the codes at lock and exits non-zero if the lane does not lock. `+case=NAME` runs one case.
