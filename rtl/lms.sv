@@ -11,7 +11,6 @@ module lms (
   input  logic                clk_word,
   input  logic                reset,
   input  logic                load,
-  input  logic                load_best,
   input  logic                train,
   input  logic                scan,
   input  logic [11:0]         blocks,
@@ -26,11 +25,6 @@ module lms (
   input  logic signed [6:0]   start_0,
   input  logic signed [6:0]   start_p1,
   input  logic [6:0]          start_h1,
-  input  logic signed [6:0]   best_m1,
-  input  logic signed [6:0]   best_0,
-  input  logic signed [6:0]   best_p1,
-  input  logic [6:0]          best_h1,
-  input  logic [6:0]          best_dlev,
   input  logic [7:0]          trim_even,
   input  logic [7:0]          trim_odd,
   input  logic [7:4]          dout_late,
@@ -174,12 +168,6 @@ module lms (
             tap_p1 <= start_p1;
             h1     <= start_h1;
             dlev   <= start_dlev;
-          end else if (load_best) begin
-            tap_m1 <= best_m1;
-            tap_0  <= best_0;
-            tap_p1 <= best_p1;
-            h1     <= best_h1;
-            dlev   <= best_dlev;
           end
 
           if (train || scan) begin

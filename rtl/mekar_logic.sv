@@ -163,9 +163,7 @@ module mekar_logic (
   logic [10:0]       misses;
   logic [11:0]       blocks;
   logic [6:0]        level;
-  logic              sequence_load, sequence_load_best, sequence_train;
-  logic signed [6:0] best_m1, best_0, best_p1;
-  logic [6:0]        best_h1, best_dlev;
+  logic              sequence_load, sequence_train;
   logic              search_load, search_train, search_scan;
   logic              lms_done;
 
@@ -173,7 +171,6 @@ module mekar_logic (
     .clk_word      (clk_word),
     .reset         (core_reset),
     .load          (sequence_load | search_load),
-    .load_best     (sequence_load_best),
     .train         (sequence_train | search_train),
     .scan          (search_scan),
     .blocks        (blocks),
@@ -188,11 +185,6 @@ module mekar_logic (
     .start_0       (from_code(start_0)),
     .start_p1      (from_code(start_p1)),
     .start_h1      (start_h1),
-    .best_m1       (best_m1),
-    .best_0        (best_0),
-    .best_p1       (best_p1),
-    .best_h1       (best_h1),
-    .best_dlev     (best_dlev),
     .trim_even     (trim[2]),
     .trim_odd      (trim[5]),
     .dout_late     (dout_word[7:4]),
@@ -224,21 +216,12 @@ module mekar_logic (
     .dlev      (dlev),
     .lms_done  (lms_done),
     .misses    (misses),
-    .tap_m1    (weight_m1),
-    .tap_0     (weight_0),
-    .tap_p1    (weight_p1),
-    .h1        (h1),
     .lms_load  (search_load),
     .lms_train (search_train),
     .lms_scan  (search_scan),
     .level     (level),
     .spacing   (spacing_found),
     .eye       (eye),
-    .best_m1   (best_m1),
-    .best_0    (best_0),
-    .best_p1   (best_p1),
-    .best_h1   (best_h1),
-    .best_dlev (best_dlev),
     .done      (search_done)
   );
 
@@ -264,7 +247,6 @@ module mekar_logic (
     .cal_start      (cal_start),
     .search_start   (search_start),
     .lms_load       (sequence_load),
-    .lms_load_best  (sequence_load_best),
     .lms_train      (sequence_train),
     .blocks         (blocks),
     .cal_short      (cal_short),

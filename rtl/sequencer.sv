@@ -26,7 +26,6 @@ module sequencer (
   output logic              cal_start,
   output logic              search_start,
   output logic              lms_load,
-  output logic              lms_load_best,
   output logic              lms_train,
   output logic [11:0]       blocks,
   output logic              cal_short,
@@ -71,13 +70,11 @@ module sequencer (
       cal_start    <= 1'b0;
       search_start <= 1'b0;
       lms_load     <= 1'b0;
-      lms_load_best <= 1'b0;
       lms_train    <= 1'b0;
     end else begin
       cal_start    <= 1'b0;
       search_start <= 1'b0;
       lms_load     <= 1'b0;
-      lms_load_best <= 1'b0;
       lms_train    <= 1'b0;
       words        <= words + 19'd1;
 
@@ -113,7 +110,7 @@ module sequencer (
             status       <= TRAIN;
             words        <= '0;
             spacing_held <= spacing_found;
-            lms_load_best <= 1'b1;
+            lms_load     <= 1'b1;
             started      <= 1'b1;
           end else if (words == SEARCH_LIMIT) begin
             status <= SEARCH_TIMEOUT;

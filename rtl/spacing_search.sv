@@ -2,74 +2,54 @@
 //
 // No circuit on the slice measures the section delay, so we try every spacing code. At each
 // code the LMS runs a short training from the start weights, then a binary search on the error
-// threshold finds the highest level below dlev that no fitting sample falls under, which is the
-// top of the inner eye as the error slicer sees it. The code with the highest level is kept,
-// and the first one wins a tie.
+// threshold finds the highest level that no fitting sample falls under, which is the top of
+// the inner eye as the error slicer sees it. The eye is flat over several codes, so we keep the
+// middle of the first and last codes that reach the highest level.
 module spacing_search (
-  input  logic               clk_word,
-  input  logic               reset,
-  input  logic               start,
-  input  logic [6:0]         dlev,
-  input  logic               lms_done,
-  input  logic [10:0]        misses,
-  input  logic signed [6:0]  tap_m1,
-  input  logic signed [6:0]  tap_0,
-  input  logic signed [6:0]  tap_p1,
-  input  logic [6:0]         h1,
-  output logic               lms_load,
-  output logic               lms_train,
-  output logic               lms_scan,
-  output logic [6:0]         level,
-  output logic [3:0]         spacing,
-  output logic [6:0]         eye,
-  output logic signed [6:0]  best_m1,
-  output logic signed [6:0]  best_0,
-  output logic signed [6:0]  best_p1,
-  output logic [6:0]         best_h1,
-  output logic [6:0]         best_dlev,
-  output logic               done
+  input  logic        clk_word,
+  input  logic        reset,
+  input  logic        start,
+  input  logic [6:0]  dlev,
+  input  logic        lms_done,
+  input  logic [10:0] misses,
+  output logic        lms_load,
+  output logic        lms_train,
+  output logic        lms_scan,
+  output logic [6:0]  level,
+  output logic [3:0]  spacing,
+  output logic [6:0]  eye,
+  output logic        done
 );
 
   typedef enum logic [2:0] {IDLE, TRAIN, TRAIN_WAIT, SCAN, SCAN_WAIT, NEXT} state_t;
 
   state_t     state;
+  logic       busy;
   logic [3:0] code;
-  logic [3:0] best_code;
+  logic [3:0] first_code, last_code;
   logic [6:0] low, high;
   logic [7:0] mid_sum;
-  logic       busy;
+  logic [4:0] centre_sum;
 
-  // weights that the short training reached at this code
-  logic signed [6:0] trained_m1, trained_0, trained_p1;
-  logic [6:0]        trained_h1, trained_dlev;
-
-  assign mid_sum = {1'b0, low} + {1'b0, high} + 8'd1;
-  assign level   = 7'(mid_sum >> 1);
-  assign spacing = busy ? code : best_code;
+  assign mid_sum    = {1'b0, low} + {1'b0, high} + 8'd1;
+  assign level      = 7'(mid_sum >> 1);
+  assign centre_sum = {1'b0, first_code} + {1'b0, last_code};
+  assign spacing    = busy ? code : 4'(centre_sum >> 1);
 
   always_ff @(posedge clk_word or posedge reset) begin
     if (reset) begin
-      state     <= IDLE;
-      code      <= '0;
-      best_code <= '0;
-      eye       <= '0;
-      best_m1   <= '0;
-      best_0    <= '0;
-      best_p1   <= '0;
-      best_h1   <= '0;
-      best_dlev <= '0;
-      trained_m1 <= '0;
-      trained_0  <= '0;
-      trained_p1 <= '0;
-      trained_h1 <= '0;
-      trained_dlev <= '0;
-      low       <= '0;
-      high      <= '0;
-      lms_load  <= 1'b0;
-      lms_train <= 1'b0;
-      lms_scan  <= 1'b0;
-      busy      <= 1'b0;
-      done      <= 1'b0;
+      state      <= IDLE;
+      busy       <= 1'b0;
+      code       <= '0;
+      first_code <= '0;
+      last_code  <= '0;
+      eye        <= '0;
+      low        <= '0;
+      high       <= '0;
+      lms_load   <= 1'b0;
+      lms_train  <= 1'b0;
+      lms_scan   <= 1'b0;
+      done       <= 1'b0;
     end else begin
       lms_load  <= 1'b0;
       lms_train <= 1'b0;
@@ -79,12 +59,13 @@ module spacing_search (
       case (state)
         IDLE: begin
           if (start) begin
-            state     <= TRAIN;
-            code      <= '0;
-            best_code <= '0;
-            eye       <= '0;
-            busy      <= 1'b1;
-            lms_load  <= 1'b1;
+            state      <= TRAIN;
+            busy       <= 1'b1;
+            code       <= '0;
+            first_code <= '0;
+            last_code  <= '0;
+            eye        <= '0;
+            lms_load   <= 1'b1;
           end
         end
 
@@ -95,20 +76,15 @@ module spacing_search (
 
         TRAIN_WAIT: begin
           if (lms_done) begin
-            state    <= SCAN;
-            low      <= '0;
-            high     <= dlev;
-            trained_m1 <= tap_m1;
-            trained_0  <= tap_0;
-            trained_p1 <= tap_p1;
-            trained_h1 <= h1;
-            trained_dlev <= dlev;
+            state <= SCAN;
+            low   <= '0;
+            high  <= dlev;
           end
         end
 
-        // Skip a level that cannot beat the best eye so far, since it would only add time.
+        // A code whose eye is already known to be below the best is dropped to save time.
         SCAN: begin
-          if (low == high || high <= eye) begin
+          if (low == high || high < eye) begin
             state <= NEXT;
           end else begin
             state    <= SCAN_WAIT;
@@ -128,13 +104,11 @@ module spacing_search (
 
         NEXT: begin
           if (low == high && low > eye) begin
-            eye       <= low;
-            best_code <= code;
-            best_m1   <= trained_m1;
-            best_0    <= trained_0;
-            best_p1   <= trained_p1;
-            best_h1   <= trained_h1;
-            best_dlev <= trained_dlev;
+            eye        <= low;
+            first_code <= code;
+            last_code  <= code;
+          end else if (low == high && low == eye) begin
+            last_code <= code;
           end
 
           if (code == 4'd15) begin

@@ -8,7 +8,7 @@ The sequencer runs the steps below in order, each under its own time-out, and sh
 
 1. Offset calibration at the start weights, with `cal_short` asserted.
 2. Spacing search over the 16 codes, or the host's code when `spacing_force` is set.
-3. LMS from the weights that the search found best at its chosen code (from the start weights when the code is forced).
+3. LMS from the start weights at the chosen code.
 4. A second calibration at the trained weights, because the FFE's own offset moves with the weights.
 5. A short LMS, then lock.
 
@@ -39,7 +39,7 @@ Codes saturate at -63 and 63 (h1 at 0 and 127). After every block the polarity f
 
 ## Spacing search
 
-No circuit measures the section delay, so at each spacing code the LMS runs `search_blocks` blocks from the start weights. A binary search on the error threshold then finds the highest level below `dlev` under which no fitting sample falls in `scan_words` words of each polarity. That level is the top of the inner eye as the error slicer sees it. We keep the code with the highest level, and its weights seed the main LMS. Levels that cannot beat the best code so far are skipped.
+No circuit measures the section delay, so at each spacing code the LMS runs `search_blocks` blocks from the start weights. A binary search on the error threshold then finds the highest level below `dlev` under which no fitting sample falls in `scan_words` words of each polarity. That level is the top of the inner eye as the error slicer sees it. On the fitted typical lane it is flat within one DAC step over most codes, so we keep the middle of the first and last codes that reach the highest level. A code whose upper bound already falls below the best level is not scanned further.
 
 ## Benches
 
