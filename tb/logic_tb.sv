@@ -148,7 +148,8 @@ module logic_tb;
   endtask
 
   // Each case opens the lane with the clock stopped, so its noise does not depend on the cases before it.
-  task automatic open_lane(input string params, input int prbs_mode, input int mismatch_seed);
+  task automatic open_lane(input string params, input int prbs_mode, input int mismatch_seed,
+                           output bit opened);
     if (running)
       @(negedge clk_word);
     running = 1'b0;
@@ -156,11 +157,12 @@ module logic_tb;
       model_open = 1'b0;
       mekar_model_close();
     end
-    if (mekar_model_open(params, 1) != 0)
-      $fatal(1, "the lane model could not open %s", params);
-    mekar_model_prbs(prbs_mode);
-    mekar_model_mismatch(mismatch_seed);
-    model_open = 1'b1;
+    opened = mekar_model_open(params, 1) == 0;
+    if (opened) begin
+      mekar_model_prbs(prbs_mode);
+      mekar_model_mismatch(mismatch_seed);
+      model_open = 1'b1;
+    end
   endtask
 
   // training trace
@@ -239,8 +241,13 @@ module logic_tb;
 
   // cases
   task automatic case_bring_up(input string corner, input string params);
+    bit opened;
     int errors, assertions_before;
-    open_lane(params, 0, 0);
+    open_lane(params, 0, 0, opened);
+    if (!opened) begin
+      report({"bring_up_", corner}, 0, {"the lane model could not open ", params});
+      return;
+    end
     assertions_before = assertion_failures;
     reset_slice();
     bring_up();
@@ -256,8 +263,13 @@ module logic_tb;
   endtask
 
   task automatic case_prbs31(input string params);
+    bit opened;
     int errors, crossed, assertions_before;
-    open_lane(params, 1, 0);
+    open_lane(params, 1, 0, opened);
+    if (!opened) begin
+      report("prbs31", 0, {"the lane model could not open ", params});
+      return;
+    end
     assertions_before = assertion_failures;
     reset_slice();
     host_put(PRBS_MODE, 16'd1);
@@ -277,8 +289,13 @@ module logic_tb;
   endtask
 
   task automatic case_cal_fail(input string params);
+    bit opened;
     logic [15:0] rail;
-    open_lane(params, 0, 0);
+    open_lane(params, 0, 0, opened);
+    if (!opened) begin
+      report("cal_fail", 0, {"the lane model could not open ", params});
+      return;
+    end
     mekar_model_set_offset(1, 0.2);
     reset_slice();
     bring_up();
@@ -289,9 +306,14 @@ module logic_tb;
   endtask
 
   task automatic case_reset_in_lms(input string params);
+    bit opened;
     int errors, wait_words;
     bit known;
-    open_lane(params, 0, 0);
+    open_lane(params, 0, 0, opened);
+    if (!opened) begin
+      report("reset_in_lms", 0, {"the lane model could not open ", params});
+      return;
+    end
     reset_slice();
     wait_words = 0;
     while (status != TRAIN && status < CAL_FAIL && wait_words < BRING_UP_WORDS) begin
@@ -327,8 +349,13 @@ module logic_tb;
   endtask
 
   task automatic case_forced_spacing(input string params, input int code);
+    bit opened;
     int errors;
-    open_lane(params, 0, 0);
+    open_lane(params, 0, 0, opened);
+    if (!opened) begin
+      report("forced_spacing", 0, {"the lane model could not open ", params});
+      return;
+    end
     reset_slice();
     host_put(SPACING, 16'(code));
     host_put(SPACING_FORCE, 16'd1);
@@ -344,18 +371,27 @@ module logic_tb;
                      code, searched ? "ran" : "skipped", spacing, bring_up_us, codes_text(), errors));
   endtask
 
-  task automatic case_mismatch(input string params, input real lsb);
+  task automatic case_mismatch(input string params);
+    bit opened;
+    real lsb;
     int good;
     real worst;
     string misses;
     good   = 0;
     worst  = 0.0;
     misses = "";
+    lsb    = 0.0;
     for (int seed = 1; seed <= SEEDS; seed++) begin
       real residual, seed_worst;
       logic [15:0] value;
       int errors;
-      open_lane(params, 0, seed);
+      open_lane(params, 0, seed, opened);
+      if (!opened) begin
+        report("mismatch", 0, {"the lane model could not open ", params});
+        return;
+      end
+      if (seed == 1)
+        lsb = dac_lsb(params);
       reset_slice();
       bring_up();
       errors = 0;
@@ -405,7 +441,10 @@ module logic_tb;
   // training mode writes the codes at lock
   task automatic train_once(input string params, input string codes, input string trace);
     int file;
-    open_lane(params, 0, 0);
+    bit opened;
+    open_lane(params, 0, 0, opened);
+    if (!opened)
+      $fatal(1, "the lane model could not open %s", params);
     if (trace != "") begin
       trace_file = $fopen(trace, "w");
       if (trace_file == 0)
@@ -472,7 +511,7 @@ module logic_tb;
       if (only == "" || only == "forced_spacing")
         case_forced_spacing(typical, 5);
       if (only == "" || only == "mismatch")
-        case_mismatch(typical, dac_lsb(typical));
+        case_mismatch(typical);
 
       if (assertion_failures != 0)
         $display("assertion failures outside the cases: %0d", assertion_failures);
