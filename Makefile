@@ -119,7 +119,7 @@ logic-reset:
 	@mkdir -p build/logic_reset
 	@iverilog -g2012 -o build/logic_reset/sim -s logic_reset $(RTL) tb/logic_reset.sv \
 	  > build/logic_reset/build.log 2>&1 || { cat build/logic_reset/build.log; exit 1; }
-	@vvp -n build/logic_reset/sim
+	@timeout 600 vvp -n build/logic_reset/sim
 
 # one bring-up on a parameter file, codes at lock as JSON and the trace as CSV
 TRAIN_PARAMS ?= model/params/typical_16db.txt

@@ -20,22 +20,42 @@ module prbs (
     return long ? stages[3] ^ stages[2] : stages[1] ^ stages[0];
   endfunction
 
+  // sixteen steps of the generator
+  function automatic logic [46:0] generate_word(input logic [30:0] start, input logic long);
+    logic [30:0] stages;
+    logic [15:0] bits;
+    stages = start;
+    for (int i = 0; i < 16; i++) begin
+      bits[i] = feedback({stages[30], stages[27], stages[6], stages[5]}, long);
+      stages  = {stages[29:0], bits[i]};
+    end
+
+    // A PRBS7 register of zeros left behind by PRBS31 would lock up, so we refill it.
+    if (!long && stages[6:0] == 7'd0)
+      stages[0] = 1'b1;
+    return {stages, bits};
+  endfunction
+
+  // errors in sixteen received bits
+  function automatic logic [35:0] check_word(input logic [30:0] start, input logic [15:0] bits,
+                                             input logic long);
+    logic [30:0] stages;
+    logic [4:0]  count;
+    stages = start;
+    count  = '0;
+    for (int i = 0; i < 16; i++) begin
+      count  = count + 5'(bits[i] ^ feedback({stages[30], stages[27], stages[6], stages[5]}, long));
+      stages = {stages[29:0], bits[i]};
+    end
+    return {stages, count};
+  endfunction
+
   // generator
   logic [30:0] state;
   logic [30:0] state_next;
   logic [15:0] pattern_next;
 
-  always_comb begin
-    state_next = state;
-    for (int i = 0; i < 16; i++) begin
-      pattern_next[i] = feedback({state_next[30], state_next[27], state_next[6], state_next[5]}, mode);
-      state_next      = {state_next[29:0], pattern_next[i]};
-    end
-
-    // A PRBS7 register of zeros left behind by PRBS31 would lock up, so we refill it.
-    if (!mode && state_next[6:0] == 7'd0)
-      state_next[0] = 1'b1;
-  end
+  assign {state_next, pattern_next} = generate_word(state, mode);
 
   always_ff @(posedge clk_word or posedge reset) begin
     if (reset) begin
@@ -53,14 +73,7 @@ module prbs (
   logic [4:0]  miss_count;
   logic [1:0]  primed;
 
-  always_comb begin
-    history_next = history;
-    miss_count   = '0;
-    for (int i = 0; i < 16; i++) begin
-      miss_count   = miss_count + 5'(received[i] ^ feedback({history_next[30], history_next[27], history_next[6], history_next[5]}, mode));
-      history_next = {history_next[29:0], received[i]};
-    end
-  end
+  assign {history_next, miss_count} = check_word(history, received, mode);
 
   // error counter
   logic [16:0] sum;
