@@ -65,3 +65,22 @@ The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edg
 | `mismatch` | all 20 seeds of `mekar_model_mismatch` lock with no PRBS7 error in 16000 bits and every residual offset within 10 mV |
 
 The residual of a slicer is `mekar_model_offset` less its trim times `dac_lsb_v`, read at lock. The same binary trains once with `+params=FILE +codes=FILE [+trace=FILE]`, with no mismatch and no forced code. It writes the codes at lock and exits non-zero if the lane does not lock. `+case=NAME` runs one case.
+
+The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing`, `h1` and `dlev` in DAC steps, `thr` and `trim` as lists in the slicer order `ehp ehn ee ohp ohn oe`, `status`, and `lock_us`, the time from the release of reset to lock on the model's clock. The trace has one row every 64 words with `time_us`, `status` and the same codes.
+
+## Results
+
+These figures come from the model (commit e99f8b0 of the lane model) with `model/params/typical_16db.txt` from `make params`. The slow and fast parameter files were not generated yet, so those two cases ran on stand-ins made by scaling the typical pulses by 0.85 and 1.1, which are not committed. The whole bench takes about 36 s of one core.
+
+| Case | Result |
+|---|---|
+| `bring_up_typical` | lock in 385 us at spacing 3 with taps -9, 57, -17, h1 4 and dlev 22, no error in 64000 bits |
+| `bring_up_slow` (stand-in) | lock in 386 us at spacing 7, no error |
+| `bring_up_fast` (stand-in) | lock in 393 us at spacing 7, no error |
+| `prbs31` | lock in 395 us, no error in 64000 bits, 215 errors with the PRBS7 checker |
+| `cal_fail` | code 8 after 1516 words (time-out 8192), only slicer 1 flagged |
+| `reset_in_lms` | outputs cleared, second lock in 387 us, no error |
+| `forced_spacing` | no search, lock at code 5 in 56 us, no error |
+| `mismatch` | 20 of 20 seeds, worst residual offset 2.8 mV |
+
+Training takes about 385 us at typical against the 150 us stretch row, and the search over 16 codes is about two thirds of it. With half the search blocks and 96 scan words it falls to about 245 us, but the chosen code then moves towards the low end, so the reset values stay as they are. The model's evaluator gives an inner eye of 76 mV and a margin of 0.45 UI for the typical codes above.
