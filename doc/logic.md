@@ -83,4 +83,4 @@ These figures come from the model (commit e99f8b0 of the lane model) with `model
 | `forced_spacing` | no search, lock at code 5 in 56 us, no error |
 | `mismatch` | 20 of 20 seeds, worst residual offset 2.8 mV |
 
-Training takes about 385 us at typical against the 150 us stretch row, and the search over 16 codes is about two thirds of it. With half the search blocks and 96 scan words it falls to about 245 us, but the chosen code then moves towards the low end, so the reset values stay as they are. The model's evaluator gives an inner eye of 76 mV and a margin of 0.45 UI for the typical codes above.
+Training takes about 385 us at typical against the 150 us stretch row, and the search over 16 codes takes about 330 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it falls to about 245 us, but the chosen code then moves towards the low end, so the reset values stay as they are. The model's evaluator gives an inner eye of 76 mV and a margin of 0.45 UI for the typical codes above.
