@@ -4,9 +4,7 @@ module logic_tb;
   `include "mekar_model.svh"
 
   // register addresses and status codes
-  localparam logic [5:0] STATUS        = 6'h00;
   localparam logic [5:0] CONTROL       = 6'h01;
-  localparam logic [5:0] DLEV          = 6'h06;
   localparam logic [5:0] SPACING       = 6'h07;
   localparam logic [5:0] SPACING_FORCE = 6'h08;
   localparam logic [5:0] TRIM          = 6'h10;
@@ -14,11 +12,12 @@ module logic_tb;
   localparam logic [5:0] PRBS_ERRORS   = 6'h17;
   localparam logic [5:0] RAIL          = 6'h22;
 
-  localparam logic [3:0] CALIBRATE = 4'd1;
-  localparam logic [3:0] SEARCH    = 4'd2;
-  localparam logic [3:0] TRAIN     = 4'd3;
-  localparam logic [3:0] LOCK      = 4'd6;
-  localparam logic [3:0] CAL_FAIL  = 4'd8;
+  localparam logic [3:0] CALIBRATE   = 4'd1;
+  localparam logic [3:0] RECALIBRATE = 4'd4;
+  localparam logic [3:0] SEARCH      = 4'd2;
+  localparam logic [3:0] TRAIN       = 4'd3;
+  localparam logic [3:0] LOCK        = 4'd6;
+  localparam logic [3:0] CAL_FAIL    = 4'd8;
   localparam int CAL_LIMIT = 8192;
 
   localparam int BRING_UP_WORDS = 600000;
@@ -65,6 +64,10 @@ module logic_tb;
     return int'(signed'(code));
   endfunction
 
+  function automatic bit on_rail(input logic [7:0] positive, input logic [7:0] negative);
+    return positive == negative && (positive == 8'h80 || positive == 8'h7f);
+  endfunction
+
   // one model word per falling edge
   int     words = 0;
   int     assertion_failures = 0;
@@ -86,6 +89,18 @@ module logic_tb;
     assert (tap_m1 != 7'h40 && tap_0 != 7'h40 && tap_p1 != 7'h40)
       else begin
         $display("assertion: negative zero tap code at word %0d", words);
+        assertion_failures++;
+      end
+    assert (cal_short == (status == CALIBRATE || status == RECALIBRATE))
+      else begin
+        $display("assertion: cal_short %0d in status %0d at word %0d", cal_short, status, words);
+        assertion_failures++;
+      end
+
+    // while calibrating, one phase's data thresholds sit together on a rail
+    assert (!cal_short || on_rail(thr_ohp, thr_ohn) || on_rail(thr_ehp, thr_ehn))
+      else begin
+        $display("assertion: no data threshold pair on a rail during calibration at word %0d", words);
         assertion_failures++;
       end
 

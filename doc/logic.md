@@ -53,7 +53,7 @@ No circuit measures the section delay, so at each spacing code the LMS runs `sea
 
 The reset test asserts `rst` while `clk_word` is stopped, releases it, starts the clock and checks every output bit for 0 or 1 three times. It prints `unknowns` and `checked`.
 
-The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edge of `clk_word` with the logic's codes, and the logic captures the word on the next rising edge. Assertions check that no code that crosses is unknown, that no tap code is a negative zero and that the model's words are in range. It opens the lane with noise seed 1 and prints one line per case and then `failures` and `cases`:
+The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edge of `clk_word` with the logic's codes, and the logic captures the word on the next rising edge. Assertions check every word that crosses: no code is unknown, no tap code is a negative zero, `cal_short` is asserted exactly in the two calibration states, one phase's data thresholds sit together on a rail while it is, and the model's words are in range. Verilator has two states, so an unknown can only be seen by the reset test in Icarus. It opens the lane with noise seed 1 and prints one line per case and then `failures` and `cases`:
 
 | Case | Passes when |
 |---|---|
