@@ -70,17 +70,19 @@ The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing
 
 ## Results
 
-These figures come from the model (commit e99f8b0 of the lane model) with `model/params/typical_16db.txt` from `make params`. The slow and fast parameter files were not generated yet, so those two cases ran on stand-ins made by scaling the typical pulses by 0.85 and 1.1, which are not committed. The whole bench takes about 36 s of one core.
+These figures come from the model (commit 89e5915 of the lane model) with `model/params/typical_16db.txt` from the first `make params`. The slow and fast parameter files were not generated yet, so those two cases ran on stand-ins made by scaling the typical pulses by 0.85 and 1.1, which are not committed. The whole bench takes about 32 s of one core.
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 385 us at spacing 3 with taps -9, 57, -17, h1 4 and dlev 22, no error in 64000 bits |
-| `bring_up_slow` (stand-in) | lock in 386 us at spacing 7, no error |
-| `bring_up_fast` (stand-in) | lock in 393 us at spacing 7, no error |
-| `prbs31` | lock in 395 us, no error in 64000 bits, 215 errors with the PRBS7 checker |
+| `bring_up_typical` | lock in 395 us at spacing 4 with taps -9, 57, -16, h1 4 and dlev 23, no error in 64000 bits |
+| `bring_up_slow` (stand-in) | lock in 389 us at spacing 4, no error |
+| `bring_up_fast` (stand-in) | lock in 385 us at spacing 2, no error |
+| `prbs31` | lock in 393 us, no error in 64000 bits, 229 errors with the PRBS7 checker |
 | `cal_fail` | code 8 after 1516 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 387 us, no error |
+| `reset_in_lms` | outputs cleared, second lock in 400 us, no error |
 | `forced_spacing` | no search, lock at code 5 in 56 us, no error |
-| `mismatch` | 20 of 20 seeds, worst residual offset 2.8 mV |
+| `mismatch` | 20 of 20 seeds, worst residual offset 5.1 mV |
 
-Training takes about 385 us at typical against the 150 us stretch row, and the search over 16 codes takes about 330 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it falls to about 245 us, but the chosen code then moves towards the low end, so the reset values stay as they are. The model's evaluator gives an inner eye of 76 mV and a margin of 0.45 UI for the typical codes above.
+That parameter file holds pulses at half the lane's amplitude, so the main tap at full code reaches only about 50 mV and the logic lowers `dlev` from 44 to about 23 steps. The same bench on the typical pulses doubled (and 1.7 and 2.2 times for slow and fast, not committed) also passes every case, with `dlev` staying at 44 and the main tap near 57.
+
+Training takes about 395 us at typical against the 150 us stretch row, and the search over 16 codes takes about 330 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it falls to about 245 us, but the chosen code then moves towards the low end, so the reset values stay as they are.
