@@ -162,6 +162,8 @@ module logic_tb;
     run_words(2);
   endtask
 
+  int noise_seed = 1;
+
   // Each case opens the lane with the clock stopped, so its noise does not depend on the cases before it.
   task automatic open_lane(input string params, input int prbs_mode, input int mismatch_seed,
                            output bit opened);
@@ -172,7 +174,7 @@ module logic_tb;
       model_open = 1'b0;
       mekar_model_close();
     end
-    opened = mekar_model_open(params, 1) == 0;
+    opened = mekar_model_open(params, noise_seed) == 0;
     if (opened) begin
       mekar_model_prbs(prbs_mode);
       mekar_model_mismatch(mismatch_seed);
@@ -496,6 +498,9 @@ module logic_tb;
 
   initial begin
     string folder, params, codes, trace, typical, only;
+
+    if (!$value$plusargs("noise_seed=%d", noise_seed))
+      noise_seed = 1;
 
     if ($value$plusargs("params=%s", params)) begin
       if (!$value$plusargs("codes=%s", codes))

@@ -64,7 +64,7 @@ The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edg
 | `forced_spacing` | code 5 forced by the host, no search, lock at code 5 with no error |
 | `mismatch` | all 20 seeds of `mekar_model_mismatch` lock with no PRBS7 error in 16000 bits and every residual offset within 10 mV |
 
-The residual of a slicer is `mekar_model_offset` less its trim times `dac_lsb_v`, read at lock. The same binary trains once with `+params=FILE +codes=FILE [+trace=FILE]`, with no mismatch and no forced code. It writes the codes at lock and exits non-zero if the lane does not lock. `+case=NAME` runs one case.
+The residual of a slicer is `mekar_model_offset` less its trim times `dac_lsb_v`, read at lock. The same binary trains once with `+params=FILE +codes=FILE [+trace=FILE]`, with no mismatch and no forced code. It writes the codes at lock and exits non-zero if the lane does not lock. `+case=NAME` runs one case and `+noise_seed=N` changes the noise seed from 1.
 
 The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing`, `h1` and `dlev` in DAC steps, `thr` and `trim` as lists in the slicer order `ehp ehn ee ohp ohn oe`, `status`, and `lock_us`, the time from the release of reset to lock on the model's clock. The trace has one row every 64 words with `time_us`, `status` and the same codes.
 
