@@ -35,7 +35,7 @@ The four loops are sign-sign. The error sample e(k) is 1 when the summing node i
 | h1 | d(k-1) | up |
 | c+1 | d(k-2) | down |
 
-Codes saturate at -63 and 63 (h1 at 0 and 127). After every block the polarity flips and the first `settle_words + latency_words` words are dropped, since the error threshold has moved by 2 h1. When the main tap sits at 63 and its loop still asks for more, we lower `dlev` by one step instead, so the other loops never train against a one-sided error.
+Codes saturate at -63 and 63 (h1 at 0 and 127). After every block the polarity flips and the first `settle_words + latency_words` words are dropped, because the error threshold has moved by 2 h1 and the taps have moved too. When the main tap sits at 63 and its loop still asks for more, we lower `dlev` by one step instead, so the other loops never train against a one-sided error.
 
 ## Spacing search
 
