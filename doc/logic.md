@@ -70,19 +70,19 @@ The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing
 
 ## Results
 
-These figures come from the model (commit 89e5915 of the lane model) with `model/params/typical_16db.txt` from the first `make params`. The slow and fast parameter files were not generated yet, so those two cases ran on stand-ins made by scaling the typical pulses by 0.85 and 1.1, which are not committed. The whole bench takes about 32 s of one core.
+These figures come from the model (commit 89e5915 of the lane model) with the parameter files of `model/params/` from `make params`, run by `signoff sim signoff/mekar.toml logic --corner typical`. The whole bench takes about 44 s of one core.
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 395 us at spacing 4 with taps -9, 57, -16, h1 4 and dlev 23, no error in 64000 bits |
-| `bring_up_slow` (stand-in) | lock in 389 us at spacing 4, no error |
-| `bring_up_fast` (stand-in) | lock in 385 us at spacing 2, no error |
-| `prbs31` | lock in 393 us, no error in 64000 bits, 229 errors with the PRBS7 checker |
+| `bring_up_typical` | lock in 408 us at spacing 4 with taps -10, 58, -16, h1 7 and dlev 44, no error in 64000 bits |
+| `bring_up_slow` | lock in 395 us at spacing 2 with taps -9, 59, -17, h1 10 and dlev 44, no error |
+| `bring_up_fast` | lock in 392 us at spacing 0 with taps -9, 62, -20, h1 4 and dlev 41, no error |
+| `prbs31` | lock in 404 us, no error in 64000 bits, 229 errors with the PRBS7 checker |
 | `cal_fail` | code 8 after 1516 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 400 us, no error |
+| `reset_in_lms` | outputs cleared, second lock in 389 us, no error |
 | `forced_spacing` | no search, lock at code 5 in 56 us, no error |
-| `mismatch` | 20 of 20 seeds, worst residual offset 5.1 mV |
+| `mismatch` | 20 of 20 seeds, worst residual offset 2.9 mV |
 
-That parameter file holds pulses at half the lane's amplitude, so the main tap at full code reaches only about 50 mV and the logic lowers `dlev` from 44 to about 23 steps. The same bench on the typical pulses doubled (and 1.7 and 2.2 times for slow and fast, not committed) also passes every case, with `dlev` staying at 44 and the main tap near 57.
+The model's evaluator gives an inner eye of 151, 142 and 156 mV and a timing margin of 0.47, 0.45 and 0.55 UI for the typical, slow and fast codes above. The eye is flat over the spacing codes, so the search's choice at fast (code 0) is far from the code nearest 500 ps (9) and costs no margin. The training mode also locks on the 19 dB files at every corner, in 373 to 395 us.
 
-Training takes about 395 us at typical against the 150 us stretch row, and the search over 16 codes takes about 330 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it falls to about 245 us, but the chosen code then moves towards the low end, so the reset values stay as they are.
+Training takes about 400 us at typical against the 150 us stretch row, and the search over 16 codes takes about 350 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it fell to about 245 us on the first typical file, but the chosen code then moved towards the low end, so the reset values stay as they are.
