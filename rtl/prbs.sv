@@ -36,20 +36,6 @@ module prbs (
     return {stages, bits};
   endfunction
 
-  // errors in sixteen received bits
-  function automatic logic [35:0] check_word(input logic [30:0] start, input logic [15:0] bits,
-                                             input logic long);
-    logic [30:0] stages;
-    logic [4:0]  count;
-    stages = start;
-    count  = '0;
-    for (int i = 0; i < 16; i++) begin
-      count  = count + 5'(bits[i] ^ feedback({stages[30], stages[27], stages[6], stages[5]}, long));
-      stages = {stages[29:0], bits[i]};
-    end
-    return {stages, count};
-  endfunction
-
   // generator
   logic [30:0] state;
   logic [30:0] state_next;
@@ -73,10 +59,33 @@ module prbs (
   logic [4:0]  miss_count;
   logic [1:0]  primed;
 
-  assign {history_next, miss_count} = check_word(history, received, mode);
+  // received bits in time order, the 31 before this word first
+  logic [46:0] stream;
+  logic [15:0] misses;
+
+  always_comb begin
+    for (int j = 0; j < 31; j++)
+      stream[j] = history[30 - j];
+    stream[46:31] = received;
+  end
+
+  // Every prediction uses received bits only, so the sixteen checks run side by side.
+  always_comb begin
+    for (int i = 0; i < 16; i++)
+      misses[i] = stream[31 + i]
+                  ^ feedback({stream[i], stream[i + 3], stream[i + 24], stream[i + 25]}, mode);
+  end
+
+  always_comb begin
+    for (int j = 0; j < 31; j++)
+      history_next[j] = stream[46 - j];
+  end
+
+  assign miss_count = 5'($countones(misses));
 
   // error counter
   logic [16:0] sum;
+
   assign sum = {1'b0, errors} + {12'd0, miss_count};
 
   always_ff @(posedge clk_word or posedge reset) begin
