@@ -164,12 +164,18 @@ module logic_tb;
 
   int noise_seed = 1;
 
-  // Each case opens the lane with the clock stopped, so its noise does not depend on the cases before it.
+  // Each case opens the lane with the clock stopped and the slice's outputs cleared, so it does not
+  // depend on the cases before it.
   task automatic open_lane(input string params, input int prbs_mode, input int mismatch_seed,
                            output bit opened);
     if (running)
       @(negedge clk_word);
     running = 1'b0;
+
+    // let this falling edge's model call finish on the old lane
+    #1;
+    dout = '0;
+    eout = '0;
     if (model_open) begin
       model_open = 1'b0;
       mekar_model_close();
@@ -227,6 +233,24 @@ module logic_tb;
     errors = int'(value);
   endtask
 
+  // bits of the logic's own generator that break the recurrence of the mode
+  task automatic generator_errors(input bit long, input int count, output int errors);
+    bit stream[$];
+    int order, tap;
+    order  = long ? 31 : 7;
+    tap    = long ? 28 : 6;
+    errors = 0;
+    while (stream.size() < 16 * count) begin
+      @(posedge clk_word);
+      if (word_valid)
+        for (int i = 0; i < 16; i++)
+          stream.push_back(prbs_pattern[i]);
+    end
+    for (int n = 32; n < stream.size(); n++)
+      if (stream[n] != (stream[n - order] ^ stream[n - tap]))
+        errors++;
+  endtask
+
   // case bookkeeping
   int cases = 0;
   int failures = 0;
@@ -281,7 +305,7 @@ module logic_tb;
 
   task automatic case_prbs31(input string params);
     bit opened;
-    int errors, crossed, assertions_before;
+    int errors, crossed, pattern_long, pattern_short, assertions_before;
     open_lane(params, 1, 0, opened);
     if (!opened) begin
       report("prbs31", 0, {"the lane model could not open ", params});
@@ -296,13 +320,17 @@ module logic_tb;
       return;
     end
     prbs_errors(CHECK_WORDS, errors);
+    generator_errors(1, 64, pattern_long);
 
     // a PRBS7 checker on PRBS31 data must count
     host_put(PRBS_MODE, 16'd0);
     prbs_errors(64, crossed);
-    report("prbs31", errors == 0 && crossed > 0 && main_largest() && assertion_failures == assertions_before,
-           $sformatf("lock in %.1f us, %s, %0d PRBS31 errors in %0d bits, %0d errors with the PRBS7 checker",
-                     bring_up_us, codes_text(), errors, CHECK_WORDS * 8, crossed));
+    generator_errors(0, 64, pattern_short);
+    report("prbs31", errors == 0 && crossed > 0 && pattern_long == 0 && pattern_short == 0 && main_largest()
+                     && assertion_failures == assertions_before,
+           $sformatf("lock in %.1f us, %s, %0d PRBS31 errors in %0d bits, %0d errors with the PRBS7 checker, %0d and %0d bits off the recurrence in the generator's PRBS31 and PRBS7",
+                     bring_up_us, codes_text(), errors, CHECK_WORDS * 8, crossed, pattern_long,
+                     pattern_short));
   endtask
 
   task automatic case_cal_fail(input string params);

@@ -58,7 +58,7 @@ The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edg
 | Case | Passes when |
 |---|---|
 | `bring_up_typical`, `bring_up_slow`, `bring_up_fast` | lock on `model/params/CORNER_16db.txt`, no PRBS7 error in 64000 bits, the main tap the largest |
-| `prbs31` | lock and no PRBS31 error in 64000 bits, and the PRBS7 checker counts errors on the same data |
+| `prbs31` | lock and no PRBS31 error in 64000 bits, the PRBS7 checker counts errors on the same data, and every bit of the logic's generator follows its recurrence in both modes |
 | `cal_fail` | 200 mV on `ehn` (`mekar_model_set_offset`) ends in code 8 within the calibration time-out, with only slicer 1 flagged |
 | `reset_in_lms` | `rst` with the clock stopped during LMS clears the outputs, and a second bring-up locks with no error |
 | `forced_spacing` | code 5 forced by the host, no search, lock at code 5 with no error |
@@ -70,19 +70,19 @@ The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing
 
 ## Results
 
-These figures come from the model (commit 89e5915 of the lane model) with the parameter files of `model/params/` from `make params`, run by `signoff sim signoff/mekar.toml logic --corner typical`. The whole bench takes about 44 s of one core.
+These figures come from the model (commit 89e5915 of the lane model) with the parameter files of `model/params/` from `make params`, run by `make logic-bench`. The whole bench takes about 40 s of one core.
 
 | Case | Result |
 |---|---|
 | `bring_up_typical` | lock in 408 us at spacing 4 with taps -10, 58, -16, h1 7 and dlev 44, no error in 64000 bits |
-| `bring_up_slow` | lock in 395 us at spacing 2 with taps -9, 59, -17, h1 10 and dlev 44, no error |
-| `bring_up_fast` | lock in 392 us at spacing 0 with taps -9, 62, -20, h1 4 and dlev 41, no error |
-| `prbs31` | lock in 404 us, no error in 64000 bits, 229 errors with the PRBS7 checker |
+| `bring_up_slow` | lock in 393 us at spacing 3 with taps -9, 60, -18, h1 9 and dlev 44, no error |
+| `bring_up_fast` | lock in 391 us at spacing 4 with taps -11, 61, -20, h1 6 and dlev 42, no error |
+| `prbs31` | lock in 412 us, no error in 64000 bits, 194 errors with the PRBS7 checker, the generator on its recurrence in both modes |
 | `cal_fail` | code 8 after 1516 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 389 us, no error |
+| `reset_in_lms` | outputs cleared, second lock in 386 us, no error |
 | `forced_spacing` | no search, lock at code 5 in 56 us, no error |
-| `mismatch` | 20 of 20 seeds, worst residual offset 2.9 mV |
+| `mismatch` | 20 of 20 seeds, worst residual offset 4.6 mV |
 
-The model's evaluator gives an inner eye of 151, 142 and 156 mV and a timing margin of 0.47, 0.45 and 0.55 UI for the typical, slow and fast codes above. The eye is flat over the spacing codes, so the search's choice at fast (code 0) is far from the code nearest 500 ps (9) and costs no margin. The training mode also locks on the 19 dB files at every corner, in 373 to 395 us.
+The model's evaluator gives an inner eye of 151, 147 and 147 mV and a timing margin of 0.47, 0.45 and 0.53 UI for the typical, slow and fast codes above. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps (5, 2 and 9 at typical, slow and fast) at little cost. The training mode also locks on the 19 dB files at every corner, in 373 to 395 us.
 
 Training takes about 400 us at typical against the 150 us stretch row, and the search over 16 codes takes about 350 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it fell to about 245 us on the first typical file, but the chosen code then moved towards the low end, so the reset values stay as they are.
