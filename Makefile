@@ -89,6 +89,56 @@ $(MODEL_BUILD)/libmekar_model.so: $(MODEL_OBJECTS)
 $(MODEL_BUILD)/mekar_eval: $(MODEL_BUILD)/main.o $(MODEL_BUILD)/libmekar_model.a
 	$(CXX) -o $@ $^
 
+# training logic
+RTL = rtl/gearbox.sv rtl/prbs.sv rtl/offset_cal.sv rtl/lms.sv rtl/spacing_search.sv \
+      rtl/sequencer.sv rtl/regs.sv rtl/mekar_logic.sv
+LOGIC_MODEL ?= $(MODEL_LIBRARY_SOURCES)
+LOGIC_MODEL_INCLUDE ?= model
+LOGIC_PARAMS ?= model/params
+LOGIC_BUILD ?= build/logic
+LOGIC_BIN = $(LOGIC_BUILD)/obj/Vlogic_tb
+
+.PHONY: lint synth logic-build logic-bench logic-reset logic-train
+
+lint:
+	verilator --lint-only -Wall --top-module mekar_logic $(RTL)
+
+# fails on a Yosys warning or any latch
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top mekar_logic; \
+	  synth -top mekar_logic; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_* t:\$$sr; \
+	  tee -q -o build/synth/stat.txt stat"
+	@! grep -E '^Warning:' build/synth/yosys.log
+
+logic-build: $(LOGIC_BIN)
+
+$(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(LOGIC_MODEL) $(wildcard $(LOGIC_MODEL_INCLUDE)/*.h $(LOGIC_MODEL_INCLUDE)/*.svh)
+	@mkdir -p $(LOGIC_BUILD)
+	verilator --binary --timing --assert -j 2 --top-module logic_tb \
+	  --timescale 1ns/1ps +incdir+$(LOGIC_MODEL_INCLUDE) -Mdir $(LOGIC_BUILD)/obj -CFLAGS "-O2 -I$(abspath $(LOGIC_MODEL_INCLUDE))" \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2" \
+	  $(RTL) tb/logic_tb.sv $(abspath $(LOGIC_MODEL)) > $(LOGIC_BUILD)/build.log 2>&1 \
+	  || { tail -40 $(LOGIC_BUILD)/build.log; exit 1; }
+
+logic-bench: logic-build
+	@$(LOGIC_BIN) +verilator+quiet +params_dir=$(LOGIC_PARAMS)
+
+# every output known after rst with clk_word stopped, in Icarus
+logic-reset:
+	@mkdir -p build/logic_reset
+	@iverilog -g2012 -o build/logic_reset/sim -s logic_reset $(RTL) tb/logic_reset.sv \
+	  > build/logic_reset/build.log 2>&1 || { cat build/logic_reset/build.log; exit 1; }
+	@timeout 600 vvp -n build/logic_reset/sim
+
+# one bring-up on a parameter file, codes at lock as JSON and the trace as CSV
+TRAIN_PARAMS ?= model/params/typical_16db.txt
+TRAIN_CODES ?= build/logic/codes.json
+TRAIN_TRACE ?= build/logic/trace.csv
+
+logic-train: logic-build
+	@$(LOGIC_BIN) +verilator+quiet +params=$(TRAIN_PARAMS) +codes=$(TRAIN_CODES) +trace=$(TRAIN_TRACE)
+
 # model parameter files of every corner for both channels, corners side by side
 .PHONY: params
 PARAMS_JOBS ?= 1
