@@ -152,3 +152,16 @@ params-%:
 	$(PYTHON) -m mekar.fit --corner $* --channel 16db 19db --jobs $(PARAMS_JOBS) --samples $(PARAMS_SAMPLES) --folder build/params/$* \
 	  --out model/params/$*_16db.txt model/params/$*_19db.txt > build/params/$*/fit.txt
 	cat build/params/$*/fit.txt
+
+# slicer input noise and clock-path jitter, at every corner
+slicer-noise:
+	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml slicer_noise --corner $$corner || exit 1; done \
+	  | tee doc/runs/slicer_noise.txt
+
+clock-jitter:
+	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml clock_jitter --corner $$corner || exit 1; done \
+	  | tee doc/runs/clock_jitter.txt
+
+# noise and jitter budget at the trained codes, by hand
+budget:
+	$(PYTHON) -m mekar.budget --corner $(CORNER) --codes build/lane/$(CORNER)/trained.json

@@ -69,7 +69,7 @@ def bring_up_on(tools, params, folder, name):
     """The logic trains the model lane on one parameter file; returns its codes at lock."""
     codes_path = pathlib.Path(folder) / f"codes_{name}.json"
     trace_path = pathlib.Path(folder) / f"trace_{name}.csv"
-    command([str(tools["bench"]), "+train", f"+params={params}", f"+codes={codes_path}",
+    command([str(tools["bench"]), "+verilator+quiet", f"+params={params}", f"+codes={codes_path}",
              f"+trace={trace_path}"], folder, f"train_{name}", f"training on {params}")
     if not codes_path.is_file():
         raise TrainError(f"training on {params} wrote no {codes_path}")
