@@ -88,7 +88,7 @@ def prepare(context):
 def frontend_noise(context, codes):
     """Summing-node noise of the front end and the noise that the model's input gives there, mV rms."""
     context = prepare(context)
-    found, _ = frontend.run_noise(context, check_codes(codes))
+    found, _ = frontend.run_noise(context, dict(codes, **check_codes(codes)))
     return {"frontend_noise_mv": found["frontend_noise_mv"], "allowance_mv": found["source_noise_mv"],
             "gain_1ghz_db": found["gain_1ghz_db"]}
 

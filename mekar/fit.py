@@ -271,7 +271,7 @@ def read_table(path, what):
 
 def code_levels(codes):
     """Net and level of every code input of the FFE and the slicers' thresholds, at 0 or 1."""
-    return lane.code_nets(dict({"tap_m1": 0, "tap_0": 0, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": 0},
+    return lane.code_nets(dict({"tap_m1": 0, "tap_0": 0, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": 0, "thr": [0] * 6},
                                **codes))
 
 
