@@ -96,7 +96,7 @@ module regs (
       search_blocks <= 12'd48;
       scan_words    <= 10'd128;
       cal_words     <= 8'd32;
-      settle_words  <= 8'd16;
+      settle_words  <= 8'd20;
       latency_words <= 4'd3;
     end else begin
       restart    <= write && address == CONTROL && write_data[0];
