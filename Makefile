@@ -60,7 +60,9 @@ crossed-lane:
 	$(PYTHON) -m mekar.crossed lane --trained $(TRAINED) --trained-at typical --record doc/runs/crossed_lane.txt
 
 plots:
-	$(PYTHON) -m mekar.plots build/lane/typical
+	$(PYTHON) -m mekar.plots eye build/lane/typical --out doc/img/eye_typical.png
+	$(PYTHON) -m mekar.plots bathtub build/lane/typical --out doc/img/bathtub_typical.png
+	$(PYTHON) -m mekar.plots trace build/lane/typical --out doc/img/training_typical.png
 
 clean:
 	rm -rf build
