@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan against the specification found five more cases. Each row gives the failing case, its severity, the fix that the design now carries and the test or run that covers it. A row whose part belongs to a later release says so and is listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, and a second reading of the plan against the specification found five more cases. A third round, held when release one had landed, read the plan for training, the model and the later releases. Each row gives the failing case, its severity, the fix that the design now carries and the test or run that covers it. A row whose part belongs to a later release says so and is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - Calibrating at zero weights misses the offsets of the buffer, delay cells and tap pairs, about 21 mV sigma at the trained summing node.
      - serious
      - Calibration switch in ``ffe_buf``; calibrate at the start weights and again at the trained weights, then a short LMS pass.
-     - ``make ffe-offset`` prints the FFE's output offset over 20 fixed seeds with the switch closed: -38 to +33 mV (sigma 17.7 mV) at the start weights and -39 to +30 mV (sigma 18.5 mV) at main +63, post -21, pre -6 (``doc/runs/ffe_offset.txt``), well inside the slicer's trim range of at least 246 mV. The recalibration sequence belongs to the logic (release two, pending).
+     - ``make ffe-offset`` prints the FFE's output offset over 20 fixed seeds with the switch closed: -38 to +33 mV (sigma 17.7 mV) at the start weights and -39 to +30 mV (sigma 18.5 mV) at main +63, post -21, pre -6 (``doc/runs/ffe_offset.txt``, release-one tap cells), well inside the slicer's trim range of at least 246 mV. The logic calibrates at the start weights and again at the trained weights, then runs a short LMS; the ``logic`` bench's ``mismatch`` case draws slicer and FFE offsets for 20 fixed seeds and checks every residual offset within 10 mV after lock.
    * - DR3
      - A data slicer reaches the logic only through the selection latch, so a trim search on one slicer is masked by its untrimmed partner.
      - serious
      - The logic drives the other phase's data thresholds to a rail while one phase is calibrated, once per polarity.
-     - Logic bench case (release two, pending).
+     - The logic's calibration drives the other phase's data thresholds to a rail for each polarity, and the ``logic`` bench asserts that rail pair on every data-slicer search; its ``cal_fail`` case and the 20-seed ``mismatch`` case (``doc/logic.md``).
    * - DR4
      - Two free-running dividers power up in one of four relative states, and three of them misorder the odd nibble.
      - serious
@@ -72,7 +72,7 @@ Second reading of the plan
      - If the divider reset were a register of the logic, asserting it would stop ``clk_word`` and with it the only clock that could release it.
      - fatal
      - The divider reset is a pin of the slice (``rst`` on ``demux``), released synchronously to ``clk``; it is in no register word. The logic's own reset is released only once ``clk_word`` runs.
-     - Port contract in ``doc/blocks.md``. The logic and its bench, whose clock must stop during the divider reset, are release two (pending).
+     - Port contract in ``doc/blocks.md``. The logic's synchroniser releases its reset on the second ``clk_word`` edge. ``logic_reset`` (Icarus) holds ``rst`` with ``clk_word`` stopped and checks every output known; the ``logic`` bench's ``reset_in_lms`` case stops the clock during LMS and brings the lane up again.
    * - R2
      - A calibration short across terminated pads leaves a residual signal while the far end transmits, which can bias the trim by 20 mV.
      - serious
@@ -87,9 +87,42 @@ Second reading of the plan
      - LMS steps the error threshold by 2 h1, but the DAC's settling and the demux latency were not budgeted.
      - serious
      - The logic must discard error samples for the DAC's settling time after each threshold change, and the model must carry that time and the demux latency.
-     - Still open. No bench prints the DAC's settling yet; a scratch run of the R-2R ladder at typical took about 54 ns to settle to 1 LSB after a full-range step, about 14 words. The bench, the model and the logic's wait are on the pending list.
+     - ``python3 -m mekar.fit`` steps one slicer's ladder over its full range and prints the time to settle within 1 LSB, 65.3, 78.6 and 54.1 ns at typical, slow and fast (schematic, ``make params``). The model carries the ladder's time constant (``dac_tau_s``), and the logic drops ``settle_words`` (20 words, 80 ns) plus ``latency_words`` after every threshold change.
    * - R5
      - Only a block bench could find the tap-spacing code, so a slow or fast part would stay at its reset code.
      - serious
      - A bring-up search that retrains at each spacing code and keeps the code with the widest eye seen by the error slicer.
-     - Release two (pending). Until then ``make codes`` chooses the code from the section delay measured on transistors.
+     - The logic's ``spacing_search`` trains briefly at each of the 16 codes and keeps the widest eye that the error slicer sees; ``spacing_force`` skips it. The ``logic`` bench runs both (``forced_spacing``), and the lane runs on the code that the logic found on the model.
+
+Release two
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - One pair per sign fed by a tail current runs at c/63 of its current density, so a post tap trained near a third of full weight loses most of its linear range, and a mirror referenced to vdd moves full scale from 0.71 to 1.23 of typical.
+     - serious
+     - Six-bit switched-resistor mirrors: each leg feeds its own binary group of pair fingers, so every finger runs at the same density at every code; the reference leg takes the constant-gm unit; an off leg feeds the dummy.
+     - The ``ffe`` bench prints each tap's weight and 1 dB range at codes 1, 8, 16, 32 and 63 and the full-scale current at every corner (``doc/runs/ffe_taps_mirror.txt``): range within 0.02 dB of full code's, full scale 0.95 to 1.08 of typical. The model fits each tap's large-signal curve at those codes; row ``agreement``.
+   * - N2
+     - The noise rule leaves the front end about 0.33 mV at the summing node, against 1.0 mV measured, and scaling by current alone would cost about 50 pJ/bit.
+     - serious
+     - One rule: simulated front-end and slicer noise over what 1 mV rms at the pads gives at the summing node. Gain early, within 40 pJ/bit, in at most three recorded attempts.
+     - Rows ``noise_budget`` and ``jitter_budget``, printed by the ``model`` bench (``mekar/budget.py``), with the margin at the simulated noise beside the row's. The attempts are notes in ``doc/notes/``; the ratio's state is in ``signoff/pending``.
+   * - N3
+     - The model took each tap's pulse at the reset spacing code only, though the trim moves loss as well as delay, so c+1 and h1 trained on it would be wrong for the transistors.
+     - serious
+     - The fit measures each tap's pad-to-summing-node response at all 16 spacing codes (AC) and turns it into pulses through the channel.
+     - ``mekar/fit.py``; its transient cross-check at typical agrees within 5 % on the main cursor and 6 % on h1 (``doc/fit.md``). The lane prints its own main cursor and h1 at the chosen code against the model's (``main_error_pct``, ``h1_error_pct``).
+   * - N4
+     - The lane judged the odd bits at the even phase's instant, though the odd slicers sample 6 to 12 ps later.
+     - minor
+     - Each bit is sampled at its own phase's instant, in the lane and in the model.
+     - ``lane.sample_instants`` and its test; the model's odd-instant test (``tests/test_model.py``).

@@ -95,49 +95,58 @@ def evaluate(tools, params, codes, folder, name, sigma_mv=None):
                       f"the model's evaluator on {params}", needed)
 
 
-def bring_up(context, samples=0):
-    """Block benches at the corner, the model's parameters, training through the logic, model figures."""
+def bring_up(context, full=True):
+    """Block benches at the corner, the model's parameters, training through the logic, model figures.
+
+    The lane bench needs only the 16 dB channel's codes and the model's eye there, so it leaves out the
+    19 dB channel and the noise and jitter budget (full=False).
+    """
     from mekar import budget, fit
 
     folder = pathlib.Path(context["folder"])
     corner = context["corner"]
+    channels = CHANNELS if full else CHANNELS[:1]
     tools = build(folder)
 
-    # parameters of both channels from one set of block benches
-    files, fitted, _, notes = fit.run(corner, folder / "fit", list(CHANNELS), samples=samples)
+    # parameters of every channel from one set of block benches
+    files, fitted, _, notes = fit.run(corner, folder / "fit", list(channels))
     params = {}
-    for channel in CHANNELS:
+    for channel in channels:
         params[channel] = folder / f"params_{channel}.txt"
-        fit.write_params(params[channel], files[channel], notes)
+        fit.write_params(params[channel], files[channel], notes[channel])
 
     # the logic trains each channel's lane
-    codes = {channel: bring_up_on(tools, params[channel], folder, channel) for channel in CHANNELS}
-    model = {channel: evaluate(tools, params[channel], codes[channel], folder, channel) for channel in CHANNELS}
-
-    # noise and jitter of the circuit against the model's assumption
-    noise = budget.budget(context, codes["16db"], jobs=2)
-    simulated = evaluate(tools, params["16db"], codes["16db"], folder, "16db_sim",
-                         sigma_mv=noise["total_noise_mv"])
+    codes = {channel: bring_up_on(tools, params[channel], folder, channel) for channel in channels}
+    model = {channel: evaluate(tools, params[channel], codes[channel], folder, channel) for channel in channels}
 
     main = model["16db"]
     figures = {
-        "margin_ui": main["margin_ui"], "margin_19db_ui": model["19db"]["margin_ui"],
-        "margin_sim_ui": simulated["margin_sim_ui"], "train_us": codes["16db"]["lock_us"],
-        "noise_ratio": noise["noise_ratio"], "jitter_ratio": noise["jitter_ratio"],
+        "margin_ui": main["margin_ui"], "train_us": codes["16db"]["lock_us"],
         "inner_eye_mv": main["inner_eye_mv"], "main_mv": main["main_mv"], "h1_mv": main["h1_mv"],
-        "sample_ps": main["sample_s"] * 1e12, "noise_sim_mv": noise["total_noise_mv"],
-        "noise_allowed_mv": noise["allowance_mv"], "frontend_noise_mv": noise["frontend_noise_mv"],
-        "slicer_noise_mv": noise["slicer_noise_mv"], "jitter_ps": noise["clock_jitter_ps"],
+        "sample_ps": main["sample_s"] * 1e12,
         "spacing": codes["16db"]["spacing"], "tap_m1": codes["16db"]["tap_m1"], "tap_0": codes["16db"]["tap_0"],
         "tap_p1": codes["16db"]["tap_p1"], "h1": codes["16db"]["h1"], "dlev": codes["16db"]["dlev"],
     }
     for key in ("latency_even_ps", "latency_odd_ps", "dac_lsb_mv", "dac_settle_ns"):
         figures[key] = fitted[key]
 
+    # noise and jitter of the circuit against the model's assumption
+    if full:
+        figures["margin_19db_ui"] = model["19db"]["margin_ui"]
+        noise = budget.budget(context, codes["16db"], jobs=2)
+        simulated = evaluate(tools, params["16db"], codes["16db"], folder, "16db_sim",
+                             sigma_mv=noise["total_noise_mv"])
+        figures.update({
+            "noise_ratio": noise["noise_ratio"], "jitter_ratio": noise["jitter_ratio"],
+            "margin_sim_ui": simulated["margin_sim_ui"], "noise_sim_mv": noise["total_noise_mv"],
+            "noise_allowed_mv": noise["allowance_mv"], "frontend_noise_mv": noise["frontend_noise_mv"],
+            "slicer_noise_mv": noise["slicer_noise_mv"], "jitter_ps": noise["clock_jitter_ps"],
+        })
+
     trained = {"corner": corner, "codes": codes["16db"], "sample_s": main["sample_s"],
                "lsb_v": files["16db"]["dac_lsb_v"],
                "latencies": {"even": files["16db"]["latency_even_s"], "odd": files["16db"]["latency_odd_s"]},
-               "figures": figures, "codes_19db": codes["19db"]}
+               "figures": figures}
     (folder / "trained.json").write_text(json.dumps(trained, indent=1) + "\n")
     return trained
 
