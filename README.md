@@ -50,25 +50,32 @@ make test
 
 Both need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, matplotlib and pytest (`.ci/run` installs them), and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 
+Both also need a C++ compiler, Verilator 5 and Icarus Verilog for the model and the logic.
+
 Other targets, whose output is recorded under `doc/runs/` where it backs a figure:
 
 | Target | What it runs |
 |---|---|
 | `make check` | the unit tests alone |
-| `make codes` | the code derivation at every corner, into `lane/codes.json` |
+| `make model` | the C++ lane model and its evaluator, under `build/model/` |
+| `make params` | the model's parameter files at every corner for both channels, into `model/params/` (`doc/fit.md`) |
+| `make lint`, `make synth` | Verilator lint and a Yosys synthesis of the logic; both fail on a warning, synthesis also on a latch |
+| `make logic-bench`, `make logic-reset` | the logic's testbench around the model, and its reset test in Icarus |
+| `make logic-train` | one bring-up of the logic on a parameter file, codes and trace out |
 | `make design-benches` | the `clk_buf`, `backend`, `delay` and `bias` benches at every corner |
+| `make crossed`, `make crossed-lane` | the block benches at the crossed corners, and the lane there on typical's codes |
 | `make reset-check` | the lane twice, the divider reset released three clock periods later the second time |
 | `make ffe-offset` | the FFE's output offset with the calibration switch closed, 20 mismatch seeds |
 | `make noise`, `make cal-feedthrough` | the front end's `.noise` and the residual at the summing node during calibration while the far end transmits |
+| `make slicer-noise`, `make clock-jitter` | the slicer's input noise and the clock path's jitter at every corner |
+| `make plots` | the eye, bathtub and training plots from a lane run at typical |
 | `make channel` | regenerates the channel models and their loss plot |
 
-## How the lane is run
+## How the lane is trained and run
 
-The lane bench (`python3 -m mekar.lane`, bench `lane`) builds one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg. The divider reset is released by the bench on a falling edge of `clk`.
+The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve, the clock-to-sample latency of each phase, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code, trains the FFE weights and h1 by sign-sign LMS and calibrates again. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margin and the noise and jitter budget.
 
-Before the lane, the bench measures the delay from the clock input's crossing to the instant a slicer samples, at the same corner, with the lane's own clock buffer and loads. It then moves the bench clock so that the sampling instant falls on the eye centre found by the code derivation.
-
-The codes (tap weights, h1, data level, thresholds, spacing code and eye centre) are in `lane/codes.json`, written by `make codes`. For each corner that command runs the `ffe` bench to find the spacing code that trims a section to 500 ps, runs the transistor front end with each tap alone at full weight, fits the pulse cursors at 20 phases of the UI, and picks the pre and post weights (main at +63) that give the widest eye with h1 taken by the DFE. A last run with all three taps applied gives h1 and the data level. The threshold DAC's step is taken as 2 mV.
+The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit of the summing node is taken at its own phase's instant (the odd slicers sample a few ps after the even ones within their bits), and the inner eye is compared with the model's on the same PRBS7. The bench also fits the transistor lane's main cursor and h1 and prints their difference from the model's.
 
 ## Layout of the repository
 
@@ -77,10 +84,11 @@ The codes (tap weights, h1, data level, thresholds, spacing code and eye centre)
 | `spice/` | one leaf cell a file, and the two levels above them (`ffe.sp`, `slice.sp`) |
 | `benches/` | ngspice decks of the block benches |
 | `channel/` | the board channel models, generated by `python3 -m mekar.channel` |
-| `mekar/` | lane bench, code derivation, channel generator, measurements |
-| `lane/` | the derived codes |
+| `mekar/` | lane and model benches, parameter fit, noise budget, channel generator, measurements |
+| `model/` | the C++ lane model, its evaluator, and the parameter files of every corner (`model/params/`) |
+| `rtl/`, `tb/` | the training logic in SystemVerilog and its testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their cases, and planted faults |
 | `doc/` | block ports, design review, failure notes and plots |
 
-The ports of every cell are in `doc/blocks.md`, and the design review with the test that covers each finding is in `doc/design_review.rst`.
+The ports of every cell and of the logic, with the register map and status codes, are in `doc/blocks.md`. The logic's operation is in `doc/logic.md`, the model's equations in `doc/model.md`, the fit in `doc/fit.md`, and the design review with the test that covers each finding in `doc/design_review.rst`.
