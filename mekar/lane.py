@@ -266,7 +266,9 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
              f"vrst rst_src 0 PWL(0 {{vdd}} {reset_time:.6e} {{vdd}} {reset_time + 50e-12:.6e} 0)",
              "rrst rst_src rst 100",
              *slice_instance(nets + [("rst", 0), ("cal", 0)]),
-             *op_hints([("xslice.", name) for name in SLICERS], context["vdd"]), ".control",
+             *op_hints([("xslice.", name) for name in SLICERS], context["vdd"]),
+             # Trapezoidal integration stalled on the pads' ESD diodes at the fast corner, so the lane uses Gear.
+             ".option method=gear", ".control",
              f"tran 5p {stop:.6e} 0 25p",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.txt v(xslice.sum_p) v(xslice.sum_n) v(clk_word) "
