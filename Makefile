@@ -55,3 +55,16 @@ plots:
 
 clean:
 	rm -rf build
+
+# slicer input noise and clock-path jitter, at every corner
+slicer-noise:
+	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml slicer_noise --corner $$corner || exit 1; done \
+	  | tee doc/runs/slicer_noise.txt
+
+clock-jitter:
+	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml clock_jitter --corner $$corner || exit 1; done \
+	  | tee doc/runs/clock_jitter.txt
+
+# noise and jitter budget at the trained codes, by hand
+budget:
+	$(PYTHON) -m mekar.budget --corner $(CORNER) --codes lane/codes.json

@@ -1,0 +1,104 @@
+import json
+import math
+import subprocess
+import sys
+
+import pytest
+
+from mekar import budget
+
+CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "spacing": 8, "h1": 10, "dlev": 40}
+
+
+# ratios
+
+def test_ratios_of_known_parts():
+    found = budget.ratios(0.3, 0.4, 0.5, 2.0)
+    assert found["total_noise_mv"] == pytest.approx(0.5)
+    assert found["noise_ratio"] == pytest.approx(1.0)
+    assert found["jitter_ratio"] == pytest.approx(0.25)
+
+
+def test_noise_ratio_is_an_rms_ratio():
+    # twice the allowance halves the ratio, and four times the power doubles it
+    assert budget.ratios(1.0, 0.0, 0.5, 0.0)["noise_ratio"] == pytest.approx(2.0)
+    assert budget.ratios(1.0, 0.0, 1.0, 0.0)["noise_ratio"] == pytest.approx(1.0)
+    assert budget.ratios(2.0, 0.0, 1.0, 0.0)["noise_ratio"] == pytest.approx(2.0)
+
+
+def test_parts_add_in_power_in_either_order():
+    one = budget.ratios(1.05, 0.38, 0.5, 16.0)
+    other = budget.ratios(0.38, 1.05, 0.5, 16.0)
+    assert one["total_noise_mv"] == pytest.approx(math.sqrt(1.05 ** 2 + 0.38 ** 2))
+    assert one == other
+    assert one["jitter_ratio"] == pytest.approx(2.0)
+
+
+def test_ratios_refuse_garbled_figures():
+    with pytest.raises(budget.BudgetError, match="allowance is zero"):
+        budget.ratios(1.0, 0.4, 0.0, 1.0)
+    for bad in (float("nan"), -0.1, "0.4", None, float("inf")):
+        with pytest.raises(budget.BudgetError, match="finite, non-negative"):
+            budget.ratios(1.0, bad, 0.5, 1.0)
+    with pytest.raises(budget.BudgetError, match="jitter"):
+        budget.ratios(1.0, 0.4, 0.5, -1.0)
+
+
+# codes
+
+def test_codes_are_checked():
+    assert budget.check_codes(dict(CODES, extra=1)) == CODES
+    with pytest.raises(budget.BudgetError, match="lack 'dlev'"):
+        budget.check_codes({key: value for key, value in CODES.items() if key != "dlev"})
+    with pytest.raises(budget.BudgetError, match="not an integer"):
+        budget.check_codes(dict(CODES, h1="10"))
+    with pytest.raises(budget.BudgetError, match="not an integer"):
+        budget.check_codes(dict(CODES, spacing=True))
+    with pytest.raises(budget.BudgetError, match="outside -63 to 63"):
+        budget.check_codes(dict(CODES, tap_p1=-64))
+    with pytest.raises(budget.BudgetError, match="outside 0 to 15"):
+        budget.check_codes(dict(CODES, spacing=16))
+    with pytest.raises(budget.BudgetError, match="mapping"):
+        budget.check_codes([1, 2, 3])
+
+
+def test_codes_file_per_corner_or_flat(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps({"typical": CODES, "slow": dict(CODES, spacing=1)}))
+    assert budget.read_codes(path, "slow")["spacing"] == 1
+    with pytest.raises(budget.BudgetError, match="lack 'tap_m1'"):
+        budget.read_codes(path, "fast")
+    path.write_text(json.dumps(CODES))
+    assert budget.read_codes(path, "fast") == CODES
+    path.write_text("{\"typical\": {")
+    with pytest.raises(budget.BudgetError, match="not JSON"):
+        budget.read_codes(path, "typical")
+    with pytest.raises(budget.BudgetError, match="no codes file"):
+        budget.read_codes(tmp_path / "none.json", "typical")
+
+
+# context
+
+def test_context_without_a_slicer_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ffe_buf a b\n.ends ffe_buf\n")
+    context = {"corner": "typical", "folder": tmp_path, "prelude": [], "vdd": 1.2, "temp": 27.0,
+               "netlist": cells}
+    with pytest.raises(budget.BudgetError, match="has no slicer"):
+        budget.prepare(context)
+    cells.write_text(".subckt slicer a b\n.ends slicer\n")
+    assert budget.prepare(context)["slicer"] is True
+    with pytest.raises(budget.BudgetError, match="lacks 'vdd'"):
+        budget.prepare({key: value for key, value in context.items() if key != "vdd"})
+    with pytest.raises(budget.BudgetError, match="no cell netlist"):
+        budget.prepare(dict(context, netlist=tmp_path / "none.spice"))
+
+
+def test_command_exits_non_zero_on_bad_codes(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps(dict(CODES, tap_0=99)))
+    done = subprocess.run([sys.executable, "-m", "mekar.budget", "--corner", "typical", "--codes", str(path),
+                           "--folder", str(tmp_path)], capture_output=True, text=True, cwd=budget.spice.ROOT)
+    assert done.returncode != 0
+    assert "tap_0 = 99 is outside" in done.stderr
+    assert "noise_ratio =" not in done.stdout
