@@ -18,8 +18,8 @@ SLICER_SOURCE_OHMS = 200
 SLICER_NODE_F = 80e-15
 CLOCK_START = 50e-12
 CLOCK_EDGE = 30e-12
-DECISION_DELAY = 180e-12
-EARLY_DELAY = 140e-12
+DECISION_AFTER = 120e-12
+EARLY_AFTER = 80e-12
 GAIN_STEP = 1e-4
 SLICER_CHARGE = 5e-18
 SLICER_STEP = 5e-12
@@ -45,8 +45,8 @@ CLOCK_NODES = {
     "clkb": [("xm3np", "n"), ("xm3pp", "p"), ("xmonp", "n"), ("xmopp", "p")],
 }
 CLOCK_DELAY = 0.1e-9
-NOISE_STEP = 2e-12
-NOISE_EDGES = 60
+NOISE_STEP = 4e-12
+NOISE_EDGES = 40
 SKIP_EDGES = 8
 MIN_EDGES = 30
 CALIBRATION_OHMS = 1e3
@@ -185,7 +185,7 @@ def slicer_deck(context, offset, injection=None, stop=None, waves=False, marks=(
              ".option reltol=1e-4"]
     if injection:
         lines.append(pulse_line(*injection))
-    stop = stop or CLOCK_START + CLOCK_EDGE + DECISION_DELAY + 20e-12
+    stop = stop or (max(marks) + 20e-12 if marks else CLOCK_START + 0.6e-9)
     lines += [".control"]
     if waves:
         vectors = [f"@n.xs.{name}.{model}[{kind}]" for name, _, _, model in SLICER_DEVICES
@@ -206,9 +206,16 @@ def slicer_deck(context, offset, injection=None, stop=None, waves=False, marks=(
     return "\n".join(lines) + "\n"
 
 
-def slicer_marks(log, name):
-    crossing = figure(log, "clock_cross", name)
-    return crossing, (crossing + DECISION_DELAY, crossing + EARLY_DELAY)
+def slicer_marks(context, log, waves):
+    """The clock's crossing and two reading instants after the x nodes have reached mid-rail.
+
+    The integration lasts from about 35 ps (typical, no integration capacitors) to over 100 ps (slow), so the
+    instants follow the x nodes rather than the clock.
+    """
+    crossing = figure(log, "clock_cross", "zero")
+    middle = (waves["v(xs.xp)"] + waves["v(xs.xn)"]) / 2
+    half = first_crossing(waves["time"], middle, context["vdd"] / 2, rising=False, after=crossing)
+    return crossing, half, (half + DECISION_AFTER, half + EARLY_AFTER)
 
 
 def dac_noise_deck(context):
@@ -233,8 +240,8 @@ def slicer_noise(context, jobs=1):
     folder = pathlib.Path(context["folder"]) / "slicer_isf"
 
     # crossing, gain and the input that balances the latch
-    logs = run_batch({"zero": slicer_deck(context, 0.0, marks=(0.2e-9, 0.25e-9))}, folder, 1)
-    crossing, marks = slicer_marks(logs["zero"], "zero")
+    logs = run_batch({"zero": slicer_deck(context, 0.0, waves=True)}, folder, 1)
+    crossing, half, marks = slicer_marks(context, logs["zero"], lane.read_columns(folder / "slicer_waves.txt"))
     logs = run_batch({"zero": slicer_deck(context, 0.0, marks=marks),
                       "step": slicer_deck(context, GAIN_STEP, marks=marks)}, folder, jobs)
     outputs = {name: [figure(log, f"mark{index}", name) for index in range(2)] for name, log in logs.items()}
@@ -281,8 +288,8 @@ def slicer_noise(context, jobs=1):
 
     total = sum(parts.values())
     if abs(math.sqrt(early / total) - 1) > DECISION_TOLERANCE:
-        raise SensitivityError(f"the noise read {EARLY_DELAY * 1e12:.0f} ps after the clock differs from the "
-                               f"one read at {DECISION_DELAY * 1e12:.0f} ps by more than "
+        raise SensitivityError(f"the noise read {EARLY_AFTER * 1e12:.0f} ps after the x nodes reach mid-rail "
+                               f"differs from the one read at {DECISION_AFTER * 1e12:.0f} ps by more than "
                                f"{DECISION_TOLERANCE:.0%}; the decision instant is not settled")
 
     # threshold ladders, static during a decision
@@ -290,9 +297,7 @@ def slicer_noise(context, jobs=1):
     noise = rawfile.read_raw(folder / "dac_noise.raw")
     dac = frontend.band_power(noise.scale, np.abs(noise["onoise_spectrum"]) ** 2, DAC_LOW, DAC_HIGH)
 
-    # integrating pair alone, from the x nodes' fall
-    middle = (waves["v(xs.xp)"] + waves["v(xs.xn)"]) / 2
-    half = first_crossing(waves["time"], middle, context["vdd"] / 2, rising=False, after=crossing)
+    # integrating pairs alone, up to the x nodes' mid-rail
     densities = {name: np.abs(waves[f"@n.xs.{name}.{model}[sid]"])
                  for name, _, _, model in SLICER_DEVICES if name in INTEGRATING}
     estimate = integration_estimate(waves["time"], np.abs(waves["@n.xs.xminp.nsg13_lv_nmos[gm]"]), densities,

@@ -130,7 +130,7 @@ def test_clock_deck_loads_and_sources():
     assert "@n.xclk.xm3pn.nsg13_lv_pmos[sid]" in deck and "v(xclk.bp)" in deck
     assert "trrandom" not in deck
     deck = sensitivity.clock_deck(CONTEXT, 3e-9, densities, seed=5)
-    assert deck.count("trrandom(2 2e-12 0 ") == 6
+    assert deck.count("trrandom(2 4e-12 0 ") == 6
     assert "inoise_bp xclk.bp 0 " in deck and "inoise_clkb clkb 0 " in deck
     assert ".option seed=5" in deck
 
@@ -172,6 +172,6 @@ def test_edge_jitter_about_the_clean_run():
 
 def test_calibration_deck_expects_the_same_density():
     deck = sensitivity.calibration_deck(4e-18)
-    sigma = float(deck.split("trrandom(2 2e-12 0 ")[1].split()[0])
+    sigma = float(deck.split("trrandom(2 4e-12 0 ")[1].split()[0])
     assert sigma == pytest.approx(sensitivity.random_sigma(4e-18), rel=1e-6)
     assert "rcal a 0 1000" in deck and "ccal a 0 2e-13" in deck
