@@ -31,15 +31,12 @@ xl_p2 l_p out_p vss rppd w=2u l=1.5u
 xl_n1 vdd l_n vss rppd w=2u l=1.5u
 xl_n2 l_n out_n vss rppd w=2u l=1.5u
 
-* RC degeneration, seven units across the sources
-xd1 s_p d1 vss rppd w=2u l=1.5u $ DC gain near 0.5
+* RC degeneration, three and a half units across the sources
+xd1 s_p d1 vss rppd w=2u l=1.5u $ DC gain near 1
 xd2 d1 d2 vss rppd w=2u l=1.5u
 xd3 d2 d3 vss rppd w=2u l=1.5u
-xd4 d3 d4 vss rppd w=2u l=1.5u
-xd5 d4 d5 vss rppd w=2u l=1.5u
-xd6 d5 d6 vss rppd w=2u l=1.5u
-xd7 d6 s_n vss rppd w=2u l=1.5u
-xcz s_p s_n cap_cmim w=12u l=12u $ 220 fF, boost at 1 GHz equal to one section's loss
+xd4 d3 s_n vss rppd w=2u l=1.5u m=2 $ half a unit
+xcz s_p s_n cap_cmim w=17u l=17u $ 440 fF keeps the zero where the seven-unit string had it
 
 * split tails, 0.5 mA each
 * With the gates at vcm the tails sit close to triode at the slow corner,

@@ -57,11 +57,21 @@ cw_n out_n vss 3f
 .ends ffe_delay_cell
 
 .subckt ffe_delay in_p in_n out_p out_n sp0 sp1 sp2 sp3 nbias vdd vss
-x1 in_p in_n a1_p a1_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
-x2 a1_p a1_n a2_p a2_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
-x3 a2_p a2_n a3_p a3_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
-x4 a3_p a3_n a4_p a4_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
-x5 a4_p a4_n a5_p a5_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
-x6 a5_p a5_n a6_p a6_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
-x7 a6_p a6_n out_p out_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+
+* Each stage is two cells in parallel: half the load resistance and twice the capacitance keep the gain and the
+* delay, and halve the noise power that the stage adds at its output.
+x1a in_p in_n a1_p a1_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x1b in_p in_n a1_p a1_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x2a a1_p a1_n a2_p a2_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x2b a1_p a1_n a2_p a2_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x3a a2_p a2_n a3_p a3_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x3b a2_p a2_n a3_p a3_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x4a a3_p a3_n a4_p a4_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x4b a3_p a3_n a4_p a4_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x5a a4_p a4_n a5_p a5_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x5b a4_p a4_n a5_p a5_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x6a a5_p a5_n a6_p a6_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x6b a5_p a5_n a6_p a6_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x7a a6_p a6_n out_p out_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
+x7b a6_p a6_n out_p out_n sp0 sp1 sp2 sp3 nbias vdd vss ffe_delay_cell
 .ends ffe_delay
