@@ -24,10 +24,6 @@ xmpon outn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2
 xmpxp xp clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; recharges x and the tail node within the low phase at slow
 xmpxn xn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xmpxp
 
-* integration capacitors
-xcxp xp vss cap_cmim w=5.8u l=5.8u ; 50 fF lengthens the integration, so the pairs and the latch add less noise
-xcxn xn vss cap_cmim w=5.8u l=5.8u ; as xcxp
-
 * NAND SR latch
 * The late input (qb or q) sits next to the output, and the feedback PMOS is weak so that the second edge is not held back.
 xmqpi q outn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; sets q as soon as outn falls
