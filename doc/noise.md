@@ -1,0 +1,47 @@
+# Noise and jitter budget
+
+The lane model assumes 1 mV rms of white noise to 4 GHz at the pads and 8 ps rms of clock jitter. The budget asks whether the circuit's own noise fits inside those two figures at every corner, at the codes that the logic trains. Both ratios are printed by `mekar/budget.py`, which the `model` and `lane` benches call with the corner's context and the trained codes, and which also runs by hand:
+
+    python3 -m mekar.budget --corner typical --codes lane/codes.json
+
+| Figure | Meaning |
+|---|---|
+| `frontend_noise_mv` | rms noise of the front end at the summing node, 1 MHz to 4 GHz, at the trained weights, the six slicers attached and in precharge |
+| `slicer_noise_mv` | rms input noise of one slicer |
+| `total_noise_mv` | root-sum-square of the two |
+| `allowance_mv` | rms noise that 1 mV rms of white noise to 4 GHz at the pads gives at the summing node through the same front end and weights |
+| `noise_ratio` | `total_noise_mv` over `allowance_mv`; a ratio of rms values, so 1.4 means twice the power |
+| `clock_jitter_ps` | rms jitter of the `clk` rising edge at the slicers, from the clock buffer's devices |
+| `jitter_ratio` | `clock_jitter_ps` over 8 ps |
+
+The front-end figures come from the `noise` bench's code in `mekar/frontend.py` (a `.noise` run of pads, termination, bias and FFE with the 100 ohm source made noiseless). The slicer and clock figures come from `mekar/sensitivity.py`, which is also run alone by the `slicer_noise` and `clock_jitter` command benches.
+
+## Slicer input noise
+
+A StrongARM is a time-varying circuit and ngspice's devices make no noise in a transient, so we take the noise from impulse sensitivity functions. One slicer sits on the slicer bench's 200 ohm, 80 fF summing node at the taps' common mode, with a 1 GHz clock of 30 ps edges and a threshold code of zero. A first run finds when the x nodes reach mid-rail after the clock's crossing, which ends the integration. The decision is read 120 ps later, when the latch has amplified it but is still linear. Two runs give the gain from a 0.1 mV input to `outp - outn` at that instant, and the input that makes that output zero. A third run at that input records each device's thermal drain-current density `sid`, which the PSP model reports in a transient.
+
+For each of ten devices (input pair, threshold pair, the four latch devices and both tails) a 5 aC charge is injected from drain to source at instants 5 ps apart, from 15 ps before the clock's crossing to 80 ps after the x nodes reach mid-rail. The change in the decision, over the charge and over the input gain, is the device's input-referred sensitivity. The input noise variance is the sum over devices of the integral of sensitivity squared times `sid / 2` over time, the `/2` turning the one-sided density into a two-sided one. The threshold ladders move slowly against a decision, so their noise is taken from a `.noise` run of `dac_p - dac_n` with the clock low and added at unit gain, since the threshold pair equals the input pair.
+
+The bench fails when a doubled charge does not double the change within 10 %, or when the sum read 80 ps after the x nodes reach mid-rail differs from the one read at 120 ps by more than 20 %. An independent estimate comes from the integrating pairs alone: the four pair devices' `sid / 2` integrated from the clock's crossing until the x nodes reach mid-rail, over the square of the integral of one input device's gm. It ignores the latch and the part of the integration after the latch takes over, so it should land near the impulse-sensitivity figure of the two pairs (`slicer_isf_integrating_mv`), somewhat above it. Flicker noise is not counted.
+
+## Clock-path jitter
+
+The first stage of `clk_buf` is biased through its 20 kohm feedback resistor, and an impulse anywhere in that stage moves the bias and with it every edge for about 5 ns. A sensitivity function over one edge therefore misses most of the jitter, so we run a long transient with random currents. A first run over two clock periods reads `sid` of each device, and the sum over the devices whose drains meet at each of the six drain nodes (`bp`, `bn`, `cp`, `cn`, `clk`, `clkb`) is averaged over the second period. Each node then gets a held Gaussian current with that one-sided density (4 ps steps, fixed seed), and the buffer with its lane load (six slicers, the selection latches and 18 fF a clock for the demux) runs for 40 periods with and without the currents. The jitter is the rms difference of the `clk` rising edges of the two runs, leaving out the first eight. A third run passes the same random current into 1 kohm and 0.2 pF, and the bench fails if its mean square is more than 15 % from `S R / 4C`.
+
+The resistors' noise is left out. The feedback resistors add about 2 % of the first stage's current density, and the clock termination's noise is common to the source outside the slice. The density averaged over a period does not follow the devices' state within the period. As a check on the fast part, an impulse-sensitivity sum over 30 ps either side of each node's last crossing before the edge, run by hand while the bench was written, gave 0.08 ps at typical against 0.15 ps from the bench. With 33 edges the bench's figure carries about 12 % of statistical uncertainty.
+
+## Results
+
+Schematic runs of the cells in `spice/` (buffer and delay sections after gain-early attempts 2 and 3, release one's slicer and clock buffer) at the corners' codes in `lane/codes.json`, with the spacing codes that the `ffe` bench now trims to (6, 3 and 10) and h1 and the data level scaled by the rise in pad-to-summing-node gain. The tap weights are -6, 63 and -21 at every corner.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `frontend_noise_mv` | 0.85 | 0.81 | 0.81 |
+| `slicer_noise_mv` | 0.80 | 0.90 | 0.77 |
+| `total_noise_mv` | 1.17 | 1.21 | 1.12 |
+| `allowance_mv` | 0.73 | 0.58 | 0.74 |
+| `noise_ratio` | 1.61 | 2.10 | 1.50 |
+| `clock_jitter_ps` | 0.15 | JS | 0.12 |
+| `jitter_ratio` | 0.019 | RS | 0.015 |
+
+The slicer's parts at typical are 0.46 mV from the input pair, 0.44 mV from the threshold pair, 0.48 mV from the latch and 0.13 mV from the threshold ladders. The integrating-pair estimate gives 0.80 mV against 0.64 mV from the impulse sensitivities of the two pairs. The three gain-early attempts are described in `doc/notes/slicer-integration-capacitors.md`, `doc/notes/ffe_buf-unit-gain.md` and `doc/notes/ffe_delay-parallel-cells.md`.
