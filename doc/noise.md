@@ -41,7 +41,7 @@ Schematic runs of the cells in `spice/` (buffer and delay sections after gain-ea
 | `total_noise_mv` | 1.17 | 1.21 | 1.12 |
 | `allowance_mv` | 0.73 | 0.58 | 0.74 |
 | `noise_ratio` | 1.61 | 2.10 | 1.50 |
-| `clock_jitter_ps` | 0.15 | JS | 0.12 |
-| `jitter_ratio` | 0.019 | RS | 0.015 |
+| `clock_jitter_ps` | 0.15 | 0.22 | 0.12 |
+| `jitter_ratio` | 0.019 | 0.027 | 0.015 |
 
 The slicer's parts at typical are 0.46 mV from the input pair, 0.44 mV from the threshold pair, 0.48 mV from the latch and 0.13 mV from the threshold ladders. The integrating-pair estimate gives 0.80 mV against 0.64 mV from the impulse sensitivities of the two pairs. The three gain-early attempts are described in `doc/notes/slicer-integration-capacitors.md`, `doc/notes/ffe_buf-unit-gain.md` and `doc/notes/ffe_delay-parallel-cells.md`.
