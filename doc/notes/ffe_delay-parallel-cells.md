@@ -12,6 +12,6 @@ Each stage of a section is now two cells in parallel (gain-early attempt 3). The
 
 These are at the codes of `lane/codes.json`, whose spacing codes are release one's. At the spacing codes that the `ffe` bench now trims to, the ratios are 1.61, 2.10 and 1.50 (`doc/noise.md`).
 
-With attempts 2 and 3 in place the `ffe` bench meets `ffe_boost` (25.8, 16.7 and 29.7 dB at typical, slow and fast) and `tap_spacing` (498, 503 and 500 ps at codes 6, 3 and 10), `rx_input` meets `return_loss` (23.6, 21.9 and 22.8 dB), and the slicer is release one's, whose rows these cells do not touch. The transistor lane carries PRBS7 with no errors over 152 bits at typical (197 mV inner eye, 14.0 pJ/bit) and at slow (168 mV, 12.6 pJ/bit), with the codes described in the codes note.
+With attempts 2 and 3 in place the `ffe` bench meets `ffe_boost` (25.8, 16.7 and 29.7 dB at typical, slow and fast) and `tap_spacing` (498, 503 and 500 ps at codes 6, 3 and 10), `rx_input` meets `return_loss` (23.6, 21.9 and 22.8 dB), and the slicer is release one's, whose rows these cells do not touch. The transistor lane carries PRBS7 with no errors over 152 bits at typical (197 mV inner eye, 14.0 pJ/bit) and at slow (168 mV, 12.6 pJ/bit), with the codes described in the codes note. At fast the lane stopped on a timestep error (`doc/notes/lane-fast-esd-timestep.md`).
 
 The budget still does not close. Halving the sections' noise power took the front end from 1.06 to 0.86 mV, so the taps, and the first section's noise that they amplify, are now the larger part of the front end's noise, and the slicer's 0.8 mV is as large as the front end's. Both changes are kept because they lower the ratio at every corner and keep the rows above.
