@@ -26,9 +26,9 @@ The bench fails when a doubled charge does not double the change within 10 %, or
 
 ## Clock-path jitter
 
-The first stage of `clk_buf` is biased through its 20 kohm feedback resistor, and an impulse anywhere in that stage moves the bias and with it every edge for about 5 ns. A sensitivity function over one edge therefore misses most of the jitter, so we run a long transient with random currents. A first run over two clock periods reads `sid` of each device, and the sum over the devices whose drains meet at each of the six drain nodes (`bp`, `bn`, `cp`, `cn`, `clk`, `clkb`) is averaged over the second period. Each node then gets a held Gaussian current with that one-sided density (4 ps steps, fixed seed), and the buffer with its lane load (six slicers, the selection latches and 18 fF a clock for the demux) runs for 40 periods with and without the currents. The jitter is the rms difference of the `clk` rising edges of the two runs, leaving out the first eight. A third run passes the same random current into 1 kohm and 0.2 pF, and the bench fails if its mean square is more than 15 % from `S R / 4C`.
+The first stage of `clk_buf` is biased through its 20 kohm feedback resistor, and an impulse anywhere in that stage moves the bias and with it every edge for about 5 ns. A sensitivity function over one edge therefore misses most of the jitter, so we run a long transient with random currents. A first run over two clock periods reads `sid` of each device, and the sum over the devices whose drains meet at each of the six drain nodes (`bp`, `bn`, `cp`, `cn`, `clk`, `clkb`) is averaged over the second period. Each node then gets a held Gaussian current with that one-sided density (4 ps steps, fixed seed), and the buffer with its lane load (six slicers, the selection latches and 18 fF a clock for the demux) runs for 24 periods with and without the currents. The jitter is the rms difference of the `clk` rising edges of the two runs, leaving out the first eight. A third run passes the same random current into 1 kohm and 0.2 pF, and the bench fails if its mean square is more than 15 % from `S R / 4C`.
 
-The resistors' noise is left out. The feedback resistors add about 2 % of the first stage's current density, and the clock termination's noise is common to the source outside the slice. The density averaged over a period does not follow the devices' state within the period. As a check on the fast part, an impulse-sensitivity sum over 30 ps either side of each node's last crossing before the edge, run by hand while the bench was written, gave 0.08 ps at typical against 0.15 ps from the bench. With 33 edges the bench's figure carries about 12 % of statistical uncertainty.
+The resistors' noise is left out. The feedback resistors add about 2 % of the first stage's current density, and the clock termination's noise is common to the source outside the slice. The density averaged over a period does not follow the devices' state within the period. As a check on the fast part, an impulse-sensitivity sum over 30 ps either side of each node's last crossing before the edge, run by hand while the bench was written, gave 0.08 ps at typical against 0.15 ps from the bench. The bench's figures above came from 40 periods (33 edges, about 12 % statistical uncertainty). The bench now runs 24 periods, about 16 edges and 18 % uncertainty, to halve its time in the `model` bench, which is enough for a ratio near 0.02 against a limit of 1.
 
 ## Results
 
