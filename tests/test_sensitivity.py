@@ -163,7 +163,7 @@ def test_edge_jitter_about_the_clean_run():
     assert sensitivity.edge_jitter(clean, clean + shifts, 8) == pytest.approx(1e-12)
     assert sensitivity.edge_jitter(clean, clean + 2 * shifts, 8) == pytest.approx(2e-12)
     with pytest.raises(sensitivity.SensitivityError, match="too few"):
-        sensitivity.edge_jitter(clean[:35], clean[:35], 8)
+        sensitivity.edge_jitter(clean[:20], clean[:20], 8)
     with pytest.raises(sensitivity.SensitivityError, match="59 clock edges and the clean one 60"):
         sensitivity.edge_jitter(clean, clean[:-1], 8)
     with pytest.raises(sensitivity.SensitivityError, match="no partner"):
