@@ -70,19 +70,19 @@ The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing
 
 ## Results
 
-These figures come from the model (commit 89e5915 of the lane model) with the parameter files of `model/params/` from `make params`, run by `make logic-bench`. The whole bench takes about 40 s of one core.
+These figures come from the model with the parameter files of `model/params/` (`make params` on the mirror tap cells and the gain-early buffer and sections), run by `make logic-bench`. The whole bench takes about 50 s of one core.
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 408 us at spacing 4 with taps -10, 58, -16, h1 7 and dlev 44, no error in 64000 bits |
-| `bring_up_slow` | lock in 393 us at spacing 3 with taps -9, 60, -18, h1 9 and dlev 44, no error |
-| `bring_up_fast` | lock in 391 us at spacing 4 with taps -11, 61, -20, h1 6 and dlev 42, no error |
-| `prbs31` | lock in 412 us, no error in 64000 bits, 194 errors with the PRBS7 checker, the generator on its recurrence in both modes |
-| `cal_fail` | code 8 after 1516 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 386 us, no error |
-| `forced_spacing` | no search, lock at code 5 in 56 us, no error |
-| `mismatch` | 20 of 20 seeds, worst residual offset 4.6 mV |
+| `bring_up_typical` | lock in 429 us at spacing 1 with taps -9, 61, -17, h1 9 and dlev 69, no error in 64000 bits |
+| `bring_up_slow` | lock in 409 us at spacing 2 with taps -9, 61, -17, h1 11 and dlev 65, no error |
+| `bring_up_fast` | lock in 414 us at spacing 4 with taps -10, 59, -19, h1 9 and dlev 65, no error |
+| `prbs31` | lock in 418 us, no error in 64000 bits, 217 errors with the PRBS7 checker, the generator on its recurrence in both modes |
+| `cal_fail` | code 8 after 1628 words (time-out 8192), only slicer 1 flagged |
+| `reset_in_lms` | outputs cleared, second lock in 414 us, no error |
+| `forced_spacing` | no search, lock at code 5 in 59 us, no error |
+| `mismatch` | 20 of 20 seeds, worst residual offset 3.3 mV |
 
-The model's evaluator gives an inner eye of 151, 147 and 147 mV and a timing margin of 0.47, 0.45 and 0.53 UI for the typical, slow and fast codes above. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps (5, 2 and 9 at typical, slow and fast) at little cost. The training mode also locks on the 19 dB files at every corner, in 373 to 395 us.
+`dlev` starts at 88 steps, above the main cursor that full code gives at every corner, so the main tap trains to near full code and `dlev` walks down to the level the lane can reach. A lower start would hold the main tap well below full code and give away the buffer's gain to the slicer's noise. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
 
 Training takes about 400 us at typical against the 150 us stretch row, and the search over 16 codes takes about 350 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it fell to about 245 us on the first typical file, but the chosen code then moved towards the low end, so the reset values stay as they are.
