@@ -74,15 +74,15 @@ These figures come from the model with the parameter files of `model/params/` (`
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 429 us at spacing 1 with taps -9, 61, -17, h1 9 and dlev 69, no error in 64000 bits |
-| `bring_up_slow` | lock in 409 us at spacing 2 with taps -9, 61, -17, h1 11 and dlev 65, no error |
-| `bring_up_fast` | lock in 414 us at spacing 4 with taps -10, 59, -19, h1 9 and dlev 65, no error |
-| `prbs31` | lock in 418 us, no error in 64000 bits, 217 errors with the PRBS7 checker, the generator on its recurrence in both modes |
+| `bring_up_typical` | lock in 414 us at spacing 5 with taps -7, 37, -12, h1 6 and dlev 44, no error in 64000 bits |
+| `bring_up_slow` | lock in 411 us at spacing 0 with taps -6, 41, -9, h1 8 and dlev 44, no error |
+| `bring_up_fast` | lock in 399 us at spacing 0 with taps -7, 42, -13, h1 5 and dlev 44, no error |
+| `prbs31` | lock in 422 us, no error in 64000 bits, 226 errors with the PRBS7 checker, the generator on its recurrence in both modes |
 | `cal_fail` | code 8 after 1628 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 414 us, no error |
+| `reset_in_lms` | outputs cleared, second lock in 419 us, no error |
 | `forced_spacing` | no search, lock at code 5 in 59 us, no error |
-| `mismatch` | 20 of 20 seeds, worst residual offset 3.3 mV |
+| `mismatch` | 20 of 20 seeds, worst residual offset 5.3 mV |
 
-`dlev` starts at 88 steps, above the main cursor that full code gives at every corner, so the main tap trains to near full code and `dlev` walks down to the level the lane can reach. A lower start would hold the main tap well below full code and give away the buffer's gain to the slicer's noise. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
+`dlev` starts at 44 steps (about 89 mV), below the main cursor that full code gives on the gain-early front end (about 160 to 190 mV), so the main tap trains to about two thirds of full code. We tried a start of 88 steps, which trains the main tap to about 61 and keeps more of the buffer's gain against the slicer's noise. On the transistor lane at slow, a main tap near full code gave a main cursor about 20 % below the model's (a summing-node swing that the model's tap curves do not fully carry), so the start stays at 44 until the model carries that compression. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
 
 Training takes about 400 us at typical against the 150 us stretch row, and the search over 16 codes takes about 350 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it fell to about 245 us on the first typical file, but the chosen code then moved towards the low end, so the reset values stay as they are.
