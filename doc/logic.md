@@ -83,6 +83,6 @@ These figures come from the model with the parameter files of `model/params/` (`
 | `forced_spacing` | no search, lock at code 5 in 59 us, no error |
 | `mismatch` | 20 of 20 seeds, worst residual offset 5.3 mV |
 
-`dlev` starts at 44 steps (about 89 mV), below the main cursor that full code gives on the gain-early front end (about 160 to 190 mV), so the main tap trains to about two thirds of full code. We tried a start of 88 steps, which trains the main tap to about 61 and keeps more of the buffer's gain against the slicer's noise. On the transistor lane at slow, a main tap near full code gave a main cursor about 20 % below the model's (a summing-node swing that the model's tap curves do not fully carry), so the start stays at 44 until the model carries that compression. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
+`dlev` starts at 44 steps (about 89 mV), below the main cursor that full code gives on the gain-early front end (about 160 to 190 mV), so the main tap trains to about two thirds of full code. We tried a start of 88 steps, which trains the main tap to about 61 and keeps more of the buffer's gain against the slicer's noise. With release one's buffer and the main tap at 58, the transistor lane at slow gave a main cursor 22 % below the model's and missed the 20 % eye agreement, while the gain-early front end at main 41 agreed within 17 % (lane bench by hand, schematic). We did not run the lane with the main tap near full code on the gain-early front end, so the start stays at 44. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
 
 Training takes about 400 us at typical against the 150 us stretch row, and the search over 16 codes takes about 350 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it fell to about 245 us on the first typical file, but the chosen code then moved towards the low end, so the reset values stay as they are.
