@@ -1,6 +1,6 @@
 # MEKAR
 
-MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an accelerator die. It takes a differential signal from a board channel of about 16 dB loss at 1 GHz and hands the logic a word of eight bits at 250 MHz. The signal passes a 100 ohm termination behind the pads, a three-tap baud-spaced continuous-time FFE and a loop-unrolled half-rate DFE of StrongARM slicers, then a selection latch and a 1:4 demux per phase. This release is the whole lane in hand-written SPICE, carrying PRBS7 at the typical corner.
+MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an accelerator die. It takes a differential signal from a board channel of about 16 dB loss at 1 GHz and hands the logic a word of eight bits at 250 MHz. The signal passes a 100 ohm termination behind the pads, a three-tap baud-spaced continuous-time FFE and a loop-unrolled half-rate DFE of StrongARM slicers, then a selection latch and a 1:4 demux per phase. The lane trains itself: SystemVerilog logic calibrates the slicers and trains the FFE weights, the tap spacing and h1 on a C++ model of the lane whose parameters are measured from the transistor blocks, and the transistor lane then runs on exactly those codes at every corner.
 
 ```
  pad_p ─┬─[rx_term]─┬─[ffe_buf]─┬──────────────────────────────[tap -1]─┐
@@ -15,22 +15,35 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), made by the run named beside it. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. The model rows (timing margin, agreement) wait for the model of release two.
+Every figure below comes from the schematic (no layout is drawn yet) or from the model, as the table says. They were made by `.ci/run` on a clean clone of commit 461dc88 (`signoff run signoff/mekar.toml`, which ended SIGNOFF OPEN), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume.
 
 ![Summing-node eye at typical](doc/img/eye_typical.png)
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| PRBS7 errors through the 16 dB channel | 0 in 152 bits at each of typical, slow and fast | 0 in at least 127 | `lane` bench in `signoff run` (schematic) |
-| Inner eye at the slicer inputs after h1 | 151 / 131 / 152 mV (typical / slow / fast) | 50 mV at slow | `lane` bench in `signoff run` (schematic) |
-| Energy per bit, clock buffer included | 9.27 / 8.24 / 10.46 pJ/bit | 40 pJ/bit at typical | `lane` bench in `signoff run` (schematic) |
-| Summing node before data arrives | 0.10 / 0.16 / 0.05 mV | 5 mV | `lane` bench in `signoff run` (schematic) |
-| Clock input to slicer sampling instant, even / odd phase | 175 / 181 ps at typical, 257 / 269 ps at slow, 119 / 119 ps at fast | | `lane` bench in `signoff run` (schematic) |
-| Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, from a trim range of at least 246 mV | 10 mV, range 40 mV | `slicer` bench in `signoff run` (schematic) |
-| FFE boost at 1 GHz, largest weight code | 26.7 / 17.3 / 30.3 dB (typical / slow / fast) | 9 dB | `ffe` bench in `signoff sim` (schematic) |
-| Tap spacing after trim | 494.9 / 496.7 / 499.8 ps | 460 to 540 ps | `ffe` bench in `signoff sim` (schematic) |
-| Differential input return loss to 1 GHz | 24.4 / 22.2 / 23.3 dB | 10 dB | `rx_input` bench in `signoff sim` (schematic) |
-| Clock buffer insertion delay, duty cycle | 180 / 255 / 127 ps, 49.8 to 50.1 % | duty 50 +-2.5 % | `make design-benches` (schematic) |
+| Figure | Typical | Slow | Fast | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors through the 16 dB channel, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | `lane`, schematic |
+| Inner eye at the slicer inputs after h1 | 118.9 mV | 120.2 mV | 143.3 mV | 50 mV at slow | `lane`, schematic |
+| Model's inner eye, and its difference from the transistors' | 132.7 mV, 11.6 % | 140.2 mV, 16.6 % | 170.5 mV, 19.0 % | 20 % | `lane`, model against schematic |
+| Main cursor and h1, transistors against model | 76.0 / 85.9 mV, 10.5 / 9.5 mV | 74.6 / 88.3 mV, 15.8 / 18.7 mV | 89.5 / 98.5 mV, 12.3 / 10.6 mV | | `lane` |
+| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.6 pJ/bit | 40 pJ/bit at typical | `lane`, schematic |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.48 UI | 0.49 UI | 0.52 UI | 0.2 UI | `model` |
+| The same at the simulated noise | 0.48 UI | 0.49 UI | 0.52 UI | | `model` |
+| Timing margin on the 19 dB channel (stretch) | 0.49 UI | 0.39 UI | 0.40 UI | 0.2 UI | `model` |
+| Training from reset to lock (stretch) | 414 us | 411 us | 399 us | 150 us | `model`, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -7, 37, -12, 6, 44, 5 | -6, 41, -9, 8, 44, 0 | -7, 42, -13, 5, 44, 0 | | `model` |
+| Noise at the summing node against the model's allowance | 1.02 / 0.48 mV, ratio 2.12 | 1.10 / 0.43 mV, ratio 2.59 | 1.02 / 0.62 mV, ratio 1.65 | ratio 1 | `model`, schematic `.noise` and slicer bench |
+| Clock-path jitter against 8 ps | 0.18 ps, ratio 0.022 | 0.24 ps, ratio 0.031 | 0.13 ps, ratio 0.016 | ratio 1 | `model`, schematic |
+| FFE boost at 1 GHz, largest weight code | 25.9 dB | 16.8 dB | 29.7 dB | 9 dB | `ffe`, schematic |
+| Tap spacing after trim | 497.8 to 502.7 ps over the three corners | | | 460 to 540 ps | `ffe`, schematic |
+| Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, trim range at least 246 mV | | | 10 mV, range 40 mV | `slicer`, schematic |
+| Differential input return loss to 1 GHz | 21.9 to 23.6 dB over the three corners | | | 10 dB | `rx_input`, schematic |
+| Logic bench and reset test | 8 cases, 0 failures; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
+
+The noise ratio is the one row not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to the figures above (`doc/noise.md`, `doc/notes/`), and it stays on the pending list. Training takes about 400 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
+
+![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
+
+![Bring-up on the model at typical](doc/img/training_typical.png)
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, with its reason. `make test` prints it at the end.
 

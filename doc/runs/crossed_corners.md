@@ -9,36 +9,33 @@ The locked corners pair slow devices with low supply, high temperature and wcs p
 | `slow_bcs` | ss | 1.14 V | 105 C | bcs | `slow` |
 | `fast_wcs` | ff | 1.26 V | -20 C | wcs | `fast` |
 
-The runs were made by `make crossed` on the circuits of commit 46f71bf, and every figure printed is in `crossed_corners.txt` beside this file. That command also runs the locked corners through the same deck assembly. Their bias, clk_buf, delay and backend figures agree with `design_benches.txt` (made by `signoff sim` on the same circuits) to every digit printed there, so the hand runs build the same decks as the sign-off.
+The runs were made by `make crossed` on the circuits of commit 461dc88 (the mirror tap cells and the gain-early buffer and sections), and every figure printed is in `crossed_corners.txt` beside this file. That command also runs the locked corners through the same deck assembly. Their bias, clk_buf, delay and backend figures agree with `design_benches.txt` (made by `signoff sim` on the same circuits) to every digit printed there, so the hand runs build the same decks as the sign-off.
 
 ## Results
 
 A figure in bold misses its budget or limit. Budgets are the design targets of the block table in the architecture, and the locked rows are marked as such.
 
-| Bench | Figure | Budget or limit | slow_cold | fast_hot | slow_bcs | fast_wcs | slow | fast | typical |
+| Bench | Figure | Budget or limit | `slow_cold` | `fast_hot` | `slow_bcs` | `fast_wcs` | slow | fast | typical |
 |---|---|---|---|---|---|---|---|---|---|
-| bias | unit current (uA) | | 35.4 | 69.6 | 62.4 | 42.0 | 52.6 | 50.2 | 49.8 |
+| bias | unit current (uA) |  | 35.4 | 69.6 | 62.4 | 42.0 | 52.6 | 50.2 | 49.8 |
 | bias | `vcm` (V) | 0.80 to 0.92 | 0.814 | 0.814 | 0.814 | 0.900 | 0.814 | 0.900 | 0.857 |
-| delay | section gain against typical's 0.936 (%) | +-15 | -6.4 | **-16.4** | **-28.0** | +13.1 | -11.6 | +2.8 | 0 |
-| delay | buffer boost less section loss at 1 GHz (dB) | at least 0 | +1.07 | **-1.80** | **-2.36** | +0.83 | -0.44 | -0.97 | -0.24 |
-| delay | section compression at 350 mVppd (dB) | at most 1 | **1.33** | 0.50 | 0.52 | **1.06** | 0.55 | 1.02 | 0.80 |
-| delay | buffer compression at 700 mVppd (dB) | at most 1 | 0.22 | 0.14 | -0.08 | 0.02 | 0.08 | 0.07 | 0.28 |
-| delay | spacing code, section pair mean (ps) | 500 reachable | 3, 499.2 | 14, 497.0 | 15, 499.5 | 3, 506.3 | 5, 505.9 | 12, 496.2 | 8, 502.4 |
-| delay | largest code step (ps) | at most 40 | 14.3 | 10.0 | 10.5 | 13.5 | 14.5 | 9.8 | 12.0 |
-| ffe | spacing code, spacing (ps) | 460 to 540, locked | 0, 499.6 | 10, 499.3 | 11, 499.8 | **0, 509.6** | 1, 496.7 | 8, 499.8 | 4, 494.9 |
-| ffe | boost at 1 GHz (dB) | at least 9, locked | 21.1 | 14.0 | 9.27 | 28.3 | 17.3 | 30.3 | 26.7 |
-| ffe | main tap bandwidth (GHz) | at least 2 | **1.62** | 3.55 | 2.58 | 2.09 | 2.32 | 2.46 | 2.34 |
-| ffe | summing-node CM over codes (V) | 0.80 to 0.90 | 0.807 | 0.818 to 0.820 | 0.828 to 0.830 | 0.869 to 0.870 | 0.825 to 0.826 | 0.874 to 0.875 | 0.848 to 0.849 |
-| ffe | main tap 1 dB input range, full code (mVppd) | quarter code within 1 dB | 326 | 495 | 457 | 385 | 438 | 406 | 400 |
-| ffe | pads to summing node at 1 GHz, main tap (dB) | | -2.0 | -8.4 | -8.1 | -0.5 | -4.4 | -3.6 | -3.2 |
-| rx_input | return loss to 1 GHz (dB) | at least 14, locked 10 | 22.1 | 22.9 | 22.9 | 21.9 | 22.1 | 23.2 | 24.2 |
-| clk_buf | duty cycle, worse of `clk` and `clkb` (%) | 47.5 to 52.5 | 49.91 | 50.14 | 49.77 | 50.14 | 49.83 | 50.10 | 49.99 |
+| delay | section gain against typical's (%) | +-15 | -6.4 | **-16.4** | **-28.0** | +13.1 | -11.6 | +2.7 | +0.0 |
+| delay | buffer boost less section loss at 1 GHz (dB) | at least 0 | **-0.34** | **-2.26** | **-2.47** | **-0.25** | **-1.00** | **-1.79** | **-0.99** |
+| delay | section compression at 350 mVppd (dB) | at most 1 | **1.33** | 0.50 | 0.53 | **1.06** | 0.56 | **1.02** | -0.80 |
+| delay | buffer compression at 700 mVppd (dB) | at most 1 | 0.33 | 0.10 | 0.27 | 0.17 | 0.18 | 0.16 | -0.09 |
+| ffe | spacing code, spacing (ps) | 460 to 540, locked | 1, 496.7 | 12, 499.7 | 13, 500.9 | 1, 505.7 | 3, 502.7 | 10, 499.7 | 6, 497.8 |
+| ffe | boost at 1 GHz (dB) | at least 9, locked | 20.02 | 13.90 | 9.29 | 27.28 | 16.80 | 29.66 | 25.87 |
+| ffe | main tap bandwidth (GHz) | at least 2 | **1.70** | 3.76 | 2.87 | 2.05 | 2.50 | 2.45 | 2.43 |
+| ffe | summing-node CM (V) | 0.80 to 0.90 | 0.807 | 0.817 | 0.826 | 0.870 | 0.824 | 0.875 | 0.848 |
+| ffe | pads to summing node at 1 GHz, main tap (dB) |  | 1.2 | -4.8 | -5.1 | 3.0 | -1.6 | 0.4 | 0.3 |
+| rx_input | return loss to 1 GHz (dB) | at least 14, locked 10 | 21.9 | 22.6 | 22.5 | 21.5 | 21.9 | 22.8 | 23.6 |
+| clk_buf | duty cycle (%) | 47.5 to 52.5 | 49.92 | 50.14 | 49.77 | 50.14 | 49.83 | 50.10 | 49.99 |
 | clk_buf | skew (ps) | at most 10 | 0.9 | 1.4 | 2.3 | 1.2 | 1.7 | 1.0 | 0.1 |
-| clk_buf | insertion delay (ps) | | 311.0 | 145.8 | 247.7 | 134.3 | 255.3 | 126.9 | 180.3 |
+| clk_buf | insertion delay (ps) |  | 311.0 | 145.8 | 247.7 | 134.3 | 255.3 | 126.9 | 180.3 |
 | slicer | offset after trim, no mismatch (mV) | at most 10, locked | 0.89 | 0.91 | 0.77 | 1.22 | 0.85 | 1.16 | 1.03 |
-| slicer | trim range (mV) | at least 200, locked 40 | 226 | 248 | 236 | 289 | 236 | 290 | 264 |
+| slicer | trim range (mV) | at least 200, locked 40 | 226 | 248 | 236 | 289 | 236 | 290 | 263 |
 | backend | bit errors, and after the late reset | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| backend | slicer clock to settled select latch (ps) | at most 400 at slow | 321.6 | 283.2 | 324.6 | 267.1 | 324.6 | 267.1 | 291.0 |
+| backend | select delay (ps) | at most 400 | 321.6 | 283.2 | 324.6 | 267.1 | 324.6 | 267.1 | 291.0 |
 
 The section gain is the delay bench's DC gain of section one at the chosen spacing code. The ffe bench finds its spacing code with the tap cells loading the line, and the delay bench with the sections alone, so the two codes differ. A code of 0 or 15 means the trim sits at the end of its range. The backend figures at `slow_bcs` and `fast_wcs` equal those at `slow` and `fast`, because the backend holds no kit resistor or capacitor.
 
@@ -48,11 +45,11 @@ Every bench ran and printed its figures at every crossing, and every locked bloc
 
 Most of them trace back to the bias. The constant-gm loop holds gm x R, so the unit current goes as 1 / (mobility x R^2) with R the rppd sheet resistance. At the locked corners the two cancel (hot with wcs, cold with bcs) and the unit current stays within 49.8 to 52.6 uA. At the crossings they add, and the current spans 35.4 uA at `slow_cold` to 69.6 uA at `fast_hot`.
 
-- Section gain is 16 % low at `fast_hot` and 28 % low at `slow_bcs`. Both run at 1.14 V and 105 C with 62 to 70 uA units, and we expect the sections' tails and pairs to have the least headroom of any corner there. The slow corner already shows this at -11.6 % (pending row `section_gain`), and the bcs passives alone take `slow` to `slow_bcs`. The same drop takes the FFE boost at `slow_bcs` down to 9.27 dB, only 0.27 dB above the specification's limit, because the post tap then cancels less of the main tap at DC. It also takes the pad to summing node gain at 1 GHz down to about -8 dB.
-- The buffer's zero falls 1.8 dB (`fast_hot`) and 2.4 dB (`slow_bcs`) short of one section's loss. Both crossings have bcs passives, which move the zero of the buffer's rppd and cap_cmim degeneration up in frequency, while the wcs crossings restore more than the loss. The fast corner's 1.0 dB shortfall is already pending (`buffer_boost`).
+- Section gain is 16 % low at `fast_hot` and 28 % low at `slow_bcs`. Both run at 1.14 V and 105 C with 62 to 70 uA units, and we expect the sections' tails and pairs to have the least headroom of any corner there. The slow corner already shows this at -11.6 % (pending row `section_gain`), and the bcs passives alone take `slow` to `slow_bcs`. The same drop takes the FFE boost at `slow_bcs` down to 9.29 dB, only 0.29 dB above the specification's limit, and the pad to summing node gain at 1 GHz down to about -5 dB.
+- The buffer's zero now falls short of one section's loss at every corner, by 0.25 to 0.34 dB at the wcs crossings, 1.0 to 1.8 dB at the locked corners and 2.3 to 2.5 dB at the bcs crossings. The buffer's lower degeneration (the gain-early change) took part of its boost, and the bcs passives move the zero of its rppd and cap_cmim degeneration up in frequency (pending row `buffer_boost`).
 - Section one compresses 1.33 dB at `slow_cold` and 1.06 dB at `fast_wcs` for 350 mVppd. These are the two crossings with the smallest unit current (35 and 42 uA). At fixed gm a smaller current means a smaller overdrive, and so a smaller linear range. The fast corner's 1.02 dB is pending (`section_linearity`).
-- In the loaded line the spacing trim sits at code 0 at `slow_cold` (499.6 ps) and at `fast_wcs` (509.6 ps). So 500 ps is out of reach at `fast_wcs`, though the specification's 460 to 540 ps still holds. The section delay follows the RC of its rppd loads and cap_cmim trim. The wcs passives alone move code 0 from 437 ps at `fast` to 510 ps at `fast_wcs`. At typical, code 0 gives 459 ps, so only 41 ps of trim lies below 500 ps. In the unloaded delay bench `slow_bcs` needs the top code (15) to reach 499.5 ps.
-- The main tap's bandwidth with six slicers attached is 1.62 GHz at `slow_cold`, against 2 GHz. Its full-code gain rises there to 2.09 (1.77 at typical), so the summing node's resistance has risen (wcs rppd load, and the PMOS load sources at 35 uA units and -20 C). We have not separated the two.
+- In the loaded line the spacing trim reaches 496.7 ps at `slow_cold` (code 1) and 505.7 ps at `fast_wcs` (code 1), inside the specification's 460 to 540 ps. The section delay follows the RC of its rppd loads and cap_cmim trim, so the wcs passives push the low end of the trim up at the fast crossing.
+- The main tap's bandwidth with six slicers attached is 1.70 GHz at `slow_cold`, against 2 GHz. Its gain from the pads rises there (1.2 dB at 1 GHz against 0.3 dB at typical), so the summing node's resistance has risen (wcs rppd load, and the PMOS load sources at 35 uA units and -20 C). We have not separated the two.
 
 The bias budget of a CML gain within +-5 % over corners is missed at all four crossings (-6.4, -16.4, -28.0 and +13.1 %), as it already is at `slow` (-11.6 %).
 
@@ -60,7 +57,7 @@ Figures with no budget that moved beyond the locked corners: the clock insertion
 
 ## Not run
 
-- The lane at the crossed corners on the codes trained at typical (`make crossed-lane`). It needs `build/lane/typical/trained.json` from a full lane or model run at typical, and training needs the logic and the model fit, which are not on this branch yet. Only its plumbing is tested, with fakes.
+- The lane at the crossed corners on the codes trained at typical (`make crossed-lane`). It was not run in the time we had; the command is in place and tested with fakes.
 - Mismatch. Each bench ran once with nominal devices. The slicer offset above is therefore the systematic part only, whereas the locked row takes the worst of 20 fixed seeds.
 - The other benches (`ffe_taps`, `slicer_timing`, `ffe_offset`, `noise`, `cal_feedthrough`) were not run at the crossings.
 - Layout. Every figure is from the schematic, since the tap cells are not drawn yet.
