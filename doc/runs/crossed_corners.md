@@ -55,9 +55,21 @@ The bias budget of a CML gain within +-5 % over corners is missed at all four cr
 
 Figures with no budget that moved beyond the locked corners: the clock insertion delay reaches 311 ps at `slow_cold` (255 ps at `slow`), and the buffer's output common mode falls to 0.87 V at `fast_hot` (0.90 V at `slow`, pending row `delay_output_cm`). The lane measures the clock latency at its own corner and places the clock by it, so the longer insertion delay is taken up there.
 
+## Lane at the crossings
+
+`make crossed-lane` ran the transistor lane at each crossing on the codes that the logic trained at typical (from the `lane` bench of the clean-clone run of commit 461dc88), each run measuring its own clock latency. Every figure it printed is in `crossed_lane.txt` beside this file.
+
+| Crossing | Errors in 152 bits | Inner eye (mV) | Main cursor (mV) | Energy (pJ/bit) |
+|---|---|---|---|---|
+| `slow_cold` | not run: the clock-latency search stopped | | | |
+| `fast_hot` | 0 | 55.8 | 40.7 | 17.3 |
+| `slow_bcs` | 0 | 52.3 | 40.4 | 14.5 |
+| `fast_wcs` | 0 | 142.1 | 103.0 | 13.3 |
+
+At `slow_cold` the latency search found a slicer decision that flipped back to 1 for a 20 mV step later than one that had given 0, so its decisions against step time were not monotonic and the run stopped before the lane. The same failure was met at slow with larger integration capacitors in the slicer (`doc/notes/slicer-integration-capacitors.md`), and points at the slicer's latch-state hysteresis deciding marginal steps. It was not looked into further. At `fast_hot` and `slow_bcs` the eye is less than half of typical's, because the lane keeps typical's codes while the section gain there is 16 and 28 % low, so the main cursor falls to about 40 mV. A lane trained at its own corner would raise the main tap.
+
 ## Not run
 
-- The lane at the crossed corners on the codes trained at typical (`make crossed-lane`). It was not run in the time we had; the command is in place and tested with fakes.
 - Mismatch. Each bench ran once with nominal devices. The slicer offset above is therefore the systematic part only, whereas the locked row takes the worst of 20 fixed seeds.
 - The other benches (`ffe_taps`, `slicer_timing`, `ffe_offset`, `noise`, `cal_feedthrough`) were not run at the crossings.
 - Layout. Every figure is from the schematic, since the tap cells are not drawn yet.
