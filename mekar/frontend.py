@@ -416,10 +416,15 @@ def main(argv=None):
     parser.add_argument("check", choices=["noise", "feedthrough"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--codes", required=True, help="trained.json of a lane or model run at this corner")
+    parser.add_argument("--codes", help="trained.json of a lane or model run at this corner; "
+                        "by default the logic trains the model at this corner first")
     args = parser.parse_args(argv)
     folder = args.folder or ROOT / "build" / "frontend" / args.check / args.corner
-    codes = codes_for(args.corner, args.codes)
+    if args.codes:
+        codes = codes_for(args.corner, args.codes)
+    else:
+        trained = train.bring_up(lane.context_for(args.corner, pathlib.Path(folder) / "train", 0), full=False)
+        codes = trained["codes"]
     context = context_for(args.corner, folder, CELLS if args.check == "noise" else spice.CELLS)
     if args.check == "noise":
         found, notes = run_noise(context, codes)
@@ -435,6 +440,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FrontEndError, lane.LaneError, spice.SpiceError, rawfile.RawFileError, ValueError) as error:
+    except (FrontEndError, lane.LaneError, train.TrainError, spice.SpiceError, rawfile.RawFileError, ValueError,
+            RuntimeError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         sys.exit(1)
