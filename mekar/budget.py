@@ -1,12 +1,11 @@
 """Noise and jitter budget of the slice against the model's 1 mV rms at the pads and 8 ps rms."""
 import argparse
-import json
 import math
 import os
 import pathlib
 import sys
 
-from mekar import frontend, lane, rawfile, sensitivity, spice
+from mekar import frontend, lane, rawfile, sensitivity, spice, train
 
 CODE_KEYS = {"tap_m1": (-63, 63), "tap_0": (-63, 63), "tap_p1": (-63, 63), "spacing": (0, 15),
              "h1": (0, 127), "dlev": (0, 127)}
@@ -35,21 +34,13 @@ def check_codes(codes):
 
 
 def read_codes(path, corner):
-    """Codes from a file holding one set, one set per corner, or a trained.json of a bring-up."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BudgetError(f"no codes file {path}")
+    """The codes of a trained.json that a lane or model run wrote at this corner, thresholds included."""
     try:
-        table = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BudgetError(f"{path} is not JSON: {error}") from None
-    if isinstance(table, dict) and corner in table and isinstance(table[corner], dict):
-        table = table[corner]
-    if isinstance(table, dict) and isinstance(table.get("codes"), dict):
-        if table.get("corner", corner) != corner:
-            raise BudgetError(f"{path} was trained at {table['corner']}, not {corner}")
-        table = table["codes"]
-    return check_codes(table)
+        codes = train.load(path, corner)["codes"]
+    except train.TrainError as error:
+        raise BudgetError(str(error)) from None
+    check_codes(codes)
+    return codes
 
 
 def ratios(frontend_mv, slicer_mv, allowance_mv, jitter_ps):

@@ -62,19 +62,24 @@ def test_codes_are_checked():
         budget.check_codes([1, 2, 3])
 
 
-def test_codes_file_per_corner_or_flat(tmp_path):
-    path = tmp_path / "codes.json"
-    path.write_text(json.dumps({"typical": CODES, "slow": dict(CODES, spacing=1)}))
-    assert budget.read_codes(path, "slow")["spacing"] == 1
-    with pytest.raises(budget.BudgetError, match="lack 'tap_m1'"):
+def test_codes_from_a_trained_file(tmp_path):
+    path = tmp_path / "trained.json"
+    trained = {"corner": "slow", "codes": dict(CODES, spacing=1, thr=[10, -10, 50, 10, -10, 50]),
+               "sample_s": 1.4e-8, "lsb_v": 2e-3, "latencies": {"even": 2.5e-10, "odd": 2.6e-10}, "figures": {}}
+    path.write_text(json.dumps(trained))
+    codes = budget.read_codes(path, "slow")
+    assert codes["spacing"] == 1 and codes["thr"][2] == 50
+    with pytest.raises(budget.BudgetError, match="trained at slow, not fast"):
         budget.read_codes(path, "fast")
-    path.write_text(json.dumps(CODES))
-    assert budget.read_codes(path, "fast") == CODES
-    path.write_text("{\"typical\": {")
+    path.write_text(json.dumps(dict(trained, codes={key: value for key, value in trained["codes"].items()
+                                                   if key != "tap_m1"})))
+    with pytest.raises(budget.BudgetError, match="lack 'tap_m1'"):
+        budget.read_codes(path, "slow")
+    path.write_text("{\"corner\": {")
     with pytest.raises(budget.BudgetError, match="not JSON"):
-        budget.read_codes(path, "typical")
-    with pytest.raises(budget.BudgetError, match="no codes file"):
-        budget.read_codes(tmp_path / "none.json", "typical")
+        budget.read_codes(path, "slow")
+    with pytest.raises(budget.BudgetError, match="no trained codes file"):
+        budget.read_codes(tmp_path / "none.json", "slow")
 
 
 # context
@@ -95,8 +100,9 @@ def test_context_without_a_slicer_fails(tmp_path):
 
 
 def test_command_exits_non_zero_on_bad_codes(tmp_path):
-    path = tmp_path / "codes.json"
-    path.write_text(json.dumps(dict(CODES, tap_0=99)))
+    path = tmp_path / "trained.json"
+    path.write_text(json.dumps({"corner": "typical", "codes": dict(CODES, tap_0=99, thr=[0] * 6), "sample_s": 1.4e-8,
+                                "lsb_v": 2e-3, "latencies": {"even": 1.75e-10, "odd": 1.81e-10}, "figures": {}}))
     done = subprocess.run([sys.executable, "-m", "mekar.budget", "--corner", "typical", "--codes", str(path),
                            "--folder", str(tmp_path)], capture_output=True, text=True, cwd=budget.spice.ROOT)
     assert done.returncode != 0
