@@ -32,7 +32,7 @@ The resistors' noise is left out. The feedback resistors add about 2 % of the fi
 
 ## Results
 
-Schematic runs of the cells in `spice/` (buffer and delay sections after gain-early attempts 2 and 3, release one's slicer and clock buffer) at the corners' codes in `lane/codes.json`, with the spacing codes that the `ffe` bench now trims to (6, 3 and 10) and h1 and the data level scaled by the rise in pad-to-summing-node gain. The tap weights are -6, 63 and -21 at every corner.
+Hand runs of `python3 -m mekar.budget` on the schematic (buffer and delay sections after gain-early attempts 2 and 3, release one's slicer and clock buffer) at release one's bench-derived codes (a codes file that has since been removed), with the spacing codes that the `ffe` bench now trims to (6, 3 and 10) and h1 and the data level scaled by the rise in pad-to-summing-node gain. The tap weights are -6, 63 and -21 at every corner.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -44,4 +44,4 @@ Schematic runs of the cells in `spice/` (buffer and delay sections after gain-ea
 | `clock_jitter_ps` | 0.15 | 0.22 | 0.12 |
 | `jitter_ratio` | 0.019 | 0.027 | 0.015 |
 
-The slicer's parts at typical are 0.46 mV from the input pair, 0.44 mV from the threshold pair, 0.48 mV from the latch and 0.13 mV from the threshold ladders. The integrating-pair estimate gives 0.80 mV against 0.64 mV from the impulse sensitivities of the two pairs. The three gain-early attempts are described in `doc/notes/slicer-integration-capacitors.md`, `doc/notes/ffe_buf-unit-gain.md` and `doc/notes/ffe_delay-parallel-cells.md`.
+At the codes that the logic trains (main tap about 40), the `model` bench of the clean-clone run of commit 461dc88 gave `noise_ratio` 2.12, 2.59 and 1.65 and `jitter_ratio` 0.022, 0.031 and 0.016, because the lower main weight shrinks the allowance while the slicer's noise stays. The slicer's parts at typical are 0.46 mV from the input pair, 0.44 mV from the threshold pair, 0.48 mV from the latch and 0.13 mV from the threshold ladders. The integrating-pair estimate gives 0.80 mV against 0.64 mV from the impulse sensitivities of the two pairs. The three gain-early attempts are described in `doc/notes/slicer-integration-capacitors.md`, `doc/notes/ffe_buf-unit-gain.md` and `doc/notes/ffe_delay-parallel-cells.md`.
