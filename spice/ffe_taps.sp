@@ -39,6 +39,8 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u $ s
 
 * One signed tap. A set bit closes the leg under its positive or its
 * negative group, as the sign says, and a clear bit closes the twin.
+* Each group from bit 1 up is drawn as two halves on either side of the
+* row's centre, so the halves have nodes of their own.
 .subckt ffe_taps_cell x_p x_n sum_p sum_n b0 b1 b2 b3 b4 b5 neg line vdd vss
 
 * sign and bit inverters
@@ -52,27 +54,42 @@ xi5 b5 b5b vdd vss ffe_taps_inv
 
 * positive groups
 xp0 x_p x_n sum_n sum_p line b0 pos vss ffe_taps_group n=1
-xp1 x_p x_n sum_n sum_p line b1 pos vss ffe_taps_group n=2
-xp2 x_p x_n sum_n sum_p line b2 pos vss ffe_taps_group n=4
-xp3 x_p x_n sum_n sum_p line b3 pos vss ffe_taps_group n=8
-xp4 x_p x_n sum_n sum_p line b4 pos vss ffe_taps_group n=16
-xp5 x_p x_n sum_n sum_p line b5 pos vss ffe_taps_group n=32
+xp1a x_p x_n sum_n sum_p line b1 pos vss ffe_taps_group n=1
+xp1b x_p x_n sum_n sum_p line b1 pos vss ffe_taps_group n=1
+xp2a x_p x_n sum_n sum_p line b2 pos vss ffe_taps_group n=2
+xp2b x_p x_n sum_n sum_p line b2 pos vss ffe_taps_group n=2
+xp3a x_p x_n sum_n sum_p line b3 pos vss ffe_taps_group n=4
+xp3b x_p x_n sum_n sum_p line b3 pos vss ffe_taps_group n=4
+xp4a x_p x_n sum_n sum_p line b4 pos vss ffe_taps_group n=8
+xp4b x_p x_n sum_n sum_p line b4 pos vss ffe_taps_group n=8
+xp5a x_p x_n sum_n sum_p line b5 pos vss ffe_taps_group n=16
+xp5b x_p x_n sum_n sum_p line b5 pos vss ffe_taps_group n=16
 
 * negative groups, drains crossed
 xn0 x_p x_n sum_p sum_n line b0 neg vss ffe_taps_group n=1
-xn1 x_p x_n sum_p sum_n line b1 neg vss ffe_taps_group n=2
-xn2 x_p x_n sum_p sum_n line b2 neg vss ffe_taps_group n=4
-xn3 x_p x_n sum_p sum_n line b3 neg vss ffe_taps_group n=8
-xn4 x_p x_n sum_p sum_n line b4 neg vss ffe_taps_group n=16
-xn5 x_p x_n sum_p sum_n line b5 neg vss ffe_taps_group n=32
+xn1a x_p x_n sum_p sum_n line b1 neg vss ffe_taps_group n=1
+xn1b x_p x_n sum_p sum_n line b1 neg vss ffe_taps_group n=1
+xn2a x_p x_n sum_p sum_n line b2 neg vss ffe_taps_group n=2
+xn2b x_p x_n sum_p sum_n line b2 neg vss ffe_taps_group n=2
+xn3a x_p x_n sum_p sum_n line b3 neg vss ffe_taps_group n=4
+xn3b x_p x_n sum_p sum_n line b3 neg vss ffe_taps_group n=4
+xn4a x_p x_n sum_p sum_n line b4 neg vss ffe_taps_group n=8
+xn4b x_p x_n sum_p sum_n line b4 neg vss ffe_taps_group n=8
+xn5a x_p x_n sum_p sum_n line b5 neg vss ffe_taps_group n=16
+xn5b x_p x_n sum_p sum_n line b5 neg vss ffe_taps_group n=16
 
 * twins
 xd0 dum line b0b vss ffe_taps_twin n=1
-xd1 dum line b1b vss ffe_taps_twin n=2
-xd2 dum line b2b vss ffe_taps_twin n=4
-xd3 dum line b3b vss ffe_taps_twin n=8
-xd4 dum line b4b vss ffe_taps_twin n=16
-xd5 dum line b5b vss ffe_taps_twin n=32
+xd1a dum line b1b vss ffe_taps_twin n=1
+xd1b dum line b1b vss ffe_taps_twin n=1
+xd2a dum line b2b vss ffe_taps_twin n=2
+xd2b dum line b2b vss ffe_taps_twin n=2
+xd3a dum line b3b vss ffe_taps_twin n=4
+xd3b dum line b3b vss ffe_taps_twin n=4
+xd4a dum line b4b vss ffe_taps_twin n=8
+xd4b dum line b4b vss ffe_taps_twin n=8
+xd5a dum line b5b vss ffe_taps_twin n=16
+xd5b dum line b5b vss ffe_taps_twin n=16
 
 * dummy pair
 xda sum_p vdd dum vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=0.9p pd=3.52u ps=5.6u $ small drain on the summing node, 0.8 mA at code 0
@@ -80,35 +97,22 @@ xdb sum_n vdd dum vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=0.9p pd=3.52u p
 
 .ends ffe_taps_cell
 
-.subckt ffe_taps xm_p xm_n x0_p x0_n xp_p xp_n sum_p sum_n
-+ cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
-+ nbias pbias vdd vss
+* Summing load, its common-mode loop and the mirror's reference current.
+.subckt ffe_taps_load sum_p sum_n line nbias pbias vdd vss
 
-* mirror reference
+* reference current
 * Iu comes from an NMOS unit on nbias, turned round by a wide PMOS pair.
 * A PMOS unit on pbias ran 8 % high at fast and put the full-scale
-* current outside its budget. Both switches of the reference are held
-* closed, so every closed leg sees the same switch drop.
+* current outside its budget.
 xnin turn nbias vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS unit, Iu
 xpin turn turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ wide, so xnin keeps its Vds at slow
 xpref line turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ matches xpin
-xnref line line rsrc vss sg13_lv_nmos w=8u l=1u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ two fingers' worth of leg units
-xrref rsrc rsw vss rppd w=1u l=8u m=2 $ two fingers' resistors
-xsref rsw vdd rmid vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsel
-xgref rmid vdd vss vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsign
-
-* taps: pre, main, post
-xtm xm_p xm_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg line vdd vss ffe_taps_cell
-xt0 x0_p x0_n sum_p sum_n c00 c01 c02 c03 c04 c05 c0_neg line vdd vss ffe_taps_cell
-xtp xp_p xp_n sum_p sum_n cp0 cp1 cp2 cp3 cp4 cp5 cp_neg line vdd vss ffe_taps_cell
 
 * summing load
 xrlp vdd sum_p vss rppd w=2u l=7u $ 0.95 kohm, carries about 0.4 mA
 xrln vdd sum_n vss rppd w=2u l=7u $ matches xrlp
 xpsp sum_p pg vdd vdd sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=13.7p pd=63u ps=72u $ constant part, about 1.8 mA, wide for 0.3 V of Vsd at slow
 xpsn sum_n pg vdd vdd sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=13.7p pd=63u ps=72u $ matches xpsp
-cw_sum_p sum_p vss 10f
-cw_sum_n sum_n vss 10f
 
 * common-mode reference
 * A divider from vdd, from an nbias replica and to vss gives 0.826,
@@ -160,10 +164,31 @@ xm2 od cms ct vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ m
 xmt ct vamp vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ Iu at 0.1 V of headroom
 xm3 od od vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ near weak inversion, small gate so the mirror pole stays near 300 MHz
 xm4 o1 od vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ matches xm3
-xcc o1 vdd cap_cmim w=60u l=60u $ 5.4 pF, dominant pole, about 50 degrees of margin at fast
+xcc o1 vdd cap_cmim w=30u l=30u m=4 $ 5.5 pF, dominant pole, about 50 degrees of margin at fast
 xmx n2 o1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ copy of xm4
 xmn2 n2 n2 vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS unit
 xmn3 pg n2 vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:4, so xmx runs near xm4's current
 xmd pg pg vdd vdd sg13_lv_pmos w=2u l=0.18u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:30 of each summing source
+
+.ends ffe_taps_load
+
+.subckt ffe_taps xm_p xm_n x0_p x0_n xp_p xp_n sum_p sum_n
++ cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
++ nbias pbias vdd vss
+
+* mirror reference leg, drawn in the middle row
+* Both switches of the reference are held closed, so every closed leg
+* sees the same switch drop.
+xnref line line rsrc vss sg13_lv_nmos w=8u l=1u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ two fingers' worth of leg units
+xrref rsrc rsw vss rppd w=1u l=8u m=2 $ two fingers' resistors
+xsref rsw vdd rmid vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsel
+xgref rmid vdd vss vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsign
+
+* taps: pre, main, post
+xtm xm_p xm_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg line vdd vss ffe_taps_cell
+xt0 x0_p x0_n sum_p sum_n c00 c01 c02 c03 c04 c05 c0_neg line vdd vss ffe_taps_cell
+xtp xp_p xp_n sum_p sum_n cp0 cp1 cp2 cp3 cp4 cp5 cp_neg line vdd vss ffe_taps_cell
+
+xload sum_p sum_n line nbias pbias vdd vss ffe_taps_load
 
 .ends ffe_taps
