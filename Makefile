@@ -1,15 +1,17 @@
 # MEKAR receive slice
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CORNER ?= typical
 CORNERS = typical slow fast
 
 .PHONY: lane test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough crossed \
-	crossed-lane clean
+	crossed-lane clean layout extract
 
 lane:
 	$(PYTHON) -m mekar.lane --corner $(CORNER)
 
-test: check signoff
+# extract first, so that the sign-off finds the tap cells' GDS and merged netlist
+test: check extract signoff
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +23,25 @@ signoff:
 
 channel:
 	$(PYTHON) -m mekar.channel
+
+# tap cells: Magic writes the GDS, then the layers Magic leaves out are added in KLayout
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "layout: $(PYTHON_EXE) cannot import klayout;" \
+	  "set PYTHON_EXE to a python with the klayout module" >&2; exit 1; }
+	@mkdir -p build/layout
+	rm -f build/layout/ffe_taps.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ffe_taps.tcl < /dev/null
+	@test -s build/layout/ffe_taps.gds || { echo "layout: Magic wrote no build/layout/ffe_taps.gds" >&2; exit 1; }
+	$(PYTHON_EXE) layout/gds_fix.py build/layout/ffe_taps.gds
+
+# Magic writes one instance per finger, which ngspice runs six times slower, so parallel fingers are
+# merged. taps_extracted is emptied for this step, since signoff extract refuses a configuration
+# whose own extraction is not there yet.
+extract: layout
+	signoff extract -D taps_extracted= signoff/ffe_taps.toml ffe_taps
+	$(PYTHON) -m mekar.extract build/extracted/ffe_taps.spice build/extracted/ffe_taps_merged.spice
 
 # DR4: the divider reset released three clock periods later must give the same bits in the same order
 reset-check:

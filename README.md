@@ -65,11 +65,15 @@ Both need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with num
 
 Both also need a C++ compiler, Verilator 5 and Icarus Verilog for the model and the logic.
 
+Before the sign-off, `make test` draws the tap cells in Magic and extracts them (`make extract`), so it also needs Magic and a Python with the `klayout` module in `PYTHON_EXE` (default `python3`). `make check` needs neither.
+
 Other targets, whose output is recorded under `doc/runs/` where it backs a figure:
 
 | Target | What it runs |
 |---|---|
 | `make check` | the unit tests alone |
+| `make layout` | the tap cells' GDS from `layout/ffe_taps.tcl` in Magic, with the layers Magic leaves out added, into `build/layout/` |
+| `make extract` | the layout, then Magic's flat netlist of the tap cells and its merged copy (`mekar/extract.py`) under `build/extracted/` |
 | `make model` | the C++ lane model and its evaluator, under `build/model/` |
 | `make params` | the model's parameter files at every corner for both channels, into `model/params/` (`doc/fit.md`) |
 | `make lint`, `make synth` | Verilator lint and a Yosys synthesis of the logic; both fail on a warning, synthesis also on a latch |
