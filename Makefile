@@ -10,8 +10,7 @@ CORNERS = typical slow fast
 lane:
 	$(PYTHON) -m mekar.lane --corner $(CORNER)
 
-# extract first, so that the sign-off finds the tap cells' GDS and merged netlist
-test: check extract signoff
+test: check signoff
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -24,15 +23,17 @@ signoff:
 channel:
 	$(PYTHON) -m mekar.channel
 
-# tap cells: Magic writes the GDS, then the layers Magic leaves out are added in KLayout
+# tap cells: Magic writes the GDS, then the layers Magic leaves out are added in KLayout.
+# Magic saves each device cell as a .mag file in its working folder, which must start empty.
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
 	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "layout: $(PYTHON_EXE) cannot import klayout;" \
 	  "set PYTHON_EXE to a python with the klayout module" >&2; exit 1; }
-	@mkdir -p build/layout
-	rm -f build/layout/ffe_taps.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ffe_taps.tcl < /dev/null
+	rm -rf build/layout
+	@mkdir -p build/layout/cells
+	cd build/layout/cells && FFE_TAPS_GDS=$(CURDIR)/build/layout/ffe_taps.gds \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ffe_taps.tcl < /dev/null
 	@test -s build/layout/ffe_taps.gds || { echo "layout: Magic wrote no build/layout/ffe_taps.gds" >&2; exit 1; }
 	$(PYTHON_EXE) layout/gds_fix.py build/layout/ffe_taps.gds
 

@@ -65,7 +65,7 @@ Both need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with num
 
 Both also need a C++ compiler, Verilator 5 and Icarus Verilog for the model and the logic.
 
-Before the sign-off, `make test` draws the tap cells in Magic and extracts them (`make extract`), so it also needs Magic and a Python with the `klayout` module in `PYTHON_EXE` (default `python3`). `make check` needs neither.
+`make layout` and `make extract` need Magic and a Python with the `klayout` module in `PYTHON_EXE` (default `python3`).
 
 Other targets, whose output is recorded under `doc/runs/` where it backs a figure:
 
