@@ -15,6 +15,8 @@ POLYRES = (128, 0)
 
 # Rppd.d and Rhi.e want EXTBlock 0.18 um around the whole resistor poly
 ENCLOSURE_UM = 0.18
+# EXTB.b: gaps under 0.31 um between the blocks of one cell's bodies are filled
+SPACE_UM = 0.31
 
 
 def region(cell, layout, pair):
@@ -28,6 +30,7 @@ def fix(path, rhigh_cells=r"rhigh", out=None):
     layout.read(path)
     pattern = re.compile(rhigh_cells)
     grow = int(round(ENCLOSURE_UM / layout.dbu))
+    close = int(round(SPACE_UM / 2 / layout.dbu)) + 1
     changed = 0
 
     for cell in layout.each_cell():
@@ -35,7 +38,7 @@ def fix(path, rhigh_cells=r"rhigh", out=None):
         if bodies.is_empty():
             continue
         poly = (region(cell, layout, GATPOLY) + region(cell, layout, POLYRES)).merged().interacting(bodies)
-        cell.shapes(layout.layer(*EXTBLOCK)).insert(poly.sized(grow).merged())
+        cell.shapes(layout.layer(*EXTBLOCK)).insert(poly.sized(grow).merged().sized(close).sized(-close))
 
         # rhigh wants nSD identical to its pSD (Rhi.b); Magic draws the pSD only
         if pattern.search(cell.name):

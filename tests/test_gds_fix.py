@@ -75,3 +75,37 @@ def test_no_resistor_fails(tmp_path):
     path = tmp_path / "plain.gds"
     layout.write(str(path))
     assert gds_fix.main([str(path)]) == 1
+
+
+def test_extblock_joins_bodies_closer_than_its_spacing(tmp_path):
+    # two bodies of one cell 0.48 um apart leave their blocks 0.12 um apart, under EXTB.b's 0.31
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tp_res2")
+    for x in (-0.74, 0.74):
+        box(cell, layout, (5, 0), x - 0.5, 4.0, x + 0.5, 4.43)
+        box(cell, layout, (5, 0), x - 0.5, -4.43, x + 0.5, -4.0)
+        box(cell, layout, (128, 0), x - 0.5, -4.0, x + 0.5, 4.0)
+    box(cell, layout, (14, 0), -1.42, -4.61, 1.42, 4.61)
+    box(cell, layout, (28, 0), -1.44, -4.0, 1.44, 4.0)
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    assert gds_fix.main([str(path)]) == 0
+    extblock = shapes(path, "tp_res2", (111, 0)).merged()
+    assert extblock.count() == 1
+    assert extblock.bbox().to_dtype(0.001) == db.DBox(-1.42, -4.61, 1.42, 4.61)
+
+
+def test_extblock_keeps_distant_bodies_apart(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tp_res2")
+    for x in (-2.0, 2.0):
+        box(cell, layout, (5, 0), x - 0.5, 4.0, x + 0.5, 4.43)
+        box(cell, layout, (128, 0), x - 0.5, -4.0, x + 0.5, 4.0)
+    box(cell, layout, (14, 0), -2.7, -4.61, 2.7, 4.61)
+    box(cell, layout, (28, 0), -2.7, -4.0, 2.7, 4.0)
+    path = tmp_path / "apart.gds"
+    layout.write(str(path))
+    assert gds_fix.main([str(path)]) == 0
+    assert shapes(path, "tp_res2", (111, 0)).merged().count() == 2
