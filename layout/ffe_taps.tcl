@@ -387,21 +387,228 @@ proc slice {k} {
     return $cell
 }
 
-# bit bus under each row: one metal3 track per bit and per complement
+# Half of the mirror's reference leg, in the positive half's rows of a
+# one-unit slice: the leg's drain on line, both switches held on from the
+# row's vdd track. Every strap that a row shares runs through it.
+proc ref_slice {} {
+    global Y
+    set cell tp_ref
+    if {[lsearch [cellname list allcells] $cell] >= 0} { return $cell }
+    set k 1
+    make_devices $k
+    set W [slice_width $k]
+    set xc [expr {0.75 + (2.76 * $k + 0.3) / 2.0}]
+    set wsw [expr {0.51 * $k + 0.3}]
+    set xg [expr {0.9 + $wsw / 2.0}]
+    set xs [expr {$xg + $wsw + 0.5}]
+    set x_bi [expr {2.76 * $k + 1.75}]
+    set leg tp_leg2
+    set columns_at(src_p) [lindex [split_columns $leg $xc] 0]
+    set columns_at(sw_p) [lindex [split_columns tp_sel$k $xs] 0]
+    load $cell -force
+
+    # straps of the row
+    foreach y [list $Y(vss_a) $Y(vss_b) $Y(vss_c)] {
+        ptap_row 0.3 [expr {$W - 0.3}] $y
+        hline metal3 0 $W $y 0.5
+        stack13 0.45 $y
+    }
+    set y_mid [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
+    ptap_row 0.3 [expr {$W - 0.3}] $y_mid
+    hline metal1 0 $W $y_mid 0.3
+    foreach y [list $Y(sum_n) $Y(sum_p) $Y(leg_t)] { hline metal3 0 $W $y 0.5 }
+    foreach row {sw_n_row sw_p_row} {
+        lassign [gate_row tp_sgn$k bottom] glo ghi
+        hline metal3 0 $W [expr {$Y($row) + ($glo + $ghi) / 2.0}] 0.3
+    }
+    foreach l {leg_t leg_n leg_p} {
+        foreach side {top bottom} {
+            lassign [gate_row $leg $side] glo ghi
+            paint_um metal1 0 [expr {$Y($l) + $glo}] $W [expr {$Y($l) + $ghi}]
+        }
+    }
+    foreach pa {pa_n pa_p} pb {pb_n pb_p} {
+        lassign [gate_row tp_pa top] glo ghi
+        paint_um metal1 0 [expr {$Y($pa) + $glo}] $W [expr {$Y($pa) + $ghi}]
+        lassign [gate_row tp_pb bottom] glo ghi
+        paint_um metal1 0 [expr {$Y($pb) + $glo}] $W [expr {$Y($pb) + $ghi}]
+    }
+
+    # leg, drain onto the line strap under it
+    place $leg $xc $Y(leg_p)
+    lassign [split_columns $leg $xc] even odd ylo yhi
+    drops $even $Y(leg_p) $ylo $yhi $Y(src_p)
+    strap $even $Y(src_p)
+    lassign [gate_row $leg bottom] glo ghi
+    foreach x $odd {
+        vline metal2 $x [expr {$Y(leg_p) + $glo}] [expr {$Y(leg_p) + $ylo + 0.1}] 0.2
+        paint_um via1 [expr {$x - 0.2}] [expr {$Y(leg_p) + $glo}] [expr {$x + 0.2}] [expr {$Y(leg_p) + $ghi}]
+    }
+
+    # resistor
+    place tp_res$k $xc $Y(res_p)
+    lassign [heads tp_res$k] hx htop hbottom
+    foreach x $hx {
+        set x [expr {$xc + $x}]
+        foreach end {src_p sw_p} yh [list [expr {$Y(res_p) + $hbottom}] [expr {$Y(res_p) + $htop}]] {
+            set xd [land $x $columns_at($end)]
+            if {$xd != $x} { hline metal2 [expr {min($x, $xd) - 0.15}] [expr {max($x, $xd) + 0.15}] $yh 0.3 }
+            vline metal2 $xd [expr {min($Y($end), $yh) - 0.15}] [expr {max($Y($end), $yh) + 0.15}] 0.3
+            cut via2 $xd $Y($end)
+            lappend landed($end) $xd
+        }
+    }
+    strap $landed(src_p) $Y(src_p)
+
+    # the two switches, both gated from one bar
+    set yr $Y(sw_p_row)
+    place tp_sel$k $xg $yr
+    place tp_sel$k $xs $yr
+    lassign [split_columns tp_sel$k $xg] g_even g_odd ylo yhi
+    lassign [split_columns tp_sel$k $xs] s_even s_odd
+    drops $g_even $yr $ylo $yhi $Y(vss_c)
+    drops $g_odd $yr $ylo $yhi $yr
+    drops $s_odd $yr $ylo $yhi $yr
+    drops $s_even $yr $ylo $yhi $Y(sw_p)
+    strap [concat $g_odd $s_odd] $yr
+    strap [concat $s_even $landed(sw_p)] $Y(sw_p)
+    lassign [gate_row tp_sel$k top] glo ghi
+    set yb [gate_bar [expr {$xg - $wsw / 2.0}] [expr {$xs + $wsw / 2.0}] [expr {$yr + $glo}] [expr {$yr + $ghi}] $x_bi]
+    grow_pads tp_sel$k $xg $yr top
+    grow_pads tp_sel$k $xs $yr top
+    stack14 $x_bi $yb
+    vline metal4 $x_bi 0 [expr {$yb + 0.15}] 0.3
+
+    save $cell
+    return $cell
+}
+
+# End column of a row: a one-unit slice's input fingers and legs as
+# dummies, every terminal on vss through metal1 over the whole device, and
+# a metal2 spine to the vss straps. The row's straps run through, those on
+# metal1 at the dummies' gate heights (x_p and x_n at the left end, line at
+# the right) lifted to metal4 across the column.
+proc dummy_column {side} {
+    global Y vdd_track
+    set cell tp_dummy_$side
+    if {[lsearch [cellname list allcells] $cell] >= 0} { return $cell }
+    make_devices 1
+    set W [slice_width 1]
+    set xc [expr {0.75 + (2.76 + 0.3) / 2.0}]
+    set x_spine 4.6
+    load $cell -force
+
+    foreach y [list $Y(vss_a) $Y(vss_b) $Y(vss_c)] {
+        ptap_row 0.3 [expr {$W - 0.3}] $y
+        hline metal3 0 $W $y 0.5
+        stack13 0.45 $y
+        cut via2 $x_spine $y
+    }
+    set y_mid [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
+    ptap_row 0.3 [expr {$W - 0.3}] $y_mid
+    hline metal1 0 $W $y_mid 0.3
+    foreach y [list $Y(sum_n) $Y(sum_p) $Y(leg_t)] { hline metal3 0 $W $y 0.5 }
+    foreach row {sw_n_row sw_p_row} {
+        lassign [gate_row tp_sgn1 bottom] glo ghi
+        hline metal3 0 $W [expr {$Y($row) + ($glo + $ghi) / 2.0}] 0.3
+    }
+    for {set t 0} {$t <= $vdd_track} {incr t} { hline metal3 0 $W [band_y $t] 0.3 }
+    vline metal2 $x_spine $Y(vss_a) $Y(vss_c) 0.3
+
+    # dummy legs
+    lassign [gate_row tp_leg2 top] tlo thi
+    lassign [gate_row tp_leg2 bottom] blo bhi
+    foreach l {leg_t leg_n leg_p} {
+        place tp_leg2 $xc $Y($l)
+        paint_um metal1 [expr {$xc - 1.53}] [expr {$Y($l) + $blo}] [expr {$xc + 1.53}] [expr {$Y($l) + $thi}]
+        foreach yg [list [expr {$Y($l) + ($tlo + $thi) / 2.0}] [expr {$Y($l) + ($blo + $bhi) / 2.0}]] {
+            hline metal1 $xc [expr {$x_spine + 0.2}] $yg 0.21
+            paint_um via1 [expr {$x_spine - 0.2}] [expr {$yg - 0.105}] [expr {$x_spine + 0.2}] [expr {$yg + 0.105}]
+        }
+    }
+
+    # dummy input fingers
+    foreach pa {pa_n pa_p} pb {pb_n pb_p} {
+        set xa [expr {2.28 - 0.52}]
+        set xb [expr {2.28 + 0.52}]
+        place tp_pa $xa $Y($pa)
+        place tp_pb $xb $Y($pb)
+        foreach x [lindex [columns tp_pa] 0] {
+            paint_um metal2 [expr {$xa + $x - 0.15}] [expr {$Y($pa) - 0.36}] [expr {$xa + $x + 0.15}] [expr {$Y($pa) + 0.14}]
+            paint_um metal2 [expr {$xb + $x - 0.15}] [expr {$Y($pb) - 0.14}] [expr {$xb + $x + 0.15}] [expr {$Y($pb) + 0.36}]
+        }
+        lassign [gate_row tp_pa top] glo ghi
+        paint_um metal1 [expr {$xa - 0.4}] [expr {$Y($pa) - 0.36}] [expr {$xa + 0.4}] [expr {$Y($pa) + $ghi}]
+        hline metal1 $xa [expr {$x_spine + 0.2}] [expr {$Y($pa) + ($glo + $ghi) / 2.0}] 0.21
+        paint_um via1 [expr {$x_spine - 0.2}] [expr {$Y($pa) + $glo}] [expr {$x_spine + 0.2}] [expr {$Y($pa) + $ghi}]
+        lassign [gate_row tp_pb bottom] glo ghi
+        paint_um metal1 [expr {$xb - 0.4}] [expr {$Y($pb) + $glo}] [expr {$xb + 0.4}] [expr {$Y($pb) + 0.36}]
+        hline metal1 $xb [expr {$x_spine + 0.2}] [expr {$Y($pb) + ($glo + $ghi) / 2.0}] 0.21
+        paint_um via1 [expr {$x_spine - 0.2}] [expr {$Y($pb) + $glo}] [expr {$x_spine + 0.2}] [expr {$Y($pb) + $ghi}]
+    }
+
+    # the row's metal1 straps across the column on metal4
+    if {$side eq "l"} {
+        set lifted {}
+        foreach pa {pa_n pa_p} pb {pb_n pb_p} {
+            lassign [gate_row tp_pa top] glo ghi
+            lappend lifted [expr {$Y($pa) + ($glo + $ghi) / 2.0}] [expr {$ghi - $glo}]
+            lassign [gate_row tp_pb bottom] glo ghi
+            lappend lifted [expr {$Y($pb) + ($glo + $ghi) / 2.0}] [expr {$ghi - $glo}]
+        }
+    } else {
+        set lifted {}
+        foreach l {leg_t leg_n leg_p} {
+            foreach g [list [list $tlo $thi] [list $blo $bhi]] {
+                lassign $g glo ghi
+                lappend lifted [expr {$Y($l) + ($glo + $ghi) / 2.0}] [expr {$ghi - $glo}]
+            }
+        }
+    }
+    foreach {y h} $lifted {
+        hline metal1 0 0.45 $y $h
+        hline metal1 [expr {$W - 0.45}] $W $y $h
+        stack14 0.25 $y
+        stack14 [expr {$W - 0.25}] $y
+        hline metal4 0.05 [expr {$W - 0.05}] $y 0.4
+    }
+
+    save $cell
+    return $cell
+}
+
+# bit bus under each row: one metal3 track per bit and per complement,
+# and a vdd track for the reference's switches
 proc band_y {track} { return [expr {-0.6 - 0.6 * $track}] }
+set vdd_track 12
 
 # A tap row: the halves of each binary group on either side of bit 0, so
 # that every group shares its centroid with the row's. Each slice takes
-# its bit and complement from the band through its metal4 tracks.
+# its bit and complement from the band through its metal4 tracks. The main
+# row holds the mirror's reference, in two halves either side of bit 0.
 proc tap_row {name} {
-    global Y
+    global Y vdd_track
     set cell tp_row_$name
     if {[lsearch [cellname list allcells] $cell] >= 0} { return $cell }
     set order {5 4 3 2 1 0 1 2 3 4 5}
-    foreach bit $order { slice [expr {$bit == 0 ? 1 : 1 << ($bit - 1)}] }
-    load $cell -force
-    set x 0
+    if {$name eq "0"} { set order {5 4 3 2 1 ref 0 ref 1 2 3 4 5} }
     foreach bit $order {
+        if {$bit eq "ref"} { ref_slice } else { slice [expr {$bit == 0 ? 1 : 1 << ($bit - 1)}] }
+    }
+    dummy_column l
+    dummy_column r
+    load $cell -force
+    place tp_dummy_l 0 0
+    set x [slice_width 1]
+    foreach bit $order {
+        if {$bit eq "ref"} {
+            place tp_ref $x 0
+            set x_bi [expr {$x + 2.76 + 1.75}]
+            vline metal4 $x_bi [expr {[band_y $vdd_track] - 0.2}] 0.1 0.3
+            cut via3 $x_bi [band_y $vdd_track]
+            set x [expr {$x + [slice_width 1]}]
+            continue
+        }
         set k [expr {$bit == 0 ? 1 : 1 << ($bit - 1)}]
         place tp_slice$k $x 0
         set x_bi [expr {$x + 2.76 * $k + 1.75}]
@@ -412,19 +619,113 @@ proc tap_row {name} {
         cut via3 $x_bib [band_y [expr {$bit + 6}]]
         set x [expr {$x + [slice_width $k]}]
     }
-    for {set t 0} {$t < 12} {incr t} { hline metal3 0 $x [band_y $t] 0.3 }
+    for {set t 0} {$t <= $vdd_track} {incr t} { hline metal3 0 $x [band_y $t] 0.3 }
+    place tp_dummy_r $x 0
+    set x [expr {$x + [slice_width 1]}]
     save $cell
     set ::row_width($name) $x
     return $cell
 }
 
-# tap array: pre, main and post rows, each over its bit band
-set row_pitch 86.2
+# the block
+
+# The rows sit one above the other, pre-cursor tap at the top, each with
+# its head of bit inverters on the left, where the tap inputs arrive. At
+# the right end the rows' summing straps meet on two metal4 spines, and the
+# summing load with the common-mode loop sits beyond them, next to the
+# slicers. line runs on metal2 down the rows' right ends to the load.
+set load_pins [draw_load]
 foreach name {p 0 m} { tap_row $name }
+tap_head
+load tp_head
+select top cell
+lassign [box values] head_llx
+set head_width [expr {-$head_llx * 0.005}]
+
+set row_pitch 87.5
+set x0 $head_width
+proc row_y {r} { return [expr {9.0 + $r * $::row_pitch}] }
+set xr [expr {$x0 + max($row_width(p), $row_width(0), $row_width(m))}]
+set x_line [expr {$xr + 0.6}]
+set x_sum_n [expr {$xr + 1.5}]
+set x_sum_p [expr {$xr + 2.4}]
+set x_load [expr {$xr + 5.0}]
+set x_vss [expr {$x0 - $head_width + 0.5}]
+set x_vdd [expr {$x0 - $head_width + 1.4}]
+
 load ffe_taps -force
+set line_ys {}
 foreach name {p 0 m} r {0 1 2} {
-    place tp_row_$name 7.8 [expr {7.8 + $r * $row_pitch}]
+    set y [row_y $r]
+    place tp_row_$name $x0 $y
+    place tp_head $x0 $y
+    set xe [expr {$x0 + $row_width($name)}]
+
+    # line straps into the metal2 line down the right ends
+    foreach l {leg_t leg_n leg_p} {
+        foreach side {top bottom} {
+            lassign [gate_row tp_leg2 $side] glo ghi
+            set yl [expr {$y + $Y($l) + ($glo + $ghi) / 2.0}]
+            paint_um metal1 [expr {$xe - 0.1}] [expr {$y + $Y($l) + $glo}] [expr {$x_line + 0.2}] [expr {$y + $Y($l) + $ghi}]
+            paint_um via1 [expr {$x_line - 0.2}] [expr {$y + $Y($l) + $glo}] [expr {$x_line + 0.2}] [expr {$y + $Y($l) + $ghi}]
+            lappend line_ys $yl
+        }
+    }
+
+    # summing straps onto their spines
+    hline metal3 [expr {$xe - 0.1}] [expr {$x_sum_n + 0.3}] [expr {$y + $Y(sum_n)}] 0.5
+    cut via3 $x_sum_n [expr {$y + $Y(sum_n)}] 0.2
+    hline metal3 [expr {$xe - 0.1}] [expr {$x_sum_p + 0.3}] [expr {$y + $Y(sum_p)}] 0.5
+    cut via3 $x_sum_p [expr {$y + $Y(sum_p)}] 0.2
+
+    # supply rails through the head, joined from row to row, and the
+    # reference switches' vdd track
+    vline metal4 $x_vss [expr {$y - 9.0}] [expr {$y + $row_pitch - 8.9}] 0.6
+    vline metal4 $x_vdd [expr {$y - 9.0}] [expr {$y + $row_pitch - 8.9}] 0.6
+    hline metal3 [expr {$x_vdd - 0.3}] [expr {$x0 + 0.1}] [expr {$y + [band_y $vdd_track]}] 0.3
+    cut via3 $x_vdd [expr {$y + [band_y $vdd_track]}] 0.2
 }
+vline metal2 $x_line [tcl::mathfunc::min {*}$line_ys] [tcl::mathfunc::max {*}$line_ys] 0.3
+vline metal4 $x_sum_n [expr {[row_y 0] + $Y(sum_n) - 0.2}] [expr {[row_y 2] + $Y(sum_n) + 0.2}] 0.6
+vline metal4 $x_sum_p [expr {[row_y 0] + $Y(sum_p) - 0.2}] [expr {[row_y 2] + $Y(sum_p) + 0.2}] 0.6
+
+# summing load, its sum_n pin level with the main row's sum_n strap
+set y_load [expr {[row_y 1] + $Y(sum_n) - [dict get $load_pins sum_n]}]
+place ffe_taps_load $x_load $y_load
+proc load_y {pin} { return [expr {$::y_load + [dict get $::load_pins $pin]}] }
+hline metal3 [expr {$x_sum_n - 0.3}] [expr {$x_load + 0.2}] [load_y sum_n] 0.4
+hline metal3 [expr {$x_sum_p - 0.3}] [expr {$x_load + 0.2}] [load_y sum_p] 0.4
+cut via3 $x_sum_p [load_y sum_p] 0.2
+cut via2 $x_line [load_y line] 0.2
+hline metal3 [expr {$x_line - 0.3}] [expr {$x_load + 0.2}] [load_y line] 0.4
+
+# supplies to the load on metal5 over the rows
+foreach pin {vss vdd} x_rail [list $x_vss $x_vdd] {
+    set yp [load_y $pin]
+    hline metal3 [expr {$x_load - 1.5}] [expr {$x_load + 0.2}] $yp 0.8
+    cut via3 [expr {$x_load - 1.1}] $yp 0.3
+    cut via4 [expr {$x_load - 1.1}] $yp 0.3
+    cut via4 $x_rail $yp 0.3
+    hline metal5 [expr {$x_rail - 0.3}] [expr {$x_load - 0.8}] $yp 0.8
+}
+
+# ports
+foreach pin {nbias pbias} {
+    hline metal3 [expr {$x_load - 1.0}] [expr {$x_load + 0.2}] [load_y $pin] 0.4
+    port_label $pin metal3 [expr {$x_load - 0.8}] [load_y $pin]
+}
+port_label sum_p metal3 [expr {$x_load + 65.9}] [load_y sum_p]
+port_label sum_n metal3 [expr {$x_load + 65.9}] [load_y sum_n]
+port_label vss metal4 $x_vss [expr {[row_y 0] - 8.5}]
+port_label vdd metal4 $x_vdd [expr {[row_y 0] - 8.5}]
+foreach name {p 0 m} r {0 1 2} prefix {cp c0 cm} x {xp x0 xm} {
+    set y [row_y $r]
+    for {set b 0} {$b < 6} {incr b} { port_label $prefix$b metal3 0.1 [expr {$y + [band_y $b]}] }
+    port_label ${prefix}_neg metal3 0.1 [expr {$y + $head_neg_y}]
+    port_label ${x}_p $head_x_layer 0.1 [expr {$y + $head_x_p_y}]
+    port_label ${x}_n $head_x_layer 0.1 [expr {$y + $head_x_n_y}]
+}
+
 save ffe_taps
 file mkdir [file dirname $gds_out]
 gds write $gds_out

@@ -176,13 +176,17 @@ xmd pg pg vdd vdd sg13_lv_pmos w=2u l=0.18u ad=0.68p as=0.68p pd=4.68u ps=4.68u 
 + cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
 + nbias pbias vdd vss
 
-* mirror reference leg, drawn in the middle row
-* Both switches of the reference are held closed, so every closed leg
-* sees the same switch drop.
-xnref line line rsrc vss sg13_lv_nmos w=8u l=1u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ two fingers' worth of leg units
-xrref rsrc rsw vss rppd w=1u l=8u m=2 $ two fingers' resistors
-xsref rsw vdd rmid vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsel
-xgref rmid vdd vss vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsign
+* mirror reference leg, drawn as two halves either side of the main
+* row's bit 0. Both switches of the reference are held closed, so every
+* closed leg sees the same switch drop.
+xnra line line rsrca vss sg13_lv_nmos w=8u l=1u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ one finger's worth of leg units
+xrra rsrca rswa vss rppd w=1u l=8u $ one finger's resistor
+xsra rswa vdd rmida vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsel
+xgra rmida vdd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsign
+xnrb line line rsrcb vss sg13_lv_nmos w=8u l=1u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches xnra
+xrrb rsrcb rswb vss rppd w=1u l=8u $ matches xrra
+xsrb rswb vdd rmidb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xsra
+xgrb rmidb vdd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xgra
 
 * taps: pre, main, post
 xtm xm_p xm_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg line vdd vss ffe_taps_cell
