@@ -5,12 +5,13 @@ CORNER ?= typical
 CORNERS = typical slow fast
 
 .PHONY: lane test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough crossed \
-	crossed-lane clean layout extract
+	crossed-lane clean layout extract layout-png
 
 lane:
 	$(PYTHON) -m mekar.lane --corner $(CORNER)
 
-test: check signoff
+# the tap cells' GDS and merged extraction first, which the sign-off reads
+test: check extract signoff
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +37,10 @@ layout:
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ffe_taps.tcl < /dev/null
 	@test -s build/layout/ffe_taps.gds || { echo "layout: Magic wrote no build/layout/ffe_taps.gds" >&2; exit 1; }
 	$(PYTHON_EXE) layout/gds_fix.py build/layout/ffe_taps.gds
+
+# the committed picture of the tap cells
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/ffe_taps.gds doc/img/ffe_taps_layout.png --width 1100 --height 1000
 
 # Magic writes one instance per finger, which ngspice runs six times slower, so parallel fingers are
 # merged. taps_extracted is emptied for this step, since signoff extract refuses a configuration

@@ -97,8 +97,28 @@ xdb sum_n vdd dum vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=0.9p pd=3.52u p
 
 .ends ffe_taps_cell
 
-* Summing load, its common-mode loop and the mirror's reference current.
-.subckt ffe_taps_load sum_p sum_n line nbias pbias vdd vss
+.subckt ffe_taps xm_p xm_n x0_p x0_n xp_p xp_n sum_p sum_n
++ cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
++ nbias pbias vdd vss
+
+* mirror reference leg, drawn as two halves either side of the main
+* row's bit 0. Both switches of the reference are held closed, so every
+* closed leg sees the same switch drop.
+xnra line line rsrca vss sg13_lv_nmos w=8u l=1u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ one finger's worth of leg units
+xrra rsrca rswa vss rppd w=1u l=8u $ one finger's resistor
+xsra rswa vdd rmida vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsel
+xgra rmida vdd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsign
+xnrb line line rsrcb vss sg13_lv_nmos w=8u l=1u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches xnra
+xrrb rsrcb rswb vss rppd w=1u l=8u $ matches xrra
+xsrb rswb vdd rmidb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xsra
+xgrb rmidb vdd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xgra
+
+* taps: pre, main, post
+xtm xm_p xm_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg line vdd vss ffe_taps_cell
+xt0 x0_p x0_n sum_p sum_n c00 c01 c02 c03 c04 c05 c0_neg line vdd vss ffe_taps_cell
+xtp xp_p xp_n sum_p sum_n cp0 cp1 cp2 cp3 cp4 cp5 cp_neg line vdd vss ffe_taps_cell
+
+* summing load, its common-mode loop and the mirror's reference current
 
 * reference current
 * Iu comes from an NMOS unit on nbias, turned round by a wide PMOS pair.
@@ -169,30 +189,5 @@ xmx n2 o1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.
 xmn2 n2 n2 vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS unit
 xmn3 pg n2 vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:4, so xmx runs near xm4's current
 xmd pg pg vdd vdd sg13_lv_pmos w=2u l=0.18u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:30 of each summing source
-
-.ends ffe_taps_load
-
-.subckt ffe_taps xm_p xm_n x0_p x0_n xp_p xp_n sum_p sum_n
-+ cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
-+ nbias pbias vdd vss
-
-* mirror reference leg, drawn as two halves either side of the main
-* row's bit 0. Both switches of the reference are held closed, so every
-* closed leg sees the same switch drop.
-xnra line line rsrca vss sg13_lv_nmos w=8u l=1u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ one finger's worth of leg units
-xrra rsrca rswa vss rppd w=1u l=8u $ one finger's resistor
-xsra rswa vdd rmida vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsel
-xgra rmida vdd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closed copy of xsign
-xnrb line line rsrcb vss sg13_lv_nmos w=8u l=1u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches xnra
-xrrb rsrcb rswb vss rppd w=1u l=8u $ matches xrra
-xsrb rswb vdd rmidb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xsra
-xgrb rmidb vdd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xgra
-
-* taps: pre, main, post
-xtm xm_p xm_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg line vdd vss ffe_taps_cell
-xt0 x0_p x0_n sum_p sum_n c00 c01 c02 c03 c04 c05 c0_neg line vdd vss ffe_taps_cell
-xtp xp_p xp_n sum_p sum_n cp0 cp1 cp2 cp3 cp4 cp5 cp_neg line vdd vss ffe_taps_cell
-
-xload sum_p sum_n line nbias pbias vdd vss ffe_taps_load
 
 .ends ffe_taps
