@@ -126,3 +126,31 @@ Release two
      - minor
      - Each bit is sampled at its own phase's instant, in the lane and in the model.
      - ``lane.sample_instants`` and its test; the model's odd-instant test (``tests/test_model.py``).
+
+Release three
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Magic extracts every finger of the tap cells as a device of its own, about 3,600 instances and 600 nets that only capacitors reach. On a finger-by-finger copy of the schematic the ``ffe`` bench had not finished after 50 minutes, against about 2 minutes on the schematic, and every bench and the lane include the tap cells.
+     - serious
+     - The project's own extraction (``mekar/extract.py``) merges parallel identical fingers into one instance with ``m`` and folds each capacitor-only net into its neighbours by the star-mesh transform, both exact; every other wiring capacitor of Magic's netlist is kept.
+     - ``tests/test_extract.py``; the sign-off's ``pex`` check of ``ffe_taps`` matches the merged netlist against the schematic and checks that it holds Magic's capacitance.
+   * - L2
+     - The input pairs of both signs took their drains from the same contact column, so the drops to the two summing straps overlapped and shorted sum_p to sum_n.
+     - fatal
+     - The two halves take their drains from opposite columns of each finger.
+     - ``lvs`` of ``ffe_taps``; the layout fault (``tests/faults/layout_ref_drain_contact.patch``, a missing contact on the reference leg's drain) shows that the match catches a broken connection in the drawn mirror.
+   * - L3
+     - End dummies with their gates on a live strap are counted as devices, and dummies at the row ends sit under the rows' metal1 gate straps.
+     - minor
+     - Every terminal of a dummy on vss through metal1 over the device, and the rows' gate straps lifted to metal4 across the end columns.
+     - ``lvs`` and ``drc`` of ``ffe_taps``.

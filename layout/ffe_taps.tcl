@@ -163,9 +163,9 @@ proc ptap_row {x1 x2 y} {
 array set Y {
     vss_a 0.5  twin_sw 2.2  sw_t 3.6  res_t 8.5  src_t 13.55  leg_t 18.45
     vss_b 23.45  sw_n_row 25.25  sw_n 27.15  res_n 32.05  src_n 37.1  leg_n 42.0
-    tail_n 46.95  pb_n 47.6  pa_n 48.2  sum_n 49.4  sum_p 50.2
-    pb_p 51.4  pa_p 52.0  tail_p 53.0  leg_p 58.0  src_p 63.0  res_p 68.05
-    sw_p 73.1  sw_p_row 74.85  vss_c 76.75  height 77.4
+    tail_n 46.95  pb_n 47.6  pa_n 48.2  sum_n 49.2  sum_p 51.0
+    pb_p 52.2  pa_p 52.8  tail_p 53.8  leg_p 58.8  src_p 63.8  res_p 68.85
+    sw_p 73.9  sw_p_row 75.65  vss_c 77.55  height 78.2
 }
 
 proc slice_width {k} { return [snap [expr {2.76 * $k + 2.9}]] }
@@ -265,8 +265,8 @@ proc slice {k} {
     hline metal1 0 $W $y_mid 0.3
 
     # summing straps
-    hline metal3 0 $W $Y(sum_n) 0.5
-    hline metal3 0 $W $Y(sum_p) 0.5
+    hline metal3 0 $W $Y(sum_n) 0.4
+    hline metal3 0 $W $Y(sum_p) 0.4
 
     # twin switch: sw_t over vss, gate b_ib
     place tp_selt$k $xc $Y(twin_sw)
@@ -416,7 +416,9 @@ proc ref_slice {} {
     set y_mid [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
     ptap_row 0.3 [expr {$W - 0.3}] $y_mid
     hline metal1 0 $W $y_mid 0.3
-    foreach y [list $Y(sum_n) $Y(sum_p) $Y(leg_t)] { hline metal3 0 $W $y 0.5 }
+    hline metal3 0 $W $Y(sum_n) 0.4
+    hline metal3 0 $W $Y(sum_p) 0.4
+    hline metal3 0 $W $Y(leg_t) 0.5
     foreach row {sw_n_row sw_p_row} {
         lassign [gate_row tp_sgn$k bottom] glo ghi
         hline metal3 0 $W [expr {$Y($row) + ($glo + $ghi) / 2.0}] 0.3
@@ -507,7 +509,9 @@ proc dummy_column {side} {
     set y_mid [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
     ptap_row 0.3 [expr {$W - 0.3}] $y_mid
     hline metal1 0 $W $y_mid 0.3
-    foreach y [list $Y(sum_n) $Y(sum_p) $Y(leg_t)] { hline metal3 0 $W $y 0.5 }
+    hline metal3 0 $W $Y(sum_n) 0.4
+    hline metal3 0 $W $Y(sum_p) 0.4
+    hline metal3 0 $W $Y(leg_t) 0.5
     foreach row {sw_n_row sw_p_row} {
         lassign [gate_row tp_sgn1 bottom] glo ghi
         hline metal3 0 $W [expr {$Y($row) + ($glo + $ghi) / 2.0}] 0.3
@@ -1160,7 +1164,7 @@ proc draw_load {} {
 
 # tap head: sign and bit inverters and the dummy pair of one tap, at the left of its row
 
-# The head spans x = -12 .. 0 and y = -7.5 .. 77.4 in the row's own
+# The head spans x = -12 .. 0 and y = -7.5 up to the row height in the row's own
 # coordinates and meets the row's straps where they end at x = 0. The
 # six bit inverters sit under the bit band, so each reaches its bit and
 # its complement track with one via2. Uses the drawing helpers of
@@ -1170,7 +1174,8 @@ proc tap_head {} {
     if {[lsearch [cellname list allcells] $cell] >= 0} { return $cell }
     set left -12.0
     set bottom -7.5
-    set top 77.4
+    global Y
+    set top $Y(height)
     set vss_x [expr {$left + 0.5}]
     set vdd_x [expr {$left + 1.4}]
 
@@ -1273,12 +1278,13 @@ proc tap_head {} {
     vline metal4 $vdd_x $bottom $top 0.6
 
     # vss straps of the row onto the vss rail
-    foreach y {0.5 23.45 76.75} {
+    foreach y [list $Y(vss_a) $Y(vss_b) $Y(vss_c)] {
         hline metal3 [expr {$vss_x - 0.3}] 0 $y 0.5
         cut via3 $vss_x $y 0.2
     }
-    hline metal1 [expr {$vss_x - 0.15}] 0 49.8 0.3
-    stack14 $vss_x 49.8
+    set y_tie [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
+    hline metal1 [expr {$vss_x - 0.15}] 0 $y_tie 0.3
+    stack14 $vss_x $y_tie
 
     # bit inverters under the band
     # Each bit track runs on to the head's left edge; each complement
@@ -1300,8 +1306,9 @@ proc tap_head {} {
     paint_um nwell [expr {$x0 - 1.2}] [expr {$y_tie + 1.35}] [expr {$x_end + 0.8}] [expr {$y_tie + 3.4}]
 
     # sign inverter above the neg strap, its output up to pos on metal4
-    set neg_y 24.125
-    set pos_y 73.725
+    lassign [gate_row tp_sgn1 bottom] glo ghi
+    set neg_y [expr {$Y(sw_n_row) + ($glo + $ghi) / 2.0}]
+    set pos_y [expr {$Y(sw_p_row) + ($glo + $ghi) / 2.0}]
     set xc -1.6
     set y_tie 25.3
     set y_out [expr {$y_tie + 3.75}]
@@ -1352,20 +1359,26 @@ proc tap_head {} {
     # neither crosses the other's strap.
     set x_sum_p [expr {$x_a + [lindex $cols 1]}]
     set x_sum_n [expr {$x_b + [lindex $cols 3]}]
-    vline metal3 $x_sum_p [expr {$y_drain - 0.15}] 50.2 0.3
-    hline metal3 [expr {$x_sum_p - 0.15}] 0 50.2 0.5
-    vline metal3 $x_sum_n [expr {$y_drain - 0.15}] 49.4 0.3
-    hline metal3 [expr {$x_sum_n - 0.15}] 0 49.4 0.5
+    vline metal3 $x_sum_p [expr {$y_drain - 0.15}] $Y(sum_p) 0.3
+    hline metal3 [expr {$x_sum_p - 0.15}] 0 $Y(sum_p) 0.4
+    vline metal3 $x_sum_n [expr {$y_drain - 0.15}] $Y(sum_n) 0.3
+    hline metal3 [expr {$x_sum_n - 0.15}] 0 $Y(sum_n) 0.4
 
     # dum down to its strap on metal4
     set x_dum [expr {($x_a + $x_b) / 2.0}]
     cut via3 $x_dum $y_src 0.2
-    vline metal4 $x_dum 18.45 $y_src 0.3
-    cut via3 $x_dum 18.45 0.2
-    hline metal3 [expr {$x_dum - 0.2}] 0 18.45 0.5
+    vline metal4 $x_dum $Y(leg_t) $y_src 0.3
+    cut via3 $x_dum $Y(leg_t) 0.2
+    hline metal3 [expr {$x_dum - 0.2}] 0 $Y(leg_t) 0.5
 
     # x_p and x_n: each pair of metal1 straps joined on metal2, out to the left edge
-    foreach {x y1 y2 y_out} {-0.7 48.505 52.305 52.305 -1.4 47.295 51.095 47.295} {
+    lassign [gate_row tp_pa top] alo ahi
+    lassign [gate_row tp_pb bottom] blo bhi
+    set xp_n [expr {$Y(pa_n) + ($alo + $ahi) / 2.0}]
+    set xp_p [expr {$Y(pa_p) + ($alo + $ahi) / 2.0}]
+    set xn_n [expr {$Y(pb_n) + ($blo + $bhi) / 2.0}]
+    set xn_p [expr {$Y(pb_p) + ($blo + $bhi) / 2.0}]
+    foreach {x y1 y2 y_out} [list -0.7 $xp_n $xp_p $xp_p -1.4 $xn_n $xn_p $xn_n] {
         foreach y [list $y1 $y2] {
             hline metal1 [expr {$x - 0.15}] 0 $y 0.21
             cut via1 $x $y
@@ -1393,9 +1406,12 @@ set head_width 12.0
 # where the head brings out a row's inputs: x_p and x_n on metal2 stubs,
 # neg on its metal3 strap
 set head_x_layer metal2
-set head_x_p_y 52.305
-set head_x_n_y 47.295
-set head_neg_y 24.125
+lassign [gate_row tp_pa top] glo ghi
+set head_x_p_y [expr {$Y(pa_p) + ($glo + $ghi) / 2.0}]
+lassign [gate_row tp_pb bottom] glo ghi
+set head_x_n_y [expr {$Y(pb_n) + ($glo + $ghi) / 2.0}]
+lassign [gate_row tp_sgn1 bottom] glo ghi
+set head_neg_y [expr {$Y(sw_n_row) + ($glo + $ghi) / 2.0}]
 
 set row_pitch 87.5
 set x0 $head_width
@@ -1403,8 +1419,8 @@ proc row_y {r} { return [expr {9.0 + $r * $::row_pitch}] }
 set xr [expr {$x0 + max($row_width(p), $row_width(0), $row_width(m))}]
 set x_line [expr {$xr + 0.6}]
 set x_sum_n [expr {$xr + 1.5}]
-set x_sum_p [expr {$xr + 2.4}]
-set x_load [expr {$xr + 5.0}]
+set x_sum_p [expr {$xr + 3.9}]
+set x_load [expr {$xr + 6.5}]
 set x_vss [expr {$x0 - $head_width + 0.5}]
 set x_vdd [expr {$x0 - $head_width + 1.4}]
 
@@ -1428,9 +1444,9 @@ foreach name {p 0 m} r {0 1 2} {
     }
 
     # summing straps onto their spines
-    hline metal3 [expr {$xe - 0.1}] [expr {$x_sum_n + 0.3}] [expr {$y + $Y(sum_n)}] 0.5
+    hline metal3 [expr {$xe - 0.1}] [expr {$x_sum_n + 0.3}] [expr {$y + $Y(sum_n)}] 0.4
     cut via3 $x_sum_n [expr {$y + $Y(sum_n)}] 0.2
-    hline metal3 [expr {$xe - 0.1}] [expr {$x_sum_p + 0.3}] [expr {$y + $Y(sum_p)}] 0.5
+    hline metal3 [expr {$xe - 0.1}] [expr {$x_sum_p + 0.3}] [expr {$y + $Y(sum_p)}] 0.4
     cut via3 $x_sum_p [expr {$y + $Y(sum_p)}] 0.2
 
     # supply rails through the head, joined from row to row, and the

@@ -225,6 +225,98 @@ def merge_netlist(text, source="netlist"):
     return "\n".join(lines) + "\n", count_in, len(groups) + calls
 
 
+def eliminate_floating(text, source="netlist"):
+    """Removes the nets that only capacitors reach, each with Magic's tie to ground, by the star-mesh
+    transform. A net with capacitors c_i to nets i is replaced by c_i c_j / sum(c) between every two of
+    them, which is exact at every frequency. Returns the text and the number of nets removed."""
+    lines = text.split("\n")
+    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt")), None)
+    end = next((i for i, line in enumerate(lines) if line.lower().startswith(".ends")), None)
+    if start is None or end is None or end < start:
+        raise ExtractError(f"{source}: no subcircuit to reduce")
+    if any(line.lower().startswith(".subckt") for line in lines[start + 1:]):
+        raise ExtractError(f"{source}: more than one subcircuit")
+    ports = {node.lower() for node in lines[start].split()[2:]}
+
+    caps, ties, kept, held = {}, {}, [], set()
+    for line in lines[start + 1:end]:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            kept.append(line)
+            continue
+        head = tokens[0][0].lower()
+        if head == "c":
+            a, b, value = tokens[1].lower(), tokens[2].lower(), number(tokens[3]) if len(tokens) > 3 else None
+            if value is None:
+                raise ExtractError(f"{source}: cannot read {line!r}")
+            if a != b:
+                pair = tuple(sorted((a, b)))
+                caps[pair] = caps.get(pair, 0.0) + value
+            continue
+        if head == "r" and len(tokens) >= 4 and tokens[2] == "0" and (number(tokens[3]) or 0) >= 1e12:
+            ties[tokens[1].lower()] = line
+            continue
+        kept.append(line)
+        if head == "x":
+            held.update(node.lower() for node in tokens[1:] if "=" not in node)
+        else:
+            held.update(node.lower() for node in tokens[1:3])
+
+    floating = [net for net in ties if net not in held and net not in ports]
+    neighbours = {}
+    for a, b in caps:
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    for net in floating:
+        around = {other: caps.pop(tuple(sorted((net, other)))) for other in neighbours.pop(net, set())}
+        total = sum(around.values())
+        others = sorted(around)
+        for other in others:
+            neighbours[other].discard(net)
+        for i, a in enumerate(others):
+            for b in others[i + 1:]:
+                pair = tuple(sorted((a, b)))
+                caps[pair] = caps.get(pair, 0.0) + around[a] * around[b] / total
+                neighbours[a].add(b)
+                neighbours[b].add(a)
+        del ties[net]
+
+    body = kept + list(ties.values())
+    body += [f"Cw{n} {a} {b} {value:.6g}" for n, ((a, b), value) in enumerate(sorted(caps.items()))]
+    return "\n".join(lines[:start + 1] + body + lines[end:]), len(floating)
+
+
+# coupling under this value is moved to ground at both ends
+COUPLING_FLOOR = 1e-16
+
+
+def ground_small_coupling(text, floor=COUPLING_FLOOR, ground=("vss", "vdd"), source="netlist"):
+    """Replaces each capacitor under floor between two nets that are not ground by one from each net
+    to the first ground net, so that every net keeps its total capacitance. Returns the text and the
+    number of capacitors moved."""
+    lines = text.split("\n")
+    end = next((i for i, line in enumerate(lines) if line.lower().startswith(".ends")), None)
+    if end is None:
+        raise ExtractError(f"{source}: no subcircuit to reduce")
+    quiet = {net.lower() for net in ground}
+    to_ground, kept, moved = {}, [], 0
+    for line in lines[:end]:
+        tokens = line.split()
+        if tokens and tokens[0][0].lower() == "c" and not tokens[0].startswith("*"):
+            value = number(tokens[3]) if len(tokens) > 3 else None
+            if value is None:
+                raise ExtractError(f"{source}: cannot read {line!r}")
+            a, b = tokens[1].lower(), tokens[2].lower()
+            if value < floor and a not in quiet and b not in quiet:
+                to_ground[a] = to_ground.get(a, 0.0) + value
+                to_ground[b] = to_ground.get(b, 0.0) + value
+                moved += 1
+                continue
+        kept.append(line)
+    kept += [f"Cg{n} {net} {ground[0]} {value:.6g}" for n, (net, value) in enumerate(sorted(to_ground.items()))]
+    return "\n".join(kept + lines[end:]), moved
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mekar.extract",
                                      description="merge parallel identical devices of a flat extracted netlist")
@@ -236,13 +328,16 @@ def main(argv=None):
         if not path.is_file():
             raise ExtractError(f"no netlist {path}")
         merged, count_in, count_out = merge_netlist(path.read_text(), str(path))
+        merged, removed = eliminate_floating(merged, str(path))
+        merged, grounded = ground_small_coupling(merged, source=str(path))
     except ExtractError as error:
         print(f"mekar.extract: {error}", file=sys.stderr)
         return 1
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"* generated by mekar/extract.py from {path}\n" + merged)
-    print(f"mekar.extract: {count_in} instances in, {count_out} out, written to {out}")
+    print(f"mekar.extract: {count_in} instances in, {count_out} out, {removed} floating nets folded, "
+          f"{grounded} couplings under {COUPLING_FLOOR * 1e15:g} fF grounded, written to {out}")
     return 0
 
 

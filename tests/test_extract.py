@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from mekar.extract import ExtractError, merge_netlist, number
+from mekar.extract import ExtractError, eliminate_floating, ground_small_coupling, merge_netlist, number
 from mekar.spice import ROOT
 
 CASES = ROOT / "tests" / "cases" / "extract"
@@ -132,3 +132,60 @@ def test_command_line_fails_on_garbled_file(tmp_path):
     assert result.returncode != 0
     assert "garbled.spice:3" in result.stderr
     assert not out.exists()
+
+
+def caps_of(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            tokens = line.split()
+            found[tuple(sorted(tokens[1:3]))] = number(tokens[3])
+    return found
+
+
+def test_floating_net_folded_into_its_neighbours():
+    path = CASES / "floating.spice"
+    text, removed = eliminate_floating(path.read_text(), str(path))
+    caps = caps_of(text)
+    # f had 1, 2 and 3 fF to a, b and vss: 1*2/6, 1*3/6 and 2*3/6 fF between them
+    assert removed == 1
+    assert "f" not in {node for pair in caps for node in pair}
+    assert caps[("a", "b")] == pytest.approx(1 / 3 * 1e-15, rel=1e-4)
+    assert caps[("a", "vss")] == pytest.approx(1.5e-15, rel=1e-4)
+    assert caps[("b", "vss")] == pytest.approx(1.0e-15, rel=1e-4)
+    assert "Rfloat0" not in text
+
+
+def test_net_with_a_device_or_no_tie_is_kept():
+    path = CASES / "floating.spice"
+    text, _ = eliminate_floating(path.read_text(), str(path))
+    caps = caps_of(text)
+    # b has a tie but drives the transistor's gate; g has no tie
+    assert caps[("b", "g")] == pytest.approx(4e-15)
+    assert "Rfloat1 b 0 1e15" in text
+    assert len(instances(text)) == 1
+
+
+def test_unreadable_capacitor_fails():
+    text = ".subckt top a vss\nCw0 a vss\n.ends top\n"
+    with pytest.raises(ExtractError):
+        eliminate_floating(text)
+
+
+def test_small_coupling_goes_to_ground_at_both_ends():
+    text = (".subckt top a b c vss vdd\nCw0 a b 5e-17\nCw1 a c 2e-16\nCw2 b vdd 3e-17\nCw3 a vss 1e-15\n"
+            ".ends top\n")
+    reduced, moved = ground_small_coupling(text, floor=1e-16)
+    caps = caps_of(reduced)
+    assert moved == 1
+    assert ("a", "b") not in caps
+    # a keeps 1 fF to vss and gains the 0.05 fF it had to b, b gains the same; a-c and b-vdd stay
+    grounded = {line.split()[1]: number(line.split()[3]) for line in reduced.splitlines() if line.startswith("Cg")}
+    assert grounded == {"a": pytest.approx(5e-17), "b": pytest.approx(5e-17)}
+    assert caps[("a", "c")] == pytest.approx(2e-16)
+    assert caps[("b", "vdd")] == pytest.approx(3e-17)
+
+
+def test_garbled_capacitor_fails_grounding():
+    with pytest.raises(ExtractError):
+        ground_small_coupling(".subckt top a b\nCw0 a b big\n.ends top\n")
