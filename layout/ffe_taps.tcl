@@ -347,14 +347,16 @@ proc slice {k} {
 
     # input pairs, x_n fingers 0.6 um below the x_p fingers so that each
     # gate strap passes clear of the other device's columns
-    # The halves take their drains from opposite columns, so that drains
-    # running to the summing straps from above and below never share an x.
-    foreach {half pa pb tail a_drain b_drain ad bd} {n pa_n pb_n tail_n sum_p sum_n 0 1 p pa_p pb_p tail_p sum_n sum_p 1 0} {
+    # The positive half has its x_p and x_n fingers in swapped places, and
+    # each finger takes its drain from the column that keeps the two long
+    # drops of a unit (those that cross the other summing strap) 1.55 um
+    # apart. Drops from above and below never share an x.
+    foreach {half pa pb tail a_drain b_drain ad bd side} {n pa_n pb_n tail_n sum_p sum_n 0 0 -1 p pa_p pb_p tail_p sum_n sum_p 1 1 1} {
         set tails $tail_columns($tail)
         for {set u 0} {$u < $k} {incr u} {
             set xu [expr {2.28 + 2.76 * $u}]
-            set xa [expr {$xu - 0.52}]
-            set xb [expr {$xu + 0.52}]
+            set xa [expr {$xu + 0.52 * $side}]
+            set xb [expr {$xu - 0.52 * $side}]
             place tp_pa $xa $Y($pa)
             place tp_pb $xb $Y($pb)
             lassign [columns tp_pa] cols ylo yhi
