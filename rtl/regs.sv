@@ -84,7 +84,7 @@ module regs (
       start_0       <= 7'd63;
       start_p1      <= 7'd0;
       start_h1      <= 7'd0;
-      start_dlev    <= 7'd44;
+      start_dlev    <= 7'd40;
       spacing_host  <= 4'd8;
       spacing_force <= 1'b0;
       prbs_mode     <= 1'b0;

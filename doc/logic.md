@@ -70,19 +70,19 @@ The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing
 
 ## Results
 
-These figures come from the model with the parameter files of `model/params/` (`make params` on the mirror tap cells and the gain-early buffer and sections), run by `make logic-bench`. The whole bench takes about 50 s of one core.
+These figures come from the model with the parameter files of `model/params/` (`make params` on the mirror tap cells and the gain-early buffer and sections), run by `make logic-bench` with `dlev` starting at 40. The whole bench takes about 50 s of one core.
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 414 us at spacing 5 with taps -7, 37, -12, h1 6 and dlev 44, no error in 64000 bits |
-| `bring_up_slow` | lock in 411 us at spacing 0 with taps -6, 41, -9, h1 8 and dlev 44, no error |
-| `bring_up_fast` | lock in 399 us at spacing 0 with taps -7, 42, -13, h1 5 and dlev 44, no error |
-| `prbs31` | lock in 422 us, no error in 64000 bits, 226 errors with the PRBS7 checker, the generator on its recurrence in both modes |
+| `bring_up_typical` | lock in 435 us at spacing 5 with taps -6, 34, -9, h1 7 and dlev 40, no error in 64000 bits |
+| `bring_up_slow` | lock in 411 us at spacing 2 with taps -6, 37, -9, h1 8 and dlev 40, no error |
+| `bring_up_fast` | lock in 409 us at spacing 1 with taps -6, 37, -13, h1 2 and dlev 40, no error |
+| `prbs31` | lock in 403 us, no error in 64000 bits, 219 errors with the PRBS7 checker, the generator on its recurrence in both modes |
 | `cal_fail` | code 8 after 1628 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 419 us, no error |
+| `reset_in_lms` | outputs cleared, second lock in 399 us, no error |
 | `forced_spacing` | no search, lock at code 5 in 59 us, no error |
-| `mismatch` | 20 of 20 seeds, worst residual offset 5.3 mV |
+| `mismatch` | 20 of 20 seeds, worst residual offset 5.1 mV |
 
-`dlev` starts at 44 steps (about 89 mV), below the main cursor that full code gives on the gain-early front end (about 160 to 190 mV), so the main tap trains to about two thirds of full code. We tried a start of 88 steps, which trains the main tap to about 61 and keeps more of the buffer's gain against the slicer's noise. With release one's buffer and the main tap at 58, the transistor lane at slow gave a main cursor 22 % below the model's and missed the 20 % eye agreement, while the gain-early front end at main 41 agreed within 17 % (lane bench by hand, schematic). We did not run the lane with the main tap near full code on the gain-early front end, so the start stays at 44. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
+`dlev` starts at 40 steps (about 80 mV), below the main cursor that full code gives on the gain-early front end, so the main tap trains to about two thirds of full code. The start was 44 steps until the tap cells were drawn. Their summing node's wiring costs about 4 dB of boost, the main tap then trained to 53 at slow, and the transistor lane there came out 22 % below the model's eye, against the 20 % row, because the model leaves out the compression of the buffer and delay sections (`doc/notes/model-main-cursor-slow.md`). With a start of 40 the main tap trains lower and the slow lane agreed within 12.9 % (lane bench by hand, extracted tap cells, inner eye 99.1 mV). We tried a start of 88 steps on release one, which trained the main tap to about 61 and kept more of the buffer's gain against the slicer's noise, but missed the agreement at slow in the same way. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
 
 Training takes about 400 us at typical against the 150 us stretch row, and the search over 16 codes takes about 350 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it fell to about 245 us on the first typical file, but the chosen code then moved towards the low end, so the reset values stay as they are.
