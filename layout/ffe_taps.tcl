@@ -158,6 +158,31 @@ proc ptap_row {x1 x2 y} {
     sg13g2::subconn_draw
 }
 
+# The substrate ties every column of a row carries: three vss straps over
+# tie rows, and a tie row between the input pairs whose metal1 runs through
+# so that the row's ends can take it to vss.
+proc substrate_ties {W} {
+    global Y
+    foreach y [list $Y(vss_a) $Y(vss_b) $Y(vss_c)] {
+        ptap_row 0.3 [expr {$W - 0.3}] $y
+        hline metal3 0 $W $y 0.5
+        stack13 0.45 $y
+    }
+    set y_mid [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
+    ptap_row 0.3 [expr {$W - 0.3}] $y_mid
+    hline metal1 0 $W $y_mid 0.3
+}
+
+# the metal3 straps every column of a row carries: sum_n, sum_p, dum, neg and pos
+proc metal3_straps {W} {
+    global Y
+    hline metal3 0 $W $Y(sum_n) 0.4
+    hline metal3 0 $W $Y(sum_p) 0.4
+    hline metal3 0 $W $Y(leg_t) 0.5
+    lassign [gate_row tp_sgn1 bottom] glo ghi
+    foreach row {sw_n_row sw_p_row} { hline metal3 0 $W [expr {$Y($row) + ($glo + $ghi) / 2.0}] 0.3 }
+}
+
 # slice geometry, bottom to top (um from the slice's lower edge)
 
 array set Y {
@@ -234,6 +259,7 @@ proc slice {k} {
     global Y
     set cell tp_slice$k
     if {[lsearch [cellname list allcells] $cell] >= 0} { return $cell }
+    make_devices 1
     make_devices $k
     set W [slice_width $k]
     set xc [expr {0.75 + (2.76 * $k + 0.3) / 2.0}]
@@ -250,23 +276,8 @@ proc slice {k} {
     set columns_at(sw_p) $columns_at(sw_n)
     load $cell -force
 
-    # substrate ties and vss straps
-    foreach y [list $Y(vss_a) $Y(vss_b) $Y(vss_c)] {
-        ptap_row 0.3 [expr {$W - 0.3}] $y
-        hline metal3 0 $W $y 0.5
-        stack13 0.45 $y
-    }
-
-    # a substrate tie between the input pairs, whose metal1 runs through
-    # so that the row's ends can take it to vss
-    set y_mid [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
-    box 0.3um [snap [expr {$y_mid - 0.15}]]um [snap [expr {$W - 0.3}]]um [snap [expr {$y_mid + 0.15}]]um
-    sg13g2::subconn_draw
-    hline metal1 0 $W $y_mid 0.3
-
-    # summing straps
-    hline metal3 0 $W $Y(sum_n) 0.4
-    hline metal3 0 $W $Y(sum_p) 0.4
+    substrate_ties $W
+    metal3_straps $W
 
     # twin switch: sw_t over vss, gate b_ib
     place tp_selt$k $xc $Y(twin_sw)
@@ -309,7 +320,6 @@ proc slice {k} {
         strap $even $Y($src)
         if {$drain eq ""} {
             drops $odd $Y($leg) $ylo $yhi $Y($leg)
-            hline metal3 0 $W $Y($leg) 0.5
         } else {
             drops $odd $Y($leg) $ylo $yhi $Y($drain)
             set tail_columns($drain) $odd
@@ -337,7 +347,6 @@ proc slice {k} {
         set yb [gate_bar [expr {$xg - $wsw / 2.0}] [expr {$xg + $wsw / 2.0}] [expr {$yr + $glo}] [expr {$yr + $ghi}] $x_pos]
         grow_pads tp_sgn$k $xg $yr bottom
         stack13 $x_pos $yb
-        hline metal3 0 $W $yb 0.3
         lassign [gate_row tp_sel$k top] glo ghi
         set yb [gate_bar [expr {$xs - $wsw / 2.0}] [expr {$xs + $wsw / 2.0}] [expr {$yr + $glo}] [expr {$yr + $ghi}] $x_bi]
         grow_pads tp_sel$k $xs $yr top
@@ -410,21 +419,8 @@ proc ref_slice {} {
     load $cell -force
 
     # straps of the row
-    foreach y [list $Y(vss_a) $Y(vss_b) $Y(vss_c)] {
-        ptap_row 0.3 [expr {$W - 0.3}] $y
-        hline metal3 0 $W $y 0.5
-        stack13 0.45 $y
-    }
-    set y_mid [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
-    ptap_row 0.3 [expr {$W - 0.3}] $y_mid
-    hline metal1 0 $W $y_mid 0.3
-    hline metal3 0 $W $Y(sum_n) 0.4
-    hline metal3 0 $W $Y(sum_p) 0.4
-    hline metal3 0 $W $Y(leg_t) 0.5
-    foreach row {sw_n_row sw_p_row} {
-        lassign [gate_row tp_sgn$k bottom] glo ghi
-        hline metal3 0 $W [expr {$Y($row) + ($glo + $ghi) / 2.0}] 0.3
-    }
+    substrate_ties $W
+    metal3_straps $W
     foreach l {leg_t leg_n leg_p} {
         foreach side {top bottom} {
             lassign [gate_row $leg $side] glo ghi
@@ -502,22 +498,9 @@ proc dummy_column {side} {
     set x_spine 4.6
     load $cell -force
 
-    foreach y [list $Y(vss_a) $Y(vss_b) $Y(vss_c)] {
-        ptap_row 0.3 [expr {$W - 0.3}] $y
-        hline metal3 0 $W $y 0.5
-        stack13 0.45 $y
-        cut via2 $x_spine $y
-    }
-    set y_mid [expr {($Y(sum_n) + $Y(sum_p)) / 2.0}]
-    ptap_row 0.3 [expr {$W - 0.3}] $y_mid
-    hline metal1 0 $W $y_mid 0.3
-    hline metal3 0 $W $Y(sum_n) 0.4
-    hline metal3 0 $W $Y(sum_p) 0.4
-    hline metal3 0 $W $Y(leg_t) 0.5
-    foreach row {sw_n_row sw_p_row} {
-        lassign [gate_row tp_sgn1 bottom] glo ghi
-        hline metal3 0 $W [expr {$Y($row) + ($glo + $ghi) / 2.0}] 0.3
-    }
+    substrate_ties $W
+    metal3_straps $W
+    foreach y [list $Y(vss_a) $Y(vss_b) $Y(vss_c)] { cut via2 $x_spine $y }
     for {set t 0} {$t <= $vdd_track} {incr t} { hline metal3 0 $W [band_y $t] 0.3 }
     vline metal2 $x_spine $Y(vss_a) $Y(vss_c) 0.3
 
