@@ -42,9 +42,9 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/ffe_taps.gds doc/img/ffe_taps_layout.png --width 1100 --height 1000
 
-# Magic writes one instance per finger, which ngspice runs six times slower, so parallel fingers are
-# merged. taps_extracted is emptied for this step, since signoff extract refuses a configuration
-# whose own extraction is not there yet.
+# Magic writes one instance per finger, which ngspice runs many times slower, so the project's own
+# extraction merges parallel fingers (doc/notes/ffe_taps-extraction-cost.md). taps_extracted is emptied
+# for this step, since signoff extract refuses a configuration whose own extraction is not there yet.
 extract: layout
 	signoff extract -D taps_extracted= signoff/ffe_taps.toml ffe_taps
 	$(PYTHON) -m mekar.extract build/extracted/ffe_taps.spice build/extracted/ffe_taps_merged.spice

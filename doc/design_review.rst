@@ -158,4 +158,4 @@ Release three
      - Each summing net reaches 756 drains along three rows about 200 um long, and its wiring (about 300 fF, 100 fF of it to the other summing net) moves the summing node's pole below 1 GHz. The drawn tap cells cost about 4 dB of boost at 1 GHz against the schematic, where 1 dB was allowed.
      - serious
      - Two attempts took the sum_p to sum_n coupling from 250 to 100 fF (straps 1.4 um apart, long drain drops 1.55 um apart). The fix we would try next is a floorplan with each group's pair fingers gathered next to the summing load and fed from the mirror rows through their tails.
-     - ``ffe`` bench on ``signoff/ffe_taps.toml`` (row ``ffe_boost`` met, 12.8 dB at slow); the cost is in ``signoff/pending`` (``tap_layout_boost``).
+     - ``ffe`` bench on ``signoff/ffe_taps.toml`` (row ``ffe_boost`` met, 12.8 dB at slow); the cost is in ``signoff/pending`` (``tap_layout_cost``).

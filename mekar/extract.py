@@ -1,4 +1,5 @@
-"""Parallel fingers of a flat extracted netlist merged into one instance each."""
+"""The project's own extraction: parallel fingers of a flat extracted netlist merged into one instance each,
+capacitor-only nets folded into their neighbours, and couplings under 0.1 fF moved to ground."""
 import argparse
 import pathlib
 import re

@@ -15,31 +15,37 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) or from the model, as the table says. They were made by `.ci/run` on a clean clone of commit 461dc88 (`signoff run signoff/mekar.toml`, which ended SIGNOFF OPEN), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume.
+The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit 84896db (exit 0, about 62 minutes, 365 unit tests passed) (`signoff run` on `signoff/ffe_taps.toml`, which ended SIGNOFF PASS, and on `signoff/mekar.toml`, which ended SIGNOFF OPEN), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume.
 
 ![Summing-node eye at typical](doc/img/eye_typical.png)
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors through the 16 dB channel, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | `lane`, schematic |
-| Inner eye at the slicer inputs after h1 | 118.9 mV | 120.2 mV | 143.3 mV | 50 mV at slow | `lane`, schematic |
-| Model's inner eye, and its difference from the transistors' | 132.7 mV, 11.6 % | 140.2 mV, 16.6 % | 170.5 mV, 19.0 % | 20 % | `lane`, model against schematic |
-| Main cursor and h1, transistors against model | 76.0 / 85.9 mV, 10.5 / 9.5 mV | 74.6 / 88.3 mV, 15.8 / 18.7 mV | 89.5 / 98.5 mV, 12.3 / 10.6 mV | | `lane` |
-| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.6 pJ/bit | 40 pJ/bit at typical | `lane`, schematic |
-| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.48 UI | 0.49 UI | 0.52 UI | 0.2 UI | `model` |
-| The same at the simulated noise | 0.48 UI | 0.49 UI | 0.52 UI | | `model` |
-| Timing margin on the 19 dB channel (stretch) | 0.49 UI | 0.39 UI | 0.40 UI | 0.2 UI | `model` |
-| Training from reset to lock (stretch) | 414 us | 411 us | 399 us | 150 us | `model`, logic on the model |
-| Trained codes: pre, main, post, h1, dlev, spacing | -7, 37, -12, 6, 44, 5 | -6, 41, -9, 8, 44, 0 | -7, 42, -13, 5, 44, 0 | | `model` |
-| Noise at the summing node against the model's allowance | 1.02 / 0.48 mV, ratio 2.12 | 1.10 / 0.43 mV, ratio 2.59 | 1.02 / 0.62 mV, ratio 1.65 | ratio 1 | `model`, schematic `.noise` and slicer bench |
+| PRBS7 errors through the 16 dB channel, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | `lane`, tap cells extracted |
+| Inner eye at the slicer inputs after h1 | 116.9 mV | 99.1 mV | 110.7 mV | 50 mV at slow | `lane`, tap cells extracted |
+| Model's inner eye, and its difference from the transistors' | 123.0 mV, 5.2 % | 111.9 mV, 12.9 % | 129.2 mV, 16.7 % | 20 % | `lane`, model against transistors |
+| Main cursor and h1, transistors against model | 76.7 / 83.7 mV, 18.7 / 18.0 mV | 69.9 / 81.0 mV, 20.1 / 24.4 mV | 83.8 / 90.6 mV, 21.7 / 20.8 mV | | `lane`, `model` |
+| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.6 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.42 UI | 0.43 UI | 0.45 UI | 0.2 UI | `model` |
+| The same at the simulated noise | 0.42 UI | 0.43 UI | 0.44 UI | | `model` |
+| Timing margin on the 19 dB channel (stretch) | 0.32 UI | 0.33 UI | 0.36 UI | 0.2 UI | `model` |
+| Training from reset to lock (stretch) | 384 us | 374 us | 397 us | 150 us | `model`, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -12, 47, -15, 10, 40, 0 | -10, 49, -14, 10, 40, 0 | -12, 50, -16, 7, 40, 3 | | `model` |
+| Noise at the summing node against the model's allowance | 0.96 / 0.45 mV, ratio 2.16 | 1.04 / 0.36 mV, ratio 2.87 | 0.94 / 0.49 mV, ratio 1.92 | ratio 1 | `model`, `.noise` with the tap cells extracted and slicer bench |
 | Clock-path jitter against 8 ps | 0.18 ps, ratio 0.022 | 0.24 ps, ratio 0.031 | 0.13 ps, ratio 0.016 | ratio 1 | `model`, schematic |
-| FFE boost at 1 GHz, largest weight code | 25.9 dB | 16.8 dB | 29.7 dB | 9 dB | `ffe`, schematic |
-| Tap spacing after trim | 497.8 to 502.7 ps over the three corners | | | 460 to 540 ps | `ffe`, schematic |
+| FFE boost at 1 GHz, largest weight code | 21.7 dB | 12.8 dB | 25.8 dB | 9 dB | `ffe`, tap cells extracted |
+| The same on the schematic | 25.9 dB | 16.8 dB | 29.7 dB | | `ffe` by hand (`signoff sim --schematic`) |
+| Tap spacing after trim | 501.6 ps | 504.8 ps | 495.4 ps | 460 to 540 ps | `ffe`, tap cells extracted |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, trim range at least 246 mV | | | 10 mV, range 40 mV | `slicer`, schematic |
-| Differential input return loss to 1 GHz | 21.9 to 23.6 dB over the three corners | | | 10 dB | `rx_input`, schematic |
+| Differential input return loss to 1 GHz | 23.6 dB | 21.9 dB | 22.8 dB | 10 dB | `rx_input`, schematic |
+| Tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | `signoff run signoff/ffe_taps.toml` (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
 | Logic bench and reset test | 8 cases, 0 failures; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
 
-The noise ratio is the one row not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to the figures above (`doc/noise.md`, `doc/notes/`), and it stays on the pending list. Training takes about 400 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
+The drawn tap cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Their summing node carries about 300 fF of wiring on each side, 100 fF of it between sum_p and sum_n, and costs the FFE 4.2, 4.0 and 3.8 dB of boost at 1 GHz at typical, slow and fast against the schematic, where 1 dB was the target (`doc/notes/ffe_taps-summing-node-load.md`). The trained lane makes up much of it: at slow the inner eye is 99.1 mV on the extracted tap cells against 111.7 mV on the schematic with the same logic (lane bench by hand, `signoff sim signoff/mekar.toml lane --corner slow --schematic`), 11.3 % less, where 10 % was the target. Both misses are on the pending list. The logic's data level now starts at 40 steps instead of 44, because with the extracted tap cells the main tap trained to 53 at slow and the model's eye came out 22 % above the transistors' (`doc/notes/logic-dlev-extracted-taps.md`).
+
+The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.16, 2.87 and 1.92, and it stays on the pending list. Training takes about 380 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
+
+The eye, bathtub and training plots are still those of release two's schematic lane at typical (`.ci/run` on commit 461dc88, `make plots`).
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 

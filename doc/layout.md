@@ -31,6 +31,6 @@ Magic extracts every finger as a device of its own, about 3,600 instances, which
 
 ## Figures
 
-The block measures 85,299 um2 and its extraction holds 7,520 fF of wiring capacitance (`signoff run signoff/ffe_taps.toml`, figures `ffe_taps.area_um2` and `ffe_taps.wiring_fF`). DRC on the kit's KLayout deck finds nothing, and the extraction matches the schematic.
+The block measures 85,299 um2 and its extraction holds 7,520 fF of wiring capacitance (`signoff run signoff/ffe_taps.toml` in `.ci/run` on commit 84896db, figures `ffe_taps.area_um2` and `ffe_taps.wiring_fF`). DRC on the kit's KLayout deck finds nothing, and the extraction matches the schematic.
 
-The summing node's wiring is the layout's weak point (`doc/notes/ffe_taps-summing-node-load.md`). Each summing net reaches 756 drains along three rows and carries about 300 fF of wiring, 100 fF of it to the other summing net. On the `ffe` bench (`signoff sim signoff/ffe_taps.toml ffe`, extracted tap cells, the rest of the FFE as schematic) the boost at 1 GHz at full code is 21.7, 12.8 and 25.8 dB at typical, slow and fast, against 25.9, 16.8 and 29.7 dB on the schematic. That is about 4 dB more than the 1 dB that the summing node was allowed to cost.
+The summing node's wiring is the layout's weak point (`doc/notes/ffe_taps-summing-node-load.md`). Each summing net reaches 756 drains along three rows and carries about 300 fF of wiring, 100 fF of it to the other summing net. On the `ffe` bench (`signoff sim signoff/ffe_taps.toml ffe`, extracted tap cells, the rest of the FFE as schematic) the boost at 1 GHz at full code is 21.7, 12.8 and 25.8 dB at typical, slow and fast, against 25.9, 16.8 and 29.7 dB on the schematic. That is about 4 dB more than the 1 dB that the summing node was allowed to cost. The trained lane makes up much of it: at slow its inner eye is 99.1 mV on the extracted tap cells against 111.7 mV on the schematic with the same logic (lane bench), 11.3 % less against a 10 % target.
