@@ -173,14 +173,30 @@ proc substrate_ties {W} {
     hline metal1 0 $W $y_mid 0.3
 }
 
+# Where a row's shared gate straps run, from the gate contacts of the
+# device cells (made by make_devices 1): x_p, x_n and line on metal1 as
+# lists of {y height}, neg and pos on metal3 as a y each.
+proc row_straps {} {
+    global Y
+    set straps [dict create]
+    foreach {net cell side rows} {x_p tp_pa top {pa_n pa_p} x_n tp_pb bottom {pb_n pb_p}
+            line tp_leg2 bottom {leg_t leg_n leg_p} line tp_leg2 top {leg_t leg_n leg_p}} {
+        lassign [gate_row $cell $side] lo hi
+        foreach row $rows { dict lappend straps $net [list [expr {$Y($row) + ($lo + $hi) / 2.0}] [expr {$hi - $lo}]] }
+    }
+    lassign [gate_row tp_sgn1 bottom] lo hi
+    dict set straps neg [expr {$Y(sw_n_row) + ($lo + $hi) / 2.0}]
+    dict set straps pos [expr {$Y(sw_p_row) + ($lo + $hi) / 2.0}]
+    return $straps
+}
+
 # the metal3 straps every column of a row carries: sum_n, sum_p, dum, neg and pos
 proc metal3_straps {W} {
     global Y
     hline metal3 0 $W $Y(sum_n) 0.4
     hline metal3 0 $W $Y(sum_p) 0.4
     hline metal3 0 $W $Y(leg_t) 0.5
-    lassign [gate_row tp_sgn1 bottom] glo ghi
-    foreach row {sw_n_row sw_p_row} { hline metal3 0 $W [expr {$Y($row) + ($glo + $ghi) / 2.0}] 0.3 }
+    foreach net {neg pos} { hline metal3 0 $W [dict get [row_straps] $net] 0.3 }
 }
 
 # slice geometry, bottom to top (um from the slice's lower edge)
@@ -537,24 +553,10 @@ proc dummy_column {side} {
     }
 
     # the row's metal1 straps across the column on metal4
-    if {$side eq "l"} {
-        set lifted {}
-        foreach pa {pa_n pa_p} pb {pb_n pb_p} {
-            lassign [gate_row tp_pa top] glo ghi
-            lappend lifted [expr {$Y($pa) + ($glo + $ghi) / 2.0}] [expr {$ghi - $glo}]
-            lassign [gate_row tp_pb bottom] glo ghi
-            lappend lifted [expr {$Y($pb) + ($glo + $ghi) / 2.0}] [expr {$ghi - $glo}]
-        }
-    } else {
-        set lifted {}
-        foreach l {leg_t leg_n leg_p} {
-            foreach g [list [list $tlo $thi] [list $blo $bhi]] {
-                lassign $g glo ghi
-                lappend lifted [expr {$Y($l) + ($glo + $ghi) / 2.0}] [expr {$ghi - $glo}]
-            }
-        }
-    }
-    foreach {y h} $lifted {
+    set straps [row_straps]
+    set lifted [expr {$side eq "l" ? [concat [dict get $straps x_p] [dict get $straps x_n]] : [dict get $straps line]}]
+    foreach strap $lifted {
+        lassign $strap y h
         hline metal1 0 0.45 $y $h
         hline metal1 [expr {$W - 0.45}] $W $y $h
         stack14 0.25 $y
@@ -1291,9 +1293,8 @@ proc tap_head {} {
     paint_um nwell [expr {$x0 - 1.2}] [expr {$y_tie + 1.35}] [expr {$x_end + 0.8}] [expr {$y_tie + 3.4}]
 
     # sign inverter above the neg strap, its output up to pos on metal4
-    lassign [gate_row tp_sgn1 bottom] glo ghi
-    set neg_y [expr {$Y(sw_n_row) + ($glo + $ghi) / 2.0}]
-    set pos_y [expr {$Y(sw_p_row) + ($glo + $ghi) / 2.0}]
+    set neg_y [dict get [row_straps] neg]
+    set pos_y [dict get [row_straps] pos]
     set xc -1.6
     set y_tie 25.3
     set y_out [expr {$y_tie + 3.75}]
@@ -1357,12 +1358,8 @@ proc tap_head {} {
     hline metal3 [expr {$x_dum - 0.2}] 0 $Y(leg_t) 0.5
 
     # x_p and x_n: each pair of metal1 straps joined on metal2, out to the left edge
-    lassign [gate_row tp_pa top] alo ahi
-    lassign [gate_row tp_pb bottom] blo bhi
-    set xp_n [expr {$Y(pa_n) + ($alo + $ahi) / 2.0}]
-    set xp_p [expr {$Y(pa_p) + ($alo + $ahi) / 2.0}]
-    set xn_n [expr {$Y(pb_n) + ($blo + $bhi) / 2.0}]
-    set xn_p [expr {$Y(pb_p) + ($blo + $bhi) / 2.0}]
+    lassign [lmap strap [dict get [row_straps] x_p] {lindex $strap 0}] xp_n xp_p
+    lassign [lmap strap [dict get [row_straps] x_n] {lindex $strap 0}] xn_n xn_p
     foreach {x y1 y2 y_out} [list -0.7 $xp_n $xp_p $xp_p -1.4 $xn_n $xn_p $xn_n] {
         foreach y [list $y1 $y2] {
             hline metal1 [expr {$x - 0.15}] 0 $y 0.21
@@ -1391,12 +1388,10 @@ set head_width 12.0
 # where the head brings out a row's inputs: x_p and x_n on metal2 stubs,
 # neg on its metal3 strap
 set head_x_layer metal2
-lassign [gate_row tp_pa top] glo ghi
-set head_x_p_y [expr {$Y(pa_p) + ($glo + $ghi) / 2.0}]
-lassign [gate_row tp_pb bottom] glo ghi
-set head_x_n_y [expr {$Y(pb_n) + ($glo + $ghi) / 2.0}]
-lassign [gate_row tp_sgn1 bottom] glo ghi
-set head_neg_y [expr {$Y(sw_n_row) + ($glo + $ghi) / 2.0}]
+set straps [row_straps]
+set head_x_p_y [lindex [dict get $straps x_p] end 0]
+set head_x_n_y [lindex [dict get $straps x_n] 0 0]
+set head_neg_y [dict get $straps neg]
 
 set row_pitch 87.5
 set x0 $head_width
@@ -1418,14 +1413,12 @@ foreach name {p 0 m} r {0 1 2} {
     set xe [expr {$x0 + $row_width($name)}]
 
     # line straps into the metal2 line down the right ends
-    foreach l {leg_t leg_n leg_p} {
-        foreach side {top bottom} {
-            lassign [gate_row tp_leg2 $side] glo ghi
-            set yl [expr {$y + $Y($l) + ($glo + $ghi) / 2.0}]
-            paint_um metal1 [expr {$xe - 0.1}] [expr {$y + $Y($l) + $glo}] [expr {$x_line + 0.2}] [expr {$y + $Y($l) + $ghi}]
-            paint_um via1 [expr {$x_line - 0.2}] [expr {$y + $Y($l) + $glo}] [expr {$x_line + 0.2}] [expr {$y + $Y($l) + $ghi}]
-            lappend line_ys $yl
-        }
+    foreach strap [dict get $straps line] {
+        lassign $strap yl h
+        set yl [expr {$y + $yl}]
+        hline metal1 [expr {$xe - 0.1}] [expr {$x_line + 0.2}] $yl $h
+        paint_um via1 [expr {$x_line - 0.2}] [expr {$yl - $h / 2.0}] [expr {$x_line + 0.2}] [expr {$yl + $h / 2.0}]
+        lappend line_ys $yl
     }
 
     # summing straps onto their spines

@@ -296,9 +296,13 @@ def ground_small_coupling(text, floor=COUPLING_FLOOR, ground=("vss", "vdd"), sou
     to the first ground net, so that every net keeps its total capacitance. Returns the text and the
     number of capacitors moved."""
     lines = text.split("\n")
+    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt")), None)
     end = next((i for i, line in enumerate(lines) if line.lower().startswith(".ends")), None)
-    if end is None:
+    if start is None or end is None:
         raise ExtractError(f"{source}: no subcircuit to reduce")
+    # a ground that is no port would become a floating net of its own
+    if ground[0].lower() not in {port.lower() for port in lines[start].split()[2:]}:
+        raise ExtractError(f"{source}: {ground[0]} is no port of the subcircuit, so nothing can be grounded to it")
     quiet = {net.lower() for net in ground}
     to_ground, kept, moved = {}, [], 0
     for line in lines[:end]:

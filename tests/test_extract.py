@@ -188,4 +188,9 @@ def test_small_coupling_goes_to_ground_at_both_ends():
 
 def test_garbled_capacitor_fails_grounding():
     with pytest.raises(ExtractError):
-        ground_small_coupling(".subckt top a b\nCw0 a b big\n.ends top\n")
+        ground_small_coupling(".subckt top a b vss\nCw0 a b big\n.ends top\n")
+
+
+def test_grounding_needs_the_ground_as_a_port():
+    with pytest.raises(ExtractError):
+        ground_small_coupling(".subckt top a b\nCw0 a b 5e-17\n.ends top\n")
