@@ -15,7 +15,7 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit 84896db (exit 0, about 62 minutes, 365 unit tests passed) (`signoff run` on `signoff/ffe_taps.toml`, which ended SIGNOFF PASS, and on `signoff/mekar.toml`, which ended SIGNOFF OPEN), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume.
+The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit 84896db (exit 0, about 62 minutes, 365 unit tests passed) and again on commit cd7c65f, which gave the same values (exit 0, about 74 minutes, 366 unit tests passed) (`signoff run` on `signoff/ffe_taps.toml`, which ended SIGNOFF PASS, and on `signoff/mekar.toml`, which ended SIGNOFF OPEN), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume.
 
 ![Summing-node eye at typical](doc/img/eye_typical.png)
 
