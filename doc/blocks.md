@@ -97,7 +97,7 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x03 | `tap_0` | 7 | read, write | 63 | main tap |
 | 0x04 | `tap_p1` | 7 | read, write | 0 | post tap |
 | 0x05 | `h1` | 7 | read, write | 0 | DFE tap in DAC steps |
-| 0x06 | `dlev` | 7 | read, write | 44 | data-level target in DAC steps |
+| 0x06 | `dlev` | 7 | read, write | 40 | data-level target in DAC steps |
 | 0x07 | `spacing` | 4 | read, write | 8 | tap spacing code |
 | 0x08 | `spacing_force` | 1 | read, write | 0 | 1 skips the search and uses the written `spacing` |
 | 0x09 | `cal_short` | 1 | read | 0 | calibration switches closed |
