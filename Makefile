@@ -5,13 +5,13 @@ CORNER ?= typical
 CORNERS = typical slow fast
 
 .PHONY: lane test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough crossed \
-	crossed-lane clean layout extract layout-png
+	crossed-lane clean layout extract layout-png ibis ibis-build
 
 lane:
 	$(PYTHON) -m mekar.lane --corner $(CORNER)
 
-# the tap cells' GDS and merged extraction first, which the sign-off reads
-test: check extract signoff
+# the tap cells' GDS and merged extraction first, and the IBIS file afresh, which the sign-off reads
+test: check extract ibis-build signoff
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +23,17 @@ signoff:
 
 channel:
 	$(PYTHON) -m mekar.channel
+
+# IBIS view of the pads: ngspice sweeps of rx_term at the three corners, then the file
+ibis:
+	$(PYTHON) -m mekar.ibis sweep --out ibis/sweeps
+	$(PYTHON) -m mekar.ibis write --sweeps ibis/sweeps --out ibis/mekar_rx.ibs
+
+# the same under build/ibis, which the sign-off compares with the committed files
+ibis-build:
+	rm -rf build/ibis
+	$(PYTHON) -m mekar.ibis sweep --out build/ibis/sweeps --folder build/ibis/runs
+	$(PYTHON) -m mekar.ibis write --sweeps build/ibis/sweeps --out build/ibis/mekar_rx.ibs
 
 # tap cells: Magic writes the GDS, then the layers Magic leaves out are added in KLayout.
 # Magic saves each device cell as a .mag file in its working folder, which must start empty.
