@@ -70,7 +70,7 @@ def thevenin(leg, vcm, vdd):
         raise IbisError(f"leg resistance {leg} ohm is not positive")
     if not 0 < vcm < vdd:
         raise IbisError(f"vcm {vcm} V lies outside 0 to {vdd} V")
-    return leg * vdd / vcm, leg * vdd / (vdd - vcm)
+    return leg * vdd / (vdd - vcm), leg * vdd / vcm
 
 
 def spread(values):
@@ -112,7 +112,7 @@ def pad_cell(text):
             continue
         nodes = body.split()[1:]
         (dropped if "ct" in nodes or "vcm" in nodes else kept).append(body)
-    if len(dropped) < 2 or not any(line.split()[0].lower().startswith("x") for line in kept):
+    if len(dropped) < 2 or not kept:
         raise IbisError(f"rx_term has no termination to remove (dropped {dropped})")
     return "\n".join([".subckt rx_pad pad_p pad_n vdd vss", *kept, ".ends rx_pad"]) + "\n"
 
@@ -187,6 +187,26 @@ def sweep_circuit(name, pad):
             f"x{name}q_bias {name}_vcm {name}q_nbias {name}q_pbias {name}q_vdd {name}q_vss bias"]
 
 
+def pad_admittance(ac):
+    """Frequency and Y of pad_p, current into the pad over its voltage."""
+    return np.real(ac.scale), ac["i(va_ip)"] / ac["v(a_pad_p)"]
+
+
+def pad_currents(dc, label):
+    """Pad voltage and current, and the parts of the current that leave by vss and by vdd.
+
+    Each rail's current is that of the swept circuit less its open-pad twin's.
+    """
+    pad = -dc["i(vb_pad)"]
+    vss, into_vdd = (dc[f"i(vb_{rail})"] + dc[f"i(vbq_{rail})"] - dc[f"i(vc_{rail})"] - dc[f"i(vcq_{rail})"]
+                     for rail in ("vss", "vdd"))
+
+    # gate leakage into cal, which the logic holds low, so it returns by vss
+    vss = vss + dc["i(vb_cal)"] - dc["i(vc_cal)"]
+    clamp_split(pad, vss, into_vdd, label)
+    return dc["v(b_pad)"], pad, vss, into_vdd
+
+
 # sweeps
 
 def run_corner(corner, folder):
@@ -198,29 +218,26 @@ def run_corner(corner, folder):
     (folder / "cells.spice").write_text(spice.netlist(["rx_term", "bias", "ffe_buf"]))
     (folder / "pad.spice").write_text(pad_cell((ROOT / "spice" / "rx_term.sp").read_text()))
     spice.spiceinit(folder)
+    return measure(folder, corner, vdd)
+
+
+def measure(folder, corner, vdd):
+    """Run the deck on the cells, header and pad cell in the folder, and read its tables."""
+    folder = pathlib.Path(folder)
     log = spice.run(deck(corner, vdd), folder, name="ibis", minutes=10)
     found = spice.figures(log)
     missing = [key for key in ("vcm_v", "ct_v", "term_ohm") if key not in found]
     if missing:
         raise IbisError(f"{corner}: the ngspice log lacks {missing}")
 
-    ac = rawfile.read_raw(folder / "ccomp.raw")
-    freq = np.real(ac.scale)
-    admittance = ac["i(va_ip)"] / ac["v(a_pad_p)"]
+    freq, admittance = pad_admittance(rawfile.read_raw(folder / "ccomp.raw"))
     tables = {
         "termination": [[vdd, found["vcm_v"], found["ct_v"], found["term_ohm"] / 2]],
         "ccomp": [[f, y.real, y.imag, y.imag / (2 * math.pi * f)] for f, y in zip(freq, admittance)],
     }
     for name in ("gnd_sweep", "power_sweep"):
-        dc = rawfile.read_raw(folder / f"{name}.raw")
-        pad = -dc["i(vb_pad)"]
-        vss, into_vdd = (dc[f"i(vb_{rail})"] + dc[f"i(vbq_{rail})"] - dc[f"i(vc_{rail})"] - dc[f"i(vcq_{rail})"]
-                         for rail in ("vss", "vdd"))
-
-        # gate leakage into cal, which the logic holds low, so it returns by vss
-        vss = vss + dc["i(vb_cal)"] - dc["i(vc_cal)"]
-        clamp_split(pad, vss, into_vdd, f"{corner} {name}")
-        tables[name] = [list(row) for row in zip(dc["v(b_pad)"], pad, vss, into_vdd)]
+        columns = pad_currents(rawfile.read_raw(folder / f"{name}.raw"), f"{corner} {name}")
+        tables[name] = [list(row) for row in zip(*columns)]
     return tables
 
 
