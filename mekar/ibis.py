@@ -24,9 +24,9 @@ PAD_LOW_V, PAD_HIGH_V, PAD_STEP_V = -1.2, 2.4, 0.05
 PROBE_A = 20e-6
 BUFFER_LOAD_F = 60e-15
 
-# The slicer resolves 20 mV in its timing budget and may keep 10 mV of offset
-# after trim; the pads reach the summing node at -1.7 dB at slow, so 30 mV
-# there is 37 mV at the pads, rounded up.
+# The slicer's timing budget is for a 20 mV input, and 10 mV of offset may
+# stay after trim. The pads reach the summing node at -1.7 dB at slow, so
+# 30 mV there is 37 mV at the pads, rounded up.
 VDIFF_V = 0.040
 
 # Currents below 1 pA are leakage at the edge of the solver's accuracy, so
