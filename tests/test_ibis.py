@@ -235,7 +235,7 @@ def test_missing_table_fails(tmp_path):
         ibis.read_table(tmp_path / "slow.txt")
 
 
-def test_writer_stops_on_a_missing_corner(tmp_path, capsys):
+def test_writer_stops_on_a_missing_corner(tmp_path):
     for corner in ("typical", "slow"):
         shutil.copy(ibis.SWEEPS / f"{corner}.txt", tmp_path / f"{corner}.txt")
     with pytest.raises(ibis.IbisError, match="fast.txt"):
