@@ -321,7 +321,7 @@ def figures(sweeps):
     return found
 
 
-def clamp_rows(sweeps, figures_found):
+def clamp_rows(sweeps, found):
     """[GND Clamp] and [POWER Clamp] rows; the POWER Clamp's voltage is vdd minus the pad's."""
     gnd = [sweeps[corner]["gnd_sweep"] for corner in CORNERS]
     power = [sweeps[corner]["power_sweep"] for corner in CORNERS]
@@ -332,7 +332,7 @@ def clamp_rows(sweeps, figures_found):
     for table, corner in zip(gnd, CORNERS):
         if not np.allclose(table[:, 0], gnd_voltages, atol=1e-6):
             raise IbisError(f"the {corner} gnd_sweep voltages differ from typical's")
-    power_voltages = [figures_found[corner]["vdd"] - table[:, 0] for table, corner in zip(power, CORNERS)]
+    power_voltages = [found[corner]["vdd"] - table[:, 0] for table, corner in zip(power, CORNERS)]
     for voltages, corner in zip(power_voltages, CORNERS):
         if not np.allclose(voltages, power_voltages[0], atol=1e-6):
             raise IbisError(f"the {corner} power_sweep does not sit on typical's vdd-relative voltages")
@@ -495,11 +495,12 @@ def main(argv=None):
             print(f"{corner}: {out / f'{corner}.txt'}")
         return 0
 
-    text = write_ibis(read_sweeps(args.sweeps))
+    sweeps = read_sweeps(args.sweeps)
+    text = write_ibis(sweeps)
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    found = figures(read_sweeps(args.sweeps))
+    found = figures(sweeps)
     for corner in CORNERS:
         values = found[corner]
         print(f"{corner}: C_comp {values['ccomp'] * 1e15:.1f} fF, vcm {values['vcm']:.4f} V, "

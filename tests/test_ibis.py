@@ -1,5 +1,7 @@
 import math
 import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -241,6 +243,13 @@ def test_writer_stops_on_a_missing_corner(tmp_path):
     with pytest.raises(ibis.IbisError, match="fast.txt"):
         ibis.main(["write", "--sweeps", str(tmp_path), "--out", str(tmp_path / "out.ibs")])
     assert not (tmp_path / "out.ibs").exists()
+
+
+def test_command_reports_a_missing_sweep(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "mekar.ibis", "write", "--sweeps", str(tmp_path),
+                           "--out", str(tmp_path / "out.ibs")], cwd=spice.ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.startswith("ibis: missing sweep table") and "make ibis" in done.stderr
 
 
 def test_writer_stops_on_a_garbled_corner(tmp_path):
