@@ -38,6 +38,7 @@ The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench
 | Tap spacing after trim | 501.6 ps | 504.8 ps | 495.4 ps | 460 to 540 ps | `ffe`, tap cells extracted |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, trim range at least 246 mV | | | 10 mV, range 40 mV | `slicer`, schematic |
 | Differential input return loss to 1 GHz | 23.6 dB | 21.9 dB | 22.8 dB | 10 dB | `rx_input`, schematic |
+| Pad capacitance (IBIS C_comp) and termination leg | 397.7 fF, 49.96 ohm | 421.7 fF, 54.15 ohm | 377.1 fF, 45.97 ohm | | `make ibis`, schematic (`doc/ibis.md`) |
 | Tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | `signoff run signoff/ffe_taps.toml` (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
 | Logic bench and reset test | 8 cases, 0 failures; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
 
