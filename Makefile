@@ -23,6 +23,7 @@ signoff:
 
 channel:
 	$(PYTHON) -m mekar.channel
+	$(PYTHON) -m mekar.plots channel $(PLOT_RUNS)/channel --out doc/img/channel_loss.png
 
 # tap cells: Magic writes the GDS, then the layers Magic leaves out are added in KLayout.
 # Magic saves each device cell as a .mag file in its working folder, which must start empty.
@@ -86,10 +87,27 @@ TRAINED ?= build/lane/typical/trained.json
 crossed-lane:
 	$(PYTHON) -m mekar.crossed lane --trained $(TRAINED) --trained-at typical --record doc/runs/crossed_lane.txt
 
+# Runs behind the plots, each in its own folder under build/plots: the lane at every corner with the
+# tap cells extracted, and the model bench at typical (make -j3 plot-runs puts the corners side by side).
+# The committed PNGs in doc/img were made by make -j3 plot-runs, then make plots.
+PLOT_RUNS = build/plots
+PLOT_LANES = $(addprefix plot-lane-,$(CORNERS))
+
+.PHONY: plot-runs plot-model $(PLOT_LANES)
+
+plot-runs: $(PLOT_LANES) plot-model
+
+$(PLOT_LANES): plot-lane-%:
+	signoff sim signoff/mekar.toml lane --corner $* --out $(PLOT_RUNS)/$*
+
+plot-model:
+	signoff sim signoff/mekar.toml model --corner typical --out $(PLOT_RUNS)/model
+
 plots:
-	$(PYTHON) -m mekar.plots eye build/lane/typical --out doc/img/eye_typical.png
-	$(PYTHON) -m mekar.plots bathtub build/lane/typical --out doc/img/bathtub_typical.png
-	$(PYTHON) -m mekar.plots trace build/lane/typical --out doc/img/training_typical.png
+	$(PYTHON) -m mekar.plots channel $(PLOT_RUNS)/channel --out doc/img/channel_loss.png
+	$(PYTHON) -m mekar.plots eye $(addprefix $(PLOT_RUNS)/,$(CORNERS)) --out doc/img/eye_corners.png
+	$(PYTHON) -m mekar.plots bathtub $(PLOT_RUNS)/model --out doc/img/bathtub_typical.png
+	$(PYTHON) -m mekar.plots trace $(PLOT_RUNS)/model --out doc/img/training_typical.png
 
 clean:
 	rm -rf build

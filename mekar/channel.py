@@ -474,35 +474,8 @@ def ladder_error(name, built, top=5e9):
     return float(error_db), float(error_deg)
 
 
-def plot(built, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    freq = np.linspace(10e6, 5e9, 500)
-    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
-    for name, colour in zip(CHANNELS, ("tab:blue", "tab:red")):
-        loss = loss_db([F_REF], channel_s21([F_REF], name, built), F_REF)
-        axes.plot(freq / 1e9, 20 * np.log10(np.abs(channel_s21(freq, name, built))), color=colour,
-                  label=f"{name} ({CHANNELS[name]:g} m), {loss:.2f} dB at 1 GHz")
-        axes.plot(freq / 1e9, 20 * np.log10(np.abs(reference_s21(freq, name, built))), color=colour,
-                  linestyle=":", linewidth=1)
-        axes.plot([F_REF / 1e9], [-loss], "o", color=colour)
-    axes.axvline(F_REF / 1e9, color="grey", linewidth=0.8)
-    axes.plot([], [], color="grey", linestyle=":", label="distributed RLGC line")
-    axes.set_xlim(0, 5)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("|Sdd21| (dB)")
-    axes.grid(True, linewidth=0.4)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the board channel subcircuits and their loss plot.")
+    parser = argparse.ArgumentParser(description="Write the board channel subcircuits.")
     parser.add_argument("--root", type=pathlib.Path, default=ROOT, help="project folder to write into")
     args = parser.parse_args(argv)
 
@@ -519,7 +492,6 @@ def main(argv=None):
         print(f"{name}_loss_db = {loss_db([F_REF], channel_s21([F_REF], name, built), F_REF):.3f}")
         print(f"{name}_ladder_error_db = {error_db:.3f}")
         print(f"{name}_ladder_error_deg = {error_deg:.2f}")
-    plot(built, args.root / "doc" / "img" / "channel_loss.png")
 
 
 if __name__ == "__main__":

@@ -389,6 +389,10 @@ def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
     eye = measure.inner_eye(samples, truth, h1_volts)
     cursors = lane_cursors(samples, 2.0 * truth - 1)
 
+    # summing node around the compared bits, for the eye plot
+    first_sample = float(samples_at[keep][0])
+    write_eye(context["folder"] / "eye.csv", t, differential, first_sample - UI, stop - UI)
+
     # energy over the compared words
     energy = measure.energy_per_bit(t, waves["i(vdd)"], vdd, edges[0], edges[-1], BIT_RATE)
 
@@ -404,8 +408,40 @@ def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
         "clock_latency_odd_ps": latencies["odd"] * 1e12, "clock_delay_ps": clock_delay * 1e12,
         "reset_ns": reset_time * 1e9, "dout0_even": int(first_bit % 2 == 0),
         "lane_main_mv": cursors["main"] * 1e3, "lane_h1_mv": cursors["h1"] * 1e3,
-    }, {"corner": corner, "first_sample_s": float(samples_at[keep][0]), "stop_s": stop,
+    }, {"corner": corner, "first_sample_s": first_sample, "stop_s": stop,
         "h1_mv": h1_volts * 1e3, "stream": stream, "skew_s": skew}
+
+
+# provenance and the eye record
+
+EYE_STEP = 5e-12
+
+
+def cell_sources(text, cells):
+    """Extracted or schematic, for each of the cells that the netlist defines.
+
+    The sign-off tool writes a comment line ahead of an extracted cell
+    ("* ffe_taps, extracted by the project"); a cell without one is taken
+    from its schematic.
+    """
+    defined = {line.split()[1].lower() for line in text.splitlines()
+               if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    present = [cell for cell in cells if cell in defined]
+    if not present:
+        raise LaneError(f"the netlist defines none of {list(cells)}")
+    marked = {line[1:].split(",")[0].strip().lower() for line in text.splitlines()
+              if line.startswith("*") and ", extracted" in line}
+    return {cell: "extracted" if cell in marked else "schematic" for cell in present}
+
+
+def write_eye(path, t, differential, start, stop, step=EYE_STEP):
+    """The summing node, differential in mV, on an even grid from start to stop."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise LaneError(f"eye record {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the run")
+    grid = start + step * np.arange(int(round((stop - start) / step)))
+    values = np.interp(grid, t, differential) * 1e3
+    lines = ["time_ps,sum_mv"] + [f"{time * 1e12:.1f},{value:.3f}" for time, value in zip(grid, values)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def percent_error(model, reference, name):
@@ -433,8 +469,10 @@ def context_for(corner, folder, words):
     prelude += [f".include {ROOT / 'spice' / 'ffe.sp'}", f".include {ROOT / 'spice' / 'slice.sp'}"]
     spice.spiceinit(folder)
     channel = ROOT / "channel" / "channel_16db.sp"
+    netlist = pathlib.Path(cells) if header and cells else folder / "cells.spice"
+    sources = cell_sources(netlist.read_text(), spice.CELLS)
     return {"corner": corner, "folder": folder, "prelude": prelude, "vdd": vdd, "words": words,
-            "channel": channel}
+            "channel": channel, "netlist": str(netlist), "cells": sources}
 
 
 def main(argv=None):
@@ -479,6 +517,8 @@ def main(argv=None):
     record = {key: float(value) for key, value in result.items()}
     record.update(extra)
     record["trained_at"] = trained_at
+    record.update({"channel": context["channel"].stem, "netlist": context["netlist"], "cells": context["cells"],
+                   "extracted": sorted(cell for cell, source in context["cells"].items() if source == "extracted")})
     (folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
     for key, value in result.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")

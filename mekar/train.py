@@ -146,7 +146,7 @@ def bring_up(context, full=True):
     trained = {"corner": corner, "codes": codes["16db"], "sample_s": main["sample_s"],
                "lsb_v": files["16db"]["dac_lsb_v"],
                "latencies": {"even": files["16db"]["latency_even_s"], "odd": files["16db"]["latency_odd_s"]},
-               "figures": figures}
+               "figures": figures, "netlist": context["netlist"], "cells": context["cells"]}
     (folder / "trained.json").write_text(json.dumps(trained, indent=1) + "\n")
     return trained
 

@@ -283,7 +283,9 @@ def fake_lane(tmp_path, monkeypatch):
 
     def context(corner, folder, words):
         folder.mkdir(parents=True, exist_ok=True)
-        return {"corner": corner, "folder": folder, "vdd": 1.14, "words": words}
+        return {"corner": corner, "folder": folder, "vdd": 1.14, "words": words,
+                "channel": lane.ROOT / "channel" / "channel_16db.sp", "netlist": str(folder / "cells.spice"),
+                "cells": {"ffe_taps": "extracted", "slicer": "schematic"}}
 
     def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
         calls.append({"corner": context["corner"], "codes": codes, "centre": centre, "latencies": latencies})

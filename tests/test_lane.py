@@ -236,3 +236,42 @@ def test_clock_starts_settled_at_time_zero():
         start = float(lane.clock_sources(delay)[0].split()[5])
         assert 0 <= start < lane.CLOCK_PERIOD
         assert (start + lane.CLOCK_RAMP / 2 - delay) % lane.CLOCK_PERIOD == pytest.approx(0, abs=1e-15)
+
+
+# provenance and the eye record
+
+CASES = lane.ROOT / "tests" / "cases" / "lane"
+
+
+def test_cell_sources_read_the_extraction_mark():
+    text = (CASES / "cells_extracted.spice").read_text()
+    assert lane.cell_sources(text, ["ffe_taps", "slicer"]) == {"ffe_taps": "extracted", "slicer": "schematic"}
+    text = (CASES / "cells_schematic.spice").read_text()
+    assert lane.cell_sources(text, ["slicer", "ffe_taps"]) == {"slicer": "schematic", "ffe_taps": "schematic"}
+
+
+def test_cell_sources_list_only_defined_cells_and_need_one():
+    text = (CASES / "cells_extracted.spice").read_text()
+    assert lane.cell_sources(text, ["ffe_taps", "demux"]) == {"ffe_taps": "extracted"}
+    with pytest.raises(lane.LaneError, match="defines none of"):
+        lane.cell_sources(text, ["demux", "clk_buf"])
+
+
+def test_write_eye_resamples_in_millivolts(tmp_path):
+    t = np.linspace(0, 10e-9, 1001)
+    ramp = 0.01 * t / 1e-9
+    lane.write_eye(tmp_path / "eye.csv", t, ramp, 2e-9, 4e-9)
+    lines = (tmp_path / "eye.csv").read_text().splitlines()
+    assert lines[0] == "time_ps,sum_mv"
+    assert len(lines) == 1 + 400
+    assert lines[1] == "2000.0,20.000"
+    time, value = (float(field) for field in lines[101].split(","))
+    assert time == pytest.approx(2500.0) and value == pytest.approx(25.0)
+
+
+def test_write_eye_refuses_a_window_outside_the_run(tmp_path):
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(lane.LaneError, match="outside the run"):
+        lane.write_eye(tmp_path / "eye.csv", t, t, 9e-9, 11e-9)
+    with pytest.raises(lane.LaneError, match="outside the run"):
+        lane.write_eye(tmp_path / "eye.csv", t, t, 4e-9, 3e-9)
