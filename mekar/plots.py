@@ -252,7 +252,8 @@ def bathtub_plot(run, out):
     axes.set_ylim(-20, 0)
     axes.set_xlabel("sampling phase from the model's instant (UI)")
     axes.set_ylabel("log10 estimated BER")
-    axes.set_title(f"Model at {trained['corner']}, parameters fitted on the blocks ({source})", fontsize=8)
+    axes.set_title(f"Model at {trained['corner']}, the logic's codes on each channel\n"
+                   f"parameters fitted on the blocks ({source})", fontsize=8)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
