@@ -89,7 +89,8 @@ crossed-lane:
 
 # Runs behind the plots, each in its own folder under build/plots: the lane at every corner with the
 # tap cells extracted, and the model bench at typical (make -j3 plot-runs puts the corners side by side).
-# The committed PNGs in doc/img were made by make -j3 plot-runs, then make plots.
+# The committed channel, eye, bathtub and training plots in doc/img were made by make -j3 plot-runs,
+# then make plots.
 PLOT_RUNS = build/plots
 PLOT_LANES = $(addprefix plot-lane-,$(CORNERS))
 
@@ -97,11 +98,17 @@ PLOT_LANES = $(addprefix plot-lane-,$(CORNERS))
 
 plot-runs: $(PLOT_LANES) plot-model
 
+# signoff sim exits 1 while any row of the bench is unmet or unmeasured (those on the pending list), so a
+# run counts here by the file that the plots read, which the bench writes only once it has finished.
 $(PLOT_LANES): plot-lane-%:
-	signoff sim signoff/mekar.toml lane --corner $* --out $(PLOT_RUNS)/$*
+	-signoff sim signoff/mekar.toml lane --corner $* --out $(PLOT_RUNS)/$*
+	@test -s $(PLOT_RUNS)/$*/spec/lane/$*/figures.json || { echo "plot-lane-$*: the lane wrote no figures.json;" \
+	  "see $(PLOT_RUNS)/$*/spec/lane/$*/command.log" >&2; exit 1; }
 
 plot-model:
-	signoff sim signoff/mekar.toml model --corner typical --out $(PLOT_RUNS)/model
+	-signoff sim signoff/mekar.toml model --corner typical --out $(PLOT_RUNS)/model
+	@test -s $(PLOT_RUNS)/model/spec/model/typical/trained.json || { echo "plot-model: the model bench wrote no" \
+	  "trained.json; see $(PLOT_RUNS)/model/spec/model/typical/command.log" >&2; exit 1; }
 
 plots:
 	$(PYTHON) -m mekar.plots channel $(PLOT_RUNS)/channel --out doc/img/channel_loss.png

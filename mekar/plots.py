@@ -191,7 +191,7 @@ def eye_traces(t, v, first_sample, stop, ui=lane.UI, points=120):
     return grid, np.array([np.interp(centre + grid, t, v) for centre in centres])
 
 
-LANE_KEYS = ("corner", "bits", "errors", "inner_eye_mv", "energy_pj_per_bit", "h1_mv", "first_sample_s")
+LANE_KEYS = ("corner", "bits", "errors", "inner_eye_mv", "energy_pj_per_bit", "h1_mv", "first_sample_s", "channel")
 
 
 def lane_run(run):
@@ -204,8 +204,10 @@ def lane_run(run):
 def eye_plot(runs, out):
     found = [lane_run(run) for run in runs]
     sources = {netlist_source(figures.get("cells"), folder / "figures.json") for folder, figures, _ in found}
-    if len(sources) != 1:
-        raise PlotError(f"the runs differ in their cells ({sorted(sources)}); plot them apart")
+    channels = {figures["channel"] for _, figures, _ in found}
+    if len(sources) != 1 or len(channels) != 1:
+        raise PlotError(f"the runs differ in their cells ({sorted(sources)}) or channels ({sorted(channels)}); "
+                        "plot them apart")
     plot = pyplot()
     figure, panels = plot.subplots(1, len(found), figsize=(3.2 * len(found), 3.4), dpi=80, sharey=True,
                                    squeeze=False)
@@ -224,7 +226,7 @@ def eye_plot(runs, out):
         axes.tick_params(labelsize=7)
         axes.grid(alpha=0.3)
     panels[0][0].set_ylabel("summing node, differential (mV)", fontsize=8)
-    figure.suptitle(f"Transistor lane, PRBS7 through the 16 dB channel, {sources.pop()}; dashed: +-h1",
+    figure.suptitle(f"Transistor lane, PRBS7 through {channels.pop()}, {sources.pop()}; dashed: +-h1",
                     fontsize=9)
     figure.tight_layout()
     save(figure, out)

@@ -108,14 +108,14 @@ def test_eye_traces_centre_on_the_sampling_instants():
     assert np.allclose(traces[:, 0], -traces[:, middle], atol=1e-3)
 
 
-def lane_folder(path, corner, cells):
+def lane_folder(path, corner, cells, channel="channel_16db"):
     path.mkdir(parents=True)
     t = np.arange(0, 40e-9, 5e-12)
     bits = np.array([(k * 5 + 3) % 7 > 2 for k in range(len(t) // 100 + 1)])
     v = np.where(bits[(t // 500e-12).astype(int)], 100.0, -100.0)
     (path / "eye.csv").write_text("time_ps,sum_mv\n" + "".join(f"{x * 1e12:.1f},{y:.3f}\n" for x, y in zip(t, v)))
     figures = {"corner": corner, "bits": 152, "errors": 0, "inner_eye_mv": 110.0, "energy_pj_per_bit": 14.0,
-               "h1_mv": 20.0, "first_sample_s": 1.25e-9}
+               "h1_mv": 20.0, "first_sample_s": 1.25e-9, "channel": channel}
     if cells is not None:
         figures["cells"] = cells
     (path / "figures.json").write_text(json.dumps(figures))
@@ -137,6 +137,9 @@ def test_eye_plot_refuses_unrecorded_or_mixed_sources(tmp_path):
     lane_folder(tmp_path / "schematic", "slow", {"ffe_taps": "schematic"})
     with pytest.raises(plots.PlotError, match="differ in their cells"):
         plots.eye_plot([tmp_path / "drawn", tmp_path / "schematic"], tmp_path / "eye.png")
+    lane_folder(tmp_path / "longer", "fast", {"ffe_taps": "extracted"}, channel="channel_19db")
+    with pytest.raises(plots.PlotError, match="or channels"):
+        plots.eye_plot([tmp_path / "drawn", tmp_path / "longer"], tmp_path / "eye.png")
     assert not (tmp_path / "eye.png").exists()
 
 

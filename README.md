@@ -17,7 +17,7 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit 84896db (exit 0, about 62 minutes, 365 unit tests passed) and again on commit cd7c65f, which gave the same values (exit 0, about 74 minutes, 366 unit tests passed) (`signoff run` on `signoff/ffe_taps.toml`, which ended SIGNOFF PASS, and on `signoff/mekar.toml`, which ended SIGNOFF OPEN), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume.
 
-![Summing-node eye at typical](doc/img/eye_typical.png)
+![Summing-node eyes of the lane at typical, slow and fast](doc/img/eye_corners.png)
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -45,11 +45,15 @@ The drawn tap cells pass the kit's DRC with no error, match their schematic, and
 
 The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.16, 2.87 and 1.92, and it stays on the pending list. Training takes about 380 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
 
-The eye, bathtub and training plots are still those of release two's schematic lane at typical (`.ci/run` on commit 461dc88, `make plots`).
+The plots are drawn by `make plots` from the run folders that `make -j3 plot-runs` leaves under `build/plots/`: the lane bench at each corner (`signoff sim signoff/mekar.toml lane --corner typical --out build/plots/typical`, and the same for slow and fast) and the model bench at typical (`signoff sim signoff/mekar.toml model --corner typical --out build/plots/model`). The committed plots come from those runs with the code of commit 44c21ef, which gave the same values as the table in every lane row and in the model's rows at typical. Each title says what the transistors were, as the run recorded it: the lane writes into `figures.json`, and the model bench into `trained.json`, which cells the sign-off tool gave it from an extraction (here `ffe_taps`) and which from their schematics. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms).
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 
 ![Bring-up on the model at typical](doc/img/training_typical.png)
+
+![Loss of the board channels](doc/img/channel_loss.png)
+
+The channel plot is an ngspice AC run of the two subcircuits in `channel/` (`python3 -m mekar.plots channel build/plots/channel`, which `make channel` and `make plots` run), with the distributed line that they were fitted to drawn dotted. The 16 dB channel loses 16.00 dB at 1 GHz and the 19 dB channel 18.68 dB.
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, with its reason. `make test` prints it at the end.
 
@@ -90,14 +94,15 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 | `make ffe-offset` | the FFE's output offset with the calibration switch closed, 20 mismatch seeds |
 | `make noise`, `make cal-feedthrough` | the front end's `.noise` and the residual at the summing node during calibration while the far end transmits |
 | `make slicer-noise`, `make clock-jitter` | the slicer's input noise and the clock path's jitter at every corner |
-| `make plots` | the eye, bathtub and training plots from a lane run at typical |
+| `make plot-runs` | the lane bench at every corner and the model bench at typical, each through `signoff sim` into its own folder under `build/plots/` |
+| `make plots` | the channel loss, the lane's eyes, the model's bathtubs and the training trace in `doc/img/`, from the folders of `make plot-runs` |
 | `make channel` | regenerates the channel models and their loss plot |
 
 ## How the lane is trained and run
 
 The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve, the clock-to-sample latency of each phase, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code, trains the FFE weights and h1 by sign-sign LMS and calibrates again. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margin and the noise and jitter budget.
 
-The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit of the summing node is taken at its own phase's instant (the odd slicers sample a few ps after the even ones within their bits), and the inner eye is compared with the model's on the same PRBS7. The bench also fits the transistor lane's main cursor and h1 and prints their difference from the model's.
+The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit of the summing node is taken at its own phase's instant (the odd slicers sample a few ps after the even ones within their bits), and the inner eye is compared with the model's on the same PRBS7. The bench also fits the transistor lane's main cursor and h1 and prints their difference from the model's. Its folder keeps `figures.json`, with the figures and which cells of the netlist came from an extraction, and `eye.csv`, the differential summing node on a 5 ps grid around the compared bits, from which the eye plot is drawn.
 
 ## Layout of the repository
 
