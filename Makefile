@@ -118,6 +118,27 @@ $(MODEL_BUILD)/libmekar_model.so: $(MODEL_OBJECTS)
 $(MODEL_BUILD)/mekar_eval: $(MODEL_BUILD)/main.o $(MODEL_BUILD)/libmekar_model.a
 	$(CXX) -o $@ $^
 
+# AMI receiver library on the model's own sources; only the three AMI functions are exported
+AMI_BUILD ?= build/ami
+AMI_MODEL_SOURCES = model/params.cpp model/model.cpp
+AMI_OBJECTS = $(AMI_BUILD)/mekar_rx.o $(patsubst model/%.cpp,$(AMI_BUILD)/model_%.o,$(AMI_MODEL_SOURCES))
+AMI_CXXFLAGS = -std=c++17 -O2 -fPIC -fvisibility=hidden -Wall -Wextra -Imodel
+
+.PHONY: ami
+
+ami: $(AMI_BUILD)/mekar_rx_ami.so
+
+$(AMI_BUILD)/mekar_rx.o: ami/mekar_rx.cpp $(wildcard model/*.h)
+	@mkdir -p $(AMI_BUILD)
+	$(CXX) $(AMI_CXXFLAGS) -c $< -o $@
+
+$(AMI_BUILD)/model_%.o: model/%.cpp $(wildcard model/*.h)
+	@mkdir -p $(AMI_BUILD)
+	$(CXX) $(AMI_CXXFLAGS) -c $< -o $@
+
+$(AMI_BUILD)/mekar_rx_ami.so: $(AMI_OBJECTS)
+	$(CXX) -shared -o $@ $^
+
 # training logic
 RTL = rtl/gearbox.sv rtl/prbs.sv rtl/offset_cal.sv rtl/lms.sv rtl/spacing_search.sv \
       rtl/sequencer.sv rtl/regs.sv rtl/mekar_logic.sv

@@ -34,6 +34,9 @@ PRECURSOR_UI = 4
 WINDOW_UI = 64
 TAIL_LIMIT = 0.05
 
+# receiver's own responses for the AMI library, from t = 0
+RESPONSE_UI = 24
+
 # large-signal sweep of one tap's differential input
 SWEEP_V = 0.5
 SWEEP_STEP = 0.02
@@ -110,6 +113,52 @@ def pulse(freq, transfer, period=FFT_PERIOD, step=STEP):
     # and its skin-effect tail outlasts the period, so neither its zero at DC nor the first bin's value
     # would do: either leaves a constant floor under the whole pulse.
     return h - np.median(h[-count // 4:])
+
+
+def impulse(freq, transfer, period=FFT_PERIOD, step=STEP, dc=None):
+    """Impulse response h(t) of a transfer (1/s), at t = 0, step, ... up to the period.
+
+    dc is the transfer at DC; without it the DC bin is set so that the last
+    quarter of the period reads zero, as in pulse().
+    """
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    count = int(round(period / step))
+    if freq.ndim != 1 or transfer.shape != freq.shape or freq.size > count // 2:
+        raise FitError(f"a transfer of shape {transfer.shape} does not fit {freq.size} bins of a {count}-point period")
+    if not np.allclose(freq, np.arange(1, freq.size + 1) / period, rtol=1e-6, atol=0):
+        raise FitError(f"the frequencies are not the grid k / {period * 1e9:.4g} ns from k = 1")
+    if not np.all(np.isfinite(transfer)):
+        raise FitError("the transfer holds a value that is not finite")
+    spectrum = np.zeros(count // 2 + 1, dtype=complex)
+    spectrum[1:freq.size + 1] = transfer
+    if dc is not None:
+        spectrum[0] = dc
+    h = np.fft.irfft(spectrum, count) * (count / period)
+    return h if dc is not None else h - np.median(h[-count // 4:])
+
+
+def edge_spectrum(freq, ramp=lane.TX_RAMP):
+    """The transmitter's edge as a filter of unit area, so that a +-1 bit stream through it and the
+    symbol level is exactly the lane's PWL."""
+    freq = np.asarray(freq, dtype=float)
+    return symbol_level() * np.sinc(freq * ramp) * np.exp(-1j * np.pi * freq * ramp)
+
+
+def tap_responses(freq, transfers, length=RESPONSE_UI * UI, step=STEP):
+    """Each tap's pad-to-summing-node impulse response at +63 and every spacing code (1/s).
+
+    The sweep's first point, 7.8 MHz, stands for DC.
+    """
+    count = int(round(length / step))
+    return {case: impulse(freq, transfer, step=step, dc=transfer[0].real)[:count]
+            for case, transfer in transfers.items()}
+
+
+def pad_impulse(freq, channel_transfer, length, step=STEP):
+    """The channel's impulse response at the pads for a +-1 bit stream, edge and symbol level included (V/s)."""
+    count = int(round(length / step))
+    return impulse(freq, channel_transfer * edge_spectrum(freq), step=step)[:count]
 
 
 def peak(h, step=STEP):
@@ -650,6 +699,12 @@ def sigma(samples, what):
 
 # parameter file
 
+def response_keys():
+    """Keys of the receiver's own responses, which older files lack."""
+    return (["response_step_s"] + [f"response_{tap}_{code}" for tap in TAPS for code in SPACINGS]
+            + ["pad_impulse"])
+
+
 def keys():
     names = ["corner", "channel", "ui_s", "step_s", "pulse_start_s"]
     names += [f"pulse_{tap}_{code}" for tap in TAPS for code in SPACINGS]
@@ -671,12 +726,16 @@ def format_value(value):
 
 
 def write_params(path, params, notes=()):
+    optional = response_keys()
     missing = [key for key in keys() if key not in params]
-    unknown = [key for key in params if key not in keys()]
+    unknown = [key for key in params if key not in keys() + optional]
+    given = [key for key in optional if key in params]
+    if given and len(given) != len(optional):
+        missing += [key for key in optional if key not in params]
     if missing or unknown:
         raise FitError(f"parameters missing {missing[:4]}, unknown {unknown[:4]}")
     lines = [f"# {GENERATOR}"] + [f"# {note}" for note in notes]
-    for key in keys():
+    for key in keys() + given:
         values = params[key]
         if isinstance(values, (str, int, float, np.integer, np.floating)):
             values = [values]
@@ -774,6 +833,10 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
         figures[f"curve_misfit_{tap}_mv"] = max(results["curves"][(tap, code)]["misfit"]
                                                 for code in TAP_CODES) * 1e3
 
+    responses = {"response_step_s": STEP}
+    for (tap, code), h in tap_responses(freq, transfers).items():
+        responses[f"response_{tap}_{code}"] = h.tolist()
+
     # pulses through each channel
     files, notes = {}, {}
     for channel in channels:
@@ -786,7 +849,8 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
         if tail > TAIL_LIMIT:
             raise FitError(f"the cursors outside the {WINDOW_UI} UI window add up to {tail * 100:.2f} % of a "
                            f"peak, over the {TAIL_LIMIT * 100:.0f} % allowed")
-        params = dict(shared, channel=channel, pulse_start_s=start * STEP)
+        params = dict(shared, channel=channel, pulse_start_s=start * STEP, **responses)
+        params["pad_impulse"] = pad_impulse(freq, channel_transfer, (start + count) * STEP).tolist()
         for (tap, code), h in pulses.items():
             params[f"pulse_{tap}_{code}"] = h[start:start + count].tolist()
         main = pulses[("0", nearest)]

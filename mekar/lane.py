@@ -476,12 +476,29 @@ def main(argv=None):
         result["h1_error_pct"] = percent_error(figures["h1_mv"], result["lane_h1_mv"], "h1")
         result["model_eye_mv"] = figures["inner_eye_mv"]
 
+    # the AMI library on this run's own fit and codes
+    ami_failure = None
+    if crossed or args.trained:
+        print("no AMI agreement: the codes and the receiver data come from an earlier run")
+    else:
+        from mekar import ami
+        try:
+            library = ami.build(folder / "ami")
+            found, message = ami.run(library, folder / "params_16db.txt", model["codes"])
+            print(message)
+            result.update(found)
+            result["ami_eye_error_pct"] = percent_error(found["ami_eye_mv"], result["inner_eye_mv"], "AMI eye")
+        except ami.AmiError as error:
+            ami_failure = error
+
     record = {key: float(value) for key, value in result.items()}
     record.update(extra)
     record["trained_at"] = trained_at
     (folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
     for key, value in result.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    if ami_failure:
+        raise LaneError(f"AMI library: {ami_failure}")
     return 0
 
 

@@ -23,6 +23,16 @@ struct Failure {
     std::string text;
 };
 
+// keys of the receiver's own responses, which older files lack
+std::map<std::string, int> response_keys()
+{
+    std::map<std::string, int> keys = {{"response_step_s", 1}, {"pad_impulse", -1}};
+    for (int tap = 0; tap < taps; tap++)
+        for (int code = 0; code < spacing_codes; code++)
+            keys["response_" + std::string(tap_suffix[tap]) + "_" + std::to_string(code)] = -1;
+    return keys;
+}
+
 // expected value count of every key, -1 for an array whose length is checked later
 std::map<std::string, int> known_keys()
 {
@@ -77,6 +87,7 @@ public:
     }
 
     const Entry &entry(const std::string &key) const { return entries_.at(key); }
+    bool has(const std::string &key) const { return entries_.count(key) > 0; }
 
     double number(const std::string &key, const std::string &text, int line) const
     {
@@ -138,7 +149,9 @@ std::map<std::string, Entry> read_entries(const std::string &path)
     if (!file)
         throw Failure{path + ": cannot open the parameter file"};
 
-    const std::map<std::string, int> keys = known_keys();
+    std::map<std::string, int> keys = known_keys();
+    const std::map<std::string, int> optional = response_keys();
+    keys.insert(optional.begin(), optional.end());
     std::map<std::string, Entry> entries;
     std::string text;
     int line = 0;
@@ -177,9 +190,18 @@ std::map<std::string, Entry> read_entries(const std::string &path)
     if (entries.empty())
         throw Failure{path + ": no parameters in the file"};
 
-    for (const auto &[key, count] : keys)
+    for (const auto &[key, count] : known_keys())
         if (!entries.count(key))
             throw Failure{path + ": missing key '" + key + "'"};
+
+    // the responses come all together or not at all
+    bool any = false;
+    for (const auto &[key, count] : optional)
+        any = any || entries.count(key);
+    if (any)
+        for (const auto &[key, count] : optional)
+            if (!entries.count(key))
+                throw Failure{path + ": missing key '" + key + "' beside the other response keys"};
     return entries;
 }
 
@@ -254,6 +276,24 @@ void read_all(const std::string &path, Params &params)
             if (params.sat[tap][i] <= 0)
                 reader.fail(reader.entry(sat).line, sat + " must be positive");
         }
+    }
+
+    // receiver's own responses
+    if (reader.has("response_step_s")) {
+        params.has_responses = true;
+        params.response_step_s = reader.positive("response_step_s");
+        const std::string head = "response_m1_0";
+        size_t length = reader.entry(head).values.size();
+        if (length < 2)
+            reader.fail(reader.entry(head).line, head + " needs at least two samples");
+        for (int tap = 0; tap < taps; tap++) {
+            for (int code = 0; code < spacing_codes; code++) {
+                std::string key = "response_" + std::string(tap_suffix[tap]) + "_" + std::to_string(code);
+                reader.length(key, length, "but " + head + " has " + std::to_string(length));
+                params.response[tap][code] = reader.array(key);
+            }
+        }
+        params.pad_impulse = reader.array("pad_impulse");
     }
 
     // noise

@@ -32,6 +32,12 @@ struct Params {
     double dac_tau_s = 0;
     double slicer_offset_sigma_v = 0;
     double ffe_offset_sigma_v = 0;
+
+    // receiver's own responses (optional): pad to summing node at +63 from t = 0, 1/s
+    bool has_responses = false;
+    double response_step_s = 0;
+    std::array<std::array<std::vector<double>, spacing_codes>, taps> response;
+    std::vector<double> pad_impulse;
 };
 
 // Reads and checks a parameter file; on failure returns false with the reason in error.
