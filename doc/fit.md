@@ -29,6 +29,12 @@ The board channel is AC-coupled and its skin-effect tail outlasts the FFT period
 
 The spacing code nearest 500 ps is found from the same transfers, as the group delay of the main tap's path over the pre tap's at 500 MHz.
 
+## Receiver responses
+
+The AMI receiver library gets the channel's impulse at the pads from the simulator, so it needs the receiver's own response rather than the pulses above. The fit therefore also writes each tap's pad-to-summing-node impulse response at +63 and every spacing code (`response_*`, 24 UI from t = 0), and the channel's impulse at the pads (`pad_impulse`, up to the end of the pulse window). Both are inverse FFTs on the same grid. The tap's DC bin is the sweep's first point at 7.8 MHz, and the channel's DC bin holds the last quarter of the period at zero, as for the pulses. The channel's impulse carries the transmitter's 100 ps edge as a filter of unit area and the symbol's 800 mV, so a stream of +1 and -1 through it gives the lane's PWL at the pads.
+
+Put together again, the two give the file's pulse: `pad_impulse` through a tap's response and a one-UI box differs from `pulse_0_0` by at most 0.9 % of its peak at typical, with the peak at the same table point (schematic fit by hand, `python3 -m mekar.fit --corner typical`). The difference is largest on the pulse's steepest edge.
+
 ## Large-signal curves
 
 For each tap and code, the small-signal gain g is the slope of the differential output over +-20 mV of input, and the saturation S is the least-squares fit of S tanh(g v / S) over the whole sweep with g held. The weight is g over g at code 63. The largest misfit at full code is about 7 mV on a 414 mV saturation at typical.
