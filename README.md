@@ -24,6 +24,7 @@ The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench
 | PRBS7 errors through the 16 dB channel, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | `lane`, tap cells extracted |
 | Inner eye at the slicer inputs after h1 | 116.9 mV | 99.1 mV | 110.7 mV | 50 mV at slow | `lane`, tap cells extracted |
 | Model's inner eye, and its difference from the transistors' | 123.0 mV, 5.2 % | 111.9 mV, 12.9 % | 129.2 mV, 16.7 % | 20 % | `lane`, model against transistors |
+| AMI library's inner eye, and its difference from the transistors' | 122.3 mV, 4.6 % | 111.8 mV, 12.9 % | 129.3 mV, 16.8 % | 20 % | `lane` by `signoff sim` at each corner on commit 84d7c4e, tap cells extracted (`doc/ami.md`) |
 | Main cursor and h1, transistors against model | 76.7 / 83.7 mV, 18.7 / 18.0 mV | 69.9 / 81.0 mV, 20.1 / 24.4 mV | 83.8 / 90.6 mV, 21.7 / 20.8 mV | | `lane`, `model` |
 | Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.6 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
 | Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.42 UI | 0.43 UI | 0.45 UI | 0.2 UI | `model` |

@@ -67,3 +67,17 @@ The lane bench (`signoff sim signoff/mekar.toml lane --corner typical --out DIR`
 The library's failure fails the bench after the lane's other figures are printed.
 
 ## Results
+
+Lane bench at each corner, one at a time (`signoff sim signoff/mekar.toml lane --corner CORNER --out build/runs/lane_CORNER`), on the library and lane code of commit 84d7c4e, with the tap cells extracted and the other blocks from their schematics. The output is kept in `doc/runs/ami_lane.txt`. The AMI figures come from the library on each run's own fit, and the inner eye from the transistor lane.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| trained codes: pre, main, post, h1, dlev, spacing | -12, 47, -15, 10, 40, 0 | -10, 49, -14, 10, 40, 0 | -12, 50, -16, 7, 40, 3 |
+| transistor lane's inner eye (mV) | 116.9 | 99.1 | 110.7 |
+| model's inner eye (mV) | 123.0 | 111.9 | 129.2 |
+| GetWave's inner eye, `ami_eye_mv` (mV) | 122.3 | 111.8 | 129.3 |
+| Init's small-signal eye, `ami_init_eye_mv` (mV) | 156.2 | 128.2 | 148.9 |
+| `ami_eye_error_pct`, limit 20 % | 4.6 | 12.9 | 16.8 |
+| the library's sampling instant (ns) | 14.547 | 14.594 | 14.547 |
+
+GetWave's eye lands within 0.8 mV of the model's at every corner, because both work from the same pulses and tap curves. Its difference from the transistors is therefore the model's own, which we put down mostly to the compression of the buffer and the delay sections that neither carries (doc/fit.md, Cross-check). Init's eye stands well above both, since it leaves out the taps' compression.

@@ -33,7 +33,7 @@ The spacing code nearest 500 ps is found from the same transfers, as the group d
 
 The AMI receiver library gets the channel's impulse at the pads from the simulator, so it needs the receiver's own response rather than the pulses above. The fit therefore also writes each tap's pad-to-summing-node impulse response at +63 and every spacing code (`response_*`, 24 UI from t = 0), and the channel's impulse at the pads (`pad_impulse`, up to the end of the pulse window). Both are inverse FFTs on the same grid. The tap's DC bin is the sweep's first point at 7.8 MHz, and the channel's DC bin holds the last quarter of the period at zero, as for the pulses. The channel's impulse carries the transmitter's 100 ps edge as a filter of unit area and the symbol's 800 mV, so a stream of +1 and -1 through it gives the lane's PWL at the pads.
 
-Put together again, the two give the file's pulse: `pad_impulse` through a tap's response and a one-UI box differs from `pulse_0_0` by at most 0.9 % of its peak at typical, with the peak at the same table point (schematic fit by hand, `python3 -m mekar.fit --corner typical`). The difference is largest on the pulse's steepest edge.
+Put together again, the two give the file's pulses. At typical's trained weights, `pad_impulse` through the weighted sum of the taps' responses and a one-UI box differs from the weighted sum of the `pulse_*_0` by at most 0.9 % of its peak on a schematic fit by hand (`python3 -m mekar.fit --corner typical`) and 0.4 % in the typical lane bench's fit with the tap cells extracted, with the peak at the same table point. The difference is largest on the pulse's steepest edge.
 
 ## Large-signal curves
 
