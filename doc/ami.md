@@ -4,11 +4,11 @@ The receive slice is also delivered as an IBIS-AMI receiver model: the library `
 
     make ami                      # build/ami/mekar_rx_ami.so
 
-A simulator hands the library the channel's impulse response at the pads, with the receiver's termination and input load in it. The library adds what lies behind the pads: the three FFE taps at their trained weights and spacing, each through its large-signal curve, and the one-tap DFE. It reads the receiver's data of one corner from the lane model's parameter file (doc/model.md), so the AMI model and the model that trains the logic can never drift apart.
+A simulator hands the library the channel's impulse response at the pads, with the receiver's termination and input load in it. The library adds what lies behind the pads: the three FFE taps at their trained weights and spacing, each through its large-signal curve, and the one-tap DFE. It reads the receiver's data of one corner from the lane model's parameter file (Lane model, Parameter file), so the AMI model and the model that trains the logic can never drift apart.
 
 ## Parameters
 
-The Model_Specific parameters take the codes that the logic holds at lock, in the ranges of its registers (doc/blocks.md, Registers).
+The Model_Specific parameters take the codes that the logic holds at lock, in the ranges of its registers (MEKAR blocks and ports, Registers).
 
 | Parameter | Usage | Type | Range | Meaning |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ The files in `model/params/` are older and hold no responses, so the library ref
 
 AMI_Init checks its arguments and parameters, reads the data file and resamples each tap's response at the trained spacing code to the simulator's sample interval. The resampling differences the running integral of the response, so a tap's area and delay hold at any interval up to a quarter of a UI. It then convolves every row of the impulse matrix, aggressors included, with the sum over taps of W_j s_j h_j, the taps' small-signal weights from the file's curves, and returns that as the equalised impulse.
 
-The sampling instant is found as the model finds it (doc/model.md, Timing of a word). The victim's impulse goes through the main tap at full code and a one-UI box, and the instant is the table point where that pulse peaks. The odd phase samples `latency_odd_s - latency_even_s` later.
+The sampling instant is found as the model finds it (Lane model, Timing of a word). The victim's impulse goes through the main tap at full code and a one-UI box, and the instant is the table point where that pulse peaks. The odd phase samples `latency_odd_s - latency_even_s` later.
 
 Init refuses, returning 0 with `mekar_rx: error:` and the reason in `msg`, when a parameter is missing, unknown, given twice, not a whole number or out of range, when the parameter string is garbled, when the data file is missing, does not read or holds no responses, when `bit_time` is not the file's UI within 0.1 %, when the sample interval is coarser than UI/4, and when the main tap's pulse has no peak inside the impulse. It never ends the process.
 
@@ -47,11 +47,11 @@ The clock does not track the data. It stays at the instants that Init found, one
 
 ## What is left out
 
-Both functions leave out noise, jitter, the slicers' and the FFE's offsets and their trim, the threshold DAC's settling and the slicers' own dynamics. The compression of the input buffer and the delay sections is not in them either, as it is not in the model (doc/fit.md, Cross-check), so the library's eye sits close to the model's and above the transistor lane's. The error slicers and the data level play no part.
+Both functions leave out noise, jitter, the slicers' and the FFE's offsets and their trim, the threshold DAC's settling and the slicers' own dynamics. The compression of the input buffer and the delay sections is not in them either, as it is not in the model (Model parameters from the blocks, Cross-check), so the library's eye sits close to the model's and above the transistor lane's. The error slicers and the data level play no part.
 
 ## Use in pyibis-ami
 
-`mekar/ami.py` drives the library through `pyibisami.ami.model.AMIModel`. It reads `ami/mekar_rx.ami` with `AMIParamConfigurator`, which checks every code against its range, sets the codes and the data file, and runs Init on the data file's `pad_impulse` at a sample interval of UI/32. GetWave then gets five periods of PRBS7 at the pads in one call, because pyibis-ami keeps only the clock times of its first call. The eye is taken on the output at the returned clock times plus half a UI, over the fourth and fifth periods, with the model's definition (doc/model.md, Evaluator): the lowest level of a 1 less the highest level of a 0 after h1, each bit at its own phase's instant. It also prints the eye of Init's pulse under the same definition.
+`mekar/ami.py` drives the library through `pyibisami.ami.model.AMIModel`. It reads `ami/mekar_rx.ami` with `AMIParamConfigurator`, which checks every code against its range, sets the codes and the data file, and runs Init on the data file's `pad_impulse` at a sample interval of UI/32. GetWave then gets five periods of PRBS7 at the pads in one call, because pyibis-ami keeps only the clock times of its first call. The eye is taken on the output at the returned clock times plus half a UI, over the fourth and fifth periods, with the model's definition (Lane model, Evaluator): the lowest level of a 1 less the highest level of a 0 after h1, each bit at its own phase's instant. It also prints the eye of Init's pulse under the same definition.
 
     python3 -m mekar.ami PARAMS --codes CODES.json
 
@@ -80,4 +80,4 @@ Lane bench at each corner, one at a time (`signoff sim signoff/mekar.toml lane -
 | `ami_eye_error_pct`, limit 20 % | 4.6 | 12.9 | 16.8 |
 | the library's sampling instant (ns) | 14.547 | 14.594 | 14.547 |
 
-GetWave's eye lands within 0.8 mV of the model's at every corner, because both work from the same pulses and tap curves. Its difference from the transistors is therefore the model's own, which we put down mostly to the compression of the buffer and the delay sections that neither carries (doc/fit.md, Cross-check). Init's eye stands well above both, since it leaves out the taps' compression.
+GetWave's eye lands within 0.8 mV of the model's at every corner, because both work from the same pulses and tap curves. Its difference from the transistors is therefore the model's own, which we put down mostly to the compression of the buffer and the delay sections that neither carries (Model parameters from the blocks, Cross-check). Init's eye stands well above both, since it leaves out the taps' compression.

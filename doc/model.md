@@ -27,7 +27,7 @@ A parameter file is plain text, one item a line: a key, then one or more values 
 | `response_m1_S`, `response_0_S`, `response_p1_S` | n | impulse response (1/s) of the tap at +63 and spacing code S from the pads to the summing node, from t = 0 |
 | `pad_impulse` | n | the channel's impulse response at the pads (V/s) for a bit stream of +1 and -1, the transmitter's edge and level included, from the start of a bit |
 
-The last three groups are written by the fit since the AMI receiver library (doc/ami.md) needs them, and the model itself does not use them. A file without them still reads, so the committed files of `model/params/` hold none. A file that holds one of them must hold all.
+The last three groups are written by the fit since the AMI receiver library needs them (AMI receiver library, Init), and the model itself does not use them. A file without them still reads, so the committed files of `model/params/` hold none. A file that holds one of them must hold all.
 
 A pulse is defined with the transmitter of the lane bench (`mekar/lane.py`). A symbol a = +1 or -1 drives each leg's open-circuit source 400 mV above or below the common mode for one UI, with 100 ps linear edges, through 50 ohm a leg. The open-circuit differential source therefore swings +-800 mV, which is 800 mVppd into a matched 100 ohm load. With every tap at full code the summing node is then v(t) = sum over k of a_k h(t - kT), one h per tap, and the file holds those h. A tap at code c (sign s) adds
 
