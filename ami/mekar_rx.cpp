@@ -389,11 +389,8 @@ Receiver *start(double *impulse_matrix, long row_size, long aggressors, double s
     Settings settings = read_settings(parameters_in);
     mekar::Params params;
     std::string error;
-    if (!mekar::read_params(settings.rx_data, params, error))
+    if (!mekar::read_receiver_data(settings.rx_data, params, error))
         throw Refusal{"receiver data: " + error};
-    if (!params.has_responses)
-        throw Refusal{"receiver data " + settings.rx_data +
-                      " has no tap responses (response_* keys); write it with python3 -m mekar.fit"};
 
     // the FFE and the DFE are baud-spaced at the file's UI
     if (std::fabs(bit_time / params.ui_s - 1) > 1e-3)

@@ -50,6 +50,10 @@ Model::Model(Params params) : params_(std::move(params))
             sat_[tap][code] = interpolate(params_.tap_codes, params_.sat[tap], code, params_.sat[tap].front());
         }
     }
+    if (!params_.has_pulses) {
+        even_instant_.fill(std::nan(""));
+        return;
+    }
     for (int spacing = 0; spacing < spacing_codes; spacing++) {
         std::string error;
         if (!main_peak(params_, spacing, even_instant_[spacing], error))

@@ -143,7 +143,23 @@ private:
     std::map<std::string, Entry> entries_;
 };
 
-std::map<std::string, Entry> read_entries(const std::string &path)
+// keys that the AMI library reads; a receiver data file holds these and nothing it does not need
+std::map<std::string, int> receiver_keys()
+{
+    std::map<std::string, int> keys = {
+        {"corner", 1}, {"ui_s", 1}, {"latency_even_s", 1}, {"latency_odd_s", 1}, {"dac_lsb_v", 1}, {"tap_codes", -1},
+    };
+    for (int tap = 0; tap < taps; tap++) {
+        keys[std::string("weight_") + tap_suffix[tap]] = -1;
+        keys[std::string("sat_") + tap_suffix[tap]] = -1;
+    }
+    for (const auto &[key, count] : response_keys())
+        if (key != "pad_impulse")
+            keys[key] = count;
+    return keys;
+}
+
+std::map<std::string, Entry> read_entries(const std::string &path, bool receiver_only)
 {
     std::ifstream file(path);
     if (!file)
@@ -190,6 +206,18 @@ std::map<std::string, Entry> read_entries(const std::string &path)
     if (entries.empty())
         throw Failure{path + ": no parameters in the file"};
 
+    if (receiver_only) {
+        bool any = false;
+        for (const auto &[key, count] : optional)
+            any = any || entries.count(key);
+        if (!any)
+            throw Failure{path + ": no tap responses (response_* keys); the fit writes them"};
+        for (const auto &[key, count] : receiver_keys())
+            if (!entries.count(key))
+                throw Failure{path + ": missing key '" + key + "' of the receiver data"};
+        return entries;
+    }
+
     for (const auto &[key, count] : known_keys())
         if (!entries.count(key))
             throw Failure{path + ": missing key '" + key + "'"};
@@ -205,48 +233,8 @@ std::map<std::string, Entry> read_entries(const std::string &path)
     return entries;
 }
 
-void read_all(const std::string &path, Params &params)
+void read_curves(const Reader &reader, Params &params)
 {
-    Reader reader(path, read_entries(path));
-    params.path = path;
-
-    // names
-    params.corner = reader.entry("corner").values[0];
-    params.channel = reader.entry("channel").values[0];
-    if (params.channel != "16db" && params.channel != "19db")
-        reader.fail(reader.entry("channel").line, "channel must be 16db or 19db, not " + params.channel);
-
-    // timing
-    params.ui_s = reader.positive("ui_s");
-    params.step_s = reader.positive("step_s");
-    if (params.step_s > params.ui_s)
-        reader.fail(reader.entry("step_s").line, "step_s is longer than ui_s");
-    params.pulse_start_s = reader.scalar("pulse_start_s");
-    params.latency_even_s = reader.scalar("latency_even_s");
-    params.latency_odd_s = reader.scalar("latency_odd_s");
-
-    // threshold DAC and mismatch
-    params.dac_lsb_v = reader.positive("dac_lsb_v");
-    params.dac_tau_s = reader.not_negative("dac_tau_s");
-    params.slicer_offset_sigma_v = reader.not_negative("slicer_offset_sigma_v");
-    params.ffe_offset_sigma_v = reader.not_negative("ffe_offset_sigma_v");
-
-    // pulses, one length for all
-    const std::string first = "pulse_m1_0";
-    size_t samples = reader.entry(first).values.size();
-    if (samples < 2)
-        reader.fail(reader.entry(first).line, first + " needs at least two samples");
-    if (double(samples - 1) * params.step_s > 4096 * params.ui_s)
-        reader.fail(reader.entry(first).line, first + " spans more than 4096 UI");
-    for (int tap = 0; tap < taps; tap++) {
-        for (int code = 0; code < spacing_codes; code++) {
-            std::string key = "pulse_" + std::string(tap_suffix[tap]) + "_" + std::to_string(code);
-            reader.length(key, samples, "but " + first + " has " + std::to_string(samples));
-            params.pulse[tap][code] = reader.array(key);
-        }
-    }
-
-    // large-signal curves
     params.tap_codes = reader.array("tap_codes");
     const Entry &codes = reader.entry("tap_codes");
     for (size_t i = 0; i < params.tap_codes.size(); i++) {
@@ -278,22 +266,74 @@ void read_all(const std::string &path, Params &params)
         }
     }
 
-    // receiver's own responses
-    if (reader.has("response_step_s")) {
-        params.has_responses = true;
-        params.response_step_s = reader.positive("response_step_s");
-        const std::string head = "response_m1_0";
-        size_t length = reader.entry(head).values.size();
-        if (length < 2)
-            reader.fail(reader.entry(head).line, head + " needs at least two samples");
-        for (int tap = 0; tap < taps; tap++) {
-            for (int code = 0; code < spacing_codes; code++) {
-                std::string key = "response_" + std::string(tap_suffix[tap]) + "_" + std::to_string(code);
-                reader.length(key, length, "but " + head + " has " + std::to_string(length));
-                params.response[tap][code] = reader.array(key);
-            }
+}
+
+// the receiver's own responses
+void read_responses(const Reader &reader, Params &params)
+{
+    params.has_responses = true;
+    params.response_step_s = reader.positive("response_step_s");
+    const std::string head = "response_m1_0";
+    size_t length = reader.entry(head).values.size();
+    if (length < 2)
+        reader.fail(reader.entry(head).line, head + " needs at least two samples");
+    for (int tap = 0; tap < taps; tap++) {
+        for (int code = 0; code < spacing_codes; code++) {
+            std::string key = "response_" + std::string(tap_suffix[tap]) + "_" + std::to_string(code);
+            reader.length(key, length, "but " + head + " has " + std::to_string(length));
+            params.response[tap][code] = reader.array(key);
         }
+    }
+    if (reader.has("pad_impulse"))
         params.pad_impulse = reader.array("pad_impulse");
+}
+
+// A receiver data file carries only what the AMI library reads, so its pulses, noise and offsets stay empty.
+void read_all(const std::string &path, Params &params, bool receiver_only)
+{
+    Reader reader(path, read_entries(path, receiver_only));
+    params.path = path;
+
+    // names and timing
+    params.corner = reader.entry("corner").values[0];
+    params.ui_s = reader.positive("ui_s");
+    params.latency_even_s = reader.scalar("latency_even_s");
+    params.latency_odd_s = reader.scalar("latency_odd_s");
+    params.dac_lsb_v = reader.positive("dac_lsb_v");
+    read_curves(reader, params);
+    if (reader.has("response_step_s"))
+        read_responses(reader, params);
+    if (receiver_only) {
+        params.has_pulses = false;
+        return;
+    }
+
+    params.channel = reader.entry("channel").values[0];
+    if (params.channel != "16db" && params.channel != "19db")
+        reader.fail(reader.entry("channel").line, "channel must be 16db or 19db, not " + params.channel);
+    params.step_s = reader.positive("step_s");
+    if (params.step_s > params.ui_s)
+        reader.fail(reader.entry("step_s").line, "step_s is longer than ui_s");
+    params.pulse_start_s = reader.scalar("pulse_start_s");
+
+    // threshold DAC and mismatch
+    params.dac_tau_s = reader.not_negative("dac_tau_s");
+    params.slicer_offset_sigma_v = reader.not_negative("slicer_offset_sigma_v");
+    params.ffe_offset_sigma_v = reader.not_negative("ffe_offset_sigma_v");
+
+    // pulses, one length for all
+    const std::string first = "pulse_m1_0";
+    size_t samples = reader.entry(first).values.size();
+    if (samples < 2)
+        reader.fail(reader.entry(first).line, first + " needs at least two samples");
+    if (double(samples - 1) * params.step_s > 4096 * params.ui_s)
+        reader.fail(reader.entry(first).line, first + " spans more than 4096 UI");
+    for (int tap = 0; tap < taps; tap++) {
+        for (int code = 0; code < spacing_codes; code++) {
+            std::string key = "pulse_" + std::string(tap_suffix[tap]) + "_" + std::to_string(code);
+            reader.length(key, samples, "but " + first + " has " + std::to_string(samples));
+            params.pulse[tap][code] = reader.array(key);
+        }
     }
 
     // noise
@@ -307,13 +347,11 @@ void read_all(const std::string &path, Params &params)
     }
 }
 
-}
-
-bool read_params(const std::string &path, Params &params, std::string &error)
+bool read_file(const std::string &path, Params &params, std::string &error, bool receiver_only)
 {
     try {
         Params fresh;
-        read_all(path, fresh);
+        read_all(path, fresh, receiver_only);
         params = std::move(fresh);
         return true;
     } catch (const Failure &failure) {
@@ -322,6 +360,18 @@ bool read_params(const std::string &path, Params &params, std::string &error)
         error = path + ": " + exception.what();
     }
     return false;
+}
+
+}
+
+bool read_params(const std::string &path, Params &params, std::string &error)
+{
+    return read_file(path, params, error, false);
+}
+
+bool read_receiver_data(const std::string &path, Params &params, std::string &error)
+{
+    return read_file(path, params, error, true);
 }
 
 }

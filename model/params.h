@@ -38,9 +38,15 @@ struct Params {
     double response_step_s = 0;
     std::array<std::array<std::vector<double>, spacing_codes>, taps> response;
     std::vector<double> pad_impulse;
+
+    // false for a receiver data file, which has no pulses, noise or offsets
+    bool has_pulses = true;
 };
 
 // Reads and checks a parameter file; on failure returns false with the reason in error.
 bool read_params(const std::string &path, Params &params, std::string &error);
+
+// The same for the AMI library: the keys it reads, checked as in a parameter file, and any other known key.
+bool read_receiver_data(const std::string &path, Params &params, std::string &error);
 
 }
