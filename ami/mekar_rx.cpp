@@ -7,10 +7,13 @@
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
+#include <fstream>
 #include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
+
+#include <dlfcn.h>
 
 #include "model.h"
 #include "params.h"
@@ -374,6 +377,23 @@ private:
 
 thread_local std::string refusal_message;
 
+// A relative rx_data is looked up beside the library first, where make views puts the data files, because
+// a simulator's working folder is seldom the one that holds the .ibs.
+std::string locate(const std::string &name)
+{
+    if (name.empty() || name[0] == '/')
+        return name;
+    Dl_info info{};
+    if (dladdr(reinterpret_cast<void *>(&locate), &info) == 0 || info.dli_fname == nullptr)
+        return name;
+    std::string library(info.dli_fname);
+    size_t slash = library.rfind('/');
+    if (slash == std::string::npos)
+        return name;
+    std::string beside = library.substr(0, slash + 1) + name;
+    return std::ifstream(beside) ? beside : name;
+}
+
 Receiver *start(double *impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
                 const char *parameters_in)
 {
@@ -389,6 +409,7 @@ Receiver *start(double *impulse_matrix, long row_size, long aggressors, double s
     Settings settings = read_settings(parameters_in);
     mekar::Params params;
     std::string error;
+    settings.rx_data = locate(settings.rx_data);
     if (!mekar::read_receiver_data(settings.rx_data, params, error))
         throw Refusal{"receiver data: " + error};
 
