@@ -175,6 +175,28 @@ $(AMI_BUILD)/model_%.o: model/%.cpp $(wildcard model/*.h)
 $(AMI_BUILD)/mekar_rx_ami.so: $(AMI_OBJECTS)
 	$(CXX) -shared -o $@ $^
 
+# Receiver data of the AMI library at every corner, from the fit bench with the tap cells extracted, two
+# corners at a time. Each file keeps only the keys the library reads (mekar/ami_data.py).
+AMI_DATA_RUNS = build/ami-data
+AMI_DATA_FITS = $(addprefix ami-data-fit-,$(CORNERS))
+
+.PHONY: ami-data $(AMI_DATA_FITS) views
+
+ami-data:
+	$(MAKE) -j2 $(AMI_DATA_FITS)
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) -m mekar.ami_data $$corner $(AMI_DATA_RUNS)/$$corner ami/data/mekar_rx_$$corner.txt || exit 1; \
+	done
+
+$(AMI_DATA_FITS): ami-data-fit-%:
+	signoff sim signoff/mekar.toml fit --corner $* --out $(AMI_DATA_RUNS)/$*
+
+# the board package: the .ibs with the library, its .ami and the receiver data beside it
+VIEWS = build/views
+
+views: ami
+	$(PYTHON) -m mekar.views $(VIEWS) --library $(AMI_BUILD)/mekar_rx_ami.so
+
 # training logic
 RTL = rtl/gearbox.sv rtl/prbs.sv rtl/offset_cal.sv rtl/lms.sv rtl/spacing_search.sv \
       rtl/sequencer.sv rtl/regs.sv rtl/mekar_logic.sv

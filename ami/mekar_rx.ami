@@ -30,8 +30,8 @@
             (Description "data level in threshold DAC steps, register dlev; it sets the error slicers only"))
         (spacing (Usage In) (Type Integer) (Range 0 0 15)
             (Description "tap spacing code as trained"))
-        (rx_data (Usage In) (Type String) (Value "mekar_rx_data.txt")
-            (Description "receiver data of one corner: the lane model's parameter file with the tap responses, written by python3 -m mekar.fit"))
+        (rx_data (Usage In) (Type String) (Value "mekar_rx_typical.txt")
+            (Description "receiver data of one corner: mekar_rx_typical.txt, mekar_rx_slow.txt or mekar_rx_fast.txt, looked up beside the library when relative"))
         (sample_instant_s (Usage Out) (Type Float) (Value 0)
             (Description "even sampling instant after a bit starts, from the main tap's pulse"))
         (sample_odd_s (Usage Out) (Type Float) (Value 0)

@@ -17,7 +17,11 @@
 
 The IBIS columns follow the usual order of weak and strong: typ is the typical corner (tt, 1.2 V, 27 C), min the slow corner (ss, 1.14 V, 105 C, wcs resistors and capacitors) and max the fast corner (ff, 1.26 V, -20 C, bcs). The one exception is C_comp, where IBIS wants the smallest and largest value in min and max. At present the smallest comes from fast and the largest from slow, and the file says so in a comment next to C_comp.
 
-The AMI library and its `.ami` file are built separately, into `build/ami/` and `ami/`. IBIS looks for both in the folder of the `.ibs` file (or below it), so a simulator that follows `ibis/mekar_rx.ibs` needs them copied into `ibis/`, as a release package would hold them. pyibis-ami opens only the `.ibs` file when it loads the model, so the tests run without them.
+The AMI library and its `.ami` file are built separately, into `build/ami/` and `ami/`. IBIS looks for both in the folder of the `.ibs` file (or below it), so the board package is gathered by
+
+    make views
+
+into `build/views/`: `mekar_rx.ibs`, `mekar_rx_ami.so`, `mekar_rx.ami` and the receiver data of the three corners, all in one folder. The target then loads the `.ibs` there with pyibis-ami's parser and checks that the two files it names and the data files are beside it. A board team points its simulator at `build/views/mekar_rx.ibs`, chooses the corner's data with the AMI parameter `rx_data` and enters the slice's trained codes (AMI receiver library, Board package). pyibis-ami opens only the `.ibs` file when it loads the model, so the IBIS tests run without the library.
 
 ## Figures
 
