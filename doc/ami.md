@@ -112,3 +112,17 @@ Lane bench at each corner, one at a time (`signoff sim signoff/mekar.toml lane -
 | the library's sampling instant (ns) | 14.547 | 14.594 | 14.547 |
 
 GetWave's eye lands within 0.8 mV of the model's at every corner, because both work from the same pulses and tap curves. Its difference from the transistors is therefore the model's own, which we put down mostly to the compression of the buffer and the delay sections that neither carries (Model parameters from the blocks, Cross-check). Init's eye stands well above both, since it leaves out the taps' compression.
+
+## Checks
+
+`make check` runs `tests/test_ami.py` on small made-up receivers with known answers, and `tests/test_views.py` on the committed receiver data and the board package. The latter gathers the package into a temporary folder as `make views` does, loads its `.ibs` with pyibis-ami's IBIS parser, and runs the library through pyibis-ami's `AMIModel` on each corner's data file at that corner's trained codes. The impulse given is a unit-area spike, so the area of the impulse that Init returns is the FFE's DC gain from the pads to the summing node. It must match, within 1 %, the sum over the taps of the signed weight at the code times the area of the tap's response, both read from the data file by the test itself. The main tap alone must give more, and turned over the same gain negated. A data file with one number garbled, one response line dropped or one line cut short must be refused with the key in the message, and a bare data file name must be found beside the packaged library.
+
+DC gain of Init's impulse on the committed data (library of this branch, tests run by hand with the same code as `tests/test_views.py`, tap cells extracted):
+
+| Corner | trained codes | DC gain at the codes | main tap alone |
+|---|---|---|---|
+| typical | -12, 47, -15, spacing 0 | 0.386 | 0.954 |
+| slow | -10, 49, -14, spacing 0 | 0.407 | 0.837 |
+| fast | -12, 50, -16, spacing 3 | 0.469 | 1.116 |
+
+Each agrees with the test's own sum from the file to better than 1e-6.
