@@ -194,3 +194,20 @@ clock-jitter:
 # noise and jitter budget at the trained codes, by hand
 budget:
 	$(PYTHON) -m mekar.budget --corner $(CORNER) --codes build/lane/$(CORNER)/trained.json
+
+# training logic through the stock OpenROAD flow (ORFS), every output under build/flow
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/mekar_logic/base
+
+.PHONY: flow flow-bench flow-png
+
+flow:
+	@flow/run.sh $(RTL)
+
+# the flow from source, then its final slack, derate and violations
+flow-bench: flow
+	@$(PYTHON) -m mekar.flow build/flow
+
+# the committed picture of the routed logic
+flow-png: flow
+	@test -s $(FLOW_RESULTS)/6_final.gds || { echo "flow-png: the flow wrote no $(FLOW_RESULTS)/6_final.gds" >&2; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(FLOW_RESULTS)/6_final.gds doc/img/logic_routed.png --width 800 --height 800

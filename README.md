@@ -84,6 +84,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 | `make lint`, `make synth` | Verilator lint and a Yosys synthesis of the logic; both fail on a warning, synthesis also on a latch |
 | `make logic-bench`, `make logic-reset` | the logic's testbench around the model, and its reset test in Icarus |
 | `make logic-train` | one bring-up of the logic on a parameter file, codes and trace out |
+| `make flow`, `make flow-bench`, `make flow-png` | the logic through the stock OpenROAD flow into `build/flow/`, then its final slack, derate and violations, or the picture of the routed logic (`doc/flow.md`) |
 | `make design-benches` | the `clk_buf`, `backend`, `delay` and `bias` benches at every corner |
 | `make crossed`, `make crossed-lane` | the block benches at the crossed corners, and the lane there on typical's codes |
 | `make reset-check` | the lane twice, the divider reset released three clock periods later the second time |
