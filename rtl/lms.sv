@@ -63,11 +63,25 @@ module lms (
 
   logic signed [9:0] error_level;
   logic signed [9:0] error_step;
+  logic signed [9:0] level_step;
 
   assign error_level = scanning ? 10'(scan_level) : 10'(dlev);
   assign error_step  = polarity ? 10'(h1) : -10'(h1);
-  assign thr_even    = saturate_code(10'(signed'(trim_even)) + error_level + error_step);
-  assign thr_odd     = saturate_code(10'(signed'(trim_odd)) + error_level + error_step);
+
+  // Two register stages, because the sums and the saturation do not fit in one clock period.
+  // The thresholds then follow the loop state three words later with the output register,
+  // which latency_words covers.
+  always_ff @(posedge clk_word or posedge reset) begin
+    if (reset) begin
+      level_step <= '0;
+      thr_even   <= '0;
+      thr_odd    <= '0;
+    end else begin
+      level_step <= error_level + error_step;
+      thr_even   <= saturate_code(10'(signed'(trim_even)) + level_step);
+      thr_odd    <= saturate_code(10'(signed'(trim_odd)) + level_step);
+    end
+  end
 
   // samples of the previous word
   logic [7:4] last_dout;
@@ -95,6 +109,12 @@ module lms (
   endfunction
 
   logic signed [12:0] sum_m1, sum_0, sum_p1, sum_h1;
+
+  // The votes of a word are added one word later, so that the votes and the sums are not in one
+  // clock period. The last word's votes are added as the block leaves COLLECT.
+  logic signed [2:0] vote_m1, vote_0, vote_p1, vote_h1;
+  logic [1:0]        vote_misses;
+  logic              voted;
 
   // tap and h1 moves
   function automatic logic signed [6:0] move_tap(input logic signed [6:0] code,
@@ -148,6 +168,12 @@ module lms (
       sum_0       <= '0;
       sum_p1      <= '0;
       sum_h1      <= '0;
+      vote_m1     <= '0;
+      vote_0      <= '0;
+      vote_p1     <= '0;
+      vote_h1     <= '0;
+      vote_misses <= '0;
+      voted       <= 1'b0;
       misses      <= '0;
       tap_m1      <= '0;
       tap_0       <= '0;
@@ -159,6 +185,15 @@ module lms (
       last_dout <= dout_late;
       last_eout <= eout;
       done      <= 1'b0;
+      voted     <= 1'b0;
+
+      if (voted) begin
+        sum_m1 <= sum_m1 + 13'(vote_m1);
+        sum_0  <= sum_0 + 13'(vote_0);
+        sum_p1 <= sum_p1 + 13'(vote_p1);
+        sum_h1 <= sum_h1 + 13'(vote_h1);
+        misses <= misses + 11'(vote_misses);
+      end
 
       case (state)
         IDLE: begin
@@ -198,12 +233,13 @@ module lms (
           if (word_count == '0) begin
             state <= UPDATE;
           end else begin
-            word_count <= word_count - 10'd1;
-            sum_m1     <= sum_m1 + 13'(vote(fits, ~(e ^ d_after)));
-            sum_0      <= sum_0 + 13'(vote(fits, e));
-            sum_p1     <= sum_p1 + 13'(vote(fits, ~(e ^ d_two_before)));
-            sum_h1     <= sum_h1 + 13'(vote(fits, ~(e ^ d_before)));
-            misses     <= misses + 11'(below[0]) + 11'(below[1]);
+            word_count  <= word_count - 10'd1;
+            vote_m1     <= vote(fits, ~(e ^ d_after));
+            vote_0      <= vote(fits, e);
+            vote_p1     <= vote(fits, ~(e ^ d_two_before));
+            vote_h1     <= vote(fits, ~(e ^ d_before));
+            vote_misses <= 2'(below[0]) + 2'(below[1]);
+            voted       <= 1'b1;
           end
         end
 

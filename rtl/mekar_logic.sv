@@ -92,7 +92,9 @@ module mekar_logic (
   logic [11:0]       lms_blocks, short_blocks, search_blocks;
   logic [7:0]        cal_words, settle_words;
   logic [3:0]        latency_words;
-  logic [5:0][7:0]   thr, thr_cal, trim;
+  logic [5:0][7:0]   thr, thr_next, thr_cal, trim;
+  logic              cal_short_next;
+  logic [3:0]        status_next;
   logic [5:0]        rail;
   logic [15:0]       prbs_errors;
   logic [6:0]        eye;
@@ -249,12 +251,28 @@ module mekar_logic (
     .lms_load       (sequence_load),
     .lms_train      (sequence_train),
     .blocks         (blocks),
-    .cal_short      (cal_short),
+    .cal_short      (cal_short_next),
     .spacing        (spacing),
-    .thr            (thr),
-    .status         (status),
+    .thr            (thr_next),
+    .status         (status_next),
     .locked         (locked)
   );
+
+  // The thresholds leave through a register, so the DACs see no glitch and the sums behind them
+  // get a whole word; every threshold step is followed by a settling wait of many words anyway.
+  // The calibration short and the status go through the same register, so that all three change
+  // on the same word.
+  always_ff @(posedge clk_word or posedge core_reset) begin
+    if (core_reset) begin
+      thr       <= '0;
+      cal_short <= 1'b0;
+      status    <= '0;
+    end else begin
+      thr       <= thr_next;
+      cal_short <= cal_short_next;
+      status    <= status_next;
+    end
+  end
 
   assign thr_ehp = thr[0];
   assign thr_ehn = thr[1];

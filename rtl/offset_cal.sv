@@ -43,8 +43,18 @@ module offset_cal (
 
   assign data_sum  = 10'(data_low) + 10'(data_high);
   assign error_sum = 10'(error_low) + 10'(error_high);
-  assign data_mid  = 9'(data_sum >>> 1);
-  assign error_mid = 9'(error_sum >>> 1);
+
+  // The midpoints are registered, so that the sum and the next bounds are not in one clock period.
+  // They follow the bounds one word later, well inside the settling wait of every step.
+  always_ff @(posedge clk_word or posedge reset) begin
+    if (reset) begin
+      data_mid  <= '0;
+      error_mid <= '0;
+    end else begin
+      data_mid  <= 9'(data_sum >>> 1);
+      error_mid <= 9'(error_sum >>> 1);
+    end
+  end
 
   // phase under test and its ones
   logic       odd_pass;
@@ -91,8 +101,17 @@ module offset_cal (
   logic              last_step;
   logic [2:0]        data_slicer, error_slicer;
 
-  assign data_high_half  = data_ones > {1'b0, count_words, 1'b0};
-  assign error_high_half = error_ones > {1'b0, count_words[7:1]};
+  // The comparisons with half the count are registered as COUNT ends, when the counts are final,
+  // so that DECIDE starts from them.
+  always_ff @(posedge clk_word or posedge reset) begin
+    if (reset) begin
+      data_high_half  <= 1'b0;
+      error_high_half <= 1'b0;
+    end else if (state == COUNT && word_count == '0) begin
+      data_high_half  <= data_ones > {1'b0, count_words, 1'b0};
+      error_high_half <= error_ones > {1'b0, count_words[7:1]};
+    end
+  end
 
   always_comb begin
     data_low_next   = data_low;

@@ -81,30 +81,45 @@ module prbs (
       history_next[j] = stream[46 - j];
   end
 
-  assign miss_count = 5'($countones(misses));
-
   // error counter
+  // The misses of a word are counted one word later and added the word after, so that the
+  // predictions, the population count and the sum each have a clock period.
+  logic [15:0] word_misses;
+  logic [4:0]  word_count;
+  logic [1:0]  counted;
   logic [16:0] sum;
 
-  assign sum = {1'b0, errors} + {12'd0, miss_count};
+  assign miss_count = 5'($countones(word_misses));
+  assign sum        = {1'b0, errors} + {12'd0, word_count};
 
   always_ff @(posedge clk_word or posedge reset) begin
     if (reset) begin
-      history <= '0;
-      primed  <= '0;
-      errors  <= '0;
+      history     <= '0;
+      primed      <= '0;
+      errors      <= '0;
+      word_misses <= '0;
+      word_count  <= '0;
+      counted     <= '0;
     end else begin
       if (enable)
         history <= history_next;
 
+      word_misses <= misses;
+      word_count  <= miss_count;
+      counted     <= {counted[0], 1'b0};
       if (clear || !check) begin
-        primed <= '0;
-        errors <= '0;
-      end else if (enable) begin
-        if (primed != 2'd2)
-          primed <= primed + 2'd1;
-        else
+        primed  <= '0;
+        errors  <= '0;
+        counted <= '0;
+      end else begin
+        if (counted[1])
           errors <= sum[16] ? 16'hffff : sum[15:0];
+        if (enable) begin
+          if (primed != 2'd2)
+            primed <= primed + 2'd1;
+          else
+            counted[0] <= 1'b1;
+        end
       end
     end
   end

@@ -97,7 +97,7 @@ module regs (
       scan_words    <= 10'd128;
       cal_words     <= 8'd32;
       settle_words  <= 8'd20;
-      latency_words <= 4'd3;
+      latency_words <= 4'd6;
     end else begin
       restart    <= write && address == CONTROL && write_data[0];
       prbs_clear <= write && address == PRBS_ERRORS;

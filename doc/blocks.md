@@ -113,7 +113,7 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x1d | `scan_words` | 10 | read, write | 128 | words counted at each eye-scan level and polarity |
 | 0x1e | `cal_words` | 8 | read, write | 32 | words counted at each trim step |
 | 0x1f | `settle_words` | 8 | read, write | 20 | DAC settling wait after a threshold change |
-| 0x20 | `latency_words` | 4 | read, write | 3 | words from a code change to the first word that shows it |
+| 0x20 | `latency_words` | 4 | read, write | 6 | words from a code change to the first word that shows it |
 | 0x21 | `eye` | 7 | read | 0 | top of the inner eye at the chosen spacing code, in DAC steps |
 | 0x22 | `rail` | 6 | read | 0 | slicers whose trim ended on a rail, bit i for slicer i |
 
