@@ -40,6 +40,8 @@ The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench
 | Differential input return loss to 1 GHz | 23.6 dB | 21.9 dB | 22.8 dB | 10 dB | `rx_input`, schematic |
 | Tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | `signoff run signoff/ffe_taps.toml` (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
 | Logic bench and reset test | 8 cases, 0 failures; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
+| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.133 ns, 0.228 ns | 1.815 ns, 0.067 ns | 0 ns | `flow` by hand on commit f5f6201 (`doc/flow.md`), routed |
+| Routed logic: DRC, antenna and unrouted-net violations | 0 | | | 0 | the same run |
 
 The drawn tap cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Their summing node carries about 300 fF of wiring on each side, 100 fF of it between sum_p and sum_n, and costs the FFE 4.2, 4.0 and 3.8 dB of boost at 1 GHz at typical, slow and fast against the schematic, where 1 dB was the target (`doc/notes/ffe_taps-summing-node-load.md`). The trained lane makes up much of it: at slow the inner eye is 99.1 mV on the extracted tap cells against 111.7 mV on the schematic with the same logic (lane bench by hand, `signoff sim signoff/mekar.toml lane --corner slow --schematic`), 11.3 % less, where 10 % was the target. Both misses are on the pending list. The logic's data level now starts at 40 steps instead of 44, because with the extracted tap cells the main tap trained to 53 at slow and the model's eye came out 22 % above the transistors' (`doc/notes/logic-dlev-extracted-taps.md`).
 

@@ -41,6 +41,20 @@ Codes saturate at -63 and 63 (h1 at 0 and 127). After every block the polarity f
 
 No circuit measures the section delay, so at each spacing code the LMS runs `search_blocks` blocks from the start weights. A binary search on the error threshold then finds the highest level below `dlev` under which no fitting sample falls in `scan_words` words of each polarity. That level is the top of the inner eye as the error slicer sees it. On the fitted typical lane it is flat within one DAC step over most codes, so we keep the middle of the first and last codes that reach the highest level. A code whose upper bound already falls below the best level is not scanned further.
 
+## Timing
+
+Every register is on `clk_word`, and the logic closes 4 ns at the slow corner with a 5 % derate through the stock OpenROAD flow (`doc/flow.md`). To get there the long sums were split over two words:
+
+| Path | Register added |
+|---|---|
+| thresholds, `cal_short` and `status` to the pins | one output register for all three, so they change on the same word |
+| LMS error thresholds (level plus h1 step, then plus trim and saturation) | `level_step`, then `thr_even` and `thr_odd` |
+| LMS sums | the four votes and the misses of a word, added the next word |
+| calibration | the two midpoints, and the comparisons with half the count as COUNT ends |
+| PRBS error count | the sixteen misses, then their count, then the sum |
+
+A threshold now reaches its pin three words after the loop state that sets it (two for calibration), so `latency_words` starts at 6 instead of 3 and the settling wait still starts when the code is at the pin. The error count follows the data by two words.
+
 ## Benches
 
 | Command | What it runs |
@@ -70,18 +84,20 @@ The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing
 
 ## Results
 
-These figures come from the model with the parameter files of `model/params/` (`make params` on the mirror tap cells and the gain-early buffer and sections), run by `make logic-bench` with `dlev` starting at 40. The whole bench takes about 50 s of one core.
+These figures come from the model with the parameter files of `model/params/` (`make params` on the mirror tap cells and the gain-early buffer and sections), run by `make logic-bench` on the pipelined logic with `dlev` starting at 40 and `latency_words` at 6. The whole bench takes about 55 s of one core.
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 435 us at spacing 5 with taps -6, 34, -9, h1 7 and dlev 40, no error in 64000 bits |
-| `bring_up_slow` | lock in 411 us at spacing 2 with taps -6, 37, -9, h1 8 and dlev 40, no error |
-| `bring_up_fast` | lock in 409 us at spacing 1 with taps -6, 37, -13, h1 2 and dlev 40, no error |
-| `prbs31` | lock in 403 us, no error in 64000 bits, 219 errors with the PRBS7 checker, the generator on its recurrence in both modes |
-| `cal_fail` | code 8 after 1628 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 399 us, no error |
-| `forced_spacing` | no search, lock at code 5 in 59 us, no error |
+| `bring_up_typical` | lock in 421 us at spacing 5 with taps -6, 34, -8, h1 9 and dlev 40, no error in 64000 bits |
+| `bring_up_slow` | lock in 411 us at spacing 1 with taps -6, 37, -11, h1 6 and dlev 40, no error |
+| `bring_up_fast` | lock in 426 us at spacing 4 with taps -6, 38, -12, h1 5 and dlev 40, no error |
+| `prbs31` | lock in 423 us, no error in 64000 bits, 221 errors with the PRBS7 checker, the generator on its recurrence in both modes |
+| `cal_fail` | code 8 after 1713 words (time-out 8192), only slicer 1 flagged |
+| `reset_in_lms` | outputs cleared, second lock in 451 us, no error |
+| `forced_spacing` | no search, lock at code 5 in 61 us, no error |
 | `mismatch` | 20 of 20 seeds, worst residual offset 5.1 mV |
+
+Before the pipelining the same bench gave lock in 435, 411 and 409 us at typical, slow and fast with taps -6, 34, -9, h1 7 at typical, so the extra words moved the trained codes by about one step.
 
 `dlev` starts at 40 steps (about 80 mV), below the main cursor that full code gives on the gain-early front end, so the main tap trains to about two thirds of full code. The start was 44 steps until the tap cells were drawn. Their summing node's wiring costs about 4 dB of boost, the main tap then trained to 53 at slow, and the transistor lane there came out 22 % below the model's eye, against the 20 % row, because the model leaves out the compression of the buffer and delay sections (`doc/notes/model-main-cursor-slow.md`). With a start of 40 the main tap trains lower and the slow lane agreed within 12.9 % (lane bench by hand, extracted tap cells, inner eye 99.1 mV). We tried a start of 88 steps on release one, which trained the main tap to about 61 and kept more of the buffer's gain against the slicer's noise, but missed the agreement at slow in the same way. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
 

@@ -1,0 +1,77 @@
+# Logic through the OpenROAD flow
+
+The training logic (`rtl/`, top `mekar_logic`) is taken from RTL to a routed GDS by the kit's stock OpenROAD flow (ORFS in `/opt/orfs/flow`, platform `ihp-sg13g2`) at the word clock's 4 ns. We only give the flow a design configuration, an SDC and three small Tcl hooks, all in `flow/`. Nothing under the flow's own folder is written, and every output goes to `build/flow/`.
+
+```
+make flow          # flow/run.sh on the Makefile's RTL list, outputs in build/flow/
+make flow-bench    # the same, then the final slack, derate and violations as name = value lines
+make flow-png      # the same, then doc/img/logic_routed.png from the final GDS
+```
+
+`flow/run.sh` empties `build/flow/`, runs the flow's `finish` target with `WORK_HOME=build/flow` and `NUM_CORES=2` (or `$NUM_CORES`), and keeps the log in `build/flow/flow.log`. `FLOW_HOME` defaults to `/opt/orfs/flow` and `PDK_ROOT` to `/opt/pdk`. Synthesis is the flow's own Yosys script with the `read_slang` front end.
+
+![The routed logic](img/logic_routed.png)
+
+## Settings
+
+| Setting | Value | Why |
+|---|---|---|
+| `CORNERS` | `slow fast` | the flow repairs and reports both corners, with the platform's `SLOW_LIB_FILES` (1.08 V, 125 C) and `FAST_LIB_FILES` (1.32 V, -40 C) |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.60 | a small square die with room for the repair buffers |
+| `MAKE_TRACKS` | `flow/make_tracks.tcl` | tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5, on the cells' own grid; the platform's tracks miss it |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl` | layer adjustment 0.3 on Metal2 to Metal5 |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the Liberty fanout limit of 8 binds the clock nets too |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | repair after the tree is done by our hook, with the SDC read again on the built tree |
+| `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.05 ns each | the flow repairs to 50 ps of slack |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells, because placed after routing they break it |
+| `POST_FINAL_REPORT_TCL` | `flow/final_corners.tcl` | the slack at each corner, the timer's constraints and the unrouted nets, written by the final report's own session |
+
+The post-CTS hook sets `::clock_tree_built`, sources the SDC again (its path is passed as `MEKAR_SDC`, because the flow unsets `SDC_FILE` by then), runs the flow's `repair_timing_helper` and legalises the placement. The SDC then sees a propagated clock and counts the port budgets from the built tree.
+
+## Constraints
+
+`flow/constraint.sdc` holds one clock, `clk_word`, of 4 ns, with 100 ps of setup and 50 ps of hold uncertainty. A 5 % derate on cells and nets (early 0.95, late 1.05) applies at both corners. Inputs are driven by `sg13g2_buf_4` and every output sees 10 fF.
+
+| Ports | Constraint | Source |
+|---|---|---|
+| `dout[7:0]`, `eout[1:0]` | input delay after the falling edge of `clk_word`, max 137.21 ps, min 34.3 ps | `dout_delay_max_ps` at slow and `dout_delay_min_ps` at fast of the backend bench on the schematic (`make design-benches`, "backend slow" and "backend fast") |
+| `host_address`, `host_write`, `host_write_data` | input delay max 1.0 ns, min 0 | the host's registers on `clk_word`, a quarter of the period outside |
+| every output | output delay max 1.0 ns, min 0 | the host on `clk_word`, and the DACs and switches of the slice, a quarter of the period outside |
+| `rst` | false path | asynchronous, see below |
+
+The demux changes `dout` and `eout` after the falling edge of `clk_word` at the pin, and the logic captures them on the next rising edge, so their budget is half a period against the pin's own clock. The host port and the outputs count from the mean clock arrival at the registers once the tree is built (`at_mean_arrival` of the sign-off tool's `sdc.tcl`), because the host's and the slice's registers sit on their own branches of `clk_word`. Counted from the pin, the outputs paid for the whole tree latency, about 0.8 ns at slow (`doc/notes/logic-slow-corner-setup.md`).
+
+`rst` sets the two reset synchronisers asynchronously while the demux divider holds `clk_word` stopped, and the logic leaves reset through them once the clock runs, so no timed path starts at `rst`. Their outputs clear the rest of the logic, and those recovery and removal paths are timed.
+
+## The bench
+
+The bench `flow` in `signoff/mekar.toml` runs `make -s flow-bench`, which runs the flow from source and then `python3 -m mekar.flow build/flow`. The reader takes every figure from the flow's own outputs and fails on a missing file, section or metric and on any line it cannot read.
+
+| Figure | Read from |
+|---|---|
+| `setup_slack_ns`, `hold_slack_ns` | the worst of the two corners in `6_corner_slack.rpt`, which the final report's session writes with `worst_slack -corner` on the extracted parasitics; it must agree with the flow's own `finish__timing__*__ws` within 1 ps |
+| `derate_pct` | the smallest of the cell and net derates, early and late, in the SDC that the same session writes back (`6_timer.sdc`) |
+| `violations` | `detailedroute__route__drc_errors` of the routing step, plus the nets of the last antenna check in its log, plus the signal nets with no routed wire in the final database (`6_unrouted.rpt`) |
+
+It also prints each corner's slack, the cell count, the die and core area, the utilisation and the flow's run time. The reader's tests (`tests/test_flow.py`) run on report excerpts in `tests/cases/flow/`.
+
+## Results
+
+The figures below come from one run of the bench on commit f5f6201 (`signoff sim signoff/mekar.toml flow --out build/flow_bench`, output in `doc/runs/flow_bench.txt`), on the synthesised and routed netlist with the parasitics that the flow extracts.
+
+| Figure | Slow | Fast | Row |
+|---|---|---|---|
+| Worst setup slack | 0.133 ns | 1.815 ns | at least 0 |
+| Worst hold slack | 0.228 ns | 0.067 ns | at least 0 |
+| Derate read back from the timer | 5 % | | at least 5 % |
+| Routing DRC, antenna and unrouted nets | 0, 0, 0 | | 0 |
+
+| Design figure | Value |
+|---|---|
+| Cells after routing, without fill | 5,494, of them 763 registers, 252 clock buffers and inverters and 640 repair buffers |
+| Die | 464.5 um square, 215,760 um2 |
+| Core | 183,290 um2 |
+| Utilisation of the core | 49.2 % |
+| Run time, synthesis to final report | 712 s on two cores, 497 s of it the detailed routing step |
+
+The logic met 4 ns at slow only after its long sums were split over two words (`doc/logic.md`, Timing). The first run, on the logic as it was before, ended at -1.03 ns of setup slack at slow. The run takes about 12 minutes, more than the 10 we aimed at. Detailed routing starts from 1,773 violations after its first pass and needs five passes to reach none (`doc/notes/flow-run-time.md`).
