@@ -7,3 +7,5 @@ A second cause was the port budgets. Output delays counted from the clock at the
 The fix was a register in each of those paths (`doc/logic.md`, Timing). The thresholds, `cal_short` and `status` leave through one output register, so the bench's check that a data threshold pair sits on a rail whenever `cal_short` is asserted still holds word by word. With only the thresholds registered it failed on the first word of every calibration. `latency_words` went from 3 to 6, because a threshold now reaches its pin up to three words after the loop state that sets it. On the placed design with ideal clocks the worst slack went from -1.17 ns to +0.06 ns, and the flow bench on commit f5f6201 ended at +0.133 ns of setup slack at slow and +0.067 ns of hold slack at fast (`doc/flow.md`). The logic bench still passes all eight cases, with trained codes within about one step of those before.
 
 Asking ABC for half the period (2 ns against the typical library) gave the same netlist and was dropped.
+
+The lane bench on the pipelined logic's codes (by hand, tap cells extracted, `doc/runs/lane_pipelined.txt`) carried PRBS7 with no error in 152 bits at every corner, with inner eyes of 119.0, 94.0 and 112.5 mV at typical, slow and fast (116.9, 99.1 and 110.7 mV before) and the model's eye within 7.6, 8.3 and 17.9 % of the transistors' (5.2, 12.9 and 16.7 % before).
