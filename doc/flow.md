@@ -53,7 +53,7 @@ The bench `flow` in `signoff/mekar.toml` runs `make -s flow-bench`, which runs t
 | `derate_pct` | the smallest of the cell and net derates, early and late, in the SDC that the same session writes back (`6_timer.sdc`) |
 | `violations` | `detailedroute__route__drc_errors` of the routing step, plus the nets of the last antenna check in its log, plus the signal nets with no routed wire in the final database (`6_unrouted.rpt`) |
 
-It also prints each corner's slack, the cell count, the die and core area, the utilisation and the flow's run time. The reader's tests (`tests/test_flow.py`) run on report excerpts in `tests/cases/flow/`.
+The unrouted-net count was tried by hand on the same run's globally routed database (`5_1_grt.odb`, no detailed wires), where it found 5,439 nets. It also prints each corner's slack, the cell count, the die and core area, the utilisation and the flow's run time. The reader's tests (`tests/test_flow.py`) run on report excerpts in `tests/cases/flow/`.
 
 ## Results
 
