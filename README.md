@@ -42,12 +42,20 @@ The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench
 | Pad capacitance (IBIS C_comp) and termination leg | 397.7 fF, 49.96 ohm | 421.7 fF, 54.15 ohm | 377.1 fF, 45.97 ohm | | `make ibis`, schematic (`doc/ibis.md`) |
 | Tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | `signoff run signoff/ffe_taps.toml` (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
 | Logic bench and reset test | 8 cases, 0 failures; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
+| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.133 ns, 0.228 ns | 1.815 ns, 0.067 ns | 0 ns | `flow` by hand on commit f5f6201 (`doc/flow.md`), routed |
+| Routed logic: DRC, antenna and unrouted-net violations | 0 | | | 0 | the same run |
 
 The drawn tap cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Their summing node carries about 300 fF of wiring on each side, 100 fF of it between sum_p and sum_n, and costs the FFE 4.2, 4.0 and 3.8 dB of boost at 1 GHz at typical, slow and fast against the schematic, where 1 dB was the target (`doc/notes/ffe_taps-summing-node-load.md`). The trained lane makes up much of it: at slow the inner eye is 99.1 mV on the extracted tap cells against 111.7 mV on the schematic with the same logic (lane bench by hand, `signoff sim signoff/mekar.toml lane --corner slow --schematic`), 11.3 % less, where 10 % was the target. Both misses are on the pending list. The logic's data level now starts at 40 steps instead of 44, because with the extracted tap cells the main tap trained to 53 at slow and the model's eye came out 22 % above the transistors' (`doc/notes/logic-dlev-extracted-taps.md`).
 
 The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.16, 2.87 and 1.92, and it stays on the pending list. Training takes about 380 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
 
+<<<<<<< HEAD
 The plots are drawn by `make plots` from the run folders that `make -j3 plot-runs` leaves under `build/plots/`: the lane bench at each corner (`signoff sim signoff/mekar.toml lane --corner typical --out build/plots/typical`, and the same for slow and fast) and the model bench at typical (`signoff sim signoff/mekar.toml model --corner typical --out build/plots/model`). The committed plots come from those runs with the code of commit 44c21ef, which gave the same values as the table in every lane row and in the model's rows at typical. Each title says what the transistors were, as the run recorded it: the lane writes into `figures.json`, and the model bench into `trained.json`, which cells the sign-off tool gave it from an extraction (here `ffe_taps`) and which from their schematics. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms).
+=======
+The logic was pipelined after that run so that it closes 4 ns in the stock flow (`doc/flow.md`, `doc/logic.md`). The lane bench by hand on the new logic's codes (`doc/runs/lane_pipelined.txt`, commit 879e316) carried PRBS7 with no error in 152 bits at every corner, with inner eyes of 119.0, 94.0 and 112.5 mV at typical, slow and fast and the model within 7.6, 8.3 and 17.9 % of the transistors, so the lane figures in the table will move by that much in the next CI run.
+
+The eye, bathtub and training plots are still those of release two's schematic lane at typical (`.ci/run` on commit 461dc88, `make plots`).
+>>>>>>> r4-flow
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 
@@ -93,6 +101,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 | `make lint`, `make synth` | Verilator lint and a Yosys synthesis of the logic; both fail on a warning, synthesis also on a latch |
 | `make logic-bench`, `make logic-reset` | the logic's testbench around the model, and its reset test in Icarus |
 | `make logic-train` | one bring-up of the logic on a parameter file, codes and trace out |
+| `make flow`, `make flow-bench`, `make flow-png` | the logic through the stock OpenROAD flow into `build/flow/`, then its final slack, derate and violations, or the picture of the routed logic (`doc/flow.md`) |
 | `make design-benches` | the `clk_buf`, `backend`, `delay` and `bias` benches at every corner |
 | `make crossed`, `make crossed-lane` | the block benches at the crossed corners, and the lane there on typical's codes |
 | `make reset-check` | the lane twice, the divider reset released three clock periods later the second time |
