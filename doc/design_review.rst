@@ -159,3 +159,37 @@ Release three
      - serious
      - Two attempts took the sum_p to sum_n coupling from 250 to 100 fF (straps 1.4 um apart, long drain drops 1.55 um apart). The fix we would try next is a floorplan with each group's pair fingers gathered next to the summing load and fed from the mirror rows through their tails.
      - ``ffe`` bench on ``signoff/ffe_taps.toml`` (row ``ffe_boost`` met, 12.8 dB at slow); the cost is in ``signoff/pending`` (``tap_layout_cost``).
+
+Release four
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Through the stock flow at 4 ns with a 5 % derate, the logic ended at -1.03 ns of setup slack at slow with 167 failing endpoints. Whole sums sat in one word: the PRBS checker's misses, count and error sum, the calibration's midpoints and next bounds, the LMS votes into their sums, and the error thresholds that went straight to the pins.
+     - fatal
+     - Those sums are split over two words, and the thresholds, ``cal_short`` and ``status`` leave through one output register. ``latency_words`` starts at 6 instead of 3, so the settling wait still starts when a code is at the pin.
+     - ``flow`` bench (rows ``flow_setup``, ``flow_hold``, ``flow_derate``, ``flow_violations``); ``logic`` bench and ``logic_reset`` on the pipelined logic.
+   * - B2
+     - The pipelining moved the LMS votes, and the planted logic fault no longer applied, so the faults check would have failed on the patch instead of on the logic bench.
+     - serious
+     - The patch flips the same product where the registered vote is set.
+     - ``faults`` check of ``signoff/mekar.toml``; applied by hand it fails 7 of 8 logic bench cases (``doc/notes/logic-fault-patch-stale.md``).
+   * - B3
+     - IBIS allows ``[Rgnd]`` and ``[Rpower]`` only on a ``Terminator`` model, which may not carry an ``[Algorithmic Model]``, so the on-die termination could not be written the usual way beside the AMI library.
+     - minor
+     - Each leg is a ``Dynamic_clamp`` submodel of two linear clamp tables, added to the ``Input`` model in Non-Driving mode.
+     - ``tests/test_ibis.py`` loads the file in pyibis-ami and checks the input impedance and each corner's divider against the sweeps.
+   * - B4
+     - The AMI library's first sampling instant was one table step (15.6 ps) before the model's, because its one-UI box summed the impulse by the rectangle rule.
+     - minor
+     - The library and its driver integrate by the trapezoid rule; the instant equals the model's at every corner.
+     - ``tests/test_ami.py``; ``ami_sample_ps`` printed by the ``lane`` bench.
+
