@@ -49,13 +49,9 @@ The drawn tap cells pass the kit's DRC with no error, match their schematic, and
 
 The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.16, 2.87 and 1.92, and it stays on the pending list. Training takes about 380 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
 
-<<<<<<< HEAD
-The plots are drawn by `make plots` from the run folders that `make -j3 plot-runs` leaves under `build/plots/`: the lane bench at each corner (`signoff sim signoff/mekar.toml lane --corner typical --out build/plots/typical`, and the same for slow and fast) and the model bench at typical (`signoff sim signoff/mekar.toml model --corner typical --out build/plots/model`). The committed plots come from those runs with the code of commit 44c21ef, which gave the same values as the table in every lane row and in the model's rows at typical. Each title says what the transistors were, as the run recorded it: the lane writes into `figures.json`, and the model bench into `trained.json`, which cells the sign-off tool gave it from an extraction (here `ffe_taps`) and which from their schematics. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms).
-=======
 The logic was pipelined after that run so that it closes 4 ns in the stock flow (`doc/flow.md`, `doc/logic.md`). The lane bench by hand on the new logic's codes (`doc/runs/lane_pipelined.txt`, commit 879e316) carried PRBS7 with no error in 152 bits at every corner, with inner eyes of 119.0, 94.0 and 112.5 mV at typical, slow and fast and the model within 7.6, 8.3 and 17.9 % of the transistors, so the lane figures in the table will move by that much in the next CI run.
 
-The eye, bathtub and training plots are still those of release two's schematic lane at typical (`.ci/run` on commit 461dc88, `make plots`).
->>>>>>> r4-flow
+The plots are drawn by `make plots` from the run folders that `make -j3 plot-runs` leaves under `build/plots/`: the lane bench at each corner (`signoff sim signoff/mekar.toml lane --corner typical --out build/plots/typical`, and the same for slow and fast) and the model bench at typical (`signoff sim signoff/mekar.toml model --corner typical --out build/plots/model`). The committed plots come from those runs with the code of commit 44c21ef, which gave the same values as the table in every lane row and in the model's rows at typical. Each title says what the transistors were, as the run recorded it: the lane writes into `figures.json`, and the model bench into `trained.json`, which cells the sign-off tool gave it from an extraction (here `ffe_taps`) and which from their schematics. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms).
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 
