@@ -15,43 +15,43 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit 84896db (exit 0, about 62 minutes, 365 unit tests passed) and again on commit cd7c65f, which gave the same values (exit 0, about 74 minutes, 366 unit tests passed) (`signoff run` on `signoff/ffe_taps.toml`, which ended SIGNOFF PASS, and on `signoff/mekar.toml`, which ended SIGNOFF OPEN), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume.
+The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit a2ea36d (exit 0, about 72 minutes, 518 unit tests passed), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
 
 ![Summing-node eyes of the lane at typical, slow and fast](doc/img/eye_corners.png)
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 16 dB channel, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | `lane`, tap cells extracted |
-| Inner eye at the slicer inputs after h1 | 116.9 mV | 99.1 mV | 110.7 mV | 50 mV at slow | `lane`, tap cells extracted |
-| Model's inner eye, and its difference from the transistors' | 123.0 mV, 5.2 % | 111.9 mV, 12.9 % | 129.2 mV, 16.7 % | 20 % | `lane`, model against transistors |
-| AMI library's inner eye, and its difference from the transistors' | 122.3 mV, 4.6 % | 111.8 mV, 12.9 % | 129.3 mV, 16.8 % | 20 % | `lane` by `signoff sim` at each corner on commit 84d7c4e, tap cells extracted (`doc/ami.md`) |
-| Main cursor and h1, transistors against model | 76.7 / 83.7 mV, 18.7 / 18.0 mV | 69.9 / 81.0 mV, 20.1 / 24.4 mV | 83.8 / 90.6 mV, 21.7 / 20.8 mV | | `lane`, `model` |
-| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.6 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
-| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.42 UI | 0.43 UI | 0.45 UI | 0.2 UI | `model` |
-| The same at the simulated noise | 0.42 UI | 0.43 UI | 0.44 UI | | `model` |
-| Timing margin on the 19 dB channel (stretch) | 0.32 UI | 0.33 UI | 0.36 UI | 0.2 UI | `model` |
-| Training from reset to lock (stretch) | 384 us | 374 us | 397 us | 150 us | `model`, logic on the model |
-| Trained codes: pre, main, post, h1, dlev, spacing | -12, 47, -15, 10, 40, 0 | -10, 49, -14, 10, 40, 0 | -12, 50, -16, 7, 40, 3 | | `model` |
-| Noise at the summing node against the model's allowance | 0.96 / 0.45 mV, ratio 2.16 | 1.04 / 0.36 mV, ratio 2.87 | 0.94 / 0.49 mV, ratio 1.92 | ratio 1 | `model`, `.noise` with the tap cells extracted and slicer bench |
+| Inner eye at the slicer inputs after h1 | 119.0 mV | 94.0 mV | 112.5 mV | 50 mV at slow | `lane`, tap cells extracted |
+| Model's inner eye, and its difference from the transistors' | 128.1 mV, 7.6 % | 101.8 mV, 8.3 % | 132.6 mV, 17.9 % | 20 % | `lane`, model against transistors |
+| AMI library's inner eye, and its difference from the transistors' | 127.4 mV, 7.0 % | 101.6 mV, 8.1 % | 132.7 mV, 18.0 % | 20 % | `lane`, AMI library in pyibis-ami against transistors (`doc/ami.md`) |
+| Main cursor and h1, transistors against model | 76.7 / 83.6 mV, 19.8 / 19.5 mV | 69.1 / 80.2 mV, 22.6 / 27.8 mV | 80.7 / 87.4 mV, 18.8 / 17.5 mV | | `lane`, `model` |
+| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.7 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.41 UI | 0.36 UI | 0.45 UI | 0.2 UI | `model` |
+| The same at the simulated noise | 0.40 UI | 0.35 UI | 0.44 UI | | `model` |
+| Timing margin on the 19 dB channel (stretch) | 0.34 UI | 0.33 UI | 0.37 UI | 0.2 UI | `model` |
+| Training from reset to lock (stretch) | 404 us | 396 us | 408 us | 150 us | `model`, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -11, 46, -14, 11, 40, 0 | -12, 49, -12, 12, 40, 3 | -12, 49, -17, 6, 40, 3 | | `model` |
+| Noise at the summing node against the model's allowance | 0.96 / 0.43 mV, ratio 2.22 | 1.04 / 0.36 mV, ratio 2.84 | 0.93 / 0.48 mV, ratio 1.94 | ratio 1 | `model`, `.noise` with the tap cells extracted and slicer bench |
 | Clock-path jitter against 8 ps | 0.18 ps, ratio 0.022 | 0.24 ps, ratio 0.031 | 0.13 ps, ratio 0.016 | ratio 1 | `model`, schematic |
 | FFE boost at 1 GHz, largest weight code | 21.7 dB | 12.8 dB | 25.8 dB | 9 dB | `ffe`, tap cells extracted |
 | The same on the schematic | 25.9 dB | 16.8 dB | 29.7 dB | | `ffe` by hand (`signoff sim --schematic`) |
 | Tap spacing after trim | 501.6 ps | 504.8 ps | 495.4 ps | 460 to 540 ps | `ffe`, tap cells extracted |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, trim range at least 246 mV | | | 10 mV, range 40 mV | `slicer`, schematic |
 | Differential input return loss to 1 GHz | 23.6 dB | 21.9 dB | 22.8 dB | 10 dB | `rx_input`, schematic |
-| Pad capacitance (IBIS C_comp) and termination leg | 397.7 fF, 49.96 ohm | 421.7 fF, 54.15 ohm | 377.1 fF, 45.97 ohm | | `make ibis`, schematic (`doc/ibis.md`) |
+| Pad capacitance (IBIS C_comp) and termination leg | 397.7 fF, 49.96 ohm | 421.7 fF, 54.15 ohm | 377.1 fF, 45.97 ohm | | `make ibis-build` in the same CI run, schematic (`doc/ibis.md`) |
 | Tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | `signoff run signoff/ffe_taps.toml` (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
 | Logic bench and reset test | 8 cases, 0 failures; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
-| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.133 ns, 0.228 ns | 1.815 ns, 0.067 ns | 0 ns | `flow` by hand on commit f5f6201 (`doc/flow.md`), routed |
-| Routed logic: DRC, antenna and unrouted-net violations | 0 | | | 0 | the same run |
+| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.133 ns, 0.228 ns | 1.815 ns, 0.067 ns | 0 ns | `flow`, routed (`doc/flow.md`) |
+| Routed logic: DRC, antenna and unrouted-net violations; cells; die | 0; 5,494 cells; 464.5 um square | | | 0 | `flow` |
 
-The drawn tap cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Their summing node carries about 300 fF of wiring on each side, 100 fF of it between sum_p and sum_n, and costs the FFE 4.2, 4.0 and 3.8 dB of boost at 1 GHz at typical, slow and fast against the schematic, where 1 dB was the target (`doc/notes/ffe_taps-summing-node-load.md`). The trained lane makes up much of it: at slow the inner eye is 99.1 mV on the extracted tap cells against 111.7 mV on the schematic with the same logic (lane bench by hand, `signoff sim signoff/mekar.toml lane --corner slow --schematic`), 11.3 % less, where 10 % was the target. Both misses are on the pending list. The logic's data level now starts at 40 steps instead of 44, because with the extracted tap cells the main tap trained to 53 at slow and the model's eye came out 22 % above the transistors' (`doc/notes/logic-dlev-extracted-taps.md`).
+The drawn tap cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Their summing node carries about 300 fF of wiring on each side, 100 fF of it between sum_p and sum_n, and costs the FFE 4.2, 4.0 and 3.8 dB of boost at 1 GHz at typical, slow and fast against the schematic, where 1 dB was the target (`doc/notes/ffe_taps-summing-node-load.md`). The trained lane makes up much of it: before the logic was pipelined, the inner eye at slow was 99.1 mV on the extracted tap cells against 111.7 mV on the schematic with the same logic (lane bench by hand, `signoff sim signoff/mekar.toml lane --corner slow --schematic`), 11.3 % less, where 10 % was the target. Both misses are on the pending list.
 
-The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.16, 2.87 and 1.92, and it stays on the pending list. Training takes about 380 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
+The logic was pipelined so that it closes 4 ns at the slow corner in the stock flow (`doc/flow.md`, `doc/logic.md`). Its codes moved by a step or so, and with them the lane's figures: the slow inner eye fell from 99.1 to 94.0 mV, and the model's agreement moved from 5.2, 12.9 and 16.7 % to 7.6, 8.3 and 17.9 %.
 
-The logic was pipelined after that run so that it closes 4 ns in the stock flow (`doc/flow.md`, `doc/logic.md`). The lane bench by hand on the new logic's codes (`doc/runs/lane_pipelined.txt`, commit 879e316) carried PRBS7 with no error in 152 bits at every corner, with inner eyes of 119.0, 94.0 and 112.5 mV at typical, slow and fast and the model within 7.6, 8.3 and 17.9 % of the transistors, so the lane figures in the table will move by that much in the next CI run.
+The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.22, 2.84 and 1.94, and it stays on the pending list. Training takes about 400 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
 
-The plots are drawn by `make plots` from the run folders that `make -j3 plot-runs` leaves under `build/plots/`: the lane bench at each corner (`signoff sim signoff/mekar.toml lane --corner typical --out build/plots/typical`, and the same for slow and fast) and the model bench at typical (`signoff sim signoff/mekar.toml model --corner typical --out build/plots/model`). The committed plots come from those runs with the code of commit 44c21ef, which gave the same values as the table in every lane row and in the model's rows at typical. Each title says what the transistors were, as the run recorded it: the lane writes into `figures.json`, and the model bench into `trained.json`, which cells the sign-off tool gave it from an extraction (here `ffe_taps`) and which from their schematics. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms).
+The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run. Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 
@@ -132,4 +132,4 @@ The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), t
 | `tests/` | unit tests, their cases, and planted faults |
 | `doc/` | block ports, design review, failure notes and plots |
 
-The ports of every cell and of the logic, with the register map and status codes, are in `doc/blocks.md`. The tap cells' layout is described in `doc/layout.md`. The logic's operation is in `doc/logic.md`, the model's equations in `doc/model.md`, the fit in `doc/fit.md`, the IBIS model in `doc/ibis.md`, the AMI receiver library in `doc/ami.md`, and the design review with the test that covers each finding in `doc/design_review.rst`.
+The datasheet for an integrator is `doc/datasheet.md`. The ports of every cell and of the logic, with the register map and status codes, are in `doc/blocks.md`. The tap cells' layout is described in `doc/layout.md`. The logic's operation is in `doc/logic.md`, the model's equations in `doc/model.md`, the fit in `doc/fit.md`, the flow in `doc/flow.md`, the IBIS model in `doc/ibis.md`, the AMI receiver library in `doc/ami.md`, and the design review with the test that covers each finding in `doc/design_review.rst`.

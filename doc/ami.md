@@ -52,11 +52,11 @@ The six codes are set to those that the slice trained on the board's channel. Th
 
 | Corner | `tap_m1` | `tap_0` | `tap_p1` | `h1` | `dlev` | `spacing` |
 |---|---|---|---|---|---|---|
-| typical | -12 | 47 | -15 | 10 | 40 | 0 |
-| slow | -10 | 49 | -14 | 10 | 40 | 0 |
-| fast | -12 | 50 | -16 | 7 | 40 | 3 |
+| typical | -11 | 46 | -14 | 11 | 40 | 0 |
+| slow | -12 | 49 | -12 | 12 | 40 | 3 |
+| fast | -12 | 49 | -17 | 6 | 40 | 3 |
 
-These are the codes of the lane bench runs in Results below. The default values in `mekar_rx.ami` are typical's. A board with another channel trains to other codes, and the library gives a meaningful eye only at codes that the logic would hold on that channel, since it does not train.
+These are the codes of the lane bench runs in Results below, with the pipelined logic. The default values in `mekar_rx.ami` are typical's from the earlier runs on commit 84d7c4e (-12, 47, -15, h1 10, dlev 40, spacing 0), one step or so from today's. A board with another channel trains to other codes, and the library gives a meaningful eye only at codes that the logic would hold on that channel, since it does not train.
 
 The sample interval must be UI/4 or finer and the bit time 500 ps. Init returns the FFE's small-signal impulse, and a statistical eye from it is larger than the lane's (see Init). For the eye that the slice sees, a time-domain run through GetWave is needed, with the first 64 bits ignored.
 
@@ -99,19 +99,19 @@ The library's failure fails the bench after the lane's other figures are printed
 
 ## Results
 
-Lane bench at each corner, one at a time (`signoff sim signoff/mekar.toml lane --corner CORNER --out build/runs/lane_CORNER`), on the library and lane code of commit 84d7c4e, with the tap cells extracted and the other blocks from their schematics. The output is kept in `doc/runs/ami_lane.txt`. The AMI figures come from the library on each run's own fit, and the inner eye from the transistor lane.
+The lane bench at each corner in `.ci/run` on a clean clone of commit a2ea36d (`signoff run signoff/mekar.toml`), with the tap cells extracted and the other blocks from their schematics. The AMI figures come from the library on each run's own fit, and the inner eye from the transistor lane. The first runs of the library, by hand on commit 84d7c4e before the logic was pipelined, are kept in `doc/runs/ami_lane.txt` (4.6, 12.9 and 16.8 %).
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| trained codes: pre, main, post, h1, dlev, spacing | -12, 47, -15, 10, 40, 0 | -10, 49, -14, 10, 40, 0 | -12, 50, -16, 7, 40, 3 |
-| transistor lane's inner eye (mV) | 116.9 | 99.1 | 110.7 |
-| model's inner eye (mV) | 123.0 | 111.9 | 129.2 |
-| GetWave's inner eye, `ami_eye_mv` (mV) | 122.3 | 111.8 | 129.3 |
-| Init's small-signal eye, `ami_init_eye_mv` (mV) | 156.2 | 128.2 | 148.9 |
-| `ami_eye_error_pct`, limit 20 % | 4.6 | 12.9 | 16.8 |
-| the library's sampling instant (ns) | 14.547 | 14.594 | 14.547 |
+| trained codes: pre, main, post, h1, dlev, spacing | -11, 46, -14, 11, 40, 0 | -12, 49, -12, 12, 40, 3 | -12, 49, -17, 6, 40, 3 |
+| transistor lane's inner eye (mV) | 119.0 | 94.0 | 112.5 |
+| model's inner eye (mV) | 128.1 | 101.8 | 132.6 |
+| GetWave's inner eye, `ami_eye_mv` (mV) | 127.4 | 101.6 | 132.7 |
+| Init's small-signal eye, `ami_init_eye_mv` (mV) | 154.7 | 124.7 | 150.4 |
+| `ami_eye_error_pct`, limit 20 % | 7.0 | 8.1 | 18.0 |
+| the library's sampling instant (ns) | 14.547 | 14.641 | 14.547 |
 
-GetWave's eye lands within 0.8 mV of the model's at every corner, because both work from the same pulses and tap curves. Its difference from the transistors is therefore the model's own, which we put down mostly to the compression of the buffer and the delay sections that neither carries (Model parameters from the blocks, Cross-check). Init's eye stands well above both, since it leaves out the taps' compression.
+GetWave's eye lands within 0.7 mV of the model's at every corner, because both work from the same pulses and tap curves. Its difference from the transistors is therefore the model's own, which we put down mostly to the compression of the buffer and the delay sections that neither carries (Model parameters from the blocks, Cross-check). Init's eye stands well above both, since it leaves out the taps' compression. At fast the library is 2 points inside the 20 % bound, so a change that moves the model's fast eye up needs a lane run at fast before it lands.
 
 ## Checks
 
@@ -119,7 +119,7 @@ GetWave's eye lands within 0.8 mV of the model's at every corner, because both w
 
 DC gain of Init's impulse on the committed data (library of this branch, tests run by hand with the same code as `tests/test_views.py`, tap cells extracted):
 
-| Corner | trained codes | DC gain at the codes | main tap alone |
+| Corner | codes of the test (trained on commit 84d7c4e) | DC gain at the codes | main tap alone |
 |---|---|---|---|
 | typical | -12, 47, -15, spacing 0 | 0.386 | 0.954 |
 | slow | -10, 49, -14, spacing 0 | 0.407 | 0.837 |

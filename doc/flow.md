@@ -57,7 +57,7 @@ The unrouted-net count was tried by hand on the same run's globally routed datab
 
 ## Results
 
-The figures below come from one run of the bench on commit f5f6201 (`signoff sim signoff/mekar.toml flow --out build/flow_bench`, output in `doc/runs/flow_bench.txt`), on the synthesised and routed netlist with the parasitics that the flow extracts.
+The figures below come from one run of the bench on commit f5f6201 (`signoff sim signoff/mekar.toml flow --out build/flow_bench`, output in `doc/runs/flow_bench.txt`), on the synthesised and routed netlist with the parasitics that the flow extracts. The `flow` bench of `.ci/run` on commit a2ea36d gave the same slacks, derate and violations.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
