@@ -100,8 +100,8 @@ crossed-lane:
 
 # Runs behind the plots, each in its own folder under build/plots: the lane at every corner with the
 # tap cells extracted, and the model bench at typical (make -j3 plot-runs puts the corners side by side).
-# The committed channel, eye, bathtub and training plots in doc/img were made by make -j3 plot-runs,
-# then make plots.
+# The committed eye, bathtub and training plots in doc/img were drawn by the commands of make plots from
+# the lane and model bench folders of a .ci/run (build/signoff/mekar/spec/...), and the channel plot by make plots.
 PLOT_RUNS = build/plots
 PLOT_LANES = $(addprefix plot-lane-,$(CORNERS))
 
