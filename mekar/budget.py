@@ -105,14 +105,24 @@ def budget(context, codes, jobs=1):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    parser.add_argument("--codes", required=True, help="trained.json of a lane or model run at this corner")
+    parser.add_argument("--codes", help="trained.json of a lane or model run at this corner; without it the "
+                        "bench fits the model and trains its own codes first")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("MEKAR_JOBS", "2")))
     args = parser.parse_args(argv)
-    codes = read_codes(args.codes, args.corner)
     folder = pathlib.Path(args.folder or spice.ROOT / "build" / "budget" / args.corner).resolve()
     context = lane.context_for(args.corner, folder, 0)
+    if args.codes:
+        codes = read_codes(args.codes, args.corner)
+    else:
+        trained = train.bring_up(context, ["16db"])
+        codes = trained["codes"]
     found = budget(context, codes, args.jobs)
+
+    # the model's margin with the simulated noise in place of the assumed 1 mV
+    if not args.codes:
+        found["margin_ui"] = trained["figures"]["margin_ui"]
+        found["margin_sim_ui"] = train.margin_with_noise(folder, codes, found["total_noise_mv"])
     print("noise_ratio is an rms ratio: summing-node noise (front end and slicer, root-sum-square) over the "
           "noise that 1 mV rms white to 4 GHz at the pads gives there")
     for key, value in found.items():
@@ -124,6 +134,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BudgetError, sensitivity.SensitivityError, frontend.FrontEndError, lane.LaneError, spice.SpiceError,
-            rawfile.RawFileError, ValueError) as error:
+            rawfile.RawFileError, train.TrainError, ValueError, RuntimeError) as error:
         print(f"budget: {error}", file=sys.stderr)
         sys.exit(1)

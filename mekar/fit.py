@@ -26,6 +26,11 @@ CHANNELS = ("16db", "19db")
 FFT_PERIOD = 256 * UI
 FREQ_STEP = 1 / FFT_PERIOD
 FREQ_BINS = 768
+
+# The tap transfers are simulated on every fourth bin from DC and interpolated, which costs the pulses
+# 0.03 % of their peak at typical against the whole grid; the channel keeps every bin, since its
+# 12 ns of delay turns its phase by 2.4 rad between simulated points.
+FFE_STRIDE = 4
 NOISE_RMS = 1e-3
 NOISE_BAND = 4e9
 
@@ -366,24 +371,50 @@ def channel_deck(context, channel):
     return "\n".join(lines) + "\n"
 
 
-def ffe_cases():
-    return [(tap, code) for code in SPACINGS for tap in TAPS]
+def ffe_cases(tap):
+    return [(tap, code) for code in SPACINGS]
 
 
-def ffe_deck(context):
-    """Pad-to-summing-node AC of each tap alone at +63, at every spacing code, in one run."""
-    lines = [f"FFE tap transfers at {context['corner']}", *context["prelude"],
+def ffe_sweep():
+    return f"ac lin {FREQ_BINS // FFE_STRIDE + 1} 0 {FREQ_BINS * FREQ_STEP:.9g}"
+
+
+def ffe_deck(context, tap):
+    """Pad-to-summing-node AC of one tap alone at +63, at every spacing code, in one run."""
+    lines = [f"FFE tap {tap} transfers at {context['corner']}", *context["prelude"],
              *front_end(context, code_levels({})),
              "vin src_p src_n dc 0 ac 1", "rsp src_p pad_p 50", "rsn src_n pad_n 50",
              ".option klu", ".control", "set appendwrite"]
     previous = {}
-    for tap, code in ffe_cases():
+    for tap, code in ffe_cases(tap):
         setting = {f"tap_{tap}": FULL_CODE, "spacing": code}
         lines += code_changes(previous, setting, context["vdd"])
-        lines += [ac_sweep(), "write ffe_ac.raw v(pad_p) v(pad_n) v(sum_p) v(sum_n)", "destroy all"]
+        lines += [ffe_sweep(), "write ffe_ac.raw v(pad_p) v(pad_n) v(sum_p) v(sum_n)", "destroy all"]
         previous = setting
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def interpolate_transfer(coarse, transfer, freq):
+    """A smooth transfer from a coarse grid onto freq, by log magnitude and unwrapped phase.
+
+    The coarse grid must start at or below freq's first point and end at or
+    above its last, so nothing is extrapolated.
+    """
+    coarse = np.asarray(coarse, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    freq = np.asarray(freq, dtype=float)
+    if coarse.ndim != 1 or coarse.size < 2 or transfer.shape != coarse.shape:
+        raise FitError(f"a transfer of shape {transfer.shape} does not match its {coarse.size} frequencies")
+    if np.any(np.diff(coarse) <= 0):
+        raise FitError("the coarse frequencies do not rise")
+    if freq.size == 0 or freq[0] < coarse[0] or freq[-1] > coarse[-1]:
+        raise FitError("the frequencies to fill lie outside the simulated ones")
+    if not np.all(np.isfinite(transfer)) or np.any(transfer == 0):
+        raise FitError("the transfer is zero or not finite at a simulated frequency")
+    magnitude = np.interp(freq, coarse, np.log(np.abs(transfer)))
+    phase = np.interp(freq, coarse, np.unwrap(np.angle(transfer)))
+    return np.exp(magnitude + 1j * phase)
 
 
 def curve_cases():
@@ -409,6 +440,7 @@ def common_mode_deck(context):
              "xbias vcm nbias pbias vdd 0 bias",
              "xterm pad_p pad_n vcm vdd 0 rx_term",
              f"xffe pad_p pad_n sum_p sum_n zero {zero}", f"+ {codes} vcm nbias pbias vdd 0 ffe",
+             *frontend.ffe_hints("xffe."),
              ".option klu", ".control", "op"]
     for tap in TAPS:
         node = TAP_INPUTS[tap]
@@ -430,7 +462,7 @@ def curves_deck(context, common):
         ports += [f"in{tap}_p", f"in{tap}_n"]
     code_ports = [net for net, _ in alone_nets("0", 0)]
     lines += [f"xalone {' '.join(ports)} asum_p asum_n", f"+ {' '.join(code_ports)}",
-              "+ nbias pbias vdd 0 ffe_taps",
+              "+ nbias pbias vdd 0 ffe_taps", *frontend.taps_hints("xalone.", ("asum_p", "asum_n")),
               ".option klu", ".control", "set appendwrite"]
     before = dict(alone_nets("0", 0))
     for tap, code in curve_cases():
@@ -550,23 +582,26 @@ def measure_channel(context, channel):
     return freq, pad / source
 
 
-def measure_ffe(context):
-    folder = context["folder"] / "ffe"
+def measure_ffe(context, tap):
+    """One tap's pad-to-summing-node transfers at every spacing code, on the FFT grid."""
+    folder = context["folder"] / f"ffe_{tap}"
     raw = folder / "ffe_ac.raw"
     raw.unlink(missing_ok=True)
-    spice.run(ffe_deck(context), folder, name="ffe")
-    cases = ffe_cases()
-    plots = read_plots(raw, len(cases), "tap transfers")
-    freq = vector(plots[0], "frequency", raw).real
+    spice.run(ffe_deck(context, tap), folder, name="ffe")
+    cases = ffe_cases(tap)
+    plots = read_plots(raw, len(cases), f"tap {tap} transfers")
+    coarse = vector(plots[0], "frequency", raw).real
+    freq = np.arange(1, FREQ_BINS + 1) * FREQ_STEP
     transfers = {}
     for case, plot in zip(cases, plots):
         here = vector(plot, "frequency", raw).real
-        if here.shape != freq.shape or not np.allclose(here, freq):
+        if here.shape != coarse.shape or not np.allclose(here, coarse):
             raise FitError(f"the tap transfer of {case} has another frequency grid")
         pad = vector(plot, "v(pad_p)", raw) - vector(plot, "v(pad_n)", raw)
         if np.any(np.abs(pad) == 0):
             raise FitError(f"the pad differential is zero at some frequency in case {case}")
-        transfers[case] = (vector(plot, "v(sum_p)", raw) - vector(plot, "v(sum_n)", raw)) / pad
+        transfer = (vector(plot, "v(sum_p)", raw) - vector(plot, "v(sum_n)", raw)) / pad
+        transfers[case] = interpolate_transfer(coarse, transfer, freq)
     return freq, transfers
 
 
@@ -790,8 +825,10 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
             spent[name] = time.time() - started
 
     # block runs, at most jobs ngspice processes at once
-    jobs_to_run = {"ffe": (measure_ffe, context), "curves": (measure_curves, context),
-                   "dac": (measure_dac, context), "latency": (lane.clock_latency, context)}
+    # the longest first: each tap's AC, the latency search, the tap curves
+    jobs_to_run = {f"ffe_{tap}": (measure_ffe, context, tap) for tap in TAPS}
+    jobs_to_run.update({"latency": (lane.clock_latency, context), "curves": (measure_curves, context),
+                        "dac": (measure_dac, context)})
     for channel in channels:
         jobs_to_run[f"channel_{channel}"] = (measure_channel, context, channel)
     if samples:
@@ -802,7 +839,9 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
         results = {name: task.result() for name, task in tasks.items()}
 
     # parameters shared by both channels
-    freq, transfers = results["ffe"]
+    freq, transfers = results["ffe_m1"][0], {}
+    for tap in TAPS:
+        transfers.update(results[f"ffe_{tap}"][1])
     delays = spacing_delays(freq, transfers)
     nearest = min(SPACINGS, key=lambda code: abs(delays[code] - UI))
     curves = curve_parameters(results["curves"])

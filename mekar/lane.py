@@ -492,7 +492,7 @@ def main(argv=None):
 
     from mekar import train
     trained_at = args.trained_at or args.corner
-    model = train.load(args.trained, trained_at) if args.trained else train.bring_up(context, full=False)
+    model = train.load(args.trained, trained_at) if args.trained else train.bring_up(context, ["16db"])
     crossed = trained_at != args.corner
 
     # Codes from another corner keep their eye centre in the UI, but the clock-to-sample

@@ -62,7 +62,7 @@ def build(folder):
             "build_model", "building the model")
     command(["make", "--no-print-directory", "logic-build", f"LOGIC_BUILD={folder / 'logic'}",
              f"MODEL_BUILD={folder / 'model'}"], folder, "build_logic", "building the logic bench")
-    return {"eval": folder / "model" / "mekar_eval", "bench": folder / "logic" / "obj" / "Vlogic_tb"}
+    return tools_in(folder)
 
 
 def bring_up_on(tools, params, folder, name):
@@ -95,17 +95,25 @@ def evaluate(tools, params, codes, folder, name, sigma_mv=None):
                       f"the model's evaluator on {params}", needed)
 
 
-def bring_up(context, full=True):
+def tools_in(folder):
+    """The evaluator and logic bench that build() put into a run folder."""
+    folder = pathlib.Path(folder)
+    return {"eval": folder / "model" / "mekar_eval", "bench": folder / "logic" / "obj" / "Vlogic_tb"}
+
+
+def bring_up(context, channels=None):
     """Block benches at the corner, the model's parameters, training through the logic, model figures.
 
-    The lane bench needs only the 16 dB channel's codes and the model's eye there, so it leaves out the
-    19 dB channel and the noise and jitter budget (full=False).
+    The lane and budget benches need only the 16 dB channel's codes and the model's eye there, so they
+    leave out the 19 dB channel.
     """
-    from mekar import budget, fit
+    from mekar import fit
 
     folder = pathlib.Path(context["folder"])
     corner = context["corner"]
-    channels = CHANNELS if full else CHANNELS[:1]
+    channels = tuple(channels or CHANNELS)
+    if channels[0] != "16db" or not set(channels) <= set(CHANNELS):
+        raise TrainError(f"channels {channels} must start with 16db and be among {CHANNELS}")
     tools = build(folder)
 
     # parameters of every channel from one set of block benches
@@ -129,19 +137,8 @@ def bring_up(context, full=True):
     }
     for key in ("latency_even_ps", "latency_odd_ps", "dac_lsb_mv", "dac_settle_ns"):
         figures[key] = fitted[key]
-
-    # noise and jitter of the circuit against the model's assumption
-    if full:
+    if "19db" in model:
         figures["margin_19db_ui"] = model["19db"]["margin_ui"]
-        noise = budget.budget(context, codes["16db"], jobs=2)
-        simulated = evaluate(tools, params["16db"], codes["16db"], folder, "16db_sim",
-                             sigma_mv=noise["total_noise_mv"])
-        figures.update({
-            "noise_ratio": noise["noise_ratio"], "jitter_ratio": noise["jitter_ratio"],
-            "margin_sim_ui": simulated["margin_sim_ui"], "noise_sim_mv": noise["total_noise_mv"],
-            "noise_allowed_mv": noise["allowance_mv"], "frontend_noise_mv": noise["frontend_noise_mv"],
-            "slicer_noise_mv": noise["slicer_noise_mv"], "jitter_ps": noise["clock_jitter_ps"],
-        })
 
     trained = {"corner": corner, "codes": codes["16db"], "sample_s": main["sample_s"],
                "lsb_v": files["16db"]["dac_lsb_v"],
@@ -149,6 +146,13 @@ def bring_up(context, full=True):
                "figures": figures, "netlist": context["netlist"], "cells": context["cells"]}
     (folder / "trained.json").write_text(json.dumps(trained, indent=1) + "\n")
     return trained
+
+
+def margin_with_noise(folder, codes, sigma_mv):
+    """The model's 16 dB margin on a bring-up's own parameters, with the noise at the pads set to sigma_mv."""
+    folder = pathlib.Path(folder)
+    found = evaluate(tools_in(folder), folder / "params_16db.txt", codes, folder, "16db_sim", sigma_mv=sigma_mv)
+    return found["margin_sim_ui"]
 
 
 CHANNELS = ("16db", "19db")
@@ -163,7 +167,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or ROOT / "build" / "model" / args.corner)
     context = lane.context_for(args.corner, folder, 0)
-    trained = bring_up(context)
+    trained = bring_up(context, CHANNELS)
     for key, value in trained["figures"].items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0

@@ -132,6 +132,47 @@ def test_spacing_delay_from_tap_transfers():
     assert delays[5] == pytest.approx(500e-12, rel=1e-6)
 
 
+# tap transfers on the coarse grid
+
+FINE = np.arange(1, fit.FREQ_BINS + 1) * fit.FREQ_STEP
+COARSE = np.arange(0, fit.FREQ_BINS + 1, fit.FFE_STRIDE) * fit.FREQ_STEP
+
+
+@pytest.mark.parametrize("delay, corner, gain", [(1.1e-9, 2.5e9, 0.8), (0.3e-9, 1e9, -2.0)])
+def test_interpolated_transfer_matches_the_whole_grid(delay, corner, gain):
+    exact = pole(FINE, delay, corner, gain)
+    found = fit.interpolate_transfer(COARSE, pole(COARSE, delay, corner, gain), FINE)
+    assert np.max(np.abs(found - exact)) < 2e-3 * abs(gain)
+    assert np.abs(found[0]) == pytest.approx(abs(gain), rel=1e-3)
+    pulses = fit.pulse(FINE, found), fit.pulse(FINE, exact)
+    assert np.max(np.abs(pulses[0] - pulses[1])) < 2e-3 * np.max(np.abs(pulses[1]))
+
+
+def test_interpolated_transfer_keeps_the_delay():
+    # a delay in the wrong sense, or half of it, would move the 500 MHz group delay by far more than 1 ps
+    found = fit.interpolate_transfer(COARSE, pole(COARSE, 0.8e-9, 20e9), FINE)
+    index = int(np.argmin(np.abs(FINE - 500e6)))
+    turn = np.angle(found[index + 1] / found[index - 1])
+    assert -turn / (2 * np.pi * (FINE[index + 1] - FINE[index - 1])) == pytest.approx(0.8e-9 + 1 / (2 * np.pi * 20e9),
+                                                                                      abs=1e-12)
+
+
+def test_interpolated_transfer_refuses_gaps_zeros_and_shapes():
+    transfer = pole(COARSE, 1e-9, 2e9)
+    with pytest.raises(fit.FitError, match="outside the simulated"):
+        fit.interpolate_transfer(COARSE[1:], transfer[1:], FINE)
+    with pytest.raises(fit.FitError, match="outside the simulated"):
+        fit.interpolate_transfer(COARSE[:-1], transfer[:-1], FINE)
+    with pytest.raises(fit.FitError, match="zero or not finite"):
+        fit.interpolate_transfer(COARSE, np.where(COARSE == COARSE[5], 0, transfer), FINE)
+    with pytest.raises(fit.FitError, match="zero or not finite"):
+        fit.interpolate_transfer(COARSE, np.where(COARSE == COARSE[5], np.nan, transfer), FINE)
+    with pytest.raises(fit.FitError, match="does not match"):
+        fit.interpolate_transfer(COARSE, transfer[:-1], FINE)
+    with pytest.raises(fit.FitError, match="do not rise"):
+        fit.interpolate_transfer(COARSE[::-1], transfer[::-1], FINE)
+
+
 # noise gram
 
 def test_noise_gram_of_flat_transfers():
@@ -324,7 +365,7 @@ def test_committed_sigmas(tmp_path):
 
 def test_missing_or_garbled_raw_file(tmp_path):
     with pytest.raises(fit.FitError, match="wrote no ffe_ac.raw"):
-        fit.read_plots(tmp_path / "ffe_ac.raw", 48, "tap transfers")
+        fit.read_plots(tmp_path / "ffe_ac.raw", 16, "tap transfers")
     garbled = tmp_path / "curves.raw"
     garbled.write_text("Title: x\nPlotname: DC\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n")
     with pytest.raises(fit.FitError, match="curves.raw is garbled"):
