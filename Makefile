@@ -7,8 +7,12 @@ CORNERS = typical slow fast
 .PHONY: lane test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough crossed \
 	crossed-lane clean layout extract layout-png ibis ibis-build
 
-lane:
-	$(PYTHON) -m mekar.lane --corner $(CORNER)
+# the lane bench as the sign-off runs it, on the extracted tap cells, then which netlist it ran
+LANE_RUN ?= build/lane-run/$(CORNER)
+
+lane: extract
+	@status=0; signoff sim signoff/mekar.toml lane --corner $(CORNER) --out $(LANE_RUN) || status=$$?; \
+	$(PYTHON) -m mekar.lane --describe $(LANE_RUN)/spec/lane/$(CORNER)/figures.json || status=1; exit $$status
 
 # the tap cells' GDS and merged extraction first, and the IBIS file afresh, which the sign-off reads
 test: check extract ibis-build signoff
@@ -16,10 +20,23 @@ test: check extract ibis-build signoff
 check:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration side by side, each on its own share of the cores (SIGNOFF_JOBS, NAME:JOBS, 2 if not
+# named); the logs are printed whole once all have ended, and each one's wall time goes to build/signoff-times.txt.
+SIGNOFF_JOBS ?= ffe_taps:2 mekar:6
+
 signoff:
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; rm -f build/signoff-times.txt
+	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); pids=; \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  jobs=$$(echo "$(SIGNOFF_JOBS)" | tr ' ' '\n' | sed -n "s/^$$name://p"); \
+	  ( start=$$(date +%s); signoff run $$config -j $${jobs:-2} > build/signoff-$$name.log 2>&1; code=$$?; \
+	    echo "signoff run $$config -j $${jobs:-2}: exit $$code, wall $$(( $$(date +%s) - start )) s" \
+	      >> build/signoff-times.txt; exit $$code ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $$configs; do echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 channel:
 	$(PYTHON) -m mekar.channel
@@ -71,20 +88,20 @@ reset-check:
 # block benches that no locked row runs, at every corner; their figures are recorded in doc/runs
 design-benches:
 	@for bench in clk_buf backend delay bias; do for corner in $(CORNERS); do \
-	  signoff sim signoff/mekar.toml $$bench --corner $$corner || exit 1; \
+	  signoff sim benches/design.toml $$bench --corner $$corner || exit 1; \
 	done; done | tee doc/runs/design_benches.txt
 
 # DR2: FFE output offset with the calibration switch closed, 20 fixed seeds
 ffe-offset:
-	signoff sim signoff/mekar.toml ffe_offset --corner typical --samples 20 | tee doc/runs/ffe_offset.txt
+	signoff sim benches/design.toml ffe_offset --corner typical --samples 20 | tee doc/runs/ffe_offset.txt
 
 # DR7 and the calibration feedthrough, at every corner
 noise:
-	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml noise --corner $$corner || exit 1; done \
+	@for corner in $(CORNERS); do signoff sim benches/design.toml noise --corner $$corner || exit 1; done \
 	  | tee doc/runs/noise.txt
 
 cal-feedthrough:
-	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml cal_feedthrough --corner $$corner || exit 1; done \
+	@for corner in $(CORNERS); do signoff sim benches/design.toml cal_feedthrough --corner $$corner || exit 1; done \
 	  | tee doc/runs/cal_feedthrough.txt
 
 # block benches at the crossed corners of benches/crossed_corners.toml and, for comparison, at the locked
@@ -189,7 +206,7 @@ ami-data:
 	done
 
 $(AMI_DATA_FITS): ami-data-fit-%:
-	signoff sim signoff/mekar.toml fit --corner $* --out $(AMI_DATA_RUNS)/$*
+	signoff sim benches/design.toml fit --corner $* --out $(AMI_DATA_RUNS)/$*
 
 # the board package: the .ibs with the library, its .ami and the receiver data beside it
 VIEWS = build/views
@@ -263,11 +280,11 @@ params-%:
 
 # slicer input noise and clock-path jitter, at every corner
 slicer-noise:
-	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml slicer_noise --corner $$corner || exit 1; done \
+	@for corner in $(CORNERS); do signoff sim benches/design.toml slicer_noise --corner $$corner || exit 1; done \
 	  | tee doc/runs/slicer_noise.txt
 
 clock-jitter:
-	@for corner in $(CORNERS); do signoff sim signoff/mekar.toml clock_jitter --corner $$corner || exit 1; done \
+	@for corner in $(CORNERS); do signoff sim benches/design.toml clock_jitter --corner $$corner || exit 1; done \
 	  | tee doc/runs/clock_jitter.txt
 
 # noise and jitter budget at the trained codes, by hand

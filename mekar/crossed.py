@@ -11,7 +11,7 @@ import tomllib
 from mekar import spice
 
 ROOT = spice.ROOT
-CONFIG = ROOT / "signoff" / "mekar.toml"
+CONFIGS = (ROOT / "signoff" / "mekar.toml", ROOT / "benches" / "design.toml")
 BENCHES = ["bias", "rx_input", "clk_buf", "delay", "ffe", "slicer", "backend"]
 FOLDER = ROOT / "build" / "crossed"
 
@@ -33,18 +33,24 @@ class CrossedError(RuntimeError):
     pass
 
 
-def bench_decks(config=CONFIG, names=BENCHES):
-    """Deck path of each named bench in the sign-off configuration."""
-    with open(config, "rb") as handle:
-        table = tomllib.load(handle)
-    decks = {bench["name"]: bench.get("deck") for bench in table.get("bench", [])}
+def bench_decks(configs=CONFIGS, names=BENCHES):
+    """Deck path of each named bench in the sign-off configuration or the design benches' one."""
+    decks = {}
+    for config in configs:
+        with open(config, "rb") as handle:
+            table = tomllib.load(handle)
+        for bench in table.get("bench", []):
+            if bench["name"] in decks:
+                raise CrossedError(f"bench {bench['name']!r} is in more than one of {[str(c) for c in configs]}")
+            decks[bench["name"]] = (config, bench.get("deck"))
     found = {}
     for name in names:
         if name not in decks:
-            raise CrossedError(f"{config} has no bench {name!r}")
-        if not decks[name]:
+            raise CrossedError(f"no bench {name!r} in {[str(config) for config in configs]}")
+        config, deck = decks[name]
+        if not deck:
             raise CrossedError(f"bench {name!r} in {config} runs a command, not a deck")
-        found[name] = ROOT / decks[name]
+        found[name] = ROOT / deck
     return found
 
 

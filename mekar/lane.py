@@ -475,8 +475,25 @@ def context_for(corner, folder, words):
             "channel": channel, "netlist": str(netlist), "cells": sources}
 
 
+def describe(path):
+    """Which netlist a finished lane run simulated, from its figures.json."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LaneError(f"no {path}; the lane run did not finish")
+    try:
+        record = json.loads(path.read_text())
+        cells = record["cells"]
+        extracted = [cell for cell, source in cells.items() if source == "extracted"]
+        schematic = [cell for cell, source in cells.items() if source == "schematic"]
+        return (f"lane at {record['corner']} on {record['netlist']}: "
+                f"extracted {', '.join(extracted) or 'none'}; schematic {', '.join(schematic) or 'none'}")
+    except (json.JSONDecodeError, KeyError, AttributeError, TypeError) as error:
+        raise LaneError(f"{path} is not a lane record: {error!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--describe", metavar="FIGURES_JSON", help="say which netlist a finished run simulated")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--words", type=int, default=18)
@@ -485,6 +502,9 @@ def main(argv=None):
     parser.add_argument("--trained", help="trained.json of an earlier run at this corner, in place of training")
     parser.add_argument("--trained-at", help="corner at which --trained was trained, if not this one")
     args = parser.parse_args(argv)
+    if args.describe:
+        print(describe(args.describe))
+        return 0
     if args.trained_at and not args.trained:
         raise LaneError("--trained-at needs --trained")
     folder = pathlib.Path(args.folder or ROOT / "build" / "lane" / args.corner)

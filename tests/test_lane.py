@@ -275,3 +275,23 @@ def test_write_eye_refuses_a_window_outside_the_run(tmp_path):
         lane.write_eye(tmp_path / "eye.csv", t, t, 9e-9, 11e-9)
     with pytest.raises(lane.LaneError, match="outside the run"):
         lane.write_eye(tmp_path / "eye.csv", t, t, 4e-9, 3e-9)
+
+
+def test_describe_names_the_extracted_and_schematic_cells(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps({"corner": "slow", "netlist": "run/cells.spice",
+                                "cells": {"rx_term": "schematic", "ffe_taps": "extracted", "slicer": "schematic"}}))
+    text = lane.describe(path)
+    assert text == "lane at slow on run/cells.spice: extracted ffe_taps; schematic rx_term, slicer"
+
+
+def test_describe_refuses_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(lane.LaneError, match="did not finish"):
+        lane.describe(tmp_path / "figures.json")
+    path = tmp_path / "figures.json"
+    path.write_text("{\"corner\": \"slow\"}")
+    with pytest.raises(lane.LaneError, match="not a lane record"):
+        lane.describe(path)
+    path.write_text("errors = 0\n")
+    with pytest.raises(lane.LaneError, match="not a lane record"):
+        lane.describe(path)
