@@ -14,8 +14,11 @@ lane: extract
 	@status=0; signoff sim signoff/mekar.toml lane --corner $(CORNER) --out $(LANE_RUN) || status=$$?; \
 	$(PYTHON) -m mekar.lane --describe $(LANE_RUN)/spec/lane/$(CORNER)/figures.json || status=1; exit $$status
 
-# the tap cells' GDS and merged extraction first, and the IBIS file afresh, which the sign-off reads
-test: check extract ibis-build signoff
+# the unit tests, the tap cells' GDS and merged extraction and the IBIS file afresh side by side, then the
+# sign-off, which reads the last two
+test:
+	$(MAKE) --no-print-directory -j3 -O check extract ibis-build
+	$(MAKE) --no-print-directory signoff
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -238,11 +241,13 @@ synth:
 
 logic-build: $(LOGIC_BIN)
 
+# -O1: every model, lane and budget run builds this afresh, and -O1 builds in 52 CPU s against 72 s at -O2,
+# with the same codes and no slower training
 $(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(LOGIC_MODEL) $(wildcard $(LOGIC_MODEL_INCLUDE)/*.h $(LOGIC_MODEL_INCLUDE)/*.svh)
 	@mkdir -p $(LOGIC_BUILD)
 	verilator --binary --timing --assert -j 2 --top-module logic_tb \
-	  --timescale 1ns/1ps +incdir+$(LOGIC_MODEL_INCLUDE) -Mdir $(LOGIC_BUILD)/obj -CFLAGS "-O2 -I$(abspath $(LOGIC_MODEL_INCLUDE))" \
-	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2" \
+	  --timescale 1ns/1ps +incdir+$(LOGIC_MODEL_INCLUDE) -Mdir $(LOGIC_BUILD)/obj -CFLAGS "-O1 -I$(abspath $(LOGIC_MODEL_INCLUDE))" \
+	  -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1" \
 	  $(RTL) tb/logic_tb.sv $(abspath $(LOGIC_MODEL)) > $(LOGIC_BUILD)/build.log 2>&1 \
 	  || { tail -40 $(LOGIC_BUILD)/build.log; exit 1; }
 
