@@ -440,7 +440,7 @@ def common_mode_deck(context):
              "xbias vcm nbias pbias vdd 0 bias",
              "xterm pad_p pad_n vcm vdd 0 rx_term",
              f"xffe pad_p pad_n sum_p sum_n zero {zero}", f"+ {codes} vcm nbias pbias vdd 0 ffe",
-             *frontend.ffe_hints("xffe."),
+             *lane.ffe_hints("xffe."),
              ".option klu", ".control", "op"]
     for tap in TAPS:
         node = TAP_INPUTS[tap]
@@ -462,7 +462,7 @@ def curves_deck(context, common):
         ports += [f"in{tap}_p", f"in{tap}_n"]
     code_ports = [net for net, _ in alone_nets("0", 0)]
     lines += [f"xalone {' '.join(ports)} asum_p asum_n", f"+ {' '.join(code_ports)}",
-              "+ nbias pbias vdd 0 ffe_taps", *frontend.taps_hints("xalone.", ("asum_p", "asum_n")),
+              "+ nbias pbias vdd 0 ffe_taps", *lane.taps_hints("xalone.", ("asum_p", "asum_n")),
               ".option klu", ".control", "set appendwrite"]
     before = dict(alone_nets("0", 0))
     for tap, code in curve_cases():

@@ -201,32 +201,12 @@ def need_cells(context, cells):
 
 # noise
 
-def ffe_instance():
+def ffe_instance(negative=(False, False, False)):
     ports = ["pad_p", "pad_n", "sum_p", "sum_n", "cal", "sp0", "sp1", "sp2", "sp3"]
     ports += [f"{prefix}{index}" for prefix in ("cm", "c0", "cp") for index in list(range(6)) + ["_neg"]]
     ports += ["vcm", "nbias", "pbias", "vdd", "0"]
-    return ["xffe " + " ".join(ports[:21]), "+ " + " ".join(ports[21:]) + " ffe", *ffe_hints("xffe.")]
-
-
-def taps_hints(taps, summing):
-    """Operating-point aids for an ffe_taps block: its summing nets, its common-mode loop, more iterations.
-
-    Without the nodesets (and the line's in ffe_hints) the first Newton step
-    meets a singular rppd node. With them, Newton still needs more than its
-    default 100 iterations on the extracted tap cells whenever the main or
-    post tap carries current, and the operating point then falls back on gmin
-    stepping: 11 s against 3.6 s at typical.
-    """
-    return [f".nodeset v({summing[0]})=0.85 v({summing[1]})=0.85",
-            f".nodeset v({taps}pg)=0.33 v({taps}o1)=0.7 v({taps}od)=0.7 v({taps}ct)=0.22 v({taps}vamp)=0.44",
-            f".nodeset v({taps}cms)=0.85 v({taps}ref)=0.85 v({taps}line)=0.38",
-            ".option itl1=500"]
-
-
-def ffe_hints(instance):
-    """Operating-point hints for an ffe instance whose summing ports are sum_p and sum_n."""
-    line = " ".join(f"v({instance}{node}_{side})=1.0" for node in ("xm", "x0", "xp") for side in "pn")
-    return [*taps_hints(f"{instance}xtaps.", ("sum_p", "sum_n")), f".nodeset {line}"]
+    return ["xffe " + " ".join(ports[:21]), "+ " + " ".join(ports[21:]) + " ffe",
+            *lane.ffe_hints("xffe.", negative=negative)]
 
 
 def slicer_load(context, nets):
@@ -256,7 +236,7 @@ def front_end_lines(context, codes, cal):
 
             "xbias vcm nbias pbias vdd 0 bias",
             "xterm pad_p pad_n vcm vdd 0 rx_term",
-            *ffe_instance(),
+            *ffe_instance(lane.code_signs(codes)),
             *slicer_load(context, nets)]
 
 

@@ -156,6 +156,37 @@ def op_hints(latches, vdd):
     return [f".nodeset {states}", ".option rshunt=1e12"]
 
 
+def taps_hints(taps, summing, negative=(False, False, False)):
+    """Operating-point aids for an ffe_taps block: summing nets, common-mode loop, sign inverters, iterations.
+
+    Without the nodesets (and the line's in ffe_hints) the first Newton step
+    meets a singular rppd node, and every operating point of the extracted
+    tap cells falls back on gmin stepping, about 9 s against 1.5 s at
+    typical. Each tap's sign inverter starts at its output for the sign bit
+    given (pre, main, post); its output is xt0.pos in the schematic and
+    xt0_pos in the extraction, and ngspice ignores, with a warning, the name
+    that is absent.
+    """
+    hints = [f".nodeset v({summing[0]})=0.85 v({summing[1]})=0.85",
+             f".nodeset v({taps}pg)=0.33 v({taps}o1)=0.7 v({taps}od)=0.7 v({taps}ct)=0.22 v({taps}vamp)=0.44",
+             f".nodeset v({taps}cms)=0.85 v({taps}ref)=0.85 v({taps}line)=0.38"]
+    for separator in ("_", "."):
+        levels = [f"v({taps}xt{tap}{separator}pos)={0 if sign else 1.2}" for tap, sign in zip("m0p", negative)]
+        hints.append(".nodeset " + " ".join(levels))
+    return hints + [".option itl1=500"]
+
+
+def ffe_hints(instance, summing=("sum_p", "sum_n"), negative=(False, False, False)):
+    """Operating-point hints for an ffe instance; summing are the nets on its summing ports."""
+    line = " ".join(f"v({instance}{node}_{side})=1.0" for node in ("xm", "x0", "xp") for side in "pn")
+    return [*taps_hints(f"{instance}xtaps.", summing, negative), f".nodeset {line}"]
+
+
+def code_signs(codes):
+    """Sign bits of the pre, main and post weights, as the tap cells see them."""
+    return tuple(int(codes[key]) < 0 for key in ("tap_m1", "tap_0", "tap_p1"))
+
+
 # clock to sampling latency
 
 LATENCY_LEVEL = 0.02
@@ -267,6 +298,7 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
              "rrst rst_src rst 100",
              *slice_instance(nets + [("rst", 0), ("cal", 0)]),
              *op_hints([("xslice.", name) for name in SLICERS], context["vdd"]),
+             *ffe_hints("xslice.xffe.", ("xslice.sum_p", "xslice.sum_n"), code_signs(codes)),
              # Trapezoidal integration stalled on the pads' ESD diodes at the fast corner, so the lane uses Gear.
              ".option method=gear", ".control",
              f"tran 5p {stop:.6e} 0 25p",

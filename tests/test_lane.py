@@ -295,3 +295,13 @@ def test_describe_refuses_a_missing_or_garbled_record(tmp_path):
     path.write_text("errors = 0\n")
     with pytest.raises(lane.LaneError, match="not a lane record"):
         lane.describe(path)
+
+
+def test_ffe_hints_follow_each_tap_sign_in_order():
+    signs = lane.code_signs({"tap_m1": -11, "tap_0": 46, "tap_p1": -14})
+    assert signs == (True, False, True)
+    text = "\n".join(lane.ffe_hints("xslice.xffe.", ("xslice.sum_p", "xslice.sum_n"), signs))
+    assert "v(xslice.xffe.xtaps.xtm_pos)=0 v(xslice.xffe.xtaps.xt0_pos)=1.2 v(xslice.xffe.xtaps.xtp_pos)=0" in text
+    assert "v(xslice.xffe.xtaps.xtm.pos)=0 v(xslice.xffe.xtaps.xt0.pos)=1.2" in text
+    assert "v(xslice.sum_p)=0.85 v(xslice.sum_n)=0.85" in text
+    assert lane.code_signs({"tap_m1": 5, "tap_0": -46, "tap_p1": 0}) == (False, True, False)
