@@ -4,7 +4,7 @@ PYTHON_EXE ?= $(PYTHON)
 CORNER ?= typical
 CORNERS = typical slow fast
 
-.PHONY: lane test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough crossed \
+.PHONY: lane budget test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough crossed \
 	crossed-lane clean layout extract layout-png ibis ibis-build
 
 # the lane bench as the sign-off runs it, on the extracted tap cells, then which netlist it ran
@@ -292,9 +292,9 @@ clock-jitter:
 	@for corner in $(CORNERS); do signoff sim benches/design.toml clock_jitter --corner $$corner || exit 1; done \
 	  | tee doc/runs/clock_jitter.txt
 
-# noise and jitter budget at the trained codes, by hand
-budget:
-	$(PYTHON) -m mekar.budget --corner $(CORNER) --codes build/lane/$(CORNER)/trained.json
+# the budget bench as the sign-off runs it, at one corner
+budget: extract
+	signoff sim signoff/mekar.toml budget --corner $(CORNER) --out build/budget-run/$(CORNER)
 
 # training logic through the stock OpenROAD flow (ORFS), every output under build/flow
 FLOW_RESULTS = build/flow/results/ihp-sg13g2/mekar_logic/base

@@ -65,11 +65,13 @@ The channel plot is an ngspice AC run of the two subcircuits in `channel/` (`pyt
 
 ## Use
 
-Two commands do everything. The first runs the transistor lane at the typical corner and prints its errors, bits compared, inner eye and energy per bit:
+Two commands do everything. The first runs the transistor lane at the typical corner as the sign-off runs it, on the extracted tap cells (it draws and extracts them first), prints its errors, bits compared, inner eye, energy per bit and agreement with the model, and ends with the netlist it ran and which cells came from the extraction:
 
 ```
 make lane
 ```
+
+It takes about 20 minutes on one core for the fit, the training and the lane (`CORNER=slow` or `fast` runs another corner), and keeps its run in `build/lane-run/CORNER`.
 
 The second runs the unit tests and then the sign-off on every configuration in `signoff/`:
 
@@ -81,7 +83,7 @@ Both need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with num
 
 Both also need a C++ compiler, Verilator 5 and Icarus Verilog for the model and the logic. `make test` draws and extracts the tap cells before the sign-off (`make extract`), so it also needs Magic and a Python with the `klayout` module in `PYTHON_EXE` (default `python3`).
 
-Other targets, whose output is recorded under `doc/runs/` where it backs a figure:
+Other targets, whose output is recorded under `doc/runs/` where it backs a figure. Benches that print no locked figure are not in the sign-off's configuration but in `benches/design.toml`, which uses the same corners and cells (`benches/slice.toml`), and these targets run them through `signoff sim`:
 
 | Target | What it runs |
 |---|---|
@@ -104,6 +106,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 | `make ffe-offset` | the FFE's output offset with the calibration switch closed, 20 mismatch seeds |
 | `make noise`, `make cal-feedthrough` | the front end's `.noise` and the residual at the summing node during calibration while the far end transmits |
 | `make slicer-noise`, `make clock-jitter` | the slicer's input noise and the clock path's jitter at every corner |
+| `make budget` | the `budget` bench at `CORNER` as the sign-off runs it, on the extracted tap cells, into `build/budget-run/` |
 | `make plot-runs` | the lane bench at every corner and the model bench at typical, each through `signoff sim` into its own folder under `build/plots/` |
 | `make plots` | the channel loss, the lane's eyes, the model's bathtubs and the training trace in `doc/img/`, from the folders of `make plot-runs` |
 | `make channel` | regenerates the channel models and their loss plot |
@@ -111,7 +114,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 
 ## How the lane is trained and run
 
-The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve, the clock-to-sample latency of each phase, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code, trains the FFE weights and h1 by sign-sign LMS and calibrates again. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margin and the noise and jitter budget.
+The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve, the clock-to-sample latency of each phase, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code, trains the FFE weights and h1 by sign-sign LMS and calibrates again. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margins. The `budget` bench does it on the 16 dB channel and then runs the noise and jitter budget at its own codes (`doc/noise.md`).
 
 The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit of the summing node is taken at its own phase's instant (the odd slicers sample a few ps after the even ones within their bits), and the inner eye is compared with the model's on the same PRBS7. The bench also fits the transistor lane's main cursor and h1 and prints their difference from the model's. Its folder keeps `figures.json`, with the figures and which cells of the netlist came from an extraction, and `eye.csv`, the differential summing node on a 5 ps grid around the compared bits, from which the eye plot is drawn.
 

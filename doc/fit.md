@@ -49,7 +49,7 @@ Entry (i, j) for spacing code S is N0 times the integral from DC to 4 GHz of Re(
 
 Each slicer's offset is the mean of the inputs at which it turns to 1 on the rising ramp and back to 0 on the falling one, which cancels the latch's state-dependent threshold and its aperture delay. The ramp steps 4 mV a clock cycle. The sigmas are sample standard deviations of 16 samples with seed 7, so each is known to about 18 %.
 
-The two mismatch runs cost about as much as all the other runs together. The `model` and `lane` benches therefore call the fit without `--samples`, and it takes both sigmas from the corner's committed 16 dB file. A file that is missing fails the fit with a message that names `make params`.
+The two mismatch runs cost about as much as all the other runs together. The `model`, `lane` and `budget` benches therefore call the fit without `--samples`, and it takes both sigmas from the corner's committed 16 dB file. A file that is missing fails the fit with a message that names `make params`.
 
 ## Results
 

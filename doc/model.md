@@ -1,6 +1,6 @@
 # Lane model
 
-The lane model is one C++ library (`model/`) that stands for the channel, the front end, the FFE, the six slicers and the demux, bit for bit, one word at a time. Its numbers are not typed in: a parameter file is measured from the transistor blocks at the corner in hand (`mekar/fit.py`), and the model only combines them. The logic's testbench calls it through DPI-C under Verilator, and the `model` and `lane` benches use its command-line front end for the margin and the inner eye.
+The lane model is one C++ library (`model/`) that stands for the channel, the front end, the FFE, the six slicers and the demux, bit for bit, one word at a time. Its numbers are not typed in: a parameter file is measured from the transistor blocks at the corner in hand (`mekar/fit.py`), and the model only combines them. The logic's testbench calls it through DPI-C under Verilator, and the `model`, `lane` and `budget` benches use its command-line front end for the margin and the inner eye.
 
 ## Parameter file
 

@@ -1,8 +1,8 @@
 # Noise and jitter budget
 
-The lane model assumes 1 mV rms of white noise to 4 GHz at the pads and 8 ps rms of clock jitter. The budget asks whether the circuit's own noise fits inside those two figures at every corner, at the codes that the logic trains. Both ratios are printed by `mekar/budget.py`, which the `model` and `lane` benches call with the corner's context and the trained codes, and which also runs by hand:
+The lane model assumes 1 mV rms of white noise to 4 GHz at the pads and 8 ps rms of clock jitter. The budget asks whether the circuit's own noise fits inside those two figures at every corner, at the codes that the logic trains. Both ratios are printed by the `budget` bench (`python3 -m mekar.budget`), which fits the model at its corner, trains its own codes through the logic as the `model` bench does (16 dB channel only), runs the noise and jitter at those codes, and prints the model's margin with the simulated noise beside the one with the assumed 1 mV. Benches share no results, so it does not read the codes of a `model` or `lane` run. By hand it also takes the codes of an earlier run:
 
-    python3 -m mekar.budget --corner typical --codes lane/codes.json
+    python3 -m mekar.budget --corner typical --codes build/lane-run/typical/spec/lane/typical/trained.json
 
 | Figure | Meaning |
 |---|---|
@@ -14,7 +14,7 @@ The lane model assumes 1 mV rms of white noise to 4 GHz at the pads and 8 ps rms
 | `clock_jitter_ps` | rms jitter of the `clk` rising edge at the slicers, from the clock buffer's devices |
 | `jitter_ratio` | `clock_jitter_ps` over 8 ps |
 
-The front-end figures come from the `noise` bench's code in `mekar/frontend.py` (a `.noise` run of pads, termination, bias and FFE with the 100 ohm source made noiseless). The slicer and clock figures come from `mekar/sensitivity.py`, which is also run alone by the `slicer_noise` and `clock_jitter` command benches.
+The front-end figures come from the `noise` bench's code in `mekar/frontend.py` (a `.noise` run of pads, termination, bias and FFE with the 100 ohm source made noiseless). The slicer and clock figures come from `mekar/sensitivity.py`, which is also run alone by the `slicer_noise` and `clock_jitter` benches of `benches/design.toml` (`make slicer-noise`, `make clock-jitter`).
 
 ## Slicer input noise
 
@@ -28,7 +28,7 @@ The bench fails when a doubled charge does not double the change within 10 %, or
 
 The first stage of `clk_buf` is biased through its 20 kohm feedback resistor, and an impulse anywhere in that stage moves the bias and with it every edge for about 5 ns. A sensitivity function over one edge therefore misses most of the jitter, so we run a long transient with random currents. A first run over two clock periods reads `sid` of each device, and the sum over the devices whose drains meet at each of the six drain nodes (`bp`, `bn`, `cp`, `cn`, `clk`, `clkb`) is averaged over the second period. Each node then gets a held Gaussian current with that one-sided density (4 ps steps, fixed seed), and the buffer with its lane load (six slicers, the selection latches and 18 fF a clock for the demux) runs for 24 periods with and without the currents. The jitter is the rms difference of the `clk` rising edges of the two runs, leaving out the first eight. A third run passes the same random current into 1 kohm and 0.2 pF, and the bench fails if its mean square is more than 15 % from `S R / 4C`.
 
-The resistors' noise is left out. The feedback resistors add about 2 % of the first stage's current density, and the clock termination's noise is common to the source outside the slice. The density averaged over a period does not follow the devices' state within the period. As a check on the fast part, an impulse-sensitivity sum over 30 ps either side of each node's last crossing before the edge, run by hand while the bench was written, gave 0.08 ps at typical against 0.15 ps from the bench. The bench's figures above came from 40 periods (33 edges, about 12 % statistical uncertainty). The bench now runs 24 periods, about 16 edges and 18 % uncertainty, to halve its time in the `model` bench, which is enough for a ratio near 0.02 against a limit of 1.
+The resistors' noise is left out. The feedback resistors add about 2 % of the first stage's current density, and the clock termination's noise is common to the source outside the slice. The density averaged over a period does not follow the devices' state within the period. As a check on the fast part, an impulse-sensitivity sum over 30 ps either side of each node's last crossing before the edge, run by hand while the bench was written, gave 0.08 ps at typical against 0.15 ps from the bench. The bench's figures above came from 40 periods (33 edges, about 12 % statistical uncertainty). The bench now runs 24 periods, about 16 edges and 18 % uncertainty, to halve its time, which is enough for a ratio near 0.02 against a limit of 1.
 
 ## Results
 
