@@ -25,7 +25,7 @@ check:
 
 # Every configuration side by side, each on its own share of the cores (SIGNOFF_JOBS, NAME:JOBS, 2 if not
 # named); the logs are printed whole once all have ended, and each one's wall time goes to build/signoff-times.txt.
-SIGNOFF_JOBS ?= ffe_taps:2 mekar:6
+SIGNOFF_JOBS ?= ffe_taps:2 mekar:7
 
 signoff:
 	@mkdir -p build; rm -f build/signoff-times.txt
