@@ -19,7 +19,7 @@ First review
      - Trimmed to 500 ps, many first-order cells lose about 43/N dB at 1 GHz, and a section gain of 0.85 to 1.15 then needs each cell within about 1 %. An open-loop cell on a plain mirror drifts several per cent with temperature, which drops the boost at full code to about 7 dB.
      - fatal
      - Constant-gm bias on an rppd resistor (``bias``), so each cell's gain is a resistor ratio. About eight cells per section, sized from noise, with about 6 dB of loss restored by a zero in ``ffe_buf``. r = g x post full scale / main full scale kept within 0.75 to 1.3.
-     - ``ffe`` bench prints ``gain1_db``, ``loss1_db``, ``gain2_db``, ``loss2_db`` and ``r`` at every corner; row ``ffe_boost``.
+     - ``ffe_sweeps`` bench (``make ffe-sweeps``, ``doc/runs/ffe_sweeps.txt``) prints ``gain1_db``, ``loss1_db``, ``gain2_db``, ``loss2_db`` and ``r`` at every corner; row ``ffe_boost`` on the ``ffe`` bench.
    * - DR2
      - Calibrating at zero weights misses the offsets of the buffer, delay cells and tap pairs, about 21 mV sigma at the trained summing node.
      - serious
@@ -54,7 +54,7 @@ First review
      - A tail-current weight shrinks the pair's linear range, so a half-weight post tap saturates near 90 mV.
      - serious
      - Source-degenerated tap pairs and PMOS sources for the constant part of the load current.
-     - ``ffe`` bench prints each tap's 1 dB compression input at full and quarter code.
+     - ``ffe_sweeps`` bench (``make ffe-sweeps``) prints each tap's 1 dB compression input at full and quarter code.
 
 Second reading of the plan
 --------------------------
@@ -110,7 +110,7 @@ Release two
      - One pair per sign fed by a tail current runs at c/63 of its current density, so a post tap trained near a third of full weight loses most of its linear range, and a mirror referenced to vdd moves full scale from 0.71 to 1.23 of typical.
      - serious
      - Six-bit switched-resistor mirrors: each leg feeds its own binary group of pair fingers, so every finger runs at the same density at every code; the reference leg takes the constant-gm unit; an off leg feeds the dummy.
-     - The ``ffe`` bench prints each tap's weight and 1 dB range at codes 1, 8, 16, 32 and 63 and the full-scale current at every corner (``doc/runs/ffe_taps_mirror.txt``): range within 0.02 dB of full code's, full scale 0.95 to 1.08 of typical. The model fits each tap's large-signal curve at those codes; row ``agreement``.
+     - The ``ffe_sweeps`` bench (``make ffe-sweeps``) prints each tap's weight and 1 dB range at codes 1, 8, 16, 32 and 63 and the full-scale current at every corner. When these figures were still printed by the ``ffe`` bench, its run on the mirror tap cells (``doc/runs/ffe_taps_mirror.txt``) gave each range within 0.02 dB of full code's and each full scale within 0.95 to 1.08 of typical. The model fits each tap's large-signal curve at those codes; row ``agreement``.
    * - N2
      - The noise rule leaves the front end about 0.33 mV at the summing node, against 1.0 mV measured, and scaling by current alone would cost about 50 pJ/bit.
      - serious

@@ -12,7 +12,8 @@ from mekar import spice
 
 ROOT = spice.ROOT
 CONFIG = ROOT / "signoff" / "mekar.toml"
-BENCHES = ["bias", "rx_input", "clk_buf", "delay", "ffe", "slicer", "backend"]
+DESIGN = ROOT / "benches" / "design.toml"
+BENCHES = ["bias", "rx_input", "clk_buf", "delay", "ffe", "ffe_sweeps", "slicer", "backend"]
 FOLDER = ROOT / "build" / "crossed"
 
 # figures that the comparison with the locked corners and the budgets needs
@@ -21,7 +22,8 @@ NEEDED = {
     "rx_input": ["term_ohm", "return_loss_db"],
     "clk_buf": ["insertion_ps", "duty_pct", "duty_clkb_pct", "skew_ps"],
     "delay": ["spacing_ps", "gain1_db", "buf_compression_db", "sec1_compression_db", "max_code_step_ps"],
-    "ffe": ["boost_db", "spacing_ps", "bw_ghz", "sum_cm_min_v", "sum_cm_max_v"],
+    "ffe": ["boost_db", "spacing_ps"],
+    "ffe_sweeps": ["bw_ghz", "sum_cm_min_v", "sum_cm_max_v"],
     "slicer": ["offset_mv", "trim_range_mv"],
     "backend": ["bit_errors", "bit_errors_late_reset", "select_delay_ps"],
 }
@@ -33,18 +35,25 @@ class CrossedError(RuntimeError):
     pass
 
 
-def bench_decks(config=CONFIG, names=BENCHES):
-    """Deck path of each named bench in the sign-off configuration."""
-    with open(config, "rb") as handle:
-        table = tomllib.load(handle)
-    decks = {bench["name"]: bench.get("deck") for bench in table.get("bench", [])}
+def bench_decks(configs=(CONFIG, DESIGN), names=BENCHES):
+    """Deck path of each named bench in the sign-off configuration or the design benches' one."""
+    decks = {}
+    for config in configs:
+        try:
+            with open(config, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossedError(f"cannot read {config}: {error}") from None
+        for bench in table.get("bench", []):
+            decks.setdefault(bench["name"], (config, bench.get("deck")))
     found = {}
     for name in names:
         if name not in decks:
-            raise CrossedError(f"{config} has no bench {name!r}")
-        if not decks[name]:
+            raise CrossedError(f"no bench {name!r} in {', '.join(str(config) for config in configs)}")
+        config, deck = decks[name]
+        if not deck:
             raise CrossedError(f"bench {name!r} in {config} runs a command, not a deck")
-        found[name] = ROOT / decks[name]
+        found[name] = ROOT / deck
     return found
 
 

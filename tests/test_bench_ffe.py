@@ -1,6 +1,6 @@
-"""Checks of the measurements in benches/ffe.sp and benches/ffe_taps.sp.
+"""Checks of the measurements in benches/ffe.sp, benches/ffe_sweeps.sp and benches/ffe_taps.sp.
 
-Both benches run as written on linear fake cells from tests/cases/ffe, whose
+The benches run as written on linear fake cells from tests/cases/ffe, whose
 answers follow in closed form from the fakes' netlists.
 """
 import cmath
@@ -90,26 +90,38 @@ def db(x):
     return 20 * math.log10(abs(x))
 
 
-def expected_ffe(p):
+def trimmed(p):
     delays = [group_delay_ps(p, code) for code in range(16)]
-    code = min(range(16), key=lambda k: abs(delays[k] - 500))
-    gm = p["gu"]
+    return delays, min(range(16), key=lambda k: abs(delays[k] - 500))
 
-    def summing(f, wm, w0, wp):
-        h = buffer(f) * (wm + w0 * section(f, p, code) + wp * section(f, p, code) ** 2)
-        return 2 * gm * h * load(f)
 
-    main = lambda f: summing(f, 0, 63, 0)
-    bw = 1 / (2 * math.pi * 1e3 * LOAD_F) / 1e9
+def summing(f, p, code, wm, w0, wp):
+    h = buffer(f) * (wm + w0 * section(f, p, code) + wp * section(f, p, code) ** 2)
+    return 2 * p["gu"] * h * load(f)
+
+
+def expected_ffe(p):
+    delays, code = trimmed(p)
+    boost = lambda f: summing(f, p, code, 0, 63, -63)
     return {
         "spacing_code": code,
         "spacing_ps": delays[code],
+        "boost_db": db(boost(1e9)) - db(boost(1e6)),
+    }
+
+
+def expected_sweeps(p):
+    delays, code = trimmed(p)
+    gm = p["gu"]
+    main = lambda f: summing(f, p, code, 0, 63, 0)
+    bw = 1 / (2 * math.pi * 1e3 * LOAD_F) / 1e9
+    return {
+        "spacing_code": code,
         "spacing_code0_ps": delays[0],
         "spacing_code15_ps": delays[15],
         "current_ma": 1.2 / 1.2e3 * 1e3 + 2 * 1.2 / 600 * 1e3 + 1.2 / 800 * 1e3,
         "bias_current_ma": 0.5,
         "sum_cm_v": 0.85 + 2 * p["kcm"],
-        "boost_db": db(summing(1e9, 0, 63, -63)) - db(summing(1e6, 0, 63, -63)),
         "gain1_db": db(section(1e6, p, code)),
         "loss1_db": db(section(1e6, p, code)) - db(section(1e9, p, code)),
         "gain2_db": db(section(1e6, p, code)),
@@ -159,7 +171,10 @@ def tolerance(name, value):
 
 # ffe bench
 
-@pytest.mark.parametrize("changes", [{}, {"cbase": 120e-15, "kcm": -0.004, "gsec": 1.1}])
+CHANGES = [{}, {"cbase": 120e-15, "kcm": -0.004, "gsec": 1.1}]
+
+
+@pytest.mark.parametrize("changes", CHANGES)
 def test_ffe_bench_known_answers(tmp_path, changes):
     params = dict(BASE, **changes)
     figures, log = run(tmp_path, "ffe.sp", FAKES, params)
@@ -167,43 +182,67 @@ def test_ffe_bench_known_answers(tmp_path, changes):
         assert figure(figures, name) == pytest.approx(value, abs=tolerance(name, value)), name
 
 
-def test_ffe_bench_picks_code_in_both_orders(tmp_path):
-    light = expected_ffe(BASE)["spacing_code"]
-    heavy = expected_ffe(dict(BASE, cbase=120e-15))["spacing_code"]
+def test_ffe_bench_prints_only_the_rows_figures(tmp_path):
+    figures, _ = run(tmp_path, "ffe.sp", FAKES, BASE)
+    assert set(figures) == {"spacing_code", "spacing_ps", "boost_db"}
+
+
+@pytest.mark.parametrize("bench", ["ffe.sp", "ffe_sweeps.sp"])
+def test_bench_picks_code_in_both_orders(tmp_path, bench):
+    light = trimmed(BASE)[1]
+    heavy = trimmed(dict(BASE, cbase=120e-15))[1]
     assert light > heavy
-    figures, _ = run(tmp_path, "ffe.sp", FAKES, dict(BASE, cbase=120e-15))
+    figures, _ = run(tmp_path / "light", bench, FAKES, BASE)
+    assert figure(figures, "spacing_code") == light
+    figures, _ = run(tmp_path / "heavy", bench, FAKES, dict(BASE, cbase=120e-15))
     assert figure(figures, "spacing_code") == heavy
 
 
-def test_ffe_bench_monotonic(tmp_path):
-    figures, _ = run(tmp_path, "ffe.sp", FAKES, BASE)
+@pytest.mark.parametrize("bench", ["ffe.sp", "ffe_sweeps.sp"])
+def test_bench_without_taps_fails(tmp_path, bench):
+    cells = [cell for cell in FAKES if cell != "ffe_taps"]
+    figures, log = run(tmp_path, bench, cells, BASE)
+    assert not figures
+    assert re.search(r"could not find|can't find|unknown subckt|error", log, re.I), log[-2000:]
+
+
+# ffe_sweeps bench
+
+@pytest.mark.parametrize("changes", CHANGES)
+def test_sweeps_bench_known_answers(tmp_path, changes):
+    params = dict(BASE, **changes)
+    figures, log = run(tmp_path, "ffe_sweeps.sp", FAKES, params)
+    for name, value in expected_sweeps(params).items():
+        assert figure(figures, name) == pytest.approx(value, abs=tolerance(name, value)), name
+
+
+def test_sweeps_bench_leaves_the_rows_figures_to_the_ffe_bench(tmp_path):
+    figures, _ = run(tmp_path, "ffe_sweeps.sp", FAKES, BASE)
+    assert "boost_db" not in figures and "spacing_ps" not in figures
+
+
+def test_sweeps_bench_monotonic(tmp_path):
+    figures, _ = run(tmp_path, "ffe_sweeps.sp", FAKES, BASE)
     for tap in ("pre", "main", "post"):
         assert figure(figures, f"weight_{tap}_monotonic") == 1
         assert figure(figures, f"weight_{tap}_step_min_lsb") == pytest.approx(1.0, abs=1e-3)
 
 
-def test_ffe_bench_flags_a_short_msb(tmp_path):
+def test_sweeps_bench_flags_a_short_msb(tmp_path):
     # Bit 5 worth 30 steps makes code 32 weigh less than code 31, a step of -1
     # against a mean step of 61 / 63.
-    figures, _ = run(tmp_path, "ffe.sp", FAKES, dict(BASE, bit5=30))
+    figures, _ = run(tmp_path, "ffe_sweeps.sp", FAKES, dict(BASE, bit5=30))
     for tap in ("pre", "main", "post"):
         assert figure(figures, f"weight_{tap}_monotonic") == 0
         assert figure(figures, f"weight_{tap}_step_min_lsb") == pytest.approx(-63 / 61, abs=1e-3)
 
 
-def test_ffe_bench_flags_a_range_beyond_the_sweep(tmp_path):
+def test_sweeps_bench_flags_a_range_beyond_the_sweep(tmp_path):
     # A main tap that stays linear over the whole sweep leaves no 1 dB point,
     # and the failed search must show in the log.
-    figures, log = run(tmp_path, "ffe.sp", FAKES, dict(BASE, v00=50))
+    figures, log = run(tmp_path, "ffe_sweeps.sp", FAKES, dict(BASE, v00=50))
     assert len(re.findall(r"meas dc vneg .* failed", log)) == 5, log[-2000:]
     assert figure(figures, "p1db_pre_c63_mv") == pytest.approx(p1db_mv(BASE["v0m"]), abs=2)
-
-
-def test_ffe_bench_without_taps_fails(tmp_path):
-    cells = [cell for cell in FAKES if cell != "ffe_taps"]
-    figures, log = run(tmp_path, "ffe.sp", cells, BASE)
-    assert "boost_db" not in figures
-    assert re.search(r"could not find|can't find|unknown subckt|error", log, re.I), log[-2000:]
 
 
 # ffe_taps bench

@@ -173,6 +173,23 @@ def test_bench_names_must_be_deck_benches_of_the_configuration():
         crossed.bench_decks(names=["lane"])
 
 
+def test_ffe_sweeps_come_from_the_design_benches():
+    decks = crossed.bench_decks(names=["ffe", "ffe_sweeps"])
+    assert decks["ffe"] == spice.ROOT / "benches" / "ffe.sp"
+    assert decks["ffe_sweeps"] == spice.ROOT / "benches" / "ffe_sweeps.sp"
+    with pytest.raises(crossed.CrossedError, match="no bench 'ffe_sweeps'"):
+        crossed.bench_decks(configs=[crossed.CONFIG], names=["ffe_sweeps"])
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(crossed.CrossedError, match="cannot read"):
+        crossed.bench_decks(configs=[crossed.CONFIG, tmp_path / "none.toml"], names=["ffe"])
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[bench]\nname = ")
+    with pytest.raises(crossed.CrossedError, match="cannot read"):
+        crossed.bench_decks(configs=[garbled], names=["ffe"])
+
+
 # bench runs
 
 def fake_log(bench, skip=()):
@@ -202,7 +219,7 @@ def test_failing_benches_are_flagged_and_the_others_still_run(models, tmp_path):
     assert "no convergence" in failures[0][2] and "offset_mv" in failures[1][2] and "vcm_v" in failures[2][2]
     text = "\n".join(lines)
     assert "== fast_hot ffe: FAIL" in text and "== fast_hot slicer: ran" in text
-    assert "25 of 28 bench runs printed their figures" in text
+    assert "29 of 32 bench runs printed their figures" in text
     assert "boost_db = 1.5" in text
 
 

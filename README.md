@@ -102,6 +102,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 | `make crossed`, `make crossed-lane` | the block benches at the crossed corners, and the lane there on typical's codes |
 | `make reset-check` | the lane twice, the divider reset released three clock periods later the second time |
 | `make ffe-offset` | the FFE's output offset with the calibration switch closed, 20 mismatch seeds |
+| `make ffe-sweeps` | the FFE's section gains, bandwidth, summing-node common mode and each tap's weight, range and full-scale current over code, at every corner with the tap cells extracted (`benches/ffe_sweeps.sp`, bench entry in `benches/design.toml`), into `doc/runs/ffe_sweeps.txt` |
 | `make noise`, `make cal-feedthrough` | the front end's `.noise` and the residual at the summing node during calibration while the far end transmits |
 | `make slicer-noise`, `make clock-jitter` | the slicer's input noise and the clock path's jitter at every corner |
 | `make plot-runs` | the lane bench at every corner and the model bench at typical, each through `signoff sim` into its own folder under `build/plots/` |
