@@ -12,7 +12,7 @@ from mekar import spice
 
 ROOT = spice.ROOT
 CONFIGS = (ROOT / "signoff" / "mekar.toml", ROOT / "benches" / "design.toml")
-BENCHES = ["bias", "rx_input", "clk_buf", "delay", "ffe", "slicer", "backend"]
+BENCHES = ["bias", "rx_input", "clk_buf", "delay", "ffe", "ffe_sweeps", "slicer", "backend"]
 FOLDER = ROOT / "build" / "crossed"
 
 # figures that the comparison with the locked corners and the budgets needs
@@ -21,7 +21,8 @@ NEEDED = {
     "rx_input": ["term_ohm", "return_loss_db"],
     "clk_buf": ["insertion_ps", "duty_pct", "duty_clkb_pct", "skew_ps"],
     "delay": ["spacing_ps", "gain1_db", "buf_compression_db", "sec1_compression_db", "max_code_step_ps"],
-    "ffe": ["boost_db", "spacing_ps", "bw_ghz", "sum_cm_min_v", "sum_cm_max_v"],
+    "ffe": ["boost_db", "spacing_ps"],
+    "ffe_sweeps": ["bw_ghz", "sum_cm_min_v", "sum_cm_max_v"],
     "slicer": ["offset_mv", "trim_range_mv"],
     "backend": ["bit_errors", "bit_errors_late_reset", "select_delay_ps"],
 }
@@ -37,16 +38,17 @@ def bench_decks(configs=CONFIGS, names=BENCHES):
     """Deck path of each named bench in the sign-off configuration or the design benches' one."""
     decks = {}
     for config in configs:
-        with open(config, "rb") as handle:
-            table = tomllib.load(handle)
+        try:
+            with open(config, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossedError(f"cannot read {config}: {error}") from None
         for bench in table.get("bench", []):
-            if bench["name"] in decks:
-                raise CrossedError(f"bench {bench['name']!r} is in more than one of {[str(c) for c in configs]}")
-            decks[bench["name"]] = (config, bench.get("deck"))
+            decks.setdefault(bench["name"], (config, bench.get("deck")))
     found = {}
     for name in names:
         if name not in decks:
-            raise CrossedError(f"no bench {name!r} in {[str(config) for config in configs]}")
+            raise CrossedError(f"no bench {name!r} in {', '.join(str(config) for config in configs)}")
         config, deck = decks[name]
         if not deck:
             raise CrossedError(f"bench {name!r} in {config} runs a command, not a deck")
