@@ -346,7 +346,7 @@ def front_end(context, nets):
     return ["vdd vdd 0 {vdd}", *lane.code_sources(nets + [("cal", 0)]),
             "xbias vcm nbias pbias vdd 0 bias",
             "xterm pad_p pad_n vcm vdd 0 rx_term",
-            *frontend.ffe_instance(),
+            *frontend.ffe_instance(), lane.FFE_ITERATIONS,
             *frontend.slicer_load(dict(context, slicer=False), nets)]
 
 
@@ -440,7 +440,7 @@ def common_mode_deck(context):
              "xbias vcm nbias pbias vdd 0 bias",
              "xterm pad_p pad_n vcm vdd 0 rx_term",
              f"xffe pad_p pad_n sum_p sum_n zero {zero}", f"+ {codes} vcm nbias pbias vdd 0 ffe",
-             *lane.ffe_hints("xffe."),
+             *lane.ffe_hints("xffe."), lane.FFE_ITERATIONS,
              ".option klu", ".control", "op"]
     for tap in TAPS:
         node = TAP_INPUTS[tap]
@@ -463,6 +463,7 @@ def curves_deck(context, common):
     code_ports = [net for net, _ in alone_nets("0", 0)]
     lines += [f"xalone {' '.join(ports)} asum_p asum_n", f"+ {' '.join(code_ports)}",
               "+ nbias pbias vdd 0 ffe_taps", *lane.taps_hints("xalone.", ("asum_p", "asum_n")),
+              lane.FFE_ITERATIONS,
               ".option klu", ".control", "set appendwrite"]
     before = dict(alone_nets("0", 0))
     for tap, code in curve_cases():

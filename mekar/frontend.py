@@ -236,7 +236,7 @@ def front_end_lines(context, codes, cal):
 
             "xbias vcm nbias pbias vdd 0 bias",
             "xterm pad_p pad_n vcm vdd 0 rx_term",
-            *ffe_instance(lane.code_signs(codes)),
+            *ffe_instance(lane.code_signs(codes)), lane.FFE_ITERATIONS,
             *slicer_load(context, nets)]
 
 

@@ -157,15 +157,14 @@ def op_hints(latches, vdd):
 
 
 def taps_hints(taps, summing, negative=(False, False, False)):
-    """Operating-point aids for an ffe_taps block: summing nets, common-mode loop, sign inverters, iterations.
+    """Operating-point hints for an ffe_taps block: summing nets, common-mode loop and sign inverters.
 
-    Without the nodesets (and the line's in ffe_hints) the first Newton step
-    meets a singular rppd node, and every operating point of the extracted
-    tap cells falls back on gmin stepping, about 9 s against 1.5 s at
-    typical. Each tap's sign inverter starts at its output for the sign bit
-    given (pre, main, post); its output is xt0.pos in the schematic and
-    xt0_pos in the extraction, and ngspice ignores, with a warning, the name
-    that is absent.
+    Without them (and the line's in ffe_hints) the first Newton step meets a
+    singular rppd node, and every operating point of the extracted tap cells
+    falls back on gmin stepping, about 9 s against 1.5 s at typical. Each
+    tap's sign inverter starts at its output for the sign bit given (pre,
+    main, post); its output is xt0.pos in the schematic and xt0_pos in the
+    extraction, and ngspice ignores, with a warning, the name that is absent.
     """
     hints = [f".nodeset v({summing[0]})=0.85 v({summing[1]})=0.85",
              f".nodeset v({taps}pg)=0.33 v({taps}o1)=0.7 v({taps}od)=0.7 v({taps}ct)=0.22 v({taps}vamp)=0.44",
@@ -173,7 +172,13 @@ def taps_hints(taps, summing, negative=(False, False, False)):
     for separator in ("_", "."):
         levels = [f"v({taps}xt{tap}{separator}pos)={0 if sign else 1.2}" for tap, sign in zip("m0p", negative)]
         hints.append(".nodeset " + " ".join(levels))
-    return hints + [".option itl1=500"]
+    return hints
+
+
+# Decks of the FFE alone reach their operating point from the hints in up to about 120 Newton iterations,
+# over the default 100, after which ngspice would fall back on gmin stepping. The whole slice needs gmin
+# stepping whatever the limit, so the lane keeps the default.
+FFE_ITERATIONS = ".option itl1=500"
 
 
 def ffe_hints(instance, summing=("sum_p", "sum_n"), negative=(False, False, False)):
