@@ -16,7 +16,7 @@ ROOT = spice.ROOT
 # one slicer on a 200 ohm summing node, as in the slicer bench
 SLICER_SOURCE_OHMS = 200
 SLICER_NODE_F = 80e-15
-CLOCK_START = 50e-12
+CLOCK_START = 10e-12
 CLOCK_EDGE = 30e-12
 DECISION_AFTER = 120e-12
 EARLY_AFTER = 80e-12
@@ -46,9 +46,11 @@ CLOCK_NODES = {
 }
 CLOCK_DELAY = 0.1e-9
 NOISE_STEP = 4e-12
-NOISE_EDGES = 24
-SKIP_EDGES = 8
-MIN_EDGES = 14
+NOISE_EDGES = 14
+SKIP_EDGES = 5
+MIN_EDGES = 10
+SETTLING_FLOOR = 0.01e-12
+UNSETTLED_VARIANCE = 0.05
 CALIBRATION_OHMS = 1e3
 CALIBRATION_F = 0.2e-12
 CALIBRATION_TIME = 0.4e-6
@@ -148,10 +150,15 @@ def figure(log, key, name):
     return found[key]
 
 
-def pulse_line(node_plus, node_minus, charge, centre):
+def pulse_timing(charge, centre):
+    """Height and start of the injection pulse."""
     # a 1 ps ramp, 1 ps top and 1 ps ramp carry twice the top current for 1 ps
-    height = charge / 2e-12
-    return (f"iinj {node_plus} {node_minus} PULSE(0 {height:.6e} {centre - 1.5e-12:.6e} 1p 1p 1p 1)")
+    return charge / 2e-12, centre - 1.5e-12
+
+
+def pulse_line(node_plus, node_minus, charge, centre):
+    height, start = pulse_timing(charge, centre)
+    return f"iinj {node_plus} {node_minus} PULSE(0 {height:.6e} {start:.6e} 1p 1p 1p 1)"
 
 
 def context_for(corner, folder):
@@ -160,32 +167,40 @@ def context_for(corner, folder):
 
 # slicer
 
-def slicer_deck(context, offset, injection=None, stop=None, waves=False, marks=()):
+def slicer_circuit(context, offset):
     common = 0.849 + 0.41 * (context["vdd"] - 1.2)
     zeros = " ".join(["zero"] * 8)
-    lines = [f"MEKAR slicer impulse sensitivity at {context['corner']}", *context["prelude"],
-             f"vdd vdd 0 {context['vdd']}",
-             "vnbias nbias 0 0.64",
-             "vzero zero 0 0",
-             f"vinp sp 0 {common + offset / 2:.9f}",
-             f"vinn sn 0 {common - offset / 2:.9f}",
-             f"rsp sp in_p {SLICER_SOURCE_OHMS}", f"rsn sn in_n {SLICER_SOURCE_OHMS}",
-             f"cwsp in_p 0 {SLICER_NODE_F:.4g}", f"cwsn in_n 0 {SLICER_NODE_F:.4g}",
-             f"vclk ck 0 PULSE(0 {context['vdd']} {CLOCK_START:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} 470p 1n)",
-             "rclk ck clk 100",
-             f"xs in_p in_n clk q qb {zeros} nbias vdd 0 slicer",
+    return [f"MEKAR slicer impulse sensitivity at {context['corner']}", *context["prelude"],
+            f"vdd vdd 0 {context['vdd']}",
+            "vnbias nbias 0 0.64",
+            "vzero zero 0 0",
+            f"vinp sp 0 {common + offset / 2:.9f}",
+            f"vinn sn 0 {common - offset / 2:.9f}",
+            f"rsp sp in_p {SLICER_SOURCE_OHMS}", f"rsn sn in_n {SLICER_SOURCE_OHMS}",
+            f"cwsp in_p 0 {SLICER_NODE_F:.4g}", f"cwsn in_n 0 {SLICER_NODE_F:.4g}",
+            f"vclk ck 0 PULSE(0 {context['vdd']} {CLOCK_START:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} 470p 1n)",
+            "rclk ck clk 100",
+            f"xs in_p in_n clk q qb {zeros} nbias vdd 0 slicer",
 
-             # the selection latch's inputs, as in the slicer bench
-             "xlqn lq q 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
-             "xlqp lq q vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
-             "xlbn lb qb 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
-             "xlbp lb qb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
-             "cwq q 0 3f", "cwqb qb 0 3f",
-             f".nodeset v(q)=0 v(qb)={context['vdd']}",
-             ".option reltol=1e-4"]
+            # the selection latch's inputs, as in the slicer bench
+            "xlqn lq q 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
+            "xlqp lq q vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+            "xlbn lb qb 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
+            "xlbp lb qb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+            "cwq q 0 3f", "cwqb qb 0 3f",
+            f".nodeset v(q)=0 v(qb)={context['vdd']}",
+            ".option reltol=1e-4"]
+
+
+def slicer_stop(marks):
+    return max(marks) + 2e-12 if marks else CLOCK_START + 0.6e-9
+
+
+def slicer_deck(context, offset, injection=None, stop=None, waves=False, marks=()):
+    lines = slicer_circuit(context, offset)
     if injection:
         lines.append(pulse_line(*injection))
-    stop = stop or (max(marks) + 20e-12 if marks else CLOCK_START + 0.6e-9)
+    stop = stop or slicer_stop(marks)
     lines += [".control"]
     if waves:
         vectors = [f"@n.xs.{name}.{model}[{kind}]" for name, _, _, model in SLICER_DEVICES
@@ -204,6 +219,52 @@ def slicer_deck(context, offset, injection=None, stop=None, waves=False, marks=(
                   "wrdata slicer_waves.txt " + " ".join(columns)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def injection_deck(context, offset, ends, runs, marks):
+    """One slicer deck that runs every injection of `runs`, each (name, charge, centre), across the same nodes."""
+    if not runs:
+        raise SensitivityError("an injection deck needs at least one run")
+    lines = [*slicer_circuit(context, offset), pulse_line(*ends, *runs[0][1:]), ".control"]
+    for name, charge, centre in runs:
+        height, start = pulse_timing(charge, centre)
+        lines += [f"alter @iinj[pulse] = [ 0 {height:.6e} {start:.6e} 1p 1p 1p 1 ]",
+                  f"tran 0.5p {slicer_stop(marks):.6e} 0 1p",
+                  f"let {name}_height = @iinj[pulse][1]",
+                  f"let {name}_start = @iinj[pulse][2]",
+                  f"print {name}_height",
+                  f"print {name}_start",
+                  "let decision = v(xs.outp) - v(xs.outn)"]
+        lines += [f"meas tran {name}_mark{index} find decision at={at:.6e}" for index, at in enumerate(marks)]
+
+        # drop the run's plot, which holds every node
+        lines.append("destroy")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def injection_results(log, runs, marks, deck):
+    """The decision at each mark of every run of an injection deck, after checking what was injected."""
+    found = spice.figures(log)
+    results = {}
+    for name, charge, centre in runs:
+        for key, expected in zip(("height", "start"), pulse_timing(charge, centre)):
+            value = found.get(f"{name}_{key}")
+            if value is None:
+                raise SensitivityError(f"run {name} of deck {deck} printed no injection {key}")
+            if not math.isclose(value, expected, rel_tol=1e-5):
+                raise SensitivityError(f"run {name} of deck {deck} injected with a {key} of {value:.6g}, "
+                                       f"not {expected:.6g}")
+        values = []
+        for index in range(len(marks)):
+            value = found.get(f"{name}_mark{index}")
+            if value is None:
+                raise SensitivityError(f"run {name} of deck {deck} printed no {name}_mark{index}")
+            if not math.isfinite(value):
+                raise SensitivityError(f"run {name} of deck {deck} printed {name}_mark{index} = {value}")
+            values.append(value)
+        results[name] = values
+    return results
 
 
 def slicer_marks(context, log, waves):
@@ -257,33 +318,35 @@ def slicer_noise(context, jobs=1):
         raise SensitivityError(f"the balanced run still decides {base[0] * 1e3:.3g} mV at the decision instant")
     waves = lane.read_columns(folder / "slicer_waves.txt")
 
-    # injections across each device
+    # injections across each device, one deck a device
     times = np.arange(crossing - INJECTION_LEAD, marks[1] + 1e-15, SLICER_STEP)
-    decks = {}
+    peak = int(np.argmin(np.abs(times - crossing - 20e-12)))
+    decks, runs = {}, {}
     for name, drain, source, _ in SLICER_DEVICES:
         ends = [f"xs.{node}" if node not in ("vdd", "vss") else ("vdd" if node == "vdd" else "0")
                 for node in (drain, source)]
-        for index, at in enumerate(times):
-            decks[f"{name}_{index}"] = slicer_deck(context, offset, (*ends, SLICER_CHARGE, at), marks=marks)
-    peak = int(np.argmin(np.abs(times - crossing - 20e-12)))
-    decks["linearity"] = slicer_deck(context, offset, ("xs.xp", "xs.tail", 2 * SLICER_CHARGE, times[peak]),
-                                     marks=marks)
+        runs[name] = [(f"{name}_{index}", SLICER_CHARGE, at) for index, at in enumerate(times)]
+        if name == "xminp":
+            runs[name].append(("linearity", 2 * SLICER_CHARGE, times[peak]))
+        decks[name] = injection_deck(context, offset, ends, runs[name], marks)
     logs = run_batch(decks, folder, jobs)
+    results = {}
+    for name, log in logs.items():
+        results.update(injection_results(log, runs[name], marks, name))
 
     parts, early = {}, 0.0
     for name, _, _, model in SLICER_DEVICES:
         density = np.abs(np.interp(times, waves["time"], waves[f"@n.xs.{name}.{model}[sid]"]))
         for index, gain, target in ((0, gains[0], parts), (1, gains[1], None)):
-            changes = np.array([figure(logs[f"{name}_{step}"], f"mark{index}", f"{name}_{step}") - base[index]
-                                for step in range(len(times))])
+            changes = np.array([results[f"{name}_{step}"][index] - base[index] for step in range(len(times))])
             variance = noise_variance(times, changes / SLICER_CHARGE / gain, density)
             if target is not None:
                 target[name] = variance
             else:
                 early += variance
         if name == "xminp":
-            single = figure(logs[f"xminp_{peak}"], "mark0", "xminp") - base[0]
-            double = figure(logs["linearity"], "mark0", "linearity") - base[0]
+            single = results[f"xminp_{peak}"][0] - base[0]
+            double = results["linearity"][0] - base[0]
             check_linear(single, double, "xminp")
 
     total = sum(parts.values())
@@ -324,8 +387,11 @@ def slicer_noise(context, jobs=1):
 
 # clock path
 
-def clock_deck(context, stop, densities=None, seed=1):
-    """Clock buffer with its lane load; with densities, a random current at each drain node."""
+def clock_deck(context, stop, densities=None, seed=1, waves=False):
+    """Clock buffer with its lane load; with densities, a random current at each drain node.
+
+    With waves the run keeps the drain nodes and their devices' sid, otherwise clk alone.
+    """
     zeros = " ".join(["zero"] * 8)
     common = 0.849 + 0.41 * (context["vdd"] - 1.2)
     lines = [f"MEKAR clock path at {context['corner']}", *context["prelude"],
@@ -347,19 +413,19 @@ def clock_deck(context, stop, densities=None, seed=1):
         for net in clock_nets():
             lines.append(f"inoise_{net.split('.')[-1]} {net} 0 "
                          f"trrandom(2 {NOISE_STEP:.4g} 0 {random_sigma(densities[net]):.6e} 0)")
-    vectors = [f"@n.xclk.{name}.nsg13_lv_{kind}mos[sid]" for devices in CLOCK_NODES.values()
-               for name, kind in devices]
-    lines += [".control"]
-    if densities is None:
-        lines.append("save all " + " ".join(vectors))
-    lines += [f"tran 1p {stop:.6e} 0 {NOISE_STEP:.4g}",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    if densities is None:
-        lines.append("wrdata clock_waves.txt " + " ".join(f"v({net})" for net in clock_nets()) + " "
-                     + " ".join(vectors))
+    if waves:
+        columns = [f"v({net})" for net in clock_nets()]
+        columns += [f"@n.xclk.{name}.nsg13_lv_{kind}mos[sid]" for devices in CLOCK_NODES.values()
+                    for name, kind in devices]
+        path = "clock_waves.txt"
     else:
-        lines.append("wrdata clock_noisy.txt v(clk) v(clkb)")
-    lines += [".endc", ".end"]
+        columns = ["v(clk)"]
+        path = "clock_clean.txt" if densities is None else "clock_noisy.txt"
+    lines += [".control", "save " + " ".join(columns),
+              f"tran 1p {stop:.6e} 0 {NOISE_STEP:.4g}",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"wrdata {path} " + " ".join(columns),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -407,13 +473,37 @@ def edge_jitter(clean, noisy, skip):
     return float(np.sqrt(np.mean(shifts ** 2)))
 
 
+def settling_ratio(edges, period=lane.CLOCK_PERIOD):
+    """Median ratio of one period's error to the one before, while both stand clear of the numerical floor."""
+    edges = measure.as_array(edges, "clean edges")
+    errors = np.abs(np.diff(edges) - period)[1:]
+    clear = (errors[:-1] > SETTLING_FLOOR) & (errors[1:] > SETTLING_FLOOR)
+    if np.count_nonzero(clear) < 3:
+        raise SensitivityError(f"the clean run has {np.count_nonzero(clear)} pairs of periods off by more than "
+                               f"{SETTLING_FLOOR * 1e12:.3g} ps, too few to tell how its bias settles")
+    return float(np.median(errors[1:][clear] / errors[:-1][clear]))
+
+
+def bias_settled(edges, skip):
+    """The clean run's settling ratio, once it shows that the noise on the bias is nearly stationary by edge skip.
+
+    The slow part of the jitter is the bias loop's response to the noise, which starts with the run and builds
+    up as the clean run's own period error decays, so its variance at edge k lacks the ratio to the power 2k.
+    """
+    ratio = settling_ratio(edges)
+    if ratio ** (2 * skip) > UNSETTLED_VARIANCE:
+        raise SensitivityError(f"the clean run's period error shrinks by only {ratio:.3f} a period, so the noise on "
+                               f"the bias lacks more than {UNSETTLED_VARIANCE:.0%} of its variance at edge {skip}")
+    return ratio
+
+
 def clock_jitter(context, jobs=1):
     """rms jitter of the clk rising edges that start the even slicers, from the clock buffer's devices."""
     folder = pathlib.Path(context["folder"]) / "clock_noise"
 
     # drain densities over the second clock period
     stop = CLOCK_DELAY + 2 * lane.CLOCK_PERIOD
-    run_batch({"clean": clock_deck(context, stop)}, folder, 1)
+    run_batch({"clean": clock_deck(context, stop, waves=True)}, folder, 1)
     waves = lane.read_columns(folder / "clock_waves.txt")
     densities = {net: cycle_density(waves["time"], waves,
                                     [f"@n.xclk.{name}.nsg13_lv_{kind}mos[sid]" for name, kind in devices], stop)
@@ -425,10 +515,11 @@ def clock_jitter(context, jobs=1):
                       "calibration": calibration_deck(densities["clk"])}, folder, jobs)
     half = context["vdd"] / 2
     edges = {}
-    for name, path in (("long", "clock_waves.txt"), ("noisy", "clock_noisy.txt")):
+    for name, path in (("long", "clock_clean.txt"), ("noisy", "clock_noisy.txt")):
         found = lane.read_columns(folder / path)
         edges[name] = lane.rising_crossings(found["time"], found["v(clk)"], half)
     jitter = edge_jitter(edges["long"], edges["noisy"], SKIP_EDGES)
+    ratio = bias_settled(edges["long"], SKIP_EDGES)
 
     # the random source against the density it stands for
     expected = densities["clk"] * CALIBRATION_OHMS / (4 * CALIBRATION_F)
@@ -438,7 +529,7 @@ def clock_jitter(context, jobs=1):
                                "calibration run")
 
     found = {"clock_jitter_ps": 1e12 * jitter, "clock_edges": len(edges["noisy"]) - SKIP_EDGES,
-             "clock_calibration": calibration}
+             "clock_settling_ratio": ratio, "clock_calibration": calibration}
     found.update({f"clock_{net.split('.')[-1]}_density": value for net, value in densities.items()})
     return found
 
