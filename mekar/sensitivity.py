@@ -476,6 +476,8 @@ def edge_jitter(clean, noisy, skip):
 def settling_ratio(edges, period=lane.CLOCK_PERIOD):
     """Median ratio of one period's error to the one before, while both stand clear of the numerical floor."""
     edges = measure.as_array(edges, "clean edges")
+
+    # the first period starts on the start-up edge, which does not follow the bias loop
     errors = np.abs(np.diff(edges) - period)[1:]
     clear = (errors[:-1] > SETTLING_FLOOR) & (errors[1:] > SETTLING_FLOOR)
     if np.count_nonzero(clear) < 3:

@@ -26,7 +26,7 @@ The bench fails when a doubled charge does not double the change within 10 %, or
 
 ## Clock-path jitter
 
-The first stage of `clk_buf` is biased through its 20 kohm feedback resistor, and an impulse anywhere in that stage moves the bias and with it every edge for about 5 ns. A sensitivity function over one edge therefore misses most of the jitter, so we run a long transient with random currents. A first run over two clock periods reads `sid` of each device, and the sum over the devices whose drains meet at each of the six drain nodes (`bp`, `bn`, `cp`, `cn`, `clk`, `clkb`) is averaged over the second period. Each node then gets a held Gaussian current with that one-sided density (4 ps steps, fixed seed), and the buffer with its lane load (six slicers, the selection latches and 18 fF a clock for the demux) runs for 14 periods with and without the currents. The jitter is the rms difference of the `clk` rising edges of the two runs over the ten edges that follow the first five. The noise on the bias starts with the run and builds up as fast as the clean run's own period error decays, which is by 0.63 a period at typical and 0.65 at slow. The bench reads this ratio from the clean run's edges and fails if the ratio to the tenth power, the part of the bias noise's variance still missing at the sixth edge, exceeds 5 %. A third run passes the same random current into 1 kohm and 0.2 pF, and the bench fails if its mean square is more than 15 % from `S R / 4C`.
+The first stage of `clk_buf` is biased through its 20 kohm feedback resistor, and an impulse anywhere in that stage moves the bias and with it every edge for about 5 ns. A sensitivity function over one edge therefore misses most of the jitter, so we run a long transient with random currents. A first run over two clock periods reads `sid` of each device, and the sum over the devices whose drains meet at each of the six drain nodes (`bp`, `bn`, `cp`, `cn`, `clk`, `clkb`) is averaged over the second period. Each node then gets a held Gaussian current with that one-sided density (4 ps steps, fixed seed), and the buffer with its lane load (six slicers, the selection latches and 18 fF a clock for the demux) runs for 14 periods with and without the currents. The jitter is the rms difference of the `clk` rising edges of the two runs over the ten edges that follow the first five. The noise on the bias starts with the run and builds up as fast as the clean run's own period error decays, which is by 0.64 a period at typical and 0.65 at slow. The bench reads this ratio from the clean run's edges and fails if the ratio to the tenth power, the part of the bias noise's variance still missing at the sixth edge, exceeds 5 %. A third run passes the same random current into 1 kohm and 0.2 pF, and the bench fails if its mean square is more than 15 % from `S R / 4C`.
 
 The resistors' noise is left out. The feedback resistors add about 2 % of the first stage's current density, and the clock termination's noise is common to the source outside the slice. The density averaged over a period does not follow the devices' state within the period. As a check on the fast part, an impulse-sensitivity sum over 30 ps either side of each node's last crossing before the edge, run by hand while the bench was written, gave 0.08 ps at typical against 0.15 ps from the bench. The bench's figures above came from 40 periods (33 edges). A hand run of the noisy and clean decks over 64 periods at typical gave 0.161 ps over the 60 edges after the first five, and the correlation between edges 1 to 5 apart stayed within its own scatter (-0.16 to 0.21), so ten edges give the rms within about 22 % (one standard deviation). The same run showed an offset between the two runs' time steps. With the random currents set to zero but their 4 ps breakpoints kept, the edges come 0.06 ps earlier than in the clean run, and the noisy run's edges are 0.08 ps early on average. The offset makes the rms 0.161 ps where the shifts less 0.06 ps give 0.140 ps, about 15 % more. It is left in the figure, where it errs on the safe side.
 
