@@ -19,6 +19,10 @@ export CORNERS = slow fast
 # floorplan
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.60
+# one site of padding on each side of every cell: neighbours stand two sites apart, and the Metal2
+# tracks between them carry no pin
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 

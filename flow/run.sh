@@ -6,7 +6,8 @@ repo=$(cd "$(dirname "$0")/.." && pwd)
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 work=${MEKAR_FLOW_WORK:-$repo/build/flow}
-cores=${NUM_CORES:-2}
+# three threads: the detailed route uses them all, and the rest of the flow mostly one (doc/flow.md)
+cores=${NUM_CORES:-3}
 
 [ $# -gt 0 ] || { echo "flow: no RTL files given" >&2; exit 1; }
 [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no ORFS Makefile under FLOW_HOME=$FLOW_HOME" >&2; exit 1; }
