@@ -74,7 +74,7 @@ Schematic runs of `make params` on this branch, tap cells as in `spice/ffe_taps.
 
 The latency search steps 5.9 ps in its second pass, so the even and odd figures at fast are equal within that step.
 
-Every deck with the FFE carries operating-point hints (`frontend.ffe_hints`) and 500 Newton iterations before gmin stepping. With the extracted tap cells an operating point otherwise took about 9 s through gmin stepping, and the `ffe` run alone took 5 to 7 minutes at typical. Under `signoff sim benches/design.toml fit --corner typical` on commit 72cc5ed, three at a time and beside other benches (a load of about 9 on 8 cores), the three tap runs took 82 to 94 s each, `latency` 130 s, `curves` 95 s, the channels 29 and 35 s and `dac` 6 s, and the fit took 3.9 minutes and 5.1 CPU minutes. Against the whole-grid run before it, the main cursor and the main path's noise agreed within 0.02 % (161.86 against 161.88 mV, 0.5666 against 0.5667 mV), the spacing, latency, DAC and curve figures were equal, and the cursors cut after the window moved from 2.20 to 2.23 % of the peak.
+Every deck with the FFE carries operating-point hints (`lane.ffe_hints`) and 500 Newton iterations before gmin stepping. With the extracted tap cells an operating point otherwise took about 9 s through gmin stepping, and the `ffe` run alone took 5 to 7 minutes at typical. Under `signoff sim benches/design.toml fit --corner typical` on commit bfc2f8c, three at a time and beside other benches, the three tap runs took 31 to 33 s each, `latency` 50 s, `curves` 29 s, the channels 8 s each and `dac` 2 s, and the fit took 1.7 minutes and 3.5 CPU minutes. Against a whole-grid run with the first hints (the working tree on commit 9ff4045), the main cursor and the main path's noise agreed within 0.02 % (161.86 against 161.88 mV, 0.5666 against 0.5667 mV), the spacing, latency, DAC and saturation figures were equal, the tanh fit's misfit moved from 7.28 to 7.23 mV, and the cursors cut after the window moved from 2.20 to 2.23 % of the peak.
 
 ## Cross-check
 

@@ -1,0 +1,27 @@
+# CI: past its own 120-minute limit
+
+A `.ci/run` of commit 941e52b on a clean clone with an empty HOME took 128 minutes of wall time and 442 CPU minutes on 8 cores, past CI's 120-minute limit, and ended in SIGNOFF FAIL. The same code had passed in 72 minutes a run earlier, so CI sat at the edge of its benches' time-outs. About 5 minutes went to the build and unit tests, 24 to `signoff/ffe_taps.toml` (23 of them its one `ffe` row), 59 to the rows of `signoff/mekar.toml`, whose `lane` bench had not finished within its 30 minutes at any corner, and 43 to its faults, of which the clock-buffer fault's rerun of the `model` bench took 42.
+
+## Causes
+
+- Every operating point of the extracted tap cells fell back on gmin stepping, 9 to 17 s each, because Newton started the tap cells' sign inverters, their common-mode loop and the delay line at 0 V and needed about 620 iterations. The fit made 48 of them for its tap transfers (5 to 7 minutes), and the `ffe` bench 77 (23 minutes at slow, `doc/notes/ffe-bench-run-time.md`).
+- The `ffe` bench measured everything the tap cells can show, in both configurations, where the rows read two figures.
+- The `model` bench also ran the slicer's noise and the clock path's jitter, 14 to 17 CPU minutes a corner (`doc/notes/budget-noise-run-time.md`), and the clock-buffer fault reran all of it at every corner.
+- The configurations ran one after the other, nothing set which benches started first, and the bench commands' own parallel runs came on top of the sign-off's jobs.
+- The flow's detailed route took 20 minutes and 38 CPU minutes on 2 threads (`doc/notes/flow-run-time.md`).
+- Each `model`, `lane` and fault run builds the logic's testbench under Verilator, 72 CPU s at -O2.
+
+## What was changed
+
+- Operating-point hints for the FFE in one place (`lane.ffe_hints`), on every deck that holds it: the summing nets, the common-mode loop, the line's outputs and each tap's sign inverter at the codes' sign bit. Decks of the FFE alone allow 500 Newton iterations. An operating point of the fit now takes about 1 s at typical.
+- The fit runs one AC deck per tap (16 spacing codes each), three at a time, on every fourth point of the FFT grid from DC, interpolated in log magnitude and unwrapped phase (`doc/fit.md`). By hand (`signoff sim benches/design.toml fit --corner typical`, commit bfc2f8c, beside other runs) it took 1.7 minutes and 3.5 CPU minutes, where the fit of commit 9ff4045 took about 7 minutes of wall time inside a `model` run at typical.
+- The `ffe` bench prints only the spacing and the boost. Its other figures moved to `benches/ffe_sweeps.sp` (`make ffe-sweeps`, `doc/runs/ffe_sweeps.txt`).
+- The noise and jitter budget is the `budget` bench of its own, which fits and trains at its corner and then runs the noise and jitter. The `model` bench is the fit, the training and the margins, so the clock-buffer fault reruns only that. The slicer's injections run one deck a device, and the clock jitter runs 14.5 periods with a check that its bias has settled.
+- Benches that print no locked figure left `signoff/mekar.toml` for `benches/design.toml`, which the make targets run through `signoff sim`. Both share the slice's cells through `benches/slice.toml`.
+- Both configurations run side by side (`make signoff`, 7 jobs for the slice and 2 for the tap cells), and each bench's `minutes` puts the longest first.
+- The unit tests, the tap cells' extraction and the IBIS sweeps run side by side before the sign-off.
+- The flow keeps Metal2 for pin access in global routing, pads every cell by a site and routes on three threads (`doc/flow.md`).
+- The logic's testbench is built at -O1, 52 CPU s.
+- `.ci/run` prints its wall and CPU time and each configuration's wall time.
+
+## Times before and after
