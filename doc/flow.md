@@ -8,7 +8,7 @@ make flow-bench    # the same, then the final slack, derate and violations as na
 make flow-png      # the same, then doc/img/logic_routed.png from the final GDS
 ```
 
-`flow/run.sh` empties `build/flow/`, runs the flow's `finish` target with `WORK_HOME=build/flow` and `NUM_CORES=2` (or `$NUM_CORES`), and keeps the log in `build/flow/flow.log`. `FLOW_HOME` defaults to `/opt/orfs/flow` and `PDK_ROOT` to `/opt/pdk`. Synthesis is the flow's own Yosys script with the `read_slang` front end.
+`flow/run.sh` empties `build/flow/`, runs the flow's `finish` target with `WORK_HOME=build/flow` and `NUM_CORES=3` (or `$NUM_CORES`, see Threads below), and keeps the log in `build/flow/flow.log`. `FLOW_HOME` defaults to `/opt/orfs/flow` and `PDK_ROOT` to `/opt/pdk`. Synthesis is the flow's own Yosys script with the `read_slang` front end.
 
 ![The routed logic](img/logic_routed.png)
 
@@ -17,9 +17,10 @@ make flow-png      # the same, then doc/img/logic_routed.png from the final GDS
 | Setting | Value | Why |
 |---|---|---|
 | `CORNERS` | `slow fast` | the flow repairs and reports both corners, with the platform's `SLOW_LIB_FILES` (1.08 V, 125 C) and `FAST_LIB_FILES` (1.32 V, -40 C) |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.60 | a small square die with room for the repair buffers |
-| `MAKE_TRACKS` | `flow/make_tracks.tcl` | tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5, on the cells' own grid; the platform's tracks miss it |
-| `FASTROUTE_TCL` | `flow/fastroute.tcl` | layer adjustment 0.3 on Metal2 to Metal5 |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.60 | a small square die with room for the repair buffers; 35 % and 0.55 saved at most 10 % of the CPU time on a die 26 % larger |
+| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1, 1 | one site of padding on each side of every cell: neighbours stand two sites apart, and the Metal2 tracks between them carry no pin |
+| `MAKE_TRACKS` | `flow/make_tracks.tcl` | tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5, the tech LEF's pitches and the cells' own grid (the core starts at (17.76, 18.90) um, on both pitches); the platform's tracks miss it |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl` | layer adjustment 0.7 on Metal2, 0.4 on Metal3, 0.1 on Metal4 and Metal5: the global router leaves most of Metal2 to the Via1 landings of the pins and sends long vertical wires to Metal4 |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the Liberty fanout limit of 8 binds the clock nets too |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | repair after the tree is done by our hook, with the SDC read again on the built tree |
 | `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.05 ns each | the flow repairs to 50 ps of slack |
@@ -57,21 +58,53 @@ The unrouted-net count was tried by hand on the same run's globally routed datab
 
 ## Results
 
-The figures below come from one run of the bench on commit f5f6201 (`signoff sim signoff/mekar.toml flow --out build/flow_bench`, output in `doc/runs/flow_bench.txt`), on the synthesised and routed netlist with the parasitics that the flow extracts. The `flow` bench of `.ci/run` on commit a2ea36d gave the same slacks, derate and violations.
+The figures below come from one run of the bench on commit d52e0f8 (`signoff sim signoff/mekar.toml flow --out build/flow_bench`, output in `doc/runs/flow_bench.txt`), on the synthesised and routed netlist with the parasitics that the flow extracts. A second run of the same commit on two threads gave the same slacks, violations and cells.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack | 0.133 ns | 1.815 ns | at least 0 |
-| Worst hold slack | 0.228 ns | 0.067 ns | at least 0 |
+| Worst setup slack | 0.326 ns | 1.881 ns | at least 0 |
+| Worst hold slack | 0.230 ns | 0.067 ns | at least 0 |
 | Derate read back from the timer | 5 % | | at least 5 % |
 | Routing DRC, antenna and unrouted nets | 0, 0, 0 | | 0 |
 
 | Design figure | Value |
 |---|---|
-| Cells after routing, without fill | 5,494, of them 763 registers, 252 clock buffers and inverters and 640 repair buffers |
+| Cells after routing, without fill | 5,544, of them 763 registers, 294 clock buffers and inverters, 647 repair buffers and one antenna diode |
 | Die | 464.5 um square, 215,760 um2 |
 | Core | 183,290 um2 |
-| Utilisation of the core | 49.2 % |
-| Run time, synthesis to final report | 712 s on two cores, 497 s of it the detailed routing step |
+| Utilisation of the core | 50.0 % |
+| Run time, synthesis to final report | 431 s on three threads and 873 CPU s, 189 s of it the detailed routing step |
 
-The logic met 4 ns at slow only after its long sums were split over two words (`doc/logic.md`, Timing). The first run, on the logic as it was before, ended at -1.03 ns of setup slack at slow. The run takes about 12 minutes, more than the 10 we aimed at. Detailed routing starts from 1,773 violations after its first pass and needs five passes to reach none (`doc/notes/flow-run-time.md`).
+The logic met 4 ns at slow only after its long sums were split over two words (`doc/logic.md`, Timing). The first run, on the logic as it was before, ended at -1.03 ns of setup slack at slow.
+
+## Run time
+
+In CI the flow took 20 minutes and 38 CPU minutes on two threads, while the flow's own example, `gcd`, routes in about 4 minutes. The example has 399 cells, though. Run here on one thread, its routing step took 241 s: half of it pin access, then four passes from 119 violations after the first. That is 0.30 violations per cell, and the logic's 1,773 for 5,494 cells are 0.32. The logic is routed no worse than the example. It has 14 times the cells, and both lose most of their routing time to the same thing.
+
+Every signal pin of the IHP cells is a small Metal1 shape, and Metal1 is not routed, so every connection leaves through a Via1 onto a Metal2 track. A cell's pins sit on adjacent tracks, and the cells were placed side by side, so in the pin band of a row nearly every Metal2 track held a landing. The global router does not count these landings. With one adjustment of 0.3 on Metal2 to Metal5 it used 32 % of Metal2 and 2.4 % of Metal4. The detailed router then found Metal2 full: 1,773 violations after its first pass, 1,548 of them on Metal2. Each pass reroutes every region that holds a violation, so the second and third passes cost as much as the first. Pin access took 3 CPU minutes in each of the global and detailed routing steps, because the router works out access patterns for whole runs of abutted cells.
+
+Two settings changed, and the die stayed the same:
+
+- layer adjustments of 0.7 on Metal2, 0.4 on Metal3 and 0.1 on Metal4 and Metal5 (`flow/fastroute.tcl`), so that the global router leaves Metal2 to the pins and sends the long wires to Metal4;
+- one site of padding on each side of every cell in global and detailed placement (`flow/config.mk`), so that no two cells abut.
+
+The tracks of `flow/make_tracks.tcl` were already right, on the cells' grid, and a lower utilisation or density gained less than either change.
+
+| Run | Threads | Wall | CPU | Routing step | First pass, passes |
+|---|---|---|---|---|---|
+| before: the flow's `finish` target with the settings of commit 9ff4045, on the Makefile's RTL list | 2 | 1,358 s | 2,343 s | 958 s | 1,773, five |
+| after: `signoff sim signoff/mekar.toml flow --out build/flow_bench` on commit d52e0f8 | 3 | 432 s | 873 s | 189 s | 994, four |
+
+Both runs are on this 8-core machine, timed with `/usr/bin/time -v`. The CPU time counts every process of the run, user and system. `doc/notes/flow-run-time.md` gives the trials that led there.
+
+## Threads
+
+`flow/run.sh` runs three threads unless `NUM_CORES` says otherwise. Mostly the detailed route and the pin access of both routing steps use more than one. The settings above were run on one, two and three threads:
+
+| Threads | Wall | CPU | Routing step |
+|---|---|---|---|
+| 1 (trial t11, beside two other runs) | 843 s | 848 s | 513 s |
+| 2 | 574 s | 950 s | 306 s |
+| 3 | 432 s | 873 s | 189 s |
+
+All three runs routed and timed the same. The CPU time hardly changed with the threads (it moved by up to 12 % with the load of the machine), while the wall time fell by 2.4 minutes from two threads to three. At three threads the routing step is 189 s of the 432, and the rest of the flow about 4 minutes. A fourth thread could save at most about a minute of routing. It would hold one more core from the ngspice benches that run beside the flow, and it was not measured, because this work was limited to three cores. The flow now takes about 7 minutes of the 30 that CI has, and about 15 CPU minutes of its 200.
