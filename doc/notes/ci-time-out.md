@@ -25,3 +25,20 @@ A `.ci/run` of commit 941e52b on a clean clone with an empty HOME took 128 minut
 - `.ci/run` prints its wall and CPU time and each configuration's wall time.
 
 ## Times before and after
+
+Both runs are `.ci/run` on a clean clone beside a copy of shared, with an empty HOME and CI=true, on this 8-core machine. The bench times after come from the modification times of each run's files in the run's `build/signoff` folders.
+
+| Part | Commit 941e52b | Commit a6c89ca |
+|---|---|---|
+| Whole run, wall | 128 min | 33 min 15 s |
+| Whole run, CPU (user and system, every process waited for) | 442 min | 204.5 min |
+| `signoff/ffe_taps.toml` | 24 min, one after the other | 4.0 min, beside the slice |
+| `signoff/mekar.toml` | 102 min, spec in ERROR | 31.5 min, SIGNOFF OPEN (noise_budget) |
+| `ffe` bench a corner | about 23 min | 0.6 to 2.2 min |
+| `lane` bench a corner | not finished in 30 min | 22.3 to 25.0 min |
+| `model` bench a corner | about 31 min | 3.5 to 4.9 min |
+| `budget` bench a corner | in the `model` bench | 11.1 to 11.7 min |
+| flow | 20 min | 9.1 min |
+| faults | 43 min | 6.3 min |
+
+The run is still over both aims, by 3.3 minutes and 4.5 CPU minutes, and the pending list says so. The transistor lane is now the longest run: 104.5 ns of the whole slice with the extracted tap cells takes about 15 CPU minutes of ngspice, 80 % of it in the devices' evaluation, and a lane bench takes about 20 CPU minutes with its fit and training. The faults start only once every row has run, and the sign-off starts its benches in the order of the locked rows, so the flow started 12 minutes in. Comparing fewer words in the lane (136 bits against 152 saves about 8 %) and KLU for its transient (about 6 % in a 15 ns trial) is what is left to try.
