@@ -15,43 +15,43 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit a2ea36d (exit 0, about 72 minutes, 518 unit tests passed), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed), except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
+The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit a6c89ca (exit 0, 33 minutes and 204.5 CPU minutes, 540 unit tests passed), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed) side by side, except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
 
 ![Summing-node eyes of the lane at typical, slow and fast](doc/img/eye_corners.png)
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 16 dB channel, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | `lane`, tap cells extracted |
-| Inner eye at the slicer inputs after h1 | 119.0 mV | 94.0 mV | 112.5 mV | 50 mV at slow | `lane`, tap cells extracted |
-| Model's inner eye, and its difference from the transistors' | 128.1 mV, 7.6 % | 101.8 mV, 8.3 % | 132.6 mV, 17.9 % | 20 % | `lane`, model against transistors |
-| AMI library's inner eye, and its difference from the transistors' | 127.4 mV, 7.0 % | 101.6 mV, 8.1 % | 132.7 mV, 18.0 % | 20 % | `lane`, AMI library in pyibis-ami against transistors (`doc/ami.md`) |
-| Main cursor and h1, transistors against model | 76.7 / 83.6 mV, 19.8 / 19.5 mV | 69.1 / 80.2 mV, 22.6 / 27.8 mV | 80.7 / 87.4 mV, 18.8 / 17.5 mV | | `lane`, `model` |
+| Inner eye at the slicer inputs after h1 | 111.3 mV | 94.0 mV | 112.5 mV | 50 mV at slow | `lane`, tap cells extracted |
+| Model's inner eye, and its difference from the transistors' | 126.4 mV, 13.6 % | 101.7 mV, 8.2 % | 132.6 mV, 17.9 % | 20 % | `lane`, model against transistors |
+| AMI library's inner eye, and its difference from the transistors' | 126.4 mV, 13.6 % | 101.5 mV, 8.0 % | 132.7 mV, 17.9 % | 20 % | `lane`, AMI library in pyibis-ami against transistors (`doc/ami.md`) |
+| Main cursor and h1, transistors against model | 75.8 / 82.6 mV, 19.2 / 18.8 mV | 69.1 / 80.2 mV, 22.6 / 27.8 mV | 80.7 / 87.4 mV, 18.8 / 17.5 mV | | `lane`, `model` |
 | Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.7 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
-| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.41 UI | 0.36 UI | 0.45 UI | 0.2 UI | `model` |
-| The same at the simulated noise | 0.40 UI | 0.35 UI | 0.44 UI | | `model` |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.44 UI | 0.36 UI | 0.45 UI | 0.2 UI | `model` |
+| The same at the simulated noise | 0.44 UI | 0.35 UI | 0.44 UI | | `budget`, at its own codes |
 | Timing margin on the 19 dB channel (stretch) | 0.34 UI | 0.33 UI | 0.37 UI | 0.2 UI | `model` |
-| Training from reset to lock (stretch) | 404 us | 396 us | 408 us | 150 us | `model`, logic on the model |
-| Trained codes: pre, main, post, h1, dlev, spacing | -11, 46, -14, 11, 40, 0 | -12, 49, -12, 12, 40, 3 | -12, 49, -17, 6, 40, 3 | | `model` |
-| Noise at the summing node against the model's allowance | 0.96 / 0.43 mV, ratio 2.22 | 1.04 / 0.36 mV, ratio 2.84 | 0.93 / 0.48 mV, ratio 1.94 | ratio 1 | `model`, `.noise` with the tap cells extracted and slicer bench |
-| Clock-path jitter against 8 ps | 0.18 ps, ratio 0.022 | 0.24 ps, ratio 0.031 | 0.13 ps, ratio 0.016 | ratio 1 | `model`, schematic |
+| Training from reset to lock (stretch) | 401 us | 396 us | 408 us | 150 us | `model`, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -10, 45, -14, 8, 40, 0 | -12, 49, -12, 12, 40, 3 | -12, 49, -17, 6, 40, 3 | | `model` |
+| Noise at the summing node against the model's allowance | 0.96 / 0.42 mV, ratio 2.28 | 1.04 / 0.36 mV, ratio 2.84 | 0.93 / 0.48 mV, ratio 1.94 | ratio 1 | `budget`, `.noise` with the tap cells extracted and the slicer's impulse sensitivities |
+| Clock-path jitter against 8 ps, device noise only | 0.19 ps, ratio 0.024 | 0.25 ps, ratio 0.032 | 0.13 ps, ratio 0.016 | ratio 1 | `budget`, schematic |
 | FFE boost at 1 GHz, largest weight code | 21.7 dB | 12.8 dB | 25.8 dB | 9 dB | `ffe`, tap cells extracted |
-| The same on the schematic | 25.9 dB | 16.8 dB | 29.7 dB | | `ffe` by hand (`signoff sim --schematic`) |
+| The same on the schematic | 25.9 dB | 16.8 dB | 29.7 dB | | `ffe` by hand (`signoff sim --schematic`), before the bench was shortened |
 | Tap spacing after trim | 501.6 ps | 504.8 ps | 495.4 ps | 460 to 540 ps | `ffe`, tap cells extracted |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, trim range at least 246 mV | | | 10 mV, range 40 mV | `slicer`, schematic |
 | Differential input return loss to 1 GHz | 23.6 dB | 21.9 dB | 22.8 dB | 10 dB | `rx_input`, schematic |
 | Pad capacitance (IBIS C_comp) and termination leg | 397.7 fF, 49.96 ohm | 421.7 fF, 54.15 ohm | 377.1 fF, 45.97 ohm | | `make ibis-build` in the same CI run, schematic (`doc/ibis.md`) |
 | Tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | `signoff run signoff/ffe_taps.toml` (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
 | Logic bench and reset test | 8 cases, 0 failures; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
-| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.133 ns, 0.228 ns | 1.815 ns, 0.067 ns | 0 ns | `flow`, routed (`doc/flow.md`) |
-| Routed logic: DRC, antenna and unrouted-net violations; cells; die | 0; 5,494 cells; 464.5 um square | | | 0 | `flow` |
+| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.326 ns, 0.230 ns | 1.881 ns, 0.067 ns | 0 ns | `flow`, routed (`doc/flow.md`) |
+| Routed logic: DRC, antenna and unrouted-net violations; cells; die | 0; 5,544 cells; 464.5 um square | | | 0 | `flow` |
 
 The drawn tap cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Their summing node carries about 300 fF of wiring on each side, 100 fF of it between sum_p and sum_n, and costs the FFE 4.2, 4.0 and 3.8 dB of boost at 1 GHz at typical, slow and fast against the schematic, where 1 dB was the target (`doc/notes/ffe_taps-summing-node-load.md`). The trained lane makes up much of it: before the logic was pipelined, the inner eye at slow was 99.1 mV on the extracted tap cells against 111.7 mV on the schematic with the same logic (lane bench by hand, `signoff sim signoff/mekar.toml lane --corner slow --schematic`), 11.3 % less, where 10 % was the target. Both misses are on the pending list.
 
-The logic was pipelined so that it closes 4 ns at the slow corner in the stock flow (`doc/flow.md`, `doc/logic.md`). Its codes moved by a step or so, and with them the lane's figures: the slow inner eye fell from 99.1 to 94.0 mV, and the model's agreement moved from 5.2, 12.9 and 16.7 % to 7.6, 8.3 and 17.9 %.
+The logic was pipelined so that it closes 4 ns at the slow corner in the stock flow (`doc/flow.md`, `doc/logic.md`). Its codes moved by a step or so, and with them the lane's figures: the slow inner eye fell from 99.1 to 94.0 mV, and the model's agreement moved from 5.2, 12.9 and 16.7 % to 7.6, 8.3 and 17.9 %. The fit was then shortened for CI (`doc/fit.md`, `doc/notes/ci-time-out.md`), which moved its pulses by at most 0.03 % of their peak. The codes at slow and fast stayed the same, but at typical sign-sign LMS settled with c-1 and c0 one step smaller and h1 three steps smaller (CI run on a2ea36d against a6c89ca), so the typical inner eye went from 119.0 to 111.3 mV and the model's agreement there from 7.6 to 13.6 %.
 
-The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.22, 2.84 and 1.94, and it stays on the pending list. Training takes about 400 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
+The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.28, 2.84 and 1.94 (`budget` bench), and it stays on the pending list. The jitter ratio counts the clock path's own device noise only, where the locked row also counts 10 mV rms of supply noise, and that term is on the pending list too. Training takes about 400 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
 
-The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run. Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
+The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run (a6c89ca). Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 
@@ -73,11 +73,27 @@ make lane
 
 It takes about 20 minutes on one core for the fit, the training and the lane (`CORNER=slow` or `fast` runs another corner), and keeps its run in `build/lane-run/CORNER`.
 
-The second runs the unit tests and then the sign-off on every configuration in `signoff/`:
+The second runs the unit tests, draws and extracts the tap cells and sweeps the IBIS tables side by side, and then the sign-off on every configuration in `signoff/`, both configurations at once (`signoff/mekar.toml` on 7 jobs, `signoff/ffe_taps.toml` on 2). Each configuration's log is printed whole once both have ended, with its wall time in `build/signoff-times.txt`:
 
 ```
 make test
 ```
+
+In the CI run on commit a6c89ca, `.ci/run` took 33 minutes and 204.5 CPU minutes on 8 cores, 3 minutes over the 30-minute aim and 4.5 CPU minutes over the 200 CPU-minute budget, which the pending list carries (`doc/notes/ci-time-out.md`). Its benches took the times below, read from their run folders. The sign-off starts them in the order of the locked rows, and each one's `minutes` is at least twice its slowest run.
+
+| Bench | Typical | Slow | Fast | Minutes |
+|---|---|---|---|---|
+| `lane` | 23.0 min | 22.3 min | 25.0 min | 50 |
+| `budget` | 11.7 min | 11.1 min | 11.6 min | 36 |
+| `model` | 3.5 min | 4.2 min | 4.9 min | 20 |
+| `ffe` of `signoff/mekar.toml` | 0.6 min | 1.3 min | 1.1 min | 8 |
+| `ffe` of `signoff/ffe_taps.toml` | 0.9 min | 2.2 min | 2.1 min | 8 |
+| `slicer`, 20 mismatch samples at typical | 0.8 min a sample, 1.3 at most | | | 10 |
+| `rx_input` | under 0.1 min | under 0.1 min | under 0.1 min | 4 |
+| `flow`, `logic`, `logic_reset` | 9.1, 2.4 and under 0.1 min | | | 40, 12, 4 |
+| faults: `model` at every corner (clock buffer), `slicer` (threshold DAC), `logic` (LMS sign) | 2.3 to 3.5 min, 0.9 min a sample at most, 1.5 min | | | |
+
+The lane's minutes were raised from 40 to 50 after that run, and `signoff/ffe_taps.toml`'s `ffe` got its 8 minutes then too; nothing else changed in the configurations.
 
 Both need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, matplotlib, pytest and pyibis-ami (`.ci/run` installs them), and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 

@@ -153,22 +153,22 @@ The status codes are listed below. Each time-out is counted in words from the st
 
 ## Electrical characteristics
 
-The corners are those of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, worst-case resistors and capacitors) and fast (ff, 1.26 V, -20 C, best-case resistors and capacitors). Unless another run is named, the figures come from `.ci/run` on a clean clone of commit a2ea36d, which ran `signoff run` on `signoff/mekar.toml` and `signoff/ffe_taps.toml`.
+The corners are those of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, worst-case resistors and capacitors) and fast (ff, 1.26 V, -20 C, best-case resistors and capacitors). Unless another run is named, the figures come from `.ci/run` on a clean clone of commit a6c89ca, which ran `signoff run` on `signoff/mekar.toml` and `signoff/ffe_taps.toml`.
 
 The source column says what was simulated. "Extracted" is the transistor lane or a block bench with the FFE tap cells from their extracted layout and every other block from its schematic. "Schematic" is every block from its schematic. "Model" is the C++ lane model, whose parameters are measured from the transistor blocks at that corner in the same run. A lane run compares 152 bits of PRBS7, which proves no low error rate, and an error rate from the model is an estimate under the 1 mV rms noise at the pads and 8 ps rms jitter that the model assumes.
 
 | Parameter | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 16 dB channel at 2 Gb/s, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | lane, extracted |
-| Inner eye at the slicer inputs after h1, trained codes | 119.0 mV | 94.0 mV | 112.5 mV | at least 50 mV at slow | lane, extracted |
+| Inner eye at the slicer inputs after h1, trained codes | 111.3 mV | 94.0 mV | 112.5 mV | at least 50 mV at slow | lane, extracted |
 | Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.7 pJ/bit | at most 40 pJ/bit at typical | lane, extracted |
 | Power at 2 Gb/s (energy per bit times the bit rate) | 28.4 mW | 25.7 mW | 31.3 mW | | lane, extracted |
-| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.41 UI | 0.36 UI | 0.45 UI | at least 0.2 UI | model |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.44 UI | 0.36 UI | 0.45 UI | at least 0.2 UI | model |
 | Timing margin at an estimated BER of 1e-12, 19 dB channel (2.4 m) | 0.34 UI | 0.33 UI | 0.37 UI | at least 0.2 UI (stretch) | model |
-| Model's inner eye against the transistors' | 7.6 % | 8.3 % | 17.9 % | at most 20 % | lane, model against extracted |
-| AMI library's inner eye against the transistors' | 7.0 % | 8.1 % | 18.0 % | at most 20 % | lane, AMI library against extracted |
-| Training from reset to lock | 404 us | 396 us | 408 us | at most 150 us (stretch, not met) | model, logic on the model |
-| Trained codes: pre, main, post, h1, dlev, spacing | -11, 46, -14, 11, 40, 0 | -12, 49, -12, 12, 40, 3 | -12, 49, -17, 6, 40, 3 | | model, logic on the model |
+| Model's inner eye against the transistors' | 13.6 % | 8.2 % | 17.9 % | at most 20 % | lane, model against extracted |
+| AMI library's inner eye against the transistors' | 13.6 % | 8.0 % | 17.9 % | at most 20 % | lane, AMI library against extracted |
+| Training from reset to lock | 401 us | 396 us | 408 us | at most 150 us (stretch, not met) | model, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -10, 45, -14, 8, 40, 0 | -12, 49, -12, 12, 40, 3 | -12, 49, -17, 6, 40, 3 | | model, logic on the model |
 | FFE boost at 1 GHz over DC, largest weight code | 21.7 dB | 12.8 dB | 25.8 dB | at least 9 dB | ffe bench, extracted |
 | Tap spacing after trim | 501.6 ps | 504.8 ps | 495.4 ps | 460 to 540 ps | ffe bench, extracted |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV | | | at most 10 mV | slicer bench, schematic |
@@ -176,8 +176,8 @@ The source column says what was simulated. "Extracted" is the transistor lane or
 | Differential input return loss up to 1 GHz, pads and ESD included | 23.6 dB | 21.9 dB | 22.8 dB | at least 10 dB | rx_input bench, schematic |
 | Pad capacitance C_comp, 100 MHz to 1 GHz | 397.7 fF | 421.7 fF | 377.1 fF | | IBIS sweeps, schematic |
 | Termination, each leg to the centre tap | 49.96 ohm | 54.15 ohm | 45.97 ohm | | IBIS sweeps, schematic |
-| Noise at the summing node over the model's allowance | 2.22 | 2.84 | 1.94 | at most 1 (not met) | model, front end extracted, slicer schematic |
-| Clock-path jitter over the model's 8 ps rms | 0.022 | 0.031 | 0.016 | at most 1 | model, clock buffer schematic |
+| Noise at the summing node over the model's allowance | 2.28 | 2.84 | 1.94 | at most 1 (not met) | budget bench, front end extracted, slicer schematic |
+| Clock-path jitter over the model's 8 ps rms, device noise only (the row's 10 mV rms of supply noise is not counted yet) | 0.024 | 0.032 | 0.016 | at most 1 | budget bench, clock buffer schematic |
 | FFE tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | layout, extracted |
 
 The power row is the lane bench's energy per bit times 2 Gb/s. The lane's eyes, the model's margins and the trained codes belong to the 16 dB channel unless the row names the 19 dB channel.
@@ -220,11 +220,11 @@ The logic goes through the stock OpenROAD flow for IHP SG13G2 (`make flow`) at 4
 
 | Logic figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Worst setup slack, routed, 5 % derate | 0.133 ns | 1.815 ns | at least 0 |
-| Worst hold slack, routed, 5 % derate | 0.228 ns | 0.067 ns | at least 0 |
+| Worst setup slack, routed, 5 % derate | 0.326 ns | 1.881 ns | at least 0 |
+| Worst hold slack, routed, 5 % derate | 0.230 ns | 0.067 ns | at least 0 |
 | Routing DRC, antenna and unrouted-net violations | 0 | | 0 |
-| Cells after routing, without fill | 5,494 (763 registers) | | |
-| Die and core area | 464.5 um square (215,760 um2), core 183,290 um2 at 49.2 % utilisation | | |
+| Cells after routing, without fill | 5,544 (763 registers) | | |
+| Die and core area | 464.5 um square (215,760 um2), core 183,290 um2 at 50.0 % utilisation | | |
 
 These figures come from the `flow` bench of the same CI run, read from the flow's own reports.
 
