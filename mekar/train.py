@@ -149,7 +149,7 @@ def bring_up(context, channels=None):
 
 
 def margin_with_noise(folder, codes, sigma_mv):
-    """The model's 16 dB margin on a bring-up's own parameters, with the noise at the pads set to sigma_mv."""
+    """The model's 16 dB margin on a bring-up's own parameters, with sigma_mv of noise at the summing node."""
     folder = pathlib.Path(folder)
     found = evaluate(tools_in(folder), folder / "params_16db.txt", codes, folder, "16db_sim", sigma_mv=sigma_mv)
     return found["margin_sim_ui"]

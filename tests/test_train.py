@@ -21,3 +21,10 @@ def test_figures_of_needs_every_figure():
         train.figures_of("margin_ui = 0.48\n", "the evaluator", ["margin_ui", "inner_eye_mv"])
     with pytest.raises(train.TrainError, match="printed no"):
         train.figures_of("margin_ui = garbled\n", "the evaluator", ["margin_ui"])
+
+
+def test_bring_up_refuses_channels_without_the_16db_one_first(tmp_path):
+    context = {"folder": tmp_path, "corner": "typical"}
+    for channels in (["19db"], ["19db", "16db"], ["16db", "21db"]):
+        with pytest.raises(train.TrainError, match="must start with 16db"):
+            train.bring_up(context, channels)
