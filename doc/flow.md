@@ -107,4 +107,4 @@ Both runs are on this 8-core machine, timed with `/usr/bin/time -v`. The CPU tim
 | 2 | 574 s | 950 s | 306 s |
 | 3 | 432 s | 873 s | 189 s |
 
-All three runs routed and timed the same. The CPU time hardly changed with the threads (it moved by up to 12 % with the load of the machine), while the wall time fell by 2.4 minutes from two threads to three. At three threads the routing step is 189 s of the 432, and the rest of the flow about 4 minutes. A fourth thread could save at most about a minute of routing. It would hold one more core from the ngspice benches that run beside the flow, and it was not measured, because this work was limited to three cores. The flow now takes about 7 minutes of the 30 that CI has, and about 15 CPU minutes of its 200.
+All three runs routed and timed the same. The CPU time hardly changed with the threads (it moved by up to 12 % with the load of the machine), while the wall time fell by 2.4 minutes from two threads to three. At three threads the routing step is 189 s of the 432, and the rest of the flow about 4 minutes. A fourth thread could save at most about a minute of routing. It would hold one more core from the ngspice benches that run beside the flow, and it was not measured, because this work was limited to three cores. The flow now takes about 7 minutes of the 30 that CI has, and about 15 CPU minutes of its 200. In the CI run on commit a6c89ca, beside the ngspice benches, its bench took 9.1 minutes and gave the slacks, violations and cells above.
