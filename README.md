@@ -71,7 +71,7 @@ Two commands do everything. The first runs the transistor lane at the typical co
 make lane
 ```
 
-It takes about 20 minutes on one core for the fit, the training and the lane (`CORNER=slow` or `fast` runs another corner), and keeps its run in `build/lane-run/CORNER`.
+It keeps its run in `build/lane-run/CORNER` (`CORNER=slow` or `fast` runs another corner). On the clean clone of the CI run on commit a6c89ca it took 18 minutes 46 s and 21 CPU minutes, most of it the transistor lane on one core, and printed the same figures as that run's lane bench at typical (0 errors in 152 bits, 111.26 mV, 14.178 pJ/bit, 13.59 % from the model).
 
 The second runs the unit tests, draws and extracts the tap cells and sweeps the IBIS tables side by side, and then the sign-off on every configuration in `signoff/`, both configurations at once (`signoff/mekar.toml` on 7 jobs, `signoff/ffe_taps.toml` on 2). Each configuration's log is printed whole once both have ended, with its wall time in `build/signoff-times.txt`:
 
