@@ -175,9 +175,10 @@ def taps_hints(taps, summing, negative=(False, False, False)):
     return hints
 
 
-# Decks of the FFE alone reach their operating point from the hints in up to about 120 Newton iterations,
-# over the default 100, after which ngspice would fall back on gmin stepping. The whole slice needs gmin
-# stepping whatever the limit, so the lane keeps the default.
+# With the hints the FFE alone took 42 to 92 Newton iterations to its operating point in the ffe bench, and
+# 121 in the fit before the sign inverters had theirs, near ngspice's default limit of 100, past which it
+# falls back on gmin stepping. Decks of the FFE alone allow 500. The whole slice needs gmin stepping
+# whatever the limit, so the lane keeps the default.
 FFE_ITERATIONS = ".option itl1=500"
 
 
