@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan against the specification found five more cases. A third round, held when release one had landed, read the plan for training, the model and the later releases. Each row gives the failing case, its severity, the fix that the design now carries and the test or run that covers it. A row whose part belongs to a later release says so and is listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, and a second reading of the plan against the specification found five more cases. A third round, held when release one had landed, read the plan for training, the model and the later releases. Each release adds the design failures that its own work met, and the rows of the tap cells' release are T1 to T4. Two later rounds read the design as built at release four (C1 to C5 on the circuits, L1 to L5 on the logic, the model and the board views) and the plan for releases five to seven (X1 to X6). Each row gives the failing case, its severity, the fix that the design now carries and the test or run that covers it. A row whose part belongs to a later release says so and is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -139,22 +139,22 @@ Release three
      - Severity
      - Fix
      - Covered by
-   * - L1
+   * - T1
      - Magic extracts every finger of the tap cells as a device of its own, about 3,600 instances and 600 nets that only capacitors reach. On a finger-by-finger copy of the schematic the ``ffe`` bench had not finished after 50 minutes, against about 2 minutes on the schematic, and every bench and the lane include the tap cells.
      - serious
      - The project's own extraction (``mekar/extract.py``) merges parallel identical fingers into one instance with ``m`` and folds each capacitor-only net into its neighbours by the star-mesh transform, both exact; every other wiring capacitor of Magic's netlist is kept.
      - ``tests/test_extract.py``; the sign-off's ``pex`` check of ``ffe_taps`` matches the merged netlist against the schematic and checks that it holds Magic's capacitance.
-   * - L2
+   * - T2
      - The input pairs of both signs took their drains from the same contact column, so the drops to the two summing straps overlapped and shorted sum_p to sum_n.
      - fatal
      - The two halves take their drains from opposite columns of each finger.
      - ``lvs`` of ``ffe_taps``; the layout fault (``tests/faults/layout_ref_drain_contact.patch``, a missing contact on the reference leg's drain) shows that the match catches a broken connection in the drawn mirror.
-   * - L3
+   * - T3
      - End dummies with their gates on a live strap are counted as devices, and dummies at the row ends sit under the rows' metal1 gate straps.
      - minor
      - Every terminal of a dummy on vss through metal1 over the device, and the rows' gate straps lifted to metal4 across the end columns.
      - ``lvs`` and ``drc`` of ``ffe_taps``.
-   * - L4
+   * - T4
      - Each summing net reaches 756 drains along three rows about 200 um long, and its wiring (about 300 fF, 100 fF of it to the other summing net) moves the summing node's pole below 1 GHz. The drawn tap cells cost about 4 dB of boost at 1 GHz against the schematic, where 1 dB was allowed.
      - serious
      - Two attempts took the sum_p to sum_n coupling from 250 to 100 fF (straps 1.4 um apart, long drain drops 1.55 um apart). The fix we would try next is a floorplan with each group's pair fingers gathered next to the summing load and fed from the mirror rows through their tails.
