@@ -9,10 +9,10 @@ import time
 
 import numpy as np
 
-from mekar import frontend, lane, prbs, rawfile, spice
+from mekar import frontend, lane, prbs, rawfile, spice, timing
 
 ROOT = spice.ROOT
-UI = lane.UI
+UI = timing.UI
 STEP = UI / 32
 TAPS = ("m1", "0", "p1")
 TAP_NETS = {"m1": "cm", "0": "c0", "p1": "cp"}
@@ -81,7 +81,7 @@ def symbol_level():
     return legs[0] - legs[1]
 
 
-def symbol_spectrum(freq, ramp=lane.TX_RAMP):
+def symbol_spectrum(freq, ramp=timing.TX_RAMP):
     """Spectrum of one +1 symbol of the lane's transmitter.
 
     The symbol is a trapezoid that starts at t = 0, rises over the ramp,
@@ -143,7 +143,7 @@ def impulse(freq, transfer, period=FFT_PERIOD, step=STEP, dc=None):
     return h if dc is not None else h - np.median(h[-count // 4:])
 
 
-def edge_spectrum(freq, ramp=lane.TX_RAMP):
+def edge_spectrum(freq, ramp=timing.TX_RAMP):
     """The transmitter's edge as a filter of unit area, so that a +-1 bit stream through it and the
     symbol level is exactly the lane's PWL."""
     freq = np.asarray(freq, dtype=float)
@@ -361,8 +361,8 @@ def channel_deck(context, channel):
     lines = [f"channel {channel} into the loaded pads at {context['corner']}", *context["prelude"],
              f".include {path}",
              *front_end(context, code_levels({})),
-             f"vtxp txp_src 0 dc {lane.TX_CM} ac 0.5",
-             f"vtxn txn_src 0 dc {lane.TX_CM} ac 0.5 180",
+             f"vtxp txp_src 0 dc {timing.TX_CM} ac 0.5",
+             f"vtxn txn_src 0 dc {timing.TX_CM} ac 0.5 180",
              "rtxp txp_src tx_p 50", "rtxn txn_src tx_n 50",
              f"xchannel tx_p tx_n pad_p pad_n channel_{channel}",
              ".control", ac_sweep(),
@@ -526,9 +526,9 @@ def ffe_offset_deck(context, samples, seed):
 
 def slicer_ramp(sign, common):
     """One leg of a differential ramp from -A to +A and back, over whole clock cycles."""
-    lead = SLICER_LEAD_CYCLES * lane.CLOCK_PERIOD
-    turn = lead + SLICER_RAMP_CYCLES * lane.CLOCK_PERIOD
-    end = turn + SLICER_RAMP_CYCLES * lane.CLOCK_PERIOD
+    lead = SLICER_LEAD_CYCLES * timing.CLOCK_PERIOD
+    turn = lead + SLICER_RAMP_CYCLES * timing.CLOCK_PERIOD
+    end = turn + SLICER_RAMP_CYCLES * timing.CLOCK_PERIOD
     half = sign * SLICER_RAMP_V / 2
     return (f"PWL(0 {common - half:.6f} {lead:.6e} {common - half:.6f} {turn:.6e} {common + half:.6f} "
             f"{end:.6e} {common - half:.6f})")
@@ -536,16 +536,16 @@ def slicer_ramp(sign, common):
 
 def slicer_ramp_input(time):
     """Differential input of the ramp at a time."""
-    lead = SLICER_LEAD_CYCLES * lane.CLOCK_PERIOD
-    turn = lead + SLICER_RAMP_CYCLES * lane.CLOCK_PERIOD
-    end = turn + SLICER_RAMP_CYCLES * lane.CLOCK_PERIOD
+    lead = SLICER_LEAD_CYCLES * timing.CLOCK_PERIOD
+    turn = lead + SLICER_RAMP_CYCLES * timing.CLOCK_PERIOD
+    end = turn + SLICER_RAMP_CYCLES * timing.CLOCK_PERIOD
     return np.interp(time, [0, lead, turn, end], [-SLICER_RAMP_V, -SLICER_RAMP_V, SLICER_RAMP_V, -SLICER_RAMP_V])
 
 
 def slicer_offset_deck(context, samples, seed):
     """Independent slicers at threshold code 0 on a slow input ramp up and down; each is one sample."""
     common = 0.849 + 0.41 * (context["vdd"] - 1.2)
-    stop = (SLICER_LEAD_CYCLES + 2 * SLICER_RAMP_CYCLES + 1) * lane.CLOCK_PERIOD
+    stop = (SLICER_LEAD_CYCLES + 2 * SLICER_RAMP_CYCLES + 1) * timing.CLOCK_PERIOD
     lines = [f"slicer offset, {samples} mismatch samples at {context['corner']}",
              *mismatch_prelude(context, seed, context["folder"] / "slicer_offset"),
              "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias", *lane.code_sources([("zero", 0)]),
@@ -697,8 +697,8 @@ def ramp_flips(times, q, vdd):
     """Input at which one slicer turns to 1 on the rising ramp and back to 0 on the falling one."""
     lead = SLICER_LEAD_CYCLES
     cycles = np.arange(lead, lead + 2 * SLICER_RAMP_CYCLES)
-    edges = SLICER_CLOCK_START + cycles * lane.CLOCK_PERIOD
-    decisions = (np.interp(edges + 0.8 * lane.CLOCK_PERIOD, times, q) > vdd / 2).astype(int)
+    edges = SLICER_CLOCK_START + cycles * timing.CLOCK_PERIOD
+    decisions = (np.interp(edges + 0.8 * timing.CLOCK_PERIOD, times, q) > vdd / 2).astype(int)
     inputs = slicer_ramp_input(edges)
     rising, falling = decisions[:SLICER_RAMP_CYCLES], decisions[SLICER_RAMP_CYCLES:]
     if rising[0] != 0 or rising[-1] != 1 or falling[-1] != 0:
@@ -987,7 +987,7 @@ def crosscheck(corner, folder, params_path, spacing, bits=140, phases=32):
         raise FitError("the lane's front end runs on the 16 dB channel; give its parameter file")
     context = lane.context_for(corner, folder, 0)
     sequence = prbs.prbs7(bits)
-    stop = lane.DATA_START + bits * UI
+    stop = timing.DATA_START + bits * UI
     setting = {"tap_m1": 0, "tap_0": FULL_CODE, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": spacing, "thr": [0] * 6}
     deck = lane.lane_deck(context, setting, sequence, 0.0, stop, stop).replace("wrdata lane.txt", "wrdata crosscheck.txt")
 
@@ -997,8 +997,8 @@ def crosscheck(corner, folder, params_path, spacing, bits=140, phases=32):
     spice.run(deck, context["folder"], name="crosscheck")
     waves = read_table(context["folder"] / "crosscheck.txt", "cross-check run")
     t, v = waves["time"], waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
-    first = latency(t, v, sequence, lane.DATA_START) - PRECURSORS
-    transient = fit_cursors(t, v, sequence, lane.DATA_START, first, phases=phases)
+    first = latency(t, v, sequence, timing.DATA_START) - PRECURSORS
+    transient = fit_cursors(t, v, sequence, timing.DATA_START, first, phases=phases)
     model = crosscheck_cursors(params, spacing, first, phases)
     found, phase, main = compare_cursors(transient, model)
     found["main_instant_ns"] = ((first + main) * UI + phase * UI / phases) * 1e9

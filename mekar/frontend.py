@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from mekar import lane, measure, prbs, rawfile, spice, train
+from mekar import lane, measure, prbs, rawfile, spice, timing, train
 
 ROOT = spice.ROOT
 CELLS = ["rx_term", "bias", "ffe_buf", "ffe_delay", "ffe_taps", "slicer"]
@@ -215,7 +215,7 @@ def slicer_load(context, nets):
 
     # real slicers, both clocks held low so every slicer sits in precharge
     lines = ["vclk clk 0 0", "vclkb clkb 0 0"]
-    for name in lane.SLICERS:
+    for name in timing.SLICERS:
         clock = "clk" if name.startswith("e") else "clkb"
         thresholds = " ".join(f"t_{name}{index}" for index in range(8))
         lines.append(f"xs_{name} sum_p sum_n {clock} q_{name} qb_{name} {thresholds} nbias vdd 0 slicer")
@@ -334,7 +334,7 @@ def latch_nodesets():
     Without it the operating point lands on the latches' symmetric point,
     and at some threshold codes gmin and source stepping both fail on it.
     """
-    return ".nodeset " + " ".join(f"v(xslice.q_{name})=0 v(xslice.qb_{name})={{vdd}}" for name in lane.SLICERS)
+    return ".nodeset " + " ".join(f"v(xslice.q_{name})=0 v(xslice.qb_{name})={{vdd}}" for name in timing.SLICERS)
 
 
 def feedthrough_deck(context, codes, cal, sequence, stop):
@@ -344,8 +344,8 @@ def feedthrough_deck(context, codes, cal, sequence, stop):
              f".include {context['channel']}",
              "vdd vdd 0 {vdd}",
              *lane.code_sources(nets + [("cal", cal)]),
-             f"vtxp txp_src 0 {lane.pwl(points, lane.TX_CM, 2)}",
-             f"vtxn txn_src 0 {lane.pwl(points, lane.TX_CM, -2)}",
+             f"vtxp txp_src 0 {lane.pwl(points, timing.TX_CM, 2)}",
+             f"vtxn txn_src 0 {lane.pwl(points, timing.TX_CM, -2)}",
              "rtxp txp_src tx_p 50", "rtxn txn_src tx_n 50",
              "xchannel tx_p tx_n pad_p pad_n channel_16db",
              *lane.clock_sources(0.0),
@@ -368,10 +368,10 @@ def feedthrough_window(waves, stop):
     summing = waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
     start = arrival(t, pad, ARRIVAL_MV * 1e-3)
     stop = min(stop, t[-1])
-    if stop - start < MIN_BITS * lane.UI:
+    if stop - start < MIN_BITS * timing.UI:
         raise FrontEndError(f"data reach the pads at {start * 1e9:.2f} ns, which leaves fewer than "
                             f"{MIN_BITS} bits before the end of the run")
-    found = residual(t, summing, lane.CLOCK_PERIOD, (QUIET_START, start - lane.UI), (start, stop))
+    found = residual(t, summing, timing.CLOCK_PERIOD, (QUIET_START, start - timing.UI), (start, stop))
     found["arrival"] = start
     return found
 
@@ -390,7 +390,7 @@ def run_feedthrough(context, codes, bits=FEED_BITS):
     for cal in (1, 0):
         # the comparison run with the short open only needs the data peak, so it is shorter
         sent = bits if cal else bits - COMPARISON_SHORTER
-        stop = lane.DATA_START + sent * lane.UI
+        stop = timing.DATA_START + sent * timing.UI
         sequence = prbs.prbs7(sent + 2)
         spice.run(feedthrough_deck(context, codes, cal, sequence, stop), context["folder"], name=f"feed_{cal}")
         waves = lane.read_columns(context["folder"] / f"feed_{cal}.txt")

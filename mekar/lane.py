@@ -8,20 +8,10 @@ import sys
 import numpy as np
 
 from mekar import measure, prbs, spice
+from mekar.timing import (BIT_RATE, CLOCK_PERIOD, CLOCK_RAMP, CLOCK_SWING, DATA_START, PHASE_CLOCKS, SLICERS, TX_CM,
+                          TX_RAMP, TX_SWING, UI, WORD_PERIOD)
 
 ROOT = spice.ROOT
-
-UI = 500e-12
-CLOCK_PERIOD = 2 * UI
-BIT_RATE = 1 / UI
-TX_SWING = 0.8
-TX_CM = 0.6
-TX_RAMP = 100e-12
-CLOCK_SWING = 0.6
-CLOCK_RAMP = 50e-12
-DATA_START = 2e-9
-WORD_PERIOD = 8 * UI
-SLICERS = ["ehp", "ehn", "ee", "ohp", "ohn", "oe"]
 
 
 class LaneError(RuntimeError):
@@ -198,7 +188,6 @@ def code_signs(codes):
 LATENCY_LEVEL = 0.02
 # The first cycles are left out: at the slow corner the clock buffer's bias is still settling.
 LATENCY_CYCLES = range(4, 10)
-PHASE_CLOCKS = {"even": "clk", "odd": "clkb"}
 
 
 def step_pulses(offsets, phase_delay, sign):

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from mekar import channel, lane, spice
+from mekar import channel, lane, spice, timing
 
 ROOT = lane.ROOT
 IMAGES = ROOT / "doc" / "img"
@@ -182,7 +182,7 @@ def channel_plot(run, out):
 
 # eyes
 
-def eye_traces(t, v, first_sample, stop, ui=lane.UI, points=120):
+def eye_traces(t, v, first_sample, stop, ui=timing.UI, points=120):
     """Two-UI traces of v centred on each sampling instant."""
     grid = np.linspace(-ui, ui, points)
     centres = np.arange(first_sample, stop - ui, ui)

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from mekar import frontend, lane, measure, rawfile, spice
+from mekar import frontend, lane, measure, rawfile, spice, timing
 
 BOLTZMANN = frontend.BOLTZMANN
 ROOT = spice.ROOT
@@ -401,7 +401,7 @@ def clock_deck(context, stop, densities=None, seed=1, waves=False):
              "xclk ck_p ck_n clk clkb vcm vdd 0 clk_buf",
              "cw_demux_clk clk 0 18f", "cw_demux_clkb clkb 0 18f"]
     latches = []
-    for phase, clock in lane.PHASE_CLOCKS.items():
+    for phase, clock in timing.PHASE_CLOCKS.items():
         for index in range(3):
             name = f"{phase}{index}"
             lines.append(f"x{name} in in {clock} q_{name} qb_{name} {zeros} nbias vdd 0 slicer")
@@ -448,7 +448,7 @@ def calibration_deck(density, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def cycle_density(t, waves, devices, stop, period=lane.CLOCK_PERIOD):
+def cycle_density(t, waves, devices, stop, period=timing.CLOCK_PERIOD):
     """Sum of the devices' drain-current densities, averaged over the clock period that ends at stop."""
     t = measure.as_scale(t, "time")
     start = stop - period
@@ -468,12 +468,12 @@ def edge_jitter(clean, noisy, skip):
     if clean.size - skip < MIN_EDGES:
         raise SensitivityError(f"{clean.size - skip} edges after the first {skip} are too few for a jitter")
     shifts = noisy[skip:] - clean[skip:]
-    if np.max(np.abs(shifts)) > lane.CLOCK_PERIOD / 4:
+    if np.max(np.abs(shifts)) > timing.CLOCK_PERIOD / 4:
         raise SensitivityError("an edge of the noisy run has no partner in the clean run")
     return float(np.sqrt(np.mean(shifts ** 2)))
 
 
-def settling_ratio(edges, period=lane.CLOCK_PERIOD):
+def settling_ratio(edges, period=timing.CLOCK_PERIOD):
     """Median ratio of one period's error to the one before, while both stand clear of the numerical floor."""
     edges = measure.as_array(edges, "clean edges")
 
@@ -504,7 +504,7 @@ def clock_jitter(context, jobs=1):
     folder = pathlib.Path(context["folder"]) / "clock_noise"
 
     # drain densities over the second clock period
-    stop = CLOCK_DELAY + 2 * lane.CLOCK_PERIOD
+    stop = CLOCK_DELAY + 2 * timing.CLOCK_PERIOD
     run_batch({"clean": clock_deck(context, stop, waves=True)}, folder, 1)
     waves = lane.read_columns(folder / "clock_waves.txt")
     densities = {net: cycle_density(waves["time"], waves,
@@ -512,7 +512,7 @@ def clock_jitter(context, jobs=1):
                  for net, devices in zip(clock_nets(), CLOCK_NODES.values())}
 
     # the same edges with and without the random currents
-    stop = CLOCK_DELAY + (NOISE_EDGES + 0.5) * lane.CLOCK_PERIOD
+    stop = CLOCK_DELAY + (NOISE_EDGES + 0.5) * timing.CLOCK_PERIOD
     logs = run_batch({"long": clock_deck(context, stop), "noisy": clock_deck(context, stop, densities),
                       "calibration": calibration_deck(densities["clk"])}, folder, jobs)
     half = context["vdd"] / 2

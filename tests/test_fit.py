@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mekar import fit, lane, prbs
+from mekar import fit, lane, prbs, timing
 
 UI = fit.UI
 GRID = np.arange(1, 2049) / fit.FFT_PERIOD
@@ -15,7 +15,7 @@ LEVEL = 0.8
 def pole_pulse(t, delay, corner, amplitude=1.0):
     """Response of a delay and a first-order pole to the transmitter's trapezoid symbol."""
     tau = 1 / (2 * math.pi * corner)
-    ramp = lane.TX_RAMP
+    ramp = timing.TX_RAMP
 
     def ramp_response(x):
         x = np.maximum(x, 0)
@@ -61,11 +61,11 @@ def test_pulse_time_reference_gain_and_sign():
 def test_pulse_of_a_flat_channel_is_the_symbol_from_time_zero():
     h = fit.pulse(GRID, np.ones(GRID.size))
     t = np.arange(len(h)) * fit.STEP
-    middle = (t > lane.TX_RAMP + 50e-12) & (t < UI - 50e-12)
+    middle = (t > timing.TX_RAMP + 50e-12) & (t < UI - 50e-12)
     assert np.allclose(h[middle], LEVEL, rtol=0.02)
-    assert np.abs(h[(t > UI + lane.TX_RAMP + 100e-12) & (t < 20e-9)]).max() < 0.02
+    assert np.abs(h[(t > UI + timing.TX_RAMP + 100e-12) & (t < 20e-9)]).max() < 0.02
     # half way up the first ramp
-    assert np.interp(lane.TX_RAMP / 2, t, h) == pytest.approx(LEVEL / 2, rel=0.03)
+    assert np.interp(timing.TX_RAMP / 2, t, h) == pytest.approx(LEVEL / 2, rel=0.03)
 
 
 def pwl_values(text, times):
@@ -76,8 +76,8 @@ def pwl_values(text, times):
 def test_symbol_matches_the_lane_pwl():
     """Bits 1, 0, 1 through the lane's own PWL equal the sum of three symbols from the start of data."""
     points = lane.tx_wave([1, 0, 1])
-    t = lane.DATA_START + np.arange(-12, 95) * fit.STEP
-    lane_source = pwl_values(lane.pwl(points, lane.TX_CM, 2), t) - pwl_values(lane.pwl(points, lane.TX_CM, -2), t)
+    t = timing.DATA_START + np.arange(-12, 95) * fit.STEP
+    lane_source = pwl_values(lane.pwl(points, timing.TX_CM, 2), t) - pwl_values(lane.pwl(points, timing.TX_CM, -2), t)
     full = np.arange(1, 4097) / fit.FFT_PERIOD
     h = fit.pulse(full, np.ones(full.size))
     steps = np.arange(len(h)) * fit.STEP
@@ -85,7 +85,7 @@ def test_symbol_matches_the_lane_pwl():
     def symbol(x):
         return np.interp(x, steps, h, left=0.0)
 
-    relative = t - lane.DATA_START
+    relative = t - timing.DATA_START
     summed = symbol(relative) - symbol(relative - UI) + symbol(relative - 2 * UI)
     # the band-limited corners ring by up to 2 % of a 1.6 V edge; one step of shift would leave 0.25 V
     assert np.abs(summed - lane_source).max() < 0.04 * LEVEL
@@ -278,7 +278,7 @@ def test_settling_refuses_a_step_still_moving():
 # slicer offset from the ramp
 
 def test_ramp_flips_average_both_directions():
-    edges = fit.SLICER_CLOCK_START + np.arange(200) * lane.CLOCK_PERIOD
+    edges = fit.SLICER_CLOCK_START + np.arange(200) * timing.CLOCK_PERIOD
     inputs = fit.slicer_ramp_input(edges)
     offset, hysteresis = 0.011, 0.003
     state, decisions = 0, []
@@ -292,7 +292,7 @@ def test_ramp_flips_average_both_directions():
 
 
 def test_ramp_flips_out_of_range():
-    edges = fit.SLICER_CLOCK_START + np.arange(200) * lane.CLOCK_PERIOD
+    edges = fit.SLICER_CLOCK_START + np.arange(200) * timing.CLOCK_PERIOD
     times = np.sort(np.concatenate([edges + 0.5e-9, edges + 0.99e-9]))
     with pytest.raises(fit.FitError, match="out of the ramp"):
         fit.ramp_flips(times, np.zeros(times.size), 1.2)
@@ -400,12 +400,12 @@ def test_missing_figure_in_a_log():
 def synthetic(cursors, sequence, delay, start=1e-9):
     """Sum of shifted, linearly ramped pulses: an NRZ through a known FIR, sampled finely."""
     symbols = 2.0 * np.asarray(sequence) - 1
-    t = np.arange(start - 1e-9, start + (len(sequence) + 8) * lane.UI, 5e-12)
+    t = np.arange(start - 1e-9, start + (len(sequence) + 8) * timing.UI, 5e-12)
     v = np.zeros_like(t)
     for k, symbol in enumerate(symbols):
         for j, value in enumerate(cursors):
-            centre = start + (k + j) * lane.UI + delay
-            v += symbol * value * np.clip(1 - np.abs(t - centre) / lane.UI, 0, None)
+            centre = start + (k + j) * timing.UI + delay
+            v += symbol * value * np.clip(1 - np.abs(t - centre) / timing.UI, 0, None)
     return t, v
 
 

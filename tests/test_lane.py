@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from mekar import lane, prbs, train
+from mekar import lane, prbs, timing, train
 
 
 # code words
@@ -71,7 +71,7 @@ def test_tx_wave_starts_at_zero_and_swings_800mv():
     levels = [value for _, value in points]
     assert max(levels) == pytest.approx(0.4) and min(levels) == pytest.approx(-0.4)
     # the 1 -> 0 edge starts at the third bit and lasts one ramp
-    assert (1e-9 + 2 * lane.UI + lane.TX_RAMP, -0.4) in points
+    assert (1e-9 + 2 * timing.UI + timing.TX_RAMP, -0.4) in points
 
 
 def test_pwl_legs_are_opposite():
@@ -128,9 +128,9 @@ def test_decode_words_needs_a_running_divider():
 # sampling and cursors
 
 def test_odd_bits_sample_later_by_the_skew():
-    instants = lane.sample_instants(10e-9, 10e-9 + 4 * lane.UI, 8e-12)
+    instants = lane.sample_instants(10e-9, 10e-9 + 4 * timing.UI, 8e-12)
     assert instants == pytest.approx([10e-9, 10.508e-9, 11e-9, 11.508e-9])
-    earlier = lane.sample_instants(10e-9, 10e-9 + 2 * lane.UI, -8e-12)
+    earlier = lane.sample_instants(10e-9, 10e-9 + 2 * timing.UI, -8e-12)
     assert earlier[1] == pytest.approx(10.492e-9)
 
 
@@ -185,10 +185,10 @@ def test_step_pulses_rise_at_the_offset_and_fall_before_the_next_cycle():
     wave = lane.step_pulses([100e-12] * len(lane.LATENCY_CYCLES), 0.0, 1)
     values = [float(token) for token in wave[4:-1].split()]
     times, levels = values[0::2], values[1::2]
-    first = min(lane.LATENCY_CYCLES) * lane.CLOCK_PERIOD
+    first = min(lane.LATENCY_CYCLES) * timing.CLOCK_PERIOD
     assert times[1] == pytest.approx(first + 100e-12)
     assert levels[1] == pytest.approx(0.84) and levels[2] == pytest.approx(0.86)
-    assert times[3] < first + lane.CLOCK_PERIOD
+    assert times[3] < first + timing.CLOCK_PERIOD
     negative = lane.step_pulses([100e-12] * len(lane.LATENCY_CYCLES), 0.0, -1)
     assert "0.8400" in negative and negative.index("0.8600") < negative.index("0.8400")
 
@@ -200,9 +200,9 @@ def test_step_pulses_reject_an_offset_past_the_cycle():
 
 def test_sent_index_picks_the_period_from_the_capture_time():
     centre = 14e-9
-    edge = lane.DATA_START + centre + (150 + 12) * lane.UI
+    edge = timing.DATA_START + centre + (150 + 12) * timing.UI
     assert lane.sent_index(23, edge, centre) == 150
-    assert lane.sent_index(23, edge - 127 * lane.UI, centre) == 23
+    assert lane.sent_index(23, edge - 127 * timing.UI, centre) == 23
     assert lane.sent_index(24, edge, centre) == 151
 
 
@@ -234,8 +234,8 @@ def test_op_hints_pick_a_latch_state_and_add_shunts():
 def test_clock_starts_settled_at_time_zero():
     for delay in (0.0, 10e-12, 975e-12):
         start = float(lane.clock_sources(delay)[0].split()[5])
-        assert 0 <= start < lane.CLOCK_PERIOD
-        assert (start + lane.CLOCK_RAMP / 2 - delay) % lane.CLOCK_PERIOD == pytest.approx(0, abs=1e-15)
+        assert 0 <= start < timing.CLOCK_PERIOD
+        assert (start + timing.CLOCK_RAMP / 2 - delay) % timing.CLOCK_PERIOD == pytest.approx(0, abs=1e-15)
 
 
 # provenance and the eye record
