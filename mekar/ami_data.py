@@ -4,7 +4,7 @@ import math
 import pathlib
 import sys
 
-from mekar import fit, lane, spice
+from mekar import decks, fit, spice
 
 CHANNEL = "16db"
 
@@ -35,8 +35,8 @@ def run_files(run, corner):
 def provenance(netlist):
     """One line naming the cells that came from an extraction and those from their schematics."""
     try:
-        cells = lane.cell_sources(pathlib.Path(netlist).read_text(), spice.CELLS)
-    except lane.LaneError as error:
+        cells = decks.cell_sources(pathlib.Path(netlist).read_text(), spice.CELLS)
+    except decks.LaneError as error:
         raise AmiDataError(f"{netlist}: {error}") from None
     missing = [cell for cell in spice.CELLS if cell not in cells]
     if missing:

@@ -5,7 +5,7 @@ import os
 import pathlib
 import sys
 
-from mekar import frontend, lane, rawfile, sensitivity, spice, train
+from mekar import decks, frontend, rawfile, sensitivity, spice, train
 
 CODE_KEYS = {"tap_m1": (-63, 63), "tap_0": (-63, 63), "tap_p1": (-63, 63), "spacing": (0, 15),
              "h1": (0, 127), "dlev": (0, 127)}
@@ -57,7 +57,7 @@ def ratios(frontend_mv, slicer_mv, allowance_mv, jitter_ps):
 
 
 def prepare(context):
-    """Fill in what the front-end noise deck needs on a context that lane.context_for built."""
+    """Fill in what the front-end noise deck needs on a context that decks.context_for built."""
     found = dict(context)
     for key in ("corner", "folder", "prelude", "vdd"):
         if key not in found:
@@ -70,7 +70,7 @@ def prepare(context):
         found["netlist"] = pathlib.Path(netlist) if netlist else found["folder"] / "cells.spice"
     if not pathlib.Path(found["netlist"]).is_file():
         raise BudgetError(f"no cell netlist {found['netlist']}")
-    found["slicer"] = frontend.has_subckt(found["netlist"], "slicer")
+    found["slicer"] = decks.has_subckt(found["netlist"], "slicer")
     if not found["slicer"]:
         raise BudgetError(f"the netlist {found['netlist']} has no slicer, so its noise cannot be simulated")
     return found
@@ -111,7 +111,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("MEKAR_JOBS", "2")))
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or spice.ROOT / "build" / "budget" / args.corner).resolve()
-    context = lane.context_for(args.corner, folder, 0)
+    context = decks.context_for(args.corner, folder, 0)
     if args.codes:
         codes = read_codes(args.codes, args.corner)
     else:
@@ -133,7 +133,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BudgetError, sensitivity.SensitivityError, frontend.FrontEndError, lane.LaneError, spice.SpiceError,
+    except (BudgetError, sensitivity.SensitivityError, frontend.FrontEndError, decks.LaneError, spice.SpiceError,
             rawfile.RawFileError, train.TrainError, ValueError, RuntimeError) as error:
         print(f"budget: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from mekar import frontend, lane, prbs, rawfile, spice, timing
+from mekar import decks, prbs, rawfile, sampling, spice, timing
 
 ROOT = spice.ROOT
 UI = timing.UI
@@ -76,8 +76,8 @@ def symbol_level():
     The lane's legs each swing by the whole of TX_SWING / 2, so the source
     is +-800 mV differential open-circuit, 800 mVppd into a matched load.
     """
-    level = lane.tx_wave([1])[-1][1]
-    legs = [float(lane.pwl([(0.0, level)], 0.0, sign)[:-1].split()[-1]) for sign in (2, -2)]
+    level = decks.tx_wave([1])[-1][1]
+    legs = [float(decks.pwl([(0.0, level)], 0.0, sign)[:-1].split()[-1]) for sign in (2, -2)]
     return legs[0] - legs[1]
 
 
@@ -316,8 +316,8 @@ def figure(values, key, what):
 
 def read_table(path, what):
     try:
-        return lane.read_columns(path)
-    except lane.LaneError as error:
+        return decks.read_columns(path)
+    except decks.LaneError as error:
         raise FitError(f"{what}: {error}") from None
 
 
@@ -325,7 +325,7 @@ def read_table(path, what):
 
 def code_levels(codes):
     """Net and level of every code input of the FFE and the slicers' thresholds, at 0 or 1."""
-    return lane.code_nets(dict({"tap_m1": 0, "tap_0": 0, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": 0, "thr": [0] * 6},
+    return decks.code_nets(dict({"tap_m1": 0, "tap_0": 0, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": 0, "thr": [0] * 6},
                                **codes))
 
 
@@ -343,11 +343,11 @@ def front_end(context, nets):
     doubled the AC run's time and moved the main cursor by 0.2 % at typical.
     """
     nets = [(net, value) for net, value in nets if not net.startswith("t_")]
-    return ["vdd vdd 0 {vdd}", *lane.code_sources(nets + [("cal", 0)]),
+    return ["vdd vdd 0 {vdd}", *decks.code_sources(nets + [("cal", 0)]),
             "xbias vcm nbias pbias vdd 0 bias",
             "xterm pad_p pad_n vcm vdd 0 rx_term",
-            *frontend.ffe_instance(), lane.FFE_ITERATIONS,
-            *frontend.slicer_load(dict(context, slicer=False), nets)]
+            *decks.ffe_instance(), decks.FFE_ITERATIONS,
+            *decks.slicer_load(dict(context, slicer=False), nets)]
 
 
 def ac_sweep():
@@ -436,11 +436,11 @@ def common_mode_deck(context):
     zero = " ".join(["zero"] * 4)
     codes = " ".join(["zero"] * 21)
     lines = [f"tap input common modes at {context['corner']}", *context["prelude"],
-             "vdd vdd 0 {vdd}", *lane.code_sources([("zero", 0)]),
+             "vdd vdd 0 {vdd}", *decks.code_sources([("zero", 0)]),
              "xbias vcm nbias pbias vdd 0 bias",
              "xterm pad_p pad_n vcm vdd 0 rx_term",
              f"xffe pad_p pad_n sum_p sum_n zero {zero}", f"+ {codes} vcm nbias pbias vdd 0 ffe",
-             *lane.ffe_hints("xffe."), lane.FFE_ITERATIONS,
+             *decks.ffe_hints("xffe."), decks.FFE_ITERATIONS,
              ".option klu", ".control", "op"]
     for tap in TAPS:
         node = TAP_INPUTS[tap]
@@ -452,7 +452,7 @@ def common_mode_deck(context):
 def curves_deck(context, common):
     """DC sweeps of each tap's input on a lone ffe_taps block, at the CM of the line that feeds it."""
     lines = [f"tap large-signal curves at {context['corner']}", *context["prelude"],
-             "vdd vdd 0 {vdd}", *lane.code_sources(alone_nets("0", 0)),
+             "vdd vdd 0 {vdd}", *decks.code_sources(alone_nets("0", 0)),
              "xbias vcm nbias pbias vdd 0 bias"]
     ports = []
     for tap in TAPS:
@@ -462,8 +462,8 @@ def curves_deck(context, common):
         ports += [f"in{tap}_p", f"in{tap}_n"]
     code_ports = [net for net, _ in alone_nets("0", 0)]
     lines += [f"xalone {' '.join(ports)} asum_p asum_n", f"+ {' '.join(code_ports)}",
-              "+ nbias pbias vdd 0 ffe_taps", *lane.taps_hints("xalone.", ("asum_p", "asum_n")),
-              lane.FFE_ITERATIONS,
+              "+ nbias pbias vdd 0 ffe_taps", *decks.taps_hints("xalone.", ("asum_p", "asum_n")),
+              decks.FFE_ITERATIONS,
               ".option klu", ".control", "set appendwrite"]
     before = dict(alone_nets("0", 0))
     for tap, code in curve_cases():
@@ -480,7 +480,7 @@ def curves_deck(context, common):
 
 def dac_deck(context):
     """One slicer's threshold ladder stepped from -128 to +127 and back, clock held low."""
-    low, high = lane.bits(-128, 8), lane.bits(127, 8)
+    low, high = decks.bits(-128, 8), decks.bits(127, 8)
     back = DAC_STEP_AT + DAC_HOLD
     stop = back + DAC_HOLD
     lines = [f"threshold DAC step at {context['corner']}", *context["prelude"],
@@ -510,7 +510,7 @@ def ffe_offset_deck(context, samples, seed):
     """Independent FFE copies on shorted inputs, main tap at +63; each copy is one mismatch sample."""
     lines = [f"FFE offset, {samples} mismatch samples at {context['corner']}",
              *mismatch_prelude(context, seed, context["folder"] / "ffe_offset"),
-             "vdd vdd 0 {vdd}", *lane.code_sources([("zero", 0), ("one", 1)])]
+             "vdd vdd 0 {vdd}", *decks.code_sources([("zero", 0), ("one", 1)])]
     codes = ["zero"] * 7 + ["one"] * 6 + ["zero"] * 8
     for index in range(samples):
         lines += [f"xbias{index} vcm{index} nbias{index} pbias{index} vdd 0 bias",
@@ -548,7 +548,7 @@ def slicer_offset_deck(context, samples, seed):
     stop = (SLICER_LEAD_CYCLES + 2 * SLICER_RAMP_CYCLES + 1) * timing.CLOCK_PERIOD
     lines = [f"slicer offset, {samples} mismatch samples at {context['corner']}",
              *mismatch_prelude(context, seed, context["folder"] / "slicer_offset"),
-             "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias", *lane.code_sources([("zero", 0)]),
+             "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias", *decks.code_sources([("zero", 0)]),
              f"vsp sp 0 {slicer_ramp(1, common)}", f"vsn sn 0 {slicer_ramp(-1, common)}",
              f"vck ck 0 PULSE(0 {{vdd}} {SLICER_CLOCK_START:.3e} 30p 30p 470p 1n)"]
     zero = " ".join(["zero"] * 8)
@@ -815,7 +815,7 @@ def committed_sigmas(corner, path=None):
 
 
 def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
-    context = frontend.context_for(corner, folder, spice.CELLS)
+    context = decks.block_context_for(corner, folder, spice.CELLS)
     spent = {}
 
     def timed(name, job, *arguments):
@@ -828,7 +828,7 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
     # block runs, at most jobs ngspice processes at once
     # the longest first: each tap's AC, the latency search, the tap curves
     jobs_to_run = {f"ffe_{tap}": (measure_ffe, context, tap) for tap in TAPS}
-    jobs_to_run.update({"latency": (lane.clock_latency, context), "curves": (measure_curves, context),
+    jobs_to_run.update({"latency": (sampling.clock_latency, context), "curves": (measure_curves, context),
                         "dac": (measure_dac, context)})
     for channel in channels:
         jobs_to_run[f"channel_{channel}"] = (measure_channel, context, channel)
@@ -985,11 +985,11 @@ def crosscheck(corner, folder, params_path, spacing, bits=140, phases=32):
     params = read_params(params_path)
     if params["channel"] != ["16db"]:
         raise FitError("the lane's front end runs on the 16 dB channel; give its parameter file")
-    context = lane.context_for(corner, folder, 0)
+    context = decks.context_for(corner, folder, 0)
     sequence = prbs.prbs7(bits)
     stop = timing.DATA_START + bits * UI
     setting = {"tap_m1": 0, "tap_0": FULL_CODE, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": spacing, "thr": [0] * 6}
-    deck = lane.lane_deck(context, setting, sequence, 0.0, stop, stop).replace("wrdata lane.txt", "wrdata crosscheck.txt")
+    deck = decks.lane_deck(context, setting, sequence, 0.0, stop, stop).replace("wrdata lane.txt", "wrdata crosscheck.txt")
 
     # The lane's operating point at spacing code 5 fell into true gmin stepping under SPARSE and failed, so
     # this run uses KLU, which finds it directly.
@@ -1044,7 +1044,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FitError, lane.LaneError, frontend.FrontEndError, spice.SpiceError,
-            rawfile.RawFileError) as error:
+    except (FitError, decks.LaneError, spice.SpiceError, rawfile.RawFileError) as error:
         print(f"fit: {error}", file=sys.stderr)
         sys.exit(1)

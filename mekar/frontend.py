@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from mekar import lane, measure, prbs, rawfile, spice, timing, train
+from mekar import decks, measure, prbs, rawfile, spice, timing, train
 
 ROOT = spice.ROOT
 CELLS = ["rx_term", "bias", "ffe_buf", "ffe_delay", "ffe_taps", "slicer"]
@@ -21,9 +21,6 @@ POINTS_PER_DECADE = 40
 MODEL_NOISE = 1e-3
 MODEL_BAND = 4e9
 SOURCE_OHMS = 100.0
-
-# six slicer inputs, as in the taps bench; the summing bus wire is in the ffe level
-SLICER_INPUTS_F = 60e-15
 
 FEED_BITS = 60
 COMPARISON_SHORTER = 10
@@ -150,41 +147,7 @@ def residual(t, v, period, quiet, window, step=1e-12):
             "kickback": float(np.max(np.abs(template - level))), "level": level}
 
 
-# context
-
-def has_subckt(path, name):
-    text = pathlib.Path(path).read_text(errors="replace")
-    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
-
-
-def context_for(corner, folder, cells=CELLS):
-    """Decks' prelude; under sign-off its header and cells, else our own from spice/."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for level in ("ffe.sp", "slice.sp"):
-        if not (ROOT / "spice" / level).is_file():
-            raise FrontEndError(f"missing level spice/{level}")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        found = lane.context_for(corner, folder, 0)
-        found["slicer"] = has_subckt(netlist, "slicer")
-        found["temp"] = float(os.environ.get("SIGNOFF_TEMP", spice.corner(corner)["temp"]))
-        found["netlist"] = pathlib.Path(netlist)
-        return found
-    present = [cell for cell in cells if (ROOT / "spice" / f"{cell}.sp").is_file()]
-    (folder / "header.spice").write_text(spice.header(corner))
-    (folder / "cells.spice").write_text(spice.netlist(present))
-    spice.spiceinit(folder)
-    settings = spice.corner(corner)
-    return {
-        "corner": corner, "folder": folder, "vdd": settings["vdd"], "temp": float(settings["temp"]),
-        "prelude": [f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}",
-                    f".include {ROOT / 'spice' / 'ffe.sp'}", f".include {ROOT / 'spice' / 'slice.sp'}"],
-        "slicer": "slicer" in present, "netlist": folder / "cells.spice",
-        "channel": ROOT / "channel" / "channel_16db.sp", "words": 0,
-    }
-
+# codes and cells
 
 def codes_for(corner, path):
     try:
@@ -194,40 +157,19 @@ def codes_for(corner, path):
 
 
 def need_cells(context, cells):
-    missing = [cell for cell in cells if not has_subckt(context["netlist"], cell)]
+    missing = [cell for cell in cells if not decks.has_subckt(context["netlist"], cell)]
     if missing:
         raise FrontEndError(f"the netlist {context['netlist']} lacks {missing}")
 
 
 # noise
 
-def ffe_instance(negative=(False, False, False)):
-    ports = ["pad_p", "pad_n", "sum_p", "sum_n", "cal", "sp0", "sp1", "sp2", "sp3"]
-    ports += [f"{prefix}{index}" for prefix in ("cm", "c0", "cp") for index in list(range(6)) + ["_neg"]]
-    ports += ["vcm", "nbias", "pbias", "vdd", "0"]
-    return ["xffe " + " ".join(ports[:21]), "+ " + " ".join(ports[21:]) + " ffe",
-            *lane.ffe_hints("xffe.", negative=negative)]
-
-
-def slicer_load(context, nets):
-    if not context["slicer"]:
-        return [f"cslicer_p sum_p 0 {SLICER_INPUTS_F:.4g}", f"cslicer_n sum_n 0 {SLICER_INPUTS_F:.4g}"]
-
-    # real slicers, both clocks held low so every slicer sits in precharge
-    lines = ["vclk clk 0 0", "vclkb clkb 0 0"]
-    for name in timing.SLICERS:
-        clock = "clk" if name.startswith("e") else "clkb"
-        thresholds = " ".join(f"t_{name}{index}" for index in range(8))
-        lines.append(f"xs_{name} sum_p sum_n {clock} q_{name} qb_{name} {thresholds} nbias vdd 0 slicer")
-    return lines
-
-
 def front_end_lines(context, codes, cal):
     """Pads on a 100 ohm differential source, termination, bias, FFE and the slicers' load."""
-    nets = lane.code_nets(codes)
+    nets = decks.code_nets(codes)
     if not context["slicer"]:
         nets = [(net, value) for net, value in nets if not net.startswith("t_")]
-    return ["vdd vdd 0 {vdd}", *lane.code_sources(nets + [("cal", cal)]),
+    return ["vdd vdd 0 {vdd}", *decks.code_sources(nets + [("cal", cal)]),
 
             # source resistors are noiseless, so only the receiver's noise reaches the output
             "vin src_p src_n dc 0 ac 1",
@@ -236,8 +178,8 @@ def front_end_lines(context, codes, cal):
 
             "xbias vcm nbias pbias vdd 0 bias",
             "xterm pad_p pad_n vcm vdd 0 rx_term",
-            *ffe_instance(lane.code_signs(codes)), lane.FFE_ITERATIONS,
-            *slicer_load(context, nets)]
+            *decks.ffe_instance(decks.code_signs(codes)), decks.FFE_ITERATIONS,
+            *decks.slicer_load(context, nets)]
 
 
 def noise_deck(context, codes):
@@ -321,7 +263,7 @@ def run_noise(context, codes):
     if context["slicer"]:
         load = "six slicer instances, clocks held low (precharge)"
     else:
-        load = f"no slicer cell yet, {SLICER_INPUTS_F * 1e15:.0f} fF a side stands for six slicer inputs"
+        load = f"no slicer cell yet, {decks.SLICER_INPUTS_F * 1e15:.0f} fF a side stands for six slicer inputs"
     return found, [f"summing node load: {load}",
                    "frontend_noise_mv excludes the 100 ohm source, whose resistors are noiseless in the run"]
 
@@ -338,20 +280,20 @@ def latch_nodesets():
 
 
 def feedthrough_deck(context, codes, cal, sequence, stop):
-    nets = lane.code_nets(codes)
-    points = lane.tx_wave(sequence)
+    nets = decks.code_nets(codes)
+    points = decks.tx_wave(sequence)
     lines = [f"MEKAR calibration feedthrough at {context['corner']}, cal {cal}", *context["prelude"],
              f".include {context['channel']}",
              "vdd vdd 0 {vdd}",
-             *lane.code_sources(nets + [("cal", cal)]),
-             f"vtxp txp_src 0 {lane.pwl(points, timing.TX_CM, 2)}",
-             f"vtxn txn_src 0 {lane.pwl(points, timing.TX_CM, -2)}",
+             *decks.code_sources(nets + [("cal", cal)]),
+             f"vtxp txp_src 0 {decks.pwl(points, timing.TX_CM, 2)}",
+             f"vtxn txn_src 0 {decks.pwl(points, timing.TX_CM, -2)}",
              "rtxp txp_src tx_p 50", "rtxn txn_src tx_n 50",
              "xchannel tx_p tx_n pad_p pad_n channel_16db",
-             *lane.clock_sources(0.0),
+             *decks.clock_sources(0.0),
              f"vrst rst_src 0 PWL(0 {{vdd}} {RESET_RELEASE:.6e} {{vdd}} {RESET_RELEASE + 50e-12:.6e} 0)",
              "rrst rst_src rst 100",
-             *lane.slice_instance(nets + [("rst", 0), ("cal", 0)]),
+             *decks.slice_instance(nets + [("rst", 0), ("cal", 0)]),
              latch_nodesets(),
              ".control",
              f"tran 5p {stop:.6e} 0 10p",
@@ -393,7 +335,7 @@ def run_feedthrough(context, codes, bits=FEED_BITS):
         stop = timing.DATA_START + sent * timing.UI
         sequence = prbs.prbs7(sent + 2)
         spice.run(feedthrough_deck(context, codes, cal, sequence, stop), context["folder"], name=f"feed_{cal}")
-        waves = lane.read_columns(context["folder"] / f"feed_{cal}.txt")
+        waves = decks.read_columns(context["folder"] / f"feed_{cal}.txt")
         figures = feedthrough_window(waves, stop)
         if cal:
             found.update(cal_residual_mv=1e3 * figures["peak"], cal_residual_rms_mv=1e3 * figures["rms"],
@@ -424,9 +366,9 @@ def main(argv=None):
     if args.codes:
         codes = codes_for(args.corner, args.codes)
     else:
-        trained = train.bring_up(lane.context_for(args.corner, pathlib.Path(folder) / "train", 0), ["16db"])
+        trained = train.bring_up(decks.context_for(args.corner, pathlib.Path(folder) / "train", 0), ["16db"])
         codes = trained["codes"]
-    context = context_for(args.corner, folder, CELLS if args.check == "noise" else spice.CELLS)
+    context = decks.block_context_for(args.corner, folder, CELLS if args.check == "noise" else spice.CELLS)
     if args.check == "noise":
         found, notes = run_noise(context, codes)
     else:
@@ -441,7 +383,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FrontEndError, lane.LaneError, train.TrainError, spice.SpiceError, rawfile.RawFileError, ValueError,
+    except (FrontEndError, decks.LaneError, train.TrainError, spice.SpiceError, rawfile.RawFileError, ValueError,
             RuntimeError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         sys.exit(1)

@@ -233,6 +233,12 @@ def crossing_delay(t, a, b, level=None, t_after=None, rising=True):
     return times[1] - times[0]
 
 
+def rising_crossings(t, v, level):
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
 def eye_centre(t, v, bits, ui, t0, h1=0.0, steps=100):
     """Sampling phase in [0, ui) with the largest inner eye, and that eye.
 

@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-from mekar import channel, lane, spice, timing
+from mekar import channel, spice, timing
 
-ROOT = lane.ROOT
+ROOT = spice.ROOT
 IMAGES = ROOT / "doc" / "img"
 CHANNELS = ("16db", "19db")
 
@@ -309,6 +309,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PlotError, lane.LaneError, spice.SpiceError, channel.ChannelError, OSError, ValueError) as error:
+    except (PlotError, spice.SpiceError, channel.ChannelError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

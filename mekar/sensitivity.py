@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from mekar import frontend, lane, measure, rawfile, spice, timing
+from mekar import decks, frontend, measure, rawfile, spice, timing
 
 BOLTZMANN = frontend.BOLTZMANN
 ROOT = spice.ROOT
@@ -162,7 +162,7 @@ def pulse_line(node_plus, node_minus, charge, centre):
 
 
 def context_for(corner, folder):
-    return frontend.context_for(corner, folder, spice.CELLS)
+    return decks.block_context_for(corner, folder, spice.CELLS)
 
 
 # slicer
@@ -302,7 +302,7 @@ def slicer_noise(context, jobs=1):
 
     # crossing, gain and the input that balances the latch
     logs = run_batch({"zero": slicer_deck(context, 0.0, waves=True)}, folder, 1)
-    crossing, half, marks = slicer_marks(context, logs["zero"], lane.read_columns(folder / "slicer_waves.txt"))
+    crossing, half, marks = slicer_marks(context, logs["zero"], decks.read_columns(folder / "slicer_waves.txt"))
     logs = run_batch({"zero": slicer_deck(context, 0.0, marks=marks),
                       "step": slicer_deck(context, GAIN_STEP, marks=marks)}, folder, jobs)
     outputs = {name: [figure(log, f"mark{index}", name) for index in range(2)] for name, log in logs.items()}
@@ -316,7 +316,7 @@ def slicer_noise(context, jobs=1):
     base = [figure(logs["balanced"], f"mark{index}", "balanced") for index in range(2)]
     if abs(base[0]) > 0.2 * gains[0] * GAIN_STEP:
         raise SensitivityError(f"the balanced run still decides {base[0] * 1e3:.3g} mV at the decision instant")
-    waves = lane.read_columns(folder / "slicer_waves.txt")
+    waves = decks.read_columns(folder / "slicer_waves.txt")
 
     # injections across each device, one deck a device
     times = np.arange(crossing - INJECTION_LEAD, marks[1] + 1e-15, SLICER_STEP)
@@ -397,7 +397,7 @@ def clock_deck(context, stop, densities=None, seed=1, waves=False):
     lines = [f"MEKAR clock path at {context['corner']}", *context["prelude"],
              f"vdd vdd 0 {context['vdd']}", "vzero zero 0 0", f"vin in 0 {common}",
              "xbias vcm nbias pbias vdd 0 bias",
-             *lane.clock_sources(CLOCK_DELAY),
+             *decks.clock_sources(CLOCK_DELAY),
              "xclk ck_p ck_n clk clkb vcm vdd 0 clk_buf",
              "cw_demux_clk clk 0 18f", "cw_demux_clkb clkb 0 18f"]
     latches = []
@@ -407,7 +407,7 @@ def clock_deck(context, stop, densities=None, seed=1, waves=False):
             lines.append(f"x{name} in in {clock} q_{name} qb_{name} {zeros} nbias vdd 0 slicer")
             latches.append(("", name))
     lines += ["xsel q_even0 q_even1 q_odd0 q_odd1 clk clkb de do vdd 0 dfe_select",
-              *lane.op_hints(latches, context["vdd"]), ".option reltol=1e-4"]
+              *decks.op_hints(latches, context["vdd"]), ".option reltol=1e-4"]
     if densities is not None:
         lines.append(f".option seed={int(seed)}")
         for net in clock_nets():
@@ -506,7 +506,7 @@ def clock_jitter(context, jobs=1):
     # drain densities over the second clock period
     stop = CLOCK_DELAY + 2 * timing.CLOCK_PERIOD
     run_batch({"clean": clock_deck(context, stop, waves=True)}, folder, 1)
-    waves = lane.read_columns(folder / "clock_waves.txt")
+    waves = decks.read_columns(folder / "clock_waves.txt")
     densities = {net: cycle_density(waves["time"], waves,
                                     [f"@n.xclk.{name}.nsg13_lv_{kind}mos[sid]" for name, kind in devices], stop)
                  for net, devices in zip(clock_nets(), CLOCK_NODES.values())}
@@ -518,8 +518,8 @@ def clock_jitter(context, jobs=1):
     half = context["vdd"] / 2
     edges = {}
     for name, path in (("long", "clock_clean.txt"), ("noisy", "clock_noisy.txt")):
-        found = lane.read_columns(folder / path)
-        edges[name] = lane.rising_crossings(found["time"], found["v(clk)"], half)
+        found = decks.read_columns(folder / path)
+        edges[name] = measure.rising_crossings(found["time"], found["v(clk)"], half)
     jitter = edge_jitter(edges["long"], edges["noisy"], SKIP_EDGES)
     ratio = bias_settled(edges["long"], SKIP_EDGES)
 
@@ -563,7 +563,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SensitivityError, frontend.FrontEndError, lane.LaneError, spice.SpiceError, rawfile.RawFileError,
+    except (SensitivityError, frontend.FrontEndError, decks.LaneError, spice.SpiceError, rawfile.RawFileError,
             ValueError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         sys.exit(1)

@@ -159,14 +159,14 @@ CHANNELS = ("16db", "19db")
 
 
 def main(argv=None):
-    from mekar import lane
+    from mekar import decks
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or ROOT / "build" / "model" / args.corner)
-    context = lane.context_for(args.corner, folder, 0)
+    context = decks.context_for(args.corner, folder, 0)
     trained = bring_up(context, CHANNELS)
     for key, value in trained["figures"].items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")

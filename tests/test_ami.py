@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from mekar import ami, fit, lane
+from mekar import ami, decks, fit, lane
 
 UI = 500e-12
 STEPS = 32
@@ -354,9 +354,9 @@ def test_eye_agreement_both_ways(model, reference, error):
 
 
 def test_eye_agreement_refuses_a_zero_or_missing_eye():
-    with pytest.raises(lane.LaneError, match="zero"):
+    with pytest.raises(decks.LaneError, match="zero"):
         lane.percent_error(100.0, 0.0, "AMI eye")
-    with pytest.raises(lane.LaneError, match="finite"):
+    with pytest.raises(decks.LaneError, match="finite"):
         lane.percent_error(float("nan"), 100.0, "AMI eye")
 
 

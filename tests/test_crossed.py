@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from mekar import crossed, lane, spice, train
+from mekar import crossed, decks, lane, spice, train
 
 LOCKED = """
 [[corner]]
@@ -308,7 +308,7 @@ def fake_lane(tmp_path, monkeypatch):
         calls.append({"corner": context["corner"], "codes": codes, "centre": centre, "latencies": latencies})
         return {"errors": 0, "bits": 152, "inner_eye_mv": 120.0, "lane_main_mv": 190.0, "lane_h1_mv": 55.0}, {}
 
-    monkeypatch.setattr(lane, "context_for", context)
+    monkeypatch.setattr(decks, "context_for", context)
     monkeypatch.setattr(lane, "run", run)
     return calls
 
@@ -345,6 +345,6 @@ def test_lane_refuses_codes_of_another_corner_unless_told(tmp_path, fake_lane):
     with pytest.raises(train.TrainError, match="no trained codes file"):
         lane.main(["--corner", "slow_cold", "--trained", str(tmp_path / "none.json"), "--trained-at", "typical",
                    "--folder", str(tmp_path / "lane")])
-    with pytest.raises(lane.LaneError, match="needs --trained"):
+    with pytest.raises(decks.LaneError, match="needs --trained"):
         lane.main(["--corner", "slow_cold", "--trained-at", "typical", "--folder", str(tmp_path / "lane")])
     assert fake_lane == []

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mekar import fit, lane, prbs, timing
+from mekar import decks, fit, prbs, timing
 
 UI = fit.UI
 GRID = np.arange(1, 2049) / fit.FFT_PERIOD
@@ -75,9 +75,9 @@ def pwl_values(text, times):
 
 def test_symbol_matches_the_lane_pwl():
     """Bits 1, 0, 1 through the lane's own PWL equal the sum of three symbols from the start of data."""
-    points = lane.tx_wave([1, 0, 1])
+    points = decks.tx_wave([1, 0, 1])
     t = timing.DATA_START + np.arange(-12, 95) * fit.STEP
-    lane_source = pwl_values(lane.pwl(points, timing.TX_CM, 2), t) - pwl_values(lane.pwl(points, timing.TX_CM, -2), t)
+    lane_source = pwl_values(decks.pwl(points, timing.TX_CM, 2), t) - pwl_values(decks.pwl(points, timing.TX_CM, -2), t)
     full = np.arange(1, 4097) / fit.FFT_PERIOD
     h = fit.pulse(full, np.ones(full.size))
     steps = np.arange(len(h)) * fit.STEP

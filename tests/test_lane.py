@@ -3,24 +3,24 @@ import json
 import numpy as np
 import pytest
 
-from mekar import lane, prbs, timing, train
+from mekar import decks, lane, prbs, sampling, timing, train
 
 
 # code words
 
 def test_bits_two_complement():
-    assert lane.bits(5, 8) == [1, 0, 1, 0, 0, 0, 0, 0]
-    assert lane.bits(-1, 8) == [1] * 8
-    assert lane.bits(-128, 8) == [0] * 7 + [1]
-    with pytest.raises(lane.LaneError):
-        lane.bits(128, 8)
+    assert decks.bits(5, 8) == [1, 0, 1, 0, 0, 0, 0, 0]
+    assert decks.bits(-1, 8) == [1] * 8
+    assert decks.bits(-128, 8) == [0] * 7 + [1]
+    with pytest.raises(decks.LaneError):
+        decks.bits(128, 8)
 
 
 def test_tap_bits_sign_and_magnitude():
-    assert lane.tap_bits(63) == [1] * 6 + [0]
-    assert lane.tap_bits(-20) == [0, 0, 1, 0, 1, 0, 1]
-    with pytest.raises(lane.LaneError):
-        lane.tap_bits(64)
+    assert decks.tap_bits(63) == [1] * 6 + [0]
+    assert decks.tap_bits(-20) == [0, 0, 1, 0, 1, 0, 1]
+    with pytest.raises(decks.LaneError):
+        decks.tap_bits(64)
 
 
 CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "spacing": 9, "h1": 11, "dlev": 47,
@@ -28,25 +28,25 @@ CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "spacing": 9, "h1": 11, "dlev
 
 
 def test_code_nets_send_the_thresholds_as_given():
-    nets = dict(lane.code_nets(CODES))
-    assert [nets[f"t_ehn{index}"] for index in range(8)] == lane.bits(-12, 8)
-    assert [nets[f"t_oe{index}"] for index in range(8)] == lane.bits(57, 8)
+    nets = dict(decks.code_nets(CODES))
+    assert [nets[f"t_ehn{index}"] for index in range(8)] == decks.bits(-12, 8)
+    assert [nets[f"t_oe{index}"] for index in range(8)] == decks.bits(57, 8)
     assert [nets[f"sp{index}"] for index in range(4)] == [1, 0, 0, 1]
     assert nets["cp_neg"] == 1 and nets["c0_neg"] == 0
     assert [nets[f"cp{index}"] for index in range(6)] == [1, 0, 1, 0, 1, 0]
 
 
 def test_codes_missing_or_out_of_range_fail():
-    with pytest.raises(lane.LaneError, match="lack"):
-        lane.check_codes({key: value for key, value in CODES.items() if key != "thr"})
-    with pytest.raises(lane.LaneError, match="thresholds"):
-        lane.check_codes(dict(CODES, thr=[0] * 5))
-    with pytest.raises(lane.LaneError):
-        lane.check_codes(dict(CODES, thr=[0, 0, 128, 0, 0, 0]))
-    with pytest.raises(lane.LaneError, match="spacing"):
-        lane.check_codes(dict(CODES, spacing=16))
-    with pytest.raises(lane.LaneError):
-        lane.check_codes(dict(CODES, tap_p1=-64))
+    with pytest.raises(decks.LaneError, match="lack"):
+        decks.check_codes({key: value for key, value in CODES.items() if key != "thr"})
+    with pytest.raises(decks.LaneError, match="thresholds"):
+        decks.check_codes(dict(CODES, thr=[0] * 5))
+    with pytest.raises(decks.LaneError):
+        decks.check_codes(dict(CODES, thr=[0, 0, 128, 0, 0, 0]))
+    with pytest.raises(decks.LaneError, match="spacing"):
+        decks.check_codes(dict(CODES, spacing=16))
+    with pytest.raises(decks.LaneError):
+        decks.check_codes(dict(CODES, tap_p1=-64))
 
 
 def test_trained_file_missing_incomplete_or_other_corner(tmp_path):
@@ -66,7 +66,7 @@ def test_trained_file_missing_incomplete_or_other_corner(tmp_path):
 # stimulus
 
 def test_tx_wave_starts_at_zero_and_swings_800mv():
-    points = lane.tx_wave([1, 1, 0], start=1e-9)
+    points = decks.tx_wave([1, 1, 0], start=1e-9)
     assert points[0] == (0.0, 0.0) and points[1] == (1e-9, 0.0)
     levels = [value for _, value in points]
     assert max(levels) == pytest.approx(0.4) and min(levels) == pytest.approx(-0.4)
@@ -76,8 +76,8 @@ def test_tx_wave_starts_at_zero_and_swings_800mv():
 
 def test_pwl_legs_are_opposite():
     points = [(0.0, 0.0), (1e-9, 0.4)]
-    positive = lane.pwl(points, 0.6, 2)
-    negative = lane.pwl(points, 0.6, -2)
+    positive = decks.pwl(points, 0.6, 2)
+    negative = decks.pwl(points, 0.6, -2)
     assert "1.000000" in positive and "0.200000" in negative
 
 
@@ -86,10 +86,10 @@ def test_pwl_legs_are_opposite():
 def test_read_columns_rejects_garbled(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text("time v(a)\n" + "\n".join(f"{k}e-12 {k}" for k in range(20)) + "\n1e-9 x\n")
-    with pytest.raises(lane.LaneError, match="garbled"):
-        lane.read_columns(path)
-    with pytest.raises(lane.LaneError, match="no waveform"):
-        lane.read_columns(tmp_path / "missing.txt")
+    with pytest.raises(decks.LaneError, match="garbled"):
+        decks.read_columns(path)
+    with pytest.raises(decks.LaneError, match="no waveform"):
+        decks.read_columns(tmp_path / "missing.txt")
 
 
 def word_waves(words, vdd=1.2):
@@ -114,14 +114,14 @@ def test_decode_words_in_order():
 def test_decode_words_rejects_mid_level():
     waves = word_waves([[1] * 8, [0] * 8])
     waves["v(dout3)"] = np.full_like(waves["time"], 0.6)
-    with pytest.raises(lane.LaneError, match="not a logic level"):
+    with pytest.raises(decks.LaneError, match="not a logic level"):
         lane.decode_words(waves, 1.2, 0.0)
 
 
 def test_decode_words_needs_a_running_divider():
     waves = word_waves([[1] * 8])
     waves["v(clk_word)"] = np.zeros_like(waves["time"])
-    with pytest.raises(lane.LaneError, match="divider"):
+    with pytest.raises(decks.LaneError, match="divider"):
         lane.decode_words(waves, 1.2, 0.0)
 
 
@@ -147,9 +147,9 @@ def test_lane_cursors_recover_main_and_h1():
 
 def test_lane_cursors_refuse_bad_input():
     symbols = 2.0 * np.array(prbs.prbs7(20)) - 1
-    with pytest.raises(lane.LaneError, match="too few"):
+    with pytest.raises(decks.LaneError, match="too few"):
         lane.lane_cursors(0.1 * symbols, symbols)
-    with pytest.raises(lane.LaneError, match="symbols"):
+    with pytest.raises(decks.LaneError, match="symbols"):
         lane.lane_cursors(np.zeros(200), np.zeros(200))
     with pytest.raises(ValueError):
         lane.lane_cursors(np.zeros(100), np.ones(90))
@@ -159,9 +159,9 @@ def test_percent_error_against_the_transistors():
     assert lane.percent_error(90.0, 100.0, "eye") == pytest.approx(10.0)
     assert lane.percent_error(110.0, 100.0, "eye") == pytest.approx(10.0)
     assert lane.percent_error(100.0, 50.0, "eye") == pytest.approx(100.0)
-    with pytest.raises(lane.LaneError, match="zero"):
+    with pytest.raises(decks.LaneError, match="zero"):
         lane.percent_error(1.0, 0.0, "eye")
-    with pytest.raises(lane.LaneError, match="finite"):
+    with pytest.raises(decks.LaneError, match="finite"):
         lane.percent_error(float("nan"), 1.0, "eye")
 
 
@@ -169,33 +169,33 @@ def test_percent_error_against_the_transistors():
 
 def test_flip_point_between_last_one_and_first_zero():
     decisions = [(30e-12, 0), (10e-12, 1), (20e-12, 1), (40e-12, 0)]
-    assert lane.flip_point(decisions) == pytest.approx(25e-12)
+    assert sampling.flip_point(decisions) == pytest.approx(25e-12)
 
 
 def test_flip_point_rejects_reversed_and_broken_runs():
-    with pytest.raises(lane.LaneError):
-        lane.flip_point([(10e-12, 0), (20e-12, 1)])
-    with pytest.raises(lane.LaneError, match="monotonic"):
-        lane.flip_point([(10e-12, 1), (20e-12, 0), (30e-12, 1), (40e-12, 0)])
-    with pytest.raises(lane.LaneError):
-        lane.flip_point([])
+    with pytest.raises(decks.LaneError):
+        sampling.flip_point([(10e-12, 0), (20e-12, 1)])
+    with pytest.raises(decks.LaneError, match="monotonic"):
+        sampling.flip_point([(10e-12, 1), (20e-12, 0), (30e-12, 1), (40e-12, 0)])
+    with pytest.raises(decks.LaneError):
+        sampling.flip_point([])
 
 
 def test_step_pulses_rise_at_the_offset_and_fall_before_the_next_cycle():
-    wave = lane.step_pulses([100e-12] * len(lane.LATENCY_CYCLES), 0.0, 1)
+    wave = sampling.step_pulses([100e-12] * len(sampling.LATENCY_CYCLES), 0.0, 1)
     values = [float(token) for token in wave[4:-1].split()]
     times, levels = values[0::2], values[1::2]
-    first = min(lane.LATENCY_CYCLES) * timing.CLOCK_PERIOD
+    first = min(sampling.LATENCY_CYCLES) * timing.CLOCK_PERIOD
     assert times[1] == pytest.approx(first + 100e-12)
     assert levels[1] == pytest.approx(0.84) and levels[2] == pytest.approx(0.86)
     assert times[3] < first + timing.CLOCK_PERIOD
-    negative = lane.step_pulses([100e-12] * len(lane.LATENCY_CYCLES), 0.0, -1)
+    negative = sampling.step_pulses([100e-12] * len(sampling.LATENCY_CYCLES), 0.0, -1)
     assert "0.8400" in negative and negative.index("0.8600") < negative.index("0.8400")
 
 
 def test_step_pulses_reject_an_offset_past_the_cycle():
-    with pytest.raises(lane.LaneError):
-        lane.step_pulses([800e-12] * len(lane.LATENCY_CYCLES), 0.0, 1)
+    with pytest.raises(decks.LaneError):
+        sampling.step_pulses([800e-12] * len(sampling.LATENCY_CYCLES), 0.0, 1)
 
 
 def test_sent_index_picks_the_period_from_the_capture_time():
@@ -225,7 +225,7 @@ def test_lane_compare_needs_both_runs_clean_and_in_order(tmp_path, capsys):
 
 
 def test_op_hints_pick_a_latch_state_and_add_shunts():
-    lines = lane.op_hints([("xslice.", "ehp"), ("", "odd1")], 1.14)
+    lines = decks.op_hints([("xslice.", "ehp"), ("", "odd1")], 1.14)
     assert "v(xslice.q_ehp)=0" in lines[0] and "v(xslice.qb_ehp)=1.14" in lines[0]
     assert "v(q_odd1)=0" in lines[0]
     assert lines[1] == ".option rshunt=1e12"
@@ -233,7 +233,7 @@ def test_op_hints_pick_a_latch_state_and_add_shunts():
 
 def test_clock_starts_settled_at_time_zero():
     for delay in (0.0, 10e-12, 975e-12):
-        start = float(lane.clock_sources(delay)[0].split()[5])
+        start = float(decks.clock_sources(delay)[0].split()[5])
         assert 0 <= start < timing.CLOCK_PERIOD
         assert (start + timing.CLOCK_RAMP / 2 - delay) % timing.CLOCK_PERIOD == pytest.approx(0, abs=1e-15)
 
@@ -245,16 +245,16 @@ CASES = lane.ROOT / "tests" / "cases" / "lane"
 
 def test_cell_sources_read_the_extraction_mark():
     text = (CASES / "cells_extracted.spice").read_text()
-    assert lane.cell_sources(text, ["ffe_taps", "slicer"]) == {"ffe_taps": "extracted", "slicer": "schematic"}
+    assert decks.cell_sources(text, ["ffe_taps", "slicer"]) == {"ffe_taps": "extracted", "slicer": "schematic"}
     text = (CASES / "cells_schematic.spice").read_text()
-    assert lane.cell_sources(text, ["slicer", "ffe_taps"]) == {"slicer": "schematic", "ffe_taps": "schematic"}
+    assert decks.cell_sources(text, ["slicer", "ffe_taps"]) == {"slicer": "schematic", "ffe_taps": "schematic"}
 
 
 def test_cell_sources_list_only_defined_cells_and_need_one():
     text = (CASES / "cells_extracted.spice").read_text()
-    assert lane.cell_sources(text, ["ffe_taps", "demux"]) == {"ffe_taps": "extracted"}
-    with pytest.raises(lane.LaneError, match="defines none of"):
-        lane.cell_sources(text, ["demux", "clk_buf"])
+    assert decks.cell_sources(text, ["ffe_taps", "demux"]) == {"ffe_taps": "extracted"}
+    with pytest.raises(decks.LaneError, match="defines none of"):
+        decks.cell_sources(text, ["demux", "clk_buf"])
 
 
 def test_write_eye_resamples_in_millivolts(tmp_path):
@@ -271,9 +271,9 @@ def test_write_eye_resamples_in_millivolts(tmp_path):
 
 def test_write_eye_refuses_a_window_outside_the_run(tmp_path):
     t = np.linspace(0, 10e-9, 101)
-    with pytest.raises(lane.LaneError, match="outside the run"):
+    with pytest.raises(decks.LaneError, match="outside the run"):
         lane.write_eye(tmp_path / "eye.csv", t, t, 9e-9, 11e-9)
-    with pytest.raises(lane.LaneError, match="outside the run"):
+    with pytest.raises(decks.LaneError, match="outside the run"):
         lane.write_eye(tmp_path / "eye.csv", t, t, 4e-9, 3e-9)
 
 
@@ -286,22 +286,22 @@ def test_describe_names_the_extracted_and_schematic_cells(tmp_path):
 
 
 def test_describe_refuses_a_missing_or_garbled_record(tmp_path):
-    with pytest.raises(lane.LaneError, match="did not finish"):
+    with pytest.raises(decks.LaneError, match="did not finish"):
         lane.describe(tmp_path / "figures.json")
     path = tmp_path / "figures.json"
     path.write_text("{\"corner\": \"slow\"}")
-    with pytest.raises(lane.LaneError, match="not a lane record"):
+    with pytest.raises(decks.LaneError, match="not a lane record"):
         lane.describe(path)
     path.write_text("errors = 0\n")
-    with pytest.raises(lane.LaneError, match="not a lane record"):
+    with pytest.raises(decks.LaneError, match="not a lane record"):
         lane.describe(path)
 
 
 def test_ffe_hints_follow_each_tap_sign_in_order():
-    signs = lane.code_signs({"tap_m1": -11, "tap_0": 46, "tap_p1": -14})
+    signs = decks.code_signs({"tap_m1": -11, "tap_0": 46, "tap_p1": -14})
     assert signs == (True, False, True)
-    text = "\n".join(lane.ffe_hints("xslice.xffe.", ("xslice.sum_p", "xslice.sum_n"), signs))
+    text = "\n".join(decks.ffe_hints("xslice.xffe.", ("xslice.sum_p", "xslice.sum_n"), signs))
     assert "v(xslice.xffe.xtaps.xtm_pos)=0 v(xslice.xffe.xtaps.xt0_pos)=1.2 v(xslice.xffe.xtaps.xtp_pos)=0" in text
     assert "v(xslice.xffe.xtaps.xtm.pos)=0 v(xslice.xffe.xtaps.xt0.pos)=1.2" in text
     assert "v(xslice.sum_p)=0.85 v(xslice.sum_n)=0.85" in text
-    assert lane.code_signs({"tap_m1": 5, "tap_0": -46, "tap_p1": 0}) == (False, True, False)
+    assert decks.code_signs({"tap_m1": 5, "tap_0": -46, "tap_p1": 0}) == (False, True, False)
