@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from mekar import decks, measure, prbs, sampling, spice
+from mekar import ami, decks, measure, prbs, sampling, spice, train
 from mekar.timing import BIT_RATE, CLOCK_PERIOD, DATA_START, UI, WORD_PERIOD
 
 ROOT = spice.ROOT
@@ -186,7 +186,6 @@ def main(argv=None):
     folder = pathlib.Path(args.folder or ROOT / "build" / "lane" / args.corner)
     context = decks.context_for(args.corner, folder, args.words)
 
-    from mekar import train
     trained_at = args.trained_at or args.corner
     model = train.load(args.trained, trained_at) if args.trained else train.bring_up(context, ["16db"])
     crossed = trained_at != args.corner
@@ -215,7 +214,6 @@ def main(argv=None):
     if crossed or args.trained:
         print("no AMI agreement: the codes and the receiver data come from an earlier run")
     else:
-        from mekar import ami
         try:
             library = ami.build(folder / "ami")
             found, message = ami.run(library, folder / "params_16db.txt", model["codes"])

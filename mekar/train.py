@@ -6,7 +6,7 @@ import pathlib
 import subprocess
 import sys
 
-from mekar import spice
+from mekar import decks, fit, spice
 
 ROOT = spice.ROOT
 TRAINED_KEYS = ("corner", "codes", "sample_s", "lsb_v", "latencies", "figures")
@@ -107,8 +107,6 @@ def bring_up(context, channels=None):
     The lane and budget benches need only the 16 dB channel's codes and the model's eye there, so they
     leave out the 19 dB channel.
     """
-    from mekar import fit
-
     folder = pathlib.Path(context["folder"])
     corner = context["corner"]
     channels = tuple(channels or CHANNELS)
@@ -159,8 +157,6 @@ CHANNELS = ("16db", "19db")
 
 
 def main(argv=None):
-    from mekar import decks
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
