@@ -5,7 +5,7 @@ import os
 import pathlib
 import sys
 
-from mekar import decks, frontend, rawfile, sensitivity, spice, train
+from mekar import decks, frontend, progress, rawfile, sensitivity, spice, train
 
 CODE_KEYS = {"tap_m1": (-63, 63), "tap_0": (-63, 63), "tap_p1": (-63, 63), "spacing": (0, 15),
              "h1": (0, 127), "dlev": (0, 127)}
@@ -94,8 +94,11 @@ def clock_jitter(context, jobs=1):
 
 def budget(context, codes, jobs=1):
     """Every figure of the budget at the context's corner and the given trained codes."""
+    progress.say(f"front-end noise at {context['corner']}")
     found = frontend_noise(context, codes)
+    progress.say("slicer noise")
     found.update(slicer_noise(context, jobs))
+    progress.say("clock-path jitter")
     found.update(clock_jitter(context, jobs))
     found.update(ratios(found["frontend_noise_mv"], found["slicer_noise_mv"], found["allowance_mv"],
                         found["clock_jitter_ps"]))

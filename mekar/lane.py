@@ -4,10 +4,11 @@ import json
 import os
 import pathlib
 import sys
+import time
 
 import numpy as np
 
-from mekar import ami, decks, measure, prbs, sampling, spice, train
+from mekar import ami, decks, measure, prbs, progress, sampling, spice, train
 from mekar.timing import BIT_RATE, CLOCK_PERIOD, DATA_START, UI, WORD_PERIOD
 
 ROOT = spice.ROOT
@@ -73,7 +74,9 @@ def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
     """The transistor lane on the logic's codes, sampled at the model's instant centre (s after a bit starts)."""
     corner = context["corner"]
     vdd = context["vdd"]
-    latencies = latencies or sampling.clock_latency(context)
+    if not latencies:
+        progress.say(f"clock latency at {corner}")
+        latencies = sampling.clock_latency(context)
     latency = latencies["even"]
     skew = latencies["odd"] - latencies["even"]
     # even clock edge lands on the centre of a data bit, less the clock-to-sample latency
@@ -84,7 +87,10 @@ def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
     settle = DATA_START + centre + 8 * UI
     stop = settle + (words + 3) * WORD_PERIOD
     sequence = prbs.prbs7(int(np.ceil((stop - DATA_START) / UI)) + 4)
+    progress.say(f"transistor lane, {stop * 1e9:.1f} ns simulated")
+    started = time.monotonic()
     spice.run(decks.lane_deck(context, codes, sequence, clock_delay, reset_time, stop), context["folder"], name="lane")
+    progress.say(f"transistor lane done in {(time.monotonic() - started) / 60:.1f} min")
     waves = decks.read_columns(context["folder"] / "lane.txt")
     t = waves["time"]
 
@@ -214,6 +220,7 @@ def main(argv=None):
     if crossed or args.trained:
         print("no AMI agreement: the codes and the receiver data come from an earlier run")
     else:
+        progress.say("AMI library on this run's fit and codes")
         try:
             library = ami.build(folder / "ami")
             found, message = ami.run(library, folder / "params_16db.txt", model["codes"])

@@ -6,7 +6,7 @@ import pathlib
 import subprocess
 import sys
 
-from mekar import decks, fit, spice
+from mekar import decks, fit, progress, spice
 
 ROOT = spice.ROOT
 TRAINED_KEYS = ("corner", "codes", "sample_s", "lsb_v", "latencies", "figures")
@@ -112,9 +112,11 @@ def bring_up(context, channels=None):
     channels = tuple(channels or CHANNELS)
     if channels[0] != "16db" or not set(channels) <= set(CHANNELS):
         raise TrainError(f"channels {channels} must start with 16db and be among {CHANNELS}")
+    progress.say("building the model and the logic")
     tools = build(folder)
 
     # parameters of every channel from one set of block benches
+    progress.say(f"fit at {corner}")
     files, fitted, _, notes = fit.run(corner, folder / "fit", list(channels))
     params = {}
     for channel in channels:
@@ -122,6 +124,7 @@ def bring_up(context, channels=None):
         fit.write_params(params[channel], files[channel], notes[channel])
 
     # the logic trains each channel's lane
+    progress.say("training on the model")
     codes = {channel: bring_up_on(tools, params[channel], folder, channel) for channel in channels}
     model = {channel: evaluate(tools, params[channel], codes[channel], folder, channel) for channel in channels}
 
