@@ -7,11 +7,18 @@ CORNERS = typical slow fast
 .PHONY: lane budget test check signoff channel plots reset-check design-benches ffe-offset noise cal-feedthrough crossed \
 	crossed-lane clean layout extract layout-png ibis ibis-build
 
+# signoff sim keeps a command's standard error in the run's command.log, so a long bench's stage lines
+# ("lane: fit at typical") are followed there and shown on standard error while it runs:
+# $(call followed,BENCH,OUT), whose status is that of signoff sim
+followed = log=$(2)/spec/$(1)/$(CORNER)/command.log; rm -f $$log; \
+	signoff sim signoff/mekar.toml $(1) --corner $(CORNER) --out $(2) & run=$$!; \
+	tail -F -n +1 --pid=$$run $$log 2>/dev/null | grep --line-buffered '^$(1): ' >&2; wait $$run
+
 # the lane bench as the sign-off runs it, on the extracted tap cells, then which netlist it ran
 LANE_RUN ?= build/lane-run/$(CORNER)
 
 lane: extract
-	@status=0; signoff sim signoff/mekar.toml lane --corner $(CORNER) --out $(LANE_RUN) || status=$$?; \
+	@status=0; $(call followed,lane,$(LANE_RUN)) || status=$$?; \
 	$(PYTHON) -m mekar.lane --describe $(LANE_RUN)/spec/lane/$(CORNER)/figures.json || status=1; exit $$status
 
 # the unit tests, the tap cells' GDS and merged extraction and the IBIS file afresh side by side, then the
@@ -324,7 +331,7 @@ clock-jitter:
 
 # the budget bench as the sign-off runs it, at one corner
 budget: extract
-	signoff sim signoff/mekar.toml budget --corner $(CORNER) --out build/budget-run/$(CORNER)
+	@$(call followed,budget,build/budget-run/$(CORNER))
 
 # training logic through the stock OpenROAD flow (ORFS), every output under build/flow
 FLOW_RESULTS = build/flow/results/ihp-sg13g2/mekar_logic/base
