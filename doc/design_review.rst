@@ -115,7 +115,7 @@ Release two
      - The noise rule leaves the front end about 0.33 mV at the summing node, against 1.0 mV measured, and scaling by current alone would cost about 50 pJ/bit.
      - serious
      - One rule: simulated front-end and slicer noise over what 1 mV rms at the pads gives at the summing node. Gain early, within 40 pJ/bit, in at most three recorded attempts.
-     - Rows ``noise_budget`` and ``jitter_budget``, printed by the ``model`` bench (``mekar/budget.py``), with the margin at the simulated noise beside the row's. The attempts are notes in ``doc/notes/``; the ratio's state is in ``signoff/pending``.
+     - Rows ``noise_budget`` and ``jitter_budget``, printed by the ``budget`` bench (``mekar/budget.py``), with the margin at the simulated noise beside the row's. The attempts are notes in ``doc/notes/``; the ratio's state is in ``signoff/pending``.
    * - N3
      - The model took each tap's pulse at the reset spacing code only, though the trim moves loss as well as delay, so c+1 and h1 trained on it would be wrong for the transistors.
      - serious

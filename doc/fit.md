@@ -14,7 +14,7 @@ The model's parameter file (doc/model.md) is measured at one corner by `mekar/fi
 | `channel_16db`, `channel_19db` | the lane's transmitter source (50 ohm a leg) through the channel into the pads on `rx_term` and the FFE | one AC sweep | channel transfer V_pad / V_source |
 | `ffe_m1`, `ffe_0`, `ffe_p1` | pads on a 100 ohm source, `rx_term`, the FFE | AC of one tap alone at +63, at every spacing code (16 sweeps a run, every fourth bin from DC) | `pulse_*`, `noise_gram_*` |
 | `curves` | operating point of the FFE for the common modes of the buffer and section outputs, then a lone `ffe_taps` fed at those common modes | DC sweep of one tap's input, +-0.5 V differential, at codes 1, 8, 16, 32 and 63 | `tap_codes`, `weight_*`, `sat_*` |
-| `latency` | the lane's clock buffer, six slicers and the selection latches (`lane.clock_latency`) | two transients | `latency_even_s`, `latency_odd_s` |
+| `latency` | the lane's clock buffer, six slicers and the selection latches (`sampling.clock_latency`) | two transients | `latency_even_s`, `latency_odd_s` |
 | `dac` | one slicer, clock held low | transient of a code step from -128 to +127 and back | `dac_lsb_v`, `dac_tau_s` |
 | `ffe_offset` | 16 copies of bias, `rx_term` and FFE with the calibration short, main tap at +63 | one operating point with the kit's mismatch libraries | `ffe_offset_sigma_v` |
 | `slicer_offset` | 16 slicers at threshold code 0 on a slow input ramp | transient with the kit's mismatch libraries | `slicer_offset_sigma_v` |
@@ -23,7 +23,7 @@ The summing node carries 60 fF a side for the six slicer inputs in the AC runs, 
 
 ## Pulses
 
-The channel's AC sweep runs on a grid of 7.8125 MHz up to 6 GHz, which is also the grid of the inverse FFT (a period of 256 UI, sampled at UI/32). The tap transfers run on every fourth point of it from DC and are interpolated onto it in log magnitude and unwrapped phase. They hold at most 1.1 ns of delay, so their phase turns by at most 0.2 rad between simulated points, and on the 48 transfers of a whole-grid run at typical the interpolation moved no pulse by more than 0.03 % of its peak. The channel keeps every point, because its 12 ns of delay turns its phase by 2.4 rad in four. At 6 GHz the 16 dB channel is 69 dB down, and the spectrum above it moves a pulse by about 1 uV. A pulse is the product of the channel, the tap's transfer and the spectrum of one transmitter symbol. The symbol is taken from the lane's own PWL (`lane.tx_wave` and `lane.pwl`), so t = 0 is the start of the bit at the transmitter, as `DATA_START` in the lane. Each leg of that PWL swings +-400 mV, so a symbol is +-800 mV differential open-circuit, 800 mVppd into a matched load.
+The channel's AC sweep runs on a grid of 7.8125 MHz up to 6 GHz, which is also the grid of the inverse FFT (a period of 256 UI, sampled at UI/32). The tap transfers run on every fourth point of it from DC and are interpolated onto it in log magnitude and unwrapped phase. They hold at most 1.1 ns of delay, so their phase turns by at most 0.2 rad between simulated points, and on the 48 transfers of a whole-grid run at typical the interpolation moved no pulse by more than 0.03 % of its peak. The channel keeps every point, because its 12 ns of delay turns its phase by 2.4 rad in four. At 6 GHz the 16 dB channel is 69 dB down, and the spectrum above it moves a pulse by about 1 uV. A pulse is the product of the channel, the tap's transfer and the spectrum of one transmitter symbol. The symbol is taken from the lane's own PWL (`decks.tx_wave` and `decks.pwl`), so t = 0 is the start of the bit at the transmitter, as `timing.DATA_START` in the lane. Each leg of that PWL swings +-400 mV, so a symbol is +-800 mV differential open-circuit, 800 mVppd into a matched load.
 
 The board channel is AC-coupled and its skin-effect tail outlasts the FFT period, so the DC bin is chosen to hold the last quarter of the period at zero. The file keeps 64 UI of each pulse from 4 UI before the earliest pre-tap peak. The fit sums the cursors cut after that window at each pulse's peak phase and fails above 5 % of the peak. At typical the sum is 2.0 % on the 16 dB channel and 2.7 % on the 19 dB channel, made of cursors below 0.1 % of the peak each.
 
@@ -74,7 +74,7 @@ Schematic runs of `make params` on this branch, tap cells as in `spice/ffe_taps.
 
 The latency search steps 5.9 ps in its second pass, so the even and odd figures at fast are equal within that step.
 
-Every deck with the FFE carries operating-point hints (`lane.ffe_hints`) and 500 Newton iterations before gmin stepping. With the extracted tap cells an operating point otherwise took about 9 s through gmin stepping, and the `ffe` run alone took 5 to 7 minutes at typical. Under `signoff sim benches/design.toml fit --corner typical` on commit bfc2f8c, three at a time and beside other benches, the three tap runs took 31 to 33 s each, `latency` 50 s, `curves` 29 s, the channels 8 s each and `dac` 2 s, and the fit took 1.7 minutes and 3.5 CPU minutes. Against a whole-grid run with the first hints (the working tree on commit 9ff4045), the main cursor and the main path's noise agreed within 0.02 % (161.86 against 161.88 mV, 0.5666 against 0.5667 mV), the spacing, latency, DAC and saturation figures were equal, the tanh fit's misfit moved from 7.28 to 7.23 mV, and the cursors cut after the window moved from 2.20 to 2.23 % of the peak.
+Every deck with the FFE carries operating-point hints (`decks.ffe_hints`) and 500 Newton iterations before gmin stepping. With the extracted tap cells an operating point otherwise took about 9 s through gmin stepping, and the `ffe` run alone took 5 to 7 minutes at typical. Under `signoff sim benches/design.toml fit --corner typical` on commit bfc2f8c, three at a time and beside other benches, the three tap runs took 31 to 33 s each, `latency` 50 s, `curves` 29 s, the channels 8 s each and `dac` 2 s, and the fit took 1.7 minutes and 3.5 CPU minutes. Against a whole-grid run with the first hints (the working tree on commit 9ff4045), the main cursor and the main path's noise agreed within 0.02 % (161.86 against 161.88 mV, 0.5666 against 0.5667 mV), the spacing, latency, DAC and saturation figures were equal, the tanh fit's misfit moved from 7.28 to 7.23 mV, and the cursors cut after the window moved from 2.20 to 2.23 % of the peak.
 
 ## Cross-check
 

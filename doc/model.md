@@ -31,7 +31,7 @@ The last three groups are written by the fit since the AMI receiver library need
 
 The AMI library reads a shorter file, its receiver data (AMI receiver library, Receiver data), through `read_receiver_data`. That file holds `corner`, `ui_s`, the two latencies, `dac_lsb_v`, the tap curves, `response_step_s` and the `response_*` tables, each checked as here, and may hold any other key of this table. A model built on it has no pulses, so its sampling instants are NaN, and only its tap curves (`gain`, `output`) may be used.
 
-A pulse is defined with the transmitter of the lane bench (`mekar/lane.py`). A symbol a = +1 or -1 drives each leg's open-circuit source 400 mV above or below the common mode for one UI, with 100 ps linear edges, through 50 ohm a leg. The open-circuit differential source therefore swings +-800 mV, which is 800 mVppd into a matched 100 ohm load. With every tap at full code the summing node is then v(t) = sum over k of a_k h(t - kT), one h per tap, and the file holds those h. A tap at code c (sign s) adds
+A pulse is defined with the transmitter of the lane bench (`mekar/decks.py`, its levels and edges in `mekar/timing.py`). A symbol a = +1 or -1 drives each leg's open-circuit source 400 mV above or below the common mode for one UI, with 100 ps linear edges, through 50 ohm a leg. The open-circuit differential source therefore swings +-800 mV, which is 800 mVppd into a matched 100 ohm load. With every tap at full code the summing node is then v(t) = sum over k of a_k h(t - kT), one h per tap, and the file holds those h. A tap at code c (sign s) adds
 
     y = s S(c) tanh(W(c) y63 / S(c))
 

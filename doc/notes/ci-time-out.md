@@ -13,7 +13,7 @@ A `.ci/run` of commit 941e52b on a clean clone with an empty HOME took 128 minut
 
 ## What was changed
 
-- Operating-point hints for the FFE in one place (`lane.ffe_hints`), on every deck that holds it: the summing nets, the common-mode loop, the line's outputs and each tap's sign inverter at the codes' sign bit. Decks of the FFE alone allow 500 Newton iterations. An operating point of the fit now takes about 1 s at typical. The 500 iterations first went into the lane's deck too, where the whole slice needs gmin stepping whatever the limit, so they only added about 15 s of failed iterations (a 15 ns trial of the typical lane took 1,409 operating-point iterations, 54 s); the lane keeps ngspice's default of 100.
+- Operating-point hints for the FFE in one place (`decks.ffe_hints`), on every deck that holds it: the summing nets, the common-mode loop, the line's outputs and each tap's sign inverter at the codes' sign bit. Decks of the FFE alone allow 500 Newton iterations. An operating point of the fit now takes about 1 s at typical. The 500 iterations first went into the lane's deck too, where the whole slice needs gmin stepping whatever the limit, so they only added about 15 s of failed iterations (a 15 ns trial of the typical lane took 1,409 operating-point iterations, 54 s); the lane keeps ngspice's default of 100.
 - The fit runs one AC deck per tap (16 spacing codes each), three at a time, on every fourth point of the FFT grid from DC, interpolated in log magnitude and unwrapped phase (`doc/fit.md`). By hand (`signoff sim benches/design.toml fit --corner typical`, commit bfc2f8c, beside other runs) it took 1.7 minutes and 3.5 CPU minutes, where the fit of commit 9ff4045 took about 7 minutes of wall time inside a `model` run at typical.
 - The `ffe` bench prints only the spacing and the boost. Its other figures moved to `benches/ffe_sweeps.sp` (`make ffe-sweeps`, `doc/runs/ffe_sweeps.txt`).
 - The noise and jitter budget is the `budget` bench of its own, which fits and trains at its corner and then runs the noise and jitter. The `model` bench is the fit, the training and the margins, so the clock-buffer fault reruns only that. The slicer's injections run one deck a device, and the clock jitter runs 14.5 periods with a check that its bias has settled.
