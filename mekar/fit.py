@@ -9,10 +9,10 @@ import time
 
 import numpy as np
 
-from mekar import frontend, lane, prbs, rawfile, spice
+from mekar import decks, prbs, rawfile, sampling, spice, timing
 
 ROOT = spice.ROOT
-UI = lane.UI
+UI = timing.UI
 STEP = UI / 32
 TAPS = ("m1", "0", "p1")
 TAP_NETS = {"m1": "cm", "0": "c0", "p1": "cp"}
@@ -76,12 +76,12 @@ def symbol_level():
     The lane's legs each swing by the whole of TX_SWING / 2, so the source
     is +-800 mV differential open-circuit, 800 mVppd into a matched load.
     """
-    level = lane.tx_wave([1])[-1][1]
-    legs = [float(lane.pwl([(0.0, level)], 0.0, sign)[:-1].split()[-1]) for sign in (2, -2)]
+    level = decks.tx_wave([1])[-1][1]
+    legs = [float(decks.pwl([(0.0, level)], 0.0, sign)[:-1].split()[-1]) for sign in (2, -2)]
     return legs[0] - legs[1]
 
 
-def symbol_spectrum(freq, ramp=lane.TX_RAMP):
+def symbol_spectrum(freq, ramp=timing.TX_RAMP):
     """Spectrum of one +1 symbol of the lane's transmitter.
 
     The symbol is a trapezoid that starts at t = 0, rises over the ramp,
@@ -143,7 +143,7 @@ def impulse(freq, transfer, period=FFT_PERIOD, step=STEP, dc=None):
     return h if dc is not None else h - np.median(h[-count // 4:])
 
 
-def edge_spectrum(freq, ramp=lane.TX_RAMP):
+def edge_spectrum(freq, ramp=timing.TX_RAMP):
     """The transmitter's edge as a filter of unit area, so that a +-1 bit stream through it and the
     symbol level is exactly the lane's PWL."""
     freq = np.asarray(freq, dtype=float)
@@ -316,8 +316,8 @@ def figure(values, key, what):
 
 def read_table(path, what):
     try:
-        return lane.read_columns(path)
-    except lane.LaneError as error:
+        return decks.read_columns(path)
+    except decks.LaneError as error:
         raise FitError(f"{what}: {error}") from None
 
 
@@ -325,7 +325,7 @@ def read_table(path, what):
 
 def code_levels(codes):
     """Net and level of every code input of the FFE and the slicers' thresholds, at 0 or 1."""
-    return lane.code_nets(dict({"tap_m1": 0, "tap_0": 0, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": 0, "thr": [0] * 6},
+    return decks.code_nets(dict({"tap_m1": 0, "tap_0": 0, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": 0, "thr": [0] * 6},
                                **codes))
 
 
@@ -343,11 +343,11 @@ def front_end(context, nets):
     doubled the AC run's time and moved the main cursor by 0.2 % at typical.
     """
     nets = [(net, value) for net, value in nets if not net.startswith("t_")]
-    return ["vdd vdd 0 {vdd}", *lane.code_sources(nets + [("cal", 0)]),
+    return ["vdd vdd 0 {vdd}", *decks.code_sources(nets + [("cal", 0)]),
             "xbias vcm nbias pbias vdd 0 bias",
             "xterm pad_p pad_n vcm vdd 0 rx_term",
-            *frontend.ffe_instance(), lane.FFE_ITERATIONS,
-            *frontend.slicer_load(dict(context, slicer=False), nets)]
+            *decks.ffe_instance(), decks.FFE_ITERATIONS,
+            *decks.slicer_load(dict(context, slicer=False), nets)]
 
 
 def ac_sweep():
@@ -361,8 +361,8 @@ def channel_deck(context, channel):
     lines = [f"channel {channel} into the loaded pads at {context['corner']}", *context["prelude"],
              f".include {path}",
              *front_end(context, code_levels({})),
-             f"vtxp txp_src 0 dc {lane.TX_CM} ac 0.5",
-             f"vtxn txn_src 0 dc {lane.TX_CM} ac 0.5 180",
+             f"vtxp txp_src 0 dc {timing.TX_CM} ac 0.5",
+             f"vtxn txn_src 0 dc {timing.TX_CM} ac 0.5 180",
              "rtxp txp_src tx_p 50", "rtxn txn_src tx_n 50",
              f"xchannel tx_p tx_n pad_p pad_n channel_{channel}",
              ".control", ac_sweep(),
@@ -436,11 +436,11 @@ def common_mode_deck(context):
     zero = " ".join(["zero"] * 4)
     codes = " ".join(["zero"] * 21)
     lines = [f"tap input common modes at {context['corner']}", *context["prelude"],
-             "vdd vdd 0 {vdd}", *lane.code_sources([("zero", 0)]),
+             "vdd vdd 0 {vdd}", *decks.code_sources([("zero", 0)]),
              "xbias vcm nbias pbias vdd 0 bias",
              "xterm pad_p pad_n vcm vdd 0 rx_term",
              f"xffe pad_p pad_n sum_p sum_n zero {zero}", f"+ {codes} vcm nbias pbias vdd 0 ffe",
-             *lane.ffe_hints("xffe."), lane.FFE_ITERATIONS,
+             *decks.ffe_hints("xffe."), decks.FFE_ITERATIONS,
              ".option klu", ".control", "op"]
     for tap in TAPS:
         node = TAP_INPUTS[tap]
@@ -452,7 +452,7 @@ def common_mode_deck(context):
 def curves_deck(context, common):
     """DC sweeps of each tap's input on a lone ffe_taps block, at the CM of the line that feeds it."""
     lines = [f"tap large-signal curves at {context['corner']}", *context["prelude"],
-             "vdd vdd 0 {vdd}", *lane.code_sources(alone_nets("0", 0)),
+             "vdd vdd 0 {vdd}", *decks.code_sources(alone_nets("0", 0)),
              "xbias vcm nbias pbias vdd 0 bias"]
     ports = []
     for tap in TAPS:
@@ -462,8 +462,8 @@ def curves_deck(context, common):
         ports += [f"in{tap}_p", f"in{tap}_n"]
     code_ports = [net for net, _ in alone_nets("0", 0)]
     lines += [f"xalone {' '.join(ports)} asum_p asum_n", f"+ {' '.join(code_ports)}",
-              "+ nbias pbias vdd 0 ffe_taps", *lane.taps_hints("xalone.", ("asum_p", "asum_n")),
-              lane.FFE_ITERATIONS,
+              "+ nbias pbias vdd 0 ffe_taps", *decks.taps_hints("xalone.", ("asum_p", "asum_n")),
+              decks.FFE_ITERATIONS,
               ".option klu", ".control", "set appendwrite"]
     before = dict(alone_nets("0", 0))
     for tap, code in curve_cases():
@@ -480,7 +480,7 @@ def curves_deck(context, common):
 
 def dac_deck(context):
     """One slicer's threshold ladder stepped from -128 to +127 and back, clock held low."""
-    low, high = lane.bits(-128, 8), lane.bits(127, 8)
+    low, high = decks.bits(-128, 8), decks.bits(127, 8)
     back = DAC_STEP_AT + DAC_HOLD
     stop = back + DAC_HOLD
     lines = [f"threshold DAC step at {context['corner']}", *context["prelude"],
@@ -510,7 +510,7 @@ def ffe_offset_deck(context, samples, seed):
     """Independent FFE copies on shorted inputs, main tap at +63; each copy is one mismatch sample."""
     lines = [f"FFE offset, {samples} mismatch samples at {context['corner']}",
              *mismatch_prelude(context, seed, context["folder"] / "ffe_offset"),
-             "vdd vdd 0 {vdd}", *lane.code_sources([("zero", 0), ("one", 1)])]
+             "vdd vdd 0 {vdd}", *decks.code_sources([("zero", 0), ("one", 1)])]
     codes = ["zero"] * 7 + ["one"] * 6 + ["zero"] * 8
     for index in range(samples):
         lines += [f"xbias{index} vcm{index} nbias{index} pbias{index} vdd 0 bias",
@@ -526,9 +526,9 @@ def ffe_offset_deck(context, samples, seed):
 
 def slicer_ramp(sign, common):
     """One leg of a differential ramp from -A to +A and back, over whole clock cycles."""
-    lead = SLICER_LEAD_CYCLES * lane.CLOCK_PERIOD
-    turn = lead + SLICER_RAMP_CYCLES * lane.CLOCK_PERIOD
-    end = turn + SLICER_RAMP_CYCLES * lane.CLOCK_PERIOD
+    lead = SLICER_LEAD_CYCLES * timing.CLOCK_PERIOD
+    turn = lead + SLICER_RAMP_CYCLES * timing.CLOCK_PERIOD
+    end = turn + SLICER_RAMP_CYCLES * timing.CLOCK_PERIOD
     half = sign * SLICER_RAMP_V / 2
     return (f"PWL(0 {common - half:.6f} {lead:.6e} {common - half:.6f} {turn:.6e} {common + half:.6f} "
             f"{end:.6e} {common - half:.6f})")
@@ -536,19 +536,19 @@ def slicer_ramp(sign, common):
 
 def slicer_ramp_input(time):
     """Differential input of the ramp at a time."""
-    lead = SLICER_LEAD_CYCLES * lane.CLOCK_PERIOD
-    turn = lead + SLICER_RAMP_CYCLES * lane.CLOCK_PERIOD
-    end = turn + SLICER_RAMP_CYCLES * lane.CLOCK_PERIOD
+    lead = SLICER_LEAD_CYCLES * timing.CLOCK_PERIOD
+    turn = lead + SLICER_RAMP_CYCLES * timing.CLOCK_PERIOD
+    end = turn + SLICER_RAMP_CYCLES * timing.CLOCK_PERIOD
     return np.interp(time, [0, lead, turn, end], [-SLICER_RAMP_V, -SLICER_RAMP_V, SLICER_RAMP_V, -SLICER_RAMP_V])
 
 
 def slicer_offset_deck(context, samples, seed):
     """Independent slicers at threshold code 0 on a slow input ramp up and down; each is one sample."""
     common = 0.849 + 0.41 * (context["vdd"] - 1.2)
-    stop = (SLICER_LEAD_CYCLES + 2 * SLICER_RAMP_CYCLES + 1) * lane.CLOCK_PERIOD
+    stop = (SLICER_LEAD_CYCLES + 2 * SLICER_RAMP_CYCLES + 1) * timing.CLOCK_PERIOD
     lines = [f"slicer offset, {samples} mismatch samples at {context['corner']}",
              *mismatch_prelude(context, seed, context["folder"] / "slicer_offset"),
-             "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias", *lane.code_sources([("zero", 0)]),
+             "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias", *decks.code_sources([("zero", 0)]),
              f"vsp sp 0 {slicer_ramp(1, common)}", f"vsn sn 0 {slicer_ramp(-1, common)}",
              f"vck ck 0 PULSE(0 {{vdd}} {SLICER_CLOCK_START:.3e} 30p 30p 470p 1n)"]
     zero = " ".join(["zero"] * 8)
@@ -697,8 +697,8 @@ def ramp_flips(times, q, vdd):
     """Input at which one slicer turns to 1 on the rising ramp and back to 0 on the falling one."""
     lead = SLICER_LEAD_CYCLES
     cycles = np.arange(lead, lead + 2 * SLICER_RAMP_CYCLES)
-    edges = SLICER_CLOCK_START + cycles * lane.CLOCK_PERIOD
-    decisions = (np.interp(edges + 0.8 * lane.CLOCK_PERIOD, times, q) > vdd / 2).astype(int)
+    edges = SLICER_CLOCK_START + cycles * timing.CLOCK_PERIOD
+    decisions = (np.interp(edges + 0.8 * timing.CLOCK_PERIOD, times, q) > vdd / 2).astype(int)
     inputs = slicer_ramp_input(edges)
     rising, falling = decisions[:SLICER_RAMP_CYCLES], decisions[SLICER_RAMP_CYCLES:]
     if rising[0] != 0 or rising[-1] != 1 or falling[-1] != 0:
@@ -815,7 +815,7 @@ def committed_sigmas(corner, path=None):
 
 
 def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
-    context = frontend.context_for(corner, folder, spice.CELLS)
+    context = decks.block_context_for(corner, folder, spice.CELLS)
     spent = {}
 
     def timed(name, job, *arguments):
@@ -828,7 +828,7 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
     # block runs, at most jobs ngspice processes at once
     # the longest first: each tap's AC, the latency search, the tap curves
     jobs_to_run = {f"ffe_{tap}": (measure_ffe, context, tap) for tap in TAPS}
-    jobs_to_run.update({"latency": (lane.clock_latency, context), "curves": (measure_curves, context),
+    jobs_to_run.update({"latency": (sampling.clock_latency, context), "curves": (measure_curves, context),
                         "dac": (measure_dac, context)})
     for channel in channels:
         jobs_to_run[f"channel_{channel}"] = (measure_channel, context, channel)
@@ -985,11 +985,11 @@ def crosscheck(corner, folder, params_path, spacing, bits=140, phases=32):
     params = read_params(params_path)
     if params["channel"] != ["16db"]:
         raise FitError("the lane's front end runs on the 16 dB channel; give its parameter file")
-    context = lane.context_for(corner, folder, 0)
+    context = decks.context_for(corner, folder, 0)
     sequence = prbs.prbs7(bits)
-    stop = lane.DATA_START + bits * UI
+    stop = timing.DATA_START + bits * UI
     setting = {"tap_m1": 0, "tap_0": FULL_CODE, "tap_p1": 0, "h1": 0, "dlev": 0, "spacing": spacing, "thr": [0] * 6}
-    deck = lane.lane_deck(context, setting, sequence, 0.0, stop, stop).replace("wrdata lane.txt", "wrdata crosscheck.txt")
+    deck = decks.lane_deck(context, setting, sequence, 0.0, stop, stop).replace("wrdata lane.txt", "wrdata crosscheck.txt")
 
     # The lane's operating point at spacing code 5 fell into true gmin stepping under SPARSE and failed, so
     # this run uses KLU, which finds it directly.
@@ -997,8 +997,8 @@ def crosscheck(corner, folder, params_path, spacing, bits=140, phases=32):
     spice.run(deck, context["folder"], name="crosscheck")
     waves = read_table(context["folder"] / "crosscheck.txt", "cross-check run")
     t, v = waves["time"], waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
-    first = latency(t, v, sequence, lane.DATA_START) - PRECURSORS
-    transient = fit_cursors(t, v, sequence, lane.DATA_START, first, phases=phases)
+    first = latency(t, v, sequence, timing.DATA_START) - PRECURSORS
+    transient = fit_cursors(t, v, sequence, timing.DATA_START, first, phases=phases)
     model = crosscheck_cursors(params, spacing, first, phases)
     found, phase, main = compare_cursors(transient, model)
     found["main_instant_ns"] = ((first + main) * UI + phase * UI / phases) * 1e9
@@ -1044,7 +1044,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FitError, lane.LaneError, frontend.FrontEndError, spice.SpiceError,
-            rawfile.RawFileError) as error:
+    except (FitError, decks.LaneError, spice.SpiceError, rawfile.RawFileError) as error:
         print(f"fit: {error}", file=sys.stderr)
         sys.exit(1)

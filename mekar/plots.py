@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-from mekar import channel, lane, spice
+from mekar import channel, spice, timing
 
-ROOT = lane.ROOT
+ROOT = spice.ROOT
 IMAGES = ROOT / "doc" / "img"
 CHANNELS = ("16db", "19db")
 
@@ -182,7 +182,7 @@ def channel_plot(run, out):
 
 # eyes
 
-def eye_traces(t, v, first_sample, stop, ui=lane.UI, points=120):
+def eye_traces(t, v, first_sample, stop, ui=timing.UI, points=120):
     """Two-UI traces of v centred on each sampling instant."""
     grid = np.linspace(-ui, ui, points)
     centres = np.arange(first_sample, stop - ui, ui)
@@ -309,6 +309,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PlotError, lane.LaneError, spice.SpiceError, channel.ChannelError, OSError, ValueError) as error:
+    except (PlotError, spice.SpiceError, channel.ChannelError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@ import pathlib
 import subprocess
 import sys
 
-from mekar import spice
+from mekar import decks, fit, progress, spice
 
 ROOT = spice.ROOT
 TRAINED_KEYS = ("corner", "codes", "sample_s", "lsb_v", "latencies", "figures")
@@ -107,16 +107,16 @@ def bring_up(context, channels=None):
     The lane and budget benches need only the 16 dB channel's codes and the model's eye there, so they
     leave out the 19 dB channel.
     """
-    from mekar import fit
-
     folder = pathlib.Path(context["folder"])
     corner = context["corner"]
     channels = tuple(channels or CHANNELS)
     if channels[0] != "16db" or not set(channels) <= set(CHANNELS):
         raise TrainError(f"channels {channels} must start with 16db and be among {CHANNELS}")
+    progress.say("building the model and the logic")
     tools = build(folder)
 
     # parameters of every channel from one set of block benches
+    progress.say(f"fit at {corner}")
     files, fitted, _, notes = fit.run(corner, folder / "fit", list(channels))
     params = {}
     for channel in channels:
@@ -124,6 +124,7 @@ def bring_up(context, channels=None):
         fit.write_params(params[channel], files[channel], notes[channel])
 
     # the logic trains each channel's lane
+    progress.say("training on the model")
     codes = {channel: bring_up_on(tools, params[channel], folder, channel) for channel in channels}
     model = {channel: evaluate(tools, params[channel], codes[channel], folder, channel) for channel in channels}
 
@@ -159,14 +160,12 @@ CHANNELS = ("16db", "19db")
 
 
 def main(argv=None):
-    from mekar import lane
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or ROOT / "build" / "model" / args.corner)
-    context = lane.context_for(args.corner, folder, 0)
+    context = decks.context_for(args.corner, folder, 0)
     trained = bring_up(context, CHANNELS)
     for key, value in trained["figures"].items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
