@@ -227,7 +227,7 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
              *op_hints([("xslice.", name) for name in SLICERS], context["vdd"]),
              *ffe_hints("xslice.xffe.", ("xslice.sum_p", "xslice.sum_n"), code_signs(codes)),
              # Trapezoidal integration stalled on the pads' ESD diodes at the fast corner, so the lane uses Gear.
-             ".option method=gear", ".control",
+             ".option method=gear", ".option klu", ".control",
              f"tran 5p {stop:.6e} 0 25p",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.txt v(xslice.sum_p) v(xslice.sum_n) v(clk_word) "

@@ -178,7 +178,7 @@ def main(argv=None):
     parser.add_argument("--describe", metavar="FIGURES_JSON", help="say which netlist a finished run simulated")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--words", type=int, default=18)
+    parser.add_argument("--words", type=int, default=15)
     parser.add_argument("--reset-shift", type=int, default=0,
                         help="release the divider reset this many clock periods later than usual")
     parser.add_argument("--trained", help="trained.json of an earlier run at this corner, in place of training")

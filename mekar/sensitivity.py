@@ -189,7 +189,7 @@ def slicer_circuit(context, offset):
             "xlbp lb qb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
             "cwq q 0 3f", "cwqb qb 0 3f",
             f".nodeset v(q)=0 v(qb)={context['vdd']}",
-            ".option reltol=1e-4"]
+            ".option reltol=1e-4", ".option klu"]
 
 
 def slicer_stop(marks):
@@ -407,7 +407,7 @@ def clock_deck(context, stop, densities=None, seed=1, waves=False):
             lines.append(f"x{name} in in {clock} q_{name} qb_{name} {zeros} nbias vdd 0 slicer")
             latches.append(("", name))
     lines += ["xsel q_even0 q_even1 q_odd0 q_odd1 clk clkb de do vdd 0 dfe_select",
-              *decks.op_hints(latches, context["vdd"]), ".option reltol=1e-4"]
+              *decks.op_hints(latches, context["vdd"]), ".option reltol=1e-4", ".option klu"]
     if densities is not None:
         lines.append(f".option seed={int(seed)}")
         for net in clock_nets():
