@@ -137,6 +137,26 @@ $(FFE_SWEEPS_RUNS): ffe-sweeps-%:
 	  { cat $(FFE_SWEEPS)/$*.out; echo "exit status $$status, elapsed $$(( $$(date +%s) - start )) s"; echo; \
 	  grep -E '^[A-Za-z_][A-Za-z0-9_]* += ' $$log 2>/dev/null; } > $(FFE_SWEEPS)/$*.txt; exit $$status
 
+# The summing node's linear range from the ffe bench of the sign-off's configuration at every corner, one
+# corner at a time with the tap cells extracted (make extract first), and the gain loop's swing that fits
+# every corner with 10 % to spare. Each corner's output is recorded, a failed one as it failed.
+FFE_LINEAR = build/ffe-linear
+FFE_LINEAR_RUNS = $(addprefix ffe-linear-,$(CORNERS))
+
+.PHONY: ffe-linear-range $(FFE_LINEAR_RUNS)
+
+ffe-linear-range:
+	rm -rf $(FFE_LINEAR)
+	-$(MAKE) -k $(FFE_LINEAR_RUNS)
+	$(PYTHON) -m mekar.linear_range $(FFE_LINEAR) --record doc/runs/ffe_linear_range.txt
+
+$(FFE_LINEAR_RUNS): ffe-linear-%:
+	@mkdir -p $(FFE_LINEAR)
+	@start=$$(date +%s); signoff sim signoff/mekar.toml ffe --corner $* --out $(FFE_LINEAR)/$* \
+	  > $(FFE_LINEAR)/$*.out 2>&1; status=$$?; \
+	  { cat $(FFE_LINEAR)/$*.out; echo "exit status $$status, elapsed $$(( $$(date +%s) - start )) s"; } \
+	  > $(FFE_LINEAR)/$*.txt; cat $(FFE_LINEAR)/$*.txt; exit $$status
+
 # block benches at the crossed corners of benches/crossed_corners.toml and, for comparison, at the locked
 # corners; nominal devices, no mismatch
 crossed:

@@ -1,4 +1,4 @@
-* ffe bench: tap spacing trim and boost at the largest weights
+* ffe bench: tap spacing trim, boost at the largest weights and the summing node's linear range
 .include spice/ffe.sp
 .csparam vdd_value={vdd}
 
@@ -133,6 +133,69 @@ let gsum = db((v(sum_p) - v(sum_n)) / (v(pad_p) - v(pad_n)))
 let last = length(gsum) - 1
 let result = gsum[$&last] - gsum[0]
 echo boost_db = $&result
+destroy
+
+* summing node's linear range, main tap alone at +63
+* The post tap's sign bit stays set, so its sign inverter keeps the hint
+* above. With every leg open the sign carries no current.
+alter vcp0 dc = 0
+alter vcp1 dc = 0
+alter vcp2 dc = 0
+alter vcp3 dc = 0
+alter vcp4 dc = 0
+alter vcp5 dc = 0
+
+* The slope at the origin comes from an AC run at 1 Hz at zero input,
+* since DC points a few mV apart carry the sweep's convergence error. The
+* 1 dB point on each side is where the output over that line first falls
+* to 0.891251 going outward from zero, interpolated on that ratio, which is
+* smoother than the output. The sweep runs at reltol 1e-4, because the
+* default left about 1 mV of error on the summing node near the 1 dB point.
+alter vsig dc = 0
+ac lin 1 1 1
+let result = abs(real((v(sum_p) - v(sum_n)) / (v(pad_p) - v(pad_n))))
+set r_slope = "$&result"
+destroy
+option reltol=1e-4
+dc vsig -1.2 1.2 0.06
+let vi = v(pad_p) - v(pad_n)
+let vo = v(sum_p) - v(sum_n)
+let middle = 0
+let k = 1
+while k lt length(vi)
+  if abs(vi[$&k]) lt abs(vi[$&middle])
+    let middle = k
+  end
+  let k = k + 1
+end
+let ratio = abs(vo) / (abs($r_slope * vi) + 1e-30)
+let ratio[$&middle] = 1
+let found = vector(2) * 0
+let at = vector(2) * 0
+let side = 0
+while side < 2
+  let direction = 2 * side - 1
+  let k = middle + direction
+  while k ge 0 and k lt length(vi)
+    if found[$&side] = 0
+      if ratio[$&k] lt 0.891251
+        let before = k - direction
+        let fraction = (ratio[$&before] - 0.891251) / (ratio[$&before] - ratio[$&k])
+        let input = abs(vi[$&before]) + fraction * (abs(vi[$&k]) - abs(vi[$&before]))
+        let at[$&side] = 0.891251 * $r_slope * input
+        let found[$&side] = 1
+      end
+    end
+    let k = k + direction
+  end
+  let side = side + 1
+end
+if found[0] * found[1] = 0
+  echo "ffe: error: the summing node stays within 1 dB of its small-signal line on one side of the sweep"
+  quit 1
+end
+let result = 1e3 * ((at[0] lt at[1]) * at[0] + (at[0] ge at[1]) * at[1])
+echo linear_mv = $&result
 .endc
 
 .end

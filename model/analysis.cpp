@@ -5,6 +5,9 @@
 #include <limits>
 #include <numeric>
 #include <stdexcept>
+#include <string>
+#include <tuple>
+#include <utility>
 
 #include "lane.h"
 #include "prbs.h"
@@ -197,7 +200,7 @@ double inner_eye(const std::vector<BitSample> &samples, double h1_v)
     return lowest_one - highest_zero;
 }
 
-CursorFit fit_cursors(const Model &model, const Codes &codes)
+CursorRows cursor_rows(const Model &model, int spacing)
 {
     std::vector<int> bits = prbs7_period_bits();
     auto symbol = [&](int64_t n) {
@@ -206,13 +209,13 @@ CursorFit fit_cursors(const Model &model, const Codes &codes)
     };
 
     // window over every tap's cursors at the even instant
-    double t = model.even_instant(codes.spacing);
-    std::array<Cursors, taps> tables;
+    CursorRows rows;
+    double t = model.even_instant(spacing);
     int low = 0, high = 2;
     for (int tap = 0; tap < taps; tap++) {
-        tables[tap] = model.cursors(tap, codes.spacing, t);
-        low = std::min(low, tables[tap].first);
-        high = std::max(high, tables[tap].first + int(tables[tap].value.size()));
+        rows.tables[tap] = model.cursors(tap, spacing, t);
+        low = std::min(low, rows.tables[tap].first);
+        high = std::max(high, rows.tables[tap].first + int(rows.tables[tap].value.size()));
     }
 
     // A window as long as the period would alias, so we keep 100 cursors about the main one.
@@ -220,19 +223,22 @@ CursorFit fit_cursors(const Model &model, const Codes &codes)
     high = std::min(high, low + 100);
     int unknowns = high - low + 1;
 
-    // normal equations over one period, the constant last
-    std::vector<std::vector<double>> normal(unknowns, std::vector<double>(unknowns, 0));
-    std::vector<double> right(unknowns, 0), row(unknowns, 1);
-    for (int64_t n = 0; n < prbs7_period; n++) {
-        double v = summing_node(model, codes, tables, n, symbol);
+    // regressors of one period, the constant last
+    std::vector<std::vector<double>> regressors(prbs7_period, std::vector<double>(unknowns, 1));
+    for (int64_t n = 0; n < prbs7_period; n++)
         for (int m = low; m < high; m++)
-            row[m - low] = symbol(n - m);
-        for (int i = 0; i < unknowns; i++) {
-            right[i] += row[i] * v;
+            regressors[n][m - low] = symbol(n - m);
+    std::vector<std::vector<double>> normal(unknowns, std::vector<double>(unknowns, 0));
+    for (const std::vector<double> &row : regressors)
+        for (int i = 0; i < unknowns; i++)
             for (int j = 0; j < unknowns; j++)
                 normal[i][j] += row[i] * row[j];
-        }
-    }
+
+    // The normal matrix is solved once for the two cursors we want, and each cursor is then the
+    // regressors times that solution applied to the samples.
+    std::vector<std::vector<double>> right(unknowns, std::vector<double>(2, 0));
+    right[-low][0] = 1;
+    right[1 - low][1] = 1;
 
     // Gaussian elimination with partial pivoting
     for (int column = 0; column < unknowns; column++) {
@@ -248,17 +254,163 @@ CursorFit fit_cursors(const Model &model, const Codes &codes)
             double factor = normal[i][column] / normal[column][column];
             for (int j = column; j < unknowns; j++)
                 normal[i][j] -= factor * normal[column][j];
-            right[i] -= factor * right[column];
+            for (int k = 0; k < 2; k++)
+                right[i][k] -= factor * right[column][k];
         }
     }
-    std::vector<double> solution(unknowns, 0);
+    std::vector<std::vector<double>> solution(unknowns, std::vector<double>(2, 0));
     for (int i = unknowns - 1; i >= 0; i--) {
-        double sum = right[i];
-        for (int j = i + 1; j < unknowns; j++)
-            sum -= normal[i][j] * solution[j];
-        solution[i] = sum / normal[i][i];
+        for (int k = 0; k < 2; k++) {
+            double sum = right[i][k];
+            for (int j = i + 1; j < unknowns; j++)
+                sum -= normal[i][j] * solution[j][k];
+            solution[i][k] = sum / normal[i][i];
+        }
     }
-    return {solution[-low], solution[1 - low]};
+
+    rows.main.assign(prbs7_period, 0);
+    rows.h1.assign(prbs7_period, 0);
+    for (int n = 0; n < prbs7_period; n++) {
+        for (int i = 0; i < unknowns; i++) {
+            rows.main[n] += regressors[n][i] * solution[i][0];
+            rows.h1[n] += regressors[n][i] * solution[i][1];
+        }
+    }
+    return rows;
+}
+
+CursorFit fit_cursors(const Model &model, const Codes &codes)
+{
+    std::vector<int> bits = prbs7_period_bits();
+    auto symbol = [&](int64_t n) {
+        int64_t k = ((n % prbs7_period) + prbs7_period) % prbs7_period;
+        return 2 * bits[size_t(k)] - 1;
+    };
+
+    CursorRows rows = cursor_rows(model, codes.spacing);
+    CursorFit fit;
+    for (int64_t n = 0; n < prbs7_period; n++) {
+        double v = summing_node(model, codes, rows.tables, n, symbol);
+        fit.main += rows.main[n] * v;
+        fit.h1 += rows.h1[n] * v;
+    }
+    return fit;
+}
+
+BestCodes best_codes(const Model &model, int spacing, int swing)
+{
+    if (spacing < 0 || spacing >= spacing_codes)
+        throw std::invalid_argument("spacing code " + std::to_string(spacing) + " is outside 0 to 15");
+    std::vector<int> bits = prbs7_period_bits();
+    auto symbol = [&](int64_t n) {
+        int64_t k = ((n % prbs7_period) + prbs7_period) % prbs7_period;
+        return 2 * bits[size_t(k)] - 1;
+    };
+    double lsb = model.params().dac_lsb_v;
+    double target = swing * lsb;
+
+    // every tap alone at every code, since the summing node is the sum of the taps' own outputs
+    constexpr int codes = 127, eye_samples = 2 * prbs7_period + 1;
+    CursorRows rows = cursor_rows(model, spacing);
+    std::array<std::array<Cursors, taps>, 2> at_phase;
+    for (int phase = 0; phase < 2; phase++)
+        for (int tap = 0; tap < taps; tap++)
+            at_phase[phase][tap] = model.cursors(tap, spacing, model.instant(spacing, phase));
+    std::array<std::vector<double>, taps> main_share, h1_share, samples;
+    for (int tap = 0; tap < taps; tap++) {
+        main_share[tap].assign(codes, 0);
+        h1_share[tap].assign(codes, 0);
+        samples[tap].assign(size_t(codes) * eye_samples, 0);
+        for (int index = 0; index < codes; index++) {
+            Codes alone;
+            alone.spacing = spacing;
+            alone.tap[tap] = index - 63;
+            for (int64_t n = 0; n < prbs7_period; n++) {
+                double v = summing_node(model, alone, rows.tables, n, symbol);
+                main_share[tap][index] += rows.main[n] * v;
+                h1_share[tap][index] += rows.h1[n] * v;
+            }
+            for (int n = 0; n < eye_samples; n++)
+                samples[tap][size_t(index) * eye_samples + n] =
+                    summing_node(model, alone, at_phase[n & 1], n, symbol);
+        }
+    }
+    std::vector<double> previous(eye_samples, 0);
+    std::vector<int> one(eye_samples, 0);
+    for (int n = 1; n < eye_samples; n++) {
+        previous[n] = 2 * bits[size_t((n - 1) % prbs7_period)] - 1;
+        one[n] = bits[size_t(n % prbs7_period)];
+    }
+
+    // codes in the order that wins a tie: 0, 1, -1, 2, -2 and on
+    std::vector<int> by_magnitude = {0};
+    for (int magnitude = 1; magnitude <= 63; magnitude++) {
+        by_magnitude.push_back(magnitude);
+        by_magnitude.push_back(-magnitude);
+    }
+    std::vector<std::pair<int, int>> pairs;
+    for (int pre : by_magnitude)
+        for (int post : by_magnitude)
+            pairs.emplace_back(pre, post);
+    auto rank = [](const std::pair<int, int> &pair) {
+        return std::make_tuple(std::abs(pair.first) + std::abs(pair.second), std::abs(pair.second),
+                               std::abs(pair.first), pair.first < 0, pair.second < 0);
+    };
+    std::stable_sort(pairs.begin(), pairs.end(), [&](const auto &a, const auto &b) { return rank(a) < rank(b); });
+
+    // Every pair is visited, so no coarse grid can miss the optimum, and the tables above make a
+    // pair cost a few hundred additions.
+    BestCodes best;
+    best.inner_eye_v = -std::numeric_limits<double>::infinity();
+    for (const auto &[pre, post] : pairs) {
+        int m1 = pre + 63, p1 = post + 63;
+
+        // main cursor nearest the target, or 63 when every code falls short
+        int main_code = 63;
+        double nearest = std::numeric_limits<double>::infinity(), highest = -nearest;
+        for (int code : by_magnitude) {
+            double cursor = main_share[0][m1] + main_share[1][code + 63] + main_share[2][p1];
+            highest = std::max(highest, cursor);
+            if (std::fabs(cursor - target) < nearest) {
+                nearest = std::fabs(cursor - target);
+                main_code = code;
+            }
+        }
+        if (highest < target)
+            main_code = 63;
+        int m0 = main_code + 63;
+        double main = main_share[0][m1] + main_share[1][m0] + main_share[2][p1];
+
+        // h1 nearest the first post-cursor, half a step rounding down
+        double post_cursor = h1_share[0][m1] + h1_share[1][m0] + h1_share[2][p1];
+        int h1 = int(std::ceil(post_cursor / lsb - 0.5));
+        h1 = std::clamp(h1, 0, 127);
+        double h1_v = h1 * lsb;
+
+        // inner eye as inner_eye takes it, the taps added in the same order as summing_node
+        const double *a = &samples[0][size_t(m1) * eye_samples];
+        const double *b = &samples[1][size_t(m0) * eye_samples];
+        const double *c = &samples[2][size_t(p1) * eye_samples];
+        double lowest_one = std::numeric_limits<double>::infinity();
+        double highest_zero = -std::numeric_limits<double>::infinity();
+        for (int n = 1; n < eye_samples; n++) {
+            double level = a[n] + b[n] + c[n] - h1_v * previous[n];
+            if (one[n])
+                lowest_one = std::min(lowest_one, level);
+            else
+                highest_zero = std::max(highest_zero, level);
+        }
+        double eye = lowest_one - highest_zero;
+        if (eye > best.inner_eye_v) {
+            best.codes.tap = {pre, main_code, post};
+            best.h1 = h1;
+            best.main_v = main;
+            best.inner_eye_v = eye;
+        }
+    }
+    best.codes.spacing = spacing;
+    best.dlev = swing;
+    return best;
 }
 
 Bathtub bathtub(const Model &model, const Codes &codes, double h1_v, const BathtubOptions &options)

@@ -28,6 +28,24 @@ struct CursorFit {
 };
 CursorFit fit_cursors(const Model &model, const Codes &codes);
 
+// The fit as weights on the 127 summing-node samples of one period (bit n at index n), since it is linear in them.
+struct CursorRows {
+    std::array<Cursors, taps> tables;  // every tap's cursors at the even instant
+    std::vector<double> main;
+    std::vector<double> h1;
+};
+CursorRows cursor_rows(const Model &model, int spacing);
+
+// Codes that the evaluator rates best at one spacing code for a gain target of swing DAC steps
+struct BestCodes {
+    Codes codes;
+    int h1 = 0;
+    int dlev = 0;
+    double main_v = 0;
+    double inner_eye_v = 0;
+};
+BestCodes best_codes(const Model &model, int spacing, int swing);
+
 struct BathtubOptions {
     double noise_sigma_v = 0;  // at the summing node
     double jitter_rms_s = 8e-12;

@@ -5,6 +5,7 @@
 #include <memory>
 #include <string>
 
+#include "analysis.h"
 #include "lane.h"
 #include "mekar_model.h"
 
@@ -35,6 +36,19 @@ void check_range(const char *function, const char *name, int value, int low, int
     if (value < low || value > high)
         refuse(std::string(function) + ": " + name + " = " + std::to_string(value) + " is outside " +
                std::to_string(low) + " to " + std::to_string(high));
+}
+
+mekar::Codes checked_codes(const char *function, int tap_m1, int tap_0, int tap_p1, int spacing, int h1)
+{
+    check_range(function, "tap_m1", tap_m1, -63, 63);
+    check_range(function, "tap_0", tap_0, -63, 63);
+    check_range(function, "tap_p1", tap_p1, -63, 63);
+    check_range(function, "spacing", spacing, 0, 15);
+    check_range(function, "h1", h1, 0, 127);
+    mekar::Codes codes;
+    codes.tap = {tap_m1, tap_0, tap_p1};
+    codes.spacing = spacing;
+    return codes;
 }
 
 }
@@ -123,6 +137,50 @@ double mekar_model_sample_s(void)
 double mekar_model_time_s(void)
 {
     return opened("mekar_model_time_s").time_s();
+}
+
+int mekar_model_best(int spacing, int swing, int *tap_m1, int *tap_0, int *tap_p1, int *h1)
+{
+    const char *function = "mekar_model_best";
+    mekar::Lane &found = opened(function);
+    check_range(function, "spacing", spacing, 0, 15);
+    check_range(function, "swing", swing, 0, 127);
+    if (!tap_m1 || !tap_0 || !tap_p1 || !h1)
+        refuse(std::string(function) + ": null output pointer");
+    try {
+        mekar::BestCodes best = mekar::best_codes(found.model(), spacing, swing);
+        *tap_m1 = best.codes.tap[0];
+        *tap_0 = best.codes.tap[1];
+        *tap_p1 = best.codes.tap[2];
+        *h1 = best.h1;
+    } catch (const std::exception &exception) {
+        std::fprintf(stderr, "%s: %s\n", function, exception.what());
+        return 1;
+    }
+    return 0;
+}
+
+// the evaluator's margin_ui at its defaults: 1 mV rms at the pads, 8 ps rms jitter, 1e-12
+double mekar_model_margin(int tap_m1, int tap_0, int tap_p1, int spacing, int h1)
+{
+    const char *function = "mekar_model_margin";
+    mekar::Lane &found = opened(function);
+    mekar::Codes codes = checked_codes(function, tap_m1, tap_0, tap_p1, spacing, h1);
+    const mekar::Model &model = found.model();
+    mekar::BathtubOptions options;
+    options.noise_sigma_v = model.noise_sigma(codes, 1e-3);
+    options.jitter_rms_s = 8e-12;
+    double h1_v = h1 * model.params().dac_lsb_v;
+    return mekar::margin(mekar::bathtub(model, codes, h1_v, options), 1e-12).width_ui;
+}
+
+double mekar_model_eye(int tap_m1, int tap_0, int tap_p1, int spacing, int h1)
+{
+    const char *function = "mekar_model_eye";
+    mekar::Lane &found = opened(function);
+    mekar::Codes codes = checked_codes(function, tap_m1, tap_0, tap_p1, spacing, h1);
+    const mekar::Model &model = found.model();
+    return mekar::inner_eye(mekar::prbs7_samples(model, codes), h1 * model.params().dac_lsb_v);
 }
 
 void mekar_model_close(void)

@@ -19,7 +19,8 @@ namespace {
 const char *const usage =
     "usage: mekar_eval PARAMS [--codes FILE] [--tap-m1 N] [--tap-0 N] [--tap-p1 N] [--spacing N]\n"
     "                  [--h1 N] [--dlev N] [--noise-mv MV] [--jitter-ps PS] [--ber RATIO]\n"
-    "                  [--sigma-mv MV] [--patterns K] [--samples CSV] [--bathtub CSV]\n";
+    "                  [--sigma-mv MV] [--patterns K] [--samples CSV] [--bathtub CSV]\n"
+    "       mekar_eval PARAMS --best SWING --spacing N\n";
 
 struct Failure {
     std::string text;
@@ -134,6 +135,30 @@ void write_bathtub(const std::string &path, const mekar::Bathtub &assumed, const
         throw Failure{path + ": write error"};
 }
 
+// the best codes as a codes file
+int print_best(const std::string &params_path, std::map<std::string, std::string> &flags)
+{
+    for (const char *name : {"--codes", "--tap-m1", "--tap-0", "--tap-p1", "--h1", "--dlev"})
+        if (flags.count(name))
+            throw Failure{std::string("--best finds the codes itself and takes no ") + name};
+    if (!flags.count("--spacing"))
+        throw Failure{"--best needs --spacing"};
+    int swing = whole_number("--best", flags["--best"]);
+    int spacing = whole_number("--spacing", flags["--spacing"]);
+    check_range("swing", swing, 0, 127);
+    check_range("spacing", spacing, 0, 15);
+
+    mekar::Params params;
+    std::string error;
+    if (!mekar::read_params(params_path, params, error))
+        throw Failure{error};
+    mekar::Model model(std::move(params));
+    mekar::BestCodes best = mekar::best_codes(model, spacing, swing);
+    std::printf("tap_m1 = %d\ntap_0 = %d\ntap_p1 = %d\nspacing = %d\nh1 = %d\ndlev = %d\n", best.codes.tap[0],
+                best.codes.tap[1], best.codes.tap[2], best.codes.spacing, best.h1, best.dlev);
+    return 0;
+}
+
 int run(int argc, char **argv)
 {
     if (argc < 2)
@@ -146,7 +171,7 @@ int run(int argc, char **argv)
         if (word.rfind("--", 0) == 0) {
             static const char *const known[] = {"--codes", "--tap-m1", "--tap-0", "--tap-p1", "--spacing",
                                                 "--h1", "--dlev", "--noise-mv", "--jitter-ps", "--ber",
-                                                "--sigma-mv", "--patterns", "--samples", "--bathtub"};
+                                                "--sigma-mv", "--patterns", "--samples", "--bathtub", "--best"};
             bool found = false;
             for (const char *name : known)
                 found = found || word == name;
@@ -163,6 +188,9 @@ int run(int argc, char **argv)
     }
     if (params_path.empty())
         throw Failure{std::string("no parameter file given\n") + usage};
+
+    if (flags.count("--best"))
+        return print_best(params_path, flags);
 
     // codes from the file, then the flags
     std::map<std::string, int> codes;

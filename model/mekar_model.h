@@ -16,6 +16,9 @@ void mekar_model_word(int tap_m1, int tap_0, int tap_p1, int spacing, int cal_sh
 double mekar_model_offset(int slicer);
 double mekar_model_sample_s(void);
 double mekar_model_time_s(void);
+int mekar_model_best(int spacing, int swing, int *tap_m1, int *tap_0, int *tap_p1, int *h1);
+double mekar_model_margin(int tap_m1, int tap_0, int tap_p1, int spacing, int h1);
+double mekar_model_eye(int tap_m1, int tap_0, int tap_p1, int spacing, int h1);
 void mekar_model_close(void);
 
 #ifdef __cplusplus

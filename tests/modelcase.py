@@ -104,7 +104,18 @@ def library():
     for name in ("offset", "sample_s", "time_s"):
         getattr(lib, f"mekar_model_{name}").restype = ctypes.c_double
     lib.mekar_model_offset.argtypes = [ctypes.c_int]
+    lib.mekar_model_best.argtypes = [ctypes.c_int] * 2 + [ctypes.POINTER(ctypes.c_int)] * 4
+    for name in ("margin", "eye"):
+        getattr(lib, f"mekar_model_{name}").restype = ctypes.c_double
+        getattr(lib, f"mekar_model_{name}").argtypes = [ctypes.c_int] * 5
     return lib
+
+
+def best(lib, spacing, swing):
+    """Codes from mekar_model_best on the open lane, as (tap_m1, tap_0, tap_p1, h1)."""
+    found = [ctypes.c_int() for _ in range(4)]
+    assert lib.mekar_model_best(spacing, swing, *map(ctypes.byref, found)) == 0
+    return tuple(value.value for value in found)
 
 
 class Lane:

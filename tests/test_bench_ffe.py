@@ -26,12 +26,13 @@ FAKES = {
 }
 BASE = {"vdd": 1.2, "gu": 20e-6, "v0m": 0.3, "v00": 0.35, "v0p": 0.4, "kcm": 0.004,
         "cin": 30e-15, "bit5": 32, "gsec": 0.9, "cbase": 100e-15, "cunit": 4e-15,
-        "iu_m": 20e-6, "iu_0": 25e-6, "iu_p": 30e-6}
+        "iu_m": 20e-6, "iu_0": 25e-6, "iu_p": 30e-6, "neg0": 1.0}
 LOAD_F = 20e-15 + 60e-15 + 20e-15  # fake's own, six slicers, summing bus in spice/ffe.sp
 
 
-def run(tmp_path, bench, cells, params):
-    """Run a bench with fake leaf cells, as signoff supplies them, and the real ffe level."""
+def run(tmp_path, bench, cells, params, status=None):
+    """Run a bench with fake leaf cells, as signoff supplies them, and the real ffe level.
+    ngspice's exit status goes to status["code"] when a dict is given."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise RuntimeError("ngspice is not on the PATH")
@@ -50,6 +51,8 @@ def run(tmp_path, bench, cells, params):
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
+    if status is not None:
+        status["code"] = result.returncode
     return figures_from(log), log
 
 
@@ -86,6 +89,20 @@ def p1db_mv(v0):
     return 2e3 * x * v0
 
 
+def linear_mv(p):
+    """Summing-node output amplitude where the main tap alone at +63 falls 1 dB below its
+    small-signal line, the smaller side; the buffer and sections are linear."""
+    low, high = 0.1, 2.0
+    for _ in range(60):
+        x = (low + high) / 2
+        if math.tanh(x) / x > 10 ** (-1 / 20):
+            low = x
+        else:
+            high = x
+    gain = 2 * p["gu"] * 63 * 1e3
+    return 1e3 * gain * p["v00"] * min(1, p["neg0"]) * math.tanh(x)
+
+
 def db(x):
     return 20 * math.log10(abs(x))
 
@@ -107,6 +124,7 @@ def expected_ffe(p):
         "spacing_code": code,
         "spacing_ps": delays[code],
         "boost_db": db(boost(1e9)) - db(boost(1e6)),
+        "linear_mv": linear_mv(p),
     }
 
 
@@ -184,7 +202,26 @@ def test_ffe_bench_known_answers(tmp_path, changes):
 
 def test_ffe_bench_prints_only_the_rows_figures(tmp_path):
     figures, _ = run(tmp_path, "ffe.sp", FAKES, BASE)
-    assert set(figures) == {"spacing_code", "spacing_ps", "boost_db"}
+    assert set(figures) == {"spacing_code", "spacing_ps", "boost_db", "linear_mv"}
+
+
+@pytest.mark.parametrize("changes", [{"neg0": 0.8}, {"v00": 0.28, "neg0": 1.25}])
+def test_ffe_bench_linear_range_takes_the_smaller_side(tmp_path, changes):
+    # 0.35 V and 0.28 V of v0 on the two sides, in both orders, give the 0.28 V side
+    params = dict(BASE, **changes)
+    figures, _ = run(tmp_path, "ffe.sp", FAKES, params)
+    expected = linear_mv(dict(BASE, v00=0.28))
+    assert expected < linear_mv(BASE) - 50
+    assert figure(figures, "linear_mv") == pytest.approx(expected, abs=1.0)
+
+
+def test_ffe_bench_linear_range_beyond_the_sweep_fails(tmp_path):
+    # a main tap that stays linear over the whole sweep leaves no 1 dB point
+    status = {}
+    figures, log = run(tmp_path, "ffe.sp", FAKES, dict(BASE, v00=50), status)
+    assert status["code"] != 0
+    assert "linear_mv" not in figures
+    assert "ffe: error: the summing node stays within 1 dB" in log, log[-2000:]
 
 
 @pytest.mark.parametrize("bench", ["ffe.sp", "ffe_sweeps.sp"])

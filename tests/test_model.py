@@ -359,6 +359,190 @@ def test_bathtub_file(lib, tmp_path):
     assert np.all(table["log10_ber_sim"] >= table["log10_ber"] - 1e-9)
 
 
+# best codes
+
+def spike_lane(pre, post, first_post=0.034, moved=0.0, size=0.126):
+    """Main tap of 100 mV with a pre-cursor, a first and a second post-cursor, and pre and post
+    taps of one cursor each at their own place, so linear codes can cancel them exactly.
+    `moved` puts that much main cursor on the post tap too."""
+    cursors = {"m1": {-1: size}, "0": {-1: pre, 0: 0.100, 1: first_post, 2: post}, "p1": {2: size, 0: moved}}
+    pulses = {tap: mc.cursors(values) for tap, values in cursors.items()}
+    return cursors, mc.parameters(main=pulses["0"], pre=pulses["m1"], post=pulses["p1"])
+
+
+def run_best(params, swing, spacing=0):
+    result = subprocess.run([str(mc.EVALUATOR), str(params), "--best", str(swing), "--spacing", str(spacing)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    found = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(found) == ["tap_m1", "tap_0", "tap_p1", "spacing", "h1", "dlev"]
+    return {name: int(value) for name, value in found.items()}
+
+
+def brute_force(cursors, swing, lsb=2e-3):
+    """The definition on a linear lane of whole-UI cursors, where the inner eye is twice the main
+    cursor less every other cursor's magnitude (PRBS7 holds every pattern of four bits)."""
+    codes = np.arange(-63, 64)
+    offsets = sorted({k for values in cursors.values() for k in values} | {0, 1})
+    table = {tap: np.array([values.get(k, 0.0) for k in offsets]) / 63 for tap, values in cursors.items()}
+    pre, post, main = np.meshgrid(codes, codes, codes, indexing="ij")
+    summed = (pre[..., None] * table["m1"] + main[..., None] * table["0"] + post[..., None] * table["p1"])
+    main_cursor = summed[..., offsets.index(0)]
+
+    # main code nearest the target, smaller magnitude then positive first on a tie
+    distance = np.abs(main_cursor - swing * lsb)
+    order = np.lexsort((main < 0, np.abs(main), distance), axis=-1)[..., 0]
+    pick = np.take_along_axis
+    main_code = np.where(main_cursor.max(axis=-1) < swing * lsb, 63, codes[order])
+    chosen = pick(summed, (main_code + 63)[..., None, None], axis=2)[:, :, 0, :]
+    h1 = np.clip(np.ceil(chosen[..., offsets.index(1)] / lsb - 0.5), 0, 127)
+    residual = chosen.copy()
+    residual[..., offsets.index(1)] -= h1 * lsb
+    eye = 2 * (chosen[..., offsets.index(0)] - (np.abs(residual).sum(axis=-1)
+                                                 - np.abs(residual[..., offsets.index(0)])))
+    pre2, post2 = np.meshgrid(codes, codes, indexing="ij")
+    rank = np.lexsort((post2.ravel() < 0, pre2.ravel() < 0, np.abs(pre2).ravel(), np.abs(post2).ravel(),
+                       (np.abs(pre2) + np.abs(post2)).ravel(), -eye.ravel()))[0]
+    i, j = np.unravel_index(rank, eye.shape)
+    return {"tap_m1": int(codes[i]), "tap_0": int(main_code[i, j]), "tap_p1": int(codes[j]), "h1": int(h1[i, j])}
+
+
+@pytest.mark.parametrize("pre, post, expected", [
+    (0.018, 0.030, (-6, -10)),
+    (0.030, 0.018, (-10, -6)),
+])
+def test_best_codes_cancel_known_cursors(lib, tmp_path, pre, post, expected):
+    # 33 steps of 2 mV: code 42 gives 66.7 mV against 41's 65.1 mV, and at two thirds of full
+    # code the pre and post taps cancel 12 and 20 mV with codes 6 and 10
+    cursors, items = spike_lane(pre, post)
+    params = mc.write(tmp_path / "p.txt", items)
+    found = run_best(params, 33)
+    assert found == {"tap_m1": expected[0], "tap_0": 42, "tap_p1": expected[1], "spacing": 0, "h1": 11, "dlev": 33}
+    assert brute_force(cursors, 33) == {name: found[name] for name in ("tap_m1", "tap_0", "tap_p1", "h1")}
+
+    # the same through the DPI-C function, and the eye it maximised
+    assert lib.mekar_model_open(str(params).encode(), 0) == 0
+    assert mc.best(lib, 0, 33) == (expected[0], 42, expected[1], 11)
+    eye = lib.mekar_model_eye(expected[0], 42, expected[1], 0, 11)
+    assert eye == pytest.approx(2 * (42 / 63 * 0.100 - abs(42 / 63 * 0.034 - 11 * 2e-3)), abs=1e-12)
+    assert lib.mekar_model_eye(expected[0] + 1, 42, expected[1], 0, 11) < eye - 3e-3
+    assert lib.mekar_model_eye(expected[0], 42, expected[1] - 1, 0, 11) < eye - 3e-3
+    lib.mekar_model_close()
+
+
+@pytest.mark.parametrize("pre, post", [(0.018, 0.030), (0.030, 0.018)])
+def test_best_main_code_follows_the_other_taps(lib, tmp_path, pre, post):
+    # The post tap carries -21 mV of main cursor at full code, which a negative c+1 adds to the
+    # main tap's, so c0 must fall below 42.
+    cursors, items = spike_lane(pre, post, moved=-0.021)
+    params = mc.write(tmp_path / "p.txt", items)
+    found = run_best(params, 33)
+    expected = brute_force(cursors, 33)
+    assert {name: found[name] for name in expected} == expected
+    assert found["tap_0"] < 42 and found["tap_p1"] < 0
+    main = (found["tap_0"] * 0.100 + found["tap_p1"] * -0.021) / 63
+    assert abs(main - 0.066) <= 0.5 * 0.100 / 63 + 1e-12
+
+    # the main code alone, without the post tap's share, would miss the target by more
+    alone = (42 * 0.100 + found["tap_p1"] * -0.021) / 63
+    assert abs(alone - 0.066) > abs(main - 0.066)
+
+
+def test_best_main_code_out_of_reach(lib, tmp_path):
+    # 254 mV against 100 mV at full code; the pre and post codes then follow full code
+    cursors, items = spike_lane(0.018, 0.030)
+    params = mc.write(tmp_path / "p.txt", items)
+    found = run_best(params, 127)
+    assert found == {"tap_m1": -9, "tap_0": 63, "tap_p1": -15, "spacing": 0, "h1": 17, "dlev": 127}
+    assert brute_force(cursors, 127) == {name: found[name] for name in ("tap_m1", "tap_0", "tap_p1", "h1")}
+
+    # a compressing main tap reaches less still
+    items["sat_0"] = [0.05] * 5
+    assert run_best(mc.write(tmp_path / "q.txt", items), 40)["tap_0"] == 63
+
+
+def test_best_codes_ties_go_to_small_codes(lib, tmp_path):
+    # pre and post taps that reach no cursor leave every pair with the same eye
+    items = mc.parameters(main=mc.cursors({0: 0.100, 1: 0.010}))
+    found = run_best(mc.write(tmp_path / "p.txt", items), 26)
+    assert found == {"tap_m1": 0, "tap_0": 33, "tap_p1": 0, "spacing": 0, "h1": 3, "dlev": 26}
+
+
+def test_best_codes_meet_their_definition_on_the_typical_file(lib):
+    # The fit of the evaluator must agree with the search's own sums on compressing taps.
+    params = mc.ROOT / "model" / "params" / "typical_16db.txt"
+    found = run_best(params, 40, spacing=5)
+    lsb = float(next(line.split()[1] for line in params.read_text().splitlines() if line.startswith("dac_lsb_v")))
+    codes = ["--tap-m1", found["tap_m1"], "--tap-p1", found["tap_p1"], "--spacing", 5, "--h1", found["h1"]]
+    runs = {code: subprocess.Popen([str(mc.EVALUATOR), str(params), *map(str, codes), "--tap-0", str(code)],
+                                   stdout=subprocess.PIPE, text=True)
+            for code in (found["tap_0"] - 1, found["tap_0"], found["tap_0"] + 1)}
+    figures = {}
+    for code, run in runs.items():
+        out, _ = run.communicate(timeout=120)
+        assert run.returncode == 0
+        figures[code] = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    distance = {code: abs(value["main_mv"] - 40 * lsb * 1e3) for code, value in figures.items()}
+    assert min(distance, key=distance.get) == found["tap_0"]
+    assert found["h1"] == round(figures[found["tap_0"]]["h1_mv"] / (lsb * 1e3))
+
+    assert lib.mekar_model_open(str(params).encode(), 0) == 0
+    assert mc.best(lib, 5, 40) == (found["tap_m1"], found["tap_0"], found["tap_p1"], found["h1"])
+    lib.mekar_model_close()
+
+
+def test_margin_and_eye_agree_with_the_evaluator(lib):
+    # codes that the logic trained on the typical file (Training logic, Results)
+    params = mc.ROOT / "model" / "params" / "typical_16db.txt"
+    codes = (-6, 34, -8, 5, 9)
+    run = subprocess.Popen([str(mc.EVALUATOR), str(params), "--tap-m1", "-6", "--tap-0", "34", "--tap-p1", "-8",
+                            "--spacing", "5", "--h1", "9"], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    assert lib.mekar_model_open(str(params).encode(), 0) == 0
+    margin = lib.mekar_model_margin(*codes)
+    eye = lib.mekar_model_eye(*codes)
+    out, err = run.communicate(timeout=120)
+    assert run.returncode == 0, err
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert f"{margin:.10g}" == printed["margin_ui"]
+    assert f"{eye * 1e3:.10g}" == printed["inner_eye_mv"]
+    assert 0.2 < margin < 0.5 and 0.05 < eye < 0.3
+
+    # another h1 or spacing moves the eye, so the arguments reach it
+    assert lib.mekar_model_eye(-6, 34, -8, 5, 0) < eye - 10e-3
+    assert lib.mekar_model_eye(-6, 34, -8, 15, 9) != eye
+    lib.mekar_model_close()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"dac_lsb_v": "nan"}, "is not a number"),
+    ({"pulse_p1_7": None}, "missing key 'pulse_p1_7'"),
+])
+def test_best_refuses_a_garbled_parameter_file(lib, tmp_path, change, message):
+    items = mc.parameters(**{key: value for key, value in change.items() if value is not None})
+    if None in change.values():
+        items = mc.parameters(**change)
+    params = mc.write(tmp_path / "p.txt", items)
+    result = subprocess.run([str(mc.EVALUATOR), str(params), "--best", "40", "--spacing", "0"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and message in result.stderr and not result.stdout
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--best", "40", "--spacing", "0"], "cannot open"),
+    (["--best", "128", "--spacing", "0"], "swing = 128 is outside 0 to 127"),
+    (["--best", "40"], "--best needs --spacing"),
+    (["--best", "4x", "--spacing", "0"], "'4x' is not a whole number"),
+    (["--best", "40", "--spacing", "0", "--tap-0", "30"], "takes no --tap-0"),
+])
+def test_best_refuses_a_missing_file_or_bad_arguments(lib, tmp_path, arguments, message):
+    params = tmp_path / "p.txt"
+    if message != "cannot open":
+        mc.write(params, mc.parameters())
+    result = subprocess.run([str(mc.EVALUATOR), str(params), *arguments], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode != 0 and message in result.stderr and not result.stdout
+
+
 # refused inputs
 
 @pytest.mark.parametrize("change, message", [
@@ -454,6 +638,15 @@ def test_evaluator_codes_file(lib, tmp_path):
     ("lib.mekar_model_word(0, 63, 0, 16, 0, 0, 0, 0, 0, 0, 0, byref(d), byref(e))", "spacing = 16"),
     ("lib.mekar_model_word(0, 63, 0, 0, 0, 0, 0, -129, 0, 0, 0, byref(d), byref(e))", "thr_ee = -129"),
     ("lib.mekar_model_set_offset(6, 0.0)", "slicer = 6"),
+    ("lib.mekar_model_best(16, 40, byref(d), byref(e), byref(d), byref(e))", "spacing = 16"),
+    ("lib.mekar_model_best(0, 128, byref(d), byref(e), byref(d), byref(e))", "swing = 128"),
+    ("lib.mekar_model_best(0, -1, byref(d), byref(e), byref(d), byref(e))", "swing = -1"),
+    ("lib.mekar_model_best(0, 40, byref(d), byref(e), byref(d), None)", "null output pointer"),
+    ("lib.mekar_model_margin(0, 64, 0, 0, 0)", "tap_0 = 64"),
+    ("lib.mekar_model_margin(0, 63, 0, 0, -1)", "h1 = -1"),
+    ("lib.mekar_model_eye(-64, 63, 0, 0, 0)", "tap_m1 = -64"),
+    ("lib.mekar_model_eye(0, 63, 0, 0, 128)", "h1 = 128"),
+    ("lib.mekar_model_eye(0, 63, 0, 16, 0)", "spacing = 16"),
 ])
 def test_bad_code_from_the_logic_stops_the_run(lib, tmp_path, call, message):
     params = mc.write(tmp_path / "p.txt", mc.parameters())

@@ -116,6 +116,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 | `make logic-bench`, `make logic-reset` | the logic's testbench around the model, and its reset test in Icarus |
 | `make logic-train` | one bring-up of the logic on a parameter file, codes and trace out |
 | `make flow`, `make flow-bench`, `make flow-png` | the logic through the stock OpenROAD flow into `build/flow/`, then its final slack, derate and violations, or the picture of the routed logic (`doc/flow.md`) |
+| `make ffe-linear-range` | the `ffe` bench of `signoff/mekar.toml` at every corner, one at a time with the tap cells extracted, and the gain loop's `swing` that keeps the main cursor 10 % inside the summing node's 1 dB range (`linear_mv`) at every corner, into `doc/runs/ffe_linear_range.txt` |
 | `make design-benches` | the `clk_buf`, `backend`, `delay` and `bias` benches at every corner |
 | `make crossed`, `make crossed-lane` | the block benches at the crossed corners, and the lane there on typical's codes |
 | `make reset-check` | the lane twice, the divider reset released three clock periods later the second time |

@@ -51,6 +51,9 @@ Declared in `model/mekar_model.h` with C linkage, and `model/mekar_model.svh` ho
 | `double mekar_model_offset(int slicer)` | the slicer's total input offset (its own plus the FFE's at the present weights) |
 | `double mekar_model_sample_s(void)` | the even phase's sampling instant after the start of a bit at the transmitter |
 | `double mekar_model_time_s(void)` | time since `mekar_model_open` |
+| `int mekar_model_best(int spacing, int swing, int *tap_m1, int *tap_0, int *tap_p1, int *h1)` | the best codes of the open lane's parameter file at a spacing code and gain target (Best codes); 0 when it succeeds |
+| `double mekar_model_margin(int tap_m1, int tap_0, int tap_p1, int spacing, int h1)` | the evaluator's `margin_ui` at its default noise, jitter and error ratio, in UI |
+| `double mekar_model_eye(int tap_m1, int tap_0, int tap_p1, int spacing, int h1)` | the evaluator's `inner_eye_mv`, in V |
 | `void mekar_model_close(void)` | releases the lane |
 
 A slicer's `q` is 1 when v + n + offset exceeds its threshold, where v is the summing node at its phase's sampling instant, n the noise and the threshold the DAC's output settling towards `thr x dac_lsb_v`. With `cal_short` set, v is zero and only the offsets and the noise remain (the 1 mV at the pads stands for the circuit's own noise too, and that does not stop with the short). The even data decision is `ehp` when the previous (odd) decision was 1, and `ehn` otherwise; the odd phase mirrors it.
@@ -65,7 +68,7 @@ The codes given with a word apply to all eight of its bits. A tap weight or spac
 
 where start is the DAC's output at t_c. A change of PRBS mode restarts the generator from all ones at the first bit that has not yet been sent. `mekar_model_time_s()` is the number of words so far times 8 UI, and `mekar_model_sample_s()` is t_e at the spacing code of the last word (code 0 before the first).
 
-An out-of-range code, a slicer number outside 0 to 5, or any call before a successful `mekar_model_open` prints `mekar_model: error:` with the argument and its value on stderr and ends the process with exit status 3. We stop the run because the logic must never send such a value, so the bench must fail rather than train on it.
+An out-of-range code (`swing` and `h1` 0 to 127), a slicer number outside 0 to 5, a null output pointer, or any call before a successful `mekar_model_open` prints `mekar_model: error:` with the argument and its value on stderr and ends the process with exit status 3. We stop the run because the logic must never send such a value, so the bench must fail rather than train on it.
 
 ## Equations
 
@@ -86,6 +89,8 @@ The noise at the summing node has the power w^T G w for 1 mV rms at the pads, wh
     build/model/mekar_eval PARAMS --codes CODES [options]
     build/model/mekar_eval PARAMS --tap-m1 -6 --tap-0 63 --tap-p1 -21 --spacing 4 --h1 11 --dlev 47
 
+    build/model/mekar_eval PARAMS --best 40 --spacing 5
+
 A codes file holds `name = value` lines for `tap_m1`, `tap_0`, `tap_p1`, `spacing`, `h1` and `dlev` (h1 and dlev in DAC steps). A flag overrides the file. Every code except `dlev` must be given.
 
 | Option | Default | Meaning |
@@ -97,6 +102,7 @@ A codes file holds `name = value` lines for `tap_m1`, `tap_0`, `tap_p1`, `spacin
 | `--patterns` | 14 | cursors enumerated through the tap curves, 2 to 22 |
 | `--samples` | none | CSV of the inner eye's per-bit samples (`index,phase,bit,volts`) |
 | `--bathtub` | none | CSV of `phase_ui` and log10 of the error ratio, both phases and each alone (and `log10_ber_sim` with `--sigma-mv`), every UI/256 |
+| `--best` | none | gain target `swing` in DAC steps; prints the best codes at `--spacing` as a codes file instead of the figures below, and takes no other code |
 
 It prints `name = value` lines:
 
@@ -113,6 +119,16 @@ It prints `name = value` lines:
 The cursors are found as the transistor lane's code derivation finds them. Noiseless PRBS7 in steady state is sampled at t_e for every bit, and the cursors and a constant are fitted by least squares over one period. The window starts at most 20 UI before the main cursor and holds at most 100 cursors, so it never aliases within the period of 127. With linear taps this returns the pulses' values exactly. With compressing taps it gives the same effective cursors that the lane's fit of a transistor run gives.
 
 The inner eye follows `inner_eye` in `mekar/measure.py` exactly. Two periods of PRBS7 in steady state are sampled, each bit at its own phase's instant, so every bit of the period is seen in both phases. The level of bit k is v_k - h1 (2 d_(k-1) - 1) with h1 = `h1` x `dac_lsb_v`, and the eye is the lowest level of a 1 less the highest level of a 0. The samples file holds 255 rows, the first serving only as the previous bit of the second, so `measure.inner_eye` applied to it gives the same figure.
+
+## Best codes
+
+The best codes of a parameter file at a spacing code and a gain target `swing` (0 to 127 DAC steps) are found by visiting every pair of c-1 and c+1 from -63 to 63.
+
+1. c0 is the code from -63 to 63 whose main cursor, fitted as for `main_mv`, is nearest `swing` x `dac_lsb_v`. When every c0 gives less than the target, c0 is 63. The pre and post taps move the main cursor too, so c0 is found again for every pair.
+2. h1 is the code from 0 to 127 nearest the first post-cursor (`h1_mv`) in DAC steps, and half a step rounds down.
+3. The pair with the largest inner eye at that h1 wins, and `dlev` is `swing`.
+
+Ties go to the smaller |c0| (then the positive code), and between pairs to the smaller |c-1| + |c+1|, then the smaller |c+1|, then the smaller |c-1|, then positive before negative. Both fits and the eye are linear sums over the three taps' own outputs, so the search tabulates every tap alone at every code once and adds the tables for each pair. The eye comes out bit for bit as `inner_eye_mv` gives it, and the main cursor within rounding of `main_mv`. A call takes about 0.1 s of one core on the committed files, at -O1 as in the logic bench and at -O2 alike.
 
 ## Timing margin
 
