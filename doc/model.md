@@ -128,7 +128,7 @@ The best codes of a parameter file at a spacing code and a gain target `swing` (
 2. h1 is the code from 0 to 127 nearest the first post-cursor (`h1_mv`) in DAC steps, and half a step rounds down.
 3. The pair with the largest inner eye at that h1 wins, and `dlev` is `swing`.
 
-Ties go to the smaller |c0| (then the positive code), and between pairs to the smaller |c-1| + |c+1|, then the smaller |c+1|, then the smaller |c-1|, then positive before negative. Both fits and the eye are linear sums over the three taps' own outputs, so the search tabulates every tap alone at every code once and adds the tables for each pair. The eye comes out bit for bit as `inner_eye_mv` gives it, and the main cursor within rounding of `main_mv`. A call takes about 0.1 s of one core on the committed files, at -O1 as in the logic bench and at -O2 alike.
+Ties go to the smaller |c0| (then the positive code), and between pairs to the smaller |c-1| + |c+1|, then the smaller |c+1|, then the smaller |c-1|, then positive before negative. The summing node is the sum of the three taps' own outputs and both fits are linear in it, so the search tabulates every tap alone at every code once and adds the tables for each pair. The eye comes out bit for bit as `inner_eye_mv` gives it, and the main cursor within rounding of `main_mv`. A call takes about 0.1 s of one core on the committed files, at -O1 as in the logic bench and at -O2 alike.
 
 ## Timing margin
 
