@@ -18,6 +18,11 @@ double mekar_model_sample_s(void);
 double mekar_model_time_s(void);
 void mekar_model_close(void);
 
+/* model evaluator on the open lane's parameters */
+int mekar_model_best(int spacing, int swing, int *tap_m1, int *tap_0, int *tap_p1, int *h1);
+double mekar_model_margin(int tap_m1, int tap_0, int tap_p1, int spacing, int h1);
+double mekar_model_eye(int tap_m1, int tap_0, int tap_p1, int spacing, int h1);
+
 #ifdef __cplusplus
 }
 #endif

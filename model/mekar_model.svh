@@ -10,3 +10,11 @@ import "DPI-C" function real mekar_model_offset(input int slicer);
 import "DPI-C" function real mekar_model_sample_s();
 import "DPI-C" function real mekar_model_time_s();
 import "DPI-C" function void mekar_model_close();
+
+// model evaluator on the open lane's parameters
+import "DPI-C" function int mekar_model_best(input int spacing, input int swing, output int tap_m1,
+    output int tap_0, output int tap_p1, output int h1);
+import "DPI-C" function real mekar_model_margin(input int tap_m1, input int tap_0, input int tap_p1,
+    input int spacing, input int h1);
+import "DPI-C" function real mekar_model_eye(input int tap_m1, input int tap_0, input int tap_p1,
+    input int spacing, input int h1);

@@ -1,12 +1,12 @@
-// Sign-sign LMS over the FFE weights and h1, and the error slicer's eye scan
+// Sign-sign LMS over the FFE weights and h1, the gain loop of c0 and dlev, and the error slicer's scan
 //
 // Training runs in blocks. Each block holds the error threshold at trim + dlev + h1 or
 // trim + dlev - h1, drops the words within the DAC settling time and the demux latency, then
 // sums sign(e) x sign(d) over the samples whose pattern fits (d(k) = 1 and d(k-1) equal to the
-// threshold's sign). At the block's end every loop moves by one step against the sign of its
-// sum, the polarity flips, and the next block starts. A scan holds the threshold at a level in
-// place of dlev for one block of each polarity and counts the samples that fall below it.
-// The target dlev is lowered by one step after any block that leaves the main tap at full code.
+// threshold's sign). At the block's end dlev follows the main cursor, c0 moves the main cursor
+// towards swing, and the other loops move by one step against the sign of their sums once the
+// error has been seen on both sides. A scan holds the threshold at a level in place of dlev for
+// one block of each polarity and counts the samples that fall below it.
 module lms (
   input  logic                clk_word,
   input  logic                reset,
@@ -20,7 +20,8 @@ module lms (
   input  logic [9:0]          scan_words,
   input  logic [7:0]          settle_words,
   input  logic [3:0]          latency_words,
-  input  logic [6:0]          start_dlev,
+  input  logic [6:0]          swing,
+  input  logic                freeze_m1,
   input  logic signed [6:0]   start_m1,
   input  logic signed [6:0]   start_0,
   input  logic signed [6:0]   start_p1,
@@ -37,7 +38,7 @@ module lms (
   output logic [6:0]          dlev,
   output logic [7:0]          thr_even,
   output logic [7:0]          thr_odd,
-  output logic [10:0]         misses,
+  output logic [11:0]         misses,
   output logic                done
 );
 
@@ -133,9 +134,10 @@ module lms (
     return next[6:0];
   endfunction
 
-  function automatic logic [6:0] move_h1(input logic [6:0] code,
-                                         input logic signed [12:0] sum,
-                                         input logic [2:0] size);
+  // h1 and dlev rise when the sum is positive
+  function automatic logic [6:0] move_level(input logic [6:0] code,
+                                            input logic signed [12:0] sum,
+                                            input logic [2:0] size);
     logic signed [8:0] next;
     next = 9'(code);
     if (sum > 13'sd0)
@@ -149,38 +151,69 @@ module lms (
     return next[6:0];
   endfunction
 
+  // The main tap keeps its sign, because the decisions follow it.
+  function automatic logic signed [6:0] move_main(input logic signed [6:0] code,
+                                                  input logic [6:0] measured,
+                                                  input logic [6:0] target,
+                                                  input logic [2:0] size);
+    logic signed [8:0] next;
+    next = 9'(code);
+    if (measured > target)
+      next = next - 9'(size);
+    else if (measured < target)
+      next = next + 9'(size);
+    if (next > 9'sd63)
+      next = 9'sd63;
+    else if (next < 9'sd1)
+      next = 9'sd1;
+    return next[6:0];
+  endfunction
+
+  // The other loops wait until dlev's vote has changed sign from one block to the next, once in a
+  // block of each polarity, so that dlev has reached the main cursor and none of them trains
+  // against an error that is all on one side.
+  logic [1:0] sign_changed;
+  logic       vote_seen;
+  logic       vote_positive;
+  logic       released;
+
+  assign released = &sign_changed;
+
   logic [8:0] discard_words;
 
   assign discard_words = {1'b0, settle_words} + {5'd0, latency_words};
 
   always_ff @(posedge clk_word or posedge reset) begin
     if (reset) begin
-      state       <= IDLE;
-      scanning    <= 1'b0;
-      polarity    <= 1'b1;
-      blocks_left <= '0;
-      wait_count  <= '0;
-      word_count  <= '0;
-      scan_level  <= '0;
-      last_dout   <= '0;
-      last_eout   <= '0;
-      sum_m1      <= '0;
-      sum_0       <= '0;
-      sum_p1      <= '0;
-      sum_h1      <= '0;
-      vote_m1     <= '0;
-      vote_0      <= '0;
-      vote_p1     <= '0;
-      vote_h1     <= '0;
-      vote_misses <= '0;
-      voted       <= 1'b0;
-      misses      <= '0;
-      tap_m1      <= '0;
-      tap_0       <= '0;
-      tap_p1      <= '0;
-      h1          <= '0;
-      dlev        <= '0;
-      done        <= 1'b0;
+      state         <= IDLE;
+      scanning      <= 1'b0;
+      polarity      <= 1'b1;
+      blocks_left   <= '0;
+      wait_count    <= '0;
+      word_count    <= '0;
+      scan_level    <= '0;
+      last_dout     <= '0;
+      last_eout     <= '0;
+      sum_m1        <= '0;
+      sum_0         <= '0;
+      sum_p1        <= '0;
+      sum_h1        <= '0;
+      vote_m1       <= '0;
+      vote_0        <= '0;
+      vote_p1       <= '0;
+      vote_h1       <= '0;
+      vote_misses   <= '0;
+      voted         <= 1'b0;
+      misses        <= '0;
+      tap_m1        <= '0;
+      tap_0         <= '0;
+      tap_p1        <= '0;
+      h1            <= '0;
+      dlev          <= '0;
+      sign_changed  <= '0;
+      vote_seen     <= 1'b0;
+      vote_positive <= 1'b0;
+      done          <= 1'b0;
     end else begin
       last_dout <= dout_late;
       last_eout <= eout;
@@ -192,17 +225,20 @@ module lms (
         sum_0  <= sum_0 + 13'(vote_0);
         sum_p1 <= sum_p1 + 13'(vote_p1);
         sum_h1 <= sum_h1 + 13'(vote_h1);
-        misses <= misses + 11'(vote_misses);
+        misses <= misses + 12'(vote_misses);
       end
 
       case (state)
         IDLE: begin
           if (load) begin
-            tap_m1 <= start_m1;
-            tap_0  <= start_0;
-            tap_p1 <= start_p1;
-            h1     <= start_h1;
-            dlev   <= start_dlev;
+            tap_m1        <= freeze_m1 ? 7'sd0 : start_m1;
+            tap_0         <= start_0;
+            tap_p1        <= start_p1;
+            h1            <= start_h1;
+            dlev          <= swing;
+            sign_changed  <= '0;
+            vote_seen     <= 1'b0;
+            vote_positive <= 1'b0;
           end
 
           if (train || scan) begin
@@ -245,15 +281,22 @@ module lms (
 
         UPDATE: begin
           if (!scanning) begin
-            tap_m1 <= move_tap(tap_m1, sum_m1, step);
-            tap_0  <= move_tap(tap_0, sum_0, step);
-            tap_p1 <= move_tap(tap_p1, sum_p1, step);
-            h1     <= move_h1(h1, sum_h1, step);
+            dlev  <= move_level(dlev, sum_0, step);
+            tap_0 <= move_main(tap_0, dlev, swing, step);
 
-            // A main tap held at full code cannot reach the target, and the other loops then
-            // see a one-sided error, so we lower the target instead.
-            if (tap_0 == 7'sd63 && sum_0 < 13'sd0 && dlev != 7'd0)
-              dlev <= dlev - 7'd1;
+            if (sum_0 != 13'sd0) begin
+              vote_seen     <= 1'b1;
+              vote_positive <= sum_0 > 13'sd0;
+              if (vote_seen && vote_positive != (sum_0 > 13'sd0))
+                sign_changed[polarity] <= 1'b1;
+            end
+
+            if (released) begin
+              if (!freeze_m1)
+                tap_m1 <= move_tap(tap_m1, sum_m1, step);
+              tap_p1 <= move_tap(tap_p1, sum_p1, step);
+              h1     <= move_level(h1, sum_h1, step);
+            end
           end
 
           polarity    <= ~polarity;

@@ -83,7 +83,7 @@ module mekar_logic (
   endfunction
 
   // register block
-  logic [6:0]        start_m1, start_0, start_p1, start_h1, start_dlev, dlev;
+  logic [6:0]        start_m1, start_0, start_p1, start_h1, swing, dlev;
   logic [3:0]        spacing_host;
   logic              spacing_force;
   logic              prbs_mode, prbs_clear;
@@ -97,7 +97,8 @@ module mekar_logic (
   logic [3:0]        status_next;
   logic [5:0]        rail;
   logic [15:0]       prbs_errors;
-  logic [6:0]        eye;
+  logic [6:0]        search_level;
+  logic [11:0]       search_misses;
   logic [6:0]        h1;
 
   regs registers (
@@ -112,7 +113,7 @@ module mekar_logic (
     .start_0       (start_0),
     .start_p1      (start_p1),
     .start_h1      (start_h1),
-    .start_dlev    (start_dlev),
+    .swing         (swing),
     .spacing_host  (spacing_host),
     .spacing_force (spacing_force),
     .prbs_mode     (prbs_mode),
@@ -137,7 +138,8 @@ module mekar_logic (
     .thr           (thr),
     .trim          (trim),
     .prbs_errors   (prbs_errors),
-    .eye           (eye),
+    .search_level  (search_level),
+    .search_misses (search_misses),
     .rail          (rail)
   );
 
@@ -159,22 +161,26 @@ module mekar_logic (
     .done          (cal_done)
   );
 
-  // LMS and eye scan
+  // LMS and scans
   logic signed [6:0] weight_m1, weight_0, weight_p1;
   logic [7:0]        thr_error_even, thr_error_odd;
-  logic [10:0]       misses;
+  logic [11:0]       misses;
   logic [11:0]       blocks;
   logic [6:0]        level;
-  logic              sequence_load, sequence_train;
+  logic              sequence_load, sequence_train, sequence_check;
   logic              search_load, search_train, search_scan;
+  logic              freeze_m1;
   logic              lms_done;
+
+  // the lock check scans at half dlev, the search at its own level
+  assign level = sequence_check ? {1'b0, dlev[6:1]} : search_level;
 
   lms training (
     .clk_word      (clk_word),
     .reset         (core_reset),
     .load          (sequence_load | search_load),
     .train         (sequence_train | search_train),
-    .scan          (search_scan),
+    .scan          (search_scan | sequence_check),
     .blocks        (blocks),
     .level         (level),
     .step          (lms_step),
@@ -182,7 +188,8 @@ module mekar_logic (
     .scan_words    (scan_words),
     .settle_words  (settle_words),
     .latency_words (latency_words),
-    .start_dlev    (start_dlev),
+    .swing         (swing),
+    .freeze_m1     (freeze_m1),
     .start_m1      (from_code(start_m1)),
     .start_0       (from_code(start_0)),
     .start_p1      (from_code(start_p1)),
@@ -208,23 +215,25 @@ module mekar_logic (
   assign tap_p1 = to_code(weight_p1);
 
   // spacing search
-  logic       search_start, search_done;
+  logic       search_start, search_done, search_first;
   logic [3:0] spacing_found;
 
   spacing_search search (
-    .clk_word  (clk_word),
-    .reset     (core_reset),
-    .start     (search_start),
-    .dlev      (dlev),
-    .lms_done  (lms_done),
-    .misses    (misses),
-    .lms_load  (search_load),
-    .lms_train (search_train),
-    .lms_scan  (search_scan),
-    .level     (level),
-    .spacing   (spacing_found),
-    .eye       (eye),
-    .done      (search_done)
+    .clk_word       (clk_word),
+    .reset          (core_reset),
+    .start          (search_start),
+    .spacing_host   (spacing_host),
+    .dlev           (dlev),
+    .lms_done       (lms_done),
+    .misses         (misses),
+    .lms_load       (search_load),
+    .lms_train      (search_train),
+    .lms_scan       (search_scan),
+    .first_training (search_first),
+    .level          (search_level),
+    .spacing        (spacing_found),
+    .best_misses    (search_misses),
+    .done           (search_done)
   );
 
   // bring-up sequence
@@ -239,8 +248,13 @@ module mekar_logic (
     .cal_done       (cal_done),
     .rail           (rail),
     .search_done    (search_done),
+    .search_first   (search_first),
     .spacing_found  (spacing_found),
     .lms_done       (lms_done),
+    .misses         (misses),
+    .weight_m1      (weight_m1),
+    .weight_0       (weight_0),
+    .weight_p1      (weight_p1),
     .thr_cal        (thr_cal),
     .trim_data      ({trim[4], trim[3], trim[1], trim[0]}),
     .h1             (h1),
@@ -250,6 +264,8 @@ module mekar_logic (
     .search_start   (search_start),
     .lms_load       (sequence_load),
     .lms_train      (sequence_train),
+    .lms_check      (sequence_check),
+    .freeze_m1      (freeze_m1),
     .blocks         (blocks),
     .cal_short      (cal_short_next),
     .spacing        (spacing),

@@ -3,7 +3,7 @@
 // The host reads and writes one 16-bit word per clk_word cycle, and read data follows the
 // address by one cycle. Writing a code word (taps, h1, spacing) sets the value that training
 // starts from or that the host forces, while reading it returns the code applied to the slice
-// now, and dlev behaves the same way. A write to prbs_errors clears the count, and bit 0 of control restarts the bring-up.
+// now. A write to prbs_errors clears the count, and bit 0 of control restarts the bring-up.
 module regs (
   input  logic              clk_word,
   input  logic              reset,
@@ -18,7 +18,7 @@ module regs (
   output logic [6:0]        start_0,
   output logic [6:0]        start_p1,
   output logic [6:0]        start_h1,
-  output logic [6:0]        start_dlev,
+  output logic [6:0]        swing,
   output logic [3:0]        spacing_host,
   output logic              spacing_force,
   output logic              prbs_mode,
@@ -45,7 +45,8 @@ module regs (
   input  logic [5:0][7:0]   thr,
   input  logic [5:0][7:0]   trim,
   input  logic [15:0]       prbs_errors,
-  input  logic [6:0]        eye,
+  input  logic [6:0]        search_level,
+  input  logic [11:0]       search_misses,
   input  logic [5:0]        rail
 );
 
@@ -73,8 +74,14 @@ module regs (
   localparam logic [5:0] CAL_WORDS     = 6'h1e;
   localparam logic [5:0] SETTLE_WORDS  = 6'h1f;
   localparam logic [5:0] LATENCY_WORDS = 6'h20;
-  localparam logic [5:0] EYE           = 6'h21;
+  localparam logic [5:0] SEARCH_LEVEL  = 6'h21;
   localparam logic [5:0] RAIL          = 6'h22;
+  localparam logic [5:0] SWING         = 6'h23;
+  localparam logic [5:0] SEARCH_MISSES = 6'h24;
+
+  // Provisional until the ffe bench measures the summing node's linear range: the reset is to be
+  // 0.9 of its 1 dB range at the binding corner, in that corner's DAC steps.
+  localparam logic [6:0] SWING_RESET = 7'd80;
 
   // writes
   always_ff @(posedge clk_word or posedge reset) begin
@@ -84,7 +91,7 @@ module regs (
       start_0       <= 7'd63;
       start_p1      <= 7'd0;
       start_h1      <= 7'd0;
-      start_dlev    <= 7'd40;
+      swing         <= SWING_RESET;
       spacing_host  <= 4'd8;
       spacing_force <= 1'b0;
       prbs_mode     <= 1'b0;
@@ -93,7 +100,7 @@ module regs (
       block_words   <= 10'd64;
       lms_blocks    <= 12'd96;
       short_blocks  <= 12'd32;
-      search_blocks <= 12'd48;
+      search_blocks <= 12'd8;
       scan_words    <= 10'd128;
       cal_words     <= 8'd32;
       settle_words  <= 8'd20;
@@ -108,7 +115,7 @@ module regs (
           TAP_0:         start_0       <= write_data[6:0];
           TAP_P1:        start_p1      <= write_data[6:0];
           H1:            start_h1      <= write_data[6:0];
-          DLEV:          start_dlev    <= write_data[6:0];
+          SWING:         swing         <= write_data[6:0];
           SPACING:       spacing_host  <= write_data[3:0];
           SPACING_FORCE: spacing_force <= write_data[0];
           PRBS_MODE:     prbs_mode     <= write_data[0];
@@ -158,8 +165,10 @@ module regs (
       CAL_WORDS:     read_next = {8'd0, cal_words};
       SETTLE_WORDS:  read_next = {8'd0, settle_words};
       LATENCY_WORDS: read_next = {12'd0, latency_words};
-      EYE:           read_next = {9'd0, eye};
+      SEARCH_LEVEL:  read_next = {9'd0, search_level};
       RAIL:          read_next = {10'd0, rail};
+      SWING:         read_next = {9'd0, swing};
+      SEARCH_MISSES: read_next = {4'd0, search_misses};
       default: begin
         if (address >= THR && address < THR + 6'd6)
           read_next = {8'd0, thr[3'(address - THR)]};

@@ -1,10 +1,7 @@
 // Bring-up sequencer
 //
-// From reset we calibrate the slicer offsets at the start weights, search the tap spacing
-// (or take the host's code), train by LMS, calibrate again at the trained weights and finish
-// with a short LMS pass before declaring lock. Each state has its own time-out in words, and
-// the status word names the state or the failure that stopped the sequence. The sequencer also
-// chooses which engine drives the slicer thresholds.
+// Each state has its own time-out in words, and the status word names the state or the failure
+// that stopped the sequence. The sequencer also chooses which engine drives the slicer thresholds.
 module sequencer (
   input  logic              clk_word,
   input  logic              reset,
@@ -16,8 +13,13 @@ module sequencer (
   input  logic              cal_done,
   input  logic [5:0]        rail,
   input  logic              search_done,
+  input  logic              search_first,
   input  logic [3:0]        spacing_found,
   input  logic              lms_done,
+  input  logic [11:0]       misses,
+  input  logic signed [6:0] weight_m1,
+  input  logic signed [6:0] weight_0,
+  input  logic signed [6:0] weight_p1,
   input  logic [5:0][7:0]   thr_cal,
   input  logic [3:0][7:0]   trim_data,
   input  logic [6:0]        h1,
@@ -27,6 +29,8 @@ module sequencer (
   output logic              search_start,
   output logic              lms_load,
   output logic              lms_train,
+  output logic              lms_check,
+  output logic              freeze_m1,
   output logic [11:0]       blocks,
   output logic              cal_short,
   output logic [3:0]        spacing,
@@ -43,6 +47,7 @@ module sequencer (
   localparam logic [3:0] RECALIBRATE    = 4'd4;
   localparam logic [3:0] SHORT_TRAIN    = 4'd5;
   localparam logic [3:0] LOCK           = 4'd6;
+  localparam logic [3:0] RETRAIN        = 4'd7;
   localparam logic [3:0] CAL_FAIL       = 4'd8;
   localparam logic [3:0] RECAL_FAIL     = 4'd9;
   localparam logic [3:0] CAL_TIMEOUT    = 4'd10;
@@ -50,32 +55,51 @@ module sequencer (
   localparam logic [3:0] TRAIN_TIMEOUT  = 4'd12;
   localparam logic [3:0] RECAL_TIMEOUT  = 4'd13;
   localparam logic [3:0] SHORT_TIMEOUT  = 4'd14;
+  localparam logic [3:0] LOCK_FAIL      = 4'd15;
 
   // time-outs in words
   localparam logic [18:0] CAL_LIMIT    = 19'd8192;
-  localparam logic [18:0] SEARCH_LIMIT = 19'd393216;
+  localparam logic [18:0] SEARCH_LIMIT = 19'd65536;
   localparam logic [18:0] TRAIN_LIMIT  = 19'd32768;
   localparam logic [18:0] SHORT_LIMIT  = 19'd16384;
 
   logic [18:0] words;
   logic        started;
+  logic        searched;
+  logic        checking;
+  logic        retrained;
   logic [3:0]  spacing_held;
+
+  // lock check: no miss at half dlev, and the main tap the largest weight
+  function automatic logic [5:0] magnitude(input logic signed [6:0] weight);
+    return weight < 0 ? 6'(-weight) : 6'(weight);
+  endfunction
+
+  logic check_pass;
+
+  assign check_pass = misses == '0 && weight_0 > 7'sd0 && magnitude(weight_0) > magnitude(weight_m1)
+                      && magnitude(weight_0) > magnitude(weight_p1);
 
   always_ff @(posedge clk_word or posedge reset) begin
     if (reset) begin
       status       <= RESET;
       words        <= '0;
       started      <= 1'b0;
+      searched     <= 1'b0;
+      checking     <= 1'b0;
+      retrained    <= 1'b0;
       spacing_held <= '0;
       cal_start    <= 1'b0;
       search_start <= 1'b0;
       lms_load     <= 1'b0;
       lms_train    <= 1'b0;
+      lms_check    <= 1'b0;
     end else begin
       cal_start    <= 1'b0;
       search_start <= 1'b0;
       lms_load     <= 1'b0;
       lms_train    <= 1'b0;
+      lms_check    <= 1'b0;
       words        <= words + 19'd1;
 
       case (status)
@@ -98,6 +122,7 @@ module sequencer (
               started      <= 1'b1;
             end else begin
               status       <= SEARCH;
+              searched     <= 1'b1;
               search_start <= 1'b1;
             end
           end else if (words == CAL_LIMIT) begin
@@ -105,19 +130,19 @@ module sequencer (
           end
         end
 
+        // the main LMS goes on from the search's weights, or starts from the start weights
         SEARCH: begin
           if (search_done) begin
             status       <= TRAIN;
             words        <= '0;
             spacing_held <= spacing_found;
-            lms_load     <= 1'b1;
             started      <= 1'b1;
           end else if (words == SEARCH_LIMIT) begin
             status <= SEARCH_TIMEOUT;
           end
         end
 
-        TRAIN: begin
+        TRAIN, RETRAIN: begin
           if (started) begin
             started   <= 1'b0;
             lms_train <= 1'b1;
@@ -144,11 +169,27 @@ module sequencer (
           end
         end
 
+        // short LMS, then the lock check; the first failure retrains with c-1 held at zero
         SHORT_TRAIN: begin
-          if (lms_done)
-            status <= LOCK;
-          else if (words == SHORT_LIMIT)
+          if (lms_done && !checking) begin
+            checking  <= 1'b1;
+            lms_check <= 1'b1;
+          end else if (lms_done) begin
+            checking <= 1'b0;
+            words    <= '0;
+            if (check_pass) begin
+              status <= LOCK;
+            end else if (!retrained) begin
+              status    <= RETRAIN;
+              retrained <= 1'b1;
+              lms_load  <= 1'b1;
+              started   <= 1'b1;
+            end else begin
+              status <= LOCK_FAIL;
+            end
+          end else if (words == SHORT_LIMIT) begin
             status <= SHORT_TIMEOUT;
+          end
         end
 
         default: words <= words;
@@ -156,7 +197,8 @@ module sequencer (
     end
   end
 
-  assign locked = status == LOCK;
+  assign locked    = status == LOCK;
+  assign freeze_m1 = retrained;
 
   // engine hand-over
   logic searching;
@@ -168,9 +210,11 @@ module sequencer (
   assign spacing     = searching ? spacing_found
                      : (status == RESET || status == CALIBRATE) ? spacing_host : spacing_held;
 
+  // An LMS from the start weights runs lms_blocks, one from trained weights short_blocks.
   always_comb begin
     case (status)
-      SEARCH:      blocks = search_blocks;
+      SEARCH:      blocks = search_first ? lms_blocks : search_blocks;
+      TRAIN:       blocks = searched ? short_blocks : lms_blocks;
       SHORT_TRAIN: blocks = short_blocks;
       default:     blocks = lms_blocks;
     endcase

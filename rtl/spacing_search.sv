@@ -1,55 +1,90 @@
 // Tap spacing search
 //
-// No circuit on the slice measures the section delay, so we try every spacing code. At each
-// code the LMS runs a short training from the start weights, then a binary search on the error
-// threshold finds the highest level that no fitting sample falls under, which is the top of
-// the inner eye as the error slicer sees it. The eye is flat over several codes, so we keep the
-// middle of the first and last codes that reach the highest level.
+// No circuit on the slice measures the section delay, so the logic finds the code itself. It
+// trains once from the start weights at the host's code, then visits codes 0, 5, 10 and 15 and
+// then two and one codes either side of the best of them, each with a short LMS from the weights
+// that the previous code left. Codes are ranked by the error slicer's misses at one level, fixed
+// for the whole search at three quarters of dlev after the first training, and among codes tied
+// at the fewest misses the one nearest the middle of the range wins (7 before 8).
 module spacing_search (
   input  logic        clk_word,
   input  logic        reset,
   input  logic        start,
+  input  logic [3:0]  spacing_host,
   input  logic [6:0]  dlev,
   input  logic        lms_done,
-  input  logic [10:0] misses,
+  input  logic [11:0] misses,
   output logic        lms_load,
   output logic        lms_train,
   output logic        lms_scan,
+  output logic        first_training,
   output logic [6:0]  level,
   output logic [3:0]  spacing,
-  output logic [6:0]  eye,
+  output logic [11:0] best_misses,
   output logic        done
 );
 
-  typedef enum logic [2:0] {IDLE, TRAIN, TRAIN_WAIT, SCAN, SCAN_WAIT, NEXT} state_t;
+  typedef enum logic [2:0] {IDLE, TRAIN, TRAIN_WAIT, SCAN, SCAN_WAIT, RANK, CHOOSE} state_t;
 
-  state_t     state;
-  logic       busy;
-  logic [3:0] code;
-  logic [3:0] first_code, last_code;
-  logic [6:0] low, high;
-  logic [7:0] mid_sum;
-  logic [4:0] centre_sum;
+  state_t      state;
+  logic        busy;
+  logic [3:0]  code;
+  logic [3:0]  position;
+  logic [15:0] visited;
+  logic        have_best;
+  logic [3:0]  best_code;
+  logic [3:0]  centre;
 
-  assign mid_sum    = {1'b0, low} + {1'b0, high} + 8'd1;
-  assign level      = 7'(mid_sum >> 1);
-  assign centre_sum = {1'b0, first_code} + {1'b0, last_code};
-  assign spacing    = busy ? code : 4'(centre_sum >> 1);
+  assign spacing = busy ? code : best_code;
+
+  // distance from the middle of the range, in half codes
+  function automatic logic [3:0] distance(input logic [3:0] value);
+    return value[3] ? 4'({value, 1'b0} - 5'd15) : 4'(5'd15 - {value, 1'b0});
+  endfunction
+
+  logic better;
+
+  assign better = !have_best || misses < best_misses
+                  || (misses == best_misses && (distance(code) < distance(best_code)
+                                                || (distance(code) == distance(best_code) && code < best_code)));
+
+  // next code: 0, 5, 10, 15, then the best of those -2, -1, +1 and +2
+  logic signed [5:0] candidate;
+  logic [3:0]        around;
+  logic              usable;
+
+  always_comb begin
+    around = position == 4'd4 ? best_code : centre;
+    case (position)
+      4'd0:    candidate = 6'sd0;
+      4'd1:    candidate = 6'sd5;
+      4'd2:    candidate = 6'sd10;
+      4'd3:    candidate = 6'sd15;
+      4'd4:    candidate = 6'(around) - 6'sd2;
+      4'd5:    candidate = 6'(around) - 6'sd1;
+      4'd6:    candidate = 6'(around) + 6'sd1;
+      default: candidate = 6'(around) + 6'sd2;
+    endcase
+    usable = candidate >= 6'sd0 && candidate <= 6'sd15 && !visited[4'(candidate)];
+  end
 
   always_ff @(posedge clk_word or posedge reset) begin
     if (reset) begin
-      state      <= IDLE;
-      busy       <= 1'b0;
-      code       <= '0;
-      first_code <= '0;
-      last_code  <= '0;
-      eye        <= '0;
-      low        <= '0;
-      high       <= '0;
-      lms_load   <= 1'b0;
-      lms_train  <= 1'b0;
-      lms_scan   <= 1'b0;
-      done       <= 1'b0;
+      state          <= IDLE;
+      busy           <= 1'b0;
+      code           <= '0;
+      position       <= '0;
+      visited        <= '0;
+      have_best      <= 1'b0;
+      best_code      <= '0;
+      best_misses    <= '0;
+      centre         <= '0;
+      level          <= '0;
+      first_training <= 1'b0;
+      lms_load       <= 1'b0;
+      lms_train      <= 1'b0;
+      lms_scan       <= 1'b0;
+      done           <= 1'b0;
     end else begin
       lms_load  <= 1'b0;
       lms_train <= 1'b0;
@@ -59,13 +94,15 @@ module spacing_search (
       case (state)
         IDLE: begin
           if (start) begin
-            state      <= TRAIN;
-            busy       <= 1'b1;
-            code       <= '0;
-            first_code <= '0;
-            last_code  <= '0;
-            eye        <= '0;
-            lms_load   <= 1'b1;
+            state          <= TRAIN;
+            busy           <= 1'b1;
+            code           <= spacing_host;
+            position       <= '0;
+            visited        <= '0;
+            have_best      <= 1'b0;
+            best_misses    <= '0;
+            first_training <= 1'b1;
+            lms_load       <= 1'b1;
           end
         end
 
@@ -76,49 +113,49 @@ module spacing_search (
 
         TRAIN_WAIT: begin
           if (lms_done) begin
-            state <= SCAN;
-            low   <= '0;
-            high  <= dlev;
+            if (first_training) begin
+              state          <= CHOOSE;
+              first_training <= 1'b0;
+              level          <= dlev - {3'b0, dlev[6:3]};
+            end else begin
+              state <= SCAN;
+            end
           end
         end
 
-        // A code whose eye is already known to be below the best is dropped to save time.
         SCAN: begin
-          if (low == high || high < eye) begin
-            state <= NEXT;
-          end else begin
-            state    <= SCAN_WAIT;
-            lms_scan <= 1'b1;
-          end
+          state    <= SCAN_WAIT;
+          lms_scan <= 1'b1;
         end
 
         SCAN_WAIT: begin
-          if (lms_done) begin
-            state <= SCAN;
-            if (misses == '0)
-              low <= level;
-            else
-              high <= level - 7'd1;
+          if (lms_done)
+            state <= RANK;
+        end
+
+        RANK: begin
+          state         <= CHOOSE;
+          visited[code] <= 1'b1;
+          if (better) begin
+            have_best   <= 1'b1;
+            best_code   <= code;
+            best_misses <= misses;
           end
         end
 
-        NEXT: begin
-          if (low == high && low > eye) begin
-            eye        <= low;
-            first_code <= code;
-            last_code  <= code;
-          end else if (low == high && low == eye) begin
-            last_code <= code;
-          end
+        // one candidate a word, skipping codes already ranked or outside the range
+        CHOOSE: begin
+          position <= position + 4'd1;
+          if (position == 4'd4)
+            centre <= best_code;
 
-          if (code == 4'd15) begin
+          if (position == 4'd8) begin
             state <= IDLE;
             busy  <= 1'b0;
             done  <= 1'b1;
-          end else begin
-            state    <= TRAIN;
-            code     <= code + 4'd1;
-            lms_load <= 1'b1;
+          end else if (usable) begin
+            state <= TRAIN;
+            code  <= 4'(candidate);
           end
         end
 
