@@ -35,7 +35,8 @@ module spacing_search (
   logic [3:0]  best_code;
   logic [3:0]  centre;
 
-  assign spacing = busy ? code : best_code;
+  // the host's code holds until the search starts, so the trim does not jump for a word
+  assign spacing = busy ? code : have_best ? best_code : spacing_host;
 
   // distance from the middle of the range, in half codes
   function automatic logic [3:0] distance(input logic [3:0] value);

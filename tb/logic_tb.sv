@@ -125,7 +125,7 @@ module logic_tb;
   end
 
   // The status moves only along the bring-up's own order or back to reset, and the spacing code
-  // holds from the end of the search or the first calibration on.
+  // holds from the end of the search or the first calibration on, and never for a single word.
   function automatic bit legal_step(input logic [3:0] from, input logic [3:0] to);
     if (to == RESET)
       return 1'b1;
@@ -144,6 +144,7 @@ module logic_tb;
   logic [3:0] last_status = RESET;
   logic [3:0] last_spacing = '0;
   logic       watching = 1'b0;
+  int         spacing_held = 2;
 
   always @(posedge clk_word) begin
     if (watching && status != last_status)
@@ -159,6 +160,13 @@ module logic_tb;
                    spacing, status, words);
           assertion_failures++;
         end
+    if (watching && spacing != last_spacing)
+      assert (spacing_held > 1)
+        else begin
+          $display("assertion: spacing %0d held for one word only at word %0d", last_spacing, words);
+          assertion_failures++;
+        end
+    spacing_held <= spacing != last_spacing ? 1 : spacing_held + 1;
     last_status  <= status;
     last_spacing <= spacing;
     watching     <= !rst;
