@@ -536,6 +536,11 @@ module logic_tb;
 
       // eyes at the trained taps and h1 over every code
       open_lane(params, 0, 0, opened);
+      if (!opened) begin
+        pass = 0;
+        why  = {why, $sformatf(" %s: the lane model could not open %s;", corners[i], params)};
+        continue;
+      end
       best_eye = -1.0;
       best_eye_code = -1;
       eye = 0.0;
