@@ -92,7 +92,7 @@ Second reading of the plan
      - Only a block bench could find the tap-spacing code, so a slow or fast part would stay at its reset code.
      - serious
      - A bring-up search that retrains at each spacing code and keeps the code with the widest eye seen by the error slicer.
-     - The logic's ``spacing_search`` trains briefly at each of the 16 codes and keeps the widest eye that the error slicer sees; ``spacing_force`` skips it. The ``logic`` bench runs both (``forced_spacing``), and the lane runs on the code that the logic found on the model.
+     - The logic's ``spacing_search`` trains once at the start weights, then ranks codes 0, 5, 10, 15 and two and one codes either side of the best by the error slicer's misses at one level, each after a short LMS from the previous code's weights; ``spacing_force`` skips it. The ``logic`` bench runs both (``spacing_choice``, ``forced_spacing``), and the lane runs on the code that the logic found on the model.
 
 Release two
 -----------

@@ -49,7 +49,7 @@ The drawn tap cells pass the kit's DRC with no error, match their schematic, and
 
 The logic was pipelined so that it closes 4 ns at the slow corner in the stock flow (`doc/flow.md`, `doc/logic.md`). Its codes moved by a step or so, and with them the lane's figures: the slow inner eye fell from 99.1 to 94.0 mV, and the model's agreement moved from 5.2, 12.9 and 16.7 % to 7.6, 8.3 and 17.9 %. The fit was then shortened for CI (`doc/fit.md`, `doc/notes/ci-time-out.md`), which moved its pulses by at most 0.03 % of their peak. The codes at slow and fast stayed the same, but at typical sign-sign LMS settled with c-1 and c0 one step smaller and h1 three steps smaller (CI run on a2ea36d against a6c89ca), so the typical inner eye went from 119.0 to 111.3 mV and the model's agreement there from 7.6 to 13.6 %.
 
-The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.28, 2.84 and 1.94 (`budget` bench), and it stays on the pending list. The jitter ratio counts the clock path's own device noise only, where the locked row also counts 10 mV rms of supply noise, and that term is on the pending list too. Training takes about 400 us, most of it the search over 16 spacing codes, against the 150 us stretch row.
+The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.28, 2.84 and 1.94 (`budget` bench), and it stays on the pending list. The jitter ratio counts the clock path's own device noise only, where the locked row also counts 10 mV rms of supply noise, and that term is on the pending list too. Training took about 400 us in that run, most of it the search over 16 spacing codes, against the 150 us stretch row. The coarse and fine search that replaced it trains in 100 to 109 us on the committed parameter files (logic bench on commit 8635e71, Training logic, section Results), which no CI run has measured yet.
 
 The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run (a6c89ca). Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
 

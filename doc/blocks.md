@@ -87,7 +87,7 @@ The training logic is SystemVerilog in `rtl/`, one module a file, with `mekar_lo
 
 ### Registers
 
-Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `dlev`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds and trims are two's complement.
+Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds and trims are two's complement.
 
 | Address | Word | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x03 | `tap_0` | 7 | read, write | 63 | main tap |
 | 0x04 | `tap_p1` | 7 | read, write | 0 | post tap |
 | 0x05 | `h1` | 7 | read, write | 0 | DFE tap in DAC steps |
-| 0x06 | `dlev` | 7 | read, write | 40 | data-level target in DAC steps |
+| 0x06 | `dlev` | 7 | read | 0 | data level applied to the error slicer, in DAC steps |
 | 0x07 | `spacing` | 4 | read, write | 8 | tap spacing code |
 | 0x08 | `spacing_force` | 1 | read, write | 0 | 1 skips the search and uses the written `spacing` |
 | 0x09 | `cal_short` | 1 | read | 0 | calibration switches closed |
@@ -107,17 +107,21 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x17 | `prbs_errors` | 16 | read, write clears | 0 | checker errors since lock or the last write, saturating |
 | 0x18 | `lms_step` | 3 | read, write | 1 | LMS step in codes |
 | 0x19 | `block_words` | 10 | read, write | 64 | words counted in one LMS block |
-| 0x1a | `lms_blocks` | 12 | read, write | 96 | blocks of the main LMS |
-| 0x1b | `short_blocks` | 12 | read, write | 32 | blocks of the short LMS after the second calibration |
-| 0x1c | `search_blocks` | 12 | read, write | 48 | blocks of the LMS at each spacing code |
-| 0x1d | `scan_words` | 10 | read, write | 128 | words counted at each eye-scan level and polarity |
+| 0x1a | `lms_blocks` | 12 | read, write | 96 | blocks of an LMS from the start weights: the search's first training, the main LMS at a forced code, the retrain |
+| 0x1b | `short_blocks` | 12 | read, write | 32 | blocks of an LMS from trained weights: the main LMS after the search, the short LMS after the second calibration |
+| 0x1c | `search_blocks` | 12 | read, write | 8 | blocks of the LMS at each spacing code the search ranks |
+| 0x1d | `scan_words` | 10 | read, write | 128 | words counted at each polarity of a search scan and of the lock check |
 | 0x1e | `cal_words` | 8 | read, write | 32 | words counted at each trim step |
 | 0x1f | `settle_words` | 8 | read, write | 20 | DAC settling wait after a threshold change |
 | 0x20 | `latency_words` | 4 | read, write | 6 | words from a code change to the first word that shows it |
-| 0x21 | `eye` | 7 | read | 0 | top of the inner eye at the chosen spacing code, in DAC steps |
+| 0x21 | `search_level` | 7 | read | 0 | the search's level, seven eighths of dlev after its first training, in DAC steps |
 | 0x22 | `rail` | 6 | read | 0 | slicers whose trim ended on a rail, bit i for slicer i |
+| 0x23 | `swing` | 7 | read, write | `SWING_RESET` | target of the main cursor, in DAC steps; dlev starts at it |
+| 0x24 | `search_misses` | 12 | read | 0 | misses of the chosen spacing code at the search's level |
 
-The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 LSB after a full-range step, 65, 79 and 54 ns at typical, slow and fast (`python3 -m mekar.fit`, schematic). The latency of 3 words counts the input capture, the one word the LMS holds to see d(k+1), and the word in flight in the demux.
+`SWING_RESET` is the one place in `rtl/regs.sv` that holds the reset of `swing`. It is provisional until the summing node's linear range is measured (Training logic, section The reset value of swing).
+
+The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 LSB after a full-range step, 65, 79 and 54 ns at typical, slow and fast (`python3 -m mekar.fit`, schematic). The latency of 6 words counts the input capture, the one word the LMS holds to see d(k+1), the word in flight in the demux and the three register stages from the loop state to the pin.
 
 ### Status codes
 
@@ -127,15 +131,19 @@ Each state has a time-out counted in words from its entry. A failure code holds 
 |---|---|---|
 | 0 | reset | |
 | 1 | offset calibration at the start weights | 8192 |
-| 2 | spacing search | 393216 |
-| 3 | LMS | 32768 |
+| 2 | spacing search, its first training included | 65536 |
+| 3 | main LMS | 32768 |
 | 4 | second calibration at the trained weights | 8192 |
-| 5 | short LMS | 16384 |
+| 5 | short LMS and lock check | 16384 |
 | 6 | locked | |
+| 7 | retrain with c-1 frozen at zero, after a failed lock check | 32768 |
 | 8 | a trim reached a rail in the first calibration | |
 | 9 | a trim reached a rail in the second calibration | |
 | 10 | time-out in the first calibration | |
 | 11 | time-out in the spacing search | |
-| 12 | time-out in the LMS | |
+| 12 | time-out in the main LMS or the retrain | |
 | 13 | time-out in the second calibration | |
-| 14 | time-out in the short LMS | |
+| 14 | time-out in the short LMS and lock check | |
+| 15 | the lock check failed again after the retrain | |
+
+After a retrain the sequence passes through codes 4 and 5 again, with c-1 still frozen, before 6 or 15.

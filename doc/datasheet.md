@@ -86,7 +86,7 @@ The line must be AC-coupled on the board. The termination's centre tap is held a
 
 ## Registers
 
-Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `dlev`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds and trims are two's complement.
+Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds and trims are two's complement.
 
 | Address | Word | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x03 | `tap_0` | 7 | read, write | 63 | main tap |
 | 0x04 | `tap_p1` | 7 | read, write | 0 | post tap |
 | 0x05 | `h1` | 7 | read, write | 0 | DFE tap in DAC steps |
-| 0x06 | `dlev` | 7 | read, write | 40 | data-level target in DAC steps |
+| 0x06 | `dlev` | 7 | read | 0 | data level applied to the error slicer, in DAC steps |
 | 0x07 | `spacing` | 4 | read, write | 8 | tap spacing code |
 | 0x08 | `spacing_force` | 1 | read, write | 0 | 1 skips the search and uses the written `spacing` |
 | 0x09 | `cal_short` | 1 | read | 0 | calibration switches closed |
@@ -106,31 +106,33 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x17 | `prbs_errors` | 16 | read, write clears | 0 | checker errors since lock or the last write, saturating |
 | 0x18 | `lms_step` | 3 | read, write | 1 | LMS step in codes |
 | 0x19 | `block_words` | 10 | read, write | 64 | words counted in one LMS block |
-| 0x1a | `lms_blocks` | 12 | read, write | 96 | blocks of the main LMS |
-| 0x1b | `short_blocks` | 12 | read, write | 32 | blocks of the short LMS after the second calibration |
-| 0x1c | `search_blocks` | 12 | read, write | 48 | blocks of the LMS at each spacing code |
-| 0x1d | `scan_words` | 10 | read, write | 128 | words counted at each eye-scan level and polarity |
+| 0x1a | `lms_blocks` | 12 | read, write | 96 | blocks of an LMS from the start weights: the search's first training, the main LMS at a forced code, the retrain |
+| 0x1b | `short_blocks` | 12 | read, write | 32 | blocks of an LMS from trained weights: the main LMS after the search, the short LMS after the second calibration |
+| 0x1c | `search_blocks` | 12 | read, write | 8 | blocks of the LMS at each spacing code the search ranks |
+| 0x1d | `scan_words` | 10 | read, write | 128 | words counted at each polarity of a search scan and of the lock check |
 | 0x1e | `cal_words` | 8 | read, write | 32 | words counted at each trim step |
 | 0x1f | `settle_words` | 8 | read, write | 20 | DAC settling wait after a threshold change |
-| 0x20 | `latency_words` | 4 | read, write | 3 | words from a code change to the first word that shows it |
-| 0x21 | `eye` | 7 | read | 0 | top of the inner eye at the chosen spacing code, in DAC steps |
+| 0x20 | `latency_words` | 4 | read, write | 6 | words from a code change to the first word that shows it |
+| 0x21 | `search_level` | 7 | read | 0 | the search's level, seven eighths of dlev after its first training, in DAC steps |
 | 0x22 | `rail` | 6 | read | 0 | slicers whose trim ended on a rail, bit i for slicer i |
+| 0x23 | `swing` | 7 | read, write | `SWING_RESET`, provisional | target of the main cursor, in DAC steps; dlev starts at it |
+| 0x24 | `search_misses` | 12 | read | 0 | misses of the chosen spacing code at the search's level |
 
-The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 LSB after a full-range step, 65, 79 and 54 ns at typical, slow and fast (`python3 -m mekar.fit`, schematic). The latency of 3 words counts the input capture, the one word the LMS holds to see d(k+1), and the word in flight in the demux.
+The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 LSB after a full-range step, 65, 79 and 54 ns at typical, slow and fast (`python3 -m mekar.fit`, schematic). The latency of 6 words counts the input capture, the one word the LMS holds to see d(k+1), the word in flight in the demux and the three register stages from the loop state to the pin.
 
 ## Bring-up
 
 After `rst` is released and `clk_word` runs, the logic leaves reset on the second rising edge of `clk_word` and brings the lane up by itself. The steps below run in order, each under its own time-out, and `status` shows the step.
 
 1. Offset calibration at the start weights, with `cal_short` asserted. Each slicer's trim is found by a binary search over -64 to 63 for the code at which it gives half ones.
-2. Spacing search. At each of the 16 spacing codes the LMS runs a short while, and an eye scan with the error slicer finds the top of the inner eye. The middle of the best codes is kept. With `spacing_force` set, the host's `spacing` is used and the search is skipped.
-3. Sign-sign LMS of the three FFE weights and h1, from the start weights at the chosen code.
+2. Spacing search. The LMS trains once from the start weights, then visits codes 0, 5, 10 and 15 and two and one codes either side of the best of them, each with a short LMS from the previous code's weights. Codes are ranked by the error slicer's misses at one level, and among codes tied at the fewest the one nearest the middle of the range is kept. With `spacing_force` set, the host's `spacing` is used and the search is skipped.
+3. Sign-sign LMS of c-1, c+1 and h1, with c0 and the data level as one gain loop towards `swing`, at the chosen code.
 4. A second offset calibration at the trained weights, because the FFE's own offset moves with the weights.
-5. A short LMS, then `locked`.
+5. A short LMS and a lock check (no sample below half the data level, and the main tap the largest weight), then `locked`. A failed check retrains once with c-1 held at zero and then ends in code 15.
 
 The far end must send random data, such as PRBS7, from before the release of `rst` until `locked`, because the LMS loops and the eye scan need it. After lock, `word` carries the data, and the PRBS checker counts errors in `prbs_errors` while the far end sends PRBS7 (or PRBS31 with `prbs_mode` set). Writing 1 to bit 0 of `control` restarts the bring-up and keeps the register settings. A calibration that leaves a trim on a rail stops with code 8 or 9, and `rail` names the slicers. A failure code holds until `rst` or a restart, and the codes stay as they were.
 
-On the model, bring-up from reset to lock takes about 400 us at every corner, most of it the spacing search (`model` bench). With a forced spacing code it takes about 60 us (logic bench).
+On the model, bring-up from reset to lock takes 100 to 109 us on the committed parameter files, and 63 us with a forced spacing code (logic bench on commit 8635e71).
 
 The status codes are listed below. Each time-out is counted in words from the state's entry.
 
@@ -138,18 +140,20 @@ The status codes are listed below. Each time-out is counted in words from the st
 |---|---|---|
 | 0 | reset | |
 | 1 | offset calibration at the start weights | 8192 |
-| 2 | spacing search | 393216 |
-| 3 | LMS | 32768 |
+| 2 | spacing search, its first training included | 65536 |
+| 3 | main LMS | 32768 |
 | 4 | second calibration at the trained weights | 8192 |
-| 5 | short LMS | 16384 |
+| 5 | short LMS and lock check | 16384 |
 | 6 | locked | |
+| 7 | retrain with c-1 frozen at zero, after a failed lock check | 32768 |
 | 8 | a trim reached a rail in the first calibration | |
 | 9 | a trim reached a rail in the second calibration | |
 | 10 | time-out in the first calibration | |
 | 11 | time-out in the spacing search | |
-| 12 | time-out in the LMS | |
+| 12 | time-out in the main LMS or the retrain | |
 | 13 | time-out in the second calibration | |
-| 14 | time-out in the short LMS | |
+| 14 | time-out in the short LMS and lock check | |
+| 15 | the lock check failed again after the retrain | |
 
 ## Electrical characteristics
 

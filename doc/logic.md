@@ -1,23 +1,25 @@
 # Training logic
 
-The logic brings the slice up from reset and then carries the received data to the host as 16-bit words. Its ports, registers and status codes are in `doc/blocks.md`.
+The logic brings the slice up from reset and then carries the received data to the host as 16-bit words. Its ports, registers and status codes are in MEKAR blocks and ports, section Logic.
 
 ## Bring-up
 
 The sequencer runs the steps below in order, each under its own time-out, and shows the step in `status`.
 
 1. Offset calibration at the start weights, with `cal_short` asserted.
-2. Spacing search over the 16 codes, or the host's code when `spacing_force` is set.
-3. LMS from the start weights at the chosen code.
+2. Spacing search, or the host's code when `spacing_force` is set.
+3. The main LMS at the chosen code.
 4. A second calibration at the trained weights, because the FFE's own offset moves with the weights.
-5. A short LMS, then lock.
+5. A short LMS and the lock check, then lock.
 
-A calibration that leaves any trim on a rail stops the sequence with code 8 or 9, and the `rail` register names the slicer.
+A calibration that leaves any trim on a rail stops the sequence with code 8 or 9, and the `rail` register names the slicer. A lock check that fails starts one retrain (code 7), and a second failure ends in code 15.
 
 ```
- reset ─► calibrate ─┬─► search ─┬─► LMS ─► recalibrate ─► short LMS ─► lock
-          │          └─ forced ──┘          │
-          └─► 8 rail, 10 time-out           └─► 9 rail, 13 time-out      (11, 12, 14: time-outs)
+ reset ─► calibrate ─┬─► search ─┬─► LMS ─► recalibrate ─► short LMS, check ─┬─► lock
+          │          └─ forced ──┘           ▲                               │
+          │                                  └──────── retrain ◄─ first fail ┤
+          └─► 8 rail, 10 time-out          9 rail, 13 time-out               └─► 15 second fail
+                                           (11, 12, 14: time-outs)
 ```
 
 ## Calibration
@@ -26,24 +28,68 @@ With the FFE input shorted, each slicer's trim is found by a binary search over 
 
 ## LMS
 
-The four loops are sign-sign. The error sample e(k) is 1 when the summing node is above the error slicer's threshold, trim + dlev + h1 or trim + dlev - h1. A block holds one of the two, so only samples with d(k) = 1 and d(k-1) equal to the threshold's sign are used. At the end of a block each loop moves by `lms_step` against the sign of its summed product:
+The loops are sign-sign. The error sample e(k) is 1 when the summing node is above the error slicer's threshold, trim + dlev + h1 or trim + dlev - h1. A block holds one of the two, so only samples with d(k) = 1 and d(k-1) equal to the threshold's sign are used. After every block the polarity flips and the first `settle_words + latency_words` words of the next are dropped. At the end of a block each loop moves by `lms_step`:
 
-| Loop | Regressor | Move when the sum is positive |
+| Loop | Sum over the block | Move when the sum is positive |
 |---|---|---|
-| c-1 | d(k+1) | down |
-| c0 | d(k), always 1 here | down |
-| h1 | d(k-1) | up |
-| c+1 | d(k-2) | down |
+| dlev | sign(e) | up |
+| c0 | none, dlev against `swing` | down when dlev is above `swing`, up when below |
+| c-1 | sign(e) x sign(d(k+1)) | down |
+| h1 | sign(e) x sign(d(k-1)) | up |
+| c+1 | sign(e) x sign(d(k-2)) | down |
 
-Codes saturate at -63 and 63 (h1 at 0 and 127). After every block the polarity flips and the first `settle_words + latency_words` words are dropped, because the error threshold has moved by 2 h1 and the taps have moved too. When the main tap sits at 63 and its loop still asks for more, we lower `dlev` by one step instead, so the other loops never train against a one-sided error.
+c-1 and c+1 saturate at -63 and 63, the main tap at 1 and 63 so that it keeps its sign, and h1 and dlev at 0 and 127.
+
+dlev and c0 are one gain loop. dlev follows the main cursor, since it settles where as many fitting samples fall above its threshold as below, and c0 moves the main cursor towards `swing`. dlev starts at `swing` whenever the start weights are loaded.
+
+c-1, c+1 and h1 hold until dlev's vote (the sign of its sum) has changed sign from one block to the next, once at a block of each polarity. Until then dlev is still on its way from `swing` to the main cursor, and every error is on one side. A hold that waits instead for each polarity's own vote to change sign never ends while h1 is far from the first post-cursor (note LMS: a hold on each polarity's own vote never ends).
+
+When `swing` is beyond what the channel gives, c0 stays at 63 and dlev follows the main cursor below `swing`. On the committed parameter files dlev at lock, which follows the main cursor, is 66 to 73 steps with the main tap at 63, so with the provisional reset of `swing` the main tap trains to full code at every corner (Results below).
+
+### The reset value of swing
+
+The reset of `swing` is `SWING_RESET` in `rtl/regs.sv`. It is to be 0.9 of the summing node's 1 dB linear range from the `ffe` bench at the binding corner, divided by that corner's DAC step, so that the data level leaves 10 % to the 1 dB limit wherever it is reached. That measurement is not recorded yet, so the value in place is provisional. The bench reads `swing` from the register after reset rather than keeping a copy, and the measured figure replaces the provisional one in that line alone.
 
 ## Spacing search
 
-No circuit measures the section delay, so at each spacing code the LMS runs `search_blocks` blocks from the start weights. A binary search on the error threshold then finds the highest level below `dlev` under which no fitting sample falls in `scan_words` words of each polarity. That level is the top of the inner eye as the error slicer sees it. On the fitted typical lane it is flat within one DAC step over most codes, so we keep the middle of the first and last codes that reach the highest level. A code whose upper bound already falls below the best level is not scanned further.
+No circuit measures the section delay, so the logic finds the code itself.
+
+1. A training of `lms_blocks` blocks from the start weights at the host's `spacing` register (8 at reset).
+2. Codes 0, 5, 10 and 15, then two and one codes either side of the best of those four, in the order -2, -1, +1, +2. A code outside 0 to 15 or already ranked is skipped, so 6 or 8 codes are ranked.
+3. At each code, `search_blocks` blocks of LMS from the weights that the previous code left, then a scan of `scan_words` words at each polarity that counts the fitting samples below the search level.
+4. The code with the fewest misses is kept. Among codes tied at the fewest, the one nearest the middle of the range (7.5) wins, and of 7 and 8 (or any two codes equally near) the lower.
+
+The search level is seven eighths of dlev at the end of the first training, held for every code (`search_level`). dlev is the median of the ones, and the worst PRBS7 patterns of a trained lane on the committed files sit 15 to 20 % below it, so at seven eighths the count falls inside the lower tail at every code and grows as the eye closes. A level at three quarters was tried first. There every code but the last one or two scored no miss, the tie rule chose code 7 at every corner, and at slow its eye was 9 mV below the best code's (note Spacing search: a level at three quarters of dlev ranks nothing). A level at dlev itself would count half the ones at every code.
+
+The misses of the chosen code are in `search_misses`.
+
+## Lock check
+
+After the short LMS that follows the second calibration, the logic counts the fitting samples below half of dlev over `scan_words` words of each polarity. It requires no such miss, and c0 positive and larger than the magnitudes of c-1 and c+1. Both tests are needed. In the `false_lock` case below the pre tap carried the data with the main tap at 1 and no miss at half dlev, and only the weights failed the check. In two trials from the same start weights with the reset block counts, once through the search and once at forced code 7, the LMS settled with h1 at 56 and 66 and dlev at 17 and 35. The misses failed both, and the retrain then locked with no PRBS7 error.
+
+A first failure retrains (status 7). The start weights are loaded with c-1 at zero, c-1 is frozen there, and the LMS runs `lms_blocks` blocks at the chosen code. The second calibration, the short LMS and the check follow as before, with c-1 still frozen. A second failure ends in status 15 with the codes left as they are.
+
+## Training time
+
+Every LMS block takes 93 words (20 words of settling, 6 of latency and 1 to start, then 64 counted and 2 to close), and every scan of one polarity 157. The counts below were taken from a word-by-word trace of `make logic-train` on `model/params/typical_16db.txt` and `slow_16db.txt` (commit e273ede, model), at the reset values of the registers.
+
+| Block | Words | us |
+|---|---|---|
+| reset synchroniser | 2 | 0.01 |
+| offset calibration | 1,710 | 6.84 |
+| first training, 96 blocks | 8,933 | 35.73 |
+| each code: 8 blocks of LMS (747), scans (317), next code (2) | 1,066 | 4.26 |
+| 8 codes (typical), 6 codes (slow) | 8,528 or 6,396 | 34.11 or 25.58 |
+| main LMS, 32 blocks | 2,979 | 11.92 |
+| second calibration | 1,710 | 6.84 |
+| short LMS, 32 blocks, and the lock check | 3,294 | 13.18 |
+| total, with 8 or 6 codes | 27,158 or 25,028 | 108.6 or 100.1 |
+
+A forced code skips the search, and its main LMS runs `lms_blocks` from the start weights, 62.6 us in all. A retrain adds 96 blocks, a calibration and a short LMS, about 62 us.
 
 ## Timing
 
-Every register is on `clk_word`, and the logic closes 4 ns at the slow corner with a 5 % derate through the stock OpenROAD flow (`doc/flow.md`). To get there the long sums were split over two words:
+Every register is on `clk_word`, and the logic closes 4 ns at the slow corner with a 5 % derate through the stock OpenROAD flow (Logic through the OpenROAD flow). To get there the long sums were split over two words:
 
 | Path | Register added |
 |---|---|
@@ -53,7 +99,7 @@ Every register is on `clk_word`, and the logic closes 4 ns at the slow corner wi
 | calibration | the two midpoints, and the comparisons with half the count as COUNT ends |
 | PRBS error count | the sixteen misses, then their count, then the sum |
 
-A threshold now reaches its pin three words after the loop state that sets it (two for calibration), so `latency_words` starts at 6 instead of 3 and the settling wait still starts when the code is at the pin. The error count follows the data by two words.
+A threshold reaches its pin three words after the loop state that sets it (two for calibration), so `latency_words` starts at 6 and the settling wait starts when the code is at the pin. The error count follows the data by two words.
 
 ## Benches
 
@@ -65,40 +111,53 @@ A threshold now reaches its pin three words after the loop state that sets it (t
 | `make logic-bench` | the Verilator bench around the lane model (bench `logic`) |
 | `make logic-train` | one bring-up on `TRAIN_PARAMS`, writing `TRAIN_CODES` (JSON) and `TRAIN_TRACE` (CSV) |
 
-The reset test asserts `rst` while `clk_word` is stopped, releases it, starts the clock and checks every output bit for 0 or 1 three times. It prints `unknowns` and `checked`.
+The reset test asserts `rst` while `clk_word` is stopped, releases it, starts the clock and checks every output bit for 0 or 1 three times. It prints `unknowns` and `checked`. Verilator has two states, so unknown values are checked only there.
 
-The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edge of `clk_word` with the logic's codes, and the logic captures the word on the next rising edge. Assertions check every word that crosses: no code is unknown, no tap code is a negative zero, `cal_short` is asserted exactly in the two calibration states, one phase's data thresholds sit together on a rail while it is, and the model's words are in range. Verilator has two states, so an unknown can only be seen by the reset test in Icarus. It opens the lane with noise seed 1 and prints one line per case and then `failures` and `cases`:
+The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edge of `clk_word` with the logic's codes, and the logic captures the word on the next rising edge. It also calls three functions of the model's evaluator on the open lane: `mekar_model_best` (c0 with the main cursor nearest `swing` times `dac_lsb_v`, h1 nearest the first post-cursor, c-1 and c+1 at the largest inner eye), `mekar_model_margin` (the 1e-12 margin in UI as `mekar_eval` computes it) and `mekar_model_eye` (the noiseless inner eye in V). The assertions below are checked on every word, and one that fires fails the case it fires in:
+
+- no tap code is a negative zero,
+- while `cal_short` is asserted, one phase's data thresholds sit together on a rail,
+- `status` moves only along the bring-up's order or back to reset,
+- the spacing code changes only in states 0 to 2, and no code lasts a single word.
+
+It opens the lane with noise seed 1 and prints one line per case and then `failures` and `cases`. A lock passes when the status is 6, no state stayed beyond its time-out, every code is within two steps of `mekar_model_best` at the trained spacing code and `swing`, the margin at the trained codes is at least 0.2 UI, the main tap is the largest weight and no PRBS7 error is counted in 64000 bits.
 
 | Case | Passes when |
 |---|---|
-| `bring_up_typical`, `bring_up_slow`, `bring_up_fast` | lock on `model/params/CORNER_16db.txt`, no PRBS7 error in 64000 bits, the main tap the largest |
-| `prbs31` | lock and no PRBS31 error in 64000 bits, the PRBS7 checker counts errors on the same data, and every bit of the logic's generator follows its recurrence in both modes |
+| `bring_up_typical`, `bring_up_slow`, `bring_up_fast` | a lock on `model/params/CORNER_16db.txt` |
+| `spacing_choice` | at each corner the ranked codes are 0, 5, 10, 15 and the unranked codes one and two either side of their best, the chosen code is the one the rule keeps from the misses seen, and its inner eye (`mekar_model_eye` at the trained taps and h1) is within one DAC step of the best over the 16 codes at the same taps and h1 |
+| `prbs31` | a lock with no PRBS31 error, the PRBS7 checker counts errors on the same data, and every bit of the logic's generator follows its recurrence in both modes |
 | `cal_fail` | 200 mV on `ehn` (`mekar_model_set_offset`) ends in code 8 within the calibration time-out, with only slicer 1 flagged |
-| `reset_in_lms` | `rst` with the clock stopped during LMS clears the outputs, and a second bring-up locks with no error |
-| `forced_spacing` | code 5 forced by the host, no search, lock at code 5 with no error |
-| `mismatch` | all 20 seeds of `mekar_model_mismatch` lock with no PRBS7 error in 16000 bits and every residual offset within 10 mV |
+| `reset_in_lms` | `rst` with the clock stopped during LMS clears the outputs, and a second bring-up locks |
+| `forced_spacing` | code 5 forced by the host, no search, a lock at code 5 |
+| `swing_high` | `swing` written to 127, a lock with the main tap at 63 and dlev below 127, or status 15 |
+| `false_lock` | start weights c-1 +63 and c0 8, 8 blocks of main and short LMS at forced code 7: the status passes through 7 and ends in a lock with no PRBS7 error and the main tap the largest, or in 15 |
+| `mismatch` | all 20 seeds of `mekar_model_mismatch` lock with no PRBS7 error in 16000 bits, no state beyond its time-out and every residual offset within 10 mV |
 
 The residual of a slicer is `mekar_model_offset` less its trim times `dac_lsb_v`, read at lock. The same binary trains once with `+params=FILE +codes=FILE [+trace=FILE]`, with no mismatch and no forced code. It writes the codes at lock and exits non-zero if the lane does not lock. `+case=NAME` runs one case and `+noise_seed=N` changes the noise seed from 1.
 
-The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing`, `h1` and `dlev` in DAC steps, `thr` and `trim` as lists in the slicer order `ehp ehn ee ohp ohn oe`, `status`, and `lock_us`, the time from the release of reset to lock on the model's clock. The trace has one row every 64 words with `time_us`, `status` and the same codes.
+The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing`, `h1`, `dlev` and `swing` in DAC steps, `thr` and `trim` as lists in the slicer order `ehp ehn ee ohp ohn oe`, `status`, and `lock_us`, the time from the release of reset to lock on the model's clock. The trace has one row every 64 words with `time_us`, `status` and the same codes.
 
 ## Results
 
-These figures come from the model with the parameter files of `model/params/` (`make params` on the mirror tap cells and the gain-early buffer and sections), run by `make logic-bench` on the pipelined logic with `dlev` starting at 40 and `latency_words` at 6. The whole bench takes about 55 s of one core.
+The model's evaluator does not yet provide the three functions, so the bench does not link on its own. The results below were made with a stand-in for them, compiled in place of `model/dpi.cpp`, whose source it includes, and calling the evaluator's own routines (`prbs7_samples`, `inner_eye`, `fit_cursors`, `bathtub` and `margin`). The stand-in is kept out of the repository, because the evaluator's own functions replace it. Its best codes come from c0 swept for the fitted main cursor nearest `swing`, h1 rounded from the fitted first post-cursor, and c-1 and c+1 on a grid of 3 codes over the whole range and then of 1 code around its best, repeated until the codes stop moving. `make logic-bench` ran on commit 8635e71 with the committed `model/params/*_16db.txt` and the reset values of every register (`swing` 80), all on the model, in about 2 min 45 s of one core (`doc/runs/logic_bench.txt`).
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 421 us at spacing 5 with taps -6, 34, -8, h1 9 and dlev 40, no error in 64000 bits |
-| `bring_up_slow` | lock in 411 us at spacing 1 with taps -6, 37, -11, h1 6 and dlev 40, no error |
-| `bring_up_fast` | lock in 426 us at spacing 4 with taps -6, 38, -12, h1 5 and dlev 40, no error |
-| `prbs31` | lock in 423 us, no error in 64000 bits, 221 errors with the PRBS7 checker, the generator on its recurrence in both modes |
+| `bring_up_typical` | miss: lock in 108.6 us at spacing 4 with taps -9, 63, -15, h1 9, dlev 72, margin 0.545 UI and no error, but c+1 is 4 steps from the best (-8, 63, -19, h1 9) |
+| `bring_up_slow` | lock in 100.1 us at spacing 1 with taps -9, 63, -18, h1 12, dlev 67, best -8, 63, -19, h1 11, margin 0.451 UI, no error |
+| `bring_up_fast` | lock in 108.6 us at spacing 5 with taps -10, 63, -21, h1 7, dlev 66, best -8, 63, -22, h1 8, margin 0.548 UI, no error |
+| `spacing_choice` | miss: the ranked codes and the choice follow the rule at every corner (4 at typical, 1 at slow, 5 at fast), and the eye is within a step of the best at slow (216.8 against 217.5 mV) and fast (248.6 against 249.9 mV), but at typical it is 233.2 mV against 242.7 mV at code 0 |
+| `prbs31` | lock in 100.1 us at spacing 2 with taps -9, 63, -17, h1 8, best -8, 63, -19, h1 8, margin 0.523 UI, no error, 232 errors with the PRBS7 checker, the generator on its recurrence |
 | `cal_fail` | code 8 after 1713 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 451 us, no error |
-| `forced_spacing` | no search, lock at code 5 in 61 us, no error |
-| `mismatch` | 20 of 20 seeds, worst residual offset 5.1 mV |
+| `reset_in_lms` | miss: outputs cleared, second lock in 108.6 us at spacing 5 with taps -10, 63, -15, h1 11, margin 0.514 UI and no error, but c+1 is 5 steps and h1 2 steps from the best (-8, 63, -20, h1 9) |
+| `forced_spacing` | miss: no search, lock at code 5 in 62.6 us with taps -10, 63, -16, h1 12, margin 0.496 UI and no error, but c+1 is 4 steps and h1 3 steps from the best (-8, 63, -20, h1 9) |
+| `swing_high` | miss: lock in 100.1 us at spacing 1 with the main tap at 63 and dlev 73, margin 0.557 UI and no error, but c+1 is 3 steps from the best (-8, 63, -19, h1 9 at swing 127) |
+| `false_lock` | the check found taps 56, 1, -5 with h1 9 and dlev 84 and retrained; 8 blocks of retrain and 8 of short LMS left the main tap at 23 with the other loops still held, and the bring-up ended in code 15 |
+| `mismatch` | 20 of 20 seeds, worst residual offset 3.3 mV |
 
-Before the pipelining the same bench gave lock in 435, 411 and 409 us at typical, slow and fast with taps -6, 34, -9, h1 7 at typical, so the extra words moved the trained codes by about one step.
+Five of the eleven cases are misses, and the bench prints `failures = 5`. Four are the same one (note LMS: c+1 settles short of the widest eye). Sign-sign LMS settles c+1 where the error's median no longer depends on d(k-2), which leaves the second post-cursor 1.7 steps positive at the typical codes, while the widest inner eye lies 3 to 5 codes further on. On the typical file the eye at the trained codes is 233 mV against 252 mV at the best codes. The same gap appeared with `swing` at 60 steps, where the main tap trains to 53 to 59 (logic bench on a copy with `SWING_RESET` at 60), so the provisional swing is not its cause. We read the typical miss of `spacing_choice` as the same gap seen from the spacing side, since at taps off the widest-eye codes another code (0, at 242.7 mV) suits them better than the one they were trained at. The margin stays above 0.45 UI at every corner.
 
-`dlev` starts at 40 steps (about 80 mV), below the main cursor that full code gives on the gain-early front end, so the main tap trains to about two thirds of full code. The start was 44 steps until the tap cells were drawn. Their summing node's wiring costs about 4 dB of boost, the main tap then trained to 53 at slow, and the transistor lane there came out 22 % below the model's eye, against the 20 % row, because the model leaves out the compression of the buffer and delay sections (`doc/notes/model-main-cursor-slow.md`). With a start of 40 the main tap trains lower and the slow lane agreed within 12.9 % (lane bench by hand, extracted tap cells, inner eye 99.1 mV). We tried a start of 88 steps on release one, which trained the main tap to about 61 and kept more of the buffer's gain against the slicer's noise, but missed the agreement at slow in the same way. The eye is flat over the spacing codes, so the chosen code can sit several codes from the one nearest 500 ps at little cost.
+With `swing` at its provisional reset the main tap saturates at every corner, the path that `swing_high` takes on purpose. The codes differ from the earlier ones (main tap 34 to 38 with a start dlev of 40) because the gain loop replaces the fixed data level.
 
-Training takes about 400 us at typical against the 150 us stretch row, and the search over 16 codes takes about 350 us of it (a forced code locks in 56 us). With half the search blocks and 96 scan words it fell to about 245 us on the first typical file, but the chosen code then moved towards the low end, so the reset values stay as they are.
+The planted logic fault (`tests/faults/logic_lms_post_regressor.patch`) regresses c+1 on d(k-1). Applied to a copy of commit 8635e71, the bench gives `failures = 8`: `bring_up_slow`, `bring_up_fast` and `prbs31` fail as well, with c+1 at -12 to -14 against -20 to -22. Every lock still carries no PRBS error with the main tap the largest, and the bench as it was before these checks passes all 8 of its cases on the same copy (`doc/runs/logic_fault.txt`).
