@@ -87,6 +87,8 @@ Every LMS block takes 93 words (20 words of settling, 6 of latency and 1 to star
 
 A forced code skips the search, and its main LMS runs `lms_blocks` from the start weights, 62.6 us in all. A retrain adds 96 blocks, a calibration and a short LMS, about 62 us.
 
+The `model` bench, which fits its own parameters from the transistor blocks and prints the `training_time` row, gave 100.11 us at typical with 6 codes ranked (`signoff sim signoff/mekar.toml model --corner typical` on commit bbef36a with the evaluator stand-in, tap cells extracted). It has not run at slow and fast on this logic.
+
 ## Timing
 
 Every register is on `clk_word`, and the logic closes 4 ns at the slow corner with a 5 % derate through the stock OpenROAD flow (Logic through the OpenROAD flow). To get there the long sums were split over two words:
