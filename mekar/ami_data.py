@@ -4,7 +4,7 @@ import math
 import pathlib
 import sys
 
-from mekar import fit, lane, spice
+from mekar import compression, fit, lane, spice
 
 CHANNEL = "16db"
 
@@ -17,6 +17,7 @@ def receiver_keys():
     """What the library reads, in the order written; the same set as the model's receiver data reader."""
     names = ["corner", "ui_s", "latency_even_s", "latency_odd_s", "dac_lsb_v", "tap_codes"]
     names += [f"weight_{tap}" for tap in fit.TAPS] + [f"sat_{tap}" for tap in fit.TAPS]
+    names += [f"tap_gain_{tap}" for tap in fit.TAPS] + [f"sat_{node}" for node in compression.NODES]
     names += [key for key in fit.response_keys() if key != "pad_impulse"]
     return names
 
@@ -77,7 +78,8 @@ def write(run, corner, out):
         f"# Cut by python3 -m mekar.ami_data from the fit of"
         f" signoff sim benches/design.toml fit --corner {corner} ({CHANNEL} file).",
         f"# Cells: {provenance(netlist)}.",
-        "# Tap curves, clock latencies, DAC step and each tap's pad-to-summing-node response; no channel.",
+        "# Tap curves and those of their input nodes, clock latencies, DAC step and each tap's"
+        " pad-to-summing-node response; no channel.",
     ]
     lines += [" ".join([key] + values[key]) for key in receiver_keys()]
     out = pathlib.Path(out)

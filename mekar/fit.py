@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from mekar import frontend, lane, prbs, rawfile, spice
+from mekar import compression, frontend, lane, prbs, rawfile, spice
 
 ROOT = spice.ROOT
 UI = lane.UI
@@ -748,7 +748,7 @@ def keys():
     names += [f"noise_gram_{code}" for code in SPACINGS]
     names += ["latency_even_s", "latency_odd_s", "dac_lsb_v", "dac_tau_s", "slicer_offset_sigma_v",
               "ffe_offset_sigma_v"]
-    return names
+    return names + compression.keys()
 
 
 def format_value(value):
@@ -830,6 +830,10 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
     jobs_to_run = {f"ffe_{tap}": (measure_ffe, context, tap) for tap in TAPS}
     jobs_to_run.update({"latency": (lane.clock_latency, context), "curves": (measure_curves, context),
                         "dac": (measure_dac, context)})
+    pulse_lines = front_end(context, code_levels(compression.pulse_setting()))
+    jobs_to_run.update({"pulses": (compression.measure_pulses, context, pulse_lines),
+                        "allowance": (compression.measure_allowance, context),
+                        "resolve": (compression.measure_resolve, context)})
     for channel in channels:
         jobs_to_run[f"channel_{channel}"] = (measure_channel, context, channel)
     if samples:
@@ -851,6 +855,8 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
     shared = {"corner": corner, "ui_s": UI, "step_s": STEP, "tap_codes": list(TAP_CODES), **curves,
               "latency_even_s": latency["even"], "latency_odd_s": latency["odd"],
               "dac_lsb_v": dac["dac_lsb_v"], "dac_tau_s": dac["dac_tau_s"]}
+    tap_gains = {tap: results["curves"][(tap, FULL_CODE)]["gain"] for tap in TAPS}
+    shared.update(compression.parameters(results["pulses"], results["resolve"], results["allowance"], tap_gains))
     for code in SPACINGS:
         shared[f"noise_gram_{code}"] = noise_gram(freq, [transfers[(tap, code)] for tap in TAPS]).flatten().tolist()
     if samples:
@@ -868,6 +874,7 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
                "slicer_offset_sigma_mv": shared["slicer_offset_sigma_v"] * 1e3,
                "ffe_offset_sigma_mv": shared["ffe_offset_sigma_v"] * 1e3,
                "noise_main_mv": math.sqrt(shared[f"noise_gram_{nearest}"][4]) * 1e3}
+    figures.update(compression.figures(results["pulses"], results["resolve"], results["allowance"]))
     for tap in TAPS:
         figures[f"sat_{tap}_full_mv"] = curves[f"sat_{tap}"][-1] * 1e3
         figures[f"curve_misfit_{tap}_mv"] = max(results["curves"][(tap, code)]["misfit"]
@@ -1044,7 +1051,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FitError, lane.LaneError, frontend.FrontEndError, spice.SpiceError,
+    except (FitError, compression.CompressionError, lane.LaneError, frontend.FrontEndError, spice.SpiceError,
             rawfile.RawFileError) as error:
         print(f"fit: {error}", file=sys.stderr)
         sys.exit(1)

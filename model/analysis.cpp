@@ -70,7 +70,7 @@ double log_ber_at(const Model &model, const Codes &codes, double h1_v, double t,
         first = false;
     }
     low = std::min(low, 0);
-    high = std::max(high, 2);
+    high = std::max(high, 3);
     int count = high - low;
     std::vector<std::array<double, taps>> cursor(count);
     std::vector<double> importance(count, 0), linear(count, 0);
@@ -87,14 +87,15 @@ double log_ber_at(const Model &model, const Codes &codes, double h1_v, double t,
         }
     }
 
-    // decision bit and h1 bit always enumerated, then the largest others
+    // The decision bit, the h1 bit and the bit two before are always enumerated, then the largest others. The
+    // bit two before is what a late slicer still holds.
     std::vector<int> order;
     for (int k = 0; k < count; k++)
-        if (low + k != 0 && low + k != 1)
+        if (low + k < 0 || low + k > 2)
             order.push_back(k);
     std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return importance[a] > importance[b]; });
-    int others = std::min(int(order.size()), std::max(patterns - 2, 0));
-    std::vector<int> chosen = {-low, 1 - low};
+    int others = std::min(int(order.size()), std::max(patterns - 3, 0));
+    std::vector<int> chosen = {-low, 1 - low, 2 - low};
     chosen.insert(chosen.end(), order.begin(), order.begin() + others);
 
     // the rest as Gaussian ISI beside the noise
@@ -120,9 +121,13 @@ double log_ber_at(const Model &model, const Codes &codes, double h1_v, double t,
             for (int tap = 0; tap < taps; tap++)
                 y[tap] += 2 * symbol[flip] * cursor[chosen[flip]][tap];
         }
+        // Inside the dead band the decision comes too late, and the latch takes what the slicer held from
+        // two bits before, which is wrong only when that bit differs.
         double level = -h1_v * symbol[1];
         for (int tap = 0; tap < taps; tap++)
             level += model.output(tap, codes.tap[tap], y[tap]);
+        if (symbol[2] < 0)
+            level -= model.dead_band();
         double term;
         if (sigma > 0)
             term = log_q(level / sigma);

@@ -87,6 +87,7 @@ Word Lane::word(const Codes &codes, bool cal_short, const std::array<int, slicer
     }
 
     double ffe = ffe_offset();
+    double dead_band = model_.dead_band();
     double sigma = noise_on_ ? model_.noise_sigma(codes, 1e-3) : 0;
     auto sent = [this](int64_t n) { return symbol(n); };
 
@@ -100,10 +101,17 @@ Word Lane::word(const Codes &codes, bool cal_short, const std::array<int, slicer
         double noise = noise_on_ ? sigma * noise_.gaussian() : 0;
         double input = v + noise + ffe;
 
+        // A slicer that resolves after the selection latch and the demux have taken its output passes on
+        // the decision it still holds from its last clock; its own latch then settles to the new one.
         int base = 3 * phase;
-        bool plus = input + own_offset_[base] > threshold(base, t);
-        bool minus = input + own_offset_[base + 1] > threshold(base + 1, t);
-        bool error = input + own_offset_[base + 2] > threshold(base + 2, t);
+        std::array<int, 3> seen{};
+        for (int k = 0; k < 3; k++) {
+            int slicer = base + k;
+            double over = input + own_offset_[slicer] - threshold(slicer, t);
+            seen[k] = std::fabs(over) < dead_band ? held_[slicer] : int(over > 0);
+            held_[slicer] = int(over > 0);
+        }
+        bool plus = seen[0], minus = seen[1], error = seen[2];
 
         // unrolled DFE: the other phase's last decision picks the slicer
         int decision = previous_ ? plus : minus;

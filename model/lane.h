@@ -61,6 +61,7 @@ private:
     Codes codes_;
     std::array<Dac, slicers> dac_{};
     std::array<double, slicers> own_offset_{};
+    std::array<int, slicers> held_{};
     std::array<double, taps> ffe_mismatch_{};
     int previous_ = 0;
     int64_t words_ = 0;

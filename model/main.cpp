@@ -248,6 +248,7 @@ int run(int argc, char **argv)
         print("dlev_mv", codes["dlev"] * lsb * 1e3);
     print("inner_eye_mv", mekar::inner_eye(samples, h1_v) * 1e3);
     print("noise_mv", options.noise_sigma_v * 1e3);
+    print("dead_band_mv", model.dead_band() * 1e3);
     print("margin_ui", assumed_margin.width_ui);
     print("margin_left_ui", assumed_margin.left_ui);
     print("margin_right_ui", assumed_margin.right_ui);

@@ -50,6 +50,8 @@ Model::Model(Params params) : params_(std::move(params))
             sat_[tap][code] = interpolate(params_.tap_codes, params_.sat[tap], code, params_.sat[tap].front());
         }
     }
+    if (params_.resolve_tau_s > 0)
+        dead_band_ = params_.resolve_v * std::exp(-(params_.latch_allow_s - params_.resolve_s) / params_.resolve_tau_s);
     if (!params_.has_pulses) {
         even_instant_.fill(std::nan(""));
         return;
@@ -97,8 +99,13 @@ double Model::output(int tap, int code, double linear) const
     int magnitude = std::abs(code);
     if (magnitude == 0)
         return 0;
+
+    // the input node's curve on its linear signal, which is the tap's full-code output over the tap's gain
+    double node = params_.node_sat[tap] * params_.tap_gain[tap];
+    double full = node * std::tanh(linear / node);
+
     double sat = sat_[tap][magnitude];
-    double y = sat * std::tanh(weight_[tap][magnitude] * linear / sat);
+    double y = sat * std::tanh(weight_[tap][magnitude] * full / sat);
     return code < 0 ? -y : y;
 }
 

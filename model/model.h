@@ -38,18 +38,23 @@ public:
     }
     double instant(int spacing, int phase) const { return phase ? odd_instant(spacing) : even_instant(spacing); }
 
-    // signed small-signal gain relative to full code, and the large-signal output
+    // Signed small-signal gain relative to full code, and the large-signal output for the tap's linear
+    // full-code output at the summing node, through its input node's curve and its own.
     double gain(int tap, int code) const;
     double output(int tap, int code, double linear) const;
 
     // summing-node noise sigma for a given rms at the pads (white to 4 GHz)
     double noise_sigma(const Codes &codes, double pad_rms_v) const;
 
+    // slicer input whose resolve time equals what the selection latch allows
+    double dead_band() const { return dead_band_; }
+
 private:
     Params params_;
     std::array<std::array<double, 64>, taps> weight_{};
     std::array<std::array<double, 64>, taps> sat_{};
     std::array<double, spacing_codes> even_instant_{};
+    double dead_band_ = 0;
 };
 
 // The main tap's peak at a spacing code, or a message when the pulse has none.

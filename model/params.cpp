@@ -11,6 +11,7 @@
 namespace mekar {
 
 const char *const tap_suffix[taps] = {"m1", "0", "p1"};
+const char *const node_suffix[taps] = {"buf", "sec1", "sec2"};
 
 namespace {
 
@@ -40,10 +41,13 @@ std::map<std::string, int> known_keys()
         {"corner", 1}, {"channel", 1}, {"ui_s", 1}, {"step_s", 1}, {"pulse_start_s", 1},
         {"tap_codes", -1}, {"latency_even_s", 1}, {"latency_odd_s", 1}, {"dac_lsb_v", 1},
         {"dac_tau_s", 1}, {"slicer_offset_sigma_v", 1}, {"ffe_offset_sigma_v", 1},
+        {"resolve_v", 1}, {"resolve_s", 1}, {"resolve_tau_s", 1}, {"latch_allow_s", 1},
     };
     for (int tap = 0; tap < taps; tap++) {
         keys[std::string("weight_") + tap_suffix[tap]] = -1;
         keys[std::string("sat_") + tap_suffix[tap]] = -1;
+        keys[std::string("tap_gain_") + tap_suffix[tap]] = 1;
+        keys[std::string("sat_") + node_suffix[tap]] = 1;
         for (int code = 0; code < spacing_codes; code++)
             keys["pulse_" + std::string(tap_suffix[tap]) + "_" + std::to_string(code)] = -1;
     }
@@ -152,6 +156,8 @@ std::map<std::string, int> receiver_keys()
     for (int tap = 0; tap < taps; tap++) {
         keys[std::string("weight_") + tap_suffix[tap]] = -1;
         keys[std::string("sat_") + tap_suffix[tap]] = -1;
+        keys[std::string("tap_gain_") + tap_suffix[tap]] = 1;
+        keys[std::string("sat_") + node_suffix[tap]] = 1;
     }
     for (const auto &[key, count] : response_keys())
         if (key != "pad_impulse")
@@ -264,8 +270,9 @@ void read_curves(const Reader &reader, Params &params)
             if (params.sat[tap][i] <= 0)
                 reader.fail(reader.entry(sat).line, sat + " must be positive");
         }
+        params.tap_gain[tap] = reader.positive(std::string("tap_gain_") + tap_suffix[tap]);
+        params.node_sat[tap] = reader.positive(std::string("sat_") + node_suffix[tap]);
     }
-
 }
 
 // the receiver's own responses
@@ -320,6 +327,12 @@ void read_all(const std::string &path, Params &params, bool receiver_only)
     params.dac_tau_s = reader.not_negative("dac_tau_s");
     params.slicer_offset_sigma_v = reader.not_negative("slicer_offset_sigma_v");
     params.ffe_offset_sigma_v = reader.not_negative("ffe_offset_sigma_v");
+
+    // resolve time
+    params.resolve_v = reader.positive("resolve_v");
+    params.resolve_s = reader.scalar("resolve_s");
+    params.resolve_tau_s = reader.positive("resolve_tau_s");
+    params.latch_allow_s = reader.scalar("latch_allow_s");
 
     // pulses, one length for all
     const std::string first = "pulse_m1_0";

@@ -14,6 +14,9 @@ constexpr int slicers = 6;
 // tap order everywhere: pre (m1), main (0), post (p1)
 extern const char *const tap_suffix[taps];
 
+// the node that feeds each tap: buffer output, first and second section outputs
+extern const char *const node_suffix[taps];
+
 struct Params {
     std::string path;
     std::string corner;
@@ -25,6 +28,10 @@ struct Params {
     std::vector<double> tap_codes;
     std::array<std::vector<double>, taps> weight;
     std::array<std::vector<double>, taps> sat;
+
+    // front end ahead of each tap: the tap's full-code gain from its input, and the curve of its input node
+    std::array<double, taps> tap_gain{};
+    std::array<double, taps> node_sat{};
     std::array<std::array<double, 9>, spacing_codes> noise_gram{};
     double latency_even_s = 0;
     double latency_odd_s = 0;
@@ -32,6 +39,12 @@ struct Params {
     double dac_tau_s = 0;
     double slicer_offset_sigma_v = 0;
     double ffe_offset_sigma_v = 0;
+
+    // slicer resolve time t = resolve_s + resolve_tau_s ln(resolve_v / |dv|), and what the selection latch allows
+    double resolve_v = 0;
+    double resolve_s = 0;
+    double resolve_tau_s = 0;
+    double latch_allow_s = 0;
 
     // receiver's own responses (optional): pad to summing node at +63 from t = 0, 1/s
     bool has_responses = false;

@@ -16,6 +16,7 @@ STEP = UI / STEPS
 LENGTH = 20 * STEPS + 1
 PEAK = 10 * STEPS
 TAPS = ("m1", "0", "p1")
+NODES = ("buf", "sec1", "sec2")
 
 
 def build():
@@ -49,10 +50,13 @@ def parameters(main=None, pre=None, post=None, **changes):
         "tap_codes": [1, 8, 16, 32, 63],
         "latency_even_s": 175e-12, "latency_odd_s": 175e-12,
         "dac_lsb_v": 2e-3, "dac_tau_s": 0.0, "slicer_offset_sigma_v": 3e-3, "ffe_offset_sigma_v": 10e-3,
+        "resolve_v": 0.02, "resolve_s": 200e-12, "resolve_tau_s": 25e-12, "latch_allow_s": 1e-9,
     }
-    for tap in TAPS:
+    for tap, node in zip(TAPS, NODES):
         items[f"weight_{tap}"] = [code / 63 for code in items["tap_codes"]]
         items[f"sat_{tap}"] = [1e6] * 5
+        items[f"tap_gain_{tap}"] = 1.8
+        items[f"sat_{node}"] = 1e6
         for spacing in range(16):
             items[f"pulse_{tap}_{spacing}"] = pulses[tap]
     for spacing in range(16):

@@ -29,14 +29,17 @@ def spike(at, length=RESPONSE, step=STEP):
     return table
 
 
-def receiver_items(sat=1e3, lsb=0.01, even=175e-12, odd=175e-12, responses=True):
+def receiver_items(sat=1e3, lsb=0.01, even=175e-12, odd=175e-12, responses=True, node_sat=1e3, tap_gain=2.0):
     """A linear receiver whose pre, main and post taps are pure delays of 0, 1 and 2 UI."""
     items = {"corner": "typical", "channel": "16db", "ui_s": UI, "step_s": STEP, "pulse_start_s": 0.0,
              "tap_codes": [63], "latency_even_s": even, "latency_odd_s": odd, "dac_lsb_v": lsb,
-             "dac_tau_s": 0.0, "slicer_offset_sigma_v": 0.0, "ffe_offset_sigma_v": 0.0}
+             "dac_tau_s": 0.0, "slicer_offset_sigma_v": 0.0, "ffe_offset_sigma_v": 0.0,
+             "resolve_v": 0.02, "resolve_s": 200e-12, "resolve_tau_s": 25e-12, "latch_allow_s": 400e-12}
     for index, tap in enumerate(TAPS):
         items[f"weight_{tap}"] = [1.0]
         items[f"sat_{tap}"] = [sat]
+        items[f"tap_gain_{tap}"] = tap_gain
+        items[f"sat_{('buf', 'sec1', 'sec2')[index]}"] = node_sat
         for code in range(16):
             items[f"pulse_{tap}_{code}"] = [0.0, 0.5, 1.0, 0.5]
     for code in range(16):
@@ -211,6 +214,13 @@ def test_missing_garbled_or_old_receiver_data_is_refused(library, tmp_path):
     found = Init(library, spike(10, 400), parameter_string(partial))
     assert found.status == 0 and "response_p1_7" in found.message
 
+    uncompressed = tmp_path / "uncompressed.txt"
+    fit.write_params(uncompressed, receiver_items())
+    uncompressed.write_text("\n".join(line for line in uncompressed.read_text().splitlines()
+                                      if not line.startswith("sat_sec1 ")) + "\n")
+    found = Init(library, spike(10, 400), parameter_string(uncompressed))
+    assert found.status == 0 and "sat_sec1" in found.message
+
     short = tmp_path / "short.txt"
     fit.write_params(short, receiver_items())
     short.write_text(short.read_text().replace("response_0_3 ", "response_0_3 1 ", 1))
@@ -243,10 +253,10 @@ def bit_stream(bits, level=1.0):
     return np.repeat(level * (2.0 * np.asarray(bits) - 1), STEPS)
 
 
-@pytest.mark.parametrize("sat", [1e3, 0.5])
-def test_getwave_samples_after_h1_through_the_tap_curve(library, tmp_path, sat):
+@pytest.mark.parametrize("sat, node_sat", [(1e3, 1e3), (0.5, 1e3), (1e3, 0.3), (0.5, 0.3)])
+def test_getwave_samples_after_h1_through_the_tap_curve(library, tmp_path, sat, node_sat):
     path = tmp_path / "rx.txt"
-    fit.write_params(path, receiver_items(sat=sat))
+    fit.write_params(path, receiver_items(sat=sat, node_sat=node_sat))
     init = Init(library, spike(0, 400), parameter_string(path, h1=10))
     assert init.status == 1, init.message
     bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1] * 3
@@ -254,7 +264,9 @@ def test_getwave_samples_after_h1_through_the_tap_curve(library, tmp_path, sat):
     samples = np.interp(clocks + UI / 2, np.arange(len(out)) * STEP, out)
 
     # the main tap delays by one UI, so bit n is seen at the n-th clock after bit 0's
-    level = sat * np.tanh((2.0 * np.array(bits) - 1) / sat)
+    # the main tap's input node saturates at node_sat, seen through the tap's gain of 2
+    node = 2.0 * node_sat * np.tanh((2.0 * np.array(bits) - 1) / (2.0 * node_sat))
+    level = sat * np.tanh(node / sat)
     expected = level[1:len(samples)] - 0.1 * (2.0 * np.array(bits[:len(samples) - 1]) - 1)
     assert np.allclose(samples[1:], expected, atol=1e-9)
     init.close()

@@ -318,6 +318,9 @@ def full_params():
             params[f"pulse_{tap}_{code}"] = [0.0, 0.1, 0.25, -0.01]
     for code in fit.SPACINGS:
         params[f"noise_gram_{code}"] = list(np.eye(3).flatten() * 1e-7)
+    params.update({"tap_gain_m1": 1.8, "tap_gain_0": 1.7, "tap_gain_p1": 1.6, "sat_buf": 0.9, "sat_sec1": 0.3,
+                   "sat_sec2": 0.2, "resolve_v": 0.02, "resolve_s": 300e-12, "resolve_tau_s": 40e-12,
+                   "latch_allow_s": 450e-12})
     return params
 
 
@@ -345,6 +348,10 @@ def test_parameter_writer_refuses_missing_unknown_and_nan(tmp_path):
     params = dict(full_params(), pulse_0_16=[0.0])
     with pytest.raises(fit.FitError, match="pulse_0_16"):
         fit.write_params(tmp_path / "b.txt", params)
+    params = full_params()
+    del params["sat_sec1"]
+    with pytest.raises(fit.FitError, match="sat_sec1"):
+        fit.write_params(tmp_path / "d.txt", params)
     params = dict(full_params(), dac_lsb_v=float("nan"))
     with pytest.raises(fit.FitError, match="not finite"):
         fit.write_params(tmp_path / "c.txt", params)

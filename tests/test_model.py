@@ -104,6 +104,34 @@ def test_taps_add_with_their_signs_and_curves(lib, tmp_path):
     assert negative["inner_eye_mv"] == pytest.approx(-2e3 * expected, abs=1e-6)
 
 
+@pytest.mark.parametrize("node, tap", [("buf", "m1"), ("sec1", "0"), ("sec2", "p1")])
+def test_each_tap_compresses_through_its_own_input_node(lib, tmp_path, node, tap):
+    # the tap alone at +40 on a 0.1 V full-code cursor; its input node saturates at 60 mV, seen
+    # through the tap's full-code gain of 1.8, and the tap's own curve follows
+    pulses = {"m1": "pre", "0": "main", "p1": "post"}
+    sat = [0.05, 0.06, 0.07, 0.08, 0.09]
+    codes = {"m1": "--tap-m1", "0": "--tap-0", "p1": "--tap-p1"}
+    arguments = [item for name in ("m1", "0", "p1") for item in (codes[name], 40 if name == tap else 0)]
+    # an idle main tap keeps a tiny pulse, so the sampling instant stays at the common peak
+    pulses_given = {"main": mc.triangle(1e-6), pulses[tap]: mc.triangle(0.1)}
+    items = mc.parameters(**pulses_given, **{f"sat_{tap}": sat, f"sat_{node}": 0.06})
+    params = mc.write(tmp_path / "p.txt", items)
+    found = mc.evaluate(params, *arguments, "--spacing", 0, "--h1", 0)
+    weight = (32 + (40 - 32) / 31 * (63 - 32)) / 63
+    level = 0.08 + (40 - 32) / 31 * 0.01
+    node_level = 1.8 * 0.06
+    expected = level * math.tanh(weight * node_level * math.tanh(0.1 / node_level) / level)
+    assert found["inner_eye_mv"] == pytest.approx(2e3 * expected, abs=2e-3)
+
+    # the other nodes' curves leave this tap alone
+    others = dict(items, **{f"sat_{node}": 1e6})
+    for other in ("buf", "sec1", "sec2"):
+        if other != node:
+            others[f"sat_{other}"] = 0.01
+    alone = mc.evaluate(mc.write(tmp_path / "q.txt", others), *arguments, "--spacing", 0, "--h1", 0)
+    assert alone["inner_eye_mv"] == pytest.approx(2e3 * level * math.tanh(weight * 0.1 / level), abs=2e-3)
+
+
 def test_spacing_code_picks_its_own_pulse(lib, tmp_path):
     items = mc.parameters()
     items["pulse_0_4"] = mc.triangle(0.07, peak=mc.PEAK + 3)
@@ -347,6 +375,47 @@ def test_margin_takes_the_worse_side(lib, tmp_path):
         assert found["margin_sim_ui"] == pytest.approx(2 * right, abs=2e-3)
 
 
+def test_dead_band_of_a_late_slicer_closes_the_margin(lib, tmp_path):
+    # 20 mV resolves in 300 ps with tau 25 ps and the latch allows 300 ps, so the dead band is 20 mV;
+    # an allowance 25 ps longer shrinks it by e
+    gram = np.diag([0.0, 25e-6, 0.0]).ravel()
+    base = mc.parameters(**{f"noise_gram_{s}": gram for s in range(16)})
+    wide = mc.write(tmp_path / "wide.txt", dict(base, resolve_s=300e-12, latch_allow_s=300e-12))
+    narrow = mc.write(tmp_path / "narrow.txt", dict(base, resolve_s=300e-12, latch_allow_s=325e-12))
+    sigma = 5e-3
+    for params, band in ((wide, 0.02), (narrow, 0.02 / math.e)):
+        found = mc.evaluate(params, *CODES, "--h1", 0, "--jitter-ps", 0)
+        assert found["dead_band_mv"] == pytest.approx(band * 1e3, rel=1e-9)
+
+        # Half the patterns have the bit two before at -1, and their late decisions are wrong: their level
+        # loses the band. x is the level of the worse neighbouring pattern over sigma.
+        def ber(x):
+            held = 0.5 * q(x) + 0.5 * q(0.1 / sigma)
+            wrong = 0.5 * q(x - band / sigma) + 0.5 * q((0.1 - band) / sigma)
+            return 0.5 * held + 0.5 * wrong
+
+        x = solve(lambda x: -(ber(x) - 1e-12), 0, 40)
+        assert found["margin_ui"] == pytest.approx(1 - x * sigma / 0.1, abs=1e-3)
+        assert found["inner_eye_mv"] == pytest.approx(200.0, abs=1e-6)
+    clean = mc.evaluate(mc.write(tmp_path / "clean.txt", base), *CODES, "--h1", 0, "--jitter-ps", 0)
+    assert clean["margin_ui"] == pytest.approx(margin_no_jitter(0.1, 5e-3), abs=1e-3)
+
+
+def test_a_late_slicer_passes_on_its_old_decision(lib, lane, tmp_path):
+    # The even error slicer sits at +90 mV on a +-100 mV swing, so a 1 is 10 mV over it. Outside a dead
+    # band it reports every 1; inside a 20 mV band it reports what it held, its decision two bits before.
+    late = dict(resolve_s=300e-12, latch_allow_s=300e-12)
+    for items, band in ((mc.parameters(), False), (mc.parameters(**late), True)):
+        found = lane(mc.write(tmp_path / f"p{int(band)}.txt", items))
+        received, errors = found.bits(40, thresholds=[0, 0, 45, 0, 0, 0])
+        sent = prbs.prbs7(len(received))
+        assert np.array_equal(received, sent)
+        words = sent.reshape(-1, 8)
+        expected = words[:, 6] & words[:, 4] if band else words[:, 6]
+        assert [e[0] for e in errors] == expected.tolist()
+        found.close()
+
+
 def test_bathtub_file(lib, tmp_path):
     params = mc.write(tmp_path / "p.txt", mc.parameters())
     path = tmp_path / "tub.csv"
@@ -364,6 +433,9 @@ def test_bathtub_file(lib, tmp_path):
 @pytest.mark.parametrize("change, message", [
     ({"dac_tau_s": None}, "missing key 'dac_tau_s'"),
     ({"pulse_p1_7": None}, "missing key 'pulse_p1_7'"),
+    ({"sat_sec2": None}, "missing key 'sat_sec2'"),
+    ({"tap_gain_m1": None}, "missing key 'tap_gain_m1'"),
+    ({"latch_allow_s": None}, "missing key 'latch_allow_s'"),
 ])
 def test_missing_key_is_named(lib, tmp_path, capfd, change, message):
     params = mc.write(tmp_path / "p.txt", mc.parameters(**change))
@@ -390,6 +462,10 @@ def line_of(path, key):
     ("tap_codes", "1 8 16 32 60", "the last of tap_codes must be 63"),
     ("channel", "nokit", "channel must be 16db or 19db"),
     ("sat_m1", "1 1 0 1 1", "sat_m1 must be positive"),
+    ("sat_buf", "0", "sat_buf must be positive"),
+    ("tap_gain_p1", "-1.8", "tap_gain_p1 must be positive"),
+    ("resolve_tau_s", "0", "resolve_tau_s must be positive"),
+    ("resolve_s", "late", "is not a number"),
 ])
 def test_garbled_item_names_its_line(lib, tmp_path, capfd, key, value, message):
     path = mc.write(tmp_path / "p.txt", mc.parameters())

@@ -184,6 +184,10 @@ def fit_items(corner="slow"):
             items[f"pulse_{tap}_{code}"] = [0.0, 0.1, 0.05]
     for code in range(16):
         items[f"noise_gram_{code}"] = list(np.eye(3).ravel() * 1e-8)
+    for tap, node, sat in zip(TAPS, ("buf", "sec1", "sec2"), (0.9, 0.3, 0.2)):
+        items[f"tap_gain_{tap}"] = 1.8
+        items[f"sat_{node}"] = sat
+    items.update({"resolve_v": 0.02, "resolve_s": 4e-10, "resolve_tau_s": 5e-11, "latch_allow_s": 4.8e-10})
     items["response_step_s"] = STEP
     for index, tap in enumerate(TAPS):
         for code in range(16):

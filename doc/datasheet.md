@@ -202,7 +202,7 @@ The IBIS file comes from ngspice sweeps of the schematic of `rx_term` with the F
 | vcm | 0.857 V | 0.814 V | 0.900 V |
 | GND Clamp current at -1.2 V | -59.5 mA | -84.0 mA | -51.0 mA |
 
-The AMI library takes the channel's impulse at the pads and adds the three FFE taps at their trained weights and spacing (Init), and in GetWave also each tap's large-signal curve and the one-tap DFE. It leaves out noise, jitter, offsets and the compression of the input buffer and delay sections. Its parameters are the codes that the logic holds at lock:
+The AMI library takes the channel's impulse at the pads and adds the three FFE taps at their trained weights and spacing (Init), and in GetWave also the large-signal curves of each tap and of the buffer and delay sections that feed it, and the one-tap DFE. It leaves out noise, jitter and offsets. Its parameters are the codes that the logic holds at lock:
 
 | Parameter | Range | Register |
 |---|---|---|
@@ -262,7 +262,7 @@ Every figure of the specification that is not met is listed in `signoff/pending`
 - Some block budgets of the plan are missed without a miss in the lane: the slicer resolves a 20 mV input in 314 ps at slow against 250 ps, the first delay section compresses 1.02 dB at 350 mVppd at fast against 1 dB, and the CML common modes follow the supply.
 - Four crossed corners were run by hand on typical's codes (slow devices at -20 C, fast devices at 1.14 V and 105 C, and slow and fast devices each with the other corner's resistors and capacitors). The lane carried PRBS7 without error at three of them. At slow devices and -20 C its clock-latency search stopped, so that lane did not run.
 - The current density of the summing straps has not been checked against the kit's electromigration rules.
-- The IBIS file leaves out the package and the termination's common-mode path, and the AMI library leaves out noise, jitter, offsets and the front end's compression.
+- The IBIS file leaves out the package and the termination's common-mode path, and the AMI library leaves out noise, jitter and offsets.
 - Only the FFE tap cells are drawn. Every other block is a schematic with estimated wire loads.
 
 ## Deliverables

@@ -13,7 +13,10 @@ The model's parameter file (doc/model.md) is measured at one corner by `mekar/fi
 |---|---|---|---|
 | `channel_16db`, `channel_19db` | the lane's transmitter source (50 ohm a leg) through the channel into the pads on `rx_term` and the FFE | one AC sweep | channel transfer V_pad / V_source |
 | `ffe_m1`, `ffe_0`, `ffe_p1` | pads on a 100 ohm source, `rx_term`, the FFE | AC of one tap alone at +63, at every spacing code (16 sweeps a run, every fourth bin from DC) | `pulse_*`, `noise_gram_*` |
-| `curves` | operating point of the FFE for the common modes of the buffer and section outputs, then a lone `ffe_taps` fed at those common modes | DC sweep of one tap's input, +-0.5 V differential, at codes 1, 8, 16, 32 and 63 | `tap_codes`, `weight_*`, `sat_*` |
+| `curves` | operating point of the FFE for the common modes of the buffer and section outputs, then a lone `ffe_taps` fed at those common modes | DC sweep of one tap's input, +-0.5 V differential, at codes 1, 8, 16, 32 and 63 | `tap_codes`, `weight_*`, `sat_*`, `tap_gain_*` |
+| `pulses` | pads on a floating source of 50 ohm a leg, `rx_term`, the FFE with the main tap alone at +63 and spacing code 4 | transient of slow bipolar pulses at the pads, 10 mV and 350 mV | `sat_buf`, `sat_sec1`, `sat_sec2` |
+| `resolve` | one slicer on the lane's clock buffer, its q through the selection latch into the demux's first even flop | transient of inputs of 40, 20, 10 and 5 mV, each rising and falling | `resolve_v`, `resolve_s`, `resolve_tau_s` |
+| `allowance` | the lane's clock buffer, the selection latch and the demux's first even flop | transient of the latch's input, 20 ps later in every pair of frames | `latch_allow_s` |
 | `latency` | the lane's clock buffer, six slicers and the selection latches (`lane.clock_latency`) | two transients | `latency_even_s`, `latency_odd_s` |
 | `dac` | one slicer, clock held low | transient of a code step from -128 to +127 and back | `dac_lsb_v`, `dac_tau_s` |
 | `ffe_offset` | 16 copies of bias, `rx_term` and FFE with the calibration short, main tap at +63 | one operating point with the kit's mismatch libraries | `ffe_offset_sigma_v` |
@@ -38,6 +41,24 @@ Put together again, the two give the file's pulses. At typical's trained weights
 ## Large-signal curves
 
 For each tap and code, the small-signal gain g is the slope of the differential output over +-20 mV of input, and the saturation S is the least-squares fit of S tanh(g v / S) over the whole sweep with g held. The weight is g over g at code 63. The largest misfit at full code is about 7 mV on a 414 mV saturation at typical.
+
+`tap_gain_*` is g at code 63 itself, the tap's gain from its input to the summing node, which turns a tap's pulse into the linear signal at its input node (Lane model, Equations).
+
+## Front-end curves
+
+The buffer and the delay sections compress too, and more than the taps at the swings that the 16 dB channel leaves at the pads (about +-0.32 V after a long run). The `pulses` run drives the pads with slow bipolar pulses, a ramp to +A, a ramp to -A and a ramp back to zero, each over 600 ps and held 1 ns, with 1.5 ns for the second section to settle after the last. The ramps are about as slow as the channel's step from 10 to 60 %, so the buffer's degeneration is bypassed about as much as in the lane. The first pulse is 10 mV and serves as the linear reference of every node, scaled to the second, 350 mV. The tap cells are in place as in the lane, so each node carries its real load.
+
+For each node (the buffer's output and each section's output) the run gives the actual differential u_act and the scaled reference u_lin at every 25 ps of the large pulse's window, and N is the least-squares fit of u_act = N tanh(u_lin / N) at unit small-signal gain, because the pulses already carry the gain. The reference is taken at the pads, so a section's curve holds the compression of everything ahead of it. The fit also prints the small-signal gain that a free fit would take (`node_gain_*`). It falls below 1 where the node compresses on fast edges more than a static curve can hold, which at the second section is about 0.87.
+
+## Resolve time and allowance
+
+Both runs put the parts they test on the lane's clock buffer, with the clock inputs of the other slicers as their tail and precharge gates and the rest of the demux's clock load as a wire's 18 fF, as in the latency run. The odd latch passes a constant 1, so the even latch always selects the input under test, and the demux's first even flop sits on its own shift clock, two inverters behind `clkb`.
+
+In the `resolve` run the slicer's input steps, during the precharge before each clock edge, through 40, 20, 10 and 5 mV, each once rising and once falling, so every decision changes and the latch state's hysteresis always acts against it. The time from the clock to the latch output's crossing is fitted against ln(20 mV / |dv|) for each edge, and the slicer's own q at 20 mV is printed beside it (`slicer_resolve_20mv_ps`). The run also counts the decisions that its flop missed (`resolve_frames_missed`), a check of the allowance on the real slicer's edges.
+
+In the `allowance` run the latch's input comes from the latch's own output driver, 20 ps later in every pair of frames, once rising and once falling. For each edge the allowance lies midway between the latch output's crossings of the last frame that the flop captured and the first it missed. An input that arrives after the latch has closed never reaches its output, and the first miss then counts half a step after the last capture. The file takes the edge whose dead band is wider, with that edge's resolve fit.
+
+An allowance first taken at the crossing of the latch's input did not carry over to the slicer. At slow the driver's rising edges were still captured at 406 ps, while the slicer's own q rising at 397 ps was missed, because the latch's delay depends on the edge that drives it. Taken at the latch's output, the two runs agree at slow: the resolve run's flop missed exactly the two 5 mV decisions, whose latch outputs crossed at 545 and 522 ps against allowances of 544 and 488 ps (`doc/notes/fit-latch-allowance.md`).
 
 ## Noise gram
 
@@ -75,6 +96,29 @@ Schematic runs of `make params` on this branch, tap cells as in `spice/ffe_taps.
 The latency search steps 5.9 ps in its second pass, so the even and odd figures at fast are equal within that step.
 
 Every deck with the FFE carries operating-point hints (`lane.ffe_hints`) and 500 Newton iterations before gmin stepping. With the extracted tap cells an operating point otherwise took about 9 s through gmin stepping, and the `ffe` run alone took 5 to 7 minutes at typical. Under `signoff sim benches/design.toml fit --corner typical` on commit bfc2f8c, three at a time and beside other benches, the three tap runs took 31 to 33 s each, `latency` 50 s, `curves` 29 s, the channels 8 s each and `dac` 2 s, and the fit took 1.7 minutes and 3.5 CPU minutes. Against a whole-grid run with the first hints (the working tree on commit 9ff4045), the main cursor and the main path's noise agreed within 0.02 % (161.86 against 161.88 mV, 0.5666 against 0.5667 mV), the spacing, latency, DAC and saturation figures were equal, the tanh fit's misfit moved from 7.28 to 7.23 mV, and the cursors cut after the window moved from 2.20 to 2.23 % of the peak.
+
+### Front end and resolve time
+
+From `signoff sim benches/design.toml fit --corner CORNER` on commit COMMIT, one corner at a time, tap cells extracted and the other blocks from their schematics. The slicer, the selection latch and the demux are schematics in both this run and `make params`, which gave the same resolve figures.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| node saturation, buffer, first and second section (mV) | 953, 278, 197 | 786, 274, 183 | 961, 256, 183 |
+| the same with the schematic tap cells, `make params` (mV) | 935, 279, 198 | 790, 275, 185 | 948, 257, 184 |
+| largest misfit of the node curves (mV) | 27, 24, 25 | 27, 28, 25 | 18, 19, 21 |
+| free small-signal gain of the node curves | 1.02, 0.98, 0.87 | 1.03, 0.96, 0.87 | 1.00, 0.96, 0.88 |
+| tap gain at +63, pre, main, post (V/V) | 1.79, 1.78, 1.78 | 1.53, 1.53, 1.53 | 1.94, 1.93, 1.93 |
+| slicer's q at 20 mV (ps) | 206 | 304 | 148 |
+| latch output at 20 mV, rising and falling (ps) | 284, 299 | 424, 439 | 205, 215 |
+| tau, rising and falling (ps) | 30, 26 | 77, 57 | 19, 16 |
+| allowance, rising and falling (ps) | 526, 487 | 544, 488 | 523, 502 |
+| dead band V_min (mV) | 0.014 | 8.5 | 1e-9 |
+| resolve decisions the flop missed | 0 | 2 of 8 (both at 5 mV) | 0 |
+| `pulses`, `resolve`, `allowance` run time (s) | 22, 10, 13 | 27, 14, 17 | 22, 14, 17 |
+
+Only the slow corner has a dead band that matters. There a 20 mV input reaches the latch's output 49 ps before the falling allowance, about one tau, so inputs below 8.5 mV resolve too late. The slow rising fit misses its own points by up to 17 ps, because the 5 mV point lies about 40 ps above the trend of the larger inputs, so a single tau does not hold from 40 down to 5 mV there. The falling edge, whose dead band is the one used, fits within 5 ps.
+
+The fit bench took 1.7, 2.5 and 2.8 minutes and 4.1, 6.4 and 6.4 CPU minutes at typical, slow and fast on this machine, where a run of the commit before at typical took 2.0 minutes and 3.9 CPU minutes with other work on the machine. The three new runs add 45 to 58 s of one core each. `make params` took 13.7 minutes and 38.6 CPU minutes, most of it the two mismatch runs at about 4 minutes each a corner.
 
 ## Cross-check
 

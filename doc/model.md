@@ -17,25 +17,31 @@ A parameter file is plain text, one item a line: a key, then one or more values 
 | `tap_codes` | k | codes at which the large-signal curves were measured, ascending, the last 63 |
 | `weight_m1`, `weight_0`, `weight_p1` | k | small-signal gain of the tap at each listed code, relative to code 63 |
 | `sat_m1`, `sat_0`, `sat_p1` | k | output at which the tap saturates, at each listed code, V at the summing node |
+| `tap_gain_m1`, `tap_gain_0`, `tap_gain_p1` | 1 | small-signal gain of the tap at +63 from its input to the summing node (V/V) |
+| `sat_buf`, `sat_sec1`, `sat_sec2` | 1 | saturation of the large-signal curve at the buffer output and at the outputs of the first and second delay section, which feed the pre, main and post tap, V differential at the node |
 | `noise_gram_S` | 9 | summing-node noise power (V^2) for 1 mV rms of white noise to 4 GHz at the pads, row-major over (pre, main, post) at full code, spacing code S |
 | `latency_even_s`, `latency_odd_s` | 1 | clock input crossing to the instant the phase's slicers sample |
 | `dac_lsb_v` | 1 | threshold DAC step, referred to the slicer input |
 | `dac_tau_s` | 1 | first-order time constant of the threshold after a code change |
 | `slicer_offset_sigma_v` | 1 | one slicer's input offset, one sigma, from mismatch |
 | `ffe_offset_sigma_v` | 1 | the FFE's output offset at the summing node at full main code, one sigma, from mismatch |
+| `resolve_v`, `resolve_s`, `resolve_tau_s` | 1 each | time from a slicer's clock to the selection latch's output: `resolve_s` for an input of `resolve_v` from the threshold, longer by `resolve_tau_s` for every factor e by which the input is smaller |
+| `latch_allow_s` | 1 | the latest crossing of the selection latch's output after the slicer's clock that the demux still captures |
 | `response_step_s` | 1 | time step of the response tables below, UI/32 (optional, with the next two) |
 | `response_m1_S`, `response_0_S`, `response_p1_S` | n | impulse response (1/s) of the tap at +63 and spacing code S from the pads to the summing node, from t = 0 |
 | `pad_impulse` | n | the channel's impulse response at the pads (V/s) for a bit stream of +1 and -1, the transmitter's edge and level included, from the start of a bit |
 
 The last three groups are written by the fit since the AMI receiver library needs them (AMI receiver library, Init), and the model itself does not use them. A file without them still reads, so the committed files of `model/params/` hold none. A file that holds one of them must hold all.
 
-The AMI library reads a shorter file, its receiver data (AMI receiver library, Receiver data), through `read_receiver_data`. That file holds `corner`, `ui_s`, the two latencies, `dac_lsb_v`, the tap curves, `response_step_s` and the `response_*` tables, each checked as here, and may hold any other key of this table. A model built on it has no pulses, so its sampling instants are NaN, and only its tap curves (`gain`, `output`) may be used.
+A file without the front end's curves or the resolve time is refused like any file with a missing key, because a model without them would overstate the eye at large swings and hide late decisions. The committed files of `model/params/` were regenerated with them.
+
+The AMI library reads a shorter file, its receiver data (AMI receiver library, Receiver data), through `read_receiver_data`. That file holds `corner`, `ui_s`, the two latencies, `dac_lsb_v`, the tap curves with `tap_gain_*` and the node curves `sat_buf`, `sat_sec1` and `sat_sec2`, `response_step_s` and the `response_*` tables, each checked as here, and may hold any other key of this table. A model built on it has no pulses, so its sampling instants are NaN, and only its tap curves (`gain`, `output`) may be used.
 
 A pulse is defined with the transmitter of the lane bench (`mekar/lane.py`). A symbol a = +1 or -1 drives each leg's open-circuit source 400 mV above or below the common mode for one UI, with 100 ps linear edges, through 50 ohm a leg. The open-circuit differential source therefore swings +-800 mV, which is 800 mVppd into a matched 100 ohm load. With every tap at full code the summing node is then v(t) = sum over k of a_k h(t - kT), one h per tap, and the file holds those h. A tap at code c (sign s) adds
 
     y = s S(c) tanh(W(c) y63 / S(c))
 
-where y63 is the tap's linear output at full code from its pulse, and W and S are interpolated linearly in code between the listed points (W(0) = 0).
+where y63 is the tap's linear output at full code from its pulse after the curve of its input node (Equations), and W and S are interpolated linearly in code between the listed points (W(0) = 0).
 
 ## DPI-C interface
 
@@ -53,7 +59,7 @@ Declared in `model/mekar_model.h` with C linkage, and `model/mekar_model.svh` ho
 | `double mekar_model_time_s(void)` | time since `mekar_model_open` |
 | `void mekar_model_close(void)` | releases the lane |
 
-A slicer's `q` is 1 when v + n + offset exceeds its threshold, where v is the summing node at its phase's sampling instant, n the noise and the threshold the DAC's output settling towards `thr x dac_lsb_v`. With `cal_short` set, v is zero and only the offsets and the noise remain (the 1 mV at the pads stands for the circuit's own noise too, and that does not stop with the short). The even data decision is `ehp` when the previous (odd) decision was 1, and `ehn` otherwise; the odd phase mirrors it.
+A slicer's `q` is 1 when v + n + offset exceeds its threshold, where v is the summing node at its phase's sampling instant, n the noise and the threshold the DAC's output settling towards `thr x dac_lsb_v`. A slicer whose input lies within the dead band of its threshold passes on its previous decision instead (Resolve time). With `cal_short` set, v is zero and only the offsets and the noise remain (the 1 mV at the pads stands for the circuit's own noise too, and that does not stop with the short). The even data decision is `ehp` when the previous (odd) decision was 1, and `ehn` otherwise; the odd phase mirrors it.
 
 ## Timing of a word
 
@@ -71,13 +77,34 @@ An out-of-range code, a slicer number outside 0 to 5, or any call before a succe
 
 The summing node is
 
-    v(t) = sum over taps j of s_j S_j tanh(W_j y_j(t) / S_j),    y_j(t) = sum over k of a_k h_j(t - kT)
+    v(t) = sum over taps j of s_j S_j tanh(W_j x_j(t) / S_j)
+    x_j(t) = G_j N_j tanh(y_j(t) / (G_j N_j)),    y_j(t) = sum over k of a_k h_j(t - kT)
 
-with h_j the tap's pulse at the present spacing code and W_j, S_j taken at the tap's code magnitude. Below the first listed code W falls linearly to W(0) = 0 and S holds its first value.
+with h_j the tap's pulse at the present spacing code and W_j, S_j taken at the tap's code magnitude. Below the first listed code W falls linearly to W(0) = 0 and S holds its first value. G_j is the tap's full-code gain from its input to the summing node (`tap_gain_*`), and N_j the saturation of the node that feeds the tap: `sat_buf` for the pre tap, `sat_sec1` for the main tap and `sat_sec2` for the post tap.
+
+Each tap sees the front end through its own input node. y_j is the tap's linear output at full code, so y_j / G_j is the linear signal at the tap's input node, and N_j tanh(y_j / (G_j N_j)) is that node's actual signal after its curve. The tap then makes G_j times that at full code, and its own curve (W_j, S_j) acts on the result. A node's curve is fitted against the node's linear signal from the pads (Model parameters from the blocks, Front-end curves), so the curve at the second section's output holds the compression of the buffer and both sections, and no stage is counted twice. With every N_j far above the signal the equation is the linear front end with compressing taps of earlier releases.
+
+We treat the tap and the summing node after the input node as the flat gain G_j, with their delay and filtering left in h_j. That is exact for slow signals, which is where the large swings are (long runs). On fast edges the node's own signal is peakier than y_j / G_j, and the model compresses them too little. The curves act on the value at each instant, so the summing node's filtering of the compressed node signal is not modelled. On a transient of the front end on the 16 dB channel this leaves about 5 mV rms of difference bit by bit while it brings the eye within a few percent (`doc/notes/model-front-end-compression.md`).
 
 The noise at the summing node has the power w^T G w for 1 mV rms at the pads, where G is `noise_gram_S` at the present spacing code and w_j = s_j W_j is each tap's signed small-signal weight. One Gaussian value is drawn for each bit and shared by the three slicers of its phase, because they sample the same node at the same instant. Noise is independent from bit to bit, since white noise to 4 GHz is correlated over well under a UI.
 
 `mekar_model_mismatch(seed)` draws each slicer's own offset from `slicer_offset_sigma_v` and one offset x_j per tap path from `ffe_offset_sigma_v`. The FFE's offset at the summing node is the sum of w_j x_j, so with the main tap alone at full code it has the file's sigma, and it moves when the weights move. This is what makes the second calibration at the trained weights matter. The FFE offset run (`make ffe-offset`, schematic) gave 17.7 mV rms at the start weights and 18.5 mV rms at the trained weights, so much of the real offset does not follow the weights. Our scaling overstates the change between the two calibrations, which is the side that exercises the logic. The mismatch seed and the noise seed drive separate generators (xoshiro256** with polar Gaussian pairs), so a run repeats exactly on every platform.
+
+## Resolve time
+
+A StrongARM slicer resolves more slowly the closer its input lies to its threshold, and its decision must reach the demux through the selection latch within the clock phase. The fit measures the time from the slicer's clock to the crossing of the selection latch's output at half the supply,
+
+    t_r(dv) = resolve_s + resolve_tau_s ln(resolve_v / |dv|)
+
+where dv is the slicer's input less its threshold, and the latest crossing that the demux still captures, `latch_allow_s`. The input whose resolve time equals the allowance is the dead band
+
+    V_min = resolve_v exp(-(latch_allow_s - resolve_s) / resolve_tau_s)
+
+and a decision with |dv| < V_min is late. Both times are taken at the latch's output, so the edge rate of whatever drives the latch drops out of the comparison.
+
+The allowance comes from the timing of `dfe_select` and the demux. The even latch is transparent while `clk` is high and closes when its gated enables fall, two gate delays after `clk` falls. The demux's first even flop captures `d_even` on its shift clock, which is `clkb` through two inverters, so it samples a little after the latch has closed. A decision is therefore in time when the latch's output has crossed before the flop's capture, less the flop's setup, and the latch's input arrived before the latch closed. Both limits lie about half a clock period after the slicer's clock, within a few gate delays of each other, so the fit measures the later of them directly (Model parameters from the blocks, Resolve time and allowance) instead of adding gate delays. The odd phase mirrors the even one on `clkb`, and the model uses the even phase's figures for both.
+
+In the bit-true lane a late slicer passes on the decision it made at its previous clock, two bits earlier for its phase, to the selection latch and the demux, and its own latch then settles to the new decision, which it holds into its next evaluation. This is what the circuit does: the slicer's NAND latch holds its last state through the precharge, so until the new decision has resolved, the latch and the demux see the old one. We use the old decision rather than a random one for that reason. It is wrong about half the time on random data, and always wrong when the bit has changed. The error slicers go to the demux without the selection latch and are treated the same way. The inner eye is a property of the summing node and does not see the dead band.
 
 ## Evaluator
 
@@ -94,7 +121,7 @@ A codes file holds `name = value` lines for `tap_m1`, `tap_0`, `tap_p1`, `spacin
 | `--jitter-ps` | 8 | rms Gaussian jitter of the sampling clock |
 | `--ber` | 1e-12 | error ratio at the edge of the margin |
 | `--sigma-mv` | none | summing-node noise given directly (for instance the simulated front end and slicer), for `margin_sim_*` |
-| `--patterns` | 14 | cursors enumerated through the tap curves, 2 to 22 |
+| `--patterns` | 14 | cursors enumerated through the curves, 2 to 22 (at least three are) |
 | `--samples` | none | CSV of the inner eye's per-bit samples (`index,phase,bit,volts`) |
 | `--bathtub` | none | CSV of `phase_ui` and log10 of the error ratio, both phases and each alone (and `log10_ber_sim` with `--sigma-mv`), every UI/256 |
 
@@ -107,6 +134,7 @@ It prints `name = value` lines:
 | `dlev_mv` | the `dlev` code times `dac_lsb_v`, when given |
 | `inner_eye_mv` | noiseless inner eye after h1 on PRBS7 |
 | `noise_mv` | summing-node noise for `--noise-mv` at the pads |
+| `dead_band_mv` | V_min, the slicer input that resolves exactly at the selection latch's allowance |
 | `margin_ui`, `margin_left_ui`, `margin_right_ui` | timing margin with the assumed noise, and the distance from t_e to each edge |
 | `margin_sim_ui`, `margin_sim_left_ui`, `margin_sim_right_ui` | the same with `--sigma-mv` |
 
@@ -118,10 +146,10 @@ The inner eye follows `inner_eye` in `mekar/measure.py` exactly. Two periods of 
 
 The margin is found on a bathtub, the estimated error ratio against a shift τ of the sampling clock from t_e (both phases move together).
 
-With an ideal clock, the error ratio of one phase at τ is formed from the cursors of every tap at t_p + τ + mT, where t_p is that phase's instant (t_e or t_o). The decision bit, the previous bit and the 12 largest other cursors (ranked by the sum over taps of |w_j h_j|) are enumerated, and each pattern goes through the tap curves, so the compression of every tap is carried exactly for these bits. The DFE is taken as deciding the previous bit correctly, so the level is v - h1 a_(k-1) and the pattern's error probability is Q(level / sigma). We hold the decision bit at +1, because the curves are odd and the other half of the patterns mirrors it. The remaining cursors are small and many, so we add their small-signal contributions as Gaussian ISI of the same variance to the noise. This is the usual treatment of residual ISI. A sum of many small terms of random sign has a tail close to a Gaussian's and ends at the sum of their magnitudes.
+With an ideal clock, the error ratio of one phase at τ is formed from the cursors of every tap at t_p + τ + mT, where t_p is that phase's instant (t_e or t_o). The decision bit, the previous bit, the bit two before and the 11 largest other cursors (ranked by the sum over taps of |w_j h_j|) are enumerated, and each pattern goes through the curves of the taps and of their input nodes, so the compression of the front end is carried for these bits as the Equations give it. The DFE is taken as deciding the previous bit correctly, so the level is v - h1 a_(k-1) and the pattern's error probability is Q(level / sigma). A late slicer passes on the decision it holds from the bit two before (Resolve time), so where that bit a_(k-2) differs from the decision bit, a level inside the dead band V_min is an error too, and the probability is Q((level - V_min) / sigma). The bit two before is therefore always enumerated. We hold the decision bit at +1, because the curves are odd and the other half of the patterns mirrors it. The remaining cursors are small and many, so we add their small-signal contributions as Gaussian ISI of the same variance to the noise. This is the usual treatment of residual ISI. A sum of many small terms of random sign has a tail close to a Gaussian's and ends at the sum of their magnitudes.
 
 Jitter enters as a Gaussian shift of the sampling instant, drawn independently for each bit, which moves the whole waveform early or late. The ratio with jitter is the ideal-clock ratio averaged over that shift out to 8 sigma. We work on a grid of UI/256 for the ideal-clock ratio and UI/2048 for the jitter average, interpolating the logarithm of the ratio between grid points. The lane's ratio is the mean of the even and odd phases, since each carries half the bits.
 
 The margin is twice the smaller of the two distances from τ = 0 to where the ratio first rises above 1e-12, so it is the widest window centred on the model's sampling instant. A side that stays below the ratio for half a UI is capped there, with a warning on stderr. When the ratio at τ = 0 is already above the target, the margin is 0.
 
-The error ratio is an estimate. It holds only for the assumed noise (1 mV rms white to 4 GHz at the pads, through the front end at the trained weights, Gaussian) and jitter (8 ps rms Gaussian, random), with trimmed slicer offsets, settled thresholds and no DFE error propagation. Transmitter jitter, duty-cycle error beyond the measured odd-phase latency, crosstalk and the threshold DAC's step are not in it.
+The error ratio is an estimate. It holds only for the assumed noise (1 mV rms white to 4 GHz at the pads, through the front end at the trained weights, Gaussian) and jitter (8 ps rms Gaussian, random), with trimmed slicer offsets, settled thresholds and no DFE error propagation. The late decisions of the dead band are in it. Transmitter jitter, duty-cycle error beyond the measured odd-phase latency, crosstalk and the threshold DAC's step are not in it.
