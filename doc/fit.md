@@ -99,7 +99,7 @@ Every deck with the FFE carries operating-point hints (`lane.ffe_hints`) and 500
 
 ### Front end and resolve time
 
-From `signoff sim benches/design.toml fit --corner CORNER` on commit COMMIT, one corner at a time, tap cells extracted and the other blocks from their schematics. The slicer, the selection latch and the demux are schematics in both this run and `make params`, which gave the same resolve figures.
+From `signoff sim benches/design.toml fit --corner CORNER` on the code of commit 9c5c5a3, one corner at a time, tap cells extracted and the other blocks from their schematics. The slicer, the selection latch and the demux are schematics in both this run and `make params`, which gave the same resolve figures.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -117,6 +117,19 @@ From `signoff sim benches/design.toml fit --corner CORNER` on commit COMMIT, one
 | `pulses`, `resolve`, `allowance` run time (s) | 22, 10, 13 | 27, 14, 17 | 22, 14, 17 |
 
 Only the slow corner has a dead band that matters. There a 20 mV input reaches the latch's output 49 ps before the falling allowance, about one tau, so inputs below 8.5 mV resolve too late. The slow rising fit misses its own points by up to 17 ps, because the 5 mV point lies about 40 ps above the trend of the larger inputs, so a single tau does not hold from 40 down to 5 mV there. The falling edge, whose dead band is the one used, fits within 5 ps.
+
+`make params` on the same code wrote the committed files of `model/params/` (schematic tap cells). On them the logic (`build/logic/obj/Vlogic_tb +params=FILE`, one bring-up each) now locks at the codes below, against the files before (read with the node curves and the dead band taken out, which is the model they were made for). The main weight rises by up to 5 steps, the post weight grows by up to 8, and h1 falls by up to 6 steps, because the compression takes more off the main cursor than off its tail.
+
+| File | Before: pre, main, post, h1, dlev, spacing | Now |
+|---|---|---|
+| `typical_16db` | -6, 34, -8, 9, 40, 5 | -5, 35, -10, 3, 40, 0 |
+| `typical_19db` | -9, 43, -15, 6, 40, 5 | -8, 45, -17, 4, 40, 2 |
+| `slow_16db` | -6, 37, -11, 6, 40, 1 | -6, 42, -19, 1, 40, 2 |
+| `slow_19db` | -9, 47, -15, 6, 40, 1 | -8, 52, -20, 5, 40, 2 |
+| `fast_16db` | -6, 38, -12, 5, 40, 4 | -5, 40, -14, 1, 40, 3 |
+| `fast_19db` | -9, 47, -17, 4, 40, 3 | -9, 49, -18, 4, 40, 5 |
+
+Every bring-up locked (status 6), and the logic bench (`make logic-bench`) passed its 8 cases on the new files.
 
 The fit bench took 1.7, 2.5 and 2.8 minutes and 4.1, 6.4 and 6.4 CPU minutes at typical, slow and fast on this machine, where a run of the commit before at typical took 2.0 minutes and 3.9 CPU minutes with other work on the machine. The three new runs add 45 to 58 s of one core each. `make params` took 13.7 minutes and 38.6 CPU minutes, most of it the two mismatch runs at about 4 minutes each a corner.
 

@@ -153,3 +153,35 @@ Jitter enters as a Gaussian shift of the sampling instant, drawn independently f
 The margin is twice the smaller of the two distances from τ = 0 to where the ratio first rises above 1e-12, so it is the widest window centred on the model's sampling instant. A side that stays below the ratio for half a UI is capped there, with a warning on stderr. When the ratio at τ = 0 is already above the target, the margin is 0.
 
 The error ratio is an estimate. It holds only for the assumed noise (1 mV rms white to 4 GHz at the pads, through the front end at the trained weights, Gaussian) and jitter (8 ps rms Gaussian, random), with trimmed slicer offsets, settled thresholds and no DFE error propagation. The late decisions of the dead band are in it. Transmitter jitter, duty-cycle error beyond the measured odd-phase latency, crosstalk and the threshold DAC's step are not in it.
+
+## Agreement and margin
+
+The model was held against the transistor lane of the CI run on commit a6c89ca, at the codes that the logic trained there (lane bench, tap cells extracted). Its parameters now come from `signoff sim benches/design.toml fit --corner CORNER` on the code of commit 9c5c5a3, and its figures from `build/model/mekar_eval` at those codes. The model before is the same run's own figure. No transistor lane has run on the codes that the new model trains.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| trained codes: pre, main, post, h1, spacing | -10, 45, -14, 8, 0 | -12, 49, -12, 12, 3 | -12, 49, -17, 6, 3 |
+| transistors' inner eye (mV) | 111.3 | 94.0 | 112.5 |
+| model's inner eye before, and its difference | 126.4, +13.6 % | 101.7, +8.2 % | 132.6, +17.9 % |
+| model's inner eye now, and its difference | 118.7, +6.7 % | 94.6, +0.7 % | 121.2, +7.7 % |
+| main cursor: transistors, model before, model now (mV) | 75.8, 82.6, 78.5 | 69.1, 80.2, 75.4 | 80.7, 87.4, 82.8 |
+| main cursor's difference before and now | +9.0 %, +3.6 % | +16.0 %, +9.0 % | +8.2 %, +2.5 % |
+| h1: transistors, model before, model now (mV) | 19.2, 18.8, 16.9 | 22.6, 27.8, 24.9 | 18.8, 17.5, 15.7 |
+| h1's difference before and now | -2.4 %, -12.2 % | +22.8 %, +10.1 % | -6.8 %, -16.2 % |
+| main cursor with the main tap at 63, before and now (mV) | 123.2, 117.1 | 107.3, 101.0 | 119.8, 113.4 |
+| inner eye with the main tap at 63, before and now (mV) | 110.7, 103.0 | 89.7, 83.1 | 114.8, 103.4 |
+
+For the main tap at 63 the other codes stay as trained, so h1 is not retrained and the eye says little. The model before is there the same parameter file with the node curves and the dead band taken out, which reproduces the CI run's own figures at the trained codes. The eye now agrees within 10 % at every corner. The node curves take 5 to 6 % off the main cursor at full code, about as much as at the trained codes, since the nodes ahead of the tap compress the same whatever its code. About 2.7 points of the main cursor's remaining difference at typical are linear, as a small-swing transient of the front end was that much below the model's pulses (`doc/notes/model-front-end-compression.md`). h1 now comes out 12 and 16 % low at typical and fast, where it was 2 and 7 % low. It is the small difference of the main tap's tail and the post tap, each compressed by its own node, and we have not isolated why the curves take more off it than the transistors do.
+
+The `model` bench (`signoff sim signoff/mekar.toml model --corner CORNER`, code of commit 9c5c5a3) trained its own codes on the new model at typical and slow. It was not run at fast.
+
+| Figure | typical | slow |
+|---|---|---|
+| margin, 16 dB, CI run on a6c89ca and now (UI) | 0.44, 0.445 | 0.36, 0.328 |
+| margin, 19 dB, CI run on a6c89ca and now (UI) | 0.34, 0.306 | 0.33, 0.244 |
+| trained codes now: pre, main, post, h1, dlev, spacing | -11, 48, -16, 9, 40, 2 | -11, 54, -18, 9, 40, 0 |
+| model's inner eye at those codes (mV) | 119.3 | 118.6 |
+| training to lock (us) | 427 | 390 |
+
+The slow margin falls because of the slicer's resolve time and the compression. Evaluated at the slow bench's own codes and parameters, the 16 dB margin is 0.40 UI without the dead band, 0.38 UI without the node curves and 0.44 UI with neither, and the 19 dB margin is 0.34 UI without the dead band (`doc/notes/model-resolve-slow-margin.md`).
+
