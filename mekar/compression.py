@@ -195,11 +195,19 @@ def measure_pulses(context, front_end):
     folder = context["folder"] / "pulses"
     deck, windows = pulse_deck(context, front_end)
     spice.run(deck, folder, name="pulses")
+    return node_curves(read_waves(folder / "pulses.txt", "pulses", ["time"]), windows)
+
+
+def read_waves(path, name, needed):
+    """The columns of a run's wrdata file, each vector in needed present."""
     try:
-        waves = lane.read_columns(folder / "pulses.txt")
+        waves = lane.read_columns(path)
     except lane.LaneError as error:
-        raise CompressionError(f"pulse run: {error}") from None
-    return node_curves(waves, windows)
+        raise CompressionError(f"{name} run: {error}") from None
+    for vector in needed:
+        if vector not in waves:
+            raise CompressionError(f"the {name} run wrote no {vector}")
+    return waves
 
 
 # resolve time and the selection latch's allowance
@@ -431,14 +439,7 @@ def worst_edge(resolve, allowed):
 def timing_waves(context, name, deck, needed):
     folder = context["folder"] / name
     spice.run(deck, folder, name=name)
-    try:
-        waves = lane.read_columns(folder / f"{name}.txt")
-    except lane.LaneError as error:
-        raise CompressionError(f"{name} run: {error}") from None
-    for vector in needed:
-        if vector not in waves:
-            raise CompressionError(f"the {name} run wrote no {vector}")
-    return waves
+    return read_waves(folder / f"{name}.txt", name, needed)
 
 
 def measure_resolve(context):

@@ -96,6 +96,20 @@ def test_the_pulse_run_refuses_a_missing_node_or_a_short_record():
         c.node_curves(waves, windows)
 
 
+def test_a_missing_or_garbled_waveform_file_fails(tmp_path):
+    with pytest.raises(c.CompressionError, match="pulses run: no waveform file"):
+        c.read_waves(tmp_path / "pulses.txt", "pulses", ["time"])
+    garbled = tmp_path / "resolve.txt"
+    rows = "\n".join(f" {index * 1e-12:.6e}  {0.1 * index:.6e}  0.0" for index in range(20))
+    garbled.write_text(" time v(clk) v(q)\n" + rows + "\n 2.0e-11 0.6 volts\n")
+    with pytest.raises(c.CompressionError, match="resolve run: .*garbled"):
+        c.read_waves(garbled, "resolve", ["v(clk)"])
+    garbled.write_text(" time v(clk) v(q)\n" + rows + "\n")
+    assert c.read_waves(garbled, "resolve", ["v(clk)", "v(q)"])["v(clk)"][3] == pytest.approx(0.3)
+    with pytest.raises(c.CompressionError, match="wrote no v\\(d_even\\)"):
+        c.read_waves(garbled, "resolve", ["v(clk)", "v(d_even)"])
+
+
 def test_the_pulse_train_and_its_deck():
     points, windows = c.pulse_train()
     assert len(windows) == len(c.PAD_LEVELS)

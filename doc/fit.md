@@ -131,7 +131,7 @@ Only the slow corner has a dead band that matters. There a 20 mV input reaches t
 
 Every bring-up locked (status 6), and the logic bench (`make logic-bench`) passed its 8 cases on the new files.
 
-The fit bench took 1.7, 2.5 and 2.8 minutes and 4.1, 6.4 and 6.4 CPU minutes at typical, slow and fast on this machine, where a run of the commit before at typical took 2.0 minutes and 3.9 CPU minutes with other work on the machine. The three new runs add 45 to 58 s of one core each. `make params` took 13.7 minutes and 38.6 CPU minutes, most of it the two mismatch runs at about 4 minutes each a corner.
+The fit bench took 1.7, 2.5 and 2.8 minutes and 4.1, 6.4 and 6.4 CPU minutes at typical, slow and fast on this machine, where a run of the commit before at typical took 2.0 minutes and 3.9 CPU minutes with other work on the machine. The three new runs add 45 to 58 s of one core to each fit. A CI run fits nine times (the `model`, `lane` and `budget` benches at three corners) and three more for the `model` bench's fault, so they add about 10 CPU minutes to it. `make params` took 13.7 minutes and 38.6 CPU minutes, most of it the two mismatch runs at about 4 minutes each a corner.
 
 ## Cross-check
 
