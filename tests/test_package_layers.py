@@ -8,7 +8,7 @@ LAYERS = [
     ("tools", ["__init__", "spice", "rawfile", "prbs", "measure", "progress", "channel", "extract", "flow",
                "lane_compare", "linear_range"]),
     ("timing", ["timing"]),
-    ("decks", ["decks", "sampling"]),
+    ("decks", ["decks", "sampling", "compression"]),
     ("fit", ["fit"]),
     ("views", ["ami", "ami_data", "ibis", "views", "plots"]),
     ("training", ["train"]),
