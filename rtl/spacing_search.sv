@@ -4,7 +4,7 @@
 // trains once from the start weights at the host's code, then visits codes 0, 5, 10 and 15 and
 // then two and one codes either side of the best of them, each with a short LMS from the weights
 // that the previous code left. Codes are ranked by the error slicer's misses at one level, fixed
-// for the whole search at three quarters of dlev after the first training, and among codes tied
+// for the whole search at seven eighths of dlev after the first training, and among codes tied
 // at the fewest misses the one nearest the middle of the range wins (7 before 8).
 module spacing_search (
   input  logic        clk_word,
