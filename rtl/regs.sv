@@ -79,8 +79,7 @@ module regs (
   localparam logic [5:0] SWING         = 6'h23;
   localparam logic [5:0] SEARCH_MISSES = 6'h24;
 
-  // Provisional until the ffe bench measures the summing node's linear range: the reset is to be
-  // 0.9 of its 1 dB range at the binding corner, in that corner's DAC steps.
+  // 0.9 of the summing node's 1 dB range from the ffe bench at slow, the binding corner, in its DAC steps
   localparam logic [6:0] SWING_RESET = 7'd74;
 
   // writes

@@ -115,7 +115,7 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x20 | `latency_words` | 4 | read, write | 6 | words from a code change to the first word that shows it |
 | 0x21 | `search_level` | 7 | read | 0 | the search's level, seven eighths of dlev after its first training, in DAC steps |
 | 0x22 | `rail` | 6 | read | 0 | slicers whose trim ended on a rail, bit i for slicer i |
-| 0x23 | `swing` | 7 | read, write | `SWING_RESET`, provisional | target of the main cursor, in DAC steps; dlev starts at it |
+| 0x23 | `swing` | 7 | read, write | 74 | target of the main cursor, in DAC steps; dlev starts at it |
 | 0x24 | `search_misses` | 12 | read | 0 | misses of the chosen spacing code at the search's level |
 
 The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 LSB after a full-range step, 65, 79 and 54 ns at typical, slow and fast (`python3 -m mekar.fit`, schematic). The latency of 6 words counts the input capture, the one word the LMS holds to see d(k+1), the word in flight in the demux and the three register stages from the loop state to the pin.
