@@ -193,3 +193,165 @@ Release four
      - The library and its driver integrate by the trapezoid rule; the instant equals the model's at every corner.
      - ``tests/test_ami.py``; ``ami_sample_ps`` printed by the ``lane`` bench.
 
+
+Release five
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The other loops were first held until dlev's vote had changed sign within the blocks of each polarity on its own. With h1 at 0, dlev settles between the ones after a one and the ones after a zero, so every block of one polarity votes up and every block of the other down, neither ever changes sign, and on the typical and slow files c-1, c+1 and h1 never started and the bring-up ended in code 15.
+     - serious
+     - The hold ends once dlev's vote has changed sign from one block to the next, once at a block of each polarity (``doc/notes/lms-hold-per-polarity.md``).
+     - The ``logic`` bench's bring-up cases.
+   * - F2
+     - The spacing search first counted misses at three quarters of dlev. The worst PRBS7 patterns of a trained lane lie about 18 % below dlev, so nearly every code scored no miss and the tie rule kept code 7 at every corner.
+     - serious
+     - The level is seven eighths of dlev, inside the lower tail at every code (``doc/notes/spacing-search-level.md``).
+     - The ``logic`` bench's ``spacing_choice`` case; its eye check is a listed miss at typical and fast (``logic_codes_check`` pending).
+   * - F3
+     - The search drove its best code, still 0 from reset, for one word as it started, so the sections' trim would have switched twice for 4 ns.
+     - minor
+     - The search drives the host's code until it has ranked one (``doc/notes/spacing-search-entry-glitch.md``).
+     - The ``logic`` bench asserts that no spacing code lasts a single word.
+   * - F4
+     - The first compression run drove the pads with 300 ps ramps. The buffer's degeneration capacitor bypasses its degeneration on fast edges, so the run compressed the buffer far more than the channel's slow edges do, its curve missed by up to 124 mV, and it took 97 CPU s.
+     - serious
+     - 600 ps ramps, about the 16 dB channel's edge at the pads, one level of 350 mV beside a 10 mV reference, and a 25 ps time step; about 20 CPU s (``doc/notes/fit-pulse-stimulus.md``).
+     - ``tests/test_compression.py``; ``agreement`` at every corner.
+   * - F5
+     - The selection latch's allowance was first taken at the latch's input, where it depended on the edge that drove it, so at slow a slicer decision 9 ps earlier than an accepted driver edge was missed.
+     - serious
+     - The resolve time and the allowance are both taken at the latch's output, with the demux's first flop alone as the capture (``doc/notes/fit-latch-allowance.md``).
+     - ``tests/test_compression.py``; ``model_margin`` at slow.
+   * - F6
+     - The benches' stage lines went to standard error, which ``signoff sim`` keeps in the run's log, so ``make lane`` still showed nothing for 20 minutes.
+     - minor
+     - ``make lane`` and ``make budget`` follow the run's log while ``signoff sim`` runs (``doc/notes/lane-progress-under-signoff-sim.md``).
+     - ``tests/test_progress.py``.
+   * - F7
+     - Sign-sign LMS settles c+1 3 to 6 codes from the widest eye along the line where c+1 and h1 cancel the first post-cursor together, and at slow h1 rails at 0. The code check against the evaluator's best therefore misses on a logic that locks with 0.46 UI of margin or more.
+     - serious
+     - Open. The check stays in the ``logic`` bench as a listed miss; a signed h1 and the amplifier of release six are expected to move the point (``doc/notes/lms-post-tap-against-widest-eye.md``).
+     - ``logic_codes_check`` pending.
+
+Third round: the design as built
+--------------------------------
+
+This round read the circuits, logic, model and board views as built at release four, not the plan, and ran the board package in PyBERT, a link simulator that the project did not write. Release five builds the rows of the logic and the model; the front-end rows belong to release six and the board-view rows to release seven, and until then they stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The slicer alone breaks the noise rule. Its 0.80, 0.90 and 0.77 mV rms against allowances of 0.43, 0.36 and 0.48 mV give ratios of 1.9, 2.5 and 1.6, because its threshold pair equals its input pair (0.44 mV) and its latch adds 0.48 mV. More gain ahead of the taps does not help, since LMS holds the main cursor at the data level and the main weight trains lower.
+     - serious
+     - A CML amplifier per phase between the summing node and its slicers (gain 2 to 3), a smaller threshold pair, the summing node without dummy current, and the data level trained to the largest linear swing (release six; the gain loop of release five trains the data level towards ``swing``).
+     - Release six: ``noise_budget`` at every corner, and the ``slicer_amp`` bench's noise, gain and range. Pending: ``noise_budget``, ``slicer_noise``, ``slicer_amp``.
+   * - C2
+     - The drawn tap cells put 378 drain fingers a side on the summing node along three 200 um rows, because each binary group sits beside its mirror leg. The node carries about 720 fF against 220 fF on the schematic, its pole falls to about 0.8 GHz and the boost loses 4 dB, so at ``slow_bcs`` the schematic's 9.29 dB less that loss would be under the 9 dB row.
+     - serious
+     - Sign by swapping the tap's inputs, so one set of fingers serves both signs, the fingers of all taps in one common-centroid array beside the load, and the mirror legs away from it, joined by the tails (release six).
+     - Release six: ``ffe_boost`` on the extracted cells, boost within 1 dB of the schematic, ``make crossed`` on the extracted cells. Pending: ``tap_layout_cost``.
+   * - C3
+     - The crossed corners ran on the schematic before the layout, and the lane at ``slow_cold`` never ran because its clock-latency search met non-monotonic slicer decisions. The bias unit current spans 35 to 70 uA over the crossings and the section gain falls 28 % at ``slow_bcs``.
+     - serious
+     - The crossed corners rerun on the extracted cells with codes trained at each crossing, and the bias holds the CML gain within 15 % there (release six).
+     - Release six: ``make crossed`` and ``make crossed-lane``, recorded under ``doc/runs/``. Pending: the ``crossed_*`` rows.
+   * - C4
+     - The extraction holds capacitance only, so the summing straps' resistance is unseen. A 0.4 um Metal3 strap 200 um long is about 44 ohm, and 3.6 mA fed from one end drops about 80 mV of the slow corner's headroom.
+     - serious
+     - The compact array of release six shortens the straps, and their drop and current density are worked out from the kit's sheet resistance and current rules in the layout document.
+     - Release six: the layout document. Pending: ``summing_strap_current``.
+   * - C5
+     - The jitter ratio of 0.02 counts the clock path's device noise only. The CMOS clock buffer moves an estimated 0.14 ps per mV of supply at typical, and more at slow, so 10 to 20 mV rms of supply noise on an accelerator die could use much of the 8 ps.
+     - serious
+     - The jitter budget adds 10 mV rms of supply noise on ``vdd`` through the clock buffer's measured delay sensitivity (release seven).
+     - Release seven: ``jitter_budget`` at every corner. Pending: ``jitter_supply_noise``.
+   * - L1
+     - The spacing search restarted LMS from the start weights at each of the 16 codes, 286 us in all, and its tie rule kept the middle of the first and last best codes even when they were not adjacent, so it could choose a code that never reached the best eye. The eye changes by about 0.5 mV a code, under the 2 mV step, so the choice among low codes was noise.
+     - serious
+     - A coarse and fine search from the previous code's weights, ranked by the error slicer's misses at one level, ties kept at the code nearest the middle of the range (``rtl/spacing_search.sv``, ``doc/logic.md``).
+     - ``training_time`` stretch row at every corner; the ``logic`` bench's spacing-choice check in every bring-up case. RESULT_L1
+   * - L2
+     - The data level only ever fell, and its start was moved from 44 to 40 steps so that the agreement row passed at slow, which made the real eye 8 % smaller. Lock followed the end of LMS alone, so a false lock (c-1 at its rail) was caught only by the bench.
+     - serious
+     - c0 and ``dlev`` form one gain loop towards the ``swing`` register, whose reset value comes from the ``ffe`` bench's linear range. Lock is checked by the misses at half the data level and c0 the largest weight, with one retrain at c-1 = 0 and a status code of its own.
+     - The ``logic`` bench's ``swing_high`` and ``false_lock`` cases; ``agreement`` at every corner. RESULT_L2
+   * - L3
+     - Five of the logic bench's seven word-by-word assertions could not fire: ``$isunknown`` under Verilator's two states, ``cal_short`` against a status from the same register, and a range check on values built from 8 and 2 bits. The cases checked lock, errors and the largest weight, not the codes, and the planted LMS fault drove c-1 to a rail, which any check caught.
+     - serious
+     - Only assertions that can fail are kept. Each case checks its lock within its time-out, the model's margin at its codes and its status code, and the codes against the model evaluator's best, which is a listed miss for now (F7). The planted fault is a search that keeps its first code, which only the new check of the search's rule catches.
+     - The ``logic`` bench (rows ``logic_bench``, ``logic_cases``) and its fault in ``signoff/mekar.toml``. On commit fd0cb88 it gave 0 failures in 11 cases with 8 listed misses, and 1 failure with the fault applied (``doc/runs/logic_bench.txt``, ``doc/runs/logic_fault.txt``). RESULT_L3
+   * - L4
+     - The model compressed only at each tap's output, so the front end's compression at large swings was missing (the model's eye 17.9 % above the transistors' at fast, 2 points from the row), and its DFE was ideal although 20 mV takes 314 ps to resolve at slow.
+     - serious
+     - Compression curves after the buffer, after each delay section and at each tap, and the slicer's resolve time against input, in the model (``doc/model.md``).
+     - ``agreement`` at every corner, on the gain loop's codes. RESULT_L4
+   * - L5
+     - The AMI library took fixed codes trained on one channel, and Init returned the FFE alone. In PyBERT, which turns its own DFE off for an AMI model, Init-only mode gave an 18 mV, 0.09 UI eye at 1e-6 against 82 mV and 0.44 UI in GetWave mode on the same channel.
+     - serious
+     - Init trains the codes on the simulator's channel with the verilated RTL, returns them as Out parameters and carries h1's cancellation in its impulse, with the noise and offset in reserved parameters (release seven).
+     - Release seven: a recorded PyBERT run of the board package and ``ami_agreement``. Pending: ``ami_self_training``.
+
+The PyBERT run also found three faults on PyBERT's side, which the project documents and does not work round: GetWave output parameters fail its parser, the model's own clock times fail its pairing step, and a refused ``AMI_Init`` leaves it running the receiver as a wire.
+
+Fourth round: the plan for releases five to seven
+-------------------------------------------------
+
+This round worked cases through the plan as revised after the third round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With an amplifier of gain G ahead of the slicers, the threshold is G (dlev + h1) plus a trim that must also hold G times the FFE's offset (sigma 18.5 mV, worst -38.6 mV over 20 seeds). At 2 mV a step, G = 2 needs about 141 steps and G = 3 about 211 against the DAC's 127, so the calibration search would rail a healthy part, and a larger step puts the ladder's nodes above the slow supply.
+     - fatal
+     - An offset DAC in ``slicer_amp`` cancels the FFE's and the amplifier's offset ahead of the slicers, calibrated first on the error slicer. The threshold range is stated at the summing node, with the ladder inside the slow supply or the threshold injected as current (release six).
+     - Release six: the ``slicer_amp`` and ``slicer`` benches' range and step, the ``logic`` bench's ``mismatch`` case with the amplifier's offset, and ``slicer_trim_range``. Pending: ``slicer_amp``.
+   * - X2
+     - Without dummy current the summing node's PMOS sources can only add current. Each load resistor needs 0.33 to 0.41 mA, so the common-mode loop holds only while the weights sum to at least 53 to 64 units. The trained weights of release four (sum 48 at typical) and the start weights at fast leave the node at 0.91 to 0.93 V, outside 0.85 +- 0.05 V, and at reset it rises to the supply.
+     - serious
+     - The loop sinks as well as sources (or a bleed turns on only at light weights), and the common mode is held from reset through training and the retrain (release six).
+     - Release six: the ``ffe`` bench prints the common mode at the reset, start, trained and retrain weights at every corner. Pending: ``ffe_taps_no_dummy``.
+   * - X3
+     - ``swing`` counts steps at the slicer input while the linear limit lies at the summing node, so a target set at typical overdrives the node by 7.5 % at slow and 32 % at ``slow_bcs`` if G follows the CML gain. A data level that climbs one step a block from low leaves the other loops training against a one-sided error.
+     - serious
+     - G is a resistor ratio within 5 % (release six). ``swing``'s reset value leaves 10 % to the 1 dB limit at the worst corner, ``dlev`` starts at ``swing``, and the other loops wait until the error has changed sign both ways (release five).
+     - The ``logic`` bench's ``swing_high`` case; ``agreement`` at every corner; the ``ffe`` bench's ``linear_mv``. RESULT_X3
+   * - X4
+     - The rows of ``mekar.toml`` alone took 30 minutes of release four's 72, and the crosstalk lane at three corners would add about 39 CPU minutes with its own fits.
+     - serious
+     - The crosstalk transistor lane runs at the slow corner only and the model's crosstalk margin at every corner. The fits are short, the noise and jitter budget is a bench of its own so that the model-row fault reruns only the fit, training and margins, the analog configuration's row runs a short AC deck, benches with no row are make targets, the configurations run side by side, and 200 CPU minutes is the hard budget.
+     - The wall and CPU time that ``.ci/run`` prints. RESULT_X4
+   * - X5
+     - An AMI library that trains itself without noise, while the model trains with 1 mV at the pads, lands on other codes, and the ``ami_agreement`` row (18.0 % at fast against 20 %) would then compare two code sets.
+     - serious
+     - ``ami_agreement`` forces the lane's codes. Init trains with the model's noise, and a test holds Init's codes within two steps of the logic's on the same channel (release seven).
+     - ``ami_agreement`` (the ``lane`` bench already runs the library on its own codes). Release seven: the AMI test on Init's codes. Pending: ``ami_self_training``.
+   * - X6
+     - A bring-up with a forced spacing code already takes 56 to 61 us, so 50 us with the search is out of reach, and on a flat eye the tie rule could keep a code one step from the end of the range.
+     - minor
+     - Training is budgeted at about 100 us, counted in blocks, within the 150 us stretch row, and ties keep the code nearest the middle of the range.
+     - ``training_time`` stretch row; the training count in ``doc/logic.md``; the ``logic`` bench's spacing-choice check. RESULT_X6
+
+No fault could be shown in the sign swap at the tap's inputs, in the crosstalk aggressors and their PRBS31 seed, or in the run time of training inside ``AMI_Init`` (about 2 s of CPU for a bring-up).

@@ -134,12 +134,12 @@ def check_linear(single, double, name):
 
 # running decks
 
-def run_batch(decks, folder, jobs):
+def run_batch(named, folder, jobs):
     """Run named decks, at most `jobs` at a time; return their logs by name."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {name: pool.submit(spice.run, deck, folder, name) for name, deck in decks.items()}
+        futures = {name: pool.submit(spice.run, deck, folder, name) for name, deck in named.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -321,15 +321,15 @@ def slicer_noise(context, jobs=1):
     # injections across each device, one deck a device
     times = np.arange(crossing - INJECTION_LEAD, marks[1] + 1e-15, SLICER_STEP)
     peak = int(np.argmin(np.abs(times - crossing - 20e-12)))
-    decks, runs = {}, {}
+    batch, runs = {}, {}
     for name, drain, source, _ in SLICER_DEVICES:
         ends = [f"xs.{node}" if node not in ("vdd", "vss") else ("vdd" if node == "vdd" else "0")
                 for node in (drain, source)]
         runs[name] = [(f"{name}_{index}", SLICER_CHARGE, at) for index, at in enumerate(times)]
         if name == "xminp":
             runs[name].append(("linearity", 2 * SLICER_CHARGE, times[peak]))
-        decks[name] = injection_deck(context, offset, ends, runs[name], marks)
-    logs = run_batch(decks, folder, jobs)
+        batch[name] = injection_deck(context, offset, ends, runs[name], marks)
+    logs = run_batch(batch, folder, jobs)
     results = {}
     for name, log in logs.items():
         results.update(injection_results(log, runs[name], marks, name))

@@ -135,3 +135,34 @@ def test_planted_package_without_the_cycle_passes():
     modules = graph(dict(PLANTED, third="import numpy\n"), "planted")
     assert cycle(modules) is None
     assert upward(modules, PLANTED_LAYERS) == []
+
+
+# A function that binds the name of a module it imports hides the module in its whole body, so a
+# use of the module there fails with UnboundLocalError only when that line runs.
+
+def shadowed(source, package):
+    """(function, name) for every function that binds the name of one of the package's modules it imports."""
+    modules = imports(source, package)
+    found = []
+    for node in ast.walk(ast.parse(source)):
+        if not isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            continue
+        bound = {arg.arg for arg in node.args.args + node.args.kwonlyargs}
+        for inner in ast.walk(node):
+            if isinstance(inner, ast.Name) and isinstance(inner.ctx, ast.Store):
+                bound.add(inner.id)
+        found += [(node.name, name) for name in sorted(bound & modules)]
+    return found
+
+
+def test_no_function_hides_a_module_of_the_package():
+    hidden = {path.stem: shadowed(path.read_text(), "mekar") for path in PACKAGE.glob("*.py")}
+    assert {name: found for name, found in hidden.items() if found} == {}
+
+
+def test_planted_hidden_module_is_found():
+    source = ("from planted import decks\n\n\ndef noise(folder):\n    waves = decks.read(folder)\n"
+              "    decks, runs = {}, {}\n    return waves, runs\n\n\ndef batch(decks):\n    return decks\n")
+    assert shadowed(source, "planted") == [("noise", "decks"), ("batch", "decks")]
+    assert shadowed("from planted import decks\n\n\ndef fine(named):\n    return decks.read(named)\n",
+                    "planted") == []
