@@ -298,13 +298,16 @@ synth:
 
 logic-build: $(LOGIC_BIN)
 
-# -O1: every model, lane and budget run builds this afresh, and -O1 builds in 52 CPU s against 72 s at -O2,
-# with the same codes and no slower training
+# The logic bench builds at -O1. The model, lane and budget benches build it afresh for one bring-up each
+# and pass LOGIC_OPT=-O0, which builds in 55 CPU s against 98 s and trains in 5 s against 1 s, with the
+# same codes.
+LOGIC_OPT ?= -O1
+
 $(LOGIC_BIN): $(RTL) tb/logic_tb.sv $(LOGIC_MODEL) $(wildcard $(LOGIC_MODEL_INCLUDE)/*.h $(LOGIC_MODEL_INCLUDE)/*.svh)
 	@mkdir -p $(LOGIC_BUILD)
 	verilator --binary --timing --assert -j 2 --top-module logic_tb \
-	  --timescale 1ns/1ps +incdir+$(LOGIC_MODEL_INCLUDE) -Mdir $(LOGIC_BUILD)/obj -CFLAGS "-O1 -I$(abspath $(LOGIC_MODEL_INCLUDE))" \
-	  -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1" \
+	  --timescale 1ns/1ps +incdir+$(LOGIC_MODEL_INCLUDE) -Mdir $(LOGIC_BUILD)/obj -CFLAGS "$(LOGIC_OPT) -I$(abspath $(LOGIC_MODEL_INCLUDE))" \
+	  -MAKEFLAGS "OPT_FAST=$(LOGIC_OPT) OPT_SLOW=-O0 OPT_GLOBAL=$(LOGIC_OPT)" \
 	  $(RTL) tb/logic_tb.sv $(abspath $(LOGIC_MODEL)) > $(LOGIC_BUILD)/build.log 2>&1 \
 	  || { tail -40 $(LOGIC_BUILD)/build.log; exit 1; }
 

@@ -73,6 +73,9 @@ cslicer_n sum_n 0 60f
 .nodeset v(xffe.xtaps.xtm_pos)=1.2 v(xffe.xtaps.xt0_pos)=1.2 v(xffe.xtaps.xtp_pos)=0
 .nodeset v(xffe.xtaps.xtm.pos)=1.2 v(xffe.xtaps.xt0.pos)=1.2 v(xffe.xtaps.xtp.pos)=0
 
+* KLU takes about a quarter off the run and gives the same figures to the digit
+.option klu
+
 .control
 set noaskquit
 

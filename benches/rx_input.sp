@@ -30,6 +30,7 @@ vin bn pad_n 0
 * DC probe of the termination, zero in AC
 iterm pad_n pad_p dc 0
 
+.option klu
 .control
 dc iterm 0 1m 1m
 let vdiff = v(pad_p) - v(pad_n)

@@ -61,7 +61,7 @@ def build(folder):
     command(["make", "--no-print-directory", "model", f"MODEL_BUILD={folder / 'model'}"], folder,
             "build_model", "building the model")
     command(["make", "--no-print-directory", "logic-build", f"LOGIC_BUILD={folder / 'logic'}",
-             f"MODEL_BUILD={folder / 'model'}"], folder, "build_logic", "building the logic bench")
+             f"MODEL_BUILD={folder / 'model'}", "LOGIC_OPT=-O0"], folder, "build_logic", "building the logic bench")
     return tools_in(folder)
 
 
