@@ -33,10 +33,11 @@ FRAME_REPEAT = 2
 
 # Delays of the latch driver's input after the clock source's edge, each in a rising and a falling frame. The
 # latch's output then crosses from about 350 ps after clk at typical, and the last pair comes after the latch
-# has closed at every corner.
+# has closed at every corner. A clock buffer with slow edges closes the latch later: with the clock driver's
+# width slip a rising output at 645 ps was still captured, so the sweep runs to 780 ps.
 ALLOW_FIRST = 400e-12
 ALLOW_STEP = 20e-12
-ALLOW_DELAYS = 15
+ALLOW_DELAYS = 20
 FIRST_FRAME = 4
 ALLOW_FRAMES = 2 * ALLOW_DELAYS
 

@@ -69,14 +69,24 @@ def bring_up_on(tools, params, folder, name):
     """The logic trains the model lane on one parameter file; returns its codes at lock."""
     codes_path = pathlib.Path(folder) / f"codes_{name}.json"
     trace_path = pathlib.Path(folder) / f"trace_{name}.csv"
-    command([str(tools["bench"]), "+verilator+quiet", f"+params={params}", f"+codes={codes_path}",
-             f"+trace={trace_path}"], folder, f"train_{name}", f"training on {params}")
+    try:
+        command([str(tools["bench"]), "+verilator+quiet", f"+params={params}", f"+codes={codes_path}",
+                 f"+trace={trace_path}"], folder, f"train_{name}", f"training on {params}")
+        failure = None
+    except TrainError as error:
+        failure = error
     if not codes_path.is_file():
-        raise TrainError(f"training on {params} wrote no {codes_path}")
+        raise failure or TrainError(f"training on {params} wrote no {codes_path}")
     codes = json.loads(codes_path.read_text())
-    for key in ("tap_m1", "tap_0", "tap_p1", "spacing", "h1", "dlev", "thr", "trim", "lock_us"):
+    for key in ("tap_m1", "tap_0", "tap_p1", "spacing", "h1", "dlev", "thr", "trim", "status", "lock_us"):
         if key not in codes:
-            raise TrainError(f"{codes_path} lacks {key}")
+            raise failure or TrainError(f"{codes_path} lacks {key}")
+
+    # The bench exits non-zero when the logic ends without lock, after writing the codes it holds.
+    if failure and codes["status"] == LOCKED:
+        raise failure
+    if not failure and codes["status"] != LOCKED:
+        raise TrainError(f"{codes_path} holds status {codes['status']}, but the training reported a lock")
     return codes
 
 
@@ -101,11 +111,13 @@ def tools_in(folder):
     return {"eval": folder / "model" / "mekar_eval", "bench": folder / "logic" / "obj" / "Vlogic_tb"}
 
 
-def bring_up(context, channels=None):
+def bring_up(context, channels=None, unlocked=False):
     """Block benches at the corner, the model's parameters, training through the logic, model figures.
 
     The lane and budget benches need only the 16 dB channel's codes and the model's eye there, so they
-    leave out the 19 dB channel.
+    leave out the 19 dB channel. A bring-up that ends without lock stops them. With `unlocked` it gives
+    the model's figures at the codes that the logic holds instead, with its status and no training time,
+    so the model bench still shows how far a broken slice falls short.
     """
     folder = pathlib.Path(context["folder"])
     corner = context["corner"]
@@ -126,16 +138,24 @@ def bring_up(context, channels=None):
     # the logic trains each channel's lane
     progress.say("training on the model")
     codes = {channel: bring_up_on(tools, params[channel], folder, channel) for channel in channels}
+    for channel in channels:
+        if codes[channel]["status"] != LOCKED:
+            progress.say(f"no lock on the {channel} channel, status {codes[channel]['status']}")
+            if not unlocked:
+                raise TrainError(f"training on {params[channel]} ended in status {codes[channel]['status']}, "
+                                 "not in lock")
     model = {channel: evaluate(tools, params[channel], codes[channel], folder, channel) for channel in channels}
 
     main = model["16db"]
     figures = {
-        "margin_ui": main["margin_ui"], "train_us": codes["16db"]["lock_us"],
+        "margin_ui": main["margin_ui"], "lock_status": codes["16db"]["status"],
         "inner_eye_mv": main["inner_eye_mv"], "main_mv": main["main_mv"], "h1_mv": main["h1_mv"],
         "sample_ps": main["sample_s"] * 1e12,
         "spacing": codes["16db"]["spacing"], "tap_m1": codes["16db"]["tap_m1"], "tap_0": codes["16db"]["tap_0"],
         "tap_p1": codes["16db"]["tap_p1"], "h1": codes["16db"]["h1"], "dlev": codes["16db"]["dlev"],
     }
+    if codes["16db"]["status"] == LOCKED:
+        figures["train_us"] = codes["16db"]["lock_us"]
     for key in ("latency_even_ps", "latency_odd_ps", "dac_lsb_mv", "dac_settle_ns"):
         figures[key] = fitted[key]
     if "19db" in model:
@@ -157,6 +177,7 @@ def margin_with_noise(folder, codes, sigma_mv):
 
 
 CHANNELS = ("16db", "19db")
+LOCKED = 6
 
 
 def main(argv=None):
@@ -166,7 +187,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or ROOT / "build" / "model" / args.corner)
     context = decks.context_for(args.corner, folder, 0)
-    trained = bring_up(context, CHANNELS)
+    trained = bring_up(context, CHANNELS, unlocked=True)
     for key, value in trained["figures"].items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0

@@ -15,24 +15,24 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit a6c89ca (exit 0, 33 minutes and 204.5 CPU minutes, 540 unit tests passed), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed) side by side, except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 152 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
+The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit CIREF (CIRUN), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed) side by side, except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 128 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
 
 ![Summing-node eyes of the lane at typical, slow and fast](doc/img/eye_corners.png)
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors through the 16 dB channel, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | `lane`, tap cells extracted |
-| Inner eye at the slicer inputs after h1 | 111.3 mV | 94.0 mV | 112.5 mV | 50 mV at slow | `lane`, tap cells extracted |
-| Model's inner eye, and its difference from the transistors' | 126.4 mV, 13.6 % | 101.7 mV, 8.2 % | 132.6 mV, 17.9 % | 20 % | `lane`, model against transistors |
-| AMI library's inner eye, and its difference from the transistors' | 126.4 mV, 13.6 % | 101.5 mV, 8.0 % | 132.7 mV, 17.9 % | 20 % | `lane`, AMI library in pyibis-ami against transistors (`doc/ami.md`) |
-| Main cursor and h1, transistors against model | 75.8 / 82.6 mV, 19.2 / 18.8 mV | 69.1 / 80.2 mV, 22.6 / 27.8 mV | 80.7 / 87.4 mV, 18.8 / 17.5 mV | | `lane`, `model` |
-| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.7 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
-| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.44 UI | 0.36 UI | 0.45 UI | 0.2 UI | `model` |
-| The same at the simulated noise | 0.44 UI | 0.35 UI | 0.44 UI | | `budget`, at its own codes |
-| Timing margin on the 19 dB channel (stretch) | 0.34 UI | 0.33 UI | 0.37 UI | 0.2 UI | `model` |
-| Training from reset to lock (stretch) | 401 us | 396 us | 408 us | 150 us | `model`, logic on the model |
-| Trained codes: pre, main, post, h1, dlev, spacing | -10, 45, -14, 8, 40, 0 | -12, 49, -12, 12, 40, 3 | -12, 49, -17, 6, 40, 3 | | `model` |
-| Noise at the summing node against the model's allowance | 0.96 / 0.42 mV, ratio 2.28 | 1.04 / 0.36 mV, ratio 2.84 | 0.93 / 0.48 mV, ratio 1.94 | ratio 1 | `budget`, `.noise` with the tap cells extracted and the slicer's impulse sensitivities |
+| PRBS7 errors through the 16 dB channel, bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | `lane`, tap cells extracted |
+| Inner eye at the slicer inputs after h1 | 142.9 mV | 122.5 mV | 140.4 mV | 50 mV at slow | `lane`, tap cells extracted |
+| Model's inner eye, and its difference from the transistors' | 150.7 mV, 5.4 % | 132.1 mV, 7.9 % | 149.7 mV, 6.7 % | 20 % | `lane`, model against transistors |
+| AMI library's inner eye, and its difference from the transistors' | 150.7 mV, 5.5 % | 132.1 mV, 7.8 % | 149.9 mV, 6.7 % | 20 % | `lane`, AMI library in pyibis-ami against transistors (`doc/ami.md`) |
+| Main cursor and h1, transistors against model | 107.3 / 110.6 mV, 31.0 / 27.8 mV | 86.5 / 95.9 mV, 20.0 / 22.1 mV | 106.1 / 108.0 mV, 24.8 / 20.5 mV | | `lane`, `model` |
+| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.9 pJ/bit | 15.6 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.40 UI | 0.36 UI | 0.44 UI | 0.2 UI | `model` |
+| The same at the simulated noise | 0.40 UI | 0.35 UI | 0.43 UI | | `budget`, at its own codes |
+| Timing margin on the 19 dB channel (stretch) | 0.34 UI | 0.30 UI | 0.35 UI | 0.2 UI | `model` |
+| Training from reset to lock (stretch) | 100.1 us | 100.1 us | 100.1 us | 150 us | `model`, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -13, 63, -18, 12, 55, 2 | -12, 63, -22, 9, 44, 0 | -13, 63, -22, 8, 51, 2 | | `model` |
+| Noise at the summing node against the model's allowance | 1.03 / 0.57 mV, ratio 1.80 | 1.09 / 0.45 mV, ratio 2.40 | 1.00 / 0.61 mV, ratio 1.64 | ratio 1 | `budget`, `.noise` with the tap cells extracted and the slicer's impulse sensitivities |
 | Clock-path jitter against 8 ps, device noise only | 0.19 ps, ratio 0.024 | 0.25 ps, ratio 0.032 | 0.13 ps, ratio 0.016 | ratio 1 | `budget`, schematic |
 | FFE boost at 1 GHz, largest weight code | 21.7 dB | 12.8 dB | 25.8 dB | 9 dB | `ffe`, tap cells extracted |
 | The same on the schematic | 25.9 dB | 16.8 dB | 29.7 dB | | `ffe` by hand (`signoff sim --schematic`), before the bench was shortened |
@@ -41,17 +41,19 @@ The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench
 | Differential input return loss to 1 GHz | 23.6 dB | 21.9 dB | 22.8 dB | 10 dB | `rx_input`, schematic |
 | Pad capacitance (IBIS C_comp) and termination leg | 397.7 fF, 49.96 ohm | 421.7 fF, 54.15 ohm | 377.1 fF, 45.97 ohm | | `make ibis-build` in the same CI run, schematic (`doc/ibis.md`) |
 | Tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | `signoff run signoff/ffe_taps.toml` (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
-| Logic bench and reset test | 8 cases, 0 failures; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
-| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.326 ns, 0.230 ns | 1.881 ns, 0.067 ns | 0 ns | `flow`, routed (`doc/flow.md`) |
-| Routed logic: DRC, antenna and unrouted-net violations; cells; die | 0; 5,544 cells; 464.5 um square | | | 0 | `flow` |
+| Logic bench and reset test | 11 cases, 0 failures, 8 listed misses; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
+| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.309 ns, 0.233 ns | 1.874 ns, 0.057 ns | 0 ns | `flow`, routed (`doc/flow.md`) |
+| Routed logic: DRC, antenna and unrouted-net violations; cells; die | 0; 5,996 cells; 478.6 um square | | | 0 | `flow` |
 
 The drawn tap cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Their summing node carries about 300 fF of wiring on each side, 100 fF of it between sum_p and sum_n, and costs the FFE 4.2, 4.0 and 3.8 dB of boost at 1 GHz at typical, slow and fast against the schematic, where 1 dB was the target (`doc/notes/ffe_taps-summing-node-load.md`). The trained lane makes up much of it: before the logic was pipelined, the inner eye at slow was 99.1 mV on the extracted tap cells against 111.7 mV on the schematic with the same logic (lane bench by hand, `signoff sim signoff/mekar.toml lane --corner slow --schematic`), 11.3 % less, where 10 % was the target. Both misses are on the pending list.
 
-The logic was pipelined so that it closes 4 ns at the slow corner in the stock flow (`doc/flow.md`, `doc/logic.md`). Its codes moved by a step or so, and with them the lane's figures: the slow inner eye fell from 99.1 to 94.0 mV, and the model's agreement moved from 5.2, 12.9 and 16.7 % to 7.6, 8.3 and 17.9 %. The fit was then shortened for CI (`doc/fit.md`, `doc/notes/ci-time-out.md`), which moved its pulses by at most 0.03 % of their peak. The codes at slow and fast stayed the same, but at typical sign-sign LMS settled with c-1 and c0 one step smaller and h1 three steps smaller (CI run on a2ea36d against a6c89ca), so the typical inner eye went from 119.0 to 111.3 mV and the model's agreement there from 7.6 to 13.6 %.
+Release five changed the training and the model, not the circuits. The main tap and the data level now form one gain loop towards the register `swing`, whose reset of 74 steps keeps the main cursor 10 % inside the summing node's 1 dB linear range at slow (`doc/logic.md`, `doc/runs/ffe_linear_range.txt`). The FFE cannot reach that level through the 16 dB channel, so the main tap trains to full code at every corner and the data level follows the main cursor. Against release four, where the data level held a start value of 40 steps, the inner eye grew from 111.3, 94.0 and 112.5 mV to the figures above, and the noise ratio fell from 2.28, 2.84 and 1.94, since the front end's noise now meets a larger signal. The model compresses after the buffer, after each delay section and at each tap, and counts a sample that the slicer resolves later than the selection latch allows against its margin (`doc/model.md`), and its eye now lies within 8 % of the transistors' at every corner, against 13.6, 8.2 and 17.9 % before. Its margin fell by 0.04 UI at typical and 0.01 UI at fast: at full main code the model's noise at the summing node is 0.59 mV against 0.43 mV at release four's codes, and the compression takes part of the larger swing (model at the typical fit of this run, 0.44 UI at release four's codes against 0.40 UI at this run's). A coarse and fine search of the spacing code brought training from about 400 us to 100.1 us at every corner.
 
-The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the lower data level it is 2.28, 2.84 and 1.94 (`budget` bench), and it stays on the pending list. The jitter ratio counts the clock path's own device noise only, where the locked row also counts 10 mV rms of supply noise, and that term is on the pending list too. Training took about 400 us in that run, most of it the search over 16 spacing codes, against the 150 us stretch row. The coarse and fine search that replaced it trains in 100 to 109 us on the committed parameter files (logic bench on commit 8635e71, Training logic, section Results), which no CI run has measured yet.
+The logic bench checks each trained lane's codes against the codes that the model's evaluator finds best, and the eye at the chosen spacing code against the best code's. Both are listed misses, printed and counted apart from the bench's failures, since sign-sign LMS settles c+1 3 to 6 codes from the widest eye and the ranking at one level ties codes whose eyes differ by up to 16 mV at fast (`doc/logic.md`, pending `logic_codes_check`). The margins at the trained codes stay at 0.46 UI or more on the committed parameter files.
 
-The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run (a6c89ca). Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
+The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the gain loop it is 1.80, 2.40 and 1.64 (`budget` bench), and it stays on the pending list. The jitter ratio counts the clock path's own device noise only, where the locked row also counts 10 mV rms of supply noise, and that term is on the pending list too.
+
+The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run (CIREF). Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 

@@ -157,22 +157,22 @@ The status codes are listed below. Each time-out is counted in words from the st
 
 ## Electrical characteristics
 
-The corners are those of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, worst-case resistors and capacitors) and fast (ff, 1.26 V, -20 C, best-case resistors and capacitors). Unless another run is named, the figures come from `.ci/run` on a clean clone of commit a6c89ca, which ran `signoff run` on `signoff/mekar.toml` and `signoff/ffe_taps.toml`.
+The corners are those of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, worst-case resistors and capacitors) and fast (ff, 1.26 V, -20 C, best-case resistors and capacitors). Unless another run is named, the figures come from `.ci/run` on a clean clone of commit CIREF, which ran `signoff run` on `signoff/mekar.toml` and `signoff/ffe_taps.toml`.
 
-The source column says what was simulated. "Extracted" is the transistor lane or a block bench with the FFE tap cells from their extracted layout and every other block from its schematic. "Schematic" is every block from its schematic. "Model" is the C++ lane model, whose parameters are measured from the transistor blocks at that corner in the same run. A lane run compares 152 bits of PRBS7, which proves no low error rate, and an error rate from the model is an estimate under the 1 mV rms noise at the pads and 8 ps rms jitter that the model assumes.
+The source column says what was simulated. "Extracted" is the transistor lane or a block bench with the FFE tap cells from their extracted layout and every other block from its schematic. "Schematic" is every block from its schematic. "Model" is the C++ lane model, whose parameters are measured from the transistor blocks at that corner in the same run. A lane run compares 128 bits of PRBS7, which proves no low error rate, and an error rate from the model is an estimate under the 1 mV rms noise at the pads and 8 ps rms jitter that the model assumes.
 
 | Parameter | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors through the 16 dB channel at 2 Gb/s, bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0 in at least 127 | lane, extracted |
-| Inner eye at the slicer inputs after h1, trained codes | 111.3 mV | 94.0 mV | 112.5 mV | at least 50 mV at slow | lane, extracted |
-| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.8 pJ/bit | 15.7 pJ/bit | at most 40 pJ/bit at typical | lane, extracted |
+| PRBS7 errors through the 16 dB channel at 2 Gb/s, bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | lane, extracted |
+| Inner eye at the slicer inputs after h1, trained codes | 142.9 mV | 122.5 mV | 140.4 mV | at least 50 mV at slow | lane, extracted |
+| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.9 pJ/bit | 15.6 pJ/bit | at most 40 pJ/bit at typical | lane, extracted |
 | Power at 2 Gb/s (energy per bit times the bit rate) | 28.4 mW | 25.7 mW | 31.3 mW | | lane, extracted |
-| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.44 UI | 0.36 UI | 0.45 UI | at least 0.2 UI | model |
-| Timing margin at an estimated BER of 1e-12, 19 dB channel (2.4 m) | 0.34 UI | 0.33 UI | 0.37 UI | at least 0.2 UI (stretch) | model |
-| Model's inner eye against the transistors' | 13.6 % | 8.2 % | 17.9 % | at most 20 % | lane, model against extracted |
-| AMI library's inner eye against the transistors' | 13.6 % | 8.0 % | 17.9 % | at most 20 % | lane, AMI library against extracted |
-| Training from reset to lock | 401 us | 396 us | 408 us | at most 150 us (stretch, not met) | model, logic on the model |
-| Trained codes: pre, main, post, h1, dlev, spacing | -10, 45, -14, 8, 40, 0 | -12, 49, -12, 12, 40, 3 | -12, 49, -17, 6, 40, 3 | | model, logic on the model |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.40 UI | 0.36 UI | 0.44 UI | at least 0.2 UI | model |
+| Timing margin at an estimated BER of 1e-12, 19 dB channel (2.4 m) | 0.34 UI | 0.30 UI | 0.35 UI | at least 0.2 UI (stretch) | model |
+| Model's inner eye against the transistors' | 5.4 % | 7.9 % | 6.7 % | at most 20 % | lane, model against extracted |
+| AMI library's inner eye against the transistors' | 5.5 % | 7.8 % | 6.7 % | at most 20 % | lane, AMI library against extracted |
+| Training from reset to lock | 100.1 us | 100.1 us | 100.1 us | at most 150 us (stretch) | model, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -13, 63, -18, 12, 55, 2 | -12, 63, -22, 9, 44, 0 | -13, 63, -22, 8, 51, 2 | | model, logic on the model |
 | FFE boost at 1 GHz over DC, largest weight code | 21.7 dB | 12.8 dB | 25.8 dB | at least 9 dB | ffe bench, extracted |
 | Tap spacing after trim | 501.6 ps | 504.8 ps | 495.4 ps | 460 to 540 ps | ffe bench, extracted |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV | | | at most 10 mV | slicer bench, schematic |
@@ -180,7 +180,7 @@ The source column says what was simulated. "Extracted" is the transistor lane or
 | Differential input return loss up to 1 GHz, pads and ESD included | 23.6 dB | 21.9 dB | 22.8 dB | at least 10 dB | rx_input bench, schematic |
 | Pad capacitance C_comp, 100 MHz to 1 GHz | 397.7 fF | 421.7 fF | 377.1 fF | | IBIS sweeps, schematic |
 | Termination, each leg to the centre tap | 49.96 ohm | 54.15 ohm | 45.97 ohm | | IBIS sweeps, schematic |
-| Noise at the summing node over the model's allowance | 2.28 | 2.84 | 1.94 | at most 1 (not met) | budget bench, front end extracted, slicer schematic |
+| Noise at the summing node over the model's allowance | 1.80 | 2.40 | 1.64 | at most 1 (not met) | budget bench, front end extracted, slicer schematic |
 | Clock-path jitter over the model's 8 ps rms, device noise only (the row's 10 mV rms of supply noise is not counted yet) | 0.024 | 0.032 | 0.016 | at most 1 | budget bench, clock buffer schematic |
 | FFE tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | layout, extracted |
 
@@ -260,10 +260,10 @@ The layout of the FFE tap cells (`ffe_taps`, 85,299 um2), drawn in Magic. The th
 
 Every figure of the specification that is not met is listed in `signoff/pending` with its reason. For an integrator these matter most:
 
-- The noise at the summing node is 2.22, 2.84 and 1.94 times what the model's 1 mV rms at the pads gives there, at typical, slow and fast, against a ratio of 1. The slicer's own input noise (0.77 to 0.90 mV rms) alone is about twice the allowance (0.36 to 0.48 mV rms), and the front end's (0.51 to 0.53 mV rms) exceeds it too. The timing margin at that simulated noise is still 0.35 to 0.44 UI, because the eye is large.
+- The noise at the summing node is 1.80, 2.40 and 1.64 times what the model's 1 mV rms at the pads gives there, at typical, slow and fast, against a ratio of 1. The slicer's own input noise (0.77 to 0.90 mV rms) alone exceeds the allowance (0.45 to 0.61 mV rms), and the front end's (0.61 to 0.65 mV rms) does at typical and slow. The timing margin at that simulated noise is still 0.35 to 0.43 UI, because the eye is large.
 - The drawn tap cells cost the FFE about 4 dB of boost at 1 GHz against the schematic, over the 1 dB target, because the summing node's wiring adds about 300 fF a side.
-- Training takes about 400 us from reset on the model, against the 150 us stretch target, most of it the spacing search. A host that knows the channel can force the spacing code and lock in about 60 us.
-- Some block budgets of the plan are missed without a miss in the lane: the slicer resolves a 20 mV input in 314 ps at slow against 250 ps, the first delay section compresses 1.02 dB at 350 mVppd at fast against 1 dB, and the CML common modes follow the supply.
+- Training takes 100 us from reset on the model. The trained codes lie 3 to 6 steps from the codes that the model rates best along the line where c+1 and h1 share the first post-cursor, and the spacing search can keep a code whose eye is up to 16 mV below the best one's at fast; the margins at those codes are 0.46 UI or more. A host that knows the channel can force the spacing code and lock in about 63 us.
+- Some block budgets of the plan are missed without a miss in the lane: the slicer resolves a 20 mV input in 314 ps at slow against 250 ps, which costs the model's slow margin about 0.07 UI, the first delay section compresses 1.02 dB at 350 mVppd at fast against 1 dB, and the CML common modes follow the supply.
 - Four crossed corners were run by hand on typical's codes (slow devices at -20 C, fast devices at 1.14 V and 105 C, and slow and fast devices each with the other corner's resistors and capacitors). The lane carried PRBS7 without error at three of them. At slow devices and -20 C its clock-latency search stopped, so that lane did not run.
 - The current density of the summing straps has not been checked against the kit's electromigration rules.
 - The IBIS file leaves out the package and the termination's common-mode path, and the AMI library leaves out noise, jitter and offsets.
