@@ -241,6 +241,11 @@ Release five
      - serious
      - Open. The check stays in the ``logic`` bench as a listed miss; a signed h1 and the amplifier of release six are expected to move the point (``doc/notes/lms-post-tap-against-widest-eye.md``).
      - ``logic_codes_check`` pending.
+   * - F8
+     - With the planted clock-buffer fault, the fit's allowance sweep ended while the slow clkb still let the latch capture, so the faulted ``model`` bench stopped in the fit; with the sweep longer, the new lock check refused the lane and the bench stopped again. The faults check then saw no value where ``model_margin`` had to fail.
+     - serious
+     - The sweep runs to 780 ps, an input size that stays undecided within a period is left out of the resolve fit, and the ``model`` bench gives the model's figures at the codes a bring-up without lock leaves, with its status and no training time (``doc/notes/fault-clock-driver-model-bench.md``).
+     - ``faults`` check of ``signoff/mekar.toml``: ``model_margin`` at 0 UI with status 15 at typical on the faulted copy; ``tests/test_train.py``.
 
 Third round: the design as built
 --------------------------------

@@ -369,7 +369,12 @@ def frame_edge(edges, frame):
 
 def resolve_times(waves, vdd, output="v(d_even)"):
     """For each edge (+1 rising, -1 falling), the resolve sizes and the mean time of output's crossing
-    after the clock over the frames of each size."""
+    after the clock over the frames of each size.
+
+    A size whose output does not cross within a period of the clock in some frame has no resolve time
+    and is left out, which a slow clock buffer does to the smallest inputs at slow. Every size below it
+    must then stay undecided too, and at least one size must resolve.
+    """
     t = waves["time"]
     edges = clock_edges(t, waves["v(clk)"], vdd)
     found = {1: {}, -1: {}}
@@ -377,12 +382,19 @@ def resolve_times(waves, vdd, output="v(d_even)"):
         clock = frame_edge(edges, FIRST_FRAME + index)
         direction = 1 if value > 0 else -1
         at = edge_after(t, waves[output], vdd / 2, clock, clock + CLOCK_PERIOD, direction)
-        if at is None:
-            raise CompressionError(f"{output} did not {'rise' if direction > 0 else 'fall'} within a period of "
-                                   f"the clock for {value * 1e3:+.1f} mV")
-        found[direction].setdefault(abs(value), []).append(at - clock)
-    return {direction: (np.array(sorted(rows)), np.array([np.mean(rows[size]) for size in sorted(rows)]))
-            for direction, rows in found.items()}
+        found[direction].setdefault(abs(value), []).append(None if at is None else at - clock)
+    result = {}
+    for direction, rows in found.items():
+        name = "rise" if direction > 0 else "fall"
+        undecided = [size for size in rows if None in rows[size]]
+        decided = [size for size in sorted(rows) if size not in undecided]
+        if not decided:
+            raise CompressionError(f"{output} did not {name} within a period of the clock for any input")
+        if undecided and max(undecided) > min(decided):
+            raise CompressionError(f"{output} did not {name} within a period of the clock for "
+                                   f"{max(undecided) * 1e3:.1f} mV, though it did for {min(decided) * 1e3:.1f} mV")
+        result[direction] = (np.array(decided), np.array([np.mean(rows[size]) for size in decided]))
+    return result
 
 
 def allowance(waves, vdd):

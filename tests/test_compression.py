@@ -305,3 +305,44 @@ def test_a_parameter_file_without_the_new_keys_is_refused(tmp_path):
     path.write_text("\n".join(f"{key} 1" for key in fit.keys() if key not in c.keys()) + "\n")
     with pytest.raises(fit.FitError, match="tap_gain_m1"):
         fit.read_params(path)
+
+
+def undecided_below(monkeypatch, limit):
+    """Make the latch output of every resolve frame with an input below limit never cross."""
+    values = c.resolve_frames()
+    original = c.edge_after
+
+    def edge_after(t, v, level, start, stop, direction):
+        index = round((start - 120e-12) / c.CLOCK_PERIOD) - c.FIRST_FRAME
+        if 0 <= index < len(values) and abs(values[index]) < limit:
+            return None
+        return original(t, v, level, start, stop, direction)
+
+    monkeypatch.setattr(c, "edge_after", edge_after)
+
+
+def test_resolve_times_leave_out_the_sizes_that_never_resolve(monkeypatch):
+    waves = resolve_waves((300e-12, 40e-12), (340e-12, 30e-12))
+    undecided_below(monkeypatch, 0.008)
+    found = c.resolve_times(waves, VDD)
+    for direction, (t0, tau) in ((1, (300e-12, 40e-12)), (-1, (340e-12, 30e-12))):
+        sizes, times = found[direction]
+        assert sizes.tolist() == sorted(c.RESOLVE_SIZES)[1:]
+        fitted = c.resolve_fit(sizes, times)
+        assert fitted[1] == pytest.approx(tau, abs=0.5e-12)
+
+
+def test_resolve_times_refuse_a_larger_input_undecided_than_a_smaller_one(monkeypatch):
+    waves = resolve_waves((300e-12, 40e-12), (340e-12, 30e-12))
+    values = c.resolve_frames()
+    original = c.edge_after
+
+    def edge_after(t, v, level, start, stop, direction):
+        index = round((start - 120e-12) / c.CLOCK_PERIOD) - c.FIRST_FRAME
+        if 0 <= index < len(values) and abs(values[index]) == max(c.RESOLVE_SIZES):
+            return None
+        return original(t, v, level, start, stop, direction)
+
+    monkeypatch.setattr(c, "edge_after", edge_after)
+    with pytest.raises(c.CompressionError, match="though it did for"):
+        c.resolve_times(waves, VDD)

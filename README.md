@@ -136,7 +136,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 
 ## How the lane is trained and run
 
-The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve and those of the buffer and both delay sections (slow pulses at the pads), the clock-to-sample latency of each phase, the slicer's resolve time and the time the selection latch allows it, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code, trains the FFE weights and h1 by sign-sign LMS and calibrates again. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margins. The `budget` bench does it on the 16 dB channel and then runs the noise and jitter budget at its own codes (`doc/noise.md`).
+The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve and those of the buffer and both delay sections (slow pulses at the pads), the clock-to-sample latency of each phase, the slicer's resolve time and the time the selection latch allows it, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code coarse and fine, trains the FFE weights and h1 by sign-sign LMS with the main tap and the data level in one gain loop towards `swing`, calibrates again and checks its lock. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margins. The `budget` bench does it on the 16 dB channel and then runs the noise and jitter budget at its own codes (`doc/noise.md`).
 
 The Python package `mekar/` is built in layers, and a module imports only modules of its own layer or of the layers below, inside functions too. At the bottom are the ngspice, raw-file, PRBS and measurement helpers (`spice`, `rawfile`, `prbs`, `measure`, `progress`, `channel`, `extract`, `flow`, `lane_compare`, `linear_range`). Above them come the slice's timing constants (`timing`), then the deck builders that the benches share with their contexts (`decks`), the clock-to-sample latency (`sampling`) and the front end's large-signal runs (`compression`), then the fit (`fit`), the board views and plots (`ami`, `ami_data`, `ibis`, `views`, `plots`) and the training on the model (`train`). The benches sit on top (`lane`, `frontend`, `sensitivity`, `budget`, `crossed`). The unit test `tests/test_package_layers.py` holds the same order and fails on an import cycle or on an import of a higher layer.
 

@@ -56,7 +56,7 @@ Both runs put the parts they test on the lane's clock buffer, with the clock inp
 
 In the `resolve` run the slicer's input steps, during the precharge before each clock edge, through 40, 20, 10 and 5 mV, each once rising and once falling, so every decision changes and the latch state's hysteresis always acts against it. The time from the clock to the latch output's crossing is fitted against ln(20 mV / |dv|) for each edge, and the slicer's own q at 20 mV is printed beside it (`slicer_resolve_20mv_ps`). The run also counts the decisions that its flop missed (`resolve_frames_missed`), a check of the allowance on the real slicer's edges.
 
-In the `allowance` run the latch's input comes from the latch's own output driver, 20 ps later in every pair of frames, once rising and once falling. For each edge the allowance lies midway between the latch output's crossings of the last frame that the flop captured and the first it missed. An input that arrives after the latch has closed never reaches its output, and the first miss then counts half a step after the last capture. The file takes the edge whose dead band is wider, with that edge's resolve fit.
+In the `allowance` run the latch's input comes from the latch's own output driver, from 400 to 780 ps after the clock source's edge and 20 ps later in every pair of frames, once rising and once falling. The sweep reaches past 680 ps because the planted clock-buffer fault closes the latch later (`doc/notes/fault-clock-driver-model-bench.md`). For each edge the allowance lies midway between the latch output's crossings of the last frame that the flop captured and the first it missed. An input that arrives after the latch has closed never reaches its output, and the first miss then counts half a step after the last capture. The file takes the edge whose dead band is wider, with that edge's resolve fit.
 
 An allowance first taken at the crossing of the latch's input did not carry over to the slicer. At slow the driver's rising edges were still captured at 406 ps, while the slicer's own q rising at 397 ps was missed, because the latch's delay depends on the edge that drives it. Taken at the latch's output, the two runs agree at slow: the resolve run's flop missed exactly the two 5 mV decisions, whose latch outputs crossed at 545 and 522 ps against allowances of 544 and 488 ps (`doc/notes/fit-latch-allowance.md`).
 
@@ -114,7 +114,7 @@ From `signoff sim benches/design.toml fit --corner CORNER` on the code of commit
 | allowance, rising and falling (ps) | 526, 487 | 544, 488 | 523, 502 |
 | dead band V_min (mV) | 0.014 | 8.5 | 1e-9 |
 | resolve decisions the flop missed | 0 | 2 of 8 (both at 5 mV) | 0 |
-| `pulses`, `resolve`, `allowance` run time (s) | 22, 10, 13 | 27, 14, 17 | 22, 14, 17 |
+| `pulses`, `resolve`, `allowance` run time (s), with the sweep to 680 ps | 22, 10, 13 | 27, 14, 17 | 22, 14, 17 |
 
 Only the slow corner has a dead band that matters. There a 20 mV input reaches the latch's output 49 ps before the falling allowance, about one tau, so inputs below 8.5 mV resolve too late. The slow rising fit misses its own points by up to 17 ps, because the 5 mV point lies about 40 ps above the trend of the larger inputs, so a single tau does not hold from 40 down to 5 mV there. The falling edge, whose dead band is the one used, fits within 5 ps.
 

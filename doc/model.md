@@ -201,3 +201,17 @@ The `model` bench (`signoff sim signoff/mekar.toml model --corner CORNER`, code 
 
 The slow margin falls because of the slicer's resolve time and the compression. Evaluated at the slow bench's own codes and parameters, the 16 dB margin is 0.40 UI without the dead band, 0.38 UI without the node curves and 0.44 UI with neither, and the 19 dB margin is 0.34 UI without the dead band (`doc/notes/model-resolve-slow-margin.md`).
 
+### On the gain loop's codes
+
+With the logic of this release the main tap trains to 63 at every corner, and the transistor lane ran on those codes in the CI run on commit CIREF (lane bench, tap cells extracted, the model fitted in the same run).
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| trained codes: pre, main, post, h1, dlev, spacing | -13, 63, -18, 12, 55, 2 | -12, 63, -22, 9, 44, 0 | -13, 63, -22, 8, 51, 2 |
+| transistors' inner eye, model's, difference | 142.9, 150.7 mV, +5.4 % | 122.5, 132.1 mV, +7.9 % | 140.4, 149.7 mV, +6.7 % |
+| main cursor: transistors, model, difference | 107.3, 110.6 mV, +3.1 % | 86.5, 95.9 mV, +10.8 % | 106.1, 108.0 mV, +1.8 % |
+| h1: transistors, model, difference | 31.0, 27.8 mV, -10.5 % | 20.0, 22.1 mV, +10.2 % | 24.8, 20.5 mV, -17.4 % |
+| margin, 16 dB and 19 dB (UI) | 0.40, 0.34 | 0.36, 0.30 | 0.44, 0.35 |
+
+The eye agrees within 10 % at every corner. The 16 dB margin is 0.04 UI below release four's at typical and 0.01 UI at fast. On the typical fit of that run the model gives 0.44 UI at release four's codes (-10, 45, -14, h1 8, spacing 0) and 0.40 UI at these. At full main code the noise at the summing node is 0.59 mV against 0.43 mV, because the main weight amplifies the front end's noise as much as the signal, and the compression takes part of the larger swing, so the eye grows by 27 % where the main cursor grows by 41 %.
+
