@@ -290,12 +290,12 @@ This round read the circuits, logic, model and board views as built at release f
      - The spacing search restarted LMS from the start weights at each of the 16 codes, 286 us in all, and its tie rule kept the middle of the first and last best codes even when they were not adjacent, so it could choose a code that never reached the best eye. The eye changes by about 0.5 mV a code, under the 2 mV step, so the choice among low codes was noise.
      - serious
      - A coarse and fine search from the previous code's weights, ranked by the error slicer's misses at one level, ties kept at the code nearest the middle of the range (``rtl/spacing_search.sv``, ``doc/logic.md``).
-     - ``training_time`` stretch row at every corner; the ``logic`` bench's spacing-choice check in every bring-up case. In the CI run on commit CIREF training took 100.1 us at every corner on the model (401 to 408 us before), and the search followed its rule at every corner of the logic bench; the eye at the chosen code is a listed miss at typical and fast (F7, ``logic_codes_check``).
+     - ``training_time`` stretch row at every corner; the ``logic`` bench's spacing-choice check in every bring-up case. In the CI run on commit 1ad7fb6 training took 100.1 us at every corner on the model (401 to 408 us before), and the search followed its rule at every corner of the logic bench; the eye at the chosen code is a listed miss at typical and fast (F7, ``logic_codes_check``).
    * - L2
      - The data level only ever fell, and its start was moved from 44 to 40 steps so that the agreement row passed at slow, which made the real eye 8 % smaller. Lock followed the end of LMS alone, so a false lock (c-1 at its rail) was caught only by the bench.
      - serious
      - c0 and ``dlev`` form one gain loop towards the ``swing`` register, whose reset value comes from the ``ffe`` bench's linear range. Lock is checked by the misses at half the data level and c0 the largest weight, with one retrain at c-1 = 0 and a status code of its own.
-     - The ``logic`` bench's ``swing_high`` and ``false_lock`` cases; ``agreement`` at every corner. The main tap trains to full code at every corner, the FFE falling short of the 74 steps of ``swing``, and dlev follows the main cursor; the real inner eye at slow rose from 94.0 to 122.5 mV (CI run on commit CIREF). ``swing_high`` locks with the main tap saturated, and ``false_lock`` is caught by the weight test and ends in code 15.
+     - The ``logic`` bench's ``swing_high`` and ``false_lock`` cases; ``agreement`` at every corner. The main tap trains to full code at every corner, the FFE falling short of the 74 steps of ``swing``, and dlev follows the main cursor; the real inner eye at slow rose from 94.0 to 122.5 mV (CI run on commit 1ad7fb6). ``swing_high`` locks with the main tap saturated, and ``false_lock`` is caught by the weight test and ends in code 15.
    * - L3
      - Five of the logic bench's seven word-by-word assertions could not fire: ``$isunknown`` under Verilator's two states, ``cal_short`` against a status from the same register, and a range check on values built from 8 and 2 bits. The cases checked lock, errors and the largest weight, not the codes, and the planted LMS fault drove c-1 to a rail, which any check caught.
      - serious
@@ -305,7 +305,7 @@ This round read the circuits, logic, model and board views as built at release f
      - The model compressed only at each tap's output, so the front end's compression at large swings was missing (the model's eye 17.9 % above the transistors' at fast, 2 points from the row), and its DFE was ideal although 20 mV takes 314 ps to resolve at slow.
      - serious
      - Compression curves after the buffer, after each delay section and at each tap, and the slicer's resolve time against input, in the model (``doc/model.md``).
-     - ``agreement`` at every corner, on the gain loop's codes. In the CI run on commit CIREF the model's eye was 5.4, 7.9 and 6.7 % above the transistors' at typical, slow and fast (13.6, 8.2 and 17.9 % before, on other codes), and the model's margin 0.40, 0.36 and 0.44 UI against 0.44, 0.36 and 0.45 UI (``doc/model.md``).
+     - ``agreement`` at every corner, on the gain loop's codes. In the CI run on commit 1ad7fb6 the model's eye was 5.4, 7.9 and 6.7 % above the transistors' at typical, slow and fast (13.6, 8.2 and 17.9 % before, on other codes), and the model's margin 0.40, 0.36 and 0.44 UI against 0.44, 0.36 and 0.45 UI (``doc/model.md``).
    * - L5
      - The AMI library took fixed codes trained on one channel, and Init returned the FFE alone. In PyBERT, which turns its own DFE off for an AMI model, Init-only mode gave an 18 mV, 0.09 UI eye at 1e-6 against 82 mV and 0.44 UI in GetWave mode on the same channel.
      - serious
@@ -347,7 +347,7 @@ This round worked cases through the plan as revised after the third round.
      - The rows of ``mekar.toml`` alone took 30 minutes of release four's 72, and the crosstalk lane at three corners would add about 39 CPU minutes with its own fits.
      - serious
      - The crosstalk transistor lane runs at the slow corner only and the model's crosstalk margin at every corner. The fits are short, the noise and jitter budget is a bench of its own so that the model-row fault reruns only the fit, training and margins, the analog configuration's row runs a short AC deck, benches with no row are make targets, the configurations run side by side, and 200 CPU minutes is the hard budget.
-     - The wall and CPU time that ``.ci/run`` prints. CITIME
+     - The wall and CPU time that ``.ci/run`` prints. The run on commit 1ad7fb6 took 32 min 23 s and 209.7 CPU minutes, over the 30-minute aim and the 200 CPU-minute budget (``ci_time`` pending, ``doc/notes/ci-time-out.md``).
    * - X5
      - An AMI library that trains itself without noise, while the model trains with 1 mV at the pads, lands on other codes, and the ``ami_agreement`` row (18.0 % at fast against 20 %) would then compare two code sets.
      - serious
@@ -357,6 +357,6 @@ This round worked cases through the plan as revised after the third round.
      - A bring-up with a forced spacing code already takes 56 to 61 us, so 50 us with the search is out of reach, and on a flat eye the tie rule could keep a code one step from the end of the range.
      - minor
      - Training is budgeted at about 100 us, counted in blocks, within the 150 us stretch row, and ties keep the code nearest the middle of the range.
-     - ``training_time`` stretch row; the training count in ``doc/logic.md``; the ``logic`` bench's spacing-choice check. 100.1 us at every corner in the CI run on commit CIREF.
+     - ``training_time`` stretch row; the training count in ``doc/logic.md``; the ``logic`` bench's spacing-choice check. 100.1 us at every corner in the CI run on commit 1ad7fb6.
 
 No fault could be shown in the sign swap at the tap's inputs, in the crosstalk aggressors and their PRBS31 seed, or in the run time of training inside ``AMI_Init`` (about 2 s of CPU for a bring-up).

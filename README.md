@@ -15,7 +15,7 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit CIREF (CIRUN), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed) side by side, except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 128 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
+The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit 1ad7fb6 (exit 0, 32 minutes 23 s and 209.7 CPU minutes, 644 unit tests passed), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed) side by side, except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 128 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
 
 ![Summing-node eyes of the lane at typical, slow and fast](doc/img/eye_corners.png)
 
@@ -53,7 +53,7 @@ The logic bench checks each trained lane's codes against the codes that the mode
 
 The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the gain loop it is 1.80, 2.40 and 1.64 (`budget` bench), and it stays on the pending list. The jitter ratio counts the clock path's own device noise only, where the locked row also counts 10 mV rms of supply noise, and that term is on the pending list too.
 
-The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run (CIREF). Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
+The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run (1ad7fb6). Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 
@@ -73,7 +73,7 @@ Two commands do everything. The first runs the transistor lane at the typical co
 make lane
 ```
 
-It keeps its run in `build/lane-run/CORNER` (`CORNER=slow` or `fast` runs another corner). On the clean clone of the CI run on commit a6c89ca it took 18 minutes 46 s and 21 CPU minutes, most of it the transistor lane on one core, and printed the same figures as that run's lane bench at typical (0 errors in 152 bits, 111.26 mV, 14.178 pJ/bit, 13.59 % from the model).
+It keeps its run in `build/lane-run/CORNER` (`CORNER=slow` or `fast` runs another corner). On the clean clone of the CI run on commit a6c89ca it took 18 minutes 46 s and 21 CPU minutes, most of it the transistor lane on one core, and printed the same figures as that run's lane bench at typical. `make lane` itself has not been run on this release's commits. The same bench through `signoff sim` at typical on commit 34a72f1, with 128 bits compared, took 16.4 minutes and 18.8 CPU minutes on a nearly idle machine, and the CI run on commit 1ad7fb6 gives its figures at this release's codes above.
 
 While it runs, the bench names each stage on standard error as it reaches it: the build of the model and the logic, the fit at its corner, the training on the model, the transistor lane with the time it simulates, the lane's wall time when it ends, and the AMI library. The sign-off keeps these lines in the run's `command.log`, and `make lane` shows them from there. `make budget` does the same for the budget bench's stages, and `python3 -m mekar.train` (the `model` bench) names its own. The figures stay alone on standard output.
 
@@ -83,21 +83,21 @@ The second runs the unit tests, draws and extracts the tap cells and sweeps the 
 make test
 ```
 
-In the CI run on commit a6c89ca, `.ci/run` took 33 minutes and 204.5 CPU minutes on 8 cores, 3 minutes over the 30-minute aim and 4.5 CPU minutes over the 200 CPU-minute budget, which the pending list carries (`doc/notes/ci-time-out.md`). Its benches took the times below, read from their run folders. The sign-off starts them in the order of the locked rows, and each one's `minutes` is at least twice its slowest run.
+In the CI run on commit 1ad7fb6, `.ci/run` took 32 minutes 23 s and 209.7 CPU minutes on 8 cores, 2.4 minutes over the 30-minute aim and 9.7 CPU minutes over the 200 CPU-minute budget, which the pending list carries (`doc/notes/ci-time-out.md`). Its benches took the times below, read from their run folders. The sign-off starts them in the order of the locked rows.
 
 | Bench | Typical | Slow | Fast | Minutes |
 |---|---|---|---|---|
-| `lane` | 23.0 min | 22.3 min | 25.0 min | 50 |
-| `budget` | 11.7 min | 11.1 min | 11.6 min | 36 |
-| `model` | 3.5 min | 4.2 min | 4.9 min | 20 |
-| `ffe` of `signoff/mekar.toml` | 0.6 min | 1.3 min | 1.1 min | 8 |
-| `ffe` of `signoff/ffe_taps.toml` | 0.9 min | 2.2 min | 2.1 min | 8 |
-| `slicer`, 20 mismatch samples at typical | 0.8 min a sample, 1.3 at most | | | 10 |
+| `lane` | 20.2 min | 18.9 min | 22.1 min | 50 |
+| `budget` | 12.4 min | 11.7 min | 11.4 min | 36 |
+| `model` | 3.7 min | 4.5 min | 4.7 min | 20 |
+| `ffe` of `signoff/mekar.toml` | 0.6 min | 1.0 min | 4.2 min | 10 |
+| `ffe` of `signoff/ffe_taps.toml` | 0.9 min | 1.8 min | 4.5 min | 10 |
+| `slicer`, 20 mismatch samples at typical | 1.5 min a sample at most, 6.6 min in all | | | 10 |
 | `rx_input` | under 0.1 min | under 0.1 min | under 0.1 min | 4 |
-| `flow`, `logic`, `logic_reset` | 9.1, 2.4 and under 0.1 min | | | 40, 12, 4 |
-| faults: `model` at every corner (clock buffer), `slicer` (threshold DAC), `logic` (LMS sign) | 2.3 to 3.5 min, 0.9 min a sample at most, 1.5 min | | | |
+| `flow`, `logic`, `logic_reset` | 10.2, 2.5 and under 0.1 min | | | 40, 12, 4 |
+| faults: `model` at every corner (clock buffer), `slicer` (threshold DAC), `logic` (search) | 2.8 to 3.2 min, 20 samples, 1.5 min | | | |
 
-The lane's minutes were raised from 40 to 50 after that run, and `signoff/ffe_taps.toml`'s `ffe` got its 8 minutes then too; nothing else changed in the configurations.
+The `ffe` bench's minutes were raised from 8 to 10 in both configurations after that run, since its fast run took 4.2 and 4.5 minutes, more than half of 8; nothing else changed in the configurations.
 
 Both need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, matplotlib, pytest and pyibis-ami (`.ci/run` installs them), and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 

@@ -132,7 +132,7 @@ After `rst` is released and `clk_word` runs, the logic leaves reset on the secon
 
 The far end must send random data, such as PRBS7, from before the release of `rst` until `locked`, because the LMS loops and the eye scan need it. After lock, `word` carries the data, and the PRBS checker counts errors in `prbs_errors` while the far end sends PRBS7 (or PRBS31 with `prbs_mode` set). Writing 1 to bit 0 of `control` restarts the bring-up and keeps the register settings. A calibration that leaves a trim on a rail stops with code 8 or 9, and `rail` names the slicers. A failure code holds until `rst` or a restart, and the codes stay as they were.
 
-On the model, bring-up from reset to lock takes 100 to 109 us on the committed parameter files, and 63 us with a forced spacing code (logic bench on commit fd0cb88), and 100.1 us at every corner in the CI run on commit CIREF.
+On the model, bring-up from reset to lock takes 100 to 109 us on the committed parameter files, and 63 us with a forced spacing code (logic bench on commit fd0cb88), and 100.1 us at every corner in the CI run on commit 1ad7fb6.
 
 The status codes are listed below. Each time-out is counted in words from the state's entry.
 
@@ -157,7 +157,7 @@ The status codes are listed below. Each time-out is counted in words from the st
 
 ## Electrical characteristics
 
-The corners are those of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, worst-case resistors and capacitors) and fast (ff, 1.26 V, -20 C, best-case resistors and capacitors). Unless another run is named, the figures come from `.ci/run` on a clean clone of commit CIREF, which ran `signoff run` on `signoff/mekar.toml` and `signoff/ffe_taps.toml`.
+The corners are those of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, worst-case resistors and capacitors) and fast (ff, 1.26 V, -20 C, best-case resistors and capacitors). Unless another run is named, the figures come from `.ci/run` on a clean clone of commit 1ad7fb6, which ran `signoff run` on `signoff/mekar.toml` and `signoff/ffe_taps.toml`.
 
 The source column says what was simulated. "Extracted" is the transistor lane or a block bench with the FFE tap cells from their extracted layout and every other block from its schematic. "Schematic" is every block from its schematic. "Model" is the C++ lane model, whose parameters are measured from the transistor blocks at that corner in the same run. A lane run compares 128 bits of PRBS7, which proves no low error rate, and an error rate from the model is an estimate under the 1 mV rms noise at the pads and 8 ps rms jitter that the model assumes.
 

@@ -87,7 +87,7 @@ Every LMS block takes 93 words (20 words of settling, 6 of latency and 1 to star
 
 A forced code skips the search, and its main LMS runs `lms_blocks` from the start weights, 62.6 us in all. A retrain adds 96 blocks, a calibration and a short LMS, about 62 us.
 
-The `model` bench, which fits its own parameters from the transistor blocks and prints the `training_time` row, gave 100.11 us at typical, slow and fast in the CI run on commit CIREF (tap cells extracted). When a bring-up ends without lock, the bench gives the model's figures at the codes the logic holds, with `lock_status` and no `train_us`, so the `training_time` row then fails for want of a value.
+The `model` bench, which fits its own parameters from the transistor blocks and prints the `training_time` row, gave 100.11 us at typical, slow and fast in the CI run on commit 1ad7fb6 (tap cells extracted). When a bring-up ends without lock, the bench gives the model's figures at the codes the logic holds, with `lock_status` and no `train_us`, so the `training_time` row then fails for want of a value.
 
 ## Timing
 

@@ -203,7 +203,7 @@ The slow margin falls because of the slicer's resolve time and the compression. 
 
 ### On the gain loop's codes
 
-With the logic of this release the main tap trains to 63 at every corner, and the transistor lane ran on those codes in the CI run on commit CIREF (lane bench, tap cells extracted, the model fitted in the same run).
+With the logic of this release the main tap trains to 63 at every corner, and the transistor lane ran on those codes in the CI run on commit 1ad7fb6 (lane bench, tap cells extracted, the model fitted in the same run).
 
 | Figure | typical | slow | fast |
 |---|---|---|---|

@@ -42,3 +42,16 @@ Both runs are `.ci/run` on a clean clone beside a copy of shared, with an empty 
 | faults | 43 min | 6.3 min |
 
 The run is still over both aims, by 3.3 minutes and 4.5 CPU minutes, and the pending list says so. The transistor lane is now the longest run: 104.5 ns of the whole slice with the extracted tap cells takes about 15 CPU minutes of ngspice, 80 % of it in the devices' evaluation, and a lane bench takes about 20 CPU minutes with its fit and training. The faults start only once every row has run, and the sign-off starts its benches in the order of the locked rows, so the flow started 12 minutes in. Comparing fewer words in the lane (136 bits against 152 saves about 8 %) and KLU for its transient (about 6 % in a 15 ns trial) is what is left to try.
+
+## Release five
+
+Release five left the run about as long as release four's, 32 min 23 s and 209.7 CPU minutes against 33 min 15 s and 204.5. Each fit gained three transient runs for the model's compression and resolve time (about 45 to 60 s of one core each, twelve fits a run with the clock-buffer fault's three), the logic bench gained cases, and the `budget` bench ran whole again. Against that the lane compares 128 bits (15 words) in place of 152, its transient and the clock-jitter and slicer-noise decks factor with KLU (a 338 s clock-jitter run against 401 s with the same edges to 1e-20 s), the slicer, `ffe`, tap-cell and input benches factor with KLU (49 s a slicer sample against 59 s, 33 s an `ffe` run against 45 s, the same figures to the digit), and the benches' one-off logic builds are at -O0 (55 CPU s against 98 s, training 5 s against 1 s, the same codes). A lane bench alone at typical (`signoff sim signoff/mekar.toml lane --corner typical` on commit 34a72f1, the machine otherwise nearly idle) took 16.4 minutes and 18.8 CPU minutes, its transistor lane 13.0 minutes.
+
+| Run | Commit | Wall | CPU | Verdict |
+|---|---|---|---|---|
+| 1 | 3258c90 | 37 min 22 s | 212.1 min | FAIL: the `budget` bench stopped at every corner on a module name hidden by a local variable, so its noise and jitter never ran |
+| 2 | d2c331a | 43 min 54 s | 278.3 min | FAIL: the clock-buffer fault's `model` bench gave no value (`doc/notes/fault-clock-driver-model-bench.md`) |
+| 3 | 320c157 | 31 min 29 s | 204.4 min | FAIL: the same fault stopped the fit at slow, where a 5 mV input never resolved within a period |
+| 4 | 1ad7fb6 | 32 min 23 s | 209.7 min | exit 0: SIGNOFF PASS on `signoff/ffe_taps.toml`, SIGNOFF OPEN on `signoff/mekar.toml` (the noise ratio), faults 3 of 3 |
+
+The CPU time grows with the load. Under the sign-off's 7 and 2 jobs, the fits' three ngspice runs and the budget's two, about 14 processes share the 8 cores, and the transistor lanes of run 2 took 20.3 to 24.5 minutes against 13.0 alone, with every other bench slowed the same way. An estimate from single runs of each bench puts their sum near 200 CPU minutes; the rest is the contention. The levers not yet pulled are the slicer bench's search plan (92 transients a sample, 20 samples, and 20 more in its fault), the clock-jitter run's 4 ps noise steps (8 ps gave 0.202 against 0.193 ps at typical in 240 s against 338 s, but the doc's account of the breakpoint offset would need redoing), fewer parallel jobs so that the load stays near the core count, and a fit shared by the benches of one corner, which the plan rules out today.
