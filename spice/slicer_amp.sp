@@ -6,8 +6,15 @@
 * The pair sets most of the gain through its gm, which the constant-gm bias
 * ties to the rppd sheet, so the gain stays a resistor ratio within a few
 * per cent. Wider devices track better but load the summing node more.
-xm_p out_n in_p s_p vss sg13_lv_nmos w=48u l=0.13u ng=8 ad=9.1p as=10.9p pd=50u ps=62u $ about 0.8 mA, 90 fF at the input
+xm_p out_n in_p s_p vss sg13_lv_nmos w=48u l=0.13u ng=8 ad=9.1p as=10.9p pd=50u ps=62u $ about 0.8 mA
 xm_n out_p in_n s_n vss sg13_lv_nmos w=48u l=0.13u ng=8 ad=9.1p as=10.9p pd=50u ps=62u $ matches xm_p
+
+* neutralization
+* Each input also sees the output that its own device does not drive, through about the pair's gate-drain
+* capacitance. The slicers' differential kick then cancels at the input, and so does the Miller part of the
+* input capacitance.
+xcn_p in_p out_p cap_cmim w=3.6u l=3.6u $ 20 fF
+xcn_n in_n out_n cap_cmim w=3.6u l=3.6u $ matches xcn_p
 
 * degeneration to a common tail, a twelfth of a unit a side
 xd_p s_p tail vss rppd w=2u l=1.5u m=12
