@@ -59,7 +59,7 @@ xptop top gate vdd vdd sg13_lv_pmos w=360u l=0.13u ng=24 ad=68p as=82p pd=378u p
 xcg gate vdd cap_cmim w=30u l=30u m=2 $ dominant pole of the loop
 
 * common-mode reference
-* The divider of the summing node's loop (0.826, 0.849 and 0.875 V at slow,
+* The divider of the summing node's loop (0.825, 0.847 and 0.873 V at slow,
 * typical and fast), so the slicers keep the input common mode they had.
 xpvx vx pbias vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ PMOS unit
 xnvx vx vx vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS unit
