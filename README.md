@@ -128,6 +128,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 | `make ffe-sweeps` | the FFE's section gains, bandwidth, summing-node common mode and each tap's weight, range and full-scale current over code, at every corner with the tap cells extracted (`benches/ffe_sweeps.sp`, bench entry in `benches/design.toml`), into `doc/runs/ffe_sweeps.txt` |
 | `make noise`, `make cal-feedthrough` | the front end's `.noise` and the residual at the summing node during calibration while the far end transmits |
 | `make slicer-noise`, `make clock-jitter` | the slicer's input noise and the clock path's jitter at every corner |
+| `make slicer-amp` | the slicer amplifier's gain, bandwidth with its slicers, 1 dB range, offset DAC, common mode, noise, kickback and current at every corner, and its own offset over 20 mismatch samples at typical (`benches/slicer_amp.sp`, `benches/slicer_amp_offset.sp`), into `doc/runs/slicer_amp.txt` |
 | `make budget` | the `budget` bench at `CORNER` as the sign-off runs it, on the extracted tap cells, into `build/budget-run/` |
 | `make plot-runs` | the lane bench at every corner and the model bench at typical, each through `signoff sim` into its own folder under `build/plots/` |
 | `make plots` | the channel loss, the lane's eyes, the model's bathtubs and the training trace in `doc/img/`, from the folders of `make plot-runs` |

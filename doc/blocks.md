@@ -24,6 +24,7 @@ Each leaf cell is one hand-written SPICE subcircuit in `spice/CELL.sp`. The two 
 | `ffe_buf` | `in_p in_n out_p out_n cal vcm nbias vdd vss` |
 | `ffe_delay` | `in_p in_n out_p out_n sp0 sp1 sp2 sp3 nbias vdd vss` |
 | `ffe_taps` | `xm_p xm_n x0_p x0_n xp_p xp_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg nbias pbias vdd vss` |
+| `slicer_amp` | `in_p in_n out_p out_n a0 a1 a2 a3 a4 a_neg nbias pbias vdd vss` |
 | `slicer` | `in_p in_n clk q qb t0 t1 t2 t3 t4 t5 t6 t7 nbias vdd vss` |
 | `dfe_select` | `ehp ehn ohp ohn clk clkb d_even d_odd vdd vss` |
 | `demux` | `d_even d_odd e_even e_odd clk clkb rst dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 eout0 eout1 clk_word vdd vss` |
@@ -37,7 +38,8 @@ The pads are the terminated nodes themselves, so `rx_term` has no separate outpu
 |---|---|---|---|
 | `pad_p`, `pad_n` | channel | `rx_term`, `ffe_buf` | CM at `vcm`, up to 800 mVppd differential |
 | buffer and delay outputs | `ffe_buf`, `ffe_delay` | next section, taps | CML, CM about 0.95 to 1.05 V |
-| `sum_p`, `sum_n` | `ffe_taps` | six slicers | CM 0.85 +-0.05 V, linear to 400 mVppd |
+| `sum_p`, `sum_n` | `ffe_taps` | both `slicer_amp` | CM 0.85 +-0.05 V, linear to 400 mVppd |
+| `se_p`, `se_n`, `so_p`, `so_n` | `slicer_amp` of the even and the odd phase | that phase's three slicers | CM 0.83 to 0.88 V, gain 2.06 to 2.13 from the summing node |
 | `clk`, `clkb` | `clk_buf` | slicers, `dfe_select`, `demux` | 1 GHz CMOS, 50 % duty |
 | slicer `q` | slicer | `dfe_select`, `demux` (error slicers) | CMOS, held through precharge |
 | `d_even`, `d_odd` | `dfe_select` | `demux` | CMOS, one decision per 1 ns |
@@ -50,6 +52,42 @@ The even phase samples on the rising edge of `clk` and the odd phase on the risi
 Within a word, `dout0` is the earliest bit. Even decisions go to even indices, so bits alternate even, odd, even, and so on. `eout0` is an even error sample and `eout1` an odd one.
 
 `rst` is the demux divider's synchronous reset, active high, sampled on `clk`. The bench releases it; it is not held in any register of the logic, because stopping the divider stops `clk_word`.
+
+## Slicer amplifier
+
+`slicer_amp` takes the summing node to one phase's three slicers, so the slicers' noise is divided by its gain and their kickback and input capacitance stay off the summing node. It is a CML pair on rppd loads with light source degeneration to a common tail. The pair's current comes from the constant-gm bias through an NMOS unit turned round by a PMOS pair, so its gm follows the rppd sheet and the gain, which is mostly gm x RL, stays within 2.4 % of typical over the corners. The loads meet at one node that a single PMOS feeds under a common-mode loop, whose reference is the same divider as the summing node's loop. The loop's own noise therefore reaches the outputs in common mode only, and the slicers keep the input common mode they had. A 20 fF capacitor from each input to the output that its own device does not drive cancels the slicers' differential kickback and the Miller part of the input capacitance.
+
+The offset DAC is sign and magnitude. Each step is a leg of a quarter of the bias unit current. A leg whose bit is clear sinks its current from the tail, and a set bit takes it from `out_n` for a positive code or from `out_p` while `a_neg` is high, so the output common mode is the same at every code and a positive code raises `out_p - out_n`. The current that a set bit takes from the tail leaves the pair, so the gain falls with the code magnitude, to 1.78 to 1.84 at code 31.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| `in_p`, `in_n` | in | summing node |
+| `out_p`, `out_n` | out | inputs of the phase's three slicers |
+| `a0` to `a4` | in | offset code magnitude, `a0` the LSB |
+| `a_neg` | in | high makes the offset code negative, codes -31 to 31 |
+| `nbias`, `pbias` | in | bias unit gates |
+| `vdd`, `vss` | | supply |
+
+The figures below are the schematic's, from `make slicer-amp` on commit 456e187 (`doc/runs/slicer_amp.txt`), with three clocked slicers on the amplifier under test and the other phase's amplifier and slicers on the same summing node.
+
+| Figure | Typical | Slow | Fast | Budget |
+|---|---|---|---|---|
+| Gain, slicer input over summing node (`gain`) | 2.085 | 2.059 | 2.134 | 2 to 3, within 5 % |
+| Bandwidth with the slicers clocked (`bandwidth_ghz`) | 4.14 GHz | 4.00 GHz | 3.83 GHz | 2.5 GHz |
+| Bandwidth with the slicers in precharge (`bandwidth_ac_ghz`) | 5.75 GHz | 5.28 GHz | 6.28 GHz | |
+| Input capacitance a side at 1 GHz (`input_cap_ff`) | 75.6 fF | 69.1 fF | 82.7 fF | |
+| 1 dB range, peak differential at the input (`linear_mv`) | 207.1 mV | 232.6 mV | 195.0 mV | about 200 mV |
+| Offset DAC step at the input (`dac_step_mv`) | 1.82 mV | 1.95 mV | 1.80 mV | |
+| Offset DAC range at the input (`dac_range_mv`) | 56.5 mV | 60.4 mV | 55.8 mV | 47.9 mV |
+| Output common mode (`cm_v`) | 0.856 V | 0.829 V | 0.879 V | 0.80 to 0.90 V |
+| Noise to 4 GHz at the input, code 0 (`noise_mv`) | 0.148 mV | 0.173 mV | 0.129 mV | 0.2 mV |
+| The same at code 31 (`noise_full_code_mv`) | 0.192 mV | 0.218 mV | 0.170 mV | 0.2 mV |
+| Kickback at the other phase's instant (`kickback_mv`) | 0.032 mV | 0.012 mV | 0.094 mV | 0.5 mV |
+| Supply current (`current_ma`) | 1.68 mA | 1.67 mA | 1.80 mA | |
+
+Over 20 mismatch samples at typical the amplifier's own offset has a sigma of 4.2 mV and reaches -9.25 mV, and the code nearest to cancelling it leaves at most 0.83 mV. The DAC's range must hold the FFE's worst offset over 20 seeds (38.6 mV) and the amplifier's own, 47.9 mV at the input. The noise at the largest codes is over budget at slow (`doc/notes/slicer_amp-dac-noise.md`). The model's keys `amp_gain`, `amp_dac_lsb_v` and `amp_offset_sigma_v` are the bench's `gain`, `dac_step_mv` and the offset's sigma.
+
+The bench (`benches/slicer_amp.sp`) drives the summing node from an ideal differential source. The gain, static bandwidth, input capacitance and noise come from AC and `.noise` runs with the slicers in precharge, the noise integrated from 1 MHz to 4 GHz at the output and divided by that code's gain. The 1 dB range is the smaller input of either sign at which the static gain has fallen by 1 dB. The DAC's step is the mean over all 63 codes, and its range the smaller of its two ends, both referred to the input through the gain at code 0. The clocked bandwidth is where the transform of the impulse response, taken from two runs that differ by a 10 mV step at the clock edge on a 60 mV input, falls to 0.7071 of its DC value. For the kickback the summing node is driven through 950 ohm and 200 fF a side, only the amplifier under test has its slicers clocked, and the differential summing node is read against the source over the 100 ps after each of the other phase's clock edges, for inputs of 10 mV of either sign. The offset bench (`benches/slicer_amp_offset.sp`) gives each sample's offset at code 0, the code nearest to cancelling it and what is left.
 
 ## Levels
 
