@@ -57,7 +57,7 @@ Within a word, `dout0` is the earliest bit. Even decisions go to even indices, s
 
 `slicer_amp` takes the summing node to one phase's three slicers, so the slicers' noise is divided by its gain and their kickback and input capacitance stay off the summing node. It is a CML pair on rppd loads with light source degeneration to a common tail. The pair's current comes from the constant-gm bias through an NMOS unit turned round by a PMOS pair, so its gm follows the rppd sheet and the gain, which is mostly gm x RL, stays within 2.4 % of typical over the corners. The loads meet at one node that a single PMOS feeds under a common-mode loop, whose reference is the same divider as the summing node's loop. The loop's own noise therefore reaches the outputs in common mode only, and the slicers keep the input common mode they had. A 20 fF capacitor from each input to the output that its own device does not drive cancels the slicers' differential kickback and the Miller part of the input capacitance.
 
-The offset DAC is sign and magnitude. Each step is a leg of a quarter of the bias unit current. A leg whose bit is clear sinks its current from the tail, and a set bit takes it from `out_n` for a positive code or from `out_p` while `a_neg` is high, so the output common mode is the same at every code and a positive code raises `out_p - out_n`. The current that a set bit takes from the tail leaves the pair, so the gain falls with the code magnitude, to 1.78 to 1.84 at code 31.
+The offset DAC is sign and magnitude. Each step is a leg of a quarter of the bias unit current. A leg whose bit is clear sinks its current from the tail, and a set bit takes it from `out_n` for a positive code or from `out_p` while `a_neg` is high, so the output common mode is the same at every code and a positive code raises `out_p - out_n`. A set bit's current no longer flows through the pair, so the gain falls with the code's magnitude, to 1.78 to 1.84 at code 31.
 
 | Pin | Direction | Meaning |
 |---|---|---|
@@ -85,7 +85,7 @@ The figures below are the schematic's, from `make slicer-amp` on commit 456e187 
 | Kickback at the other phase's instant (`kickback_mv`) | 0.032 mV | 0.012 mV | 0.094 mV | 0.5 mV |
 | Supply current (`current_ma`) | 1.68 mA | 1.67 mA | 1.80 mA | |
 
-Over 20 mismatch samples at typical the amplifier's own offset has a sigma of 4.2 mV and reaches -9.25 mV, and the code nearest to cancelling it leaves at most 0.83 mV. The DAC's range must hold the FFE's worst offset over 20 seeds (38.6 mV) and the amplifier's own, 47.9 mV at the input. The noise at the largest codes is over budget at slow (`doc/notes/slicer_amp-dac-noise.md`). The model's keys `amp_gain`, `amp_dac_lsb_v` and `amp_offset_sigma_v` are the bench's `gain`, `dac_step_mv` and the offset's sigma.
+Over 20 mismatch samples at typical the amplifier's own offset has a sigma of 4.2 mV and reaches -9.25 mV, and the code nearest to cancelling it leaves at most 0.83 mV. The DAC's range must hold the FFE's worst offset over 20 seeds (38.6 mV) and the amplifier's own, 47.9 mV at the input. The noise at the largest codes is over budget at slow, as the failure note "slicer_amp: noise at the DAC's largest codes is over budget" describes. The model's keys `amp_gain`, `amp_dac_lsb_v` and `amp_offset_sigma_v` are the bench's `gain`, `dac_step_mv` and the offset's sigma.
 
 The bench (`benches/slicer_amp.sp`) drives the summing node from an ideal differential source. The gain, static bandwidth, input capacitance and noise come from AC and `.noise` runs with the slicers in precharge, the noise integrated from 1 MHz to 4 GHz at the output and divided by that code's gain. The 1 dB range is the smaller input of either sign at which the static gain has fallen by 1 dB. The DAC's step is the mean over all 63 codes, and its range the smaller of its two ends, both referred to the input through the gain at code 0. The clocked bandwidth is where the transform of the impulse response, taken from two runs that differ by a 10 mV step at the clock edge on a 60 mV input, falls to 0.7071 of its DC value. For the kickback the summing node is driven through 950 ohm and 200 fF a side, only the amplifier under test has its slicers clocked, and the differential summing node is read against the source over the 100 ps after each of the other phase's clock edges, for inputs of 10 mV of either sign. The offset bench (`benches/slicer_amp_offset.sp`) gives each sample's offset at code 0, the code nearest to cancelling it and what is left.
 
