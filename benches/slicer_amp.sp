@@ -106,7 +106,7 @@ destroy all
 setplot const
 
 * offset DAC, every code from -31 to 31
-* a_neg high makes the code negative; a positive code raises se_p - se_n.
+* a_neg high makes the code negative, and a positive code raises se_p - se_n.
 let index = 0
 while index < 63
   let code = codes[index]
