@@ -30,6 +30,15 @@ def check_codes(codes):
         if not low <= value <= high:
             raise BudgetError(f"code {key} = {value} is outside {low} to {high}")
         found[key] = value
+    trims = codes.get("amp_trim")
+    if trims is None:
+        raise BudgetError("codes lack 'amp_trim'")
+    if not isinstance(trims, (list, tuple)) or len(trims) != 2:
+        raise BudgetError(f"amp_trim = {trims!r} is not one code for each of the two amplifiers")
+    for value in trims:
+        if isinstance(value, bool) or not isinstance(value, int) or not -31 <= value <= 31:
+            raise BudgetError(f"amp_trim = {trims!r} holds a code that is not an integer from -31 to 31")
+    found["amp_trim"] = list(trims)
     return found
 
 
@@ -43,16 +52,24 @@ def read_codes(path, corner):
     return codes
 
 
-def ratios(frontend_mv, slicer_mv, allowance_mv, jitter_ps):
-    """Root-sum-square noise and both ratios; the noise ratio compares rms values, not powers."""
-    for name, value in (("front-end noise", frontend_mv), ("slicer noise", slicer_mv),
-                        ("allowance", allowance_mv), ("jitter", jitter_ps)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+def ratios(frontend_mv, amp_mv, slicer_mv, amp_gain, allowance_mv, jitter_ps):
+    """Root-sum-square noise referred to the summing node and both ratios; the noise ratio compares rms
+    values, not powers.
+
+    The front end's noise and the allowance are at the summing node and the amplifier's noise is
+    referred to its input. The slicer's noise is at its own input, so it is divided by the amplifier's gain.
+    """
+    for name, value in (("front-end noise", frontend_mv), ("amplifier noise", amp_mv), ("slicer noise", slicer_mv),
+                        ("amplifier gain", amp_gain), ("allowance", allowance_mv), ("jitter", jitter_ps)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise BudgetError(f"{name} {value!r} is not a finite, non-negative number")
     if allowance_mv == 0:
         raise BudgetError("the allowance is zero; the front end passes nothing from the pads")
-    total = math.hypot(frontend_mv, slicer_mv)
-    return {"total_noise_mv": total, "noise_ratio": total / allowance_mv,
+    if amp_gain == 0:
+        raise BudgetError("the amplifier's gain is zero")
+    referred = slicer_mv / amp_gain
+    total = math.sqrt(frontend_mv ** 2 + amp_mv ** 2 + referred ** 2)
+    return {"slicer_referred_mv": referred, "total_noise_mv": total, "noise_ratio": total / allowance_mv,
             "jitter_ratio": jitter_ps / MODEL_JITTER_PS}
 
 
@@ -73,15 +90,29 @@ def prepare(context):
     found["slicer"] = decks.has_subckt(found["netlist"], "slicer")
     if not found["slicer"]:
         raise BudgetError(f"the netlist {found['netlist']} has no slicer, so its noise cannot be simulated")
+    found["slicer_amp"] = decks.has_subckt(found["netlist"], "slicer_amp")
+    if not found["slicer_amp"]:
+        raise BudgetError(f"the netlist {found['netlist']} has no slicer_amp, so its noise cannot be simulated")
     return found
 
 
 def frontend_noise(context, codes):
-    """Summing-node noise of the front end and the noise that the model's input gives there, mV rms."""
+    """Summing-node noise of the front end and the noise that the model's input gives there, mV rms, and
+    the summing node's common mode."""
     context = prepare(context)
     found, _ = frontend.run_noise(context, dict(codes, **check_codes(codes)))
     return {"frontend_noise_mv": found["frontend_noise_mv"], "allowance_mv": found["source_noise_mv"],
-            "gain_1ghz_db": found["gain_1ghz_db"]}
+            "gain_1ghz_db": found["gain_1ghz_db"], "sum_cm_v": found["sum_cm_v"]}
+
+
+def amp_noise(context, codes, common):
+    """Each amplifier's input-referred noise and gain at the trained codes; the noisier one counts."""
+    context = prepare(context)
+    found = frontend.run_amp_noise(context, dict(codes, **check_codes(codes)), common)
+    worst = max(("even", "odd"), key=lambda phase: found[f"amp_noise_{phase}_mv"])
+    found["amp_noise_mv"] = found[f"amp_noise_{worst}_mv"]
+    found["amp_gain"] = found[f"amp_gain_{worst}"]
+    return found
 
 
 def slicer_noise(context, jobs=1):
@@ -96,12 +127,14 @@ def budget(context, codes, jobs=1):
     """Every figure of the budget at the context's corner and the given trained codes."""
     progress.say(f"front-end noise at {context['corner']}")
     found = frontend_noise(context, codes)
+    progress.say("amplifier noise")
+    found.update(amp_noise(context, codes, found["sum_cm_v"]))
     progress.say("slicer noise")
     found.update(slicer_noise(context, jobs))
     progress.say("clock-path jitter")
     found.update(clock_jitter(context, jobs))
-    found.update(ratios(found["frontend_noise_mv"], found["slicer_noise_mv"], found["allowance_mv"],
-                        found["clock_jitter_ps"]))
+    found.update(ratios(found["frontend_noise_mv"], found["amp_noise_mv"], found["slicer_noise_mv"],
+                        found["amp_gain"], found["allowance_mv"], found["clock_jitter_ps"]))
     return found
 
 
@@ -122,12 +155,13 @@ def main(argv=None):
         codes = trained["codes"]
     found = budget(context, codes, args.jobs)
 
-    # the model's margin with the simulated noise in place of the assumed 1 mV
+    # The model's margin with the simulated noise in place of the assumed 1 mV. The model decides at the
+    # slicer inputs, so the noise referred to the summing node goes back through the amplifier's gain.
     if not args.codes:
         found["margin_ui"] = trained["figures"]["margin_ui"]
-        found["margin_sim_ui"] = train.margin_with_noise(folder, codes, found["total_noise_mv"])
-    print("noise_ratio is an rms ratio: summing-node noise (front end and slicer, root-sum-square) over the "
-          "noise that 1 mV rms white to 4 GHz at the pads gives there")
+        found["margin_sim_ui"] = train.margin_with_noise(folder, codes, found["total_noise_mv"] * found["amp_gain"])
+    print("noise_ratio is an rms ratio: noise referred to the summing node (front end, amplifier and slicer over "
+          "the amplifier's gain, root-sum-square) over the noise that 1 mV rms white to 4 GHz at the pads gives there")
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
     return 0

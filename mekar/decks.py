@@ -34,11 +34,25 @@ def tap_bits(weight):
 
 
 TAP_KEYS = ("tap_m1", "tap_0", "tap_p1")
+AMP_PHASES = ("e", "o")
+AMP_BITS = 5
+
+
+def amp_bits(code):
+    """Sign and magnitude of an amplifier's offset code: five magnitude bits, then the sign bit."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise LaneError(f"amplifier offset code {code!r} is not an integer")
+    limit = (1 << AMP_BITS) - 1
+    if not -limit <= code <= limit:
+        raise LaneError(f"amplifier offset code {code} is outside -{limit}..{limit}")
+    magnitude = abs(int(code))
+    return [(magnitude >> index) & 1 for index in range(AMP_BITS)] + [int(code < 0)]
 
 
 def check_codes(codes):
-    """The logic's codes at lock: tap weights, spacing, h1, dlev and the six thresholds as sent."""
-    missing = [key for key in TAP_KEYS + ("spacing", "h1", "dlev", "thr") if key not in codes]
+    """The logic's codes at lock: tap weights, spacing, h1, dlev, the six thresholds as sent and the
+    amplifiers' offset codes (even, odd)."""
+    missing = [key for key in TAP_KEYS + ("spacing", "h1", "dlev", "thr", "amp_trim") if key not in codes]
     if missing:
         raise LaneError(f"codes lack {missing}")
     for key in TAP_KEYS:
@@ -49,6 +63,10 @@ def check_codes(codes):
         raise LaneError(f"{len(codes['thr'])} thresholds for {len(SLICERS)} slicers")
     for value in codes["thr"]:
         bits(int(value), 8)
+    if not isinstance(codes["amp_trim"], (list, tuple)) or len(codes["amp_trim"]) != len(AMP_PHASES):
+        raise LaneError(f"amp_trim {codes['amp_trim']!r} is not one code for each of {len(AMP_PHASES)} amplifiers")
+    for value in codes["amp_trim"]:
+        amp_bits(value)
     return codes
 
 
@@ -93,13 +111,21 @@ def code_nets(codes):
     nets += [(f"sp{index}", (int(codes["spacing"]) >> index) & 1) for index in range(4)]
     for name, value in zip(SLICERS, codes["thr"]):
         nets += [(f"t_{name}{index}", bit) for index, bit in enumerate(bits(int(value), 8))]
+    for phase, value in zip(AMP_PHASES, codes["amp_trim"]):
+        nets += list(zip(amp_nets(phase), amp_bits(value)))
     return nets
+
+
+def amp_nets(phase):
+    """Code nets of one phase's amplifier at the slice's pins, LSB first, then the sign."""
+    return [f"amp_{phase}{index}" for index in range(AMP_BITS)] + [f"amp_{phase}_neg"]
 
 
 def slice_instance(nets):
     order = ["pad_p", "pad_n", "ck_p", "ck_n", "rst", "cal", "sp0", "sp1", "sp2", "sp3"]
     order += [f"{prefix}{index}" for prefix in ("cm", "c0", "cp") for index in list(range(6)) + ["_neg"]]
     order += [f"t_{name}{index}" for name in SLICERS for index in range(8)]
+    order += [net for phase in AMP_PHASES for net in amp_nets(phase)]
     order += [f"dout{index}" for index in range(8)] + ["eout0", "eout1", "clk_word", "vdd", "0"]
     known = {net for net, _ in nets} | {"pad_p", "pad_n", "ck_p", "ck_n", "rst", "cal", "vdd", "0", "clk_word",
                                         "eout0", "eout1"} | {f"dout{index}" for index in range(8)}
@@ -182,10 +208,6 @@ def code_signs(codes):
 
 # front end
 
-# six slicer inputs, as in the taps bench; the summing bus wire is in the ffe level
-SLICER_INPUTS_F = 60e-15
-
-
 def ffe_instance(negative=(False, False, False)):
     ports = ["pad_p", "pad_n", "sum_p", "sum_n", "cal", "sp0", "sp1", "sp2", "sp3"]
     ports += [f"{prefix}{index}" for prefix in ("cm", "c0", "cp") for index in list(range(6)) + ["_neg"]]
@@ -194,20 +216,48 @@ def ffe_instance(negative=(False, False, False)):
             *ffe_hints("xffe.", negative=negative)]
 
 
-def slicer_load(context, nets):
-    if not context["slicer"]:
-        return [f"cslicer_p sum_p 0 {SLICER_INPUTS_F:.4g}", f"cslicer_n sum_n 0 {SLICER_INPUTS_F:.4g}"]
+# each phase's amplifier and slicer input nets, as in spice/slice.sp
+PHASE_NETS = {"even": ("e", "se_p", "se_n", "clk"), "odd": ("o", "so_p", "so_n", "clkb")}
+SLICE_WIRE_F = 5e-15
 
-    # real slicers, both clocks held low so every slicer sits in precharge
-    lines = ["vclk clk 0 0", "vclkb clkb 0 0"]
-    for name in SLICERS:
-        clock = "clk" if name.startswith("e") else "clkb"
-        thresholds = " ".join(f"t_{name}{index}" for index in range(8))
-        lines.append(f"xs_{name} sum_p sum_n {clock} q_{name} qb_{name} {thresholds} nbias vdd 0 slicer")
+
+def amp_stage(context, slicer_f=None):
+    """Both amplifiers on the summing node, each with its three slicers, as in the slice.
+
+    The amplifiers' codes come from the amp_* nets of the deck's code sources. With slicer_f given,
+    each slicer input is that capacitance a side; else the real slicers, both clocks held low so every
+    slicer sits in precharge, and their thresholds from the t_* nets.
+    """
+    if not context["slicer_amp"]:
+        raise LaneError(f"the netlist {context.get('netlist')} has no slicer_amp")
+    lines = [] if slicer_f is not None else ["vclk clk 0 0", "vclkb clkb 0 0"]
+    if slicer_f is None and not context["slicer"]:
+        raise LaneError(f"the netlist {context.get('netlist')} has no slicer, and no stand-in was given")
+    for phase, (letter, plus, minus, clock) in PHASE_NETS.items():
+        codes = " ".join(amp_nets(letter))
+        lines += [f"xamp_{letter} sum_p sum_n {plus} {minus} {codes} nbias pbias vdd 0 slicer_amp",
+                  f"cw_{plus} {plus} 0 {SLICE_WIRE_F:.4g}", f"cw_{minus} {minus} 0 {SLICE_WIRE_F:.4g}"]
+        if slicer_f is not None:
+            load = 3 * slicer_f
+            lines += [f"cslicers_{plus} {plus} 0 {load:.4g}", f"cslicers_{minus} {minus} 0 {load:.4g}"]
+            continue
+        for name in SLICERS:
+            if name[0] != letter:
+                continue
+            thresholds = " ".join(f"t_{name}{index}" for index in range(8))
+            lines.append(f"xs_{name} {plus} {minus} {clock} q_{name} qb_{name} {thresholds} nbias vdd 0 slicer")
     return lines
 
 
 # the lane deck
+
+# each phase's slicer inputs, the outputs of its amplifier
+SLICER_INPUTS = {"even": ("xslice.se_p", "xslice.se_n"), "odd": ("xslice.so_p", "xslice.so_n")}
+SLICER_INPUT_VECTORS = [f"v({net})" for pair in SLICER_INPUTS.values() for net in pair]
+
+# the 0 V sources in spice/slice.sp through which each kind of block takes vdd
+SUPPLY_METERS = ("bias", "term", "ffe", "clk", "amp", "slicer", "select", "demux")
+
 
 def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
     nets = code_nets(codes)
@@ -230,8 +280,9 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
              ".option method=gear", ".option klu", ".control",
              f"tran 5p {stop:.6e} 0 25p",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             "wrdata lane.txt v(xslice.sum_p) v(xslice.sum_n) v(clk_word) "
-             + " ".join(f"v(dout{index})" for index in range(8)) + " i(vdd) v(ck_p) v(ck_n)",
+             "wrdata lane.txt v(xslice.sum_p) v(xslice.sum_n) " + " ".join(SLICER_INPUT_VECTORS) + " v(clk_word) "
+             + " ".join(f"v(dout{index})" for index in range(8)) + " i(vdd) v(ck_p) v(ck_n) "
+             + " ".join(f"i(v.xslice.vi_{block})" for block in SUPPLY_METERS),
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -313,6 +364,7 @@ def block_context_for(corner, folder, cells):
     if header and netlist:
         found = context_for(corner, folder, 0)
         found["slicer"] = has_subckt(netlist, "slicer")
+        found["slicer_amp"] = has_subckt(netlist, "slicer_amp")
         found["temp"] = float(os.environ.get("SIGNOFF_TEMP", spice.corner(corner)["temp"]))
         found["netlist"] = pathlib.Path(netlist)
         return found
@@ -325,7 +377,7 @@ def block_context_for(corner, folder, cells):
         "corner": corner, "folder": folder, "vdd": settings["vdd"], "temp": float(settings["temp"]),
         "prelude": [f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}",
                     f".include {ROOT / 'spice' / 'ffe.sp'}", f".include {ROOT / 'spice' / 'slice.sp'}"],
-        "slicer": "slicer" in present, "netlist": folder / "cells.spice",
+        "slicer": "slicer" in present, "slicer_amp": "slicer_amp" in present, "netlist": folder / "cells.spice",
         "channel": ROOT / "channel" / "channel_16db.sp", "words": 0,
     }
 

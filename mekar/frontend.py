@@ -11,7 +11,7 @@ import numpy as np
 from mekar import decks, measure, prbs, rawfile, spice, timing, train
 
 ROOT = spice.ROOT
-CELLS = ["rx_term", "bias", "ffe_buf", "ffe_delay", "ffe_taps", "slicer"]
+CELLS = ["rx_term", "bias", "ffe_buf", "ffe_delay", "ffe_taps", "slicer_amp", "slicer"]
 BOLTZMANN = 1.380649e-23
 
 NOISE_LOW = 1e6
@@ -165,10 +165,8 @@ def need_cells(context, cells):
 # noise
 
 def front_end_lines(context, codes, cal):
-    """Pads on a 100 ohm differential source, termination, bias, FFE and the slicers' load."""
+    """Pads on a 100 ohm differential source, termination, bias, FFE, both amplifiers and their slicers."""
     nets = decks.code_nets(codes)
-    if not context["slicer"]:
-        nets = [(net, value) for net, value in nets if not net.startswith("t_")]
     return ["vdd vdd 0 {vdd}", *decks.code_sources(nets + [("cal", cal)]),
 
             # source resistors are noiseless, so only the receiver's noise reaches the output
@@ -179,7 +177,7 @@ def front_end_lines(context, codes, cal):
             "xbias vcm nbias pbias vdd 0 bias",
             "xterm pad_p pad_n vcm vdd 0 rx_term",
             *decks.ffe_instance(decks.code_signs(codes)), decks.FFE_ITERATIONS,
-            *decks.slicer_load(context, nets)]
+            *decks.amp_stage(context)]
 
 
 def noise_deck(context, codes):
@@ -187,6 +185,7 @@ def noise_deck(context, codes):
     lines = [f"MEKAR front-end noise at {context['corner']}", *context["prelude"],
              *front_end_lines(context, codes, 0),
              ".control",
+             "op", "let cm = (v(sum_p) + v(sum_n)) / 2", "echo sum_cm = $&cm",
              f"ac {sweep}",
              "write frontend_ac.raw v(sum_p) v(sum_n) v(pad_p) v(pad_n) v(src_p) v(src_n)",
              f"noise v(sum_p,sum_n) vin {sweep}",
@@ -245,6 +244,64 @@ def noise_figures(ac, noise, temp):
     }
 
 
+# amplifier noise
+
+def amp_noise_deck(context, codes, common):
+    """Both amplifiers at their trained codes, each with its three slicers in precharge, each input on its own
+    noiseless source at the summing node's common mode; AC and noise at each phase's slicer inputs."""
+    nets = [(net, value) for net, value in decks.code_nets(codes) if net.startswith(("amp_", "t_"))]
+    sweep = f"dec {POINTS_PER_DECADE} {NOISE_LOW:.6g} {SWEEP_HIGH:.6g}"
+    lines = [f"MEKAR amplifier noise at {context['corner']}", *context["prelude"],
+             "vdd vdd 0 {vdd}", *decks.code_sources(nets), "xbias vcm nbias pbias vdd 0 bias",
+             f"vcm scm 0 {common:.6f}"]
+    for letter, plus, minus, clock in decks.PHASE_NETS.values():
+        slicers = [name for name in timing.SLICERS if name[0] == letter]
+        lines += [f"vin_{letter} d_{letter} 0 dc 0 ac 1",
+                  f"ein_{letter}p in_{letter}p scm d_{letter} 0 0.5", f"ein_{letter}n in_{letter}n scm d_{letter} 0 -0.5",
+                  f"xamp_{letter} in_{letter}p in_{letter}n {plus} {minus} {' '.join(decks.amp_nets(letter))} "
+                  "nbias pbias vdd 0 slicer_amp",
+                  f"cw_{plus} {plus} 0 {decks.SLICE_WIRE_F:.4g}", f"cw_{minus} {minus} 0 {decks.SLICE_WIRE_F:.4g}",
+                  f"v{clock} {clock} 0 0"]
+        for name in slicers:
+            thresholds = " ".join(f"t_{name}{index}" for index in range(8))
+            lines.append(f"xs_{name} {plus} {minus} {clock} q_{name} qb_{name} {thresholds} nbias vdd 0 slicer")
+    lines += [".control", f"ac {sweep}", "write amp_ac.raw v(se_p) v(se_n) v(so_p) v(so_n)"]
+
+    # each noise run adds a spectrum plot and an integrated one, so the spectra are noise1 and noise3
+    for index, (letter, plus, minus, _) in enumerate(decks.PHASE_NETS.values()):
+        lines += [f"noise v({plus},{minus}) vin_{letter} {sweep}", f"setplot noise{2 * index + 1}",
+                  f"write amp_noise_{letter}.raw onoise_spectrum"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def amp_noise_figures(ac, noises):
+    """Each amplifier's gain at the sweep's lowest frequency and its output noise to 4 GHz over that gain."""
+    freq = measure.as_scale(ac.scale, "frequency", positive=True)
+    found = {}
+    for (letter, plus, minus, _), phase in zip(decks.PHASE_NETS.values(), decks.PHASE_NETS):
+        gain = float(np.abs(ac[f"v({plus})"] - ac[f"v({minus})"])[0])
+        if not gain > 0:
+            raise FrontEndError(f"the {phase} amplifier passes nothing at {freq[0]:.3g} Hz")
+        noise = noises[letter]
+        power = band_power(noise.scale, np.abs(noise["onoise_spectrum"]) ** 2, NOISE_LOW, NOISE_HIGH)
+        found[f"amp_gain_{phase}"] = gain
+        found[f"amp_noise_{phase}_mv"] = 1e3 * math.sqrt(power) / gain
+    return found
+
+
+def run_amp_noise(context, codes, common):
+    folder = context["folder"]
+    log = spice.run(amp_noise_deck(context, codes, common), folder, name="amp_noise")
+    solver_check(log)
+    try:
+        ac = rawfile.read_raw(folder / "amp_ac.raw")
+        noises = {letter: rawfile.read_raw(folder / f"amp_noise_{letter}.raw") for letter in ("e", "o")}
+    except rawfile.RawFileError as error:
+        raise FrontEndError(str(error)) from None
+    return amp_noise_figures(ac, noises)
+
+
 def solver_check(log):
     if re.search(r"using\s+klu", log, re.I):
         raise FrontEndError("ngspice used KLU, which breaks .noise; the run must use SPARSE")
@@ -260,11 +317,11 @@ def run_noise(context, codes):
     except rawfile.RawFileError as error:
         raise FrontEndError(str(error)) from None
     found = noise_figures(ac, noise, context["temp"])
-    if context["slicer"]:
-        load = "six slicer instances, clocks held low (precharge)"
-    else:
-        load = f"no slicer cell yet, {decks.SLICER_INPUTS_F * 1e15:.0f} fF a side stands for six slicer inputs"
-    return found, [f"summing node load: {load}",
+    found["sum_cm_v"] = spice.figures(log).get("sum_cm", float("nan"))
+    if not math.isfinite(found["sum_cm_v"]):
+        raise FrontEndError("the noise run printed no summing-node common mode")
+    return found, ["summing node load: both amplifiers at the trained codes, each with its three slicers, "
+                   "clocks held low (precharge)",
                    "frontend_noise_mv excludes the 100 ohm source, whose resistors are noiseless in the run"]
 
 

@@ -70,6 +70,50 @@ def lane_cursors(samples, symbols, before=2, after=10):
     return {"main": float(solution[before]), "h1": float(solution[before + 1])}
 
 
+def slicer_inputs(waves):
+    """Differential slicer inputs of each phase (its amplifier's output)."""
+    found = {}
+    for phase, (plus, minus) in decks.SLICER_INPUTS.items():
+        for net in (plus, minus):
+            if f"v({net})" not in waves:
+                raise decks.LaneError(f"the lane run wrote no v({net})")
+        found[phase] = waves[f"v({plus})"] - waves[f"v({minus})"]
+    return found
+
+
+def phase_samples(t, inputs, instants, bits):
+    """Each bit's sample at its own phase's slicer inputs: even bits on the even amplifier, odd on the odd."""
+    instants = measure.as_array(instants, "instants")
+    bits = np.asarray(bits)
+    if bits.shape != instants.shape:
+        raise decks.LaneError(f"{bits.size} bit numbers for {instants.size} instants")
+    samples = np.empty(instants.size)
+    for phase, parity in (("even", 0), ("odd", 1)):
+        chosen = bits % 2 == parity
+        samples[chosen] = measure.sample_waveform(t, inputs[phase], instants[chosen])
+    return samples
+
+
+def block_currents(waves, start, stop, tolerance=1e-3):
+    """Mean supply current of each kind of block in mA over a window, and their total.
+
+    The blocks' meters together carry the whole of i(vdd), so a total that differs from it by more
+    than the tolerance means a block takes vdd around its meter.
+    """
+    found = {}
+    for block in decks.SUPPLY_METERS:
+        name = f"i(v.xslice.vi_{block})"
+        if name not in waves:
+            raise decks.LaneError(f"the lane run wrote no {name}")
+        found[f"current_{block}_ma"] = 1e3 * measure.time_average(waves["time"], waves[name], start, stop)
+    total = -1e3 * measure.time_average(waves["time"], waves["i(vdd)"], start, stop)
+    metered = sum(found.values())
+    if total <= 0 or abs(metered - total) > tolerance * total:
+        raise decks.LaneError(f"the blocks' meters carry {metered:.4f} mA of the supply's {total:.4f} mA")
+    found["current_total_ma"] = total
+    return found
+
+
 def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
     """The transistor lane on the logic's codes, sampled at the model's instant centre (s after a bit starts)."""
     corner = context["corner"]
@@ -99,25 +143,28 @@ def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
     count = prbs.align_and_count(stream, prbs.prbs7(127), min_bits=127)
     first_bit = sent_index(count.offset, edges[0], centre)
 
-    # summing node at each bit's own phase's instant; bit 0 is an even bit
+    # each bit at its own phase's slicer inputs and instant; bit 0 is an even bit
     samples_at = sample_instants(DATA_START + centre, stop - UI, skew)
     index = np.arange(len(samples_at))
     keep = (samples_at > settle) & (index >= 1) & (index < len(sequence))
-    differential = waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
-    samples = measure.sample_waveform(t, differential, samples_at[keep])
+    inputs = slicer_inputs(waves)
+    samples = phase_samples(t, inputs, samples_at[keep], index[keep])
     truth = np.array(sequence)[index[keep]]
     h1_volts = int(codes["h1"]) * lsb
     eye = measure.inner_eye(samples, truth, h1_volts)
     cursors = lane_cursors(samples, 2.0 * truth - 1)
 
-    # summing node around the compared bits, for the eye plot
+    # slicer inputs around the compared bits, for the eye plot
     first_sample = float(samples_at[keep][0])
-    write_eye(context["folder"] / "eye.csv", t, differential, first_sample - UI, stop - UI)
+    first_even = int(index[keep][0] % 2 == 0)
+    write_eye(context["folder"] / "eye.csv", t, inputs, first_sample - UI, stop - UI)
 
-    # energy over the compared words
+    # energy and each block's current over the compared words
     energy = measure.energy_per_bit(t, waves["i(vdd)"], vdd, edges[0], edges[-1], BIT_RATE)
+    currents = block_currents(waves, edges[0], edges[-1])
 
     # summing node before data arrives
+    differential = waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
     before = (t > 4e-9) & (t < DATA_START + centre - 2 * UI)
     if not before.any():
         raise decks.LaneError("no time before data to measure the summing node's level")
@@ -128,8 +175,8 @@ def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
         "sum_offset_mv": offset_mv, "clock_latency_ps": latency * 1e12,
         "clock_latency_odd_ps": latencies["odd"] * 1e12, "clock_delay_ps": clock_delay * 1e12,
         "reset_ns": reset_time * 1e9, "dout0_even": int(first_bit % 2 == 0),
-        "lane_main_mv": cursors["main"] * 1e3, "lane_h1_mv": cursors["h1"] * 1e3,
-    }, {"corner": corner, "first_sample_s": first_sample, "stop_s": stop,
+        "lane_main_mv": cursors["main"] * 1e3, "lane_h1_mv": cursors["h1"] * 1e3, **currents,
+    }, {"corner": corner, "first_sample_s": first_sample, "first_sample_even": first_even, "stop_s": stop,
         "h1_mv": h1_volts * 1e3, "stream": stream, "skew_s": skew}
 
 
@@ -138,13 +185,14 @@ def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
 EYE_STEP = 5e-12
 
 
-def write_eye(path, t, differential, start, stop, step=EYE_STEP):
-    """The summing node, differential in mV, on an even grid from start to stop."""
+def write_eye(path, t, inputs, start, stop, step=EYE_STEP):
+    """Each phase's slicer inputs, differential in mV, on an even grid from start to stop."""
     if not t[0] <= start < stop <= t[-1]:
         raise decks.LaneError(f"eye record {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the run")
     grid = start + step * np.arange(int(round((stop - start) / step)))
-    values = np.interp(grid, t, differential) * 1e3
-    lines = ["time_ps,sum_mv"] + [f"{time * 1e12:.1f},{value:.3f}" for time, value in zip(grid, values)]
+    even, odd = (np.interp(grid, t, inputs[phase]) * 1e3 for phase in ("even", "odd"))
+    lines = ["time_ps,even_mv,odd_mv"] + [f"{time * 1e12:.1f},{first:.3f},{second:.3f}"
+                                         for time, first, second in zip(grid, even, odd)]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -137,6 +137,20 @@ def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bit_rate):
     return average / bit_rate * 1e12
 
 
+def time_average(t, v, t_start, t_stop):
+    """Trapezoidal mean of a waveform over [t_start, t_stop], the window's ends interpolated."""
+    t = as_scale(t, "t")
+    v = as_array(v, "waveform")
+    same_length(("t", t), ("waveform", v))
+    t_start, t_stop = in_record(t, [as_number(t_start, "t_start"), as_number(t_stop, "t_stop")], "window")
+    if t_stop <= t_start:
+        raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is empty")
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (t_stop - t_start))
+
+
 def band(freq, f_lo, f_hi):
     f_lo = as_number(f_lo, "f_lo", positive=True)
     f_hi = as_number(f_hi, "f_hi", positive=True)

@@ -182,22 +182,35 @@ def channel_plot(run, out):
 
 # eyes
 
-def eye_traces(t, v, first_sample, stop, ui=timing.UI, points=120):
-    """Two-UI traces of v centred on each sampling instant."""
+def eye_traces(t, v, first_sample, stop, ui=timing.UI, points=120, every=1):
+    """Two-UI traces of v centred on every `every`-th sampling instant from first_sample."""
     grid = np.linspace(-ui, ui, points)
-    centres = np.arange(first_sample, stop - ui, ui)
+    centres = np.arange(first_sample, stop - ui, every * ui)
     if len(centres) < 4:
         raise ValueError("too few sampling instants for an eye")
     return grid, np.array([np.interp(centre + grid, t, v) for centre in centres])
 
 
-LANE_KEYS = ("corner", "bits", "errors", "inner_eye_mv", "energy_pj_per_bit", "h1_mv", "first_sample_s", "channel")
+def phase_traces(t, table, figures, ui=timing.UI):
+    """Traces of every bit at its own phase's slicer inputs and instant, even bits then odd."""
+    first = figures["first_sample_s"]
+    skew = figures["skew_s"]
+    if figures["first_sample_even"]:
+        starts = {"even_mv": first, "odd_mv": first + ui + skew}
+    else:
+        starts = {"odd_mv": first, "even_mv": first + ui - skew}
+    found = [eye_traces(t, table[name], starts[name], t[-1], ui=ui, every=2) for name in ("even_mv", "odd_mv")]
+    return found[0][0], np.concatenate([traces for _, traces in found])
+
+
+LANE_KEYS = ("corner", "bits", "errors", "inner_eye_mv", "energy_pj_per_bit", "h1_mv", "first_sample_s",
+             "first_sample_even", "skew_s", "channel")
 
 
 def lane_run(run):
     folder = bench_folder(run, "lane", "figures.json")
     figures = read_json(folder / "figures.json", LANE_KEYS)
-    table = read_table(folder / "eye.csv", ["time_ps", "sum_mv"])
+    table = read_table(folder / "eye.csv", ["time_ps", "even_mv", "odd_mv"])
     return folder, figures, table
 
 
@@ -213,7 +226,7 @@ def eye_plot(runs, out):
                                    squeeze=False)
     for axes, (folder, figures, table) in zip(panels[0], found):
         t = table["time_ps"] * 1e-12
-        grid, traces = eye_traces(t, table["sum_mv"], figures["first_sample_s"], t[-1])
+        grid, traces = phase_traces(t, table, figures)
         for trace in traces:
             axes.plot(grid * 1e12, trace, color="tab:blue", linewidth=0.5, antialiased=False)
         for level in (figures["h1_mv"], -figures["h1_mv"]):
@@ -225,7 +238,7 @@ def eye_plot(runs, out):
                        fontsize=8)
         axes.tick_params(labelsize=7)
         axes.grid(alpha=0.3)
-    panels[0][0].set_ylabel("summing node, differential (mV)", fontsize=8)
+    panels[0][0].set_ylabel("slicer inputs, differential (mV)", fontsize=8)
     figure.suptitle(f"Transistor lane, PRBS7 through {channels.pop()}, {sources.pop()}; dashed: +-h1",
                     fontsize=9)
     figure.tight_layout()

@@ -7,7 +7,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mekar.limits.toml"
 CROSSED = ROOT / "benches" / "crossed_corners.toml"
-CELLS = ["rx_term", "bias", "ffe_buf", "ffe_delay", "ffe_taps", "slicer", "dfe_select", "demux", "clk_buf"]
+CELLS = ["rx_term", "bias", "ffe_buf", "ffe_delay", "ffe_taps", "slicer_amp", "slicer", "dfe_select", "demux", "clk_buf"]
 
 CORNER_LIBS = {
     "cornerMOSlv.lib": "mos_{process}",

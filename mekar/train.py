@@ -78,7 +78,7 @@ def bring_up_on(tools, params, folder, name):
     if not codes_path.is_file():
         raise failure or TrainError(f"training on {params} wrote no {codes_path}")
     codes = json.loads(codes_path.read_text())
-    for key in ("tap_m1", "tap_0", "tap_p1", "spacing", "h1", "dlev", "thr", "trim", "status", "lock_us"):
+    for key in ("tap_m1", "tap_0", "tap_p1", "spacing", "h1", "dlev", "thr", "trim", "amp_trim", "status", "lock_us"):
         if key not in codes:
             raise failure or TrainError(f"{codes_path} lacks {key}")
 

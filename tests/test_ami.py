@@ -34,6 +34,7 @@ def receiver_items(sat=1e3, lsb=0.01, even=175e-12, odd=175e-12, responses=True,
     items = {"corner": "typical", "channel": "16db", "ui_s": UI, "step_s": STEP, "pulse_start_s": 0.0,
              "tap_codes": [63], "latency_even_s": even, "latency_odd_s": odd, "dac_lsb_v": lsb,
              "dac_tau_s": 0.0, "slicer_offset_sigma_v": 0.0, "ffe_offset_sigma_v": 0.0,
+             "amp_gain": 1.0, "amp_dac_lsb_v": 2e-3, "amp_offset_sigma_v": 0.0,
              "resolve_v": 0.02, "resolve_s": 200e-12, "resolve_tau_s": 25e-12, "latch_allow_s": 400e-12}
     for index, tap in enumerate(TAPS):
         items[f"weight_{tap}"] = [1.0]

@@ -7,41 +7,61 @@ import pytest
 
 from mekar import budget
 
-CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "spacing": 8, "h1": 10, "dlev": 40}
+CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "spacing": 8, "h1": 10, "dlev": 40, "amp_trim": [7, -12]}
 
 
 # ratios
 
 def test_ratios_of_known_parts():
-    found = budget.ratios(0.3, 0.4, 0.5, 2.0)
+    found = budget.ratios(0.3, 0.0, 0.4, 1.0, 0.5, 2.0)
     assert found["total_noise_mv"] == pytest.approx(0.5)
     assert found["noise_ratio"] == pytest.approx(1.0)
     assert found["jitter_ratio"] == pytest.approx(0.25)
 
 
+def test_slicer_noise_is_referred_through_the_amplifier_gain():
+    # 0.8 mV at the slicer input behind a gain of 2 is 0.4 mV at the summing node
+    found = budget.ratios(0.3, 0.0, 0.8, 2.0, 0.5, 0.0)
+    assert found["slicer_referred_mv"] == pytest.approx(0.4)
+    assert found["total_noise_mv"] == pytest.approx(0.5)
+    assert budget.ratios(0.3, 0.0, 0.8, 4.0, 0.5, 0.0)["slicer_referred_mv"] == pytest.approx(0.2)
+
+    # the amplifier's own noise is at its input already
+    found = budget.ratios(0.0, 0.3, 0.8, 2.0, 0.5, 0.0)
+    assert found["total_noise_mv"] == pytest.approx(0.5)
+
+
 def test_noise_ratio_is_an_rms_ratio():
     # twice the allowance halves the ratio, and four times the power doubles it
-    assert budget.ratios(1.0, 0.0, 0.5, 0.0)["noise_ratio"] == pytest.approx(2.0)
-    assert budget.ratios(1.0, 0.0, 1.0, 0.0)["noise_ratio"] == pytest.approx(1.0)
-    assert budget.ratios(2.0, 0.0, 1.0, 0.0)["noise_ratio"] == pytest.approx(2.0)
+    assert budget.ratios(1.0, 0.0, 0.0, 2.5, 0.5, 0.0)["noise_ratio"] == pytest.approx(2.0)
+    assert budget.ratios(1.0, 0.0, 0.0, 2.5, 1.0, 0.0)["noise_ratio"] == pytest.approx(1.0)
+    assert budget.ratios(2.0, 0.0, 0.0, 2.5, 1.0, 0.0)["noise_ratio"] == pytest.approx(2.0)
 
 
 def test_parts_add_in_power_in_either_order():
-    one = budget.ratios(1.05, 0.38, 0.5, 16.0)
-    other = budget.ratios(0.38, 1.05, 0.5, 16.0)
-    assert one["total_noise_mv"] == pytest.approx(math.sqrt(1.05 ** 2 + 0.38 ** 2))
-    assert one == other
+    one = budget.ratios(1.05, 0.2, 0.38, 1.0, 0.5, 16.0)
+    other = budget.ratios(0.38, 0.2, 1.05, 1.0, 0.5, 16.0)
+    third = budget.ratios(0.2, 1.05, 0.38, 1.0, 0.5, 16.0)
+    assert one["total_noise_mv"] == pytest.approx(math.sqrt(1.05 ** 2 + 0.2 ** 2 + 0.38 ** 2))
+    assert one["total_noise_mv"] == pytest.approx(other["total_noise_mv"])
+    assert one["total_noise_mv"] == pytest.approx(third["total_noise_mv"])
     assert one["jitter_ratio"] == pytest.approx(2.0)
 
 
 def test_ratios_refuse_garbled_figures():
     with pytest.raises(budget.BudgetError, match="allowance is zero"):
-        budget.ratios(1.0, 0.4, 0.0, 1.0)
-    for bad in (float("nan"), -0.1, "0.4", None, float("inf")):
+        budget.ratios(1.0, 0.1, 0.4, 2.0, 0.0, 1.0)
+    with pytest.raises(budget.BudgetError, match="gain is zero"):
+        budget.ratios(1.0, 0.1, 0.4, 0.0, 0.5, 1.0)
+    for bad in (float("nan"), -0.1, "0.4", None, float("inf"), True):
         with pytest.raises(budget.BudgetError, match="finite, non-negative"):
-            budget.ratios(1.0, bad, 0.5, 1.0)
+            budget.ratios(1.0, 0.1, bad, 2.0, 0.5, 1.0)
+        with pytest.raises(budget.BudgetError, match="amplifier"):
+            budget.ratios(1.0, bad, 0.4, 2.0, 0.5, 1.0)
+        with pytest.raises(budget.BudgetError, match="amplifier gain"):
+            budget.ratios(1.0, 0.1, 0.4, bad, 0.5, 1.0)
     with pytest.raises(budget.BudgetError, match="jitter"):
-        budget.ratios(1.0, 0.4, 0.5, -1.0)
+        budget.ratios(1.0, 0.1, 0.4, 2.0, 0.5, -1.0)
 
 
 # codes
@@ -60,6 +80,16 @@ def test_codes_are_checked():
         budget.check_codes(dict(CODES, spacing=16))
     with pytest.raises(budget.BudgetError, match="mapping"):
         budget.check_codes([1, 2, 3])
+
+
+def test_amplifier_codes_are_checked():
+    with pytest.raises(budget.BudgetError, match="lack 'amp_trim'"):
+        budget.check_codes({key: value for key, value in CODES.items() if key != "amp_trim"})
+    with pytest.raises(budget.BudgetError, match="one code for each"):
+        budget.check_codes(dict(CODES, amp_trim=[1]))
+    for bad in ([0, 32], [-32, 0], [0, 1.0], [True, 0]):
+        with pytest.raises(budget.BudgetError, match="-31 to 31"):
+            budget.check_codes(dict(CODES, amp_trim=bad))
 
 
 def test_codes_from_a_trained_file(tmp_path):
@@ -92,7 +122,10 @@ def test_context_without_a_slicer_fails(tmp_path):
     with pytest.raises(budget.BudgetError, match="has no slicer"):
         budget.prepare(context)
     cells.write_text(".subckt slicer a b\n.ends slicer\n")
-    assert budget.prepare(context)["slicer"] is True
+    with pytest.raises(budget.BudgetError, match="has no slicer_amp"):
+        budget.prepare(context)
+    cells.write_text(".subckt slicer a b\n.ends slicer\n.subckt slicer_amp a b\n.ends slicer_amp\n")
+    assert budget.prepare(context)["slicer"] is True and budget.prepare(context)["slicer_amp"] is True
     with pytest.raises(budget.BudgetError, match="lacks 'vdd'"):
         budget.prepare({key: value for key, value in context.items() if key != "vdd"})
     with pytest.raises(budget.BudgetError, match="no cell netlist"):

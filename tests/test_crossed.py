@@ -284,7 +284,7 @@ def test_lanes_take_typical_codes_and_a_failing_one_is_flagged(tmp_path):
 
 
 CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "spacing": 9, "h1": 11, "dlev": 47,
-         "thr": [11, -12, 58, 10, -11, 57]}
+         "thr": [11, -12, 58, 10, -11, 57], "amp_trim": [5, -3]}
 
 
 def typical_file(path):

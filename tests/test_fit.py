@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mekar import decks, fit, prbs, timing
+from mekar import decks, fit, prbs, rawfile, timing
 
 UI = fit.UI
 GRID = np.arange(1, 2049) / fit.FFT_PERIOD
@@ -310,7 +310,7 @@ def full_params():
     params = {"corner": "typical", "channel": "16db", "ui_s": UI, "step_s": fit.STEP, "pulse_start_s": 11e-9,
               "tap_codes": list(fit.TAP_CODES), "latency_even_s": 175e-12, "latency_odd_s": 181e-12,
               "dac_lsb_v": 0.002, "dac_tau_s": 11e-9, "slicer_offset_sigma_v": 0.008,
-              "ffe_offset_sigma_v": 0.018}
+              "ffe_offset_sigma_v": 0.018, "amp_gain": 2.5, "amp_dac_lsb_v": 2e-3, "amp_offset_sigma_v": 4e-3}
     for tap in fit.TAPS:
         params[f"weight_{tap}"] = [code / 63 for code in fit.TAP_CODES]
         params[f"sat_{tap}"] = [0.006 * code for code in fit.TAP_CODES]
@@ -365,6 +365,19 @@ def test_committed_sigmas(tmp_path):
         fit.committed_sigmas("typical", tmp_path / "slow_16db.txt")
     path.write_text(path.read_text().replace("ffe_offset_sigma_v 0.018", "ffe_offset_sigma_v 18mV"))
     with pytest.raises(fit.FitError, match="does not parse"):
+        fit.committed_sigmas("typical", path)
+
+
+def test_committed_sigmas_of_a_file_from_before_the_amplifier(tmp_path):
+    path = tmp_path / "typical_16db.txt"
+    fit.write_params(path, full_params())
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("amp_")))
+    assert fit.committed_sigmas("typical", path) == {"slicer_offset_sigma_v": 0.008, "ffe_offset_sigma_v": 0.018}
+    with pytest.raises(fit.FitError, match="lacks"):
+        fit.read_params(path)
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith("slicer_offset")))
+    with pytest.raises(fit.FitError, match="slicer_offset_sigma_v"):
         fit.committed_sigmas("typical", path)
 
 
@@ -447,3 +460,136 @@ def test_latency_needs_a_long_record():
     t, v = synthetic([0.1], sequence, 0.0)
     with pytest.raises(fit.FitError):
         fit.latency(t, v, sequence, 1e-9, longest=40)
+
+
+# slicer input and amplifier
+
+def test_slicer_capacitance_of_both_inputs():
+    assert fit.slicer_capacitance({"slicer_cin_p": 8e-15, "slicer_cin_n": 8.4e-15}) == pytest.approx(8.2e-15)
+    with pytest.raises(fit.FitError, match="positive capacitance"):
+        fit.slicer_capacitance({"slicer_cin_p": 8e-15, "slicer_cin_n": -8e-15})
+    with pytest.raises(fit.FitError, match="read 8 and 12 fF"):
+        fit.slicer_capacitance({"slicer_cin_p": 8e-15, "slicer_cin_n": 12e-15})
+    with pytest.raises(fit.FitError, match="printed no slicer_cin_n"):
+        fit.slicer_capacitance({"slicer_cin_p": 8e-15})
+
+
+def test_zero_crossing_interpolates_and_needs_exactly_one():
+    vin = np.linspace(-0.3, 0.3, 121)
+    assert fit.zero_crossing(vin, 2.0 * (vin - 0.0123)) == pytest.approx(0.0123, abs=1e-12)
+    assert fit.zero_crossing(vin, np.tanh(3 * (vin + 0.041))) == pytest.approx(-0.041, abs=1e-4)
+    with pytest.raises(fit.FitError, match="0 times"):
+        fit.zero_crossing(vin, vin + 1.0)
+    with pytest.raises(fit.FitError, match="2 times"):
+        fit.zero_crossing(vin, vin ** 2 - 0.01)
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.zero_crossing(vin, np.where(vin > 0.2, np.nan, vin))
+
+
+def test_compression_point_of_a_tanh_on_either_side():
+    vin = np.linspace(-0.4, 0.4, 161)
+    gain, level = 2.0, 0.5
+    # tanh(x) / x = 10^(-1/20) at x = 0.61246
+    expected = 0.61246 * level / gain
+    assert fit.compression_input(vin, level * np.tanh(gain * vin / level), gain) == pytest.approx(expected, rel=2e-3)
+
+    # one side harder than the other: the smaller input counts, in either order
+    soft = np.where(vin > 0, level * np.tanh(gain * vin / level), 2 * level * np.tanh(gain * vin / (2 * level)))
+    hard = np.where(vin < 0, level * np.tanh(gain * vin / level), 2 * level * np.tanh(gain * vin / (2 * level)))
+    assert fit.compression_input(vin, soft, gain) == pytest.approx(expected, rel=2e-3)
+    assert fit.compression_input(vin, hard, gain) == pytest.approx(expected, rel=2e-3)
+    with pytest.raises(fit.FitError, match="too short"):
+        fit.compression_input(vin, gain * vin, gain)
+
+
+def test_dac_step_is_the_fall_per_code():
+    codes = (-31, -16, 0, 16, 31)
+    step, worst = fit.dac_step(codes, [0.004 - 0.0036 * code for code in codes])
+    assert step == pytest.approx(0.0036) and worst == pytest.approx(0, abs=1e-12)
+    step, _ = fit.dac_step(codes, [0.0036 * code for code in codes])
+    assert step == pytest.approx(-0.0036)
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.dac_step((0, 0, 31), [0.0, 0.0, 0.1])
+
+
+def sweep_plot(vin, vout, cm=0.85):
+    return rawfile.RawPlot("amp", "DC transfer characteristic", False, "v-sweep",
+                           {"v-sweep": vin, "vin": vin, "vout": vout, "cm": np.full(vin.size, cm)})
+
+
+def amp_sweeps(gain=2.0, level=0.6, step_v=0.0036, offset_v=0.002):
+    """Sweeps of an amplifier whose output is level tanh(gain (vin + offset) / level) less step_v a code."""
+    vin = np.arange(-fit.AMP_SWEEP_V, fit.AMP_SWEEP_V + 1e-9, fit.AMP_SWEEP_STEP)
+    plots = []
+    for code in fit.AMP_DAC_CODES:
+        shift = offset_v - code * step_v / gain
+        plots.append(sweep_plot(vin, level * np.tanh(gain * (vin + shift) / level), 0.84 + 0.001 * code))
+    return plots
+
+
+def test_amp_curves_give_gain_step_and_range_of_a_known_amplifier():
+    found = fit.amp_curves(amp_sweeps(), "amp.raw")
+    assert found["gain"] == pytest.approx(2.0, rel=2e-3)
+    assert found["sat"] == pytest.approx(0.6, rel=1e-2)
+    assert found["dac_step"] == pytest.approx(0.0036, rel=2e-2)
+    assert found["linear"] == pytest.approx(0.61246 * 0.6 / 2.0, rel=1e-2)
+    assert found["output_cm"] == pytest.approx(0.84)
+    assert found["crossings"][fit.AMP_DAC_CODES.index(0)] == pytest.approx(-0.002, abs=1e-5)
+    keys = fit.amplifier_keys(found["gain"], found["dac_step"], 0.008)
+    assert keys["amp_dac_lsb_v"] == pytest.approx(0.0018, rel=2e-2)
+    assert keys["amp_offset_sigma_v"] == pytest.approx(0.004, rel=2e-3)
+
+    # a DAC that moves the output up for a positive code is measured as it is, and the keys refuse it
+    found = fit.amp_curves(amp_sweeps(step_v=-0.0036), "amp.raw")
+    assert found["dac_step"] == pytest.approx(-0.0036, rel=2e-2)
+    with pytest.raises(fit.FitError, match="must move it down"):
+        fit.amplifier_keys(found["gain"], found["dac_step"], 0.008)
+
+
+def test_amp_curves_refuse_a_sweep_without_zero_or_a_missing_vector():
+    plots = amp_sweeps()
+    vin = np.linspace(0.01, 0.3, 30)
+    plots[0] = sweep_plot(vin, 2 * vin)
+    with pytest.raises(fit.FitError, match="does not pass zero input"):
+        fit.amp_curves(plots, "amp.raw")
+    plots = amp_sweeps()
+    del plots[2].vectors["cm"]
+    with pytest.raises(fit.FitError, match="has no cm"):
+        fit.amp_curves(plots, "amp.raw")
+
+
+def test_amp_decks_load_the_amplifier_with_its_slicers():
+    context = {"corner": "typical", "prelude": ["* models"], "vdd": 1.2, "slicer_input_f": 8e-15,
+               "netlist": "cells.spice"}
+    deck = fit.amp_deck(context, 0.8512)
+    assert "vcm scm 0 0.851200" in deck
+    assert "xdut in_p in_n out_p out_n t0 t1 t2 t3 t4 t_neg nbias pbias vdd 0 slicer_amp" in deck
+    assert "cl_p out_p 0 2.9e-14" in deck
+    assert deck.count("write amp.raw") == len(fit.AMP_DAC_CODES)
+
+    # code -31 sets every magnitude bit and the sign, and code -16 clears bits 0 to 3
+    first = deck.split("dc vsw")[0]
+    assert all(f"alter vt{index} dc = 1.2" in first for index in range(5)) and "alter vt_neg dc = 1.2" in first
+    second = deck.split("dc vsw")[1]
+    assert all(f"alter vt{index} dc = 0" in second for index in range(4)) and "alter vt_neg" not in second
+
+
+def test_curve_saturations_scale_with_the_amplifier_and_weights_do_not():
+    found = {(tap, code): {"gain": 0.02 * code, "sat": 0.005 * code} for tap in fit.TAPS for code in fit.TAP_CODES}
+    plain = fit.curve_parameters(found)
+    scaled = fit.curve_parameters(found, 2.5)
+    assert scaled["weight_0"] == plain["weight_0"]
+    assert scaled["sat_p1"] == pytest.approx([2.5 * value for value in plain["sat_p1"]])
+    with pytest.raises(fit.FitError, match="scale"):
+        fit.curve_parameters(found, 0.0)
+
+
+def test_tap_transfers_are_taken_at_the_slicer_inputs():
+    context = {"corner": "typical", "prelude": [], "vdd": 1.2, "slicer_input_f": 8e-15, "slicer_amp": True,
+               "slicer": True, "netlist": "cells.spice"}
+    deck = fit.ffe_deck(context, "0")
+    assert "write ffe_ac.raw v(pad_p) v(pad_n) v(sum_p) v(sum_n) v(se_p) v(se_n)" in deck
+    assert "xamp_e sum_p sum_n se_p se_n" in deck and "xamp_o sum_p sum_n so_p so_n" in deck
+    assert "cslicers_se_p se_p 0 2.4e-14" in deck and "xs_ee" not in deck
+    with pytest.raises(fit.FitError, match="not been measured"):
+        fit.ffe_deck({key: value for key, value in context.items() if key != "slicer_input_f"}, "0")

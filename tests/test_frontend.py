@@ -69,6 +69,51 @@ def test_noise_figures_of_a_flat_front_end():
     assert found["source_resistor_noise_mv"] == pytest.approx(expected, rel=1e-9)
 
 
+def amp_plots(gains, densities):
+    freq = log_sweep(1e6, 4.5e9, 40)
+    ones = np.ones(freq.size, dtype=complex)
+    ac = plot({"frequency": freq, "v(se_p)": 0.5 * gains[0] * ones, "v(se_n)": -0.5 * gains[0] * ones,
+               "v(so_p)": 0.5 * gains[1] * ones, "v(so_n)": -0.5 * gains[1] * ones}, True)
+    noises = {letter: plot({"frequency": freq, "onoise_spectrum": np.full(freq.size, density)}, False)
+              for letter, density in zip("eo", densities)}
+    return ac, noises
+
+
+def test_amp_noise_is_its_output_noise_over_its_gain():
+    band = 4e9 - 1e6
+    found = frontend.amp_noise_figures(*amp_plots((2.0, 2.5), (10e-9, 20e-9)))
+    assert found["amp_gain_even"] == pytest.approx(2.0) and found["amp_gain_odd"] == pytest.approx(2.5)
+    assert found["amp_noise_even_mv"] == pytest.approx(1e3 * 10e-9 * math.sqrt(band) / 2.0, rel=1e-9)
+    assert found["amp_noise_odd_mv"] == pytest.approx(1e3 * 20e-9 * math.sqrt(band) / 2.5, rel=1e-9)
+    with pytest.raises(frontend.FrontEndError, match="odd amplifier passes nothing"):
+        frontend.amp_noise_figures(*amp_plots((2.0, 0.0), (10e-9, 20e-9)))
+
+
+@pytest.mark.parametrize("densities, worst", [((10e-9, 20e-9), "odd"), ((20e-9, 10e-9), "even")])
+def test_budget_takes_the_noisier_amplifier_in_either_order(monkeypatch, tmp_path, densities, worst):
+    from mekar import budget
+    ac, noises = amp_plots((2.0, 2.5), densities)
+    monkeypatch.setattr(frontend, "run_amp_noise", lambda context, codes, common: frontend.amp_noise_figures(ac, noises))
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt slicer a b\n.ends slicer\n.subckt slicer_amp a b\n.ends slicer_amp\n")
+    context = {"corner": "typical", "folder": tmp_path, "prelude": [], "vdd": 1.2, "temp": 27.0, "netlist": cells}
+    found = budget.amp_noise(context, CODES, 0.85)
+    assert found["amp_noise_mv"] == pytest.approx(found[f"amp_noise_{worst}_mv"])
+    assert found["amp_gain"] == pytest.approx(found[f"amp_gain_{worst}"])
+
+
+def test_amp_noise_deck_drives_each_amplifier_alone():
+    deck = frontend.amp_noise_deck(context(True), CODES, 0.861)
+    assert "vcm scm 0 0.861000" in deck
+    assert "xamp_e in_ep in_en se_p se_n amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg nbias pbias vdd 0 slicer_amp" in deck
+    assert "xamp_o in_op in_on so_p so_n amp_o0" in deck
+    assert "xs_ehp se_p se_n clk " in deck and "xs_oe so_p so_n clkb " in deck
+    assert "noise v(se_p,se_n) vin_e" in deck and "noise v(so_p,so_n) vin_o" in deck
+    assert deck.index("setplot noise1") < deck.index("write amp_noise_e.raw") < deck.index("setplot noise3")
+    assert "vamp_o_neg amp_o_neg_src 0 {1*vdd}" in deck and "xffe" not in deck
+    assert "klu" not in deck.lower()
+
+
 def test_gain_outside_the_sweep_fails():
     freq = log_sweep(1e6, 5e8, 10)
     with pytest.raises(frontend.FrontEndError, match="outside the sweep"):
@@ -145,24 +190,35 @@ def test_arrival_of_the_data():
 # decks
 
 CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "h1": 10, "dlev": 40, "spacing": 8,
-         "thr": [10, -10, 50, 10, -10, 50]}
+         "thr": [10, -10, 50, 10, -10, 50], "amp_trim": [4, -7]}
 
 
-def context(slicer):
-    return {"corner": "typical", "prelude": ["* models"], "slicer": slicer, "channel": "channel.sp"}
+def context(slicer, slicer_amp=True):
+    return {"corner": "typical", "prelude": ["* models"], "slicer": slicer, "slicer_amp": slicer_amp,
+            "channel": "channel.sp", "netlist": "cells.spice"}
 
 
 def test_noise_deck_source_and_load():
-    deck = frontend.noise_deck(context(False), CODES)
+    deck = frontend.noise_deck(context(True), CODES)
     assert "rsp src_p pad_p 50 noisy=0" in deck and "rsn src_n pad_n 50 noisy=0" in deck
     assert "noise v(sum_p,sum_n) vin" in deck
-    assert "cslicer_p sum_p 0 6e-14" in deck and "vt_ehp0" not in deck
     assert "vcal cal_src 0 {0*vdd}" in deck
     assert "klu" not in deck.lower()
-    deck = frontend.noise_deck(context(True), CODES)
-    assert "cslicer" not in deck
-    assert "xs_ee sum_p sum_n clk " in deck and "xs_oe sum_p sum_n clkb " in deck
+    assert "xamp_e sum_p sum_n se_p se_n amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg nbias pbias vdd 0 slicer_amp" in deck
+    assert "xamp_o sum_p sum_n so_p so_n amp_o0 amp_o1 amp_o2 amp_o3 amp_o4 amp_o_neg nbias pbias vdd 0 slicer_amp" in deck
+    assert "xs_ee se_p se_n clk " in deck and "xs_oe so_p so_n clkb " in deck
     assert "vclk clk 0 0" in deck and "vclkb clkb 0 0" in deck
+
+    # the trained amplifier codes: even +4, odd -7
+    assert "vamp_e2 amp_e2_src 0 {1*vdd}" in deck and "vamp_e_neg amp_e_neg_src 0 {0*vdd}" in deck
+    assert "vamp_o0 amp_o0_src 0 {1*vdd}" in deck and "vamp_o_neg amp_o_neg_src 0 {1*vdd}" in deck
+
+
+def test_noise_deck_needs_the_slicers_and_amplifiers():
+    with pytest.raises(frontend.decks.LaneError, match="no slicer,"):
+        frontend.noise_deck(context(False), CODES)
+    with pytest.raises(frontend.decks.LaneError, match="no slicer_amp"):
+        frontend.noise_deck(context(True, False), CODES)
 
 
 def test_feedthrough_deck_cal_level():

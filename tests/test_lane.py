@@ -24,7 +24,7 @@ def test_tap_bits_sign_and_magnitude():
 
 
 CODES = {"tap_m1": -6, "tap_0": 63, "tap_p1": -21, "spacing": 9, "h1": 11, "dlev": 47,
-         "thr": [11, -12, 58, 10, -11, 57]}
+         "thr": [11, -12, 58, 10, -11, 57], "amp_trim": [5, -3]}
 
 
 def test_code_nets_send_the_thresholds_as_given():
@@ -34,6 +34,46 @@ def test_code_nets_send_the_thresholds_as_given():
     assert [nets[f"sp{index}"] for index in range(4)] == [1, 0, 0, 1]
     assert nets["cp_neg"] == 1 and nets["c0_neg"] == 0
     assert [nets[f"cp{index}"] for index in range(6)] == [1, 0, 1, 0, 1, 0]
+
+
+def test_amp_bits_sign_and_magnitude():
+    assert decks.amp_bits(31) == [1] * 5 + [0]
+    assert decks.amp_bits(-6) == [0, 1, 1, 0, 0, 1]
+    assert decks.amp_bits(0) == [0] * 6
+    for code in (32, -32):
+        with pytest.raises(decks.LaneError, match="outside -31..31"):
+            decks.amp_bits(code)
+    with pytest.raises(decks.LaneError, match="not an integer"):
+        decks.amp_bits(2.0)
+
+
+def test_code_nets_drive_each_amplifier_from_its_own_code():
+    nets = dict(decks.code_nets(dict(CODES, amp_trim=[-6, 17])))
+    assert [nets[f"amp_e{index}"] for index in range(5)] + [nets["amp_e_neg"]] == [0, 1, 1, 0, 0, 1]
+    assert [nets[f"amp_o{index}"] for index in range(5)] + [nets["amp_o_neg"]] == [1, 0, 0, 0, 1, 0]
+
+
+def test_amp_codes_missing_or_out_of_range_fail():
+    with pytest.raises(decks.LaneError, match="amp_trim"):
+        decks.check_codes({key: value for key, value in CODES.items() if key != "amp_trim"})
+    for bad in ([0], [0, 0, 0], 5, "0 0"):
+        with pytest.raises(decks.LaneError, match="one code for each"):
+            decks.check_codes(dict(CODES, amp_trim=bad))
+    with pytest.raises(decks.LaneError, match="outside"):
+        decks.check_codes(dict(CODES, amp_trim=[0, 32]))
+    with pytest.raises(decks.LaneError, match="outside"):
+        decks.check_codes(dict(CODES, amp_trim=[-32, 0]))
+
+
+def test_slice_instance_follows_the_pins_of_slice_sp():
+    text = (decks.ROOT / "spice" / "slice.sp").read_text()
+    header = text.split(".subckt mekar_slice", 1)[1].split("\n\n", 1)[0]
+    pins = header.replace("+", " ").split()
+    lines = decks.slice_instance(decks.code_nets(CODES) + [("rst", 0), ("cal", 0)])
+    ports = " ".join(lines).replace("+", " ").split()[1:-1]
+    assert ports[:-1] == pins[:-1] and ports[-1] == "0" and pins[-1] == "vss"
+    assert ports.index("amp_e0") == ports.index("t_oe7") + 1
+    assert ports.index("amp_o_neg") + 1 == ports.index("dout0")
 
 
 def test_codes_missing_or_out_of_range_fail():
@@ -257,24 +297,116 @@ def test_cell_sources_list_only_defined_cells_and_need_one():
         decks.cell_sources(text, ["demux", "clk_buf"])
 
 
-def test_write_eye_resamples_in_millivolts(tmp_path):
+def test_write_eye_resamples_each_phase_in_millivolts(tmp_path):
     t = np.linspace(0, 10e-9, 1001)
     ramp = 0.01 * t / 1e-9
-    lane.write_eye(tmp_path / "eye.csv", t, ramp, 2e-9, 4e-9)
+    lane.write_eye(tmp_path / "eye.csv", t, {"even": ramp, "odd": -2 * ramp}, 2e-9, 4e-9)
     lines = (tmp_path / "eye.csv").read_text().splitlines()
-    assert lines[0] == "time_ps,sum_mv"
+    assert lines[0] == "time_ps,even_mv,odd_mv"
     assert len(lines) == 1 + 400
-    assert lines[1] == "2000.0,20.000"
-    time, value = (float(field) for field in lines[101].split(","))
-    assert time == pytest.approx(2500.0) and value == pytest.approx(25.0)
+    assert lines[1] == "2000.0,20.000,-40.000"
+    time, even, odd = (float(field) for field in lines[101].split(","))
+    assert time == pytest.approx(2500.0) and even == pytest.approx(25.0) and odd == pytest.approx(-50.0)
 
 
 def test_write_eye_refuses_a_window_outside_the_run(tmp_path):
     t = np.linspace(0, 10e-9, 101)
+    inputs = {"even": t, "odd": t}
     with pytest.raises(decks.LaneError, match="outside the run"):
-        lane.write_eye(tmp_path / "eye.csv", t, t, 9e-9, 11e-9)
+        lane.write_eye(tmp_path / "eye.csv", t, inputs, 9e-9, 11e-9)
     with pytest.raises(decks.LaneError, match="outside the run"):
-        lane.write_eye(tmp_path / "eye.csv", t, t, 4e-9, 3e-9)
+        lane.write_eye(tmp_path / "eye.csv", t, inputs, 4e-9, 3e-9)
+
+
+# slicer inputs and block currents
+
+def slicer_waves(t, even, odd):
+    return {"time": t, "v(xslice.se_p)": 0.85 + even / 2, "v(xslice.se_n)": 0.85 - even / 2,
+            "v(xslice.so_p)": 0.85 + odd / 2, "v(xslice.so_n)": 0.85 - odd / 2}
+
+
+def test_each_bit_is_taken_at_its_own_phase():
+    t = np.linspace(0, 10e-9, 10001)
+    inputs = lane.slicer_inputs(slicer_waves(t, 0.1 + 0 * t, -0.3 + t / 1e-7))
+    instants = np.array([2e-9, 2.5e-9, 3e-9, 3.5e-9])
+    samples = lane.phase_samples(t, inputs, instants, np.array([4, 5, 6, 7]))
+    assert samples == pytest.approx([0.1, -0.3 + 0.025, 0.1, -0.3 + 0.035])
+
+    # an odd first bit swaps which phase each sample is taken from
+    samples = lane.phase_samples(t, inputs, instants, np.array([5, 6, 7, 8]))
+    assert samples == pytest.approx([-0.3 + 0.02, 0.1, -0.3 + 0.03, 0.1])
+
+
+def test_slicer_inputs_missing_or_samples_mismatched_fail():
+    t = np.linspace(0, 10e-9, 101)
+    waves = slicer_waves(t, t, t)
+    del waves["v(xslice.so_n)"]
+    with pytest.raises(decks.LaneError, match="so_n"):
+        lane.slicer_inputs(waves)
+    inputs = lane.slicer_inputs(slicer_waves(t, t, t))
+    with pytest.raises(decks.LaneError, match="3 bit numbers for 2 instants"):
+        lane.phase_samples(t, inputs, np.array([1e-9, 2e-9]), np.array([0, 1, 2]))
+
+
+def meter_waves(t, currents, supply=None):
+    waves = {"time": t}
+    for block in decks.SUPPLY_METERS:
+        waves[f"i(v.xslice.vi_{block})"] = np.full_like(t, currents.get(block, 0.0))
+    total = sum(currents.values()) if supply is None else supply
+    waves["i(vdd)"] = np.full_like(t, -total)
+    return waves
+
+
+def test_block_currents_in_milliamps_and_their_total():
+    t = np.linspace(0, 10e-9, 101)
+    currents = {"ffe": 12e-3, "amp": 3e-3, "slicer": 2e-3, "clk": 4e-3, "bias": 0.5e-3}
+    found = lane.block_currents(meter_waves(t, currents), 2e-9, 8e-9)
+    assert found["current_ffe_ma"] == pytest.approx(12.0)
+    assert found["current_amp_ma"] == pytest.approx(3.0)
+    assert found["current_demux_ma"] == pytest.approx(0.0)
+    assert found["current_total_ma"] == pytest.approx(21.5)
+
+    # a block's pulse of current counts by its share of the window
+    waves = meter_waves(t, currents)
+    burst = (t > 4e-9) & (t < 5e-9)
+    waves["i(v.xslice.vi_clk)"] = np.where(burst, 4e-3 + 6e-3, 4e-3)
+    waves["i(vdd)"] = waves["i(vdd)"] - np.where(burst, 6e-3, 0)
+    found = lane.block_currents(waves, 2e-9, 8e-9)
+    assert found["current_clk_ma"] == pytest.approx(4.0 + 6.0 * 0.9 / 6, rel=0.05)
+
+
+def test_block_currents_fail_on_a_missing_meter_or_an_unmetered_current():
+    t = np.linspace(0, 10e-9, 101)
+    waves = meter_waves(t, {"ffe": 12e-3})
+    del waves["i(v.xslice.vi_amp)"]
+    with pytest.raises(decks.LaneError, match="vi_amp"):
+        lane.block_currents(waves, 2e-9, 8e-9)
+    with pytest.raises(decks.LaneError, match="meters carry"):
+        lane.block_currents(meter_waves(t, {"ffe": 12e-3}, supply=13e-3), 2e-9, 8e-9)
+    with pytest.raises(decks.LaneError, match="meters carry"):
+        lane.block_currents(meter_waves(t, {"ffe": 12e-3}, supply=-12e-3), 2e-9, 8e-9)
+
+
+def test_lane_deck_writes_both_phases_and_every_meter():
+    context = {"corner": "typical", "prelude": [], "channel": "channel_16db.sp", "vdd": 1.2}
+    deck = decks.lane_deck(context, CODES, [1, 0, 1, 1], 0.0, 8e-9, 20e-9)
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata lane.txt"))
+    for net in ("xslice.se_p", "xslice.se_n", "xslice.so_p", "xslice.so_n", "xslice.sum_p"):
+        assert f"v({net})" in line
+    text = (decks.ROOT / "spice" / "slice.sp").read_text()
+    for block in decks.SUPPLY_METERS:
+        assert f"i(v.xslice.vi_{block})" in line
+        assert f"vi_{block} vdd vdd_{block} 0" in text
+
+
+def test_every_block_of_the_slice_takes_vdd_through_a_meter():
+    text = (decks.ROOT / "spice" / "slice.sp").read_text()
+    body = text.split(".ends", 1)[0].split("\n\n", 1)[1].replace("\n+", " ")
+    instances = [line.split() for line in body.splitlines() if line.lower().startswith("x")]
+    assert len(instances) == 14
+    for words in instances:
+        supplies = [word for word in words if word.startswith("vdd")]
+        assert len(supplies) == 1 and supplies[0][4:] in decks.SUPPLY_METERS, words[0]
 
 
 def test_describe_names_the_extracted_and_schematic_cells(tmp_path):

@@ -108,14 +108,36 @@ def test_eye_traces_centre_on_the_sampling_instants():
     assert np.allclose(traces[:, 0], -traces[:, middle], atol=1e-3)
 
 
+@pytest.mark.parametrize("first_even", [1, 0])
+def test_phase_traces_take_each_bit_at_its_own_phase_and_instant(first_even):
+    ui, skew, first = 500e-12, 12e-12, 2e-9
+    t = np.arange(0, 20e-9, 1e-12)
+
+    # ramps that read 0, 2, 4, ... (even bits) and -1, -3, ... (odd bits) at each phase's own instants
+    if first_even:
+        table = {"even_mv": (t - first) / ui, "odd_mv": -(t - first - skew) / ui}
+    else:
+        table = {"even_mv": (t - first + skew) / ui - 1, "odd_mv": -(t - first) / ui - 1}
+    figures = {"first_sample_s": first, "skew_s": skew, "first_sample_even": first_even}
+    grid, traces = plots.phase_traces(t, table, figures, ui=ui)
+    centres = np.array([np.interp(0.0, grid, trace) for trace in traces])
+    even = centres[centres > -0.5]
+    odd = centres[centres < -0.5]
+    assert len(even) + len(odd) == len(centres) and len(even) >= 4 and len(odd) >= 4
+    assert np.allclose(even, 2 * np.arange(len(even)), atol=1e-6)
+    assert np.allclose(odd, -(2 * np.arange(len(odd)) + 1), atol=1e-6)
+
+
 def lane_folder(path, corner, cells, channel="channel_16db"):
     path.mkdir(parents=True)
     t = np.arange(0, 40e-9, 5e-12)
     bits = np.array([(k * 5 + 3) % 7 > 2 for k in range(len(t) // 100 + 1)])
     v = np.where(bits[(t // 500e-12).astype(int)], 100.0, -100.0)
-    (path / "eye.csv").write_text("time_ps,sum_mv\n" + "".join(f"{x * 1e12:.1f},{y:.3f}\n" for x, y in zip(t, v)))
+    (path / "eye.csv").write_text("time_ps,even_mv,odd_mv\n"
+                                  + "".join(f"{x * 1e12:.1f},{y:.3f},{-y:.3f}\n" for x, y in zip(t, v)))
     figures = {"corner": corner, "bits": 152, "errors": 0, "inner_eye_mv": 110.0, "energy_pj_per_bit": 14.0,
-               "h1_mv": 20.0, "first_sample_s": 1.25e-9, "channel": channel}
+               "h1_mv": 20.0, "first_sample_s": 1.25e-9, "first_sample_even": 1, "skew_s": 6e-12,
+               "channel": channel}
     if cells is not None:
         figures["cells"] = cells
     (path / "figures.json").write_text(json.dumps(figures))

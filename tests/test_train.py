@@ -36,6 +36,7 @@ import json, sys
 codes = next(arg.split("=", 1)[1] for arg in sys.argv if arg.startswith("+codes="))
 if {write}:
     found = dict(tap_m1=-9, tap_0=63, tap_p1=-18, spacing=4, h1=7, dlev=70, thr=[0] * 6, trim=[0] * 6,
+                 amp_trim=[3, -2],
                  status={status}, lock_us=108.6)
     json.dump(found, open(codes, "w"))
 sys.exit({exit})

@@ -176,7 +176,8 @@ def test_gather_refuses_a_missing_library(tmp_path):
 def fit_items(corner="slow"):
     items = {"corner": corner, "channel": "16db", "ui_s": UI, "step_s": STEP, "pulse_start_s": 0.0,
              "tap_codes": [0, 31, 63], "latency_even_s": 2.5e-10, "latency_odd_s": 2.6e-10, "dac_lsb_v": 0.002,
-             "dac_tau_s": 1e-8, "slicer_offset_sigma_v": 0.01, "ffe_offset_sigma_v": 0.01}
+             "dac_tau_s": 1e-8, "slicer_offset_sigma_v": 0.01, "ffe_offset_sigma_v": 0.01,
+             "amp_gain": 2.5, "amp_dac_lsb_v": 2e-3, "amp_offset_sigma_v": 4e-3}
     for index, tap in enumerate(TAPS):
         items[f"weight_{tap}"] = [0.0, 0.5, 1.0]
         items[f"sat_{tap}"] = [0.4, 0.4, 0.4]
