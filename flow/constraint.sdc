@@ -38,7 +38,7 @@ set host_inputs [get_ports {host_address[*] host_write host_write_data[*]}]
 set_input_delay {*}$outside -max 1.0 $host_inputs
 set_input_delay {*}$outside -min 0.0 $host_inputs
 
-# Codes to the slice (tap_*, spacing, thr_*, cal_short) feed DACs and switches that settle over many
+# Codes to the slice (tap_*, spacing, thr_*, amp_e, amp_o, cal_short) feed DACs and switches that settle over many
 # words, and word, word_valid, status, locked, prbs_pattern and host_read_data go to the host on
 # clk_word. Both get a quarter of the period outside.
 set_output_delay {*}$outside -max 1.0 [all_outputs]

@@ -733,6 +733,36 @@ def sigma(samples, what):
     return float(np.std(samples, ddof=1))
 
 
+# amplifier
+
+def amplifier_keys(gain, dac_step_v, offset_sigma_v):
+    """The model's amplifier keys from the figures of the amplifier bench at one corner.
+
+    `gain` is the small-signal gain from the summing node to the slicer inputs, with the three slicers
+    as load. `dac_step_v` is the fall of the amplifier's differential output for one step of its offset
+    code, and `offset_sigma_v` the sigma of its output offset at code 0 over mismatch samples, both with
+    the input shorted and both at the slicer inputs. The model takes the step and the offset at the
+    amplifier's input, so both are divided by the gain.
+    """
+    figures = {"gain": gain, "dac_step_v": dac_step_v, "offset_sigma_v": offset_sigma_v}
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise FitError(f"the amplifier's {name} is {value!r}, not a number")
+        if not math.isfinite(value):
+            raise FitError(f"the amplifier's {name} is {value}")
+    if gain <= 0:
+        raise FitError(f"the amplifier's gain is {gain}; it must be positive")
+
+    # the calibration takes a higher code to give fewer ones, as a higher threshold does
+    if dac_step_v <= 0:
+        raise FitError(f"one step of the amplifier's offset code lowers its output by {dac_step_v:.4g} V; "
+                       "a higher code must move it down")
+    if offset_sigma_v < 0:
+        raise FitError(f"the amplifier's offset sigma is {offset_sigma_v}; it must not be negative")
+    return {"amp_gain": float(gain), "amp_dac_lsb_v": float(dac_step_v / gain),
+            "amp_offset_sigma_v": float(offset_sigma_v / gain)}
+
+
 # parameter file
 
 def response_keys():

@@ -98,8 +98,17 @@ void mekar_model_set_offset(int slicer, double volts)
     found.set_offset(slicer, volts);
 }
 
+void mekar_model_set_amp_offset(int phase, double volts)
+{
+    mekar::Lane &found = opened("mekar_model_set_amp_offset");
+    check_range("mekar_model_set_amp_offset", "phase", phase, 0, mekar::phases - 1);
+    if (!std::isfinite(volts))
+        refuse("mekar_model_set_amp_offset: the offset of phase " + std::to_string(phase) + " is not finite");
+    found.set_amp_offset(phase, volts);
+}
+
 void mekar_model_word(int tap_m1, int tap_0, int tap_p1, int spacing, int cal_short, int thr_ehp, int thr_ehn,
-                      int thr_ee, int thr_ohp, int thr_ohn, int thr_oe, int *dout, int *eout)
+                      int thr_ee, int thr_ohp, int thr_ohn, int thr_oe, int amp_e, int amp_o, int *dout, int *eout)
 {
     const char *function = "mekar_model_word";
     mekar::Lane &found = opened(function);
@@ -111,13 +120,15 @@ void mekar_model_word(int tap_m1, int tap_0, int tap_p1, int spacing, int cal_sh
     std::array<int, mekar::slicers> thresholds = {thr_ehp, thr_ehn, thr_ee, thr_ohp, thr_ohn, thr_oe};
     for (int slicer = 0; slicer < mekar::slicers; slicer++)
         check_range(function, (std::string("thr_") + slicer_names[slicer]).c_str(), thresholds[slicer], -128, 127);
+    check_range(function, "amp_e", amp_e, -mekar::amp_codes, mekar::amp_codes);
+    check_range(function, "amp_o", amp_o, -mekar::amp_codes, mekar::amp_codes);
     if (!dout || !eout)
         refuse(std::string(function) + ": null output pointer");
 
     mekar::Codes codes;
     codes.tap = {tap_m1, tap_0, tap_p1};
     codes.spacing = spacing;
-    mekar::Word word = found.word(codes, cal_short != 0, thresholds);
+    mekar::Word word = found.word(codes, cal_short != 0, thresholds, {amp_e, amp_o});
     *dout = word.dout;
     *eout = word.eout;
 }
@@ -127,6 +138,13 @@ double mekar_model_offset(int slicer)
     mekar::Lane &found = opened("mekar_model_offset");
     check_range("mekar_model_offset", "slicer", slicer, 0, mekar::slicers - 1);
     return found.offset(slicer);
+}
+
+double mekar_model_amp_offset(int phase)
+{
+    mekar::Lane &found = opened("mekar_model_amp_offset");
+    check_range("mekar_model_amp_offset", "phase", phase, 0, mekar::phases - 1);
+    return found.amp_offset(phase);
 }
 
 double mekar_model_sample_s(void)

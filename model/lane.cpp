@@ -26,6 +26,7 @@ void Lane::mismatch(int seed)
     if (seed == 0) {
         own_offset_.fill(0);
         ffe_mismatch_.fill(0);
+        amp_offset_.fill(0);
         return;
     }
 
@@ -36,6 +37,10 @@ void Lane::mismatch(int seed)
         offset = params.slicer_offset_sigma_v * draw.gaussian();
     for (double &offset : ffe_mismatch_)
         offset = params.ffe_offset_sigma_v * draw.gaussian();
+
+    // drawn last, so a seed gives the slicers and the FFE the offsets it gave them before
+    for (double &offset : amp_offset_)
+        offset = params.amp_offset_sigma_v * draw.gaussian();
 }
 
 // Each tap carries the offset of its own path ahead of the summing node, scaled by its
@@ -46,6 +51,14 @@ double Lane::ffe_offset() const
     for (int tap = 0; tap < taps; tap++)
         offset += model_.gain(tap, codes_.tap[tap]) * ffe_mismatch_[tap];
     return offset;
+}
+
+// The pulses are measured to the slicer inputs, so only what enters at the amplifier's input is
+// multiplied by its gain here. A positive DAC code moves the output down, as a threshold would.
+double Lane::amp_output_offset(int phase) const
+{
+    const Params &params = model_.params();
+    return params.amp_gain * (amp_offset(phase) - amp_code_[phase] * params.amp_dac_lsb_v);
 }
 
 int Lane::symbol(int64_t n)
@@ -68,9 +81,11 @@ double Lane::threshold(int slicer, double t) const
     return dac.target + (dac.start - dac.target) * std::exp(-(t - dac.since) / tau);
 }
 
-Word Lane::word(const Codes &codes, bool cal_short, const std::array<int, slicers> &thresholds)
+Word Lane::word(const Codes &codes, bool cal_short, const std::array<int, slicers> &thresholds,
+                const std::array<int, phases> &amp_codes)
 {
     codes_ = codes;
+    amp_code_ = amp_codes;
     double ui = model_.ui();
     int64_t first = 8 * words_;
 
@@ -86,7 +101,7 @@ Word Lane::word(const Codes &codes, bool cal_short, const std::array<int, slicer
         dac.target = dac.code * model_.params().dac_lsb_v;
     }
 
-    double ffe = ffe_offset();
+    std::array<double, phases> amp = {amp_output_offset(0), amp_output_offset(1)};
     double dead_band = model_.dead_band();
     double sigma = noise_on_ ? model_.noise_sigma(codes, 1e-3) : 0;
     auto sent = [this](int64_t n) { return symbol(n); };
@@ -99,7 +114,7 @@ Word Lane::word(const Codes &codes, bool cal_short, const std::array<int, slicer
 
         double v = cal_short ? 0 : summing_node(model_, codes, cursors_[codes.spacing][phase], n, sent);
         double noise = noise_on_ ? sigma * noise_.gaussian() : 0;
-        double input = v + noise + ffe;
+        double input = v + noise + amp[phase];
 
         // A slicer that resolves after the selection latch and the demux have taken its output passes on
         // the decision it still holds from its last clock; its own latch then settles to the new one.

@@ -25,9 +25,16 @@ public:
     void prbs(int mode) { prbs_.select(mode); }
     void mismatch(int seed);
     void set_offset(int slicer, double volts) { own_offset_[slicer] = volts; }
-    double offset(int slicer) const { return own_offset_[slicer] + ffe_offset(); }
+    void set_amp_offset(int phase, double volts) { amp_offset_[phase] = volts; }
 
-    Word word(const Codes &codes, bool cal_short, const std::array<int, slicers> &thresholds);
+    // offset at the amplifier's input that its DAC must cancel: the FFE's and its own
+    double amp_offset(int phase) const { return ffe_offset() + amp_offset_[phase]; }
+
+    // a slicer's total input offset, through its amplifier at the DAC code last applied
+    double offset(int slicer) const { return own_offset_[slicer] + amp_output_offset(slicer / 3); }
+
+    Word word(const Codes &codes, bool cal_short, const std::array<int, slicers> &thresholds,
+              const std::array<int, phases> &amp_codes);
 
     double sample_s() const { return model_.even_instant(codes_.spacing); }
     double time_s() const { return double(words_) * 8 * model_.ui(); }
@@ -45,6 +52,7 @@ private:
 
     int symbol(int64_t n);
     double ffe_offset() const;
+    double amp_output_offset(int phase) const;
 
     Model model_;
     Prbs prbs_;
@@ -63,6 +71,8 @@ private:
     std::array<double, slicers> own_offset_{};
     std::array<int, slicers> held_{};
     std::array<double, taps> ffe_mismatch_{};
+    std::array<double, phases> amp_offset_{};
+    std::array<int, phases> amp_code_{};
     int previous_ = 0;
     int64_t words_ = 0;
 };

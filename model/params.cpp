@@ -42,6 +42,7 @@ std::map<std::string, int> known_keys()
         {"tap_codes", -1}, {"latency_even_s", 1}, {"latency_odd_s", 1}, {"dac_lsb_v", 1},
         {"dac_tau_s", 1}, {"slicer_offset_sigma_v", 1}, {"ffe_offset_sigma_v", 1},
         {"resolve_v", 1}, {"resolve_s", 1}, {"resolve_tau_s", 1}, {"latch_allow_s", 1},
+        {"amp_gain", 1}, {"amp_dac_lsb_v", 1}, {"amp_offset_sigma_v", 1},
     };
     for (int tap = 0; tap < taps; tap++) {
         keys[std::string("weight_") + tap_suffix[tap]] = -1;
@@ -132,6 +133,19 @@ public:
         double value = scalar(key);
         if (value < 0)
             fail(entry(key).line, key + " must not be negative, not " + entry(key).values[0]);
+        return value;
+    }
+
+    // low <= value <= high, or low < value when open_low
+    double within(const std::string &key, double low, double high, bool open_low = false) const
+    {
+        double value = scalar(key);
+        if (value < low || value > high || (open_low && value == low)) {
+            std::ostringstream range;
+            range << key << " must be " << (open_low ? "above " : "from ") << low << (open_low ? " and at most " : " to ")
+                  << high << ", not " << entry(key).values[0];
+            fail(entry(key).line, range.str());
+        }
         return value;
     }
 
@@ -327,6 +341,11 @@ void read_all(const std::string &path, Params &params, bool receiver_only)
     params.dac_tau_s = reader.not_negative("dac_tau_s");
     params.slicer_offset_sigma_v = reader.not_negative("slicer_offset_sigma_v");
     params.ffe_offset_sigma_v = reader.not_negative("ffe_offset_sigma_v");
+
+    // amplifier; the limits refuse a fit that went wrong, not a design
+    params.amp_gain = reader.within("amp_gain", 1, 10);
+    params.amp_dac_lsb_v = reader.within("amp_dac_lsb_v", 0, 10e-3, true);
+    params.amp_offset_sigma_v = reader.within("amp_offset_sigma_v", 0, 50e-3);
 
     // resolve time
     params.resolve_v = reader.positive("resolve_v");

@@ -10,6 +10,8 @@ namespace mekar {
 constexpr int taps = 3;
 constexpr int spacing_codes = 16;
 constexpr int slicers = 6;
+constexpr int phases = 2;
+constexpr int amp_codes = 31;
 
 // tap order everywhere: pre (m1), main (0), post (p1)
 extern const char *const tap_suffix[taps];
@@ -39,6 +41,12 @@ struct Params {
     double dac_tau_s = 0;
     double slicer_offset_sigma_v = 0;
     double ffe_offset_sigma_v = 0;
+
+    // amplifier of each phase: gain from the summing node to the slicers, and its offset DAC's step
+    // and own offset, both referred to its input
+    double amp_gain = 0;
+    double amp_dac_lsb_v = 0;
+    double amp_offset_sigma_v = 0;
 
     // slicer resolve time t = resolve_s + resolve_tau_s ln(resolve_v / |dv|), and what the selection latch allows
     double resolve_v = 0;

@@ -28,6 +28,8 @@ module mekar_logic (
   output logic [7:0]  thr_ohp,
   output logic [7:0]  thr_ohn,
   output logic [7:0]  thr_oe,
+  output logic [5:0]  amp_e,
+  output logic [5:0]  amp_o,
 
   // data and state
   output logic [15:0] word,
@@ -82,6 +84,13 @@ module mekar_logic (
     return {value < 0, magnitude};
   endfunction
 
+  // amplifier codes: two's complement from -31 to 31 in, sign and magnitude out
+  function automatic logic [5:0] to_amp_code(input logic signed [5:0] value);
+    logic [4:0] magnitude;
+    magnitude = value < 0 ? 5'(-value) : 5'(value);
+    return {value < 0, magnitude};
+  endfunction
+
   // register block
   logic [6:0]        start_m1, start_0, start_p1, start_h1, swing, dlev;
   logic [3:0]        spacing_host;
@@ -95,7 +104,10 @@ module mekar_logic (
   logic [5:0][7:0]   thr, thr_next, thr_cal, trim;
   logic              cal_short_next;
   logic [3:0]        status_next;
-  logic [5:0]        rail;
+  logic [7:0]        rail;
+  logic [1:0][5:0]   amp;
+  logic [1:0]        amp_write;
+  logic [5:0]        amp_host;
   logic [15:0]       prbs_errors;
   logic [6:0]        search_level;
   logic [11:0]       search_misses;
@@ -127,6 +139,8 @@ module mekar_logic (
     .cal_words     (cal_words),
     .settle_words  (settle_words),
     .latency_words (latency_words),
+    .amp_write     (amp_write),
+    .amp_host      (amp_host),
     .status        (status),
     .tap_m1        (tap_m1),
     .tap_0         (tap_0),
@@ -137,6 +151,7 @@ module mekar_logic (
     .cal_short     (cal_short),
     .thr           (thr),
     .trim          (trim),
+    .amp           (amp),
     .prbs_errors   (prbs_errors),
     .search_level  (search_level),
     .search_misses (search_misses),
@@ -155,8 +170,11 @@ module mekar_logic (
     .count_words   (cal_words),
     .dout          (dout_word),
     .eout          (eout_word),
+    .amp_write     (amp_write),
+    .amp_host      (amp_host),
     .thr           (thr_cal),
     .trim          (trim),
+    .amp           (amp),
     .rail          (rail),
     .done          (cal_done)
   );
@@ -274,17 +292,21 @@ module mekar_logic (
     .locked         (locked)
   );
 
-  // The thresholds leave through a register, so the DACs see no glitch and the sums behind them
-  // get a whole word; every threshold step is followed by a settling wait of many words anyway.
-  // The calibration short and the status go through the same register, so that all three change
-  // on the same word.
+  // The thresholds and amplifier codes leave through a register, so the DACs see no glitch and
+  // the sums behind them get a whole word; every step is followed by a settling wait of many
+  // words anyway. The calibration short and the status go through the same register, so that
+  // all of them change on the same word.
   always_ff @(posedge clk_word or posedge core_reset) begin
     if (core_reset) begin
       thr       <= '0;
+      amp_e     <= '0;
+      amp_o     <= '0;
       cal_short <= 1'b0;
       status    <= '0;
     end else begin
       thr       <= thr_next;
+      amp_e     <= to_amp_code(amp[0]);
+      amp_o     <= to_amp_code(amp[1]);
       cal_short <= cal_short_next;
       status    <= status_next;
     end

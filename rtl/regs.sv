@@ -3,7 +3,8 @@
 // The host reads and writes one 16-bit word per clk_word cycle, and read data follows the
 // address by one cycle. Writing a code word (taps, h1, spacing) sets the value that training
 // starts from or that the host forces, while reading it returns the code applied to the slice
-// now. A write to prbs_errors clears the count, and bit 0 of control restarts the bring-up.
+// now. A write to an amplifier code goes to the calibration, which applies it until its next
+// search. A write to prbs_errors clears the count, and bit 0 of control restarts the bring-up.
 module regs (
   input  logic              clk_word,
   input  logic              reset,
@@ -32,6 +33,8 @@ module regs (
   output logic [7:0]        cal_words,
   output logic [7:0]        settle_words,
   output logic [3:0]        latency_words,
+  output logic [1:0]        amp_write,
+  output logic [5:0]        amp_host,
 
   // state of the slice
   input  logic [3:0]        status,
@@ -44,10 +47,11 @@ module regs (
   input  logic              cal_short,
   input  logic [5:0][7:0]   thr,
   input  logic [5:0][7:0]   trim,
+  input  logic [1:0][5:0]   amp,
   input  logic [15:0]       prbs_errors,
   input  logic [6:0]        search_level,
   input  logic [11:0]       search_misses,
-  input  logic [5:0]        rail
+  input  logic [7:0]        rail
 );
 
   // addresses
@@ -78,9 +82,19 @@ module regs (
   localparam logic [5:0] RAIL          = 6'h22;
   localparam logic [5:0] SWING         = 6'h23;
   localparam logic [5:0] SEARCH_MISSES = 6'h24;
+  localparam logic [5:0] AMP_TRIM_EVEN = 6'h25;
+  localparam logic [5:0] AMP_TRIM_ODD  = 6'h26;
 
-  // 0.9 of the summing node's 1 dB range from the ffe bench at slow, the binding corner, in its DAC steps
-  localparam logic [6:0] SWING_RESET = 7'd74;
+  // 0.9 x linear_mv(slow) x G / step at the slicer input: the summing node's 1 dB range from the
+  // ffe bench at slow, the binding corner, through the amplifier's gain, in threshold steps.
+  // G and the step are the amplifier's and the slicer's targets until their benches measure them.
+  // The product is formed in this order so that it stays within 32 bits.
+  localparam int LINEAR_RANGE_SLOW_UV = 159800;
+  localparam int AMP_GAIN_PERCENT     = 250;
+  localparam int THRESHOLD_STEP_UV    = 4000;
+  localparam int HEADROOM_PERCENT     = 90;
+  localparam int SWING_LEVEL_UV       = HEADROOM_PERCENT * LINEAR_RANGE_SLOW_UV / 100 * AMP_GAIN_PERCENT / 100;
+  localparam logic [6:0] SWING_RESET  = 7'(SWING_LEVEL_UV / THRESHOLD_STEP_UV);
 
   // writes
   always_ff @(posedge clk_word or posedge reset) begin
@@ -104,9 +118,14 @@ module regs (
       cal_words     <= 8'd32;
       settle_words  <= 8'd20;
       latency_words <= 4'd6;
+      amp_write     <= '0;
+      amp_host      <= '0;
     end else begin
-      restart    <= write && address == CONTROL && write_data[0];
-      prbs_clear <= write && address == PRBS_ERRORS;
+      restart      <= write && address == CONTROL && write_data[0];
+      prbs_clear   <= write && address == PRBS_ERRORS;
+      amp_write[0] <= write && address == AMP_TRIM_EVEN;
+      amp_write[1] <= write && address == AMP_TRIM_ODD;
+      amp_host     <= write_data[5:0];
 
       if (write) begin
         case (address)
@@ -165,9 +184,11 @@ module regs (
       SETTLE_WORDS:  read_next = {8'd0, settle_words};
       LATENCY_WORDS: read_next = {12'd0, latency_words};
       SEARCH_LEVEL:  read_next = {9'd0, search_level};
-      RAIL:          read_next = {10'd0, rail};
+      RAIL:          read_next = {8'd0, rail};
       SWING:         read_next = {9'd0, swing};
       SEARCH_MISSES: read_next = {4'd0, search_misses};
+      AMP_TRIM_EVEN: read_next = {10'd0, amp[0]};
+      AMP_TRIM_ODD:  read_next = {10'd0, amp[1]};
       default: begin
         if (address >= THR && address < THR + 6'd6)
           read_next = {8'd0, thr[3'(address - THR)]};

@@ -11,7 +11,7 @@ module sequencer (
   input  logic [11:0]       short_blocks,
   input  logic [11:0]       search_blocks,
   input  logic              cal_done,
-  input  logic [5:0]        rail,
+  input  logic [7:0]        rail,
   input  logic              search_done,
   input  logic              search_first,
   input  logic [3:0]        spacing_found,

@@ -16,6 +16,7 @@ module logic_reset;
   logic [3:0]  spacing;
   logic        cal_short;
   logic [7:0]  thr_ehp, thr_ehn, thr_ee, thr_ohp, thr_ohn, thr_oe;
+  logic [5:0]  amp_e, amp_o;
   logic [15:0] word, prbs_pattern;
   logic        word_valid;
   logic [3:0]  status;
@@ -31,10 +32,11 @@ module logic_reset;
   end
 
   // every output bit once
-  logic [127:0] outputs;
+  logic [139:0] outputs;
 
   assign outputs = {host_read_data, tap_m1, tap_0, tap_p1, spacing, cal_short, thr_ehp, thr_ehn,
-                    thr_ee, thr_ohp, thr_ohn, thr_oe, word, word_valid, prbs_pattern, status, locked};
+                    thr_ee, thr_ohp, thr_ohn, thr_oe, amp_e, amp_o, word, word_valid, prbs_pattern,
+                    status, locked};
 
   int unknowns = 0;
   int checked = 0;

@@ -16,6 +16,8 @@ module logic_tb;
   localparam logic [5:0] SHORT_BLOCKS  = 6'h1b;
   localparam logic [5:0] RAIL          = 6'h22;
   localparam logic [5:0] SWING         = 6'h23;
+  localparam logic [5:0] AMP_TRIM_EVEN = 6'h25;
+  localparam logic [5:0] AMP_TRIM_ODD  = 6'h26;
 
   localparam logic [3:0] RESET       = 4'd0;
   localparam logic [3:0] CALIBRATE   = 4'd1;
@@ -61,6 +63,7 @@ module logic_tb;
   logic [3:0]  spacing;
   logic        cal_short;
   logic [7:0]  thr_ehp, thr_ehn, thr_ee, thr_ohp, thr_ohn, thr_oe;
+  logic [5:0]  amp_e, amp_o;
   logic [15:0] word, prbs_pattern;
   logic        word_valid;
   logic [3:0]  status;
@@ -85,6 +88,15 @@ module logic_tb;
     return int'(signed'(code));
   endfunction
 
+  // amplifier pins in sign and magnitude, register words in two's complement
+  function automatic int amp_pins(input logic [5:0] code);
+    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+  endfunction
+
+  function automatic int amp_word(input logic [15:0] value);
+    return int'(signed'(value[5:0]));
+  endfunction
+
   function automatic bit on_rail(input logic [7:0] positive, input logic [7:0] negative);
     return positive == negative && (positive == 8'h80 || positive == 8'h7f);
   endfunction
@@ -107,6 +119,12 @@ module logic_tb;
         assertion_failures++;
       end
 
+    assert (amp_e != 6'h20 && amp_o != 6'h20)
+      else begin
+        $display("assertion: negative zero amplifier code at word %0d", words);
+        assertion_failures++;
+      end
+
     // while calibrating, one phase's data thresholds sit together on a rail
     assert (!cal_short || on_rail(thr_ohp, thr_ohn) || on_rail(thr_ehp, thr_ehn))
       else begin
@@ -117,7 +135,8 @@ module logic_tb;
     if (model_open) begin
       mekar_model_word(weight(tap_m1), weight(tap_0), weight(tap_p1), int'(spacing), int'(cal_short),
                        threshold(thr_ehp), threshold(thr_ehn), threshold(thr_ee),
-                       threshold(thr_ohp), threshold(thr_ohn), threshold(thr_oe), d, e);
+                       threshold(thr_ohp), threshold(thr_ohn), threshold(thr_oe), amp_pins(amp_e),
+                       amp_pins(amp_o), d, e);
       dout <= d[7:0];
       eout <= e[1:0];
     end
@@ -268,7 +287,7 @@ module logic_tb;
       $fwrite(trace_file, ",%0d", threshold(dut.thr[i]));
     for (int i = 0; i < 6; i++)
       $fwrite(trace_file, ",%0d", threshold(dut.trim[i]));
-    $fwrite(trace_file, "\n");
+    $fwrite(trace_file, ",%0d,%0d\n", amp_pins(amp_e), amp_pins(amp_o));
   endtask
 
   // bring-up until lock or a failure code, with every state's stay against its time-out
@@ -631,7 +650,45 @@ module logic_tb;
     host_get(RAIL, rail);
     report("cal_fail", status == CAL_FAIL && bring_up_words <= time_out(CALIBRATE) && rail == 16'h0002,
            $sformatf("ehn offset 200 mV ends in status %0d after %0d words (time-out %0d), rail flags %b",
-                     status, bring_up_words, time_out(CALIBRATE), rail[5:0]));
+                     status, bring_up_words, time_out(CALIBRATE), rail[7:0]));
+  endtask
+
+  // An even amplifier whose offset its DAC cannot reach ends the first calibration with its own flag
+  // alone. The sequencer then holds its failure code, and the host writes both amplifier codes.
+  task automatic case_amp_cal_fail(input string params);
+    bit opened, pass;
+    logic [15:0] rail, railed, even, odd, limited;
+    int pins_even, pins_odd;
+    open_lane(params, 0, 0, opened);
+    if (!opened) begin
+      report("amp_cal_fail", 0, {"the lane model could not open ", params});
+      return;
+    end
+    mekar_model_set_amp_offset(0, 0.2);
+    reset_slice();
+    bring_up();
+    host_get(RAIL, rail);
+    host_get(AMP_TRIM_EVEN, railed);
+    pass = status == CAL_FAIL && bring_up_words <= time_out(CALIBRATE) && rail == 16'h0040 && amp_word(railed) == 31;
+
+    host_put(AMP_TRIM_EVEN, 16'h003b);
+    host_put(AMP_TRIM_ODD, 16'h0007);
+
+    // the write register, the calibration's code and the output register
+    run_words(3);
+    @(negedge clk_word);
+    pins_even = amp_pins(amp_e);
+    pins_odd  = amp_pins(amp_o);
+    host_get(AMP_TRIM_EVEN, even);
+    host_get(AMP_TRIM_ODD, odd);
+    host_put(AMP_TRIM_ODD, 16'h0020);
+    host_get(AMP_TRIM_ODD, limited);
+    pass = pass && amp_word(even) == -5 && amp_word(odd) == 7 && pins_even == -5 && pins_odd == 7
+           && amp_word(limited) == -31;
+    report("amp_cal_fail", pass,
+           $sformatf("even amplifier offset 200 mV ends in status %0d after %0d words (time-out %0d), rail flags %b, even code %0d; host codes -5 and 7 read %0d and %0d, at the pins %0d and %0d, and -32 reads %0d",
+                     status, bring_up_words, time_out(CALIBRATE), rail[7:0], amp_word(railed), amp_word(even),
+                     amp_word(odd), pins_even, pins_odd, amp_word(limited)));
   endtask
 
   task automatic case_reset_in_lms(input string params);
@@ -755,71 +812,117 @@ module logic_tb;
                      checked_text, bring_up_us, codes_text(), errors, CHECK_WORDS * 8));
   endtask
 
+  // Every seed draws the slicers', the FFE's and both amplifiers' offsets. The residual of a slicer
+  // is its whole input offset, through its amplifier at the code applied, less its trim.
   task automatic case_mismatch(input string params);
     bit opened;
-    real lsb;
+    real lsb, amp_gain, amp_lsb;
     int good;
-    real worst;
+    real worst, worst_raw, worst_amp;
+    int amp_low, amp_high;
     string misses;
-    good   = 0;
-    worst  = 0.0;
-    misses = "";
-    lsb    = 0.0;
+    good      = 0;
+    worst     = 0.0;
+    worst_raw = 0.0;
+    worst_amp = 0.0;
+    amp_low   = 0;
+    amp_high  = 0;
+    misses    = "";
+    lsb       = 0.0;
+    amp_gain  = 0.0;
+    amp_lsb   = 0.0;
     for (int seed = 1; seed <= SEEDS; seed++) begin
-      real residual, seed_worst;
+      real residual, raw, seed_worst;
       logic [15:0] value;
-      int errors;
+      int errors, codes[2];
+      bit codes_read;
       open_lane(params, 0, seed, opened);
       if (!opened) begin
         report("mismatch", 0, {"the lane model could not open ", params});
         return;
       end
-      if (seed == 1)
-        lsb = dac_lsb(params);
+      if (seed == 1) begin
+        lsb      = dac_lsb(params);
+        amp_gain = param_value(params, "amp_gain");
+        amp_lsb  = param_value(params, "amp_dac_lsb_v");
+      end
       reset_slice();
       bring_up();
       errors = 0;
       if (status == LOCK)
         prbs_errors(SEED_CHECK_WORDS, errors);
+
+      // amplifier codes, as the registers and the pins give them
+      host_get(AMP_TRIM_EVEN, value);
+      codes[0] = amp_word(value);
+      host_get(AMP_TRIM_ODD, value);
+      codes[1] = amp_word(value);
+      codes_read = codes[0] == amp_pins(amp_e) && codes[1] == amp_pins(amp_o);
+      for (int phase = 0; phase < 2; phase++) begin
+        real input_offset;
+        input_offset = mekar_model_amp_offset(phase);
+        if (input_offset < 0.0)
+          input_offset = -input_offset;
+        if (input_offset > worst_amp)
+          worst_amp = input_offset;
+        if (codes[phase] < amp_low)
+          amp_low = codes[phase];
+        if (codes[phase] > amp_high)
+          amp_high = codes[phase];
+      end
+
       seed_worst = 0.0;
       for (int i = 0; i < 6; i++) begin
         host_get(TRIM + 6'(i), value);
         residual = mekar_model_offset(i) - real'(threshold(value[7:0])) * lsb;
+        raw = mekar_model_offset(i) + amp_gain * real'(codes[i / 3]) * amp_lsb;
         if (residual < 0.0)
           residual = -residual;
+        if (raw < 0.0)
+          raw = -raw;
         if (residual > seed_worst)
           seed_worst = residual;
+        if (raw > worst_raw)
+          worst_raw = raw;
       end
       if (seed_worst > worst)
         worst = seed_worst;
-      if (status == LOCK && errors == 0 && main_largest() && seed_worst <= RESIDUAL_LIMIT_V && overstays == "")
+      if (status == LOCK && errors == 0 && main_largest() && seed_worst <= RESIDUAL_LIMIT_V && overstays == ""
+          && codes_read)
         good++;
       else
-        misses = {misses, $sformatf(" seed %0d (status %0d, %s, %0d PRBS7 errors, residual %.1f mV%s)",
-                                    seed, status, codes_text(), errors, seed_worst * 1e3, overstays)};
+        misses = {misses, $sformatf(" seed %0d (status %0d, %s, amplifier codes %0d %0d%s, %0d PRBS7 errors, residual %.1f mV%s)",
+                                    seed, status, codes_text(), codes[0], codes[1],
+                                    codes_read ? string'("") : string'(" against other codes at the pins"), errors,
+                                    seed_worst * 1e3, overstays)};
     end
     report("mismatch", good == SEEDS,
-           $sformatf("%0d of %0d seeds lock with no PRBS7 error in %0d bits and every residual offset within %.0f mV, worst %.1f mV%s",
-                     good, SEEDS, SEED_CHECK_WORDS * 8, RESIDUAL_LIMIT_V * 1e3, worst * 1e3,
-                     misses == "" ? "" : {", misses:", misses}));
+           $sformatf("%0d of %0d seeds lock with no PRBS7 error in %0d bits and every residual offset within %.0f mV, worst %.1f mV; at the amplifiers' inputs up to %.1f mV, codes %0d to %0d; at the slicers up to %.1f mV with the amplifiers' codes at zero%s",
+                     good, SEEDS, SEED_CHECK_WORDS * 8, RESIDUAL_LIMIT_V * 1e3, worst * 1e3, worst_amp * 1e3,
+                     amp_low, amp_high, worst_raw * 1e3, misses == "" ? "" : {", misses:", misses}));
   endtask
 
   // parameter file reading
-  function automatic real dac_lsb(input string params);
+  function automatic real param_value(input string params, input string wanted);
     int    file;
     string line, key;
     real   value;
+    bit    found;
     value = 0.0;
+    found = 0;
     file  = $fopen(params, "r");
     if (file == 0)
       $fatal(1, "cannot read %s", params);
-    while ($fgets(line, file) != 0)
-      if ($sscanf(line, "%s %f", key, value) == 2 && key == "dac_lsb_v")
-        break;
+    while (!found && $fgets(line, file) != 0)
+      found = $sscanf(line, "%s %f", key, value) == 2 && key == wanted;
     $fclose(file);
-    if (key != "dac_lsb_v")
-      $fatal(1, "%s holds no dac_lsb_v", params);
+    if (!found)
+      $fatal(1, "%s holds no %s", params, wanted);
     return value;
+  endfunction
+
+  function automatic real dac_lsb(input string params);
+    return param_value(params, "dac_lsb_v");
   endfunction
 
   // training mode writes the codes at lock
@@ -835,7 +938,7 @@ module logic_tb;
         $fatal(1, "cannot write %s", trace);
       $fwrite(trace_file, "time_us,status,tap_m1,tap_0,tap_p1,spacing,h1,dlev");
       $fwrite(trace_file, ",thr_ehp,thr_ehn,thr_ee,thr_ohp,thr_ohn,thr_oe");
-      $fwrite(trace_file, ",trim_ehp,trim_ehn,trim_ee,trim_ohp,trim_ohn,trim_oe\n");
+      $fwrite(trace_file, ",trim_ehp,trim_ehn,trim_ee,trim_ohp,trim_ohn,trim_oe,amp_e,amp_o\n");
     end
     reset_slice();
     bring_up();
@@ -857,6 +960,7 @@ module logic_tb;
     $fwrite(file, "  \"trim\": [%0d, %0d, %0d, %0d, %0d, %0d],\n", threshold(dut.trim[0]),
             threshold(dut.trim[1]), threshold(dut.trim[2]), threshold(dut.trim[3]),
             threshold(dut.trim[4]), threshold(dut.trim[5]));
+    $fwrite(file, "  \"amp_trim\": [%0d, %0d],\n", amp_pins(amp_e), amp_pins(amp_o));
     $fwrite(file, "  \"status\": %0d,\n  \"lock_us\": %.2f\n}\n", status, bring_up_us);
     $fclose(file);
 
@@ -897,6 +1001,8 @@ module logic_tb;
         case_prbs31(typical);
       if (only == "" || only == "cal_fail")
         case_cal_fail(typical);
+      if (only == "" || only == "amp_cal_fail")
+        case_amp_cal_fail(typical);
       if (only == "" || only == "reset_in_lms")
         case_reset_in_lms(typical);
       if (only == "" || only == "forced_spacing")

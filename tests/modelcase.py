@@ -18,6 +18,10 @@ PEAK = 10 * STEPS
 TAPS = ("m1", "0", "p1")
 NODES = ("buf", "sec1", "sec2")
 
+# The committed parameter files were fitted before the amplifier, so the tests that read them read a
+# copy with these amplifier keys in place of any the file holds.
+AMPLIFIER = {"amp_gain": 2.5, "amp_dac_lsb_v": 1.6e-3, "amp_offset_sigma_v": 4e-3}
+
 
 def build():
     result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
@@ -51,6 +55,7 @@ def parameters(main=None, pre=None, post=None, **changes):
         "latency_even_s": 175e-12, "latency_odd_s": 175e-12,
         "dac_lsb_v": 2e-3, "dac_tau_s": 0.0, "slicer_offset_sigma_v": 3e-3, "ffe_offset_sigma_v": 10e-3,
         "resolve_v": 0.02, "resolve_s": 200e-12, "resolve_tau_s": 25e-12, "latch_allow_s": 1e-9,
+        "amp_gain": 1.0, "amp_dac_lsb_v": 2e-3, "amp_offset_sigma_v": 0.0,
     }
     for tap, node in zip(TAPS, NODES):
         items[f"weight_{tap}"] = [code / 63 for code in items["tap_codes"]]
@@ -86,6 +91,16 @@ def write(path, items):
     return path
 
 
+def committed(folder, name="typical_16db.txt", amplifier=AMPLIFIER):
+    """A copy of a committed parameter file in `folder`, with the given amplifier keys."""
+    source = ROOT / "model" / "params" / name
+    lines = [line for line in source.read_text().splitlines() if (line.split() or [""])[0] not in amplifier]
+    lines += [f"{key} {value:.17g}" for key, value in amplifier.items()]
+    path = pathlib.Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def evaluate(params, *arguments, check=True):
     """Figures printed by the evaluator, or the finished process when check is False."""
     result = subprocess.run([str(EVALUATOR), str(params), *map(str, arguments)], capture_output=True, text=True,
@@ -104,10 +119,12 @@ def library():
     lib = ctypes.CDLL(str(LIBRARY))
     lib.mekar_model_open.argtypes = [ctypes.c_char_p, ctypes.c_int]
     lib.mekar_model_set_offset.argtypes = [ctypes.c_int, ctypes.c_double]
-    lib.mekar_model_word.argtypes = [ctypes.c_int] * 11 + [ctypes.POINTER(ctypes.c_int)] * 2
-    for name in ("offset", "sample_s", "time_s"):
+    lib.mekar_model_set_amp_offset.argtypes = [ctypes.c_int, ctypes.c_double]
+    lib.mekar_model_word.argtypes = [ctypes.c_int] * 13 + [ctypes.POINTER(ctypes.c_int)] * 2
+    for name in ("offset", "amp_offset", "sample_s", "time_s"):
         getattr(lib, f"mekar_model_{name}").restype = ctypes.c_double
     lib.mekar_model_offset.argtypes = [ctypes.c_int]
+    lib.mekar_model_amp_offset.argtypes = [ctypes.c_int]
     lib.mekar_model_best.argtypes = [ctypes.c_int] * 2 + [ctypes.POINTER(ctypes.c_int)] * 4
     for name in ("margin", "eye"):
         getattr(lib, f"mekar_model_{name}").restype = ctypes.c_double
@@ -132,12 +149,13 @@ class Lane:
         self.spacing = 0
         self.cal_short = 0
         self.thresholds = [0] * 6
+        self.amp = (0, 0)
 
     def word(self, **changes):
         for name, value in changes.items():
             setattr(self, name, value)
         dout, eout = ctypes.c_int(), ctypes.c_int()
-        self.lib.mekar_model_word(*self.taps, self.spacing, self.cal_short, *self.thresholds,
+        self.lib.mekar_model_word(*self.taps, self.spacing, self.cal_short, *self.thresholds, *self.amp,
                                   ctypes.byref(dout), ctypes.byref(eout))
         return dout.value, eout.value
 

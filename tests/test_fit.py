@@ -447,3 +447,39 @@ def test_latency_needs_a_long_record():
     t, v = synthetic([0.1], sequence, 0.0)
     with pytest.raises(fit.FitError):
         fit.latency(t, v, sequence, 1e-9, longest=40)
+
+
+# amplifier keys
+
+def test_amplifier_keys_refer_the_step_and_offset_to_the_input():
+    found = fit.amplifier_keys(2.5, 4e-3, 10e-3)
+    assert found == pytest.approx({"amp_gain": 2.5, "amp_dac_lsb_v": 1.6e-3, "amp_offset_sigma_v": 4e-3}, rel=1e-12)
+
+    # another gain moves both, so the gain is not taken for the step or the sigma
+    found = fit.amplifier_keys(2.0, 5e-3, 3e-3)
+    assert found == pytest.approx({"amp_gain": 2.0, "amp_dac_lsb_v": 2.5e-3, "amp_offset_sigma_v": 1.5e-3}, rel=1e-12)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ((2.5, -4e-3, 10e-3), "a higher code must move it down"),
+    ((2.5, 0.0, 10e-3), "a higher code must move it down"),
+    ((0.0, 4e-3, 10e-3), "gain is 0.0; it must be positive"),
+    ((-2.5, 4e-3, 10e-3), "gain is -2.5; it must be positive"),
+    ((2.5, 4e-3, -1e-3), "offset sigma is -0.001"),
+    ((float("nan"), 4e-3, 10e-3), "gain is nan"),
+    ((2.5, float("inf"), 10e-3), "dac_step_v is inf"),
+    ((2.5, 4e-3, None), "offset_sigma_v is None, not a number"),
+    ((2.5, "4e-3", 10e-3), "dac_step_v is '4e-3', not a number"),
+])
+def test_amplifier_keys_refuse_bad_figures(figures, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.amplifier_keys(*figures)
+
+
+def test_amplifier_keys_open_in_the_model(tmp_path):
+    import modelcase as mc
+    mc.build()
+    lib = mc.library()
+    path = mc.write(tmp_path / "p.txt", mc.parameters(**fit.amplifier_keys(2.5, 4e-3, 10e-3)))
+    assert lib.mekar_model_open(str(path).encode(), 0) == 0
+    lib.mekar_model_close()

@@ -537,9 +537,9 @@ def test_best_codes_ties_go_to_small_codes(lib, tmp_path):
     assert found == {"tap_m1": 0, "tap_0": 33, "tap_p1": 0, "spacing": 0, "h1": 3, "dlev": 26}
 
 
-def test_best_codes_meet_their_definition_on_the_typical_file(lib):
+def test_best_codes_meet_their_definition_on_the_typical_file(lib, tmp_path):
     # The fit of the evaluator must agree with the search's own sums on compressing taps.
-    params = mc.ROOT / "model" / "params" / "typical_16db.txt"
+    params = mc.committed(tmp_path)
     found = run_best(params, 40, spacing=5)
     lsb = float(next(line.split()[1] for line in params.read_text().splitlines() if line.startswith("dac_lsb_v")))
     codes = ["--tap-m1", found["tap_m1"], "--tap-p1", found["tap_p1"], "--spacing", 5, "--h1", found["h1"]]
@@ -560,9 +560,9 @@ def test_best_codes_meet_their_definition_on_the_typical_file(lib):
     lib.mekar_model_close()
 
 
-def test_margin_and_eye_agree_with_the_evaluator(lib):
+def test_margin_and_eye_agree_with_the_evaluator(lib, tmp_path):
     # codes that the logic trained on the typical file (Training logic, Results)
-    params = mc.ROOT / "model" / "params" / "typical_16db.txt"
+    params = mc.committed(tmp_path)
     codes = (-6, 34, -8, 5, 9)
     run = subprocess.Popen([str(mc.EVALUATOR), str(params), "--tap-m1", "-6", "--tap-0", "34", "--tap-p1", "-8",
                             "--spacing", "5", "--h1", "9"], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
@@ -620,6 +620,9 @@ def test_best_refuses_a_missing_file_or_bad_arguments(lib, tmp_path, arguments, 
     ({"sat_sec2": None}, "missing key 'sat_sec2'"),
     ({"tap_gain_m1": None}, "missing key 'tap_gain_m1'"),
     ({"latch_allow_s": None}, "missing key 'latch_allow_s'"),
+    ({"amp_gain": None}, "missing key 'amp_gain'"),
+    ({"amp_dac_lsb_v": None}, "missing key 'amp_dac_lsb_v'"),
+    ({"amp_offset_sigma_v": None}, "missing key 'amp_offset_sigma_v'"),
 ])
 def test_missing_key_is_named(lib, tmp_path, capfd, change, message):
     params = mc.write(tmp_path / "p.txt", mc.parameters(**change))
@@ -650,6 +653,16 @@ def line_of(path, key):
     ("tap_gain_p1", "-1.8", "tap_gain_p1 must be positive"),
     ("resolve_tau_s", "0", "resolve_tau_s must be positive"),
     ("resolve_s", "late", "is not a number"),
+    ("amp_gain", "2.5x", "is not a number"),
+    ("amp_dac_lsb_v", "1.6e-3 1.6e-3", "takes 1 value, found 2"),
+    ("amp_offset_sigma_v", "inf", "is not a number"),
+    ("amp_gain", "0.5", "amp_gain must be from 1 to 10, not 0.5"),
+    ("amp_gain", "25", "amp_gain must be from 1 to 10, not 25"),
+    ("amp_dac_lsb_v", "0", "amp_dac_lsb_v must be above 0 and at most 0.01, not 0"),
+    ("amp_dac_lsb_v", "-1.6e-3", "amp_dac_lsb_v must be above 0 and at most 0.01, not -1.6e-3"),
+    ("amp_dac_lsb_v", "0.016", "amp_dac_lsb_v must be above 0 and at most 0.01, not 0.016"),
+    ("amp_offset_sigma_v", "-4e-3", "amp_offset_sigma_v must be from 0 to 0.05, not -4e-3"),
+    ("amp_offset_sigma_v", "0.4", "amp_offset_sigma_v must be from 0 to 0.05, not 0.4"),
 ])
 def test_garbled_item_names_its_line(lib, tmp_path, capfd, key, value, message):
     path = mc.write(tmp_path / "p.txt", mc.parameters())
@@ -710,10 +723,16 @@ def test_evaluator_codes_file(lib, tmp_path):
 
 
 @pytest.mark.parametrize("call, message", [
-    ("lib.mekar_model_word(0, 64, 0, 0, 0, 0, 0, 0, 0, 0, 0, byref(d), byref(e))", "tap_0 = 64"),
-    ("lib.mekar_model_word(0, 63, 0, 16, 0, 0, 0, 0, 0, 0, 0, byref(d), byref(e))", "spacing = 16"),
-    ("lib.mekar_model_word(0, 63, 0, 0, 0, 0, 0, -129, 0, 0, 0, byref(d), byref(e))", "thr_ee = -129"),
+    ("lib.mekar_model_word(0, 64, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, byref(d), byref(e))", "tap_0 = 64"),
+    ("lib.mekar_model_word(0, 63, 0, 16, 0, 0, 0, 0, 0, 0, 0, 0, 0, byref(d), byref(e))", "spacing = 16"),
+    ("lib.mekar_model_word(0, 63, 0, 0, 0, 0, 0, -129, 0, 0, 0, 0, 0, byref(d), byref(e))", "thr_ee = -129"),
+    ("lib.mekar_model_word(0, 63, 0, 0, 0, 0, 0, 0, 0, 0, 0, 32, 0, byref(d), byref(e))", "amp_e = 32"),
+    ("lib.mekar_model_word(0, 63, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, -32, byref(d), byref(e))", "amp_o = -32"),
     ("lib.mekar_model_set_offset(6, 0.0)", "slicer = 6"),
+    ("lib.mekar_model_set_amp_offset(2, 0.0)", "phase = 2"),
+    ("lib.mekar_model_set_amp_offset(-1, 0.0)", "phase = -1"),
+    ("lib.mekar_model_set_amp_offset(0, float('nan'))", "phase 0 is not finite"),
+    ("lib.mekar_model_amp_offset(2)", "phase = 2"),
     ("lib.mekar_model_best(16, 40, byref(d), byref(e), byref(d), byref(e))", "spacing = 16"),
     ("lib.mekar_model_best(0, 128, byref(d), byref(e), byref(d), byref(e))", "swing = 128"),
     ("lib.mekar_model_best(0, -1, byref(d), byref(e), byref(d), byref(e))", "swing = -1"),
@@ -749,3 +768,61 @@ def test_mismatch_spread_matches_the_sigmas(lib, lane, tmp_path):
         own += [total - shared for total in totals]
     assert np.std(own) == pytest.approx(3e-3, rel=0.08)
     assert np.std(ffe) == pytest.approx(10e-3, rel=0.15)
+
+
+# amplifiers
+
+def test_amplifier_offset_and_dac_reach_the_slicers_times_the_gain(lib, lane, tmp_path):
+    found = lane(mc.write(tmp_path / "p.txt", mc.parameters(amp_gain=2.5, amp_dac_lsb_v=1.6e-3)))
+    found.word()
+    found.lib.mekar_model_set_amp_offset(0, 4e-3)
+    found.lib.mekar_model_set_amp_offset(1, -4e-3)
+    assert found.lib.mekar_model_amp_offset(0) == pytest.approx(4e-3)
+    assert found.lib.mekar_model_amp_offset(1) == pytest.approx(-4e-3)
+
+    # 2.5 x (offset - code x 1.6 mV) at every slicer of the phase, each phase on its own code
+    for amp, even, odd in (((0, 0), 10e-3, -10e-3), ((2, 0), 2e-3, -10e-3), ((-2, 1), 18e-3, -14e-3)):
+        found.word(amp=amp)
+        offsets = [found.lib.mekar_model_offset(s) for s in range(6)]
+        assert offsets == pytest.approx([even] * 3 + [odd] * 3, abs=1e-12)
+
+    # the slicers decide on it: ee at 10 mV against 8 mV, then 6 mV; oe at -6 mV against -4 mV, then -8 mV
+    def errors(amp, ee, oe):
+        return {found.word(cal_short=1, amp=amp, thresholds=[0, 0, ee, 0, 0, oe])[1] for _ in range(10)}
+
+    assert errors((0, -1), 4, -2) == {0b01}
+    assert errors((1, -1), 4, -4) == {0b10}
+
+
+def test_ffe_offset_reaches_the_slicers_times_the_gain(lib, lane, tmp_path):
+    offsets = {}
+    for gain in (1.0, 2.5):
+        items = mc.parameters(amp_gain=gain, slicer_offset_sigma_v=0.0, ffe_offset_sigma_v=10e-3)
+        found = lane(mc.write(tmp_path / f"p{gain}.txt", items))
+        found.word()
+        found.lib.mekar_model_mismatch(7)
+        offsets[gain] = [found.lib.mekar_model_offset(s) for s in range(6)]
+        assert found.lib.mekar_model_amp_offset(1) * gain == pytest.approx(offsets[gain][3], rel=1e-12)
+    assert offsets[1.0][0] != 0
+    assert offsets[2.5] == pytest.approx([2.5 * value for value in offsets[1.0]], rel=1e-12)
+
+
+def test_amplifier_offsets_are_drawn_per_phase(lib, lane, tmp_path):
+    items = mc.parameters(amp_gain=2.5, amp_offset_sigma_v=4e-3, slicer_offset_sigma_v=0.0, ffe_offset_sigma_v=0.0)
+    found = lane(mc.write(tmp_path / "p.txt", items))
+    found.word()
+    even, odd = [], []
+    for seed in range(1, 401):
+        found.lib.mekar_model_mismatch(seed)
+        totals = [found.lib.mekar_model_offset(s) for s in range(6)]
+        assert totals[0] == totals[1] == totals[2] and totals[3] == totals[4] == totals[5]
+        assert found.lib.mekar_model_amp_offset(0) * 2.5 == pytest.approx(totals[0], rel=1e-12)
+        even.append(totals[0])
+        odd.append(totals[3])
+
+    # 4 mV at the amplifier's input is 10 mV at the slicers, and the phases draw apart
+    assert np.std(even) == pytest.approx(10e-3, rel=0.1)
+    assert np.std(odd) == pytest.approx(10e-3, rel=0.1)
+    assert abs(np.corrcoef(even, odd)[0, 1]) < 0.15
+    found.lib.mekar_model_mismatch(0)
+    assert [found.lib.mekar_model_offset(s) for s in range(6)] == [0.0] * 6
