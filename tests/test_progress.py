@@ -24,11 +24,14 @@ def test_budget_says_each_run_before_it_starts(monkeypatch, capsys):
             return figures
         return run
 
-    monkeypatch.setattr(budget, "frontend_noise", part({"frontend_noise_mv": 0.3, "allowance_mv": 0.5}))
-    monkeypatch.setattr(budget, "slicer_noise", part({"slicer_noise_mv": 0.4}))
+    monkeypatch.setattr(budget, "frontend_noise", part({"frontend_noise_mv": 0.3, "allowance_mv": 0.5,
+                                                        "sum_cm_v": 0.85}))
+    monkeypatch.setattr(budget, "amp_noise", part({"amp_noise_mv": 0.0, "amp_gain": 2.0}))
+    monkeypatch.setattr(budget, "slicer_noise", part({"slicer_noise_mv": 0.8}))
     monkeypatch.setattr(budget, "clock_jitter", part({"clock_jitter_ps": 2.0}))
     found = budget.budget({"corner": "fast"}, {}, jobs=2)
-    assert started == [["budget: front-end noise at fast"], ["budget: slicer noise"], ["budget: clock-path jitter"]]
+    assert started == [["budget: front-end noise at fast"], ["budget: amplifier noise"], ["budget: slicer noise"],
+                       ["budget: clock-path jitter"]]
     assert found["noise_ratio"] == pytest.approx(1.0)
     out, err = capsys.readouterr()
     assert out == "" and err == ""
