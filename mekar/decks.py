@@ -221,6 +221,13 @@ PHASE_NETS = {"even": ("e", "se_p", "se_n", "clk"), "odd": ("o", "so_p", "so_n",
 SLICE_WIRE_F = 5e-15
 
 
+def amp_instance(name, inputs, outputs, codes):
+    """An amplifier wired as in spice/slice.sp, crossed at both ports, between the nets (plus, minus) of
+    its input and of its output."""
+    return (f"{name} {inputs[1]} {inputs[0]} {outputs[1]} {outputs[0]} {' '.join(codes)} "
+            "nbias pbias vdd 0 slicer_amp")
+
+
 def amp_stage(context, slicer_f=None):
     """Both amplifiers on the summing node, each with its three slicers, as in the slice.
 
@@ -234,8 +241,7 @@ def amp_stage(context, slicer_f=None):
     if slicer_f is None and not context["slicer"]:
         raise LaneError(f"the netlist {context.get('netlist')} has no slicer, and no stand-in was given")
     for phase, (letter, plus, minus, clock) in PHASE_NETS.items():
-        codes = " ".join(amp_nets(letter))
-        lines += [f"xamp_{letter} sum_p sum_n {plus} {minus} {codes} nbias pbias vdd 0 slicer_amp",
+        lines += [amp_instance(f"xamp_{letter}", ("sum_p", "sum_n"), (plus, minus), amp_nets(letter)),
                   f"cw_{plus} {plus} 0 {SLICE_WIRE_F:.4g}", f"cw_{minus} {minus} 0 {SLICE_WIRE_F:.4g}"]
         if slicer_f is not None:
             load = 3 * slicer_f

@@ -568,12 +568,12 @@ def amp_deck(context, common):
     """One amplifier with its slicers' load, its input swept about the summing node's common mode at
     each DAC code of AMP_DAC_CODES."""
     load = 3 * context["slicer_input_f"] + decks.SLICE_WIRE_F
-    codes = " ".join(net for net, _ in amp_code_nets(0))
+    codes = [net for net, _ in amp_code_nets(0)]
     lines = [f"amplifier curve and offset DAC at {context['corner']}", *context["prelude"],
              "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias", *decks.code_sources(amp_code_nets(0)),
              f"vcm scm 0 {common:.6f}", "vsw sw 0 0",
              "ein_p in_p scm sw 0 0.5", "ein_n in_n scm sw 0 -0.5",
-             f"xdut in_p in_n out_p out_n {codes} nbias pbias vdd 0 slicer_amp",
+             decks.amp_instance("xdut", ("in_p", "in_n"), ("out_p", "out_n"), codes),
              f"cl_p out_p 0 {load:.4g}", f"cl_n out_n 0 {load:.4g}",
              ".control", "set appendwrite"]
     before = dict(amp_code_nets(0))
@@ -592,13 +592,13 @@ def amp_offset_deck(context, common, samples, seed):
     """Independent amplifiers on one bias, inputs shorted at the common mode, DAC code 0; each is one
     mismatch sample."""
     load = 3 * context["slicer_input_f"] + decks.SLICE_WIRE_F
-    codes = " ".join(["zero"] * (decks.AMP_BITS + 1))
+    codes = ["zero"] * (decks.AMP_BITS + 1)
     lines = [f"amplifier offset, {samples} mismatch samples at {context['corner']}",
              *mismatch_prelude(context, seed, context["folder"] / "amp_offset"),
              "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias", *decks.code_sources([("zero", 0)]),
              f"vcm scm 0 {common:.6f}"]
     for index in range(samples):
-        lines += [f"xamp{index} scm scm out_p{index} out_n{index} {codes} nbias pbias vdd 0 slicer_amp",
+        lines += [decks.amp_instance(f"xamp{index}", ("scm", "scm"), (f"out_p{index}", f"out_n{index}"), codes),
                   f"cl_p{index} out_p{index} 0 {load:.4g}", f"cl_n{index} out_n{index} 0 {load:.4g}"]
     lines += [".option klu", ".control", "op"]
     for index in range(samples):

@@ -258,8 +258,8 @@ def amp_noise_deck(context, codes, common):
         slicers = [name for name in timing.SLICERS if name[0] == letter]
         lines += [f"vin_{letter} d_{letter} 0 dc 0 ac 1",
                   f"ein_{letter}p in_{letter}p scm d_{letter} 0 0.5", f"ein_{letter}n in_{letter}n scm d_{letter} 0 -0.5",
-                  f"xamp_{letter} in_{letter}p in_{letter}n {plus} {minus} {' '.join(decks.amp_nets(letter))} "
-                  "nbias pbias vdd 0 slicer_amp",
+                  decks.amp_instance(f"xamp_{letter}", (f"in_{letter}p", f"in_{letter}n"), (plus, minus),
+                                     decks.amp_nets(letter)),
                   f"cw_{plus} {plus} 0 {decks.SLICE_WIRE_F:.4g}", f"cw_{minus} {minus} 0 {decks.SLICE_WIRE_F:.4g}",
                   f"v{clock} {clock} 0 0"]
         for name in slicers:

@@ -34,8 +34,11 @@ xffe pad_p pad_n sum_p sum_n cal sp0 sp1 sp2 sp3
 xclk ck_p ck_n clk clkb vcm vdd_clk vss clk_buf
 
 * amplifiers, one per phase
-xamp_e sum_p sum_n se_p se_n amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg nbias pbias vdd_amp vss slicer_amp
-xamp_o sum_p sum_n so_p so_n amp_o0 amp_o1 amp_o2 amp_o3 amp_o4 amp_o_neg nbias pbias vdd_amp vss slicer_amp
+* Each amplifier is wired crossed at both ports, which keeps the signal's sign and reverses its offset DAC's.
+* A positive code raises out_p - out_n of slicer_amp, while the logic takes a positive code to lower the
+* slicer input, as a higher threshold does.
+xamp_e sum_n sum_p se_n se_p amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg nbias pbias vdd_amp vss slicer_amp
+xamp_o sum_n sum_p so_n so_p amp_o0 amp_o1 amp_o2 amp_o3 amp_o4 amp_o_neg nbias pbias vdd_amp vss slicer_amp
 
 * wires from each amplifier to its three slicers, about 50 um
 cw_se_p se_p vss 5f

@@ -599,7 +599,7 @@ def test_amp_decks_load_the_amplifier_with_its_slicers():
                "netlist": "cells.spice"}
     deck = fit.amp_deck(context, 0.8512)
     assert "vcm scm 0 0.851200" in deck
-    assert "xdut in_p in_n out_p out_n t0 t1 t2 t3 t4 t_neg nbias pbias vdd 0 slicer_amp" in deck
+    assert "xdut in_n in_p out_n out_p t0 t1 t2 t3 t4 t_neg nbias pbias vdd 0 slicer_amp" in deck
     assert "cl_p out_p 0 2.9e-14" in deck
     assert deck.count("write amp.raw") == len(fit.AMP_DAC_CODES)
 
@@ -625,7 +625,7 @@ def test_tap_transfers_are_taken_at_the_slicer_inputs():
                "slicer": True, "netlist": "cells.spice"}
     deck = fit.ffe_deck(context, "0")
     assert "write ffe_ac.raw v(pad_p) v(pad_n) v(sum_p) v(sum_n) v(se_p) v(se_n)" in deck
-    assert "xamp_e sum_p sum_n se_p se_n" in deck and "xamp_o sum_p sum_n so_p so_n" in deck
+    assert "xamp_e sum_n sum_p se_n se_p" in deck and "xamp_o sum_n sum_p so_n so_p" in deck
     assert "cslicers_se_p se_p 0 2.4e-14" in deck and "xs_ee" not in deck
     with pytest.raises(fit.FitError, match="not been measured"):
         fit.ffe_deck({key: value for key, value in context.items() if key != "slicer_input_f"}, "0")

@@ -105,8 +105,8 @@ def test_budget_takes_the_noisier_amplifier_in_either_order(monkeypatch, tmp_pat
 def test_amp_noise_deck_drives_each_amplifier_alone():
     deck = frontend.amp_noise_deck(context(True), CODES, 0.861)
     assert "vcm scm 0 0.861000" in deck
-    assert "xamp_e in_ep in_en se_p se_n amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg nbias pbias vdd 0 slicer_amp" in deck
-    assert "xamp_o in_op in_on so_p so_n amp_o0" in deck
+    assert "xamp_e in_en in_ep se_n se_p amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg nbias pbias vdd 0 slicer_amp" in deck
+    assert "xamp_o in_on in_op so_n so_p amp_o0" in deck
     assert "xs_ehp se_p se_n clk " in deck and "xs_oe so_p so_n clkb " in deck
     assert "noise v(se_p,se_n) vin_e" in deck and "noise v(so_p,so_n) vin_o" in deck
     assert deck.index("setplot noise1") < deck.index("write amp_noise_e.raw") < deck.index("setplot noise3")
@@ -204,8 +204,8 @@ def test_noise_deck_source_and_load():
     assert "noise v(sum_p,sum_n) vin" in deck
     assert "vcal cal_src 0 {0*vdd}" in deck
     assert "klu" not in deck.lower()
-    assert "xamp_e sum_p sum_n se_p se_n amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg nbias pbias vdd 0 slicer_amp" in deck
-    assert "xamp_o sum_p sum_n so_p so_n amp_o0 amp_o1 amp_o2 amp_o3 amp_o4 amp_o_neg nbias pbias vdd 0 slicer_amp" in deck
+    assert "xamp_e sum_n sum_p se_n se_p amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg nbias pbias vdd 0 slicer_amp" in deck
+    assert "xamp_o sum_n sum_p so_n so_p amp_o0 amp_o1 amp_o2 amp_o3 amp_o4 amp_o_neg nbias pbias vdd 0 slicer_amp" in deck
     assert "xs_ee se_p se_n clk " in deck and "xs_oe so_p so_n clkb " in deck
     assert "vclk clk 0 0" in deck and "vclkb clkb 0 0" in deck
 

@@ -399,6 +399,17 @@ def test_lane_deck_writes_both_phases_and_every_meter():
         assert f"vi_{block} vdd vdd_{block} 0" in text
 
 
+def test_decks_wire_each_amplifier_as_the_slice_does():
+    text = (decks.ROOT / "spice" / "slice.sp").read_text()
+    for letter, plus, minus, _ in decks.PHASE_NETS.values():
+        line = decks.amp_instance(f"xamp_{letter}", ("sum_p", "sum_n"), (plus, minus), decks.amp_nets(letter))
+        assert line.replace(" vdd 0 ", " vdd_amp vss ") in text.splitlines()
+    context = {"slicer_amp": True, "slicer": True, "netlist": "cells.spice"}
+    for lines in (decks.amp_stage(context), decks.amp_stage(context, 8e-15)):
+        found = [line for line in lines if line.startswith("xamp_")]
+        assert [line.replace(" vdd 0 ", " vdd_amp vss ") in text.splitlines() for line in found] == [True, True]
+
+
 def test_every_block_of_the_slice_takes_vdd_through_a_meter():
     text = (decks.ROOT / "spice" / "slice.sp").read_text()
     body = text.split(".ends", 1)[0].split("\n\n", 1)[1].replace("\n+", " ")
