@@ -228,6 +228,22 @@ def amp_instance(name, inputs, outputs, codes):
             "nbias pbias vdd 0 slicer_amp")
 
 
+# An amplifier's internal nodes at typical. Without them the operating point of the FFE with both amplifiers
+# fell back on gmin stepping, 23 s of CPU against 5 s with them at typical on the extracted tap cells.
+AMP_NODES = {"top": 1.11, "gate": 0.645, "tail": 0.26, "line": 0.38, "od": 0.52, "ct": 0.22, "cms": 0.856,
+             "ref": 0.847, "vx": 0.635}
+AMP_OUTPUT_CM = 0.856
+
+
+def amp_hints(instances):
+    """Operating-point hints for amplifiers, each (instance path with its trailing dot, output nets)."""
+    hints = []
+    for prefix, outputs in instances:
+        hints.append(".nodeset " + " ".join(f"v({prefix}{node})={value}" for node, value in AMP_NODES.items()))
+        hints.append(".nodeset " + " ".join(f"v({net})={AMP_OUTPUT_CM}" for net in outputs))
+    return hints
+
+
 def amp_stage(context, slicer_f=None):
     """Both amplifiers on the summing node, each with its three slicers, as in the slice.
 
@@ -242,6 +258,7 @@ def amp_stage(context, slicer_f=None):
         raise LaneError(f"the netlist {context.get('netlist')} has no slicer, and no stand-in was given")
     for phase, (letter, plus, minus, clock) in PHASE_NETS.items():
         lines += [amp_instance(f"xamp_{letter}", ("sum_p", "sum_n"), (plus, minus), amp_nets(letter)),
+                  *amp_hints([(f"xamp_{letter}.", (plus, minus))]),
                   f"cw_{plus} {plus} 0 {SLICE_WIRE_F:.4g}", f"cw_{minus} {minus} 0 {SLICE_WIRE_F:.4g}"]
         if slicer_f is not None:
             load = 3 * slicer_f
@@ -282,6 +299,8 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
              *slice_instance(nets + [("rst", 0), ("cal", 0)]),
              *op_hints([("xslice.", name) for name in SLICERS], context["vdd"]),
              *ffe_hints("xslice.xffe.", ("xslice.sum_p", "xslice.sum_n"), code_signs(codes)),
+             *amp_hints([(f"xslice.xamp_{letter}.", (f"xslice.{plus}", f"xslice.{minus}"))
+                         for letter, plus, minus, _ in PHASE_NETS.values()]),
              # Trapezoidal integration stalled on the pads' ESD diodes at the fast corner, so the lane uses Gear.
              ".option method=gear", ".option klu", ".control",
              f"tran 5p {stop:.6e} 0 25p",

@@ -47,11 +47,18 @@ SWEEP_V = 0.5
 SWEEP_STEP = 0.02
 SLOPE_V = 0.02
 
-# threshold DAC step: -128 to +127 and back
-DAC_STEP_AT = 5e-9
-DAC_HOLD = 200e-9
-DAC_EDGE = 50e-12
-DAC_SETTLED = 0.05
+# threshold DAC at the slicer input, from the decisions of slicers on input staircases: a coarse pass over the
+# whole input range, then a fine one up and down about each coarse threshold, beside slicers whose code steps
+# between the two codes with their inputs held between the two thresholds
+DAC_CODES = (-64, 64)
+DAC_COARSE_V = 0.6
+DAC_COARSE_CYCLES = 24
+DAC_FINE_V = 0.04
+DAC_FINE_CYCLES = 16
+DAC_LEAD_CYCLES = 2
+DAC_SHARES = (0.63,)
+DAC_EDGE = 20e-12
+DAC_MAX_STEP = 100e-12
 
 # mismatch runs
 MISMATCH_SEED = 7
@@ -496,25 +503,230 @@ def curves_deck(context, common):
     return "\n".join(lines) + "\n"
 
 
-def dac_deck(context):
-    """One slicer's threshold ladder stepped from -128 to +127 and back, clock held low."""
-    low, high = decks.bits(-128, 8), decks.bits(127, 8)
-    back = DAC_STEP_AT + DAC_HOLD
-    stop = back + DAC_HOLD
-    lines = [f"threshold DAC step at {context['corner']}", *context["prelude"],
-             "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias",
-             "vin in 0 {0.849 + 0.41 * (vdd - 1.2)}", "rinp in in_p 200", "rinn in in_n 200",
-             "vclk clk 0 0"]
+def cycle_edge(cycle):
+    """Rising crossing of the threshold runs' clock in a cycle."""
+    return SLICER_CLOCK_START + cycle * timing.CLOCK_PERIOD
+
+
+def staircase(levels, first):
+    """Differential PWL points that hold levels[k] through cycle first + k, each set in the precharge before
+    that cycle's edge, and the first level from time zero."""
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels):
+        change = cycle_edge(first + index) - 0.35 * timing.CLOCK_PERIOD
+        points += [(change, points[-1][1]), (change + DAC_EDGE, level)]
+    return points
+
+
+def code_steps(steps):
+    """Each bit's PWL of a slicer's code: steps is [(time, code), ...] from time zero."""
+    rows = []
     for index in range(8):
-        first, second = low[index] * context["vdd"], high[index] * context["vdd"]
-        lines += [f"vt{index} t{index}_src 0 PWL(0 {first:g} {DAC_STEP_AT:.6e} {first:g} "
-                  f"{DAC_STEP_AT + DAC_EDGE:.6e} {second:g} {back:.6e} {second:g} {back + DAC_EDGE:.6e} {first:g})",
-                  f"rt{index} t{index}_src t{index} 1k"]
-    lines += ["xdut in_p in_n clk q qb t0 t1 t2 t3 t4 t5 t6 t7 nbias vdd 0 slicer",
-              ".control", f"tran 50p {stop:.6e} 0 500p",
+        points = []
+        for at, code in steps:
+            level = decks.bits(code, 8)[index]
+            if points:
+                points += [(at, points[-1][1]), (at + DAC_EDGE, level)]
+            else:
+                points.append((0.0, level))
+        rows.append(points)
+    return rows
+
+
+def threshold_deck(context, name, slicers, cycles):
+    """Slicers on the lane's clock, each its own input staircase and code, q read once a cycle.
+
+    slicers is a list of (input points, code steps). Each input drives its slicer through 200 ohm and 80 fF a
+    side at the summing node's nominal common mode, as in the slicer bench, and each code bit comes through
+    1 kohm, as a register's output would.
+    """
+    vdd = context["vdd"]
+    stop = cycle_edge(cycles)
+    lines = [f"threshold DAC, {name}, at {context['corner']}", *context["prelude"],
+             "vdd vdd 0 {vdd}", "xbias vcm nbias pbias vdd 0 bias",
+             f"vck ck 0 PULSE(0 {{vdd}} {SLICER_CLOCK_START:.3e} 30p 30p 470p 1n)",
+             "vcm scm 0 {0.849 + 0.41 * (vdd - 1.2)}"]
+    for index, (points, steps) in enumerate(slicers):
+        for side, sign in (("p", 1), ("n", -1)):
+            body = " ".join(f"{time:.6e} {sign * value / 2:.6f}" for time, value in points)
+            lines += [f"vi{side}{index} i{side}{index} scm PWL({body})",
+                      f"r{side}{index} i{side}{index} in_{side}{index} 200",
+                      f"cw_{side}{index} in_{side}{index} 0 80f"]
+        for bit, row in enumerate(code_steps(steps)):
+            body = " ".join(f"{time:.6e} {level * vdd:g}" for time, level in row)
+            lines += [f"vt{index}_{bit} t{index}_{bit}_src 0 PWL({body})",
+                      f"rt{index}_{bit} t{index}_{bit}_src t{index}_{bit} 1k"]
+        bits = " ".join(f"t{index}_{bit}" for bit in range(8))
+        lines += [f"rck{index} ck clk{index} 100",
+                  f"x{index} in_p{index} in_n{index} clk{index} q{index} qb{index} {bits} nbias vdd 0 slicer",
+                  f"cw_q{index} q{index} 0 5f", f"cw_qb{index} qb{index} 0 5f"]
+    states = " ".join(f"v(q{index})=0 v(qb{index})={vdd:g}" for index in range(len(slicers)))
+    lines += [f".nodeset {states}", ".option klu", ".control", f"tran 10p {stop:.6e} 0 {DAC_MAX_STEP:.3g}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "wrdata dac.txt v(xdut.dac_p) v(xdut.dac_n)", ".endc", ".end"]
+              f"wrdata {name}.txt " + " ".join(f"v(q{index})" for index in range(len(slicers))), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def cycle_decisions(times, q, vdd, first, count):
+    """q read 0.8 of a period after each of count edges from cycle first, as 0 or 1."""
+    edges = cycle_edge(np.arange(first, first + count))
+    return (np.interp(edges + 0.8 * timing.CLOCK_PERIOD, times, q) > vdd / 2).astype(int)
+
+
+def first_flip(levels, decisions):
+    """Midpoint of the levels where a rising staircase first gives 1; it must start at 0 and end at 1."""
+    decisions = np.asarray(decisions)
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise FitError(f"the slicer does not flip within its staircase from {levels[0] * 1e3:.0f} to "
+                       f"{levels[-1] * 1e3:.0f} mV")
+    index = int(np.argmax(decisions))
+    return 0.5 * (levels[index - 1] + levels[index])
+
+
+def up_down_flips(levels, decisions):
+    """Threshold from a staircase up and back down: the mean of the midpoints where it turns to 1 going up
+    and back to 0 coming down, which takes out the latch's hysteresis."""
+    half = len(levels) // 2
+    decisions = np.asarray(decisions)
+    up, down = decisions[:half], decisions[half:]
+    if up[0] != 0 or up[-1] != 1 or down[-1] != 0:
+        raise FitError(f"the slicer does not flip both ways within +-{DAC_FINE_V * 1e3:.0f} mV of its coarse "
+                       "threshold")
+    rise = int(np.argmax(up))
+    fall = half + int(np.argmax(down == 0))
+    return 0.25 * (levels[rise - 1] + levels[rise] + levels[fall - 1] + levels[fall])
+
+
+def coarse_levels():
+    return np.linspace(-DAC_COARSE_V, DAC_COARSE_V, DAC_COARSE_CYCLES)
+
+
+def fine_levels(centre):
+    rising = centre + np.linspace(-DAC_FINE_V, DAC_FINE_V, DAC_FINE_CYCLES)
+    return np.concatenate([rising, rising[::-1]])
+
+
+def settle_slicers(coarse):
+    """Slicers whose code steps once, up or down, with each input at a share of the way between the coarse
+    thresholds: (direction, share, input level)."""
+    low, high = coarse
+    return [(direction, share, low + (share if direction > 0 else 1 - share) * (high - low))
+            for direction in (1, -1) for share in DAC_SHARES]
+
+
+def step_cycle():
+    """The code step of the settling slicers comes in the precharge before this cycle's edge."""
+    return DAC_LEAD_CYCLES + 2
+
+
+def settle_time(level, decisions, thresholds, first, step_at):
+    """Share of the code step at which a settling slicer's input stands, from the fine thresholds, the time
+    after the step at which the threshold passed it, and whether that came before the first edge.
+
+    decisions start at cycle first, the first edge after the step. The threshold passed the input between
+    the last edge that decided as before and the first that did not, so their midpoint is taken.
+    """
+    before, after = thresholds
+    share = (level - before) / (after - before)
+    if not 0 < share < 1:
+        raise FitError(f"a settling slicer's input stands at {share:.2f} of the code step, outside it")
+    decisions = np.asarray(decisions)
+    settled = 0 if after > before else 1
+    passed = np.nonzero(decisions == settled)[0]
+    if passed.size == 0:
+        raise FitError(f"a settling slicer at {share:.2f} of the code step never changed its decision; the "
+                       "threshold settles slower than the run")
+    index = int(passed[0])
+    if np.any(decisions[index:] != settled):
+        raise FitError("a settling slicer's decisions go back after the threshold passed its input")
+    edges = cycle_edge(first + np.arange(decisions.size))
+    earlier = step_at if index == 0 else edges[index - 1]
+    return share, 0.5 * (earlier + edges[index]) - step_at, index == 0
+
+
+def settle_fit(points, window):
+    """tau and delay of share = 1 - exp(-(t - delay) / tau) from (share, time, early) points of one direction,
+    and whether the points resolved it.
+
+    Two resolved points or more give both by least squares, and one gives tau with no delay. A point whose
+    change came by the first edge after the step (within window) only bounds the time, and with no point
+    resolved tau is bounded by window over the largest share's -ln(1 - share).
+    """
+    resolved = [(share, time) for share, time, early in points if not early]
+    if not resolved:
+        largest = max(share for share, _, _ in points)
+        return window / -math.log(1 - largest), 0.0, False
+    x = np.array([-math.log(1 - share) for share, _ in resolved])
+    t = np.array([time for _, time in resolved])
+    if len(resolved) == 1:
+        return float(t[0] / x[0]), 0.0, True
+    if np.ptp(x) == 0:
+        raise FitError("the settling slicers stand at one share of the step")
+    tau, delay = np.polyfit(x, t, 1)
+    if tau <= 0:
+        raise FitError(f"the threshold passes the larger share first (tau {tau * 1e9:.3g} ns)")
+    return float(tau), float(delay), True
+
+
+def dac_figures(coarse, fine, settles, window, lsb_codes=DAC_CODES):
+    """Step at the slicer input, the slower direction's tau and the time to settle within one step from
+    the code change."""
+    low, high = fine
+    lsb = (high - low) / (lsb_codes[1] - lsb_codes[0])
+    found = {"dac_lsb_v": lsb, "coarse_lsb_v": (coarse[1] - coarse[0]) / (lsb_codes[1] - lsb_codes[0])}
+    taus = {}
+    for direction, name in ((1, "rise"), (-1, "fall")):
+        tau, delay, resolved = settle_fit([point[1:] for point in settles if point[0] == direction], window)
+        taus[direction] = (tau, delay, resolved)
+        found[f"tau_{name}_s"] = tau
+    direction = max(taus, key=lambda key: taus[key][0])
+    tau, delay, resolved = taus[direction]
+    found.update(dac_tau_s=tau, settle_s=delay + tau * math.log(abs(high - low) / abs(lsb)),
+                 tau_resolved=int(all(value[2] for value in taus.values())))
+    return found
+
+
+def measure_dac(context):
+    """The threshold's step at the slicer input and its settling, from two runs of the slicers' decisions."""
+    folder = context["folder"] / "dac"
+    vdd = context["vdd"]
+    levels = coarse_levels()
+    slicers = [(staircase(levels, DAC_LEAD_CYCLES), [(0.0, code)]) for code in DAC_CODES]
+    spice.run(threshold_deck(context, "coarse", slicers, DAC_LEAD_CYCLES + len(levels) + 1), folder, name="coarse")
+    waves = read_table(folder / "coarse.txt", "threshold DAC's coarse run")
+    coarse = []
+    for index in range(len(DAC_CODES)):
+        q = waves.get(f"v(q{index})")
+        if q is None:
+            raise FitError(f"the threshold DAC's coarse run wrote no v(q{index})")
+        coarse.append(first_flip(levels, cycle_decisions(waves["time"], q, vdd, DAC_LEAD_CYCLES, len(levels))))
+
+    # fine staircases about each coarse threshold, beside the settling slicers
+    fine_rows = [fine_levels(centre) for centre in coarse]
+    settles = settle_slicers(coarse)
+    step_at = cycle_edge(step_cycle()) - 0.5 * timing.CLOCK_PERIOD
+    cycles = len(fine_rows[0])
+    slicers = [(staircase(row, DAC_LEAD_CYCLES), [(0.0, code)]) for row, code in zip(fine_rows, DAC_CODES)]
+    for direction, _, level in settles:
+        start, end = DAC_CODES if direction > 0 else DAC_CODES[::-1]
+        slicers.append(([(0.0, level)], [(0.0, start), (step_at, end)]))
+    spice.run(threshold_deck(context, "fine", slicers, DAC_LEAD_CYCLES + cycles + 1), folder, name="fine")
+    waves = read_table(folder / "fine.txt", "threshold DAC's fine run")
+    columns = []
+    for index in range(len(slicers)):
+        q = waves.get(f"v(q{index})")
+        if q is None:
+            raise FitError(f"the threshold DAC's fine run wrote no v(q{index})")
+        columns.append(cycle_decisions(waves["time"], q, vdd, DAC_LEAD_CYCLES, cycles))
+    fine = [up_down_flips(row, column) for row, column in zip(fine_rows, columns)]
+    points = []
+    for (direction, _, level), column in zip(settles, columns[len(DAC_CODES):]):
+        before, after = fine if direction > 0 else fine[::-1]
+        skip = step_cycle() - DAC_LEAD_CYCLES
+        if np.any(column[:skip] != (1 if direction > 0 else 0)):
+            raise FitError("a settling slicer decided against its input before its code step")
+        points.append((direction, *settle_time(level, column[skip:], (before, after), step_cycle(), step_at)))
+    return dac_figures(coarse, fine, points, cycle_edge(step_cycle()) - step_at)
 
 
 def slicer_input_deck(context):
@@ -853,55 +1065,6 @@ def curve_parameters(found, scale=1.0):
         params[f"weight_{tap}"] = weights
         params[f"sat_{tap}"] = [scale * found[(tap, code)]["sat"] for code in TAP_CODES]
     return params
-
-
-def settling(t, v, start, stop, lsb):
-    """First-order time constant and time to settle within one LSB of a step at start."""
-    inside = (t >= start) & (t <= stop)
-    times, values = t[inside], v[inside]
-    if times.size < 20:
-        raise FitError(f"only {times.size} points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    tail = times >= stop - 0.1 * (stop - start)
-    final = values[-1]
-    size = final - values[0]
-    if abs(size) < 10 * abs(lsb):
-        raise FitError(f"the threshold moved {size * 1e3:.3f} mV on a full-range step")
-    if np.abs(values[tail] - final).max() > DAC_SETTLED * abs(lsb):
-        raise FitError("the threshold is still moving at the end of its step; the run is too short for the "
-                       "ladder's time constant")
-    left = (final - values) / size
-    outside = np.nonzero(np.abs(final - values) > abs(lsb))[0]
-    settle = times[outside[-1] + 1] - start if outside.size else 0.0
-    fitted = (left < 0.5) & (left > 0.01)
-    if np.count_nonzero(fitted) < 5:
-        raise FitError("too few points between 50 % and 1 % of the step to fit a time constant")
-    slope, _ = np.polyfit(times[fitted], np.log(left[fitted]), 1)
-    if slope >= 0:
-        raise FitError("the threshold does not decay towards its final value")
-    return -1 / slope, settle
-
-
-def measure_dac(context):
-    folder = context["folder"] / "dac"
-    spice.run(dac_deck(context), folder, name="dac")
-    waves = read_table(folder / "dac.txt", "threshold DAC run")
-    t = waves["time"]
-    for name in ("v(xdut.dac_p)", "v(xdut.dac_n)"):
-        if name not in waves:
-            raise FitError(f"the threshold DAC run wrote no {name}")
-    return dac_figures(t, waves["v(xdut.dac_p)"] - waves["v(xdut.dac_n)"])
-
-
-def dac_figures(t, threshold):
-    """Step, time constant and settling of the threshold over the run's step up and back down."""
-    back = DAC_STEP_AT + DAC_HOLD
-    low = np.interp(DAC_STEP_AT, t, threshold)
-    high = np.interp(back, t, threshold)
-    lsb = (high - low) / 255
-    rise = settling(t, threshold, DAC_STEP_AT, back, lsb)
-    fall = settling(t, threshold, back, back + DAC_HOLD, lsb)
-    return {"dac_lsb_v": lsb, "dac_tau_s": max(rise[0], fall[0]), "settle_s": max(rise[1], fall[1]),
-            "tau_rise_s": rise[0], "tau_fall_s": fall[0]}
 
 
 def measure_ffe_offset(context, samples, seed):

@@ -230,49 +230,109 @@ def test_weights_relative_to_full_code_and_monotonic():
 
 # threshold DAC
 
-def test_settling_of_a_first_order_step():
-    t = np.linspace(0, 200e-9, 20001)
-    tau, size, lsb = 10e-9, 0.5, 0.002
-    start = 5e-9
-    v = np.where(t < start, 0.0, size * (1 - np.exp(-(t - start) / tau)))
-    fitted, settle = fit.settling(t, v, start, 200e-9, lsb)
-    assert fitted == pytest.approx(tau, rel=0.01)
-    assert settle == pytest.approx(tau * math.log(size / lsb), rel=0.01)
-    falling, _ = fit.settling(t, size - v, start, 200e-9, -lsb)
-    assert falling == pytest.approx(tau, rel=0.01)
+def test_staircase_sets_each_level_in_the_precharge_before_its_edge():
+    points = fit.staircase([0.1, -0.2, 0.3], 2)
+    times, values = np.array(points).T
+    edges = fit.cycle_edge(np.arange(2, 5))
+    held = np.interp(edges, times, values)
+    assert held == pytest.approx([0.1, -0.2, 0.3])
+
+    # every level is in place well before its edge and after the previous cycle's evaluation
+    for index in (1, 2):
+        change = edges[index] - 0.35 * timing.CLOCK_PERIOD
+        assert np.interp(change - 1e-12, times, values) == pytest.approx([0.1, -0.2, 0.3][index - 1])
+        assert change > edges[index - 1] + 0.5 * timing.CLOCK_PERIOD
 
 
-def dac_run(rise_tau, fall_tau, lsb=0.002):
-    t = np.linspace(0, fit.DAC_STEP_AT + 2 * fit.DAC_HOLD, 40001)
-    back = fit.DAC_STEP_AT + fit.DAC_HOLD
-    size = 255 * lsb
-    low = -128 * lsb
-    up = low + size * (1 - np.exp(-np.clip(t - fit.DAC_STEP_AT, 0, None) / rise_tau))
-    at_back = low + size * (1 - math.exp(-fit.DAC_HOLD / rise_tau))
-    down = low + (at_back - low) * np.exp(-np.clip(t - back, 0, None) / fall_tau)
-    return t, np.where(t < back, up, down)
+def test_code_steps_give_each_bit_its_levels():
+    rows = fit.code_steps([(0.0, -64), (5e-9, 64)])
+    assert [row[0][1] for row in rows] == decks.bits(-64, 8)
+    assert [row[-1][1] for row in rows] == decks.bits(64, 8)
+    assert rows[7][1:] == [(5e-9, 1), (5e-9 + fit.DAC_EDGE, 0)]
 
 
-@pytest.mark.parametrize("rise, fall", [(10e-9, 14e-9), (14e-9, 10e-9)])
-def test_dac_takes_the_slower_edge(rise, fall):
-    found = fit.dac_figures(*dac_run(rise, fall))
-    assert found["dac_lsb_v"] == pytest.approx(0.002, rel=1e-3)
-    assert found["dac_tau_s"] == pytest.approx(14e-9, rel=0.01)
-    assert found["settle_s"] == pytest.approx(14e-9 * math.log(255), rel=0.01)
+def test_first_flip_of_a_rising_staircase():
+    levels = np.linspace(-0.6, 0.6, 25)
+    decisions = (levels > 0.137).astype(int)
+    assert fit.first_flip(levels, decisions) == pytest.approx(0.125)
+    with pytest.raises(fit.FitError, match="does not flip"):
+        fit.first_flip(levels, (levels > 0.7).astype(int))
+    with pytest.raises(fit.FitError, match="does not flip"):
+        fit.first_flip(levels, (levels > -0.7).astype(int))
 
 
-def test_dac_step_of_the_wrong_sign_is_kept():
-    t, threshold = dac_run(10e-9, 10e-9)
-    found = fit.dac_figures(t, -threshold)
-    assert found["dac_lsb_v"] == pytest.approx(-0.002, rel=1e-3)
-    assert found["dac_tau_s"] == pytest.approx(10e-9, rel=0.01)
+@pytest.mark.parametrize("hysteresis", [0.0, 0.004, -0.004])
+def test_up_down_flips_take_out_the_hysteresis(hysteresis):
+    levels = fit.fine_levels(0.1)
+    half = len(levels) // 2
+    step = levels[1] - levels[0]
+    threshold = 0.1 + 0.3 * step
+    decisions = np.concatenate([(levels[:half] > threshold + hysteresis).astype(int),
+                                (levels[half:] > threshold - hysteresis).astype(int)])
+    assert fit.up_down_flips(levels, decisions) == pytest.approx(threshold, abs=0.5 * step)
+    with pytest.raises(fit.FitError, match="both ways"):
+        fit.up_down_flips(levels, np.ones(levels.size, dtype=int))
 
 
-def test_settling_refuses_a_step_still_moving():
-    t = np.linspace(0, 200e-9, 2001)
-    v = 0.5 * (1 - np.exp(-t / 80e-9))
-    with pytest.raises(fit.FitError, match="still moving"):
-        fit.settling(t, v, 0.0, 200e-9, 0.002)
+def test_settle_time_of_each_direction():
+    first, step_at = 4, fit.cycle_edge(4) - 0.5e-9
+    edges = fit.cycle_edge(first + np.arange(30))
+
+    # up: the threshold rises from -0.1 to 0.1 through the input at 0.026 between the 7th and 8th edge
+    decisions = (edges < edges[7] - 0.1e-9).astype(int)
+    share, time, early = fit.settle_time(0.026, decisions, (-0.1, 0.1), first, step_at)
+    assert share == pytest.approx(0.63) and not early
+    assert time == pytest.approx(0.5 * (edges[6] + edges[7]) - step_at)
+
+    # down: decisions go from 0 to 1
+    share, time, early = fit.settle_time(-0.026, 1 - decisions, (0.1, -0.1), first, step_at)
+    assert share == pytest.approx(0.63) and time == pytest.approx(0.5 * (edges[6] + edges[7]) - step_at)
+
+    # a change by the first edge only bounds the time
+    share, time, early = fit.settle_time(0.026, np.zeros(30, dtype=int), (-0.1, 0.1), first, step_at)
+    assert early and time == pytest.approx(0.25e-9)
+    with pytest.raises(fit.FitError, match="never changed"):
+        fit.settle_time(0.026, np.ones(30, dtype=int), (-0.1, 0.1), first, step_at)
+    with pytest.raises(fit.FitError, match="go back"):
+        fit.settle_time(0.026, np.array([1, 0, 1] + [0] * 27), (-0.1, 0.1), first, step_at)
+    with pytest.raises(fit.FitError, match="outside it"):
+        fit.settle_time(0.15, decisions, (-0.1, 0.1), first, step_at)
+
+
+def test_settle_fit_of_first_order_points():
+    tau, delay = 11e-9, 0.4e-9
+    points = [(share, delay - tau * math.log(1 - share), False) for share in (0.5, 0.8)]
+    assert fit.settle_fit(points, 0.5e-9)[:2] == pytest.approx((tau, delay))
+    found = fit.settle_fit(points[:1], 0.5e-9)
+    assert found[0] == pytest.approx((delay - tau * math.log(0.5)) / math.log(2)) and found[2]
+    bound = fit.settle_fit([(0.63, 0.25e-9, True)], 0.5e-9)
+    assert bound == pytest.approx((0.5e-9 / -math.log(0.37), 0.0, False))
+    with pytest.raises(fit.FitError, match="larger share first"):
+        fit.settle_fit([(0.5, 10e-9, False), (0.8, 5e-9, False)], 0.5e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [(8e-9, 12e-9), (12e-9, 8e-9)])
+def test_dac_figures_take_the_slower_direction(rise, fall):
+    settles = [(1, 0.63, rise, False), (-1, 0.63, fall, False)]
+    found = fit.dac_figures((-0.13, 0.14), (-0.128, 0.128), settles, 0.5e-9)
+    assert found["dac_lsb_v"] == pytest.approx(0.002)
+    slower = max(rise, fall) / -math.log(0.37)
+    assert found["dac_tau_s"] == pytest.approx(slower)
+    assert found["settle_s"] == pytest.approx(slower * math.log(128))
+    assert found["tau_resolved"] == 1
+
+    # a step of the wrong sign is kept as it is
+    assert fit.dac_figures((0.14, -0.13), (0.128, -0.128), settles, 0.5e-9)["dac_lsb_v"] == pytest.approx(-0.002)
+
+
+def test_threshold_deck_drives_each_slicer_alone():
+    context = {"corner": "typical", "prelude": ["* models"], "vdd": 1.2}
+    slicers = [(fit.staircase([0.1, 0.2], 2), [(0.0, 64)]), ([(0.0, 0.05)], [(0.0, -64), (3.5e-9, 64)])]
+    deck = fit.threshold_deck(context, "fine", slicers, 6)
+    assert "x1 in_p1 in_n1 clk1 q1 qb1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7 nbias vdd 0 slicer" in deck
+    assert "vip1 ip1 scm PWL(0.000000e+00 0.025000)" in deck and "vin1 in1 scm PWL(0.000000e+00 -0.025000)" in deck
+    assert "vt1_7 t1_7_src 0 PWL(0.000000e+00 1.2 3.500000e-09 1.2 3.520000e-09 0)" in deck
+    assert "wrdata fine.txt v(q0) v(q1)" in deck and "tran 10p 6.100000e-09 0 1e-10" in deck
 
 
 # slicer offset from the ramp
@@ -403,7 +463,7 @@ def test_short_raw_file_names_what_is_missing(tmp_path):
 
 def test_garbled_waveform_table(tmp_path):
     path = tmp_path / "dac.txt"
-    path.write_text("time v(xdut.dac_p) v(xdut.dac_n)\n" + "0 0.8 0.9\n" * 12 + "1e-9 0.8 nine\n")
+    path.write_text("time v(q0) v(q1)\n" + "0 0.8 0.9\n" * 12 + "1e-9 0.8 nine\n")
     with pytest.raises(fit.FitError, match="threshold DAC run: .*garbled"):
         fit.read_table(path, "threshold DAC run")
     with pytest.raises(fit.FitError, match="threshold DAC run: no waveform file"):

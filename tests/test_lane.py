@@ -448,3 +448,12 @@ def test_ffe_hints_follow_each_tap_sign_in_order():
     assert "v(xslice.xffe.xtaps.xtm.pos)=0 v(xslice.xffe.xtaps.xt0.pos)=1.2" in text
     assert "v(xslice.sum_p)=0.85 v(xslice.sum_n)=0.85" in text
     assert decks.code_signs({"tap_m1": 5, "tap_0": -46, "tap_p1": 0}) == (False, True, False)
+
+
+def test_amplifier_hints_in_the_lane_and_front_end_decks():
+    context = {"corner": "typical", "prelude": [], "channel": "channel_16db.sp", "vdd": 1.2}
+    deck = decks.lane_deck(context, CODES, [1, 0, 1, 1], 0.0, 8e-9, 20e-9)
+    assert "v(xslice.xamp_e.top)=1.11" in deck and "v(xslice.so_n)=0.856" in deck
+    lines = decks.amp_stage({"slicer_amp": True, "slicer": True, "netlist": "cells.spice"}, 8e-15)
+    hints = [line for line in lines if line.startswith(".nodeset")]
+    assert len(hints) == 4 and "v(xamp_o.gate)=0.645" in hints[2] and hints[3] == ".nodeset v(so_p)=0.856 v(so_n)=0.856"
