@@ -1293,7 +1293,7 @@ def run(corner, folder, channels, jobs=3, samples=0, seed=MISMATCH_SEED):
 
     figures = {"spacing_code": nearest, "spacing_ps": delays[nearest] * 1e12,
                "dac_lsb_mv": dac["dac_lsb_v"] * 1e3, "dac_tau_ns": dac["dac_tau_s"] * 1e9,
-               "dac_settle_ns": dac["settle_s"] * 1e9,
+               "dac_settle_ns": dac["settle_s"] * 1e9, "dac_tau_resolved": dac["tau_resolved"],
                "latency_even_ps": latency["even"] * 1e12, "latency_odd_ps": latency["odd"] * 1e12,
                "slicer_offset_sigma_mv": shared["slicer_offset_sigma_v"] * 1e3,
                "ffe_offset_sigma_mv": shared["ffe_offset_sigma_v"] * 1e3,

@@ -24,6 +24,7 @@ Each leaf cell is one hand-written SPICE subcircuit in `spice/CELL.sp`. The two 
 | `ffe_buf` | `in_p in_n out_p out_n cal vcm nbias vdd vss` |
 | `ffe_delay` | `in_p in_n out_p out_n sp0 sp1 sp2 sp3 nbias vdd vss` |
 | `ffe_taps` | `xm_p xm_n x0_p x0_n xp_p xp_n sum_p sum_n cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg nbias pbias vdd vss` |
+| `slicer_amp` | `in_p in_n out_p out_n a0 a1 a2 a3 a4 a_neg nbias pbias vdd vss` |
 | `slicer` | `in_p in_n clk q qb t0 t1 t2 t3 t4 t5 t6 t7 nbias vdd vss` |
 | `dfe_select` | `ehp ehn ohp ohn clk clkb d_even d_odd vdd vss` |
 | `demux` | `d_even d_odd e_even e_odd clk clkb rst dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 eout0 eout1 clk_word vdd vss` |
@@ -37,7 +38,8 @@ The pads are the terminated nodes themselves, so `rx_term` has no separate outpu
 |---|---|---|---|
 | `pad_p`, `pad_n` | channel | `rx_term`, `ffe_buf` | CM at `vcm`, up to 800 mVppd differential |
 | buffer and delay outputs | `ffe_buf`, `ffe_delay` | next section, taps | CML, CM about 0.95 to 1.05 V |
-| `sum_p`, `sum_n` | `ffe_taps` | six slicers | CM 0.85 +-0.05 V, linear to 400 mVppd |
+| `sum_p`, `sum_n` | `ffe_taps` | both amplifiers | CM 0.85 +-0.05 V, linear to 400 mVppd |
+| `se_p`, `se_n`; `so_p`, `so_n` | even and odd `slicer_amp` | that phase's three slicers | CM 0.80 to 0.90 V, G times the summing node |
 | `clk`, `clkb` | `clk_buf` | slicers, `dfe_select`, `demux` | 1 GHz CMOS, 50 % duty |
 | slicer `q` | slicer | `dfe_select`, `demux` (error slicers) | CMOS, held through precharge |
 | `d_even`, `d_odd` | `dfe_select` | `demux` | CMOS, one decision per 1 ns |
@@ -53,13 +55,16 @@ Within a word, `dout0` is the earliest bit. Even decisions go to even indices, s
 
 ## Levels
 
-A level wires leaf cells together and holds no devices of its own other than estimated wire loads (`cw*`). Port order is exactly as listed.
+A level wires leaf cells together and holds no devices of its own other than estimated wire loads (`cw*`) and, in `mekar_slice`, the 0 V sources through which each kind of block takes `vdd`. Port order is exactly as listed.
 
 | Level | Ports |
 |---|---|
 | `ffe` | `in_p in_n sum_p sum_n cal sp0 sp1 sp2 sp3 cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg vcm nbias pbias vdd vss` |
+| `mekar_slice` | `pad_p pad_n ck_p ck_n rst cal sp0 sp1 sp2 sp3`, the 21 tap code bits as in `ffe`, `t_ehp0` to `t_ehp7`, `t_ehn0` to `t_ehn7`, `t_ee0` to `t_ee7`, `t_ohp0` to `t_ohp7`, `t_ohn0` to `t_ohn7`, `t_oe0` to `t_oe7`, `amp_e0 amp_e1 amp_e2 amp_e3 amp_e4 amp_e_neg amp_o0 amp_o1 amp_o2 amp_o3 amp_o4 amp_o_neg`, `dout0` to `dout7`, `eout0 eout1 clk_word vdd vss` |
 
 In `ffe` the buffer takes the pads (`in_p`, `in_n`), the two `ffe_delay` sections follow it in series on one spacing code, and the pre, main and post taps take the buffer output, the first section's output and the second section's output.
+
+In `mekar_slice` each phase has its own amplifier on the summing node (`xamp_e`, `xamp_o`), and that phase's three slicers sit on its outputs (`se_p`, `se_n` and `so_p`, `so_n`). The amplifier's `amp_*` pins are its offset code in sign and magnitude, `amp_e_neg` set for a negative code. Each amplifier is wired crossed at both ports (`in_p` on `sum_n`, `out_p` on `se_n`), which keeps the signal's sign and makes a positive code lower the slicer input, as a higher threshold does (`doc/notes/slice-amp-dac-sign.md`). The supply meters are `vi_bias`, `vi_term`, `vi_ffe`, `vi_clk`, `vi_amp` (both amplifiers), `vi_slicer` (all six), `vi_select` and `vi_demux`.
 
 ## Logic
 

@@ -1,6 +1,6 @@
 # Model parameters from the blocks
 
-The model's parameter file (doc/model.md) is measured at one corner by `mekar/fit.py`, from short ngspice runs of the transistor blocks. Under the sign-off tool the runs include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and work in `$SIGNOFF_DIR`. By hand they write their own header and netlist from `spice/` into a folder under `build/`. Each run is one ngspice process, and at most `--jobs` of them run at once.
+The model's parameter file (doc/model.md) is measured at one corner by `mekar/fit.py`, from short ngspice runs of the transistor blocks. From release six the model's signal is taken at the slicer inputs, which are the outputs of each phase's amplifier, so every pulse and response runs from the pads through the FFE and the even amplifier with its three slicers as load. Under the sign-off tool the runs include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and work in `$SIGNOFF_DIR`. By hand they write their own header and netlist from `spice/` into a folder under `build/`. Each run is one ngspice process, and at most `--jobs` of them run at once.
 
     python3 -m mekar.fit --corner typical --channel 16db 19db --out A.txt B.txt [--samples 16]
     make params
@@ -11,18 +11,24 @@ The model's parameter file (doc/model.md) is measured at one corner by `mekar/fi
 
 | Run | Circuit | Analysis | Parameters |
 |---|---|---|---|
-| `channel_16db`, `channel_19db` | the lane's transmitter source (50 ohm a leg) through the channel into the pads on `rx_term` and the FFE | one AC sweep | channel transfer V_pad / V_source |
-| `ffe_m1`, `ffe_0`, `ffe_p1` | pads on a 100 ohm source, `rx_term`, the FFE | AC of one tap alone at +63, at every spacing code (16 sweeps a run, every fourth bin from DC) | `pulse_*`, `noise_gram_*` |
+| `slicer_input` | one slicer in precharge, inputs driven differentially | AC at 1 GHz | the slicer input capacitance that the other front-end runs put on the amplifiers |
+| `channel_16db`, `channel_19db` | the lane's transmitter source (50 ohm a leg) through the channel into the pads on `rx_term`, the FFE and both amplifiers | one AC sweep | channel transfer V_pad / V_source |
+| `ffe_m1`, `ffe_0`, `ffe_p1` | pads on a 100 ohm source, `rx_term`, the FFE and both amplifiers, each with its slicers' load | AC of one tap alone at +63, at every spacing code (16 sweeps a run, every fourth bin from DC), to the even amplifier's output | `pulse_*`, `noise_gram_*`, `response_*` |
+| `amp` | operating point of the front end at the start weights for the summing node's common mode, then one amplifier with its slicers' load at that common mode, and 16 amplifiers on one bias with the kit's mismatch libraries | DC sweeps of the input, +-0.3 V, at offset codes -31, -16, 0, 16 and 31; one operating point of the mismatch copies, input shorted | `amp_gain`, `amp_dac_lsb_v`, `amp_offset_sigma_v` |
 | `curves` | operating point of the FFE for the common modes of the buffer and section outputs, then a lone `ffe_taps` fed at those common modes | DC sweep of one tap's input, +-0.5 V differential, at codes 1, 8, 16, 32 and 63 | `tap_codes`, `weight_*`, `sat_*`, `tap_gain_*` |
 | `pulses` | pads on a floating source of 50 ohm a leg, `rx_term`, the FFE with the main tap alone at +63 and spacing code 4 | transient of slow bipolar pulses at the pads, 10 mV and 350 mV | `sat_buf`, `sat_sec1`, `sat_sec2` |
 | `resolve` | one slicer on the lane's clock buffer, its q through the selection latch into the demux's first even flop | transient of inputs of 40, 20, 10 and 5 mV, each rising and falling | `resolve_v`, `resolve_s`, `resolve_tau_s` |
 | `allowance` | the lane's clock buffer, the selection latch and the demux's first even flop | transient of the latch's input, 20 ps later in every pair of frames | `latch_allow_s` |
 | `latency` | the lane's clock buffer, six slicers and the selection latches (`sampling.clock_latency`) | two transients | `latency_even_s`, `latency_odd_s` |
-| `dac` | one slicer, clock held low | transient of a code step from -128 to +127 and back | `dac_lsb_v`, `dac_tau_s` |
+| `dac` | slicers on a 1 GHz clock, each with its own input staircase and code (`coarse` and `fine` runs) | two transients of decisions | `dac_lsb_v`, `dac_tau_s` |
 | `ffe_offset` | 16 copies of bias, `rx_term` and FFE with the calibration short, main tap at +63 | one operating point with the kit's mismatch libraries | `ffe_offset_sigma_v` |
 | `slicer_offset` | 16 slicers at threshold code 0 on a slow input ramp | transient with the kit's mismatch libraries | `slicer_offset_sigma_v` |
 
-The summing node carries 60 fF a side for the six slicer inputs in the AC runs, as in the ffe bench. With the real slicers in precharge the `ffe` run took twice as long and the main cursor moved by 0.2 % at typical.
+Both amplifiers sit on the summing node in every front-end run, wired crossed as in the slice, with their offset codes at 0. Each amplifier output carries its three slicers as the capacitance that the `slicer_input` run measures (7.67 fF a side at typical) and the slice's 5 fF of wire. Real slicers on the summing node doubled the AC runs' time in release five, and a slicer in precharge presents the same capacitance. The amplifiers' internal nodes carry operating-point hints (`decks.amp_hints`, `doc/notes/fit-amp-operating-point.md`).
+
+## Amplifier
+
+The `amp` run sweeps one amplifier's differential input at the summing node's common mode, which the same run takes from an operating point of the front end at the start weights. Its gain `amp_gain` is the slope over +-20 mV at offset code 0, and the tanh fit of the same sweep gives the saturation at its output (`amp_sat_mv`). The input at which the output falls 1 dB below the linear gain is printed as `amp_linear_mv`. For the offset DAC the run reads the output with the input shorted at each of the codes -31, -16, 0, 16 and 31, and the least-squares fall of the output per code is the step at the slicer input. The mismatch part puts 16 amplifiers on one bias with seed 7, inputs shorted at code 0, and the sample standard deviation of their outputs is the offset sigma at the slicer input. `fit.amplifier_keys` divides the step and the sigma by the gain, because the model takes both at the amplifier's input, and refuses a step that does not lower the output. The ratio of slicer input to summing node in the `ffe_*` runs at DC checks the gain, and the fit prints its largest departure from the sweep's (`amp_gain_ac_spread_pct`). Unlike the FFE's and the slicers', the amplifier's mismatch run is short (one operating point), so it runs in every fit.
 
 ## Pulses
 
@@ -34,7 +40,7 @@ The spacing code nearest 500 ps is found from the same transfers, as the group d
 
 ## Receiver responses
 
-The AMI receiver library gets the channel's impulse at the pads from the simulator, so it needs the receiver's own response rather than the pulses above. The fit therefore also writes each tap's pad-to-summing-node impulse response at +63 and every spacing code (`response_*`, 24 UI from t = 0), and the channel's impulse at the pads (`pad_impulse`, up to the end of the pulse window). Both are inverse FFTs on the same grid. The tap's DC bin is the sweep's first point at 7.8 MHz, and the channel's DC bin holds the last quarter of the period at zero, as for the pulses. The channel's impulse carries the transmitter's 100 ps edge as a filter of unit area and the symbol's 800 mV, so a stream of +1 and -1 through it gives the lane's PWL at the pads.
+The AMI receiver library gets the channel's impulse at the pads from the simulator, so it needs the receiver's own response rather than the pulses above. The fit therefore also writes each tap's pad-to-slicer-input impulse response at +63 and every spacing code (`response_*`, 24 UI from t = 0), and the channel's impulse at the pads (`pad_impulse`, up to the end of the pulse window). Both are inverse FFTs on the same grid. The tap's DC bin is the sweep's first point at 7.8 MHz, and the channel's DC bin holds the last quarter of the period at zero, as for the pulses. The channel's impulse carries the transmitter's 100 ps edge as a filter of unit area and the symbol's 800 mV, so a stream of +1 and -1 through it gives the lane's PWL at the pads.
 
 Put together again, the two give the file's pulses. At typical's trained weights, `pad_impulse` through the weighted sum of the taps' responses and a one-UI box differs from the weighted sum of the `pulse_*_0` by at most 0.9 % of its peak on a schematic fit by hand (`python3 -m mekar.fit --corner typical`) and 0.4 % in the typical lane bench's fit with the tap cells extracted, with the peak at the same table point. The difference is largest on the pulse's steepest edge.
 
@@ -42,7 +48,7 @@ Put together again, the two give the file's pulses. At typical's trained weights
 
 For each tap and code, the small-signal gain g is the slope of the differential output over +-20 mV of input, and the saturation S is the least-squares fit of S tanh(g v / S) over the whole sweep with g held. The weight is g over g at code 63. The largest misfit at full code is about 7 mV on a 414 mV saturation at typical.
 
-`tap_gain_*` is g at code 63 itself, the tap's gain from its input to the summing node, which turns a tap's pulse into the linear signal at its input node (Lane model, Equations).
+`tap_gain_*` is g at code 63 times the amplifier's gain, the gain from the tap's input to the slicer inputs, which turns a tap's pulse into the linear signal at its input node (Lane model, Equations). The curves are measured on a lone `ffe_taps` at its summing node, and the file's `sat_*` are those saturations times the amplifier's gain, because the pulses are taken at the slicer inputs. This is exact while the amplifier is linear over the taps' swing. The fit prints the taps' saturation at the summing node (`sat_*_full_mv`).
 
 ## Front-end curves
 
@@ -62,11 +68,13 @@ An allowance first taken at the crossing of the latch's input did not carry over
 
 ## Noise gram
 
-Entry (i, j) for spacing code S is N0 times the integral from DC to 4 GHz of Re(H_i conj(H_j)), where H_i is tap i's pad-to-summing-node transfer at +63 and N0 is (1 mV)^2 / 4 GHz. The noise power at weights w is then w G w'.
+Entry (i, j) for spacing code S is N0 times the integral from DC to 4 GHz of Re(H_i conj(H_j)), where H_i is tap i's pad-to-slicer-input transfer at +63 and N0 is (1 mV)^2 / 4 GHz. The noise power at weights w is then w G w', at the slicer inputs.
 
 ## Threshold DAC and offsets
 
-`dac_lsb_v` is the change of the ladder's differential output from code -128 to +127, over 255. The slicer's threshold pair equals its input pair, so this is the input-referred step. `dac_tau_s` is the slower of the two first-order fits (rising and falling) between 50 % and 1 % of the step, and the fit also prints `dac_settle_ns`, the time to settle within one LSB.
+The threshold is taken where the model uses it, at the slicer input, from the slicers' own decisions, so the measurement holds for a threshold pair of any size or a threshold injected as current (`doc/notes/fit-threshold-dac-decisions.md`). Each slicer sits on 200 ohm and 80 fF a side at the summing node's nominal common mode, as in the slicer bench, and its code bits come through 1 kohm. Its input is a staircase whose level is set in the precharge before each clock edge, and q is read 0.8 of a period after the edge. The `coarse` run takes two slicers at codes -64 and +64 up a staircase of 24 levels from -0.6 to +0.6 V. The `fine` run takes each of them up and back down 16 levels within +-40 mV of its coarse threshold, and the threshold is the mean of the midpoints where it turns to 1 going up and back to 0 coming down, which takes out the latch's hysteresis. `dac_lsb_v` is the difference of the two thresholds over 128 codes. Codes of +-64 span the thresholds that training uses (the data level plus h1 and the trim), away from the ends of the range.
+
+Two more slicers in the `fine` run hold their input at 0.63 of the way between the coarse thresholds, and their code steps from -64 to +64, or back, in the precharge half a period before an edge. The threshold passes the input between the last edge that decides as before and the first that does not, and the midpoint of the two gives the time t. With the share f recomputed from the fine thresholds, tau = t / -ln(1 - f) for each direction, and `dac_tau_s` is the slower. The crossing is known to half a clock period, so tau is known to about 5 % at 10 ns. A threshold that settles before the first edge only bounds tau, by half a period over -ln(1 - f), and the fit prints `dac_tau_resolved` as 0. The fit also prints `dac_settle_ns`, tau times ln(128) from the code change, the time to settle within one step after a step of 128 codes.
 
 Each slicer's offset is the mean of the inputs at which it turns to 1 on the rising ramp and back to 0 on the falling one, which cancels the latch's state-dependent threshold and its aperture delay. The ramp steps 4 mV a clock cycle. The sigmas are sample standard deviations of 16 samples with seed 7, so each is known to about 18 %.
 

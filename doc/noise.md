@@ -6,15 +6,20 @@ The lane model assumes 1 mV rms of white noise to 4 GHz at the pads and 8 ps rms
 
 | Figure | Meaning |
 |---|---|
-| `frontend_noise_mv` | rms noise of the front end at the summing node, 1 MHz to 4 GHz, at the trained weights, the six slicers attached and in precharge |
-| `slicer_noise_mv` | rms input noise of one slicer |
-| `total_noise_mv` | root-sum-square of the two |
+| `frontend_noise_mv` | rms noise of the front end at the summing node, 1 MHz to 4 GHz, at the trained weights, both amplifiers and their six slicers attached and in precharge |
+| `amp_noise_even_mv`, `amp_noise_odd_mv` | each amplifier's output noise to 4 GHz at its trained offset code, with its three slicers, over its gain at 1 MHz (`amp_gain_even`, `amp_gain_odd`) |
+| `amp_noise_mv`, `amp_gain` | the noisier amplifier's input-referred noise, and its gain |
+| `slicer_noise_mv` | rms input noise of one slicer, at its own input |
+| `slicer_referred_mv` | `slicer_noise_mv` over `amp_gain`, the slicer's noise referred to the summing node |
+| `total_noise_mv` | root-sum-square of `frontend_noise_mv`, `amp_noise_mv` and `slicer_referred_mv`, at the summing node |
 | `allowance_mv` | rms noise that 1 mV rms of white noise to 4 GHz at the pads gives at the summing node through the same front end and weights |
 | `noise_ratio` | `total_noise_mv` over `allowance_mv`; a ratio of rms values, so 1.4 means twice the power |
 | `clock_jitter_ps` | rms jitter of the `clk` rising edge at the slicers, from the clock buffer's devices |
 | `jitter_ratio` | `clock_jitter_ps` over 8 ps |
 
-The front-end figures come from the `noise` bench's code in `mekar/frontend.py` (a `.noise` run of pads, termination, bias and FFE with the 100 ohm source made noiseless). The slicer and clock figures come from `mekar/sensitivity.py`, which is also run alone by the `slicer_noise` and `clock_jitter` benches of `benches/design.toml` (`make slicer-noise`, `make clock-jitter`).
+Every part is referred to the summing node, where the allowance is. The amplifier's gain is flat well past the band (its bandwidth is at least 2.5 GHz), so the slicer's noise is divided by its gain at 1 MHz. The front end's noise is taken at the summing node, before the amplifier's own bandwidth, which counts the part above it in full and errs on the safe side. The model decides at the slicer inputs, so the bench gives the model's margin with the simulated noise as `total_noise_mv` times `amp_gain` there.
+
+The front-end figures come from the `noise` bench's code in `mekar/frontend.py` (a `.noise` run of pads, termination, bias, FFE and both amplifiers with the 100 ohm source made noiseless). The same run prints the summing node's common mode, and the amplifier run (`frontend.run_amp_noise`) puts each amplifier's input on a noiseless source at that common mode, with its own offset code and three slicers, and runs one `.noise` at each phase's slicer inputs. The slicer and clock figures come from `mekar/sensitivity.py`, which is also run alone by the `slicer_noise` and `clock_jitter` benches of `benches/design.toml` (`make slicer-noise`, `make clock-jitter`).
 
 ## Slicer input noise
 
