@@ -163,16 +163,17 @@ def run(context, codes, centre, lsb, latencies=None, reset_shift=0, words=None):
     energy = measure.energy_per_bit(t, waves["i(vdd)"], vdd, edges[0], edges[-1], BIT_RATE)
     currents = block_currents(waves, edges[0], edges[-1])
 
-    # summing node before data arrives
+    # summing node before data arrives, and its largest sample, which the amplifiers must take linearly
     differential = waves["v(xslice.sum_p)"] - waves["v(xslice.sum_n)"]
     before = (t > 4e-9) & (t < DATA_START + centre - 2 * UI)
     if not before.any():
         raise decks.LaneError("no time before data to measure the summing node's level")
     offset_mv = 1e3 * abs(np.mean(differential[before]))
+    peak_mv = 1e3 * float(np.max(np.abs(measure.sample_waveform(t, differential, samples_at[keep]))))
 
     return {
         "errors": count.errors, "bits": count.bits, "inner_eye_mv": eye * 1e3, "energy_pj_per_bit": energy,
-        "sum_offset_mv": offset_mv, "clock_latency_ps": latency * 1e12,
+        "sum_offset_mv": offset_mv, "sum_peak_mv": peak_mv, "clock_latency_ps": latency * 1e12,
         "clock_latency_odd_ps": latencies["odd"] * 1e12, "clock_delay_ps": clock_delay * 1e12,
         "reset_ns": reset_time * 1e9, "dout0_even": int(first_bit % 2 == 0),
         "lane_main_mv": cursors["main"] * 1e3, "lane_h1_mv": cursors["h1"] * 1e3, **currents,

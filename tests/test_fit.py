@@ -689,3 +689,14 @@ def test_tap_transfers_are_taken_at_the_slicer_inputs():
     assert "cslicers_se_p se_p 0 2.4e-14" in deck and "xs_ee" not in deck
     with pytest.raises(fit.FitError, match="not been measured"):
         fit.ffe_deck({key: value for key, value in context.items() if key != "slicer_input_f"}, "0")
+
+
+def test_amp_figures_check_the_sweep_gain_against_the_ac_runs():
+    amp = {"gain": 2.0, "dac_misfit": 1e-4, "offsets": np.zeros(16), "sat": 0.6, "misfit": 0.01, "linear": 0.2,
+           "input_cm": 0.85, "output_cm": 0.84}
+    keys = fit.amplifier_keys(2.0, 0.0036, 0.007)
+    found = fit.amp_figures(amp, keys, [2.02, 1.99, 2.0], 7.6e-15)
+    assert found["amp_gain_ac_spread_pct"] == pytest.approx(1.0)
+    assert found["amp_dac_lsb_mv"] == pytest.approx(1.8) and found["amp_offset_sigma_mv"] == pytest.approx(3.5)
+    assert found["amp_linear_mv"] == pytest.approx(200.0) and found["slicer_input_ff"] == pytest.approx(7.6)
+    assert fit.amp_figures(amp, keys, [1.98], 7.6e-15)["amp_gain_ac_spread_pct"] == pytest.approx(1.0)

@@ -1,15 +1,15 @@
 # MEKAR
 
-MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an accelerator die. It takes a differential signal from a board channel of about 16 dB loss at 1 GHz and hands the logic a word of eight bits at 250 MHz. The signal passes a 100 ohm termination behind the pads, a three-tap baud-spaced continuous-time FFE and a loop-unrolled half-rate DFE of StrongARM slicers, then a selection latch and a 1:4 demux per phase. The lane trains itself: SystemVerilog logic calibrates the slicers and trains the FFE weights, the tap spacing and h1 on a C++ model of the lane whose parameters are measured from the transistor blocks, and the transistor lane then runs on exactly those codes at every corner.
+MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an accelerator die. It takes a differential signal from a board channel of about 16 dB loss at 1 GHz and hands the logic a word of eight bits at 250 MHz. The signal passes a 100 ohm termination behind the pads, a three-tap baud-spaced continuous-time FFE, one amplifier per half-rate phase and a loop-unrolled half-rate DFE of StrongARM slicers, then a selection latch and a 1:4 demux per phase. The lane trains itself: SystemVerilog logic calibrates the slicers and trains the FFE weights, the tap spacing and h1 on a C++ model of the lane whose parameters are measured from the transistor blocks, and the transistor lane then runs on exactly those codes at every corner.
 
 ```
  pad_p ─┬─[rx_term]─┬─[ffe_buf]─┬──────────────────────────────[tap -1]─┐
  pad_n ─┘  ESD, 200fF            └─[ffe_delay 500ps]─┬──────────[tap  0]─┤ summing node
                                                      └─[ffe_delay 500ps]─[tap +1]─┤ (ffe_taps)
                                                                                   │
-   ck_p/ck_n ─[clk_buf]─ clk, clkb ──┐        ┌─ even: slicer +h1, -h1, error ◄───┤
-                                     └────────┤                                   │
-                                              └─ odd:  slicer +h1, -h1, error ◄───┘
+   ck_p/ck_n ─[clk_buf]─ clk, clkb ──┐        ┌─ even: slicer +h1, -h1, error ◄─[slicer_amp]◄─┤
+                                     └────────┤                                               │
+                                              └─ odd:  slicer +h1, -h1, error ◄─[slicer_amp]◄─┘
                                        [dfe_select] ─► [demux] ─► dout[7:0], eout[1:0], clk_word
 ```
 
@@ -136,11 +136,11 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 
 ## How the lane is trained and run
 
-The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve and those of the buffer and both delay sections (slow pulses at the pads), the clock-to-sample latency of each phase, the slicer's resolve time and the time the selection latch allows it, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code coarse and fine, trains the FFE weights and h1 by sign-sign LMS with the main tap and the data level in one gain loop towards `swing`, calibrates again and checks its lock. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margins. The `budget` bench does it on the 16 dB channel and then runs the noise and jitter budget at its own codes (`doc/noise.md`).
+The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the slicer inputs, through the FFE and the even amplifier with its slicers as load, at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve and those of the buffer and both delay sections (slow pulses at the pads), the amplifier's gain, offset DAC step and offset sigma (DC sweeps and a short mismatch run), the clock-to-sample latency of each phase, the slicer's resolve time and the time the selection latch allows it, and the threshold DAC's step at the slicer input and its settling (from slicers' decisions). The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates each amplifier's offset and then the slicer offsets, searches the spacing code coarse and fine, trains the FFE weights and h1 by sign-sign LMS with the main tap and the data level in one gain loop towards `swing`, calibrates again and checks its lock. The codes it holds at lock (tap weights, spacing, h1, data level, the six thresholds as sent to the DACs and the two amplifiers' offset codes) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margins. The `budget` bench does it on the 16 dB channel and then runs the noise and jitter budget at its own codes (`doc/noise.md`).
 
 The Python package `mekar/` is built in layers, and a module imports only modules of its own layer or of the layers below, inside functions too. At the bottom are the ngspice, raw-file, PRBS and measurement helpers (`spice`, `rawfile`, `prbs`, `measure`, `progress`, `channel`, `extract`, `flow`, `lane_compare`, `linear_range`). Above them come the slice's timing constants (`timing`), then the deck builders that the benches share with their contexts (`decks`), the clock-to-sample latency (`sampling`) and the front end's large-signal runs (`compression`), then the fit (`fit`), the board views and plots (`ami`, `ami_data`, `ibis`, `views`, `plots`) and the training on the model (`train`). The benches sit on top (`lane`, `frontend`, `sensitivity`, `budget`, `crossed`). The unit test `tests/test_package_layers.py` holds the same order and fails on an import cycle or on an import of a higher layer.
 
-The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit of the summing node is taken at its own phase's instant (the odd slicers sample a few ps after the even ones within their bits), and the inner eye is compared with the model's on the same PRBS7. The bench also fits the transistor lane's main cursor and h1 and prints their difference from the model's. Its folder keeps `figures.json`, with the figures and which cells of the netlist came from an extraction, and `eye.csv`, the differential summing node on a 5 ps grid around the compared bits, from which the eye plot is drawn.
+The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit is taken at its own phase's slicer inputs and instant: even bits at the even amplifier's output (`se_p - se_n`) and odd bits at the odd one's (`so_p - so_n`), where the odd slicers sample a few ps after the even ones within their bits. The inner eye is compared with the model's on the same PRBS7, and the summing node's differential level before data is printed too. The bench also fits the transistor lane's main cursor and h1 at the same inputs and prints their difference from the model's. Each kind of block takes `vdd` through its own 0 V source in `spice/slice.sp`, and the bench prints each block's mean current over the compared words (`current_ffe_ma`, `current_amp_ma` and the rest) with their total, and fails if the meters do not carry the whole supply current. Its folder keeps `figures.json`, with the figures and which cells of the netlist came from an extraction, and `eye.csv`, each phase's differential slicer inputs on a 5 ps grid around the compared bits, from which the eye plot is drawn.
 
 ## Layout of the repository
 
