@@ -6,8 +6,15 @@
 * The pair sets most of the gain through its gm, which the constant-gm bias
 * ties to the rppd sheet, so the gain stays a resistor ratio within a few
 * per cent. Wider devices track better but load the summing node more.
-xm_p out_n in_p s_p vss sg13_lv_nmos w=48u l=0.13u ng=8 ad=9.1p as=10.9p pd=50u ps=62u $ about 0.8 mA, 90 fF at the input
+xm_p out_n in_p s_p vss sg13_lv_nmos w=48u l=0.13u ng=8 ad=9.1p as=10.9p pd=50u ps=62u $ about 0.8 mA
 xm_n out_p in_n s_n vss sg13_lv_nmos w=48u l=0.13u ng=8 ad=9.1p as=10.9p pd=50u ps=62u $ matches xm_p
+
+* neutralization
+* Each input also sees the output that its own device does not drive, through about the pair's gate-drain
+* capacitance. The slicers' differential kick then cancels at the input, and so does the Miller part of the
+* input capacitance.
+xcn_p in_p out_p cap_cmim w=3.6u l=3.6u $ 20 fF
+xcn_n in_n out_n cap_cmim w=3.6u l=3.6u $ matches xcn_p
 
 * degeneration to a common tail, a twelfth of a unit a side
 xd_p s_p tail vss rppd w=2u l=1.5u m=12
@@ -52,7 +59,7 @@ xptop top gate vdd vdd sg13_lv_pmos w=360u l=0.13u ng=24 ad=68p as=82p pd=378u p
 xcg gate vdd cap_cmim w=30u l=30u m=2 $ dominant pole of the loop
 
 * common-mode reference
-* The divider of the summing node's loop (0.826, 0.849 and 0.875 V at slow,
+* The divider of the summing node's loop (0.825, 0.847 and 0.873 V at slow,
 * typical and fast), so the slicers keep the input common mode they had.
 xpvx vx pbias vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ PMOS unit
 xnvx vx vx vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS unit
