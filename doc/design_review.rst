@@ -332,7 +332,7 @@ This round worked cases through the plan as revised after the third round.
      - With an amplifier of gain G ahead of the slicers, the threshold is G (dlev + h1) plus a trim that must also hold G times the FFE's offset (sigma 18.5 mV, worst -38.6 mV over 20 seeds). At 2 mV a step, G = 2 needs about 141 steps and G = 3 about 211 against the DAC's 127, so the calibration search would rail a healthy part, and a larger step puts the ladder's nodes above the slow supply.
      - fatal
      - An offset DAC in ``slicer_amp`` cancels the FFE's and the amplifier's offset ahead of the slicers, calibrated first on the error slicer. The threshold range is stated at the summing node, with the ladder inside the slow supply or the threshold injected as current (release six).
-     - Release six: the ``slicer_amp`` and ``slicer`` benches' range and step, the ``logic`` bench's ``mismatch`` case with the amplifier's offset, and ``slicer_trim_range``. Pending: ``slicer_amp``.
+     - Release six: the ``slicer_amp`` and ``slicer`` benches' range and step, the ``logic`` bench's ``mismatch`` case with the amplifier's offset, and ``slicer_trim_range``. The logic searches the amplifiers' codes first and flags an amplifier on its rail (``amp_cal_fail`` case). With the amplifier's target step of 1.6 mV the ``mismatch`` case fails at one seed of 20, whose even amplifier needs 51.0 mV at its input against the DAC's 49.6 mV, since the code also takes up the error slicer's own offset over G (``doc/notes/logic-amp-dac-range-mismatch.md``). Pending: ``slicer_amp``, ``amp_dac_range``.
    * - X2
      - Without dummy current the summing node's PMOS sources can only add current. Each load resistor needs 0.33 to 0.41 mA, so the common-mode loop holds only while the weights sum to at least 53 to 64 units. The trained weights of release four (sum 48 at typical) and the start weights at fast leave the node at 0.91 to 0.93 V, outside 0.85 +- 0.05 V, and at reset it rises to the supply.
      - serious
@@ -342,7 +342,7 @@ This round worked cases through the plan as revised after the third round.
      - ``swing`` counts steps at the slicer input while the linear limit lies at the summing node, so a target set at typical overdrives the node by 7.5 % at slow and 32 % at ``slow_bcs`` if G follows the CML gain. A data level that climbs one step a block from low leaves the other loops training against a one-sided error.
      - serious
      - G is a resistor ratio within 5 % (release six). ``swing``'s reset value leaves 10 % to the 1 dB limit at the worst corner, ``dlev`` starts at ``swing``, and the other loops wait until the error has changed sign both ways (release five).
-     - The ``logic`` bench's ``swing_high`` case; ``agreement`` at every corner; the ``ffe`` bench's ``linear_mv``. ``swing`` is 74 steps, from 159.8 mV at slow (``doc/runs/ffe_linear_range.txt``).
+     - The ``logic`` bench's ``swing_high`` case; ``agreement`` at every corner; the ``ffe`` bench's ``linear_mv``. ``swing`` is 89 steps, 0.9 x 159.8 mV at slow (``doc/runs/ffe_linear_range.txt``) x G / step at the slicer input, with G = 2.5 and a 4 mV step as targets until their benches measure them.
    * - X4
      - The rows of ``mekar.toml`` alone took 30 minutes of release four's 72, and the crosstalk lane at three corners would add about 39 CPU minutes with its own fits.
      - serious

@@ -79,6 +79,7 @@ The training logic is SystemVerilog in `rtl/`, one module a file, with `mekar_lo
 | `spacing` | out | 4 | `sp0` to `sp3` of both delay sections |
 | `cal_short` | out | 1 | `cal` of `ffe_buf` |
 | `thr_ehp`, `thr_ehn`, `thr_ee`, `thr_ohp`, `thr_ohn`, `thr_oe` | out | 8 | `t0` to `t7` of the six slicers |
+| `amp_e`, `amp_o` | out | 6 | `a0` to `a4` and `a_neg` of the even and odd amplifiers, bit 5 the sign |
 | `word` | out | 16 | gearbox output, bit 0 the earliest (`dout0` of the earlier word) |
 | `word_valid` | out | 1 | high for the one `clk_word` cycle in two that follows a new `word` (125 MHz) |
 | `prbs_pattern` | out | 16 | PRBS generator word in the mode of `prbs_mode`, bit 0 the earliest |
@@ -87,7 +88,7 @@ The training logic is SystemVerilog in `rtl/`, one module a file, with `mekar_lo
 
 ### Registers
 
-Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds and trims are two's complement.
+Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds, trims and amplifier codes are two's complement.
 
 | Address | Word | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -115,11 +116,12 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x1f | `settle_words` | 8 | read, write | 20 | DAC settling wait after a threshold change |
 | 0x20 | `latency_words` | 4 | read, write | 6 | words from a code change to the first word that shows it |
 | 0x21 | `search_level` | 7 | read | 0 | the search's level, seven eighths of dlev after its first training, in DAC steps |
-| 0x22 | `rail` | 6 | read | 0 | slicers whose trim ended on a rail, bit i for slicer i |
+| 0x22 | `rail` | 8 | read | 0 | codes that ended on a rail: bit i for slicer i, bit 6 for the even amplifier and bit 7 for the odd |
 | 0x23 | `swing` | 7 | read, write | `SWING_RESET` | target of the main cursor, in DAC steps; dlev starts at it |
 | 0x24 | `search_misses` | 12 | read | 0 | misses of the chosen spacing code at the search's level |
+| 0x25, 0x26 | `amp_trim[0..1]` | 6 | read, write | 0 | offset codes of the even and odd amplifiers, -31 to 31; a read returns the code applied now, and a write sets it while no calibration runs, until the next calibration (-32 is taken as -31) |
 
-`SWING_RESET` is the one place in `rtl/regs.sv` that holds the reset of `swing`, 74 steps from the summing node's linear range at slow (Training logic, section The reset value of swing).
+`SWING_RESET` is the one place in `rtl/regs.sv` that holds the reset of `swing`, 89 steps from the summing node's linear range at slow through the amplifier's gain (Training logic, section The reset value of swing).
 
 The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 LSB after a full-range step, 65, 79 and 54 ns at typical, slow and fast (`python3 -m mekar.fit`, schematic). The latency of 6 words counts the input capture, the one word the LMS holds to see d(k+1), the word in flight in the demux and the three register stages from the loop state to the pin.
 
@@ -137,8 +139,8 @@ Each state has a time-out counted in words from its entry. A failure code holds 
 | 5 | short LMS and lock check | 16384 |
 | 6 | locked | |
 | 7 | retrain with c-1 frozen at zero, after a failed lock check | 32768 |
-| 8 | a trim reached a rail in the first calibration | |
-| 9 | a trim reached a rail in the second calibration | |
+| 8 | a trim or an amplifier code reached a rail in the first calibration | |
+| 9 | a trim or an amplifier code reached a rail in the second calibration | |
 | 10 | time-out in the first calibration | |
 | 11 | time-out in the spacing search | |
 | 12 | time-out in the main LMS or the retrain | |

@@ -51,6 +51,7 @@ The logic (`mekar_logic` in `rtl/mekar_logic.sv`) has these ports. Every registe
 | `spacing` | out | 4 | tap spacing code |
 | `cal_short` | out | 1 | closes the calibration switches of the FFE input |
 | `thr_ehp`, `thr_ehn`, `thr_ee`, `thr_ohp`, `thr_ohn`, `thr_oe` | out | 8 | slicer thresholds, two's complement, about 2 mV per step |
+| `amp_e`, `amp_o` | out | 6 | offset codes of the even and odd amplifiers, bit 5 the sign |
 | `word` | out | 16 | received data, bit 0 the earliest |
 | `word_valid` | out | 1 | high for the one `clk_word` cycle in two that follows a new `word` |
 | `prbs_pattern` | out | 16 | the PRBS generator's word, for a far end or a loopback check |
@@ -67,6 +68,7 @@ On the die, the logic's code outputs drive the slice's code pins bit for bit:
 | `spacing[3:0]` | `sp0` to `sp3` |
 | `cal_short` | `cal` |
 | `thr_ehp[7:0]` (and `thr_ehn`, `thr_ee`, `thr_ohp`, `thr_ohn`, `thr_oe`) | `t_ehp0` to `t_ehp7` (and the same for the other five slicers) |
+| `amp_e[4:0]`, `amp_e[5]` (and `amp_o`) | `amp_e0` to `amp_e4`, `amp_e_neg` (and `amp_o0` to `amp_o4`, `amp_o_neg`) |
 | inputs `dout[7:0]`, `eout[1:0]`, `clk_word` | `dout0` to `dout7`, `eout0`, `eout1`, `clk_word` |
 
 ## Operating conditions
@@ -86,7 +88,7 @@ The line must be AC-coupled on the board. The termination's centre tap is held a
 
 ## Registers
 
-Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds and trims are two's complement.
+Every register is one 16-bit word, and unused bits read as 0. A write to a code word (`tap_m1`, `tap_0`, `tap_p1`, `h1`, `spacing`) sets the value that training starts from, or for `spacing` the value the host forces. A read returns the code applied to the slice now. Tap words use the slice's sign and magnitude format, and thresholds, trims and amplifier codes are two's complement.
 
 | Address | Word | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -114,9 +116,10 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x1f | `settle_words` | 8 | read, write | 20 | DAC settling wait after a threshold change |
 | 0x20 | `latency_words` | 4 | read, write | 6 | words from a code change to the first word that shows it |
 | 0x21 | `search_level` | 7 | read | 0 | the search's level, seven eighths of dlev after its first training, in DAC steps |
-| 0x22 | `rail` | 6 | read | 0 | slicers whose trim ended on a rail, bit i for slicer i |
-| 0x23 | `swing` | 7 | read, write | 74 | target of the main cursor, in DAC steps; dlev starts at it |
+| 0x22 | `rail` | 8 | read | 0 | codes that ended on a rail: bit i for slicer i, bit 6 for the even amplifier and bit 7 for the odd |
+| 0x23 | `swing` | 7 | read, write | 89 | target of the main cursor, in DAC steps; dlev starts at it |
 | 0x24 | `search_misses` | 12 | read | 0 | misses of the chosen spacing code at the search's level |
+| 0x25, 0x26 | `amp_trim[0..1]` | 6 | read, write | 0 | offset codes of the even and odd amplifiers, -31 to 31; a read returns the code applied now, and a write sets it while no calibration runs, until the next calibration (-32 is taken as -31) |
 
 The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 LSB after a full-range step, 65, 79 and 54 ns at typical, slow and fast (`python3 -m mekar.fit`, schematic). The latency of 6 words counts the input capture, the one word the LMS holds to see d(k+1), the word in flight in the demux and the three register stages from the loop state to the pin.
 
@@ -124,15 +127,15 @@ The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 L
 
 After `rst` is released and `clk_word` runs, the logic leaves reset on the second rising edge of `clk_word` and brings the lane up by itself. The steps below run in order, each under its own time-out, and `status` shows the step.
 
-1. Offset calibration at the start weights, with `cal_short` asserted. Each slicer's trim is found by a binary search over -64 to 63 for the code at which it gives half ones.
+1. Offset calibration at the start weights, with `cal_short` asserted. Each amplifier's offset code is found first, by a binary search over -31 to 31 for the code at which its phase's error slicer, at threshold zero, gives half ones. Each slicer's trim is then found by a binary search over -64 to 63 for the code at which it gives half ones.
 2. Spacing search. The LMS trains once from the start weights, then visits codes 0, 5, 10 and 15 and two and one codes either side of the best of them, each with a short LMS from the previous code's weights. Codes are ranked by the error slicer's misses at one level, and among codes tied at the fewest the one nearest the middle of the range is kept. With `spacing_force` set, the host's `spacing` is used and the search is skipped.
 3. Sign-sign LMS of c-1, c+1 and h1, with c0 and the data level as one gain loop towards `swing`, at the chosen code.
 4. A second offset calibration at the trained weights, because the FFE's own offset moves with the weights.
 5. A short LMS and a lock check (no sample below half the data level, and the main tap the largest weight), then `locked`. A failed check retrains once with c-1 held at zero and then ends in code 15.
 
-The far end must send random data, such as PRBS7, from before the release of `rst` until `locked`, because the LMS loops and the eye scan need it. After lock, `word` carries the data, and the PRBS checker counts errors in `prbs_errors` while the far end sends PRBS7 (or PRBS31 with `prbs_mode` set). Writing 1 to bit 0 of `control` restarts the bring-up and keeps the register settings. A calibration that leaves a trim on a rail stops with code 8 or 9, and `rail` names the slicers. A failure code holds until `rst` or a restart, and the codes stay as they were.
+The far end must send random data, such as PRBS7, from before the release of `rst` until `locked`, because the LMS loops and the eye scan need it. After lock, `word` carries the data, and the PRBS checker counts errors in `prbs_errors` while the far end sends PRBS7 (or PRBS31 with `prbs_mode` set). Writing 1 to bit 0 of `control` restarts the bring-up and keeps the register settings. A calibration that leaves a trim or an amplifier code on a rail stops with code 8 or 9, and `rail` names the slicers and amplifiers. A failure code holds until `rst` or a restart, and the codes stay as they were.
 
-On the model, bring-up from reset to lock takes 100 to 109 us on the committed parameter files, and 63 us with a forced spacing code (logic bench on commit fd0cb88), and 100.1 us at every corner in the CI run on commit 1ad7fb6.
+On the model, bring-up from reset to lock takes 103 to 112 us with the amplifier passes, and 65.5 us with a forced spacing code (logic bench on commit feaaebf, on the committed parameter files with the amplifier's target keys added), and took 100.1 us at every corner in the CI run on commit 1ad7fb6, before the amplifier passes.
 
 The status codes are listed below. Each time-out is counted in words from the state's entry.
 
@@ -146,8 +149,8 @@ The status codes are listed below. Each time-out is counted in words from the st
 | 5 | short LMS and lock check | 16384 |
 | 6 | locked | |
 | 7 | retrain with c-1 frozen at zero, after a failed lock check | 32768 |
-| 8 | a trim reached a rail in the first calibration | |
-| 9 | a trim reached a rail in the second calibration | |
+| 8 | a trim or an amplifier code reached a rail in the first calibration | |
+| 9 | a trim or an amplifier code reached a rail in the second calibration | |
 | 10 | time-out in the first calibration | |
 | 11 | time-out in the spacing search | |
 | 12 | time-out in the main LMS or the retrain | |

@@ -58,22 +58,22 @@ The unrouted-net count was tried by hand on the same run's globally routed datab
 
 ## Results
 
-The figures below come from one run of the bench on commit 82ef1a9, with the gain loop, the coarse spacing search and the lock check (`NUM_CORES=2 signoff sim signoff/mekar.toml flow --out build/flow_bench`, output in `doc/runs/flow_bench.txt`), on the synthesised and routed netlist with the parasitics that the flow extracts. On commit d52e0f8, before those, the same bench gave 0.326 and 0.067 ns of setup and hold slack with 5,544 cells.
+The figures below come from one run of the bench on commit feaaebf, with the amplifiers' offset search and codes (`NUM_CORES=2 signoff sim signoff/mekar.toml flow --out build/flow_bench`, output in `doc/runs/flow_bench.txt`), on the synthesised and routed netlist with the parasitics that the flow extracts. On commit 82ef1a9, before the amplifiers, the same bench gave 0.290 and 0.054 ns of setup and hold slack with 5,965 cells, 794 of them registers.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack | 0.290 ns | 1.870 ns | at least 0 |
-| Worst hold slack | 0.204 ns | 0.054 ns | at least 0 |
+| Worst setup slack | 0.179 ns | 1.820 ns | at least 0 |
+| Worst hold slack | 0.213 ns | 0.063 ns | at least 0 |
 | Derate read back from the timer | 5 % | | at least 5 % |
 | Routing DRC, antenna and unrouted nets | 0, 0, 0 | | 0 |
 
 | Design figure | Value |
 |---|---|
-| Cells after routing, without fill | 5,965, of them 794 registers |
-| Die | 478.2 um square, 228,680 um2 |
-| Core | 194,050 um2 |
+| Cells after routing, without fill | 6,589, of them 889 registers |
+| Die | 500.3 um square, 250,260 um2 |
+| Core | 214,270 um2 |
 | Utilisation of the core | 50.2 % |
-| Run time, synthesis to final report | 841 s on two threads, beside other jobs on the same machine |
+| Run time, synthesis to final report | 900 s on two threads |
 
 The logic met 4 ns at slow only after its long sums were split over two words (`doc/logic.md`, Timing). The first run, on the logic as it was before, ended at -1.03 ns of setup slack at slow.
 

@@ -6,13 +6,13 @@ The logic brings the slice up from reset and then carries the received data to t
 
 The sequencer runs the steps below in order, each under its own time-out, and shows the step in `status`.
 
-1. Offset calibration at the start weights, with `cal_short` asserted.
+1. Offset calibration at the start weights, with `cal_short` asserted: the amplifiers' offset codes, then the slicers' trims.
 2. Spacing search, or the host's code when `spacing_force` is set.
 3. The main LMS at the chosen code.
 4. A second calibration at the trained weights, because the FFE's own offset moves with the weights.
 5. A short LMS and the lock check, then lock.
 
-A calibration that leaves any trim on a rail stops the sequence with code 8 or 9, and the `rail` register names the slicer. A lock check that fails starts one retrain (code 7), and a second failure ends in code 15.
+A calibration that leaves a trim or an amplifier code on a rail stops the sequence with code 8 or 9, and the `rail` register names the slicer or the amplifier. A lock check that fails starts one retrain (code 7), and a second failure ends in code 15.
 
 ```
  reset ─► calibrate ─┬─► search ─┬─► LMS ─► recalibrate ─► short LMS, check ─┬─► lock
@@ -24,7 +24,19 @@ A calibration that leaves any trim on a rail stops the sequence with code 8 or 9
 
 ## Calibration
 
-With the FFE input shorted, each slicer's trim is found by a binary search over -64 to 63 for the code at which the slicer gives half ones. We look at a data slicer only through the selection latch, so in each of four passes the other phase's data thresholds are driven to a rail. At -128 that phase always decides 1 and the latch selects the +h1 slicer under test, and at 127 it selects the -h1 slicer. Each error slicer is searched alongside its phase's +h1 slicer. After every threshold step we wait `settle_words` plus `latency_words` before counting `cal_words` words. A search that ends at -64 or at the virtual code 64 means no crossing was seen, and that slicer is flagged.
+With the FFE input shorted, every slicer sees zero differential input through the FFE and its phase's amplifier at the weights applied. The calibration cancels the offset that remains in two stages.
+
+The first pass searches both amplifiers' offset codes at once. Each phase's error slicer sits at threshold zero, and a binary search over -31 to 31 finds the code at which that slicer gives half ones, counting its own error sample (`eout0` for the even amplifier, `eout1` for the odd). The code then cancels the FFE's offset and the amplifier's own, together with that error slicer's own offset divided by G. The search takes a higher code to give fewer ones, as a higher threshold does, so the amplifier's DAC must move its output down as its code rises. The data thresholds meanwhile wait where the first slicer pass starts, the even ones at zero and the odd ones at -128.
+
+Each slicer's trim is then found by a binary search over -64 to 63 for the code at which the slicer gives half ones, with the amplifier codes held. We look at a data slicer only through the selection latch, so in each of four passes the other phase's data thresholds are driven to a rail. At -128 that phase always decides 1 and the latch selects the +h1 slicer under test, and at 127 it selects the -h1 slicer. Each error slicer is searched alongside its phase's +h1 slicer, and its trim comes out near zero. Every trim thus holds only the difference between its slicer and the error slicer of its phase.
+
+After every code step both searches wait `settle_words` plus `latency_words` before counting `cal_words` words. A trim search that ends at -64 or at the virtual code 64 means no crossing was seen, and that slicer is flagged in bits 0 to 5 of `rail`. An amplifier search that ends at -31 or at the virtual code 32 flags that amplifier in bit 6 (even) or 7 (odd), and the calibration then ends without the slicer passes, since a trim searched behind an amplifier that is still off would only take up its offset. Either flag ends the bring-up in code 8 or 9. All sixteen status codes are taken, so the amplifier shares them with the slicers and `rail` tells the two apart.
+
+The amplifier pass takes six steps of 61 words, 366 words or 1.46 us at the reset values of the registers, in each of the two calibrations.
+
+### Amplifier codes
+
+`amp_trim[0]` (0x25) and `amp_trim[1]` (0x26) hold the even and odd amplifiers' codes as 6-bit two's complement, from -31 to 31, as the trims hold theirs. The pins carry them in sign and magnitude, the form the DAC takes: `amp_e[4:0]` is the magnitude (`a0` to `a4` of `xamp_e`) and `amp_e[5]` the sign (`a_neg`, high for a negative code), and `amp_o` the same for `xamp_o`. A negative zero never reaches the pins. A read returns the code applied now, which during a search is the code on trial. A write sets the code while the calibration is idle and holds until the next calibration searches again. A write during a calibration is ignored, and a written -32 is taken as -31.
 
 ## LMS
 
@@ -44,11 +56,11 @@ dlev and c0 are one gain loop. dlev follows the main cursor, since it settles wh
 
 c-1, c+1 and h1 hold until dlev's vote (the sign of its sum) has changed sign from one block to the next, once at a block of each polarity. Until then dlev is still on its way from `swing` to the main cursor, and every error is on one side. A hold that waits instead for each polarity's own vote to change sign never ends while h1 is far from the first post-cursor (note LMS: a hold on each polarity's own vote never ends).
 
-When `swing` is beyond what the channel gives, c0 stays at 63 and dlev follows the main cursor below `swing`. On the committed parameter files dlev at lock, which follows the main cursor, is 66 to 73 steps with the main tap at 63, so with the reset of `swing` the main tap trains to full code at every corner (Results below).
+When `swing` is beyond what the channel gives, c0 stays at 63 and dlev follows the main cursor below `swing`. On the parameter files of the Results below dlev at lock, which follows the main cursor, is 60 to 69 steps with the main tap at 63, so with the reset of `swing` the main tap trains to full code at every corner.
 
 ### The reset value of swing
 
-The reset of `swing` is `SWING_RESET` in `rtl/regs.sv`, 74 steps. It is 0.9 of the summing node's 1 dB linear range from the `ffe` bench (`linear_mv`, the main tap alone at +63) at the binding corner, divided by that corner's DAC step, so that the data level leaves 10 % to the 1 dB limit wherever it is reached. The ranges were 180.0, 159.8 and 189.6 mV at typical, slow and fast with DAC steps of 2.039, 1.935 and 2.142 mV, which allow 79, 74 and 79 steps, so slow binds (`make ffe-linear-range`, `doc/runs/ffe_linear_range.txt`, tap cells extracted). The bench reads `swing` from the register after reset rather than keeping a copy.
+The reset of `swing` is `SWING_RESET` in `rtl/regs.sv`. `swing` counts threshold steps at the slicer input, behind the amplifier, while the linear limit lies at the summing node, so the reset is 0.9 x linear_mv(slow) x G / step at the slicer input. `rtl/regs.sv` computes it from named constants: the `ffe` bench's 1 dB linear range at slow (159.8 mV with the main tap alone at +63), G = 2.5 and a step of 4 mV, which give 89 steps. The ranges were 180.0, 159.8 and 189.6 mV at typical, slow and fast (`make ffe-linear-range`, `doc/runs/ffe_linear_range.txt`, tap cells extracted, release five's circuits), and G and the step are resistor ratios and a fraction of the supply, so slow binds. G and the step are the amplifier's and the slicer's targets, not measured figures, and the constants must be set again from the benches of the new amplifier, slicer and tap cells. The bench reads `swing` from the register after reset rather than keeping a copy.
 
 ## Spacing search
 
@@ -71,23 +83,23 @@ A first failure retrains (status 7). The start weights are loaded with c-1 at ze
 
 ## Training time
 
-Every LMS block takes 93 words (20 words of settling, 6 of latency and 1 to start, then 64 counted and 2 to close), and every scan of one polarity 157. The counts below were taken from a word-by-word trace of `make logic-train` on `model/params/typical_16db.txt` and `slow_16db.txt` (commit e273ede, model), at the reset values of the registers.
+Every LMS block takes 93 words (20 words of settling, 6 of latency and 1 to start, then 64 counted and 2 to close), and every scan of one polarity 157. The counts below were taken from a word-by-word trace of `make logic-train` on `model/params/typical_16db.txt` and `slow_16db.txt` (commit e273ede, model), at the reset values of the registers. The amplifier pass adds 366 words to each calibration, which the `cal_fail` case shows (code 8 after 2,079 words against 1,713 without the pass), and the bring-up times of the Results below agree with the totals.
 
 | Block | Words | us |
 |---|---|---|
 | reset synchroniser | 2 | 0.01 |
-| offset calibration | 1,710 | 6.84 |
+| offset calibration: amplifiers (366), slicers (1,710) | 2,076 | 8.30 |
 | first training, 96 blocks | 8,933 | 35.73 |
 | each code: 8 blocks of LMS (747), scans (317), next code (2) | 1,066 | 4.26 |
 | 8 codes (typical), 6 codes (slow) | 8,528 or 6,396 | 34.11 or 25.58 |
 | main LMS, 32 blocks | 2,979 | 11.92 |
-| second calibration | 1,710 | 6.84 |
+| second calibration | 2,076 | 8.30 |
 | short LMS, 32 blocks, and the lock check | 3,294 | 13.18 |
-| total, with 8 or 6 codes | 27,158 or 25,028 | 108.6 or 100.1 |
+| total, with 8 or 6 codes | 27,890 or 25,760 | 111.6 or 103.0 |
 
-A forced code skips the search, and its main LMS runs `lms_blocks` from the start weights, 62.6 us in all. A retrain adds 96 blocks, a calibration and a short LMS, about 62 us.
+A forced code skips the search, and its main LMS runs `lms_blocks` from the start weights, 65.5 us in all. A retrain adds 96 blocks, a calibration and a short LMS, about 64 us.
 
-The `model` bench, which fits its own parameters from the transistor blocks and prints the `training_time` row, gave 100.11 us at typical, slow and fast in the CI run on commit 1ad7fb6 (tap cells extracted). When a bring-up ends without lock, the bench gives the model's figures at the codes the logic holds, with `lock_status` and no `train_us`, so the `training_time` row then fails for want of a value.
+The `model` bench, which fits its own parameters from the transistor blocks and prints the `training_time` row, gave 100.11 us at typical, slow and fast in the CI run on commit 1ad7fb6 (tap cells extracted), before the amplifier pass. When a bring-up ends without lock, the bench gives the model's figures at the codes the logic holds, with `lock_status` and no `train_us`, so the `training_time` row then fails for want of a value.
 
 ## Timing
 
@@ -98,10 +110,10 @@ Every register is on `clk_word`, and the logic closes 4 ns at the slow corner wi
 | thresholds, `cal_short` and `status` to the pins | one output register for all three, so they change on the same word |
 | LMS error thresholds (level plus h1 step, then plus trim and saturation) | `level_step`, then `thr_even` and `thr_odd` |
 | LMS sums | the four votes and the misses of a word, added the next word |
-| calibration | the two midpoints, and the comparisons with half the count as COUNT ends |
+| calibration | the four midpoints (data, error and both amplifiers), and the comparisons with half the count as COUNT ends |
 | PRBS error count | the sixteen misses, then their count, then the sum |
 
-A threshold reaches its pin three words after the loop state that sets it (two for calibration), so `latency_words` starts at 6 and the settling wait starts when the code is at the pin. The error count follows the data by two words.
+A threshold reaches its pin three words after the loop state that sets it (two for calibration, as does an amplifier code), so `latency_words` starts at 6 and the settling wait starts when the code is at the pin. The error count follows the data by two words.
 
 ## Benches
 
@@ -117,7 +129,7 @@ The reset test asserts `rst` while `clk_word` is stopped, releases it, starts th
 
 The logic bench (`tb/logic_tb.sv`) calls `mekar_model_word` on every falling edge of `clk_word` with the logic's codes, and the logic captures the word on the next rising edge. It also calls three functions of the model's evaluator on the open lane: `mekar_model_best` (c0 with the main cursor nearest `swing` times `dac_lsb_v`, h1 nearest the first post-cursor, c-1 and c+1 at the largest inner eye), `mekar_model_margin` (the 1e-12 margin in UI as `mekar_eval` computes it) and `mekar_model_eye` (the noiseless inner eye in V). The assertions below are checked on every word, and one that fires fails the case it fires in:
 
-- no tap code is a negative zero,
+- no tap code and no amplifier code at the pins is a negative zero,
 - while `cal_short` is asserted, one phase's data thresholds sit together on a rail,
 - `status` moves only along the bring-up's order or back to reset,
 - the spacing code changes only in states 0 to 2, and no code lasts a single word.
@@ -132,38 +144,44 @@ Two checks that the plan asks for are listed misses. The logic does not meet the
 | `spacing_choice` | at each corner the ranked codes are 0, 5, 10, 15 and the unranked codes one and two either side of their best, and the chosen code is the one the rule keeps from the misses seen; the eye at that code (`mekar_model_eye` at the trained taps and h1) against the best of the 16 codes is a listed miss |
 | `prbs31` | a lock with no PRBS31 error, the PRBS7 checker counts errors on the same data, and every bit of the logic's generator follows its recurrence in both modes |
 | `cal_fail` | 200 mV on `ehn` (`mekar_model_set_offset`) ends in code 8 within the calibration time-out, with only slicer 1 flagged |
+| `amp_cal_fail` | 200 mV at the even amplifier's input (`mekar_model_set_amp_offset`) ends in code 8 within the calibration time-out, with only bit 6 of `rail` set and the even code at 31; then, with the sequencer stopped, host writes of -5 and 7 read back and reach the pins, and a written -32 reads -31 |
 | `reset_in_lms` | `rst` with the clock stopped during LMS clears the outputs, and a second bring-up locks |
 | `forced_spacing` | code 5 forced by the host, no search, a lock at code 5 |
 | `swing_high` | `swing` written to 127, a lock with the main tap at 63 and dlev below 127, or status 15 |
 | `false_lock` | start weights c-1 +63 and c0 8, 8 blocks of main and short LMS at forced code 7: the status passes through 7 and ends in a lock with no PRBS7 error and the main tap the largest, or in 15 |
-| `mismatch` | all 20 seeds of `mekar_model_mismatch` lock with no PRBS7 error in 16000 bits, no state beyond its time-out and every residual offset within 10 mV |
+| `mismatch` | all 20 seeds of `mekar_model_mismatch`, which draws the slicers', the FFE's and both amplifiers' offsets, lock with no PRBS7 error in 16000 bits, no state beyond its time-out, every residual offset within 10 mV and the amplifier codes in the registers equal to those at the pins |
 
-The residual of a slicer is `mekar_model_offset` less its trim times `dac_lsb_v`, read at lock. The same binary trains once with `+params=FILE +codes=FILE [+trace=FILE]`, with no mismatch and no forced code. It writes the codes at lock and exits non-zero if the lane does not lock. `+case=NAME` runs one case and `+noise_seed=N` changes the noise seed from 1.
+The residual of a slicer is `mekar_model_offset`, its whole input offset through its amplifier at the code applied, less its trim times `dac_lsb_v`, read at lock. The case also prints the largest offset at an amplifier's input, the range of the amplifier codes, and the largest offset at a slicer with the amplifier codes at zero, from `amp_gain` and `amp_dac_lsb_v` of the file. The same binary trains once with `+params=FILE +codes=FILE [+trace=FILE]`, with no mismatch and no forced code. It writes the codes at lock and exits non-zero if the lane does not lock. `+case=NAME` runs one case and `+noise_seed=N` changes the noise seed from 1.
 
-The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing`, `h1`, `dlev` and `swing` in DAC steps, `thr` and `trim` as lists in the slicer order `ehp ehn ee ohp ohn oe`, `status`, and `lock_us`, the time from the release of reset to lock on the model's clock. The trace has one row every 64 words with `time_us`, `status` and the same codes.
+The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing`, `h1`, `dlev` and `swing` in DAC steps, `thr` and `trim` as lists in the slicer order `ehp ehn ee ohp ohn oe`, `amp_trim` as the list of the even and odd amplifier codes, signed, `status`, and `lock_us`, the time from the release of reset to lock on the model's clock. The trace has one row every 64 words with `time_us`, `status` and the same codes, the amplifier codes last as `amp_e` and `amp_o`.
 
 ## Results
 
-`make logic-bench` ran on commit fd0cb88 with the committed `model/params/*_16db.txt` (the fit with the front end's compression and the slicer's resolve time, `doc/model.md`) and the reset values of every register (`swing` 74), all on the model, in about 1 min 15 s of wall time (`doc/runs/logic_bench.txt`). It printed `failures = 0`, `cases = 11` and `misses = 8`.
+The committed `model/params/` files were fitted before the amplifier and hold none of its keys, so the model refuses them and every case of `make logic-bench` fails on them. `make logic-bench LOGIC_PARAMS=build/params-amp` ran on commit feaaebf on copies of them with `amp_gain` 2.5, `amp_dac_lsb_v` 1.6 mV and `amp_offset_sigma_v` 4 mV added, the amplifier's targets, and the reset values of every register (`swing` 89), all on the model, in 36 s of wall time (`doc/runs/logic_bench.txt`, which gives the command that made the copies). The pulses and the threshold step of these files are still those of the summing node without the amplifier, about 2 mV a step, so the codes below show the logic at work on a lane like the last release's, with the amplifiers' offsets and DACs in place. It printed `failures = 1`, `cases = 12` and `misses = 8`.
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 108.6 us at spacing 4 with taps -9, 63, -18, h1 7, dlev 70, margin 0.531 UI, no error; miss: the best is -8, 63, -21, h1 5 |
-| `bring_up_slow` | lock in 100.1 us at spacing 0 with taps -8, 63, -25, h1 0, dlev 58, margin 0.475 UI, no error; miss: the best is -8, 63, -20, h1 7 |
-| `bring_up_fast` | lock in 108.6 us at spacing 10 with taps -10, 63, -19, h1 7, dlev 64, margin 0.464 UI, no error; miss: the best is -8, 63, -25, h1 4 |
-| `spacing_choice` | the ranked codes and the choice follow the rule at every corner (4, 0 and 10); misses: the eye at the chosen code is 232.5 mV against 236.8 mV at code 0 at typical and 215.5 mV against 231.8 mV at code 2 at fast, and equal to the best at slow |
-| `prbs31` | lock in 100.1 us at spacing 0 with taps -9, 63, -19, h1 5, margin 0.526 UI, no PRBS31 error, 232 errors with the PRBS7 checker, the generator on its recurrence |
-| `cal_fail` | code 8 after 1713 words (time-out 8192), only slicer 1 flagged |
-| `reset_in_lms` | outputs cleared, second lock in 108.6 us at spacing 6 with taps -9, 63, -17, h1 10, margin 0.520 UI, no error; miss: the best is -7, 63, -22, h1 6 |
-| `forced_spacing` | no search, lock at code 5 in 62.6 us with taps -9, 63, -17, h1 8, margin 0.520 UI, no error; miss: the best is -8, 63, -21, h1 6 |
-| `swing_high` | lock in 108.6 us at spacing 5 with the main tap at 63 and dlev 69, margin 0.489 UI, no error; miss: the best is -8, 63, -21, h1 6 at swing 127 |
-| `false_lock` | the check found taps 56, 1, -5 with h1 6 and dlev 82 and retrained; 8 blocks of retrain and 8 of short LMS left the main tap at 23 with the other loops still held, and the bring-up ended in code 15 |
-| `mismatch` | 20 of 20 seeds, worst residual offset 2.5 mV |
+| `bring_up_typical` | lock in 111.6 us at spacing 6 with taps -9, 63, -16, h1 11, dlev 69, margin 0.510 UI, no error; miss: the best is -7, 63, -22, h1 6 |
+| `bring_up_slow` | lock in 103.0 us at spacing 2 with taps -7, 63, -20, h1 4, dlev 60, margin 0.476 UI, no error; miss: the best is -7, 63, -22, h1 7 |
+| `bring_up_fast` | lock in 111.6 us at spacing 6 with taps -9, 63, -21, h1 6, dlev 64, margin 0.517 UI, no error; miss: the best is -8, 63, -26, h1 1 |
+| `spacing_choice` | the ranked codes and the choice follow the rule at every corner (6, 2 and 6); misses: the eye at the chosen code is 229.7 mV against 234.3 mV at code 2 at typical, 184.7 mV against 189.9 mV at code 0 at slow and 229.8 mV against 233.1 mV at code 3 at fast |
+| `prbs31` | lock in 103.0 us at spacing 2 with taps -9, 63, -21, h1 2, margin 0.546 UI, no PRBS31 error, 211 errors with the PRBS7 checker, the generator on its recurrence |
+| `cal_fail` | code 8 after 2,079 words (time-out 8192), only slicer 1 flagged |
+| `amp_cal_fail` | code 8 after 371 words, only the even amplifier flagged with its code at 31; the host's codes -5 and 7 read back and reach the pins, and -32 reads -31 |
+| `reset_in_lms` | outputs cleared, second lock in 103.0 us at spacing 0 with taps -8, 63, -16, h1 5, margin 0.536 UI, no error, codes within two steps of the best |
+| `forced_spacing` | no search, lock at code 5 in 65.5 us with taps -8, 63, -17, h1 8, margin 0.515 UI, no error; miss: the best is -8, 63, -21, h1 6 |
+| `swing_high` | lock in 111.6 us at spacing 4 with the main tap at 63 and dlev 68, margin 0.481 UI, no error; miss: the best is -8, 63, -21, h1 5 at swing 127 |
+| `false_lock` | the check found taps 56, 1, -5 with h1 12 and dlev 90 and retrained; 8 blocks of retrain and 8 of short LMS left the main tap at 23 with the other loops still held, and the bring-up ended in code 15 |
+| `mismatch` | fail: 19 of 20 seeds; seed 1 ends in code 9 with the even amplifier's code on its rail at 31 (odd 28); worst residual offset 4.0 mV, offsets at the amplifiers' inputs up to 46.5 mV, codes -12 to 31, and up to 128.4 mV at a slicer with the amplifier codes at zero |
 
-Six of the code misses are one effect (note LMS: c+1 settles short of the widest eye). The post tap sits one UI after the main tap, so c+1 moves the first post-cursor about as much as h1 does, and the two part along a line where a larger |c+1| and a smaller h1 cancel that cursor together. Sign-sign LMS settles c+1 where the error no longer depends on d(k-2), while the widest inner eye lies 3 to 6 codes along that line. At slow h1 reaches its rail at 0 and c+1 carries the whole first post-cursor. Training four times longer (384 main LMS blocks, 216 us) left the slow codes where they were (-8, 63, -25, h1 0), so the time is not the cause. The margins at the trained codes stay at 0.46 UI or more, within 0.07 UI of those at the best codes. We expect the signed h1 and the amplifier of the next release to move this point and keep the check as it is.
+The `mismatch` failure is the amplifier DAC's range, not the search (note Logic bench: one mismatch seed rails the even amplifier at the second calibration). At the trained weights seed 1 needs 51.0 mV at the even amplifier's input, the FFE's and the amplifier's offset with the error slicer's own offset divided by G, against the 31 x 1.6 = 49.6 mV that the DAC reaches. The same binary on copies with a step of 2.0 mV locks all 20 seeds with codes from -10 to 26 and a worst residual of 3.8 mV (`doc/runs/logic_mismatch_amp_step.txt`). The case stays as it is, and the amplifier's range must cover that sum.
 
-The eye misses of `spacing_choice` come from the ranking. At fast the coarse codes 0 and 10 tie at 11 misses and the rule keeps 10, the code nearer the middle, while the eye at code 2 is 16 mV larger. The margin at code 10 is 0.47 UI against 0.54 UI at code 0 (`mekar_eval` at the trained taps, 10 patterns).
+The five code misses are one effect (note LMS: c+1 settles short of the widest eye). The post tap sits one UI after the main tap, so c+1 moves the first post-cursor about as much as h1 does, and the two part along a line where a larger |c+1| and a smaller h1 cancel that cursor together. Sign-sign LMS settles c+1 where the error no longer depends on d(k-2), while the widest inner eye lies 2 to 7 codes along that line. On commit fd0cb88, training four times longer (384 main LMS blocks, 216 us) left the slow codes where they were, so the time is not the cause. The margins at the trained codes stay at 0.47 UI or more.
 
-The main tap saturates at every corner, since the FFE cannot reach a main cursor of 74 steps through the 16 dB channel (the evaluator's best c0 is 63 at every corner, with main cursors of about 146, 129 and 144 mV against 151, 143 and 158 mV), the path that `swing_high` takes on purpose.
+The eye misses of `spacing_choice` come from the ranking, which counts misses at one level and ties codes whose eyes differ by a few millivolts. The chosen codes lie 3.3 to 5.2 mV below the best of the 16 at the trained taps and h1, against a DAC step of about 2 mV.
 
-The planted logic fault (`tests/faults/logic_search_first_code.patch`) makes the search keep the first code it ranks. Applied to a copy of commit fd0cb88, the bench gives `failures = 1`: `spacing_choice` finds the ranked codes 0, 5, 10, 15, 1, 2 at typical where the rule asks for 3, 4, 6 and 7 around code 5, and the chosen code 0 where the rule keeps 2 (`doc/runs/logic_fault.txt`). Every lock still carries no PRBS error with a margin of 0.47 UI or more, so only the new check of the search's rule catches it. A slip that regresses c+1 on d(k-1) moves c+1 to -11 against -17 to -25, which only the code check against the evaluator's best sees, and that check is a listed miss for now, so it is not the planted fault.
+The main tap saturates at every corner, since the FFE cannot reach a main cursor of 89 steps through the 16 dB channel, the path that `swing_high` takes on purpose. Against release five's run on commit fd0cb88, every lock takes 2.9 us longer for the two amplifier passes.
+
+The planted logic fault (`tests/faults/logic_search_first_code.patch`) makes the search keep the first code it ranks. Applied to a copy of commit feaaebf and run on the same copies, the bench gives `failures = 2`: `spacing_choice` finds the ranked codes 0, 5, 10, 15, 1, 2 at typical and fast where the rule asks for 3, 4, 6 and 7 around code 5, and the chosen code 0 at every corner where the rule keeps 1, 2 and 5 (`doc/runs/logic_fault.txt`). The second failure is the `mismatch` case above. Every lock still carries no PRBS error with a margin of 0.44 UI or more, so only the check of the search's rule catches the fault. A slip that regresses c+1 on d(k-1) moves c+1 to -11 against -17 to -25 (commit fd0cb88), which only the code check against the evaluator's best sees, and that check is a listed miss for now, so it is not the planted fault.
+
+`make logic-reset` on commit feaaebf found 0 of 140 output bits unknown at each of its three checks, 420 bits in all (`doc/runs/logic_reset.txt`). `make flow-bench` on the same commit met 4 ns with 0.179 ns of setup and 0.063 ns of hold slack and no violation (Logic through the OpenROAD flow, Results).

@@ -25,6 +25,9 @@ A parameter file is plain text, one item a line: a key, then one or more values 
 | `dac_tau_s` | 1 | first-order time constant of the threshold after a code change |
 | `slicer_offset_sigma_v` | 1 | one slicer's input offset, one sigma, from mismatch |
 | `ffe_offset_sigma_v` | 1 | the FFE's output offset at the summing node at full main code, one sigma, from mismatch |
+| `amp_gain` | 1 | small-signal gain of each phase's amplifier, slicer input over summing node, from 1 to 10 |
+| `amp_dac_lsb_v` | 1 | one step of the amplifier's offset DAC, referred to its input, above 0 and at most 10 mV |
+| `amp_offset_sigma_v` | 1 | the amplifier's own input offset, one sigma, from mismatch, from 0 to 50 mV |
 | `resolve_v`, `resolve_s`, `resolve_tau_s` | 1 each | time from a slicer's clock to the selection latch's output: `resolve_s` for an input of `resolve_v` from the threshold, longer by `resolve_tau_s` for every factor e by which the input is smaller |
 | `latch_allow_s` | 1 | the latest crossing of the selection latch's output after the slicer's clock that the demux still captures |
 | `response_step_s` | 1 | time step of the response tables below, UI/32 (optional, with the next two) |
@@ -34,6 +37,10 @@ A parameter file is plain text, one item a line: a key, then one or more values 
 The last three groups are written by the fit since the AMI receiver library needs them (AMI receiver library, Init), and the model itself does not use them. A file without them still reads, so the committed files of `model/params/` hold none. A file that holds one of them must hold all.
 
 A file without the front end's curves or the resolve time is refused like any file with a missing key, because a model without them would overstate the eye at large swings and hide late decisions. The committed files of `model/params/` were regenerated with them.
+
+From release six the fit measures the pulses, the tap curves and the noise gram to the slicer inputs, through the amplifier, so where this document places them at the summing node it means the slicer input of the phase. The FFE's offset stays at the summing node, ahead of the amplifier.
+
+The three amplifier keys are required too, and their limits refuse a fit that went wrong rather than judge a design. `amplifier_keys` in `mekar/fit.py` turns the amplifier bench's gain, the fall of its output for one DAC step and the sigma of its output offset, both at the slicer inputs, into the keys. The committed files of `model/params/` were fitted before the amplifier and hold none of the three, so the model refuses them until `make params` writes them again.
 
 The AMI library reads a shorter file, its receiver data (AMI receiver library, Receiver data), through `read_receiver_data`. That file holds `corner`, `ui_s`, the two latencies, `dac_lsb_v`, the tap curves with `tap_gain_*` and the node curves `sat_buf`, `sat_sec1` and `sat_sec2`, `response_step_s` and the `response_*` tables, each checked as here, and may hold any other key of this table. A model built on it has no pulses, so its sampling instants are NaN, and only its tap curves (`gain`, `output`) may be used.
 
@@ -45,16 +52,18 @@ where y63 is the tap's linear output at full code from its pulse after the curve
 
 ## DPI-C interface
 
-Declared in `model/mekar_model.h` with C linkage, and `model/mekar_model.svh` holds the matching SystemVerilog imports. Slicers are numbered 0 to 5 in the order `ehp ehn ee ohp ohn oe`, which is also the order of `thr[0..5]` in the logic. A tap weight is a signed integer from -63 to 63; a threshold code is a signed integer from -128 to 127.
+Declared in `model/mekar_model.h` with C linkage, and `model/mekar_model.svh` holds the matching SystemVerilog imports. Slicers are numbered 0 to 5 in the order `ehp ehn ee ohp ohn oe`, which is also the order of `thr[0..5]` in the logic, and phases 0 (even, slicers 0 to 2) and 1 (odd, slicers 3 to 5). A tap weight is a signed integer from -63 to 63, a threshold code a signed integer from -128 to 127, and an amplifier code a signed integer from -31 to 31.
 
 | Function | Use |
 |---|---|
 | `int mekar_model_open(const char *params, int noise_seed)` | reads a parameter file and resets the lane; 0 when it succeeds, otherwise it prints why and returns non-zero. A seed of 0 turns the noise off |
 | `void mekar_model_prbs(int mode)` | transmitted pattern, 0 for PRBS7 and 1 for PRBS31 |
-| `void mekar_model_mismatch(int seed)` | draws every slicer's and the FFE's offset from the sigmas in the file; 0 clears them |
+| `void mekar_model_mismatch(int seed)` | draws every slicer's, the FFE's and both amplifiers' offsets from the sigmas in the file; 0 clears them |
 | `void mekar_model_set_offset(int slicer, double volts)` | forces one slicer's own input offset |
-| `void mekar_model_word(int tap_m1, int tap_0, int tap_p1, int spacing, int cal_short, int thr_ehp, int thr_ehn, int thr_ee, int thr_ohp, int thr_ohn, int thr_oe, int *dout, int *eout)` | applies the codes and returns one word: `dout` bits 0 to 7 (bit 0 the earliest, even phase on even bits) and `eout` bits 0 and 1, the even and odd error samples taken with `dout6` and `dout7` |
-| `double mekar_model_offset(int slicer)` | the slicer's total input offset (its own plus the FFE's at the present weights) |
+| `void mekar_model_set_amp_offset(int phase, double volts)` | forces one amplifier's own offset, at its input |
+| `void mekar_model_word(int tap_m1, int tap_0, int tap_p1, int spacing, int cal_short, int thr_ehp, int thr_ehn, int thr_ee, int thr_ohp, int thr_ohn, int thr_oe, int amp_e, int amp_o, int *dout, int *eout)` | applies the codes and returns one word: `dout` bits 0 to 7 (bit 0 the earliest, even phase on even bits) and `eout` bits 0 and 1, the even and odd error samples taken with `dout6` and `dout7` |
+| `double mekar_model_offset(int slicer)` | the slicer's total input offset: its own, plus its amplifier's output offset at the present weights and the amplifier code of the last word |
+| `double mekar_model_amp_offset(int phase)` | the offset at the amplifier's input that its DAC must cancel, the FFE's at the present weights plus its own |
 | `double mekar_model_sample_s(void)` | the even phase's sampling instant after the start of a bit at the transmitter |
 | `double mekar_model_time_s(void)` | time since `mekar_model_open` |
 | `int mekar_model_best(int spacing, int swing, int *tap_m1, int *tap_0, int *tap_p1, int *h1)` | the best codes of the open lane's parameter file at a spacing code and gain target (Best codes); 0 when it succeeds |
@@ -62,7 +71,7 @@ Declared in `model/mekar_model.h` with C linkage, and `model/mekar_model.svh` ho
 | `double mekar_model_eye(int tap_m1, int tap_0, int tap_p1, int spacing, int h1)` | the evaluator's `inner_eye_mv`, in V |
 | `void mekar_model_close(void)` | releases the lane |
 
-A slicer's `q` is 1 when v + n + offset exceeds its threshold, where v is the summing node at its phase's sampling instant, n the noise and the threshold the DAC's output settling towards `thr x dac_lsb_v`. A slicer whose input lies within the dead band of its threshold passes on its previous decision instead (Resolve time). With `cal_short` set, v is zero and only the offsets and the noise remain (the 1 mV at the pads stands for the circuit's own noise too, and that does not stop with the short). The even data decision is `ehp` when the previous (odd) decision was 1, and `ehn` otherwise; the odd phase mirrors it.
+A slicer's `q` is 1 when v + n + offset exceeds its threshold, where v is the summing node at its phase's sampling instant, n the noise, the offset its own plus its amplifier's (Equations) and the threshold the DAC's output settling towards `thr x dac_lsb_v`. A slicer whose input lies within the dead band of its threshold passes on its previous decision instead (Resolve time). With `cal_short` set, v is zero and only the offsets and the noise remain (the 1 mV at the pads stands for the circuit's own noise too, and that does not stop with the short). The even data decision is `ehp` when the previous (odd) decision was 1, and `ehn` otherwise; the odd phase mirrors it.
 
 ## Timing of a word
 
@@ -91,7 +100,11 @@ We treat the tap and the summing node after the input node as the flat gain G_j,
 
 The noise at the summing node has the power w^T G w for 1 mV rms at the pads, where G is `noise_gram_S` at the present spacing code and w_j = s_j W_j is each tap's signed small-signal weight. One Gaussian value is drawn for each bit and shared by the three slicers of its phase, because they sample the same node at the same instant. Noise is independent from bit to bit, since white noise to 4 GHz is correlated over well under a UI.
 
-`mekar_model_mismatch(seed)` draws each slicer's own offset from `slicer_offset_sigma_v` and one offset x_j per tap path from `ffe_offset_sigma_v`. The FFE's offset at the summing node is the sum of w_j x_j, so with the main tap alone at full code it has the file's sigma, and it moves when the weights move. This is what makes the second calibration at the trained weights matter. The FFE offset run (`make ffe-offset`, schematic) gave 17.7 mV rms at the start weights and 18.5 mV rms at the trained weights, so much of the real offset does not follow the weights. Our scaling overstates the change between the two calibrations, which is the side that exercises the logic. The mismatch seed and the noise seed drive separate generators (xoshiro256** with polar Gaussian pairs), so a run repeats exactly on every platform.
+`mekar_model_mismatch(seed)` draws each slicer's own offset from `slicer_offset_sigma_v`, one offset x_j per tap path from `ffe_offset_sigma_v` and one offset u_p per amplifier from `amp_offset_sigma_v`, the last drawn last so that a seed gives the slicers and the taps the offsets it gave them before. The FFE's offset at the summing node is the sum of w_j x_j, so with the main tap alone at full code it has the file's sigma, and it moves when the weights move. The amplifier of phase p takes it and its own offset at its input, and its DAC takes away its code c_p times `amp_dac_lsb_v` there, so every slicer of the phase sees
+
+    o_p = G (sum over j of w_j x_j + u_p - c_p amp_dac_lsb_v)
+
+with G = `amp_gain`, and adds its own offset. The pulses, curves and noise are measured to the slicer inputs through the amplifier, so G enters only the offsets. The DAC has no settling time in the model, and a new code applies from the first bit of its word. The calibration's search takes a higher code to give fewer ones, hence the minus sign, and the amplifier's DAC must move its output the same way. This is what makes the second calibration at the trained weights matter. The FFE offset run (`make ffe-offset`, schematic) gave 17.7 mV rms at the start weights and 18.5 mV rms at the trained weights, so much of the real offset does not follow the weights. Our scaling overstates the change between the two calibrations, which is the side that exercises the logic. The mismatch seed and the noise seed drive separate generators (xoshiro256** with polar Gaussian pairs), so a run repeats exactly on every platform.
 
 ## Resolve time
 
