@@ -65,6 +65,23 @@ The channel plot is an ngspice AC run of the two subcircuits in `channel/` (`pyt
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, with its reason. `make test` prints it at the end.
 
+### Release six at typical, with the amplifiers
+
+Release six puts one amplifier per phase between the summing node and that phase's three slicers (`slicer_amp`, gain about 2.1), so the lane's eye, the model's pulses and the thresholds are all taken at the slicer inputs. The figures below come from single benches at typical through `signoff sim`, one at a time on two cores, with the tap cells extracted, the amplifier as first drawn (its own branch at 890b2c5) and release five's slicer, whose threshold step is 2.15 mV at its input (`doc/runs/amp_slice_typical.txt`, commits 04c73a9 to 7d17b55). They are not a CI run, and slow and fast have not been run.
+
+| Figure | Typical | Limit | Source |
+|---|---|---|---|
+| PRBS7 errors, bits compared | 0 in 128 | 0 in at least 127 | `lane`, tap cells extracted |
+| Inner eye at the slicer inputs after h1 | 217.9 mV | 50 mV at slow | `lane`, tap cells extracted |
+| Model's inner eye, and its difference from the transistors' | 245.1 mV, 12.5 % | 20 % | `lane`, model against transistors |
+| Main cursor and h1 at the slicer inputs, transistors against model | 170.5 / 201.0 mV, 45.0 / 47.6 mV | | `lane` |
+| Energy per bit | 16.2 pJ/bit | 40 pJ/bit | `lane`, tap cells extracted |
+| Supply current: FFE, amplifiers, slicers, clock buffer, bias, demux, selection latches; total | 21.67, 3.36, 0.80, 0.51, 0.41, 0.16, 0.08 mA; 26.99 mA | | `lane`, tap cells extracted |
+| Timing margin at an estimated BER of 1e-12, 16 dB and 19 dB channels | 0.37 UI, 0.04 UI (19 dB without lock, status 15) | 0.2 UI | `model` |
+| Noise ratio: front end, amplifier and slicer over G at the summing node, against the allowance | 0.580, 0.151 and 0.388 mV against 0.498 mV, ratio 1.43 | 1 | `budget` |
+
+The summing node's samples times the amplifier's gain give a main cursor of 198 mV at the sampling instant, against the model's 201 mV. At the slicer inputs the same bits read about 192 mV 40 ps earlier and 170.5 mV at the instant, because the slicers' own regeneration kicks their amplifier's output back just as the lane reads it. The model holds no kickback, and this dip is most of the 12.5 % between the eyes. With the amplifier as redrawn since (neutralization capacitors, its own branch at a6fa83a) the fit gives the same gain and offset step, but the lane bench stopped before its transistor run, because the logic's spacing search chose code 15 and the lock check failed twice (status 15). The same fit locks once the threshold step is 3 or 4 mV, as release six's slicer is to give, and the 19 dB channel's training behaves the same way. `swing` is set for that step, so these runs keep dlev at 87 to 92 steps of 2.15 mV.
+
 ## Use
 
 Two commands do everything. The first runs the transistor lane at the typical corner as the sign-off runs it, on the extracted tap cells (it draws and extracts them first), prints its errors, bits compared, inner eye, energy per bit and agreement with the model, and ends with the netlist it ran and which cells came from the extraction:

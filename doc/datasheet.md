@@ -189,6 +189,22 @@ The source column says what was simulated. "Extracted" is the transistor lane or
 
 The power row is the lane bench's energy per bit times 2 Gb/s. The lane's eyes, the model's margins and the trained codes belong to the 16 dB channel unless the row names the 19 dB channel.
 
+### Supply current by block
+
+The lane bench reads each block's current through the 0 V sources of `mekar_slice` and prints its mean over the compared words (`current_*_ma`). The figures are from the lane bench at typical with the amplifiers of release six, tap cells extracted (`signoff sim signoff/mekar.toml lane --corner typical`, commit 836b1ab, `doc/runs/amp_slice_typical.txt`). Slow and fast have not been run with them.
+
+| Block | Current at typical |
+|---|---|
+| FFE (`ffe_buf`, both `ffe_delay` sections, `ffe_taps`) | 21.67 mA |
+| Amplifiers (`slicer_amp`, both) | 3.36 mA |
+| Slicers (all six) | 0.80 mA |
+| Clock buffer (`clk_buf`) | 0.51 mA |
+| Bias (`bias`) | 0.41 mA |
+| Demux (`demux`) | 0.16 mA |
+| Selection latches (`dfe_select`) | 0.08 mA |
+| Termination (`rx_term`) | below 1 nA |
+| Total, 16.2 pJ/bit | 26.99 mA |
+
 ## Board models
 
 The board package contains the IBIS model of the pads and an IBIS-AMI receiver library. `make views` gathers it under `build/views/`:

@@ -141,6 +141,27 @@ Every bring-up locked (status 6), and the logic bench (`make logic-bench`) passe
 
 The fit bench took 1.7, 2.5 and 2.8 minutes and 4.1, 6.4 and 6.4 CPU minutes at typical, slow and fast on this machine, where a run of the commit before at typical took 2.0 minutes and 3.9 CPU minutes with other work on the machine. The three new runs add 45 to 58 s of one core to each fit. A CI run fits nine times (the `model`, `lane` and `budget` benches at three corners) and three more for the `model` bench's fault, so they add about 10 CPU minutes to it. `make params` took 13.7 minutes and 38.6 CPU minutes, most of it the two mismatch runs at about 4 minutes each a corner.
 
+### Release six at typical
+
+From `signoff sim benches/design.toml fit --corner typical` on commit 130eef2 (`doc/runs/amp_slice_typical.txt`), tap cells extracted, the amplifier as at a6fa83a of its own branch and release five's slicer, the other blocks from their schematics. The fit took 3.0 minutes on two cores.
+
+| Figure | typical |
+|---|---|
+| amplifier gain, DC sweep, and its largest departure in the `ffe_*` runs | 2.083, 0.06 % |
+| amplifier offset DAC step at its input, and the line's largest misfit at its output | 1.823 mV, 0.29 mV |
+| amplifier offset at its input, one sigma of 16 samples | 2.82 mV |
+| amplifier saturation at its output, and its input 1 dB below linear | 679 mV, 208 mV |
+| summing node and amplifier output common modes | 0.848 V, 0.856 V |
+| slicer input capacitance, each side in precharge | 7.67 fF |
+| threshold step at the slicer input, from codes -64 and +64 | 2.154 mV |
+| threshold tau, the slower direction, and the time to settle within one step | 10.5 ns, 51 ns |
+| spacing code nearest 500 ps | 4 (498.9 ps) |
+| run times of `slicer_input`, `amp` and `dac` | 1.6, 17.7 and 38.3 s |
+
+The sampling instants are still measured with each slicer driven through 200 ohm, the summing node's impedance of release five. Through 350 ohm, about the amplifier's output resistance (its load of 229 and 115 ohm), the even latency moved by one step of the search (5.9 ps) and the odd one not at all at typical (schematic, by hand), so the latency run keeps 200 ohm.
+
+The amplifier compresses by 1 dB at 208 mV at its input. In the lane bench at typical the largest summing-node sample at the compared instants was 138 mV, where the amplifier's static curve takes 0.44 dB (0.23 dB at 100 mV, 0.67 dB at 170 mV, from the `amp` run's sweep). The samples near the thresholds, which set the inner eye, lie nearer 100 mV, so the model holds no curve after the amplifier yet. With the threshold step of release six's slicer the trained swing at the summing node grows to about 170 mV, and the amplifier then compresses within the swing, so its curve has to go into the model (pending `amp_curve`).
+
 ## Cross-check
 
 A transient of the lane's front end on the 16 dB channel (`python3 -m mekar.fit --crosscheck model/params/typical_16db.txt --spacing 5`, 140 bits of PRBS7, main tap alone at +63) gives the cursors by a least-squares fit at 32 phases. They are compared with the file's `pulse_0_5` at the same instants.

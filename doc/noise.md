@@ -50,3 +50,18 @@ Hand runs of `python3 -m mekar.budget` on the schematic (buffer and delay sectio
 | `jitter_ratio` | 0.019 | 0.027 | 0.015 |
 
 At the codes that the logic trains (main tap about 40), the `model` bench of the clean-clone run of commit 461dc88 gave `noise_ratio` 2.12, 2.59 and 1.65 and `jitter_ratio` 0.022, 0.031 and 0.016, because the lower main weight shrinks the allowance while the slicer's noise stays. The slicer's parts at typical are 0.46 mV from the input pair, 0.44 mV from the threshold pair, 0.48 mV from the latch and 0.13 mV from the threshold ladders. The integrating-pair estimate gives 0.80 mV against 0.64 mV from the impulse sensitivities of the two pairs. The three gain-early attempts are described in `doc/notes/slicer-integration-capacitors.md`, `doc/notes/ffe_buf-unit-gain.md` and `doc/notes/ffe_delay-parallel-cells.md`.
+
+With the amplifiers of release six (their first drawing, at 890b2c5 of the amplifier's own branch) and release five's slicer, the `budget` bench at typical on commit 7d17b55 (`signoff sim`, tap cells extracted, `doc/runs/amp_slice_typical.txt`) gave the parts below at its own codes (-13, 60, -20, h1 15, dlev 89, spacing 1). Slow and fast have not been run.
+
+| Figure | typical |
+|---|---|
+| `frontend_noise_mv` | 0.580 |
+| `amp_noise_mv` (even, odd) | 0.151, 0.151 |
+| `amp_gain` | 2.076 |
+| `slicer_noise_mv`, and over the gain | 0.805, 0.388 |
+| `total_noise_mv` | 0.714 |
+| `allowance_mv` | 0.498 |
+| `noise_ratio` | 1.43 |
+| `margin_ui`, and `margin_sim_ui` with the simulated noise | 0.369, 0.368 UI |
+
+The front end now takes most of the budget. Its 0.58 mV at the summing node alone is 1.16 times the allowance, so the ratio cannot reach 1 through the slicer, whose part falls with the gain, or the amplifier, whose 0.15 mV adds about 5 % to the noise power.
