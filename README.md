@@ -1,15 +1,15 @@
 # MEKAR
 
-MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an accelerator die. It takes a differential signal from a board channel of about 16 dB loss at 1 GHz and hands the logic a word of eight bits at 250 MHz. The signal passes a 100 ohm termination behind the pads, a three-tap baud-spaced continuous-time FFE and a loop-unrolled half-rate DFE of StrongARM slicers, then a selection latch and a 1:4 demux per phase. The lane trains itself: SystemVerilog logic calibrates the slicers and trains the FFE weights, the tap spacing and h1 on a C++ model of the lane whose parameters are measured from the transistor blocks, and the transistor lane then runs on exactly those codes at every corner.
+MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an accelerator die. It takes a differential signal from a board channel of about 16 dB loss at 1 GHz and hands the logic a word of eight bits at 250 MHz. The signal passes a 100 ohm termination behind the pads, a three-tap baud-spaced continuous-time FFE, one amplifier per half-rate phase and a loop-unrolled half-rate DFE of StrongARM slicers, then a selection latch and a 1:4 demux per phase. The lane trains itself: SystemVerilog logic calibrates the slicers and trains the FFE weights, the tap spacing and h1 on a C++ model of the lane whose parameters are measured from the transistor blocks, and the transistor lane then runs on exactly those codes at every corner.
 
 ```
  pad_p ─┬─[rx_term]─┬─[ffe_buf]─┬──────────────────────────────[tap -1]─┐
  pad_n ─┘  ESD, 200fF            └─[ffe_delay 500ps]─┬──────────[tap  0]─┤ summing node
                                                      └─[ffe_delay 500ps]─[tap +1]─┤ (ffe_taps)
                                                                                   │
-   ck_p/ck_n ─[clk_buf]─ clk, clkb ──┐        ┌─ even: slicer +h1, -h1, error ◄───┤
-                                     └────────┤                                   │
-                                              └─ odd:  slicer +h1, -h1, error ◄───┘
+   ck_p/ck_n ─[clk_buf]─ clk, clkb ──┐        ┌─ even: slicer +h1, -h1, error ◄─[slicer_amp]◄─┤
+                                     └────────┤                                               │
+                                              └─ odd:  slicer +h1, -h1, error ◄─[slicer_amp]◄─┘
                                        [dfe_select] ─► [demux] ─► dout[7:0], eout[1:0], clk_word
 ```
 
@@ -64,6 +64,23 @@ The eye, bathtub and training plots were drawn by `make plots`' commands (`pytho
 The channel plot is an ngspice AC run of the two subcircuits in `channel/` (`python3 -m mekar.plots channel build/plots/channel`, which `make channel` and `make plots` run), with the distributed line that they were fitted to drawn dotted. The 16 dB channel loses 16.00 dB at 1 GHz and the 19 dB channel 18.68 dB.
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, with its reason. `make test` prints it at the end.
+
+### Release six at typical, with the amplifiers
+
+Release six puts one amplifier per phase between the summing node and that phase's three slicers (`slicer_amp`, gain about 2.1), so the lane's eye, the model's pulses and the thresholds are all taken at the slicer inputs. The figures below come from single benches at typical through `signoff sim`, one at a time on two cores, with the tap cells extracted, the amplifier as first drawn (its own branch at 890b2c5) and release five's slicer, whose threshold step is 2.15 mV at its input (`doc/runs/amp_slice_typical.txt`, commits 04c73a9 to 7d17b55). They are not a CI run, and slow and fast have not been run.
+
+| Figure | Typical | Limit | Source |
+|---|---|---|---|
+| PRBS7 errors, bits compared | 0 in 128 | 0 in at least 127 | `lane`, tap cells extracted |
+| Inner eye at the slicer inputs after h1 | 217.9 mV | 50 mV at slow | `lane`, tap cells extracted |
+| Model's inner eye, and its difference from the transistors' | 245.1 mV, 12.5 % | 20 % | `lane`, model against transistors |
+| Main cursor and h1 at the slicer inputs, transistors against model | 170.5 / 201.0 mV, 45.0 / 47.6 mV | | `lane` |
+| Energy per bit | 16.2 pJ/bit | 40 pJ/bit | `lane`, tap cells extracted |
+| Supply current: FFE, amplifiers, slicers, clock buffer, bias, demux, selection latches; total | 21.67, 3.36, 0.80, 0.51, 0.41, 0.16, 0.08 mA; 26.99 mA | | `lane`, tap cells extracted |
+| Timing margin at an estimated BER of 1e-12, 16 dB and 19 dB channels | 0.37 UI, 0.04 UI (19 dB without lock, status 15) | 0.2 UI | `model` |
+| Noise ratio: front end, amplifier and slicer over G at the summing node, against the allowance | 0.580, 0.151 and 0.388 mV against 0.498 mV, ratio 1.43 | 1 | `budget` |
+
+The summing node's samples times the amplifier's gain give a main cursor of 198 mV at the sampling instant, against the model's 201 mV. At the slicer inputs the same bits read about 192 mV 40 ps earlier and 170.5 mV at the instant, because the slicers' own regeneration kicks their amplifier's output back just as the lane reads it. The model holds no kickback, and this dip is most of the 12.5 % between the eyes. With the amplifier as redrawn since (neutralization capacitors, its own branch at a6fa83a) the fit gives the same gain and offset step, but the lane bench stopped before its transistor run, because the logic's spacing search chose code 15 and the lock check failed twice (status 15). The same fit locks once the threshold step is 3 or 4 mV, as release six's slicer is to give, and the 19 dB channel's training behaves the same way. `swing` is set for that step, so these runs keep dlev at 87 to 92 steps of 2.15 mV.
 
 ## Use
 
@@ -137,11 +154,11 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 
 ## How the lane is trained and run
 
-The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve and those of the buffer and both delay sections (slow pulses at the pads), the clock-to-sample latency of each phase, the slicer's resolve time and the time the selection latch allows it, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code coarse and fine, trains the FFE weights and h1 by sign-sign LMS with the main tap and the data level in one gain loop towards `swing`, calibrates again and checks its lock. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margins. The `budget` bench does it on the 16 dB channel and then runs the noise and jitter budget at its own codes (`doc/noise.md`).
+The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the slicer inputs, through the FFE and the even amplifier with its slicers as load, at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve and those of the buffer and both delay sections (slow pulses at the pads), the amplifier's gain, offset DAC step and offset sigma (DC sweeps and a short mismatch run), the clock-to-sample latency of each phase, the slicer's resolve time and the time the selection latch allows it, and the threshold DAC's step at the slicer input and its settling (from slicers' decisions). The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates each amplifier's offset and then the slicer offsets, searches the spacing code coarse and fine, trains the FFE weights and h1 by sign-sign LMS with the main tap and the data level in one gain loop towards `swing`, calibrates again and checks its lock. The codes it holds at lock (tap weights, spacing, h1, data level, the six thresholds as sent to the DACs and the two amplifiers' offset codes) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margins. The `budget` bench does it on the 16 dB channel and then runs the noise and jitter budget at its own codes (`doc/noise.md`).
 
 The Python package `mekar/` is built in layers, and a module imports only modules of its own layer or of the layers below, inside functions too. At the bottom are the ngspice, raw-file, PRBS and measurement helpers (`spice`, `rawfile`, `prbs`, `measure`, `progress`, `channel`, `extract`, `flow`, `lane_compare`, `linear_range`). Above them come the slice's timing constants (`timing`), then the deck builders that the benches share with their contexts (`decks`), the clock-to-sample latency (`sampling`) and the front end's large-signal runs (`compression`), then the fit (`fit`), the board views and plots (`ami`, `ami_data`, `ibis`, `views`, `plots`) and the training on the model (`train`). The benches sit on top (`lane`, `frontend`, `sensitivity`, `budget`, `crossed`). The unit test `tests/test_package_layers.py` holds the same order and fails on an import cycle or on an import of a higher layer.
 
-The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit of the summing node is taken at its own phase's instant (the odd slicers sample a few ps after the even ones within their bits), and the inner eye is compared with the model's on the same PRBS7. The bench also fits the transistor lane's main cursor and h1 and prints their difference from the model's. Its folder keeps `figures.json`, with the figures and which cells of the netlist came from an extraction, and `eye.csv`, the differential summing node on a 5 ps grid around the compared bits, from which the eye plot is drawn.
+The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit is taken at its own phase's slicer inputs and instant: even bits at the even amplifier's output (`se_p - se_n`) and odd bits at the odd one's (`so_p - so_n`), where the odd slicers sample a few ps after the even ones within their bits. The inner eye is compared with the model's on the same PRBS7, and the summing node's differential level before data is printed too. The bench also fits the transistor lane's main cursor and h1 at the same inputs and prints their difference from the model's. Each kind of block takes `vdd` through its own 0 V source in `spice/slice.sp`, and the bench prints each block's mean current over the compared words (`current_ffe_ma`, `current_amp_ma` and the rest) with their total, and fails if the meters do not carry the whole supply current. Its folder keeps `figures.json`, with the figures and which cells of the netlist came from an extraction, and `eye.csv`, each phase's differential slicer inputs on a 5 ps grid around the compared bits, from which the eye plot is drawn.
 
 ## Layout of the repository
 

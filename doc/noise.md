@@ -6,15 +6,20 @@ The lane model assumes 1 mV rms of white noise to 4 GHz at the pads and 8 ps rms
 
 | Figure | Meaning |
 |---|---|
-| `frontend_noise_mv` | rms noise of the front end at the summing node, 1 MHz to 4 GHz, at the trained weights, the six slicers attached and in precharge |
-| `slicer_noise_mv` | rms input noise of one slicer |
-| `total_noise_mv` | root-sum-square of the two |
+| `frontend_noise_mv` | rms noise of the front end at the summing node, 1 MHz to 4 GHz, at the trained weights, both amplifiers and their six slicers attached and in precharge |
+| `amp_noise_even_mv`, `amp_noise_odd_mv` | each amplifier's output noise to 4 GHz at its trained offset code, with its three slicers, over its gain at 1 MHz (`amp_gain_even`, `amp_gain_odd`) |
+| `amp_noise_mv`, `amp_gain` | the noisier amplifier's input-referred noise, and its gain |
+| `slicer_noise_mv` | rms input noise of one slicer, at its own input |
+| `slicer_referred_mv` | `slicer_noise_mv` over `amp_gain`, the slicer's noise referred to the summing node |
+| `total_noise_mv` | root-sum-square of `frontend_noise_mv`, `amp_noise_mv` and `slicer_referred_mv`, at the summing node |
 | `allowance_mv` | rms noise that 1 mV rms of white noise to 4 GHz at the pads gives at the summing node through the same front end and weights |
 | `noise_ratio` | `total_noise_mv` over `allowance_mv`; a ratio of rms values, so 1.4 means twice the power |
 | `clock_jitter_ps` | rms jitter of the `clk` rising edge at the slicers, from the clock buffer's devices |
 | `jitter_ratio` | `clock_jitter_ps` over 8 ps |
 
-The front-end figures come from the `noise` bench's code in `mekar/frontend.py` (a `.noise` run of pads, termination, bias and FFE with the 100 ohm source made noiseless). The slicer and clock figures come from `mekar/sensitivity.py`, which is also run alone by the `slicer_noise` and `clock_jitter` benches of `benches/design.toml` (`make slicer-noise`, `make clock-jitter`).
+Every part is referred to the summing node, where the allowance is. The amplifier's gain is flat well past the band (its bandwidth is at least 2.5 GHz), so the slicer's noise is divided by its gain at 1 MHz. The front end's noise is taken at the summing node, before the amplifier's own bandwidth, which counts the part above it in full and errs on the safe side. The model decides at the slicer inputs, so the bench gives the model's margin with the simulated noise as `total_noise_mv` times `amp_gain` there.
+
+The front-end figures come from the `noise` bench's code in `mekar/frontend.py` (a `.noise` run of pads, termination, bias, FFE and both amplifiers with the 100 ohm source made noiseless). The same run prints the summing node's common mode, and the amplifier run (`frontend.run_amp_noise`) puts each amplifier's input on a noiseless source at that common mode, with its own offset code and three slicers, and runs one `.noise` at each phase's slicer inputs. The slicer and clock figures come from `mekar/sensitivity.py`, which is also run alone by the `slicer_noise` and `clock_jitter` benches of `benches/design.toml` (`make slicer-noise`, `make clock-jitter`).
 
 ## Slicer input noise
 
@@ -45,3 +50,18 @@ Hand runs of `python3 -m mekar.budget` on the schematic (buffer and delay sectio
 | `jitter_ratio` | 0.019 | 0.027 | 0.015 |
 
 At the codes that the logic trains (main tap about 40), the `model` bench of the clean-clone run of commit 461dc88 gave `noise_ratio` 2.12, 2.59 and 1.65 and `jitter_ratio` 0.022, 0.031 and 0.016, because the lower main weight shrinks the allowance while the slicer's noise stays. The slicer's parts at typical are 0.46 mV from the input pair, 0.44 mV from the threshold pair, 0.48 mV from the latch and 0.13 mV from the threshold ladders. The integrating-pair estimate gives 0.80 mV against 0.64 mV from the impulse sensitivities of the two pairs. The three gain-early attempts are described in `doc/notes/slicer-integration-capacitors.md`, `doc/notes/ffe_buf-unit-gain.md` and `doc/notes/ffe_delay-parallel-cells.md`.
+
+With the amplifiers of release six (their first drawing, at 890b2c5 of the amplifier's own branch) and release five's slicer, the `budget` bench at typical on commit 7d17b55 (`signoff sim`, tap cells extracted, `doc/runs/amp_slice_typical.txt`) gave the parts below at its own codes (-13, 60, -20, h1 15, dlev 89, spacing 1). Slow and fast have not been run.
+
+| Figure | typical |
+|---|---|
+| `frontend_noise_mv` | 0.580 |
+| `amp_noise_mv` (even, odd) | 0.151, 0.151 |
+| `amp_gain` | 2.076 |
+| `slicer_noise_mv`, and over the gain | 0.805, 0.388 |
+| `total_noise_mv` | 0.714 |
+| `allowance_mv` | 0.498 |
+| `noise_ratio` | 1.43 |
+| `margin_ui`, and `margin_sim_ui` with the simulated noise | 0.369, 0.368 UI |
+
+The front end now takes most of the budget. Its 0.58 mV at the summing node alone is 1.16 times the allowance, so the ratio cannot reach 1 through the slicer, whose part falls with the gain, or the amplifier, whose 0.15 mV adds about 5 % to the noise power.
