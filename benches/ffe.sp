@@ -1,4 +1,4 @@
-* ffe bench: tap spacing trim, boost at the largest weights and the summing node's linear range
+* ffe bench: tap spacing trim, boost at the largest weights, the summing node's linear range, common mode and load noise
 .include spice/ffe.sp
 .csparam vdd_value={vdd}
 
@@ -57,6 +57,7 @@ cslicer_n sum_n 0 60f
 .nodeset v(sum_p)=0.85 v(sum_n)=0.85 v(xffe.xtaps.pg)=0.33 v(xffe.xtaps.o1)=0.7
 .nodeset v(xffe.xtaps.od)=0.7 v(xffe.xtaps.ct)=0.22 v(xffe.xtaps.vamp)=0.44
 .nodeset v(xffe.xtaps.cms)=0.85 v(xffe.xtaps.ref)=0.85 v(xffe.xtaps.line)=0.38
+.nodeset v(xffe.xtaps.ref2)=0.85 v(xffe.xtaps.ko)=1.1 v(xffe.xtaps.n3)=0
 
 * Start the buffer and section outputs near their CM. Without this the
 * first Newton step meets a singular rppd node in the delay cells, and
@@ -199,6 +200,108 @@ if found[0] * found[1] = 0
 end
 let result = 1e3 * ((at[0] lt at[1]) * at[0] + (at[0] ge at[1]) * at[1])
 echo linear_mv = $&result
+
+* summing node's common mode over the weights that training can reach
+* Codes and signs of pre, main and post: reset, start, the trained
+* weights of the three corners, two light ones (a weight sum of 40) and
+* the retrain with the pre tap at 0. Each group after the first two
+* prints the case farthest from 0.85 V. Signs are vectors of their own,
+* since compose reads "0 -13" as one difference.
+destroy
+setplot const
+compose case_m values 0 0 13 12 13 0 5 0 0 13
+compose case_0 values 0 63 63 63 63 40 30 63 63 63
+compose case_p values 0 0 18 22 22 0 5 18 22 22
+compose neg_m values 0 0 1 1 1 0 1 0 0 1
+compose neg_0 values 0 0 0 0 0 0 0 0 0 0
+compose neg_p values 0 0 1 1 1 0 1 1 1 1
+let cmv = vector(10) * 0
+let ncase = 0
+while ncase < 10
+  setplot const
+  let magnitude = case_m[$&ncase]
+  let b0 = (floor(magnitude / 1) % 2) * vdd_value
+  let b1 = (floor(magnitude / 2) % 2) * vdd_value
+  let b2 = (floor(magnitude / 4) % 2) * vdd_value
+  let b3 = (floor(magnitude / 8) % 2) * vdd_value
+  let b4 = (floor(magnitude / 16) % 2) * vdd_value
+  let b5 = (floor(magnitude / 32) % 2) * vdd_value
+  let bn = neg_m[$&ncase] * vdd_value
+  alter vcm0 dc = $&b0
+  alter vcm1 dc = $&b1
+  alter vcm2 dc = $&b2
+  alter vcm3 dc = $&b3
+  alter vcm4 dc = $&b4
+  alter vcm5 dc = $&b5
+  alter vcmn dc = $&bn
+  let magnitude = case_0[$&ncase]
+  let b0 = (floor(magnitude / 1) % 2) * vdd_value
+  let b1 = (floor(magnitude / 2) % 2) * vdd_value
+  let b2 = (floor(magnitude / 4) % 2) * vdd_value
+  let b3 = (floor(magnitude / 8) % 2) * vdd_value
+  let b4 = (floor(magnitude / 16) % 2) * vdd_value
+  let b5 = (floor(magnitude / 32) % 2) * vdd_value
+  let bn = neg_0[$&ncase] * vdd_value
+  alter vc00 dc = $&b0
+  alter vc01 dc = $&b1
+  alter vc02 dc = $&b2
+  alter vc03 dc = $&b3
+  alter vc04 dc = $&b4
+  alter vc05 dc = $&b5
+  alter vc0n dc = $&bn
+  let magnitude = case_p[$&ncase]
+  let b0 = (floor(magnitude / 1) % 2) * vdd_value
+  let b1 = (floor(magnitude / 2) % 2) * vdd_value
+  let b2 = (floor(magnitude / 4) % 2) * vdd_value
+  let b3 = (floor(magnitude / 8) % 2) * vdd_value
+  let b4 = (floor(magnitude / 16) % 2) * vdd_value
+  let b5 = (floor(magnitude / 32) % 2) * vdd_value
+  let bn = neg_p[$&ncase] * vdd_value
+  alter vcp0 dc = $&b0
+  alter vcp1 dc = $&b1
+  alter vcp2 dc = $&b2
+  alter vcp3 dc = $&b3
+  alter vcp4 dc = $&b4
+  alter vcp5 dc = $&b5
+  alter vcpn dc = $&bn
+  if ncase lt 9
+    op
+    let result = (v(sum_p) + v(sum_n)) / 2
+    set r_cm = "$&result"
+    destroy
+    setplot const
+    let cmv[$&ncase] = $r_cm
+  end
+  let ncase = ncase + 1
+end
+let result = cmv[0]
+echo cm_reset_v = $&result
+let result = cmv[1]
+echo cm_start_v = $&result
+let away = abs(cmv - 0.85)
+let worst = 2 + (away[3] gt away[2])
+let worst = (away[4] gt away[$&worst]) * 4 + (away[4] le away[$&worst]) * worst
+let result = cmv[$&worst]
+echo cm_trained_v = $&result
+let worst = 5 + (away[6] gt away[5])
+let result = cmv[$&worst]
+echo cm_light_v = $&result
+let worst = 7 + (away[8] gt away[7])
+let result = cmv[$&worst]
+echo cm_retrain_v = $&result
+
+* noise at the summing node, 1 MHz to 4 GHz
+* At the heaviest trained weights of the list above (pre -13, main 63,
+* post -22), which the loop above left applied. KLU breaks .noise, so the
+* run switches to the sparse solver first. Every contribution goes to
+* ffe_noise_parts.txt, where the bench's post script sorts out the tap
+* cells' own devices.
+option sparse
+noise v(sum_p, sum_n) vsig dec 20 1e6 4e9 1
+setplot noise2
+let result = 1e3 * onoise_total
+echo sum_noise_mv = $&result
+print all > ffe_noise_parts.txt
 .endc
 
 .end

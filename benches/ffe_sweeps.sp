@@ -84,6 +84,7 @@ vheld_n held_n 0 0.85
 .nodeset v(sum_p)=0.85 v(sum_n)=0.85 v(xffe.xtaps.pg)=0.33 v(xffe.xtaps.o1)=0.7
 .nodeset v(xffe.xtaps.od)=0.7 v(xffe.xtaps.ct)=0.22 v(xffe.xtaps.vamp)=0.44
 .nodeset v(xffe.xtaps.cms)=0.85 v(xffe.xtaps.ref)=0.85 v(xffe.xtaps.line)=0.38
+.nodeset v(xffe.xtaps.ref2)=0.85 v(xffe.xtaps.ko)=1.1 v(xffe.xtaps.n3)=0
 .nodeset v(xalone.vamp)=0.44 v(xalone.ref)=0.85 v(xalone.line)=0.38
 
 * Start the buffer and section outputs near their CM. Without this the
@@ -415,7 +416,8 @@ end
 * found as the zero of |io| - 0.891 |g0 vi|, the smaller polarity, in
 * mVppd. The summing CM and the held nodes' current are read at zero
 * input. At code 63 the tap's input CM is then pulled to 0 V, and the held
-* nodes lose exactly the tap's tail current, since its twins are all open.
+* nodes lose exactly the tap's tail current, since the loops see the same
+* held common mode in both runs.
 compose codes values 1 8 16 32 63
 let p1db = vector(15) * 0
 let fullscale = vector(3) * 0

@@ -71,6 +71,7 @@ vheld_n held_n 0 0.85
 * without gmin stepping
 .nodeset v(sum_p)=0.85 v(sum_n)=0.85 v(xdut.pg)=0.33 v(xdut.o1)=0.7 v(xdut.od)=0.7
 .nodeset v(xdut.ct)=0.22 v(xdut.vamp)=0.44 v(xdut.cms)=0.85 v(xdut.ref)=0.85 v(xdut.line)=0.38
+.nodeset v(xdut.ref2)=0.85 v(xdut.ko)=1.1 v(xdut.n3)=0
 
 * sparse solver, as in the ffe bench
 .option klu

@@ -26,7 +26,7 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u $ s
 * passes an input pulled low.
 .subckt ffe_taps_gate a b on onb vdd vss
 xn a on b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xp a onb b vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=1.96p pd=9.52u ps=12.64u $ about 0.3 kohm at 1 V, 10 GHz with the fingers' gates
+xp a onb b vdd sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.34p pd=19.04u ps=19.8u $ about 170 ohm at 1 V
 .ends ffe_taps_gate
 
 * One signed tap. The sign swaps the two inputs ahead of the fingers, so
@@ -74,10 +74,10 @@ xpin turn turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u p
 xpref line turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ matches xpin
 
 * summing load
-xrlp vdd sum_p vss rppd w=2u l=7u $ 0.95 kohm, carries about 0.4 mA
-xrln vdd sum_n vss rppd w=2u l=7u $ matches xrlp
-xpsp sum_p pg vdd vdd sg13_lv_pmos w=40u l=0.18u ng=8 ad=7.6p as=9.2p pd=42u ps=48u $ the weights' current beyond the resistors, up to about 1.3 mA
-xpsn sum_n pg vdd vdd sg13_lv_pmos w=40u l=0.18u ng=8 ad=7.6p as=9.2p pd=42u ps=48u $ matches xpsp
+xrlp vdd sum_p vss rppd w=2u l=3.2u $ 0.48 kohm, so the summing node's pole stays near 2 GHz
+xrln vdd sum_n vss rppd w=2u l=3.2u $ matches xrlp
+xpsp sum_p pg vdd vdd sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=13.7p pd=63u ps=72u $ the weights' current beyond the resistors, wide for 0.3 V of Vsd at slow
+xpsn sum_n pg vdd vdd sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=13.7p pd=63u ps=72u $ matches xpsp
 
 * common-mode references
 * A divider from vdd, from an nbias replica and to vss. The replica rises
@@ -135,7 +135,7 @@ xcc o1 vdd cap_cmim w=30u l=30u m=4 $ 5.5 pF, dominant pole
 xmx n2 o1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ copy of xm4
 xmn2 n2 n2 vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NMOS unit
 xmn3 pg n2 vss vss sg13_lv_nmos w=2u l=1u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:4, so xmx runs near xm4's current
-xmd pg pg vdd vdd sg13_lv_pmos w=2u l=0.18u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:20 of each summing source
+xmd pg pg vdd vdd sg13_lv_pmos w=2u l=0.18u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1:30 of each summing source
 
 * sink loop
 * A copy of the source loop's amplifier with the sense on the output
@@ -152,7 +152,7 @@ xkc ko vdd cap_cmim w=30u l=30u m=2 $ 2.7 pF, dominant pole
 xky n3 ko vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ copy of xk4
 xkn n3 n3 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long, so the sinks run far above it
 xkk n3 vamp vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ Iu / 4 kept off the sinks
-xnsp sum_p n3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ short, so it adds little to the summing node
-xnsn sum_n n3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ matches xnsp
+xnsp sum_p n3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=13.8u $ short, so it adds little to the summing node
+xnsn sum_n n3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=13.8u $ matches xnsp
 
 .ends ffe_taps

@@ -8,6 +8,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -24,7 +25,7 @@ FAKES = {
     "ffe_delay": "fake_ffe_delay.sp",
     "ffe_taps": "fake_ffe_taps.sp",
 }
-BASE = {"vdd": 1.2, "gu": 20e-6, "v0m": 0.3, "v00": 0.35, "v0p": 0.4, "kcm": 0.004,
+BASE = {"vdd": 1.2, "gu": 20e-6, "v0m": 0.3, "v00": 0.35, "v0p": 0.4, "kcm": 0.004, "kpre": 0.0, "kpost": 0.0,
         "cin": 30e-15, "bit5": 32, "gsec": 0.9, "cbase": 100e-15, "cunit": 4e-15,
         "iu_m": 20e-6, "iu_0": 25e-6, "iu_p": 30e-6, "neg0": 1.0}
 LOAD_F = 20e-15 + 60e-15 + 20e-15  # fake's own, six slicers, summing bus in spice/ffe.sp
@@ -117,6 +118,38 @@ def summing(f, p, code, wm, w0, wp):
     return 2 * p["gu"] * h * load(f)
 
 
+# the ffe bench's code cases as (pre, main, post): reset, start, three trained, two light, two retrain
+CM_CASES = [(0, 0, 0), (0, 63, 0), (-13, 63, -18), (-12, 63, -22), (-13, 63, -22), (0, 40, 0), (-5, 30, -5),
+            (0, 63, -18), (0, 63, -22)]
+
+
+def fake_cm(p, case):
+    pre, main, post = case
+    return 0.85 + p["kcm"] * (main - post) / 63 + p["kpre"] * pre / 63 + p["kpost"] * post / 63
+
+
+def farthest(p, cases):
+    return max((fake_cm(p, case) for case in cases), key=lambda cm: abs(cm - 0.85))
+
+
+def expected_cm(p):
+    return {
+        "cm_reset_v": fake_cm(p, CM_CASES[0]),
+        "cm_start_v": fake_cm(p, CM_CASES[1]),
+        "cm_trained_v": farthest(p, CM_CASES[2:5]),
+        "cm_light_v": farthest(p, CM_CASES[5:7]),
+        "cm_retrain_v": farthest(p, CM_CASES[7:9]),
+    }
+
+
+def load_noise_mv(temp_c=27.0, f_low=1e6, f_high=4e9):
+    """The fake's two 1 kohm loads, each with LOAD_F to ground, integrated from f_low to f_high."""
+    kt = 1.380649e-23 * (temp_c + 273.15)
+    pole = 1 / (2 * math.pi * 1e3 * LOAD_F)
+    one = 4 * kt * 1e3 * pole * (math.atan(f_high / pole) - math.atan(f_low / pole))
+    return 1e3 * math.sqrt(2 * one)
+
+
 def expected_ffe(p):
     delays, code = trimmed(p)
     boost = lambda f: summing(f, p, code, 0, 63, -63)
@@ -125,6 +158,7 @@ def expected_ffe(p):
         "spacing_ps": delays[code],
         "boost_db": db(boost(1e9)) - db(boost(1e6)),
         "linear_mv": linear_mv(p),
+        **expected_cm(p),
     }
 
 
@@ -200,9 +234,60 @@ def test_ffe_bench_known_answers(tmp_path, changes):
         assert figure(figures, name) == pytest.approx(value, abs=tolerance(name, value)), name
 
 
-def test_ffe_bench_prints_only_the_rows_figures(tmp_path):
+def test_ffe_bench_prints_the_rows_figures_and_the_common_mode(tmp_path):
     figures, _ = run(tmp_path, "ffe.sp", FAKES, BASE)
-    assert set(figures) == {"spacing_code", "spacing_ps", "boost_db", "linear_mv"}
+    assert set(figures) == {"spacing_code", "spacing_ps", "boost_db", "linear_mv", "cm_reset_v", "cm_start_v",
+                            "cm_trained_v", "cm_light_v", "cm_retrain_v", "sum_noise_mv"}
+
+
+# Each group's worst case lands at every one of its places across these settings: the fake's CM moves
+# with main minus post by kcm, with the pre tap by kpre and with the post tap by kpost.
+WORST_ORDERS = [
+    ({"kcm": 0.02, "kpre": -0.08, "kpost": 0.04}, 2, 6, 7),
+    ({"kcm": 0.01, "kpre": 0.08, "kpost": -0.02}, 3, 5, 8),
+    ({"kcm": 0.02, "kpre": 0.08, "kpost": 0.04}, 4, 5, 7),
+    ({"kcm": 0.0, "kpre": 0.08, "kpost": 0.02}, 4, 6, 8),
+]
+
+
+@pytest.mark.parametrize("changes, trained, light, retrain", WORST_ORDERS)
+def test_ffe_bench_common_mode_takes_the_case_farthest_from_the_target(tmp_path, changes, trained, light,
+                                                                          retrain):
+    params = dict(BASE, **changes)
+    values = [fake_cm(params, case) for case in CM_CASES]
+    away = [abs(value - 0.85) for value in values]
+    for place, group in ((trained, range(2, 5)), (light, range(5, 7)), (retrain, range(7, 9))):
+        assert all(away[place] > away[other] + 1e-3 for other in group if other != place)
+    figures, _ = run(tmp_path, "ffe.sp", FAKES, params)
+    assert figure(figures, "cm_trained_v") == pytest.approx(values[trained], abs=2e-4)
+    assert figure(figures, "cm_light_v") == pytest.approx(values[light], abs=2e-4)
+    assert figure(figures, "cm_retrain_v") == pytest.approx(values[retrain], abs=2e-4)
+
+
+def test_ffe_bench_load_noise_from_its_own_parts(tmp_path):
+    # The fake's only noisy devices inside the tap cells are its two 1 kohm loads; the front end's
+    # resistors reach the summing node through the fake's noiseless transconductance.
+    figures, log = run(tmp_path, "ffe.sp", FAKES, BASE)
+    result = subprocess.run([sys.executable, "-m", "mekar.load_noise", "--instance", "xffe.xtaps",
+                             "--parts", str(tmp_path / "ffe_noise_parts.txt"), "--netlist", str(tmp_path / "cells.sp")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    found = figures_from(result.stdout)
+    expected = load_noise_mv()
+    assert figure(found, "load_noise_mv") == pytest.approx(expected, rel=0.01)
+    assert figure(found, "gate_noise_mv") == 0 and figure(found, "finger_noise_mv") == 0
+    assert figure(figures, "sum_noise_mv") > 1.05 * expected
+
+
+def test_ffe_bench_load_noise_without_its_parts_fails(tmp_path):
+    run(tmp_path, "ffe.sp", FAKES, BASE)
+    (tmp_path / "ffe_noise_parts.txt").unlink()
+    result = subprocess.run([sys.executable, "-m", "mekar.load_noise", "--instance", "xffe.xtaps",
+                             "--parts", str(tmp_path / "ffe_noise_parts.txt"), "--netlist", str(tmp_path / "cells.sp")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "load_noise_mv" not in result.stdout
+    assert "no file" in result.stderr
 
 
 @pytest.mark.parametrize("changes", [{"neg0": 0.8}, {"v00": 0.28, "neg0": 1.25}])

@@ -6,7 +6,7 @@ PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "mekar"
 # Bottom to top. A module may import modules of its own layer and of the layers below, never one above.
 LAYERS = [
     ("tools", ["__init__", "spice", "rawfile", "prbs", "measure", "progress", "channel", "extract", "flow",
-               "lane_compare", "linear_range"]),
+               "lane_compare", "linear_range", "load_noise"]),
     ("timing", ["timing"]),
     ("decks", ["decks", "sampling", "compression"]),
     ("fit", ["fit"]),

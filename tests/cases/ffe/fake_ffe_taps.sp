@@ -1,10 +1,11 @@
 * fake ffe_taps: each tap gu x w x v0 x tanh(vin / v0) into 1 kohm loads with 20 fF, 1.5 mA from vdd
 * The weight w is the signed code; bit 5 counts {bit5} instead of 32, and
 * v0 shrinks by 10 % below code 32. The main tap's v0 is multiplied by
-* neg0 for a negative input. The summing CM is 0.85 V plus kcm
-* times (main - post) / 63, and each input has cin to vss. A tap whose
-* input CM falls below 0.3 V stops drawing its tail current, iu_m, iu_0 or
-* iu_p a code step, half from each summing node.
+* neg0 for a negative input. The summing CM is 0.85 V plus kcm times
+* (main - post) / 63, kpre times pre / 63 and kpost times post / 63, and
+* each input has cin to vss. A tap whose input CM falls below 0.3 V stops drawing its
+* tail current, iu_m, iu_0 or iu_p a code step, half from each summing
+* node.
 .subckt ffe_taps xm_p xm_n x0_p x0_n xp_p xp_n sum_p sum_n
 + cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
 + nbias pbias vdd vss
@@ -19,7 +20,7 @@ bi sum_n sum_p i = {gu} * (
 + + v(w0) * v(v0main) * tanh((v(x0_p) - v(x0_n)) / v(v0main))
 + + v(wp) * {v0p} * (abs(v(wp)) < 31.5 ? 0.9 : 1) * tanh((v(xp_p) - v(xp_n)) / ({v0p} * (abs(v(wp)) < 31.5 ? 0.9 : 1))))
 bv0main v0main vss v = {v00} * (abs(v(w0)) < 31.5 ? 0.9 : 1) * (v(x0_p) - v(x0_n) < 0 ? {neg0} : 1)
-bcm cm vss v = 0.85 + {kcm} * (v(w0) - v(wp)) / 63
+bcm cm vss v = 0.85 + {kcm} * (v(w0) - v(wp)) / 63 + {kpre} * v(wm) / 63 + {kpost} * v(wp) / 63
 bkill_p sum_p vss i = -v(killed) / 2
 bkill_n sum_n vss i = -v(killed) / 2
 bkilled killed vss v = {iu_m} * abs(v(wm)) * ((v(xm_p) + v(xm_n)) / 2 < 0.3 ? 1 : 0)
