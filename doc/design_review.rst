@@ -337,7 +337,7 @@ This round worked cases through the plan as revised after the third round.
      - Without dummy current the summing node's PMOS sources can only add current. Each load resistor needs 0.33 to 0.41 mA, so the common-mode loop holds only while the weights sum to at least 53 to 64 units. The trained weights of release four (sum 48 at typical) and the start weights at fast leave the node at 0.91 to 0.93 V, outside 0.85 +- 0.05 V, and at reset it rises to the supply.
      - serious
      - The loop sinks as well as sources (or a bleed turns on only at light weights), and the common mode is held from reset through training and the retrain (release six).
-     - Release six: the ``ffe`` bench prints the common mode at the reset, start, trained and retrain weights at every corner. Pending: ``ffe_taps_no_dummy``.
+     - The ``ffe`` bench prints ``cm_reset_v``, ``cm_start_v``, ``cm_trained_v``, ``cm_light_v`` (a weight sum of 40) and ``cm_retrain_v`` at every corner, each group at its case farthest from 0.85 V. On the tap cells' schematic they lie within 0.818 to 0.886 V (``make ffe-linear-range SCHEMATIC=1`` on commit 1ed7530, ``doc/runs/ffe_linear_range_schematic.txt``), and hand operating points put the sinks' current under 2 nA at the trained weights. Pending: the extracted cells, ``ffe_taps_redraw``.
    * - X3
      - ``swing`` counts steps at the slicer input while the linear limit lies at the summing node, so a target set at typical overdrives the node by 7.5 % at slow and 32 % at ``slow_bcs`` if G follows the CML gain. A data level that climbs one step a block from low leaves the other loops training against a one-sided error.
      - serious

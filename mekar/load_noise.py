@@ -10,9 +10,9 @@ from mekar.extract import ExtractError, logical_lines, parse_instance
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 ENTRY = re.compile(r"^onoise_total(?:_(\S.*?))? = (\S+)\s*$")
-SUPPLIES = 2
-INPUTS = 6
-SUMMING = (6, 7)
+INPUTS = {"xm_p", "xm_n", "x0_p", "x0_n", "xp_p", "xp_n"}
+SUMMING = {"sum_p", "sum_n"}
+SUPPLIES = {"vdd", "vss"}
 AGREEMENT = 0.02
 
 
@@ -85,11 +85,10 @@ def flatten(circuits, top):
 def classify(ports, leaves):
     """Each leaf device's share: gate (a diffusion on a tap input), finger (a diffusion on the summing node
     and the other off the supplies) or load (the rest: summing load, its sources, the loops, the mirror)."""
-    if len(ports) < INPUTS + len(SUMMING) + SUPPLIES:
-        raise Refused(f"the tap cells have {len(ports)} ports, too few for six inputs, two summing nodes and supplies")
-    inputs = set(ports[:INPUTS])
-    summing = {ports[index] for index in SUMMING}
-    supplies = set(ports[-SUPPLIES:]) | {"0", "gnd"}
+    missing = sorted((INPUTS | SUMMING | SUPPLIES) - set(ports))
+    if missing:
+        raise Refused(f"the tap cells have no port {', '.join(missing)}")
+    inputs, summing, supplies = INPUTS, SUMMING, SUPPLIES | {"0", "gnd"}
     kinds = {}
     for path, (model, nodes) in leaves.items():
         kind = "load"

@@ -22,7 +22,7 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u $ s
 .ends ffe_taps_inv
 
 * Pass gate ahead of the fingers' gates. The delay line's outputs sit near
-* 1 V, where the PMOS carries the gate and the NMOS is nearly off; the NMOS
+* 1 V, where the PMOS carries the signal and the NMOS is nearly off. The NMOS
 * passes an input pulled low.
 .subckt ffe_taps_gate a b on onb vdd vss
 xn a on b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -138,3 +138,9 @@ def test_classify_by_connection():
         "xt0.xg0.xa": "finger", "xt0.xg0.xb": "finger", "xt0.xg1.xa": "finger", "xt0.xg1.xb": "finger"}
     # a finger's tail is its own net inside the group, named in the tap cells' scope
     assert leaves["xt0.xg1.xa"][1][:3] == ["sum_n", "xt0.ga", "xt0.xg1.tail"]
+
+
+def test_cell_without_its_summing_ports_fails(tmp_path):
+    result, found = run(tmp_path, "renamed_ports.sp", parts_text())
+    assert result.returncode != 0 and not found
+    assert "no port sum_n, sum_p" in result.stderr

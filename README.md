@@ -120,12 +120,13 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 | `make logic-bench`, `make logic-reset` | the logic's testbench around the model, and its reset test in Icarus |
 | `make logic-train` | one bring-up of the logic on a parameter file, codes and trace out |
 | `make flow`, `make flow-bench`, `make flow-png` | the logic through the stock OpenROAD flow into `build/flow/`, then its final slack, derate and violations, or the picture of the routed logic (`doc/flow.md`) |
-| `make ffe-linear-range` | the `ffe` bench of `signoff/mekar.toml` at every corner, one at a time with the tap cells extracted, and the gain loop's `swing` that keeps the main cursor 10 % inside the summing node's 1 dB range (`linear_mv`) at every corner, into `doc/runs/ffe_linear_range.txt` |
+| `make ffe-linear-range` | the `ffe` bench of `signoff/mekar.toml` at every corner, one at a time with the tap cells extracted, and the gain loop's `swing` that keeps the main cursor 10 % inside the summing node's 1 dB range (`linear_mv`) at every corner, into `doc/runs/ffe_linear_range.txt`; with `SCHEMATIC=1` on the tap cells' schematic, into `doc/runs/ffe_linear_range_schematic.txt` |
 | `make design-benches` | the `clk_buf`, `backend`, `delay` and `bias` benches at every corner |
 | `make crossed`, `make crossed-lane` | the block benches at the crossed corners, and the lane there on typical's codes |
 | `make reset-check` | the lane twice, the divider reset released three clock periods later the second time |
 | `make ffe-offset` | the FFE's output offset with the calibration switch closed, 20 mismatch seeds |
-| `make ffe-sweeps` | the FFE's section gains, bandwidth, summing-node common mode and each tap's weight, range and full-scale current over code, at every corner with the tap cells extracted (`benches/ffe_sweeps.sp`, bench entry in `benches/design.toml`), into `doc/runs/ffe_sweeps.txt` |
+| `make ffe-sweeps` | the FFE's section gains, bandwidth, summing-node common mode and each tap's weight, range and full-scale current over code, at every corner with the tap cells extracted (`benches/ffe_sweeps.sp`, bench entry in `benches/design.toml`), into `doc/runs/ffe_sweeps.txt`; with `SCHEMATIC=1` on the tap cells' schematic, into `doc/runs/ffe_sweeps_schematic.txt` |
+| `make ffe-taps-bench` | the tap-cell deck (`benches/ffe_taps.sp`): each tap's weight at every code and sign, its range, the summing node's bandwidth and the tap input capacitance, at every corner with the tap cells extracted, into `doc/runs/ffe_taps_bench.txt`; with `SCHEMATIC=1` on their schematic, into `doc/runs/ffe_taps_bench_schematic.txt` |
 | `make noise`, `make cal-feedthrough` | the front end's `.noise` and the residual at the summing node during calibration while the far end transmits |
 | `make slicer-noise`, `make clock-jitter` | the slicer's input noise and the clock path's jitter at every corner |
 | `make budget` | the `budget` bench at `CORNER` as the sign-off runs it, on the extracted tap cells, into `build/budget-run/` |
@@ -138,7 +139,7 @@ Other targets, whose output is recorded under `doc/runs/` where it backs a figur
 
 The lane bench (`python3 -m mekar.lane`, bench `lane`) first trains the lane the way the chip does, on the model. `mekar/fit.py` measures the model's parameters from the transistor blocks at the bench's corner: each tap's response from the pads to the summing node at all 16 spacing codes (AC), the channel into the loaded pads, each tap's large-signal curve and those of the buffer and both delay sections (slow pulses at the pads), the clock-to-sample latency of each phase, the slicer's resolve time and the time the selection latch allows it, and the threshold DAC's step and settling. The logic (`rtl/`) then runs under Verilator with the C++ model (`model/`) standing in for the analog lane, calibrates the slicer offsets, searches the spacing code coarse and fine, trains the FFE weights and h1 by sign-sign LMS with the main tap and the data level in one gain loop towards `swing`, calibrates again and checks its lock. The codes it holds at lock (tap weights, spacing, h1, data level and the six thresholds as sent to the DACs) are the only codes the transistor lane gets. The `model` bench does the same on both channels and adds the margins. The `budget` bench does it on the 16 dB channel and then runs the noise and jitter budget at its own codes (`doc/noise.md`).
 
-The Python package `mekar/` is built in layers, and a module imports only modules of its own layer or of the layers below, inside functions too. At the bottom are the ngspice, raw-file, PRBS and measurement helpers (`spice`, `rawfile`, `prbs`, `measure`, `progress`, `channel`, `extract`, `flow`, `lane_compare`, `linear_range`). Above them come the slice's timing constants (`timing`), then the deck builders that the benches share with their contexts (`decks`), the clock-to-sample latency (`sampling`) and the front end's large-signal runs (`compression`), then the fit (`fit`), the board views and plots (`ami`, `ami_data`, `ibis`, `views`, `plots`) and the training on the model (`train`). The benches sit on top (`lane`, `frontend`, `sensitivity`, `budget`, `crossed`). The unit test `tests/test_package_layers.py` holds the same order and fails on an import cycle or on an import of a higher layer.
+The Python package `mekar/` is built in layers, and a module imports only modules of its own layer or of the layers below, inside functions too. At the bottom are the ngspice, raw-file, PRBS and measurement helpers (`spice`, `rawfile`, `prbs`, `measure`, `progress`, `channel`, `extract`, `flow`, `lane_compare`, `linear_range`, `load_noise`). Above them come the slice's timing constants (`timing`), then the deck builders that the benches share with their contexts (`decks`), the clock-to-sample latency (`sampling`) and the front end's large-signal runs (`compression`), then the fit (`fit`), the board views and plots (`ami`, `ami_data`, `ibis`, `views`, `plots`) and the training on the model (`train`). The benches sit on top (`lane`, `frontend`, `sensitivity`, `budget`, `crossed`). The unit test `tests/test_package_layers.py` holds the same order and fails on an import cycle or on an import of a higher layer.
 
 The transistor lane is one ngspice deck of the whole slice (`spice/slice.sp`), the board channel (`channel/channel_16db.sp`) and a bench transmitter of 800 mVppd launched into 100 ohm with 80 ps edges. The transmitter starts at 0 V differential, so the AC-coupling capacitors charge to the common mode and no offset decays through the run. The half-rate clock comes from the bench through 50 ohm per leg, placed so that the even slicers sample at the model's instant after the clock-to-sample latency measured at that corner. The divider reset is released by the bench on a falling edge of `clk`. Each bit of the summing node is taken at its own phase's instant (the odd slicers sample a few ps after the even ones within their bits), and the inner eye is compared with the model's on the same PRBS7. The bench also fits the transistor lane's main cursor and h1 and prints their difference from the model's. Its folder keeps `figures.json`, with the figures and which cells of the netlist came from an extraction, and `eye.csv`, the differential summing node on a 5 ps grid around the compared bits, from which the eye plot is drawn.
 

@@ -51,6 +51,66 @@ Within a word, `dout0` is the earliest bit. Even decisions go to even indices, s
 
 `rst` is the demux divider's synchronous reset, active high, sampled on `clk`. The bench releases it; it is not held in any register of the logic, because stopping the divider stops `clk_word`.
 
+## Tap cells (`ffe_taps`)
+
+The tap cells turn the three delay-line taps into currents and sum them in one resistive load, the summing node. Each tap is one set of NMOS pair fingers (0.36u by 0.13u) in binary groups of 1, 2, 4, 8, 16 and 32 fingers. Each group's tail is fed by its own leg of a switched-resistor mirror, and a code bit closes that leg's switch and nothing else. A leg under n fingers is 2n mirror units (8u by 1u) above n rppd resistors (1u by 8u) and n switches (2u by 0.13u), so every finger runs at Iu / 2 (25 uA at typical) at every code and a leg's current is a resistor ratio to the reference leg. The reference leg is a closed copy of two fingers' legs, fed with Iu from an NMOS unit on `nbias` through a PMOS mirror.
+
+The sign bit swaps the tap's two inputs ahead of the fingers' gates, so one set of fingers serves both signs. Four pass gates per tap do it (PMOS 16u by 0.13u beside NMOS 2u by 0.13u). At the delay line's common mode of 0.9 to 1.1 V the PMOS carries the signal, and the NMOS passes an input pulled low. The fingers on the first gate node drain into `sum_n` and those on the second into `sum_p`, so a positive weight is non-inverting.
+
+An rppd resistor of 0.45 kohm at typical (2u by 3.2u) runs from `vdd` to each summing node. The weights' current beyond what the resistors carry comes from a PMOS source on each node (60u by 0.18u), which the source loop sets so that the common mode, sensed through two 41 kohm resistors, sits at `ref`. When the weights are too light for the resistors (always at reset, and with the main tap alone up to code 60 at slow and beyond code 63 at typical and fast), the sources turn off and the node rises until the sink loop, referred to `ref2`, turns on an NMOS sink on each node (8u by 0.13u) and holds it there. The two references come from one divider of `vdd`, an `nbias` replica and `vss`, with `ref2` one fifth of a 33 kohm unit (about 18 mV) above `ref`, so the two loops never act together. Each loop is a five-transistor amplifier on a quarter-density tail mirror, whose output drives a mirror onto the sources' or the sinks' gates, with a MIM capacitor on its output for the dominant pole (5.5 pF and 2.7 pF). A keeper of Iu / 4 holds the sinks' gate at `vss` while the sink amplifier's output stays near `vdd`, so at the trained weights no current flows through the summing node beyond what the taps and the sources need.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `xm_p`, `xm_n` | in | pre tap's input, the buffer's output |
+| `x0_p`, `x0_n` | in | main tap's input, the first section's output |
+| `xp_p`, `xp_n` | in | post tap's input, the second section's output |
+| `sum_p`, `sum_n` | out | the summing node |
+| `cm0` to `cm5`, `cm_neg` | in | pre tap's weight, bit 0 the LSB, `cm_neg` high for a negative weight |
+| `c00` to `c05`, `c0_neg` | in | main tap's weight, as above |
+| `cp0` to `cp5`, `cp_neg` | in | post tap's weight, as above |
+| `nbias`, `pbias` | in | the constant-gm bias's NMOS and PMOS unit gates |
+| `vdd`, `vss` | supply | |
+
+### Results
+
+Every figure below is from the tap cells' schematic, since the redrawn layout and its extraction are not back yet. The `ffe` bench's figures come from `make ffe-linear-range SCHEMATIC=1` on commit 1ed7530 (`doc/runs/ffe_linear_range_schematic.txt`), which runs the bench of `signoff/mekar.toml` with `--schematic` at each corner. The common mode is read at reset (all weights 0), at the start weights (main 63, others 0), at three trained sets (pre, main, post of -13, 63, -18 and -12, 63, -22 and -13, 63, -22), at two light sets with a weight sum of 40 (0, 40, 0 and -5, 30, -5) and at the retrain with the pre tap at 0 (0, 63, -18 and 0, 63, -22). Each group prints its case farthest from 0.85 V. The noise is a `.noise` run from 1 MHz to 4 GHz at -13, 63, -22 with the bench's 60 fF of slicer inputs on each summing node. Its post script (`python3 -m mekar.load_noise`) sorts the tap cells' devices by what they connect to: pass gates have a diffusion on a tap input, fingers a diffusion on the summing node and the other off the supplies, and the rest is the load, its sources, both loops and the mirror.
+
+| Figure | Typical | Slow | Fast | Target |
+|---|---|---|---|---|
+| Common mode at reset | 0.861 V | 0.841 V | 0.886 V | 0.85 +-0.05 V |
+| at the start weights | 0.850 V | 0.826 V | 0.878 V | |
+| at the trained weights, farthest | 0.841 V | 0.818 V | 0.867 V | |
+| at a weight sum of 40, farthest | 0.855 V | 0.832 V | 0.882 V | |
+| at the retrain, farthest | 0.843 V | 0.820 V | 0.870 V | |
+| Noise of the load, sources and loops | 0.243 mV | 0.287 mV | 0.208 mV | 0.25 mV |
+| Noise of the pass gates | 0.298 mV | 0.370 mV | 0.234 mV | |
+| Noise of the fingers | 0.246 mV | 0.276 mV | 0.220 mV | |
+| Noise at the summing node, whole FFE | 0.926 mV | 0.996 mV | 0.820 mV | |
+| Summing node's 1 dB linear range (`linear_mv`) | 299.5 mV | 300.5 mV | 266.3 mV | |
+| FFE boost at 1 GHz, main 63, post -63 | 25.1 dB | 15.6 dB | 29.2 dB | 9 dB |
+| Tap spacing after trim | 496.8 ps | 503.5 ps | 499.2 ps | 460 to 540 ps |
+
+The tap-cell deck (`benches/ffe_taps.sp`, ideal tap inputs at 1 V, 80 fF a side on the summing node) comes from `make ffe-taps-bench SCHEMATIC=1` on commit 1ed7530 (`doc/runs/ffe_taps_bench_schematic.txt`). The weights over code, each tap's range and its full-scale current come from `make ffe-sweeps SCHEMATIC=1 SWEEPS_JOBS=1` on commit 84d5bb8, whose only local change was a comment in the tap cells' netlist (`doc/runs/ffe_sweeps_schematic.txt`). There each tap's range is its 1 dB input range with the summing nodes held at 0.85 V, and its full-scale current is what the held nodes lose at code 63 when its inputs are pulled to 0 V.
+
+| Figure | Typical | Slow | Fast | Target |
+|---|---|---|---|---|
+| Summing node's bandwidth, main tap at code 63 (tap-cell deck) | 2.07 GHz | 1.88 GHz | 2.34 GHz | 2 GHz with both amplifiers |
+| Main tap's gain at code 63, its input to the summing node | 2.30 | 2.23 | 2.27 | |
+| A tap's input capacitance at 1 GHz | 85 fF | 85 fF | 86 fF | |
+| Least and largest step between codes, one tap alone, in mean steps (tap-cell deck) | 0.93, 1.11 | 0.70, 1.14 | 0.92, 1.11 | monotonic |
+| Least step at a carry, worst tap (FFE) | 0.99 | 1.00 | 0.99 | monotonic |
+| 1 dB range at codes 1, 8, 16 and 32 against code 63, worst tap | -0.007 dB | -0.023 dB | -0.004 dB | within 1 dB |
+| Range at code 63, pre, main, post | 389, 391, 391 mV | 445, 441, 441 mV | 386, 388, 388 mV | |
+| Full-scale current, pre, main, post | 1524, 1533, 1533 uA | 1459, 1498, 1498 uA | 1642, 1649, 1649 uA | within 10 % of typical |
+
+The load's noise misses its target at slow by 15 %. Its sources carry the weights' current beyond the resistors, 0.39, 0.55 and 0.29 mA each at typical, slow and fast at the trained weights of the noise run, and their channel noise makes up most of it. A lower load resistance moves current from the sources to the resistors, and 0.40 kohm gave 0.266 mV at slow in a hand run, but it lowers the gain, moves the sinks' threshold to heavier weights and leaves the front end's noise over its allowance where it was. The pass gates are new in the front end's noise. Release five's tap cells had no pass gates but carried a dummy pair and about 1.8 mA in each source. In hand `.noise` runs of the whole FFE at typical (not a bench), the front end's noise over what 1 mV at the pads gives at the summing node was 1.055 and 1.064 with release five's tap cells at the trained weights -13, 63, -18 and -13, 63, -22, against 1.084 and 1.101 with these.
+
+Without the dummy pair the sources no longer load the summing node, so the main tap's gain at code 63 is 2.3 against 1.8 in release five, and the summing node's linear range rose from 180, 160 and 190 mV (extracted, release five) to the figures above. The gain loop's `swing` in the record is counted in release five's threshold steps at the summing node, which release six's amplifier changes, so it is not a value for the register.
+
+All three taps at code 63 at once, which training cannot reach, take the common mode to 0.835, 0.810 and 0.861 V. With one tap alone, a weight's step from one code to the next runs from 0.70 to 1.14 mean steps at slow in the tap-cell deck, because the sources' and sinks' output conductance, and with it the load, moves with the sum of the weights.
+
+The pass gates' junctions and the fingers' gates behind them load the delay line with about 85 fF a tap input. On the schematic the spacing code that the `ffe` bench trims to fell from 6 to 3 at typical (release five's tap cells against these, `signoff sim signoff/mekar.toml ffe --schematic` by hand). At slow it is 1, as with release five's extracted cells, one code from the end of the trim range.
+
 ## Levels
 
 A level wires leaf cells together and holds no devices of its own other than estimated wire loads (`cw*`). Port order is exactly as listed.
