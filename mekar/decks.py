@@ -144,7 +144,7 @@ def op_hints(latches, vdd):
 
 
 def taps_hints(taps, summing, negative=(False, False, False)):
-    """Operating-point hints for an ffe_taps block: summing nets, common-mode loop and sign inverters.
+    """Operating-point hints for an ffe_taps block: summing nets, common-mode loops and sign inverters.
 
     Without them (and the line's in ffe_hints) the first Newton step meets a
     singular rppd node, and every operating point of the extracted tap cells
@@ -155,7 +155,8 @@ def taps_hints(taps, summing, negative=(False, False, False)):
     """
     hints = [f".nodeset v({summing[0]})=0.85 v({summing[1]})=0.85",
              f".nodeset v({taps}pg)=0.33 v({taps}o1)=0.7 v({taps}od)=0.7 v({taps}ct)=0.22 v({taps}vamp)=0.44",
-             f".nodeset v({taps}cms)=0.85 v({taps}ref)=0.85 v({taps}line)=0.38"]
+             f".nodeset v({taps}cms)=0.85 v({taps}ref)=0.85 v({taps}line)=0.38",
+             f".nodeset v({taps}ref2)=0.85 v({taps}ko)=1.1 v({taps}n3)=0"]
     for separator in ("_", "."):
         levels = [f"v({taps}xt{tap}{separator}pos)={0 if sign else 1.2}" for tap, sign in zip("m0p", negative)]
         hints.append(".nodeset " + " ".join(levels))

@@ -304,4 +304,5 @@ def test_ffe_hints_follow_each_tap_sign_in_order():
     assert "v(xslice.xffe.xtaps.xtm_pos)=0 v(xslice.xffe.xtaps.xt0_pos)=1.2 v(xslice.xffe.xtaps.xtp_pos)=0" in text
     assert "v(xslice.xffe.xtaps.xtm.pos)=0 v(xslice.xffe.xtaps.xt0.pos)=1.2" in text
     assert "v(xslice.sum_p)=0.85 v(xslice.sum_n)=0.85" in text
+    assert "v(xslice.xffe.xtaps.ref2)=0.85 v(xslice.xffe.xtaps.ko)=1.1 v(xslice.xffe.xtaps.n3)=0" in text
     assert decks.code_signs({"tap_m1": 5, "tap_0": -46, "tap_p1": 0}) == (False, True, False)
