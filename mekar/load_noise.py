@@ -49,8 +49,7 @@ def subcircuits(text, source):
                     raise Refused(str(error)) from error
                 devices.append((name.lower(), [node.lower() for node in nodes], model.lower()))
             else:
-                # a primitive element: its nodes as far as a value or parameter, which is enough
-                # for the two-terminal elements and B sources of the test cells
+                # a primitive element: its first two nodes, four for a MOSFET, which is all the sorting reads
                 count = 4 if keyword[0] == "m" else 2
                 devices.append((keyword, [word.lower() for word in words[1:1 + count]], keyword[0]))
     return found
@@ -65,8 +64,7 @@ def flatten(circuits, top):
     def walk(cell, prefix, mapping, depth):
         if depth > 20:
             raise Refused(f"{top}: subcircuits nest deeper than 20 levels")
-        ports, devices = circuits[cell]
-        for name, nodes, model in devices:
+        for name, nodes, model in circuits[cell][1]:
             local = [mapping.get(node, node if node in ("0", "gnd") else prefix + node) for node in nodes]
             path = prefix + name
             if model in circuits:
