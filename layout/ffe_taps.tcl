@@ -448,23 +448,24 @@ proc pair_strip {c0 y0 dir start segments} {
         set x [expr {$x0 + $c * $P}]
         lassign [apply $span -0.11 0.11] ya yb
         paint_um ndc [expr {$x - 0.08}] $ya [expr {$x + 0.08}] $yb
-        lassign [apply $span -0.18 0.18] ya yb
-        paint_um metal1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
-        cut via1 $x $y0 0.13
+        lassign [apply $span -0.22 0.22] ya yb
+        paint_um metal1 [expr {$x - 0.105}] $ya [expr {$x + 0.105}] $yb
+        paint_um via1 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
         if {$c % 2 == 1} {
-            paint_um metal2 [expr {$x - 0.13}] [expr {$y0 - 0.28}] [expr {$x + 0.13}] [expr {$y0 + 0.28}]
-            cut via2 $x $y0 0.13
+            paint_um metal2 [expr {$x - 0.1}] [expr {$y0 - 0.36}] [expr {$x + 0.1}] [expr {$y0 + 0.36}]
+            paint_um via2 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
             continue
         }
         set side [expr {($c / 2) % 2 == 0 ? $start : $other}]
         set ys [expr {$side eq "a" ? 1.2 : -1.2}]
         if {$side eq "a"} { lassign [apply $span -0.23 [expr {$ys + 0.23}]] ya yb } else { lassign [apply $span 0.23 [expr {$ys - 0.23}]] ya yb }
-        paint_um metal2 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
-        cut via2 $x [expr {$y0 + $dir * $ys}] 0.13
+        paint_um metal2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
+        cut via2 $x [expr {$y0 + $dir * $ys}] 0.1
     }
 
-    # Fingers: an a finger runs up into the a gate bar, a b finger down into
-    # the b bar, each with its contact on the bar over the finger.
+    # Fingers: an a finger runs up to its contact under the a gate bar, a b
+    # finger down to the b bar. The bars are metal1 only, which keeps the
+    # gate nets' wiring small.
     for {set f 0} {$f < $ncol - 1} {incr f} {
         set x [expr {$x0 + ($f + 0.5) * $P}]
         set c [expr {$f % 2 == 0 ? $f : $f + 1}]
@@ -472,14 +473,10 @@ proc pair_strip {c0 y0 dir start segments} {
         if {$side eq "a"} { lassign [apply $span -0.36 0.86] ya yb } else { lassign [apply $span -0.86 0.36] ya yb }
         paint_um poly [expr {$x - 0.065}] $ya [expr {$x + 0.065}] $yb
         set yc [expr {$side eq "a" ? 0.71 : -0.71}]
+        lassign [apply $span [expr {$yc - 0.15}] [expr {$yc + 0.15}]] ya yb
+        paint_um poly [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
         lassign [apply $span [expr {$yc - 0.08}] [expr {$yc + 0.08}]] ya yb
         paint_um pc [expr {$x - 0.08}] $ya [expr {$x + 0.08}] $yb
-    }
-    set xl [expr {$x0 + 0.5 * $P - 0.15}]
-    set xr [expr {$x0 + ($ncol - 1.5) * $P + 0.15}]
-    foreach yc {0.71 -0.71} {
-        lassign [apply $span [expr {$yc - 0.15}] [expr {$yc + 0.15}]] ya yb
-        paint_um poly $xl $ya $xr $yb
     }
 
     # a poly dummy beyond each end of the diffusion
@@ -494,7 +491,7 @@ proc pair_strip {c0 y0 dir start segments} {
         lassign $s tail k
         set xa [expr {$x0 + $c * $P}]
         set xb [expr {$x0 + ($c + 2 * ($k - 1)) * $P}]
-        hline metal3 [expr {$xa - 0.25}] [expr {$xb + 0.25}] $y0 0.4
+        hline metal3 [expr {$xa - 0.3}] [expr {$xb + 0.3}] $y0 0.24
         lappend tails [list $tail [expr {$c0 + $c}] [expr {$c0 + $c + 2 * ($k - 1)}]]
         incr c [expr {2 * $k}]
     }
@@ -559,18 +556,18 @@ proc pair_array {} {
                 lassign $t bit c1 c2
                 lappend out [list $tap $bit $r $c1 $c2]
             }
-            lappend bar_ends [expr {2 * $u0}] [expr {2 * ($u0 + [lindex $strip end 1] + [lindex $strip end 2])}]
+            lappend bar_ends [expr {2 * $u0}] [expr {2 * ([lindex $strip end 1] + [lindex $strip end 2])}]
         }
 
         # gate bars' metal1, through any gap between strips
         set xe [expr {[tcl::mathfunc::max {*}$bar_ends] * $pitch_col - 0.1}]
         foreach yc {0.71 -0.71} {
-            hline metal1 -0.3 $xe [expr {$y0 + $dir * $yc}] 0.3
+            hline metal1 -0.3 $xe [expr {$y0 + $dir * $yc}] 0.26
         }
 
         # summing straps, sum_n on the a side
         foreach ys {1.2 -1.2} {
-            hline metal3 -0.3 [expr {($ncol - 1) * $pitch_col + 0.3}] [expr {$y0 + $dir * $ys}] 0.4
+            hline metal3 -0.3 [expr {($ncol - 1) * $pitch_col + 0.3}] [expr {$y0 + $dir * $ys}] 0.5
         }
     }
 
@@ -591,15 +588,15 @@ proc pair_array {} {
 # the upper strap, ga and gb on the two below it. Order: inverter, then
 # x_p to ga, x_p to gb (both closed while pos), x_n to ga, x_n to gb.
 array set SY {
-    vss 0.3  neg_l 1.1  pos_l 1.7  n_bottom 2.695  gb 5.3  ga 5.9  in 6.5  well 7.0
-    p_bottom 7.705  neg_u 10.7  pos_u 11.3  vdd 12.1  top 12.6  pitch 13.0
+    vss 0.3  neg_l 1.1  pos_l 1.7  n_bottom 2.695  gb 4.9  ga 6.1  in 7.3  well 7.8
+    p_bottom 8.505  neg_u 11.5  pos_u 12.1  vdd 12.9  top 13.4  pitch 13.8
 }
 set swap_gates {{x_p ga pos} {x_p gb neg} {x_n ga neg} {x_n gb pos}}
 set swap_x {4.0 9.04 14.08 19.12}
 set swap_width 21.8
 
 proc swap_devices {} {
-    device sw_pg sg13_lv_pmos {w 2 l 0.13 nf 8 guard 0 doports 0 topc 1 botc 0 viagate 0}
+    device sw_pg sg13_lv_pmos {w 2 l 0.13 nf 8 guard 0 doports 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
     device sw_ng sg13_lv_nmos {w 2 l 0.13 nf 1 guard 0 doports 0 topc 0 botc 1 viagate 0}
     device sw_inp sg13_lv_pmos {w 0.6 l 0.13 nf 1 guard 0 doports 0 topc 0 botc 0 viagate 0}
     device sw_inn sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0 doports 0 topc 0 botc 0 viagate 0}
@@ -647,7 +644,10 @@ proc swap_cell {} {
         foreach c $pcols {
             set x [expr {$X + $c}]
             set y [expr {$j % 2 == 0 ? $SY(in) : $SY($out)}]
-            drop $x [expr {$yp + $plo}] [expr {$yp + $phi}] $y
+            set yv [expr {$yp + $plo + 0.15}]
+            cut via1 $x $yv 0.13
+            vline metal2 $x [expr {$y - 0.15}] [expr {$yv + 0.18}] 0.26
+            cut via2 $x $y 0.13
             incr j
         }
         drop [expr {$xn + [lindex $ncols 0]}] [expr {$yn + $nlo}] [expr {$yn + $nhi}] $SY(in)
@@ -726,13 +726,26 @@ proc swap_cell {} {
 # summing sources and sinks sit at the left end, next to the pair array,
 # and the reference divider at the right end.
 array set LD {
-    vss 0.4  n_bottom 2.0  trunk 5.4  p_bottom 18.6  vdd 27.8  top 28.6
+    vss 0.4  n_bottom 2.0  trunk 1.4  sum_p 12.65  cms 13.85  sum_n 15.05  p_bottom 18.6  vdd 27.8  top 28.6
 }
+
+# The summing trunks carry the whole current of their side, up to 2.7 mA,
+# so they are 1.5 um wide (the kit's metal3 rule, 2 mA/um), 2.4 um apart
+# like the array's straps, and cms runs between them. Every drop onto them
+# has a via array of its own.
 set trunks {vx ref ref2 nbias turn pbias vamp ct ck n3 pg n2 o1 od kd ko line sum_p cms sum_n}
+set wide_trunks {sum_p sum_n}
 proc trunk_y {net} {
+    if {$net in {sum_p cms sum_n}} { return $::LD($net) }
     set i [lsearch $::trunks $net]
     if {$i < 0} { error "no trunk for $net" }
     return [expr {$::LD(trunk) + 0.6 * $i}]
+}
+proc trunk_width {net} { return [expr {$net in $::wide_trunks ? 1.5 : 0.3}] }
+
+# a via array, cuts in a column, where a drop carries a summing current
+proc via_column {type x y w h} {
+    paint_um $type [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
 # every point where a trunk is reached, for its extent
@@ -760,15 +773,25 @@ proc shelf_device {name kind w l nf x0 nets gates} {
         } elseif {!$pmos && $net eq "vss"} {
             drop $x [expr {$yc + $ylo}] [expr {$yc + $yhi}] $LD(vss)
         } elseif {$pmos} {
-            set ys [expr {$yc + $ylo + 0.3}]
-            cut via2 $x $ys
-            paint_um metal3 [expr {$x - 0.15}] [expr {$ys - 0.25}] [expr {$x + 0.15}] [expr {$ys + 0.25}]
-            cut via3 $x $ys
-            vline metal4 $x [expr {[trunk_y $net] - 0.15}] [expr {$ys + 0.15}] 0.3
-            cut via3 $x [trunk_y $net]
+            set ys [expr {$yc + $ylo + 0.5}]
+            via_column via2 $x $ys 0.3 0.75
+            paint_um metal3 [expr {$x - 0.15}] [expr {$ys - 0.45}] [expr {$x + 0.15}] [expr {$ys + 0.45}]
+            via_column via3 $x $ys 0.3 0.75
+            vline metal4 $x [expr {[trunk_y $net] - 0.65}] [expr {$ys + 0.45}] 0.3
+            if {$net in $::wide_trunks} {
+                via_column via3 $x [trunk_y $net] 0.3 1.2
+            } else {
+                cut via3 $x [trunk_y $net]
+            }
             reach $net $x
         } else {
-            drop $x [expr {$yc + $ylo}] [expr {$yc + $yhi}] [trunk_y $net]
+            set yt [trunk_y $net]
+            if {$net in $::wide_trunks} {
+                vline metal2 $x [expr {$yc + $yhi - 0.1}] [expr {$yt + 0.45}] 0.3
+                via_column via2 $x $yt 0.3 0.75
+            } else {
+                drop $x [expr {$yc + $ylo}] [expr {$yc + $yhi}] $yt
+            }
             reach $net $x
         }
     }
@@ -788,7 +811,7 @@ proc shelf_device {name kind w l nf x0 nets gates} {
         foreach net $gates j [lrange [lsort -real $cols] 0 end-1] {
             set x [expr {$xc + $j + $l / 2.0 + 0.19}]
             paint_um via1 [expr {$x - 0.2}] [expr {$yc + $glo}] [expr {$x + 0.2}] [expr {$yc + $ghi}]
-            vline metal2 $x [expr {$yc + $glo}] [expr {[trunk_y $net] + 0.15}] 0.3
+            vline metal2 $x [expr {min($yc + $glo, [trunk_y $net] - 0.15)}] [expr {max($yc + $ghi, [trunk_y $net] + 0.15)}] 0.3
             cut via2 $x [trunk_y $net]
             reach $net $x
         }
@@ -799,7 +822,7 @@ proc shelf_device {name kind w l nf x0 nets gates} {
         # between two columns, clear of both
         set x [expr {$xc + [lindex $cols 0] + $l / 2.0 + 0.19}]
         paint_um via1 [expr {$x - 0.2}] [expr {$yc + $glo}] [expr {$x + 0.2}] [expr {$yc + $ghi}]
-        vline metal2 $x [expr {$yc + $glo}] [expr {[trunk_y $net] + 0.15}] 0.3
+        vline metal2 $x [expr {min($yc + $glo, [trunk_y $net] - 0.15)}] [expr {max($yc + $ghi, [trunk_y $net] + 0.15)}] 0.3
         cut via2 $x [trunk_y $net]
         reach $net $x
         return [expr {$right + 0.8}]
@@ -815,7 +838,7 @@ proc shelf_device {name kind w l nf x0 nets gates} {
     } else {
         paint_um metal1 [expr {$xs - 0.2}] [expr {$yg - 0.2}] [expr {$xs + 0.2}] [expr {$yg + 0.2}]
         cut via1 $xs $yg
-        vline metal2 $xs [expr {$yg - 0.15}] [expr {[trunk_y $net] + 0.15}] 0.3
+        vline metal2 $xs [expr {min($yg, [trunk_y $net]) - 0.15}] [expr {max($yg, [trunk_y $net]) + 0.15}] 0.3
         cut via2 $xs [trunk_y $net]
     }
     reach $net $xs
@@ -830,8 +853,13 @@ proc resistor {name kind w l} {
 # metal2 from a resistor head at (x, yh) to a trunk
 proc head_to_trunk {x yh net} {
     set yt [trunk_y $net]
-    vline metal2 $x [expr {min($yt, $yh) - 0.15}] [expr {max($yt, $yh) + 0.15}] 0.36
-    cut via2 $x $yt
+    set reach [expr {$net in $::wide_trunks ? 0.45 : 0.25}]
+    vline metal2 $x [expr {min($yt, $yh) - $reach}] [expr {max($yt, $yh) + $reach}] 0.36
+    if {$net in $::wide_trunks} {
+        via_column via2 $x $yt 0.36 0.75
+    } else {
+        cut via2 $x $yt
+    }
     reach $net $x
 }
 
@@ -977,7 +1005,7 @@ proc draw_load {ends} {
         if {![llength $xs]} { error "trunk $net reaches nothing" }
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
-        hline metal3 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] [trunk_y $net] 0.3
+        hline metal3 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] [trunk_y $net] [trunk_width $net]
         dict set extents $net [list $x1 $x2]
     }
     save ffe_taps_load
@@ -1049,14 +1077,14 @@ set tap_prefix {m cm 0 c0 p cp}
 set tap_input {m xm 0 x0 p xp}
 
 set swap_x0 2.0
-set swap_y {m 0.0 0 13.0 p 26.0}
+set swap_y {m 0.0 0 13.8 p 27.6}
 set band_x {m {24.4 25.0} 0 {25.6 26.2} p {26.8 27.4}}
 set array_x0 28.6
 set array_y0 32.0
-set x_sum_p [expr {$array_x0 + 33.4}]
-set x_sum_n [expr {$array_x0 + 34.1}]
-set load_x0 [expr {$array_x0 + 35.4}]
-set load_y0 10.4
+set x_sum_p [expr {$array_x0 + 34.2}]
+set x_sum_n [expr {$array_x0 + 36.2}]
+set load_x0 [expr {$array_x0 + 37.7}]
+set load_y0 8.55
 set bus_y0 40.0
 set leg_y {m 111.3 0 81.7 p 52.1}
 set leg_track {m 0 0 1 p 2}
@@ -1073,7 +1101,7 @@ foreach name {m p} { leg_row $name 0 }
 set leg_width [leg_row 0 1]
 swap_cell
 set array_tails [pair_array]
-set load_ends [dict create sum_p [expr {$x_sum_p - 0.2 - $load_x0}] sum_n [expr {$x_sum_n - 0.2 - $load_x0}] \
+set load_ends [dict create sum_p [expr {$x_sum_p - 0.55 - $load_x0}] sum_n [expr {$x_sum_n - 0.55 - $load_x0}] \
     line [expr {$x_line - $load_x0}]]
 lassign [draw_load $load_ends] load_width load_mim load_extents
 device ld_cap cap_cmim {w 30 l 30 doports 0}
@@ -1170,7 +1198,9 @@ foreach name $tap_names {
     }
 }
 
-# summing spines at the array's right end, and the load's trunks onto them
+# Summing spines at the array's right end, 1.5 um of metal4 each, and the
+# load's trunks onto them. A strap carries at most two strips' current
+# (three cuts a junction), the trunk its side's whole current (nine cuts).
 set array_right [expr {$array_x0 + 64 * $pitch_col}]
 array unset spine_y
 foreach r {0 1 2 3 4 5} {
@@ -1179,16 +1209,17 @@ foreach r {0 1 2 3 4 5} {
     foreach net {sum_n sum_p} side {1 -1} {
         set ys [expr {$y + $side * $dir * 1.2}]
         set xs [set x_$net]
-        hline metal3 [expr {$array_right + 0.2}] [expr {$xs + 0.25}] $ys 0.4
-        cut via3 $xs $ys 0.15
+        hline metal3 [expr {$array_right + 0.2}] [expr {$xs + 0.75}] $ys 0.5
+        paint_um via3 [expr {$xs - 0.65}] [expr {$ys - 0.15}] [expr {$xs + 0.65}] [expr {$ys + 0.15}]
         lappend spine_y($net) $ys
     }
 }
 foreach net {sum_p sum_n} {
+    set xs [set x_$net]
     set yt [expr {$load_y0 + [trunk_y $net]}]
-    cut via3 [set x_$net] $yt 0.15
+    paint_um via3 [expr {$xs - 0.65}] [expr {$yt - 0.65}] [expr {$xs + 0.65}] [expr {$yt + 0.65}]
     lappend spine_y($net) $yt
-    vline metal4 [set x_$net] [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.25}] [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.25}] 0.4
+    vline metal4 $xs [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.75}] [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.75}] 1.5
 }
 
 # line: the legs' gate straps on a metal2 spine down to the load's trunk
