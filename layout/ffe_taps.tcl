@@ -418,7 +418,8 @@ proc leg_row {name with_ref} {
 # array's centre, so every group's centroid is the array's. Only bit 0
 # cannot be split, and it sits near the middle of the tap's first strip.
 set pitch_col 0.51
-set row_pitch 2.4
+set row_pitch 2.6
+set strap_y 1.3
 set pair_taps {m 0 p p 0 m}
 set pair_first {m {2 5 0 3 4 1} 0 {5 0 4 2 1 3} p {3 4 2 1 0 5}}
 proc pair_units {bit} { return [expr {$bit == 0 ? 1 : 1 << ($bit - 1)}] }
@@ -427,7 +428,7 @@ proc pair_units {bit} { return [expr {$bit == 0 ? 1 : 1 << ($bit - 1)}] }
 # a gates and sum_n above the diffusion). Columns of even index are drains,
 # of the side start at c0. segments: {tail units} from left to right.
 proc pair_strip {c0 y0 dir start segments} {
-    global pitch_col
+    global pitch_col strap_y
     set P $pitch_col
     set units 0
     foreach s $segments { incr units [lindex $s 1] }
@@ -448,19 +449,27 @@ proc pair_strip {c0 y0 dir start segments} {
         set x [expr {$x0 + $c * $P}]
         lassign [apply $span -0.11 0.11] ya yb
         paint_um ndc [expr {$x - 0.08}] $ya [expr {$x + 0.08}] $yb
-        lassign [apply $span -0.22 0.22] ya yb
-        paint_um metal1 [expr {$x - 0.105}] $ya [expr {$x + 0.105}] $yb
-        paint_um via1 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
         if {$c % 2 == 1} {
-            paint_um metal2 [expr {$x - 0.1}] [expr {$y0 - 0.36}] [expr {$x + 0.1}] [expr {$y0 + 0.36}]
+            lassign [apply $span -0.22 0.22] ya yb
+            paint_um metal1 [expr {$x - 0.105}] $ya [expr {$x + 0.105}] $yb
+            paint_um via1 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
+            paint_um metal2 [expr {$x - 0.15}] [expr {$y0 - 0.25}] [expr {$x + 0.15}] [expr {$y0 + 0.25}]
             paint_um via2 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
             continue
         }
+
+        # A drain takes its via1 at the end of its column away from the
+        # other side's drains, so that its metal2 runs beside the source's
+        # short pad for 0.1 um only.
         set side [expr {($c / 2) % 2 == 0 ? $start : $other}]
-        set ys [expr {$side eq "a" ? 1.2 : -1.2}]
-        if {$side eq "a"} { lassign [apply $span -0.23 [expr {$ys + 0.23}]] ya yb } else { lassign [apply $span 0.23 [expr {$ys - 0.23}]] ya yb }
+        set s [expr {$side eq "a" ? 1 : -1}]
+        lassign [apply $span [expr {-0.22 * $s}] [expr {0.395 * $s}]] ya yb
+        paint_um metal1 [expr {$x - 0.105}] $ya [expr {$x + 0.105}] $yb
+        set yv [expr {$y0 + $dir * 0.25 * $s}]
+        paint_um via1 [expr {$x - 0.1}] [expr {$yv - 0.1}] [expr {$x + 0.1}] [expr {$yv + 0.1}]
+        lassign [apply $span [expr {0.105 * $s}] [expr {($strap_y + 0.23) * $s}]] ya yb
         paint_um metal2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
-        cut via2 $x [expr {$y0 + $dir * $ys}] 0.1
+        cut via2 $x [expr {$y0 + $dir * $strap_y * $s}] 0.1
     }
 
     # Fingers: an a finger runs up to its contact under the a gate bar, a b
@@ -472,7 +481,7 @@ proc pair_strip {c0 y0 dir start segments} {
         set side [expr {($c / 2) % 2 == 0 ? $start : $other}]
         if {$side eq "a"} { lassign [apply $span -0.36 0.86] ya yb } else { lassign [apply $span -0.86 0.36] ya yb }
         paint_um poly [expr {$x - 0.065}] $ya [expr {$x + 0.065}] $yb
-        set yc [expr {$side eq "a" ? 0.71 : -0.71}]
+        set yc [expr {$side eq "a" ? 0.76 : -0.76}]
         lassign [apply $span [expr {$yc - 0.15}] [expr {$yc + 0.15}]] ya yb
         paint_um poly [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
         lassign [apply $span [expr {$yc - 0.08}] [expr {$yc + 0.08}]] ya yb
@@ -501,7 +510,7 @@ proc pair_strip {c0 y0 dir start segments} {
 # The array, in cell tp_pairs: rows from the top, row r at y = -2.4 r.
 # Returns, for every tail segment, {tap bit row first_column last_column}.
 proc pair_array {} {
-    global pair_taps pair_first row_pitch pitch_col
+    global pair_taps pair_first row_pitch pitch_col strap_y
     fresh tp_pairs
     set width_units 32
     set ncol [expr {2 * $width_units + 1}]
@@ -561,13 +570,17 @@ proc pair_array {} {
 
         # gate bars' metal1, through any gap between strips
         set xe [expr {[tcl::mathfunc::max {*}$bar_ends] * $pitch_col - 0.1}]
-        foreach yc {0.71 -0.71} {
-            hline metal1 -0.3 $xe [expr {$y0 + $dir * $yc}] 0.26
+        foreach yc {0.76 -0.76} {
+            hline metal1 -0.3 $xe [expr {$y0 + $dir * $yc}] 0.16
         }
 
-        # summing straps, sum_n on the a side
-        foreach ys {1.2 -1.2} {
-            hline metal3 -0.3 [expr {($ncol - 1) * $pitch_col + 0.3}] [expr {$y0 + $dir * $ys}] 0.5
+        # Summing straps, sum_n on the a side. An inner strap takes two
+        # strips' current and is 0.5 um wide, the top and bottom ones take
+        # one strip's and are 0.3 um (the kit's metal3 rules).
+        foreach ys [list $strap_y -$strap_y] {
+            set y [expr {$y0 + $dir * $ys}]
+            set outer [expr {($r == 0 && $y > $y0) || ($r == 5 && $y < $y0)}]
+            hline metal3 -0.3 [expr {($ncol - 1) * $pitch_col + 0.3}] $y [expr {$outer ? 0.3 : 0.5}]
         }
     }
 
@@ -589,15 +602,15 @@ proc pair_array {} {
 # x_p to ga, x_p to gb (both closed while pos), x_n to ga, x_n to gb.
 array set SY {
     vss 0.3  neg_l 1.1  pos_l 1.7  n_bottom 2.695  gb 4.9  ga 6.1  in 7.3  well 7.8
-    p_bottom 8.505  neg_u 11.5  pos_u 12.1  vdd 12.9  top 13.4  pitch 13.8
+    p_bottom 8.505  in_u 11.1  neg_u 11.8  pos_u 12.4  vdd 13.2  top 13.7  pitch 14.1
 }
 set swap_gates {{x_p ga pos} {x_p gb neg} {x_n ga neg} {x_n gb pos}}
 set swap_x {4.0 9.04 14.08 19.12}
 set swap_width 21.8
 
 proc swap_devices {} {
-    device sw_pg sg13_lv_pmos {w 2 l 0.13 nf 8 guard 0 doports 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0}
-    device sw_ng sg13_lv_nmos {w 2 l 0.13 nf 1 guard 0 doports 0 topc 0 botc 1 viagate 0}
+    device sw_pg sg13_lv_pmos {w 2 l 0.13 nf 8 guard 0 doports 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 diffcov 30}
+    device sw_ng sg13_lv_nmos {w 2 l 0.13 nf 1 guard 0 doports 0 topc 0 botc 1 viagate 0 diffcov 30}
     device sw_inp sg13_lv_pmos {w 0.6 l 0.13 nf 1 guard 0 doports 0 topc 0 botc 0 viagate 0}
     device sw_inn sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0 doports 0 topc 0 botc 0 viagate 0}
 }
@@ -641,13 +654,24 @@ proc swap_cell {} {
         place sw_pg $X $yp
         place sw_ng $xn $yn
         set j 0
+        # The PMOS inputs go up to a strap of their own over the device, the
+        # outputs down, so no input runs beside an output. The first input
+        # column also goes down, which joins the two input straps.
         foreach c $pcols {
             set x [expr {$X + $c}]
-            set y [expr {$j % 2 == 0 ? $SY(in) : $SY($out)}]
-            set yv [expr {$yp + $plo + 0.15}]
-            cut via1 $x $yv 0.13
-            vline metal2 $x [expr {$y - 0.15}] [expr {$yv + 0.18}] 0.26
-            cut via2 $x $y 0.13
+            set yv [expr {$yp + ($plo + $phi) / 2.0}]
+            cut via1 $x $yv 0.1
+            if {$j % 2 == 0} {
+                vline metal2 $x [expr {$yv - 0.15}] [expr {$SY(in_u) + 0.15}] 0.2
+                cut via2 $x $SY(in_u) 0.1
+                if {$j == 0} {
+                    vline metal2 $x [expr {$SY(in) - 0.15}] [expr {$yv + 0.15}] 0.2
+                    cut via2 $x $SY(in) 0.1
+                }
+            } else {
+                vline metal2 $x [expr {$SY($out) - 0.15}] [expr {$yv + 0.15}] 0.2
+                cut via2 $x $SY($out) 0.1
+            }
             incr j
         }
         drop [expr {$xn + [lindex $ncols 0]}] [expr {$yn + $nlo}] [expr {$yn + $nhi}] $SY(in)
@@ -710,8 +734,10 @@ proc swap_cell {} {
 
     # straps: inputs over their two gates, ga and gb out to the right edge
     lassign $swap_x x1 x2 x3 x4
-    hline metal3 [expr {$x1 - 2.24}] [expr {$x2 + 2.24}] $SY(in) 0.3
-    hline metal3 [expr {$x3 - 2.24}] [expr {$x4 + 2.24}] $SY(in) 0.3
+    foreach level {in in_u} {
+        hline metal3 [expr {$x1 - 2.24}] [expr {$x2 + 2.24}] $SY($level) 0.3
+        hline metal3 [expr {$x3 - 2.24}] [expr {$x4 + 2.24}] $SY($level) 0.3
+    }
     hline metal3 [expr {$x1 - 1.73}] $W $SY(ga) 0.3
     hline metal3 [expr {$x2 - 1.73}] $W $SY(gb) 0.3
     save tp_swap
@@ -726,11 +752,11 @@ proc swap_cell {} {
 # summing sources and sinks sit at the left end, next to the pair array,
 # and the reference divider at the right end.
 array set LD {
-    vss 0.4  n_bottom 2.0  trunk 1.4  sum_p 12.65  cms 13.85  sum_n 15.05  p_bottom 18.6  vdd 27.8  top 28.6
+    vss 0.4  n_bottom 2.0  trunk 1.4  sum_p 12.65  cms 13.95  sum_n 15.25  p_bottom 18.6  vdd 27.8  top 28.6
 }
 
 # The summing trunks carry the whole current of their side, up to 2.7 mA,
-# so they are 1.5 um wide (the kit's metal3 rule, 2 mA/um), 2.4 um apart
+# so they are 1.5 um wide (the kit's metal3 rule, 2 mA/um), 2.6 um apart
 # like the array's straps, and cms runs between them. Every drop onto them
 # has a via array of its own.
 set trunks {vx ref ref2 nbias turn pbias vamp ct ck n3 pg n2 o1 od kd ko line sum_p cms sum_n}
@@ -1077,14 +1103,14 @@ set tap_prefix {m cm 0 c0 p cp}
 set tap_input {m xm 0 x0 p xp}
 
 set swap_x0 2.0
-set swap_y {m 0.0 0 13.8 p 27.6}
-set band_x {m {24.4 25.0} 0 {25.6 26.2} p {26.8 27.4}}
-set array_x0 28.6
+set swap_y {m 0.0 0 14.1 p 28.2}
+set band_x {m {24.4 28.9} 0 {25.9 30.4} p {27.4 31.9}}
+set array_x0 33.1
 set array_y0 32.0
 set x_sum_p [expr {$array_x0 + 34.2}]
 set x_sum_n [expr {$array_x0 + 36.2}]
 set load_x0 [expr {$array_x0 + 37.7}]
-set load_y0 8.55
+set load_y0 7.65
 set bus_y0 40.0
 set leg_y {m 111.3 0 81.7 p 52.1}
 set leg_track {m 0 0 1 p 2}
@@ -1189,8 +1215,9 @@ foreach name $tap_names {
         set yv [list $y_switch]
         foreach r $rows {
             set dir [expr {$r % 2 == 0 ? 1 : -1}]
-            set yb [expr {$array_y0 - $row_pitch * $r + ($net eq "ga" ? $dir : -$dir) * 0.71}]
-            hline metal1 [expr {$xv - 0.2}] [expr {$array_x0 - 0.2}] $yb 0.3
+            set yb [expr {$array_y0 - $row_pitch * $r + ($net eq "ga" ? $dir : -$dir) * 0.76}]
+            hline metal1 [expr {$xv - 0.2}] [expr {$array_x0 - 0.2}] $yb 0.16
+            paint_um metal1 [expr {$xv - 0.2}] [expr {$yb - 0.15}] [expr {$xv + 0.2}] [expr {$yb + 0.15}]
             cut via1 $xv $yb
             lappend yv $yb
         }
@@ -1207,7 +1234,7 @@ foreach r {0 1 2 3 4 5} {
     set dir [expr {$r % 2 == 0 ? 1 : -1}]
     set y [expr {$array_y0 - $row_pitch * $r}]
     foreach net {sum_n sum_p} side {1 -1} {
-        set ys [expr {$y + $side * $dir * 1.2}]
+        set ys [expr {$y + $side * $dir * $strap_y}]
         set xs [set x_$net]
         hline metal3 [expr {$array_right + 0.2}] [expr {$xs + 0.75}] $ys 0.5
         paint_um via3 [expr {$xs - 0.65}] [expr {$ys - 0.15}] [expr {$xs + 0.65}] [expr {$ys + 0.15}]
