@@ -1108,8 +1108,8 @@ set band_x {m {24.4 28.9} 0 {25.9 30.4} p {27.4 31.9}}
 set array_x0 33.1
 set array_y0 32.0
 set x_sum_p [expr {$array_x0 + 34.2}]
-set x_sum_n [expr {$array_x0 + 36.2}]
-set load_x0 [expr {$array_x0 + 37.7}]
+set x_sum_n [expr {$array_x0 + 37.2}]
+set load_x0 [expr {$array_x0 + 38.7}]
 set load_y0 7.65
 set bus_y0 40.0
 set leg_y {m 111.3 0 81.7 p 52.1}
