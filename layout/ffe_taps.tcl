@@ -242,7 +242,7 @@ proc slot_units {bit} { return [expr {$bit eq "ref" || $bit == 0 ? 1 : 1 << ($bi
 proc slot_width {k} { return [expr {2.76 * $k + 0.96}] }
 
 array set LY {
-    tie_b -0.45  drain 1.0  join 1.8  leg 4.6  src 9.45  res 14.45  sw 17.2  sw_strap 19.45  vss 20.45
+    tie_b -0.45  drain 1.0  join 1.8  leg 4.6  src 9.45  res 14.45  sw 17.2  sw_strap 19.45  vss 20.4
     band 21.3  bottom -0.8
 }
 proc band_y {track} { return [expr {$::LY(band) + 0.6 * $track}] }
@@ -389,7 +389,7 @@ proc leg_row {name with_ref} {
     ptap_row 0.3 [expr {$width - 0.3}] $LY(tie_b)
     hline metal1 0 $width $LY(tie_b) 0.3
     ptap_row 0.3 [expr {$width - 0.3}] $LY(vss)
-    hline metal3 0 $width $LY(vss) 0.4
+    hline metal3 0 $width $LY(vss) 0.9
     set x 0.5
     foreach bit $leg_slots {
         stack13 [expr {$x + 0.5}] $LY(vss)
@@ -1035,7 +1035,7 @@ proc draw_load {ends} {
         dict set extents $net [list $x1 $x2]
     }
     save ffe_taps_load
-    return [list $width $mim $extents]
+    return [list $width $mim $extents [lrange $p_gaps 0 end-1]]
 }
 
 # array tails
@@ -1114,12 +1114,12 @@ set load_y0 7.65
 set bus_y0 40.0
 set leg_y {m 111.3 0 81.7 p 52.1}
 set leg_track {m 0 0 1 p 2}
-set x_vss_left -0.9
+set x_vss_left -1.5
 set x_vdd_left -0.2
 set y_vss_line 0.6
-set y_vdd_line 1.6
+set y_vdd_line 1.9
 set x_line 192.6
-set x_vdd_right 193.3
+set x_vdd_right 193.5
 set mim_y {72.0 106.0}
 
 # cells
@@ -1129,7 +1129,7 @@ swap_cell
 set array_tails [pair_array]
 set load_ends [dict create sum_p [expr {$x_sum_p - 0.55 - $load_x0}] sum_n [expr {$x_sum_n - 0.55 - $load_x0}] \
     line [expr {$x_line - $load_x0}]]
-lassign [draw_load $load_ends] load_width load_mim load_extents
+lassign [draw_load $load_ends] load_width load_mim load_extents load_vdd_stacks
 device ld_cap cap_cmim {w 30 l 30 doports 0}
 
 load ffe_taps -force
@@ -1267,11 +1267,11 @@ vline metal2 $x_line [expr {[tcl::mathfunc::min {*}$line_y] - 0.15}] [expr {[tcl
 # vss: the left spine through the switches and the legs, the array's ties,
 # the load's rail, all on the metal5 line along the bottom
 set y_top_vss [expr {[dict get $leg_y m] + $LY(vss)}]
-vline metal4 $x_vss_left [expr {$y_vss_line - 0.3}] [expr {$y_top_vss + 0.2}] 0.4
+vline metal4 $x_vss_left [expr {$y_vss_line - 0.5}] [expr {$y_top_vss + 0.5}] 1.4
 vline metal4 $x_vdd_left [expr {$y_vdd_line - 0.3}] [expr {[dict get $swap_y p] + $SY(vdd) + 0.2}] 0.4
-hline metal5 [expr {$x_vss_left - 0.3}] [expr {$load_x0 + 9.3}] $y_vss_line 0.6
-hline metal5 [expr {$x_vdd_left - 0.3}] [expr {$x_vdd_right + 0.3}] $y_vdd_line 0.6
-cut via4 $x_vss_left $y_vss_line 0.2
+hline metal5 [expr {$x_vss_left - 0.7}] [expr {$load_x0 + 9.5}] $y_vss_line 1.0
+hline metal5 [expr {$x_vdd_left - 0.3}] [expr {$x_vdd_right + 0.7}] $y_vdd_line 0.6
+via_column via4 $x_vss_left $y_vss_line 1.2 0.8
 cut via4 $x_vdd_left $y_vdd_line 0.2
 cut via4 $x_vdd_right $y_vdd_line 0.2
 foreach name $tap_names {
@@ -1281,8 +1281,8 @@ foreach name $tap_names {
         cut via3 [set x_${net}_left] [expr {$ys + $SY($net)}] 0.15
     }
     set yrow [dict get $leg_y $name]
-    hline metal3 [expr {$x_vss_left - 0.3}] 0.1 [expr {$yrow + $LY(vss)}] 0.4
-    cut via3 $x_vss_left [expr {$yrow + $LY(vss)}] 0.15
+    hline metal3 [expr {$x_vss_left - 0.7}] 0.1 [expr {$yrow + $LY(vss)}] 0.9
+    via_column via3 $x_vss_left [expr {$yrow + $LY(vss)}] 1.2 0.8
     hline metal1 [expr {$x_vss_left - 0.3}] 0.1 [expr {$yrow + $LY(tie_b)}] 0.3
     paint_um metal1 [expr {$x_vss_left - 0.2}] [expr {$yrow + $LY(tie_b) - 0.2}] [expr {$x_vss_left + 0.2}] [expr {$yrow + $LY(tie_b) + 0.2}]
     stack14 $x_vss_left [expr {$yrow + $LY(tie_b)}]
@@ -1297,9 +1297,9 @@ foreach y $tie_y {
 vline metal4 $x_array_vss [expr {$y_vss_line - 0.3}] [expr {[lindex $tie_y 0] + 0.2}] 0.4
 cut via4 $x_array_vss $y_vss_line 0.2
 set x_load_vss [expr {$load_x0 + 9.0}]
-vline metal4 $x_load_vss [expr {$y_vss_line - 0.3}] [expr {$load_y0 + $LD(vss) + 0.2}] 0.4
-cut via3 $x_load_vss [expr {$load_y0 + $LD(vss)}] 0.15
-cut via4 $x_load_vss $y_vss_line 0.2
+vline metal4 $x_load_vss [expr {$y_vss_line - 0.5}] [expr {$load_y0 + $LD(vss) + 0.4}] 0.8
+via_column via3 $x_load_vss [expr {$load_y0 + $LD(vss)}] 0.7 0.7
+via_column via4 $x_load_vss $y_vss_line 0.7 0.8
 
 # vdd: the load's rail out to the right spine, which also takes the
 # reference switches' track and the capacitors' lower plates
@@ -1309,7 +1309,20 @@ cut via3 $x_vdd_right $y_rail 0.2
 set y_ref_vdd [expr {[dict get $leg_y 0] + [band_y 6]}]
 hline metal3 [expr {$leg_width - 0.1}] [expr {$x_vdd_right + 0.3}] $y_ref_vdd 0.3
 cut via3 $x_vdd_right $y_ref_vdd 0.15
-vline metal4 $x_vdd_right [expr {$y_vdd_line - 0.3}] [expr {$y_ref_vdd + 0.3}] 0.4
+vline metal4 $x_vdd_right [expr {$y_vdd_line - 0.3}] [expr {$y_ref_vdd + 0.3}] 1.4
+
+# The summing sources and load resistors draw up to 5 mA from vdd, more
+# than the load's rail can carry, so a metal5 strap over the rail takes it
+# to the right spine, fed from the rail through stacks over the PMOS.
+set y_rail5 [expr {$load_y0 + $LD(vdd)}]
+hline metal5 [expr {$load_x0 + 8.5}] [expr {$x_vdd_right + 0.7}] $y_rail5 2.4
+via_column via4 $x_vdd_right $y_rail5 1.2 2.2
+foreach x $load_vdd_stacks {
+    set xs [expr {$load_x0 + $x}]
+    via_column via3 $xs $y_rail5 0.7 0.7
+    paint_um metal4 [expr {$xs - 0.4}] [expr {$y_rail5 - 0.4}] [expr {$xs + 0.4}] [expr {$y_rail5 + 0.4}]
+    via_column via4 $xs $y_rail5 0.7 0.7
+}
 
 # compensation capacitors over the legs: o1 on the left four, ko on the
 # right two, top plates joined on TopMetal1 and brought down to the load
