@@ -261,6 +261,14 @@ proc slot_tracks {k} {
     return [list 0.5 1.1 [expr {$w - 0.55}]]
 }
 
+# The tails of one row in a slot, from its left edge. Half of bit 5 carries
+# up to 0.42 mA, more than one via (0.4 mA), so it comes down on two tracks.
+proc slot_tails {k row} {
+    set w [slot_width $k]
+    if {$k < 16} { return [lindex [slot_tracks $k] $row] }
+    return [lindex [list {0.5 1.7} {1.1 2.3} [list [expr {$w - 0.55}] [expr {$w - 1.15}]]] $row]
+}
+
 proc make_leg_devices {k} {
     device tp_leg[expr {2 * $k}] sg13_lv_nmos [list w 8 l 1 nf [expr {2 * $k}] guard 0 doports 0 viagate 0]
     device tp_res$k rppd [list w 1 l 8 nx $k bar 0 guard 0 doports 0]
@@ -1042,7 +1050,7 @@ proc draw_load {ends} {
 
 # Every tail segment of the array takes a metal4 track (first strips, the
 # upper three rows) or a metal5 track (second strips, the lower three)
-# straight up to the tail bus. All tracks lie on the column grid and no two
+# straight up to the tail bus, a segment of bit 5 two of them. All tracks lie on the column grid and no two
 # share a column. A leg's tail comes down into the same bus, so a track
 # that rises past the bottom of a leg's tail keeps 0.56 um from it
 # (forbidden: {x bottom} of every leg tail). Segments with the fewest
@@ -1062,7 +1070,7 @@ proc assign_tracks {segments x_of forbidden} {
 proc place_tracks {order i x_of forbidden usedvar resultvar} {
     upvar $usedvar used $resultvar result
     if {$i == [llength $order]} { return 1 }
-    lassign [lindex $order $i] tap bit row c1 c2
+    lassign [lindex $order $i] tap bit row c1 c2 idx
     set candidates {}
     for {set c $c1} {$c <= $c2} {incr c} {
         if {[lsearch $used $c] >= 0} { continue }
@@ -1081,10 +1089,10 @@ proc place_tracks {order i x_of forbidden usedvar resultvar} {
     foreach candidate [lsort -integer -decreasing -index 1 $candidates] {
         set c [lindex $candidate 0]
         lappend used $c
-        dict set result [list $tap $bit $row] $c
+        dict set result [list $tap $bit $row $idx] $c
         if {[place_tracks $order [expr {$i + 1}] $x_of $forbidden used result]} { return 1 }
         set used [lrange $used 0 end-1]
-        dict unset result [list $tap $bit $row]
+        dict unset result [list $tap $bit $row $idx]
     }
     return 0
 }
@@ -1161,13 +1169,15 @@ foreach name $tap_names {
     foreach bit $leg_slots {
         set k [slot_units $bit]
         if {$bit ne "ref"} {
-            set xt [expr {$x + [lindex [slot_tracks $k] [dict get $leg_track $name]]}]
-            set yt [expr {$yrow + $LY(drain)}]
-            cut via3 $xt $yt 0.13
-            vline metal4 $xt [expr {[bus_y $name $bit] - 0.2}] [expr {$yt + 0.2}] 0.26
-            cut via3 $xt [bus_y $name $bit] 0.13
-            lappend bus_reach($name,$bit) $xt
-            lappend leg_tails [list $xt [expr {[bus_y $name $bit] - 0.2}]]
+            foreach dx [slot_tails $k [dict get $leg_track $name]] {
+                set xt [expr {$x + $dx}]
+                set yt [expr {$yrow + $LY(drain)}]
+                cut via3 $xt $yt 0.13
+                vline metal4 $xt [expr {[bus_y $name $bit] - 0.2}] [expr {$yt + 0.2}] 0.26
+                cut via3 $xt [bus_y $name $bit] 0.13
+                lappend bus_reach($name,$bit) $xt
+                lappend leg_tails [list $xt [expr {[bus_y $name $bit] - 0.2}]]
+            }
         }
         set x [expr {$x + [slot_width $k]}]
     }
@@ -1175,11 +1185,15 @@ foreach name $tap_names {
 
 # array tails up to the bus
 set x_of [list {c} [list expr "\$c * $pitch_col + $array_x0"]]
-set tracks [assign_tracks $array_tails $x_of $leg_tails]
-set array_top [expr {$array_y0 + 2.3}]
+set array_lines {}
 foreach segment $array_tails {
-    lassign $segment tap bit row c1 c2
-    set x [expr {[dict get $tracks [list $tap $bit $row]] * $pitch_col + $array_x0}]
+    lappend array_lines [concat $segment 0]
+    if {[lindex $segment 1] == 5} { lappend array_lines [concat $segment 1] }
+}
+set tracks [assign_tracks $array_lines $x_of $leg_tails]
+foreach segment $array_lines {
+    lassign $segment tap bit row c1 c2 idx
+    set x [expr {[dict get $tracks [list $tap $bit $row $idx]] * $pitch_col + $array_x0}]
     set y [expr {$array_y0 - $row_pitch * $row}]
     set yb [bus_y $tap $bit]
     cut via3 $x $y 0.13
@@ -1315,8 +1329,8 @@ vline metal4 $x_vdd_right [expr {$y_vdd_line - 0.3}] [expr {$y_ref_vdd + 0.3}] 1
 # than the load's rail can carry, so a metal5 strap over the rail takes it
 # to the right spine, fed from the rail through stacks over the PMOS.
 set y_rail5 [expr {$load_y0 + $LD(vdd)}]
-hline metal5 [expr {$load_x0 + 8.5}] [expr {$x_vdd_right + 0.7}] $y_rail5 2.4
-via_column via4 $x_vdd_right $y_rail5 1.2 2.2
+hline metal5 [expr {$load_x0 + 8.5}] [expr {$x_vdd_right + 0.7}] $y_rail5 2.8
+via_column via4 $x_vdd_right $y_rail5 1.2 2.6
 foreach x $load_vdd_stacks {
     set xs [expr {$load_x0 + $x}]
     via_column via3 $xs $y_rail5 0.7 0.7
