@@ -904,7 +904,7 @@ proc draw_load {ends} {
     array unset reached
     fresh ffe_taps_load
     resistor ld_rhigh_sense rhigh 0.5 15
-    resistor ld_rppd rppd 2 7
+    resistor ld_rppd rppd 2 3.2
     resistor ld_rhigh rhigh 0.5 12
 
     # common-mode sense, sum at the upper heads, cms at the lower
@@ -918,14 +918,19 @@ proc draw_load {ends} {
     hline metal2 0.42 2.38 $yb 0.37
     head_to_trunk 1.4 $yb cms
 
-    # summing load, vdd at the upper heads
+    # Summing load, vdd at the upper heads, its lower heads just above the
+    # trunks. A load resistor carries up to 0.9 mA (at reset at fast), so
+    # its drops are 1 um of metal2 with four vias at each end.
     lassign [heads ld_rppd] hx htop hbottom
-    set yr [expr {$LD(p_bottom) + 0.7 - $hbottom}]
+    set yr [expr {$LD(sum_n) + 1.4 - $hbottom}]
     foreach x {4.6 7.4} net {sum_p sum_n} {
         place ld_rppd $x $yr
-        head_to_trunk $x [expr {$yr + $hbottom}] $net
-        vline metal2 $x [expr {$yr + $htop - 0.15}] [expr {$LD(vdd) + 0.15}] 0.4
-        cut via2 $x $LD(vdd)
+        set yh [expr {$yr + $hbottom}]
+        vline metal2 $x [expr {[trunk_y $net] - 0.45}] [expr {$yh + 0.2}] 1.0
+        via_column via2 $x [trunk_y $net] 0.9 0.7
+        reach $net $x
+        vline metal2 $x [expr {$yr + $htop - 0.2}] [expr {$LD(vdd) + 0.4}] 1.0
+        via_column via2 $x $LD(vdd) 0.9 0.7
     }
 
     # NMOS shelf
@@ -933,7 +938,7 @@ proc draw_load {ends} {
     set p_gaps {}
     set x 9.6
     foreach {name w l nf nets gates} {
-        ld_ns 2 0.13 4 {vss sum_p vss sum_n vss} n3
+        ld_ns 2 0.13 8 {vss sum_p vss sum_n vss sum_n vss sum_p vss} n3
         ld_kn 2 2 1 {n3 vss} n3
         ld_vam 2 1 13 {vss vamp vss vamp vss ct vss ct vss ck vss ck vss n3} vamp
         ld_mn 2 1 5 {vss pg vss pg vss n2} n2

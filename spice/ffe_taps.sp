@@ -74,8 +74,8 @@ xpin turn turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u p
 xpref line turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ matches xpin
 
 * summing load
-xrlp vdd sum_p vss rppd w=2u l=7u $ 0.95 kohm, carries about 0.4 mA
-xrln vdd sum_n vss rppd w=2u l=7u $ matches xrlp
+xrlp vdd sum_p vss rppd w=2u l=3.2u $ 0.48 kohm, so the summing node's pole stays near 2 GHz
+xrln vdd sum_n vss rppd w=2u l=3.2u $ matches xrlp
 xpsp sum_p pg vdd vdd sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=13.7p pd=63u ps=72u $ the weights' current beyond the resistors, wide for 0.3 V of Vsd at slow
 xpsn sum_n pg vdd vdd sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=13.7p pd=63u ps=72u $ matches xpsp
 
@@ -152,7 +152,7 @@ xkc ko vdd cap_cmim w=30u l=30u m=2 $ 2.7 pF, dominant pole
 xky n3 ko vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u $ copy of xk4
 xkn n3 n3 vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long, so the sinks run far above it
 xkk n3 vamp vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ Iu / 4 kept off the sinks
-xnsp sum_p n3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ short, so it adds little to the summing node
-xnsn sum_n n3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ matches xnsp
+xnsp sum_p n3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=13.8u $ short, so it adds little to the summing node
+xnsn sum_n n3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=13.8u $ matches xnsp
 
 .ends ffe_taps
