@@ -468,14 +468,14 @@ proc pair_strip {c0 y0 dir start segments} {
 
         # A drain takes its via1 at the end of its column away from the
         # other side's drains, so that its metal2 runs beside the source's
-        # short pad for 0.1 um only.
+        # short pad for 0.15 um only.
         set side [expr {($c / 2) % 2 == 0 ? $start : $other}]
         set s [expr {$side eq "a" ? 1 : -1}]
-        lassign [apply $span [expr {-0.22 * $s}] [expr {0.395 * $s}]] ya yb
+        lassign [apply $span [expr {-0.22 * $s}] [expr {0.345 * $s}]] ya yb
         paint_um metal1 [expr {$x - 0.105}] $ya [expr {$x + 0.105}] $yb
-        set yv [expr {$y0 + $dir * 0.25 * $s}]
+        set yv [expr {$y0 + $dir * 0.2 * $s}]
         paint_um via1 [expr {$x - 0.1}] [expr {$yv - 0.1}] [expr {$x + 0.1}] [expr {$yv + 0.1}]
-        lassign [apply $span [expr {0.105 * $s}] [expr {($strap_y + 0.23) * $s}]] ya yb
+        lassign [apply $span [expr {0.055 * $s}] [expr {($strap_y + 0.23) * $s}]] ya yb
         paint_um metal2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
         cut via2 $x [expr {$y0 + $dir * $strap_y * $s}] 0.1
     }
@@ -1240,7 +1240,7 @@ foreach name $tap_names {
             cut via1 $xv $yb
             lappend yv $yb
         }
-        vline metal2 $xv [expr {[tcl::mathfunc::min {*}$yv] - 0.15}] [expr {[tcl::mathfunc::max {*}$yv] + 0.15}] 0.3
+        vline metal2 $xv [expr {[tcl::mathfunc::min {*}$yv] - 0.15}] [expr {[tcl::mathfunc::max {*}$yv] + 0.15}] 0.2
     }
 }
 
