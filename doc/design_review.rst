@@ -158,7 +158,7 @@ Release three
      - Each summing net reaches 756 drains along three rows about 200 um long, and its wiring (about 300 fF, 100 fF of it to the other summing net) moves the summing node's pole below 1 GHz. The drawn tap cells cost about 4 dB of boost at 1 GHz against the schematic, where 1 dB was allowed.
      - serious
      - Two attempts took the sum_p to sum_n coupling from 250 to 100 fF (straps 1.4 um apart, long drain drops 1.55 um apart). The fix we would try next is a floorplan with each group's pair fingers gathered next to the summing load and fed from the mirror rows through their tails.
-     - ``ffe`` bench on ``signoff/ffe_taps.toml`` (row ``ffe_boost`` met, 12.8 dB at slow); the cost is in ``signoff/pending`` (``tap_layout_cost``).
+     - ``ffe`` bench on ``signoff/ffe_taps.toml``. Release six redrew the cells with that floorplan, and they cost 0.85, 0.99 and 0.71 dB of boost at typical, slow and fast (layout document).
 
 Release four
 ------------
@@ -270,7 +270,7 @@ This round read the circuits, logic, model and board views as built at release f
      - The drawn tap cells put 378 drain fingers a side on the summing node along three 200 um rows, because each binary group sits beside its mirror leg. The node carries about 720 fF against 220 fF on the schematic, its pole falls to about 0.8 GHz and the boost loses 4 dB, so at ``slow_bcs`` the schematic's 9.29 dB less that loss would be under the 9 dB row.
      - serious
      - Sign by swapping the tap's inputs, so one set of fingers serves both signs, the fingers of all taps in one common-centroid array beside the load, and the mirror legs away from it, joined by the tails (release six).
-     - Release six: ``ffe_boost`` on the extracted cells, boost within 1 dB of the schematic, ``make crossed`` on the extracted cells. Pending: ``tap_layout_cost``.
+     - Release six: ``ffe_boost`` on the extracted cells, and the boost within 1 dB of the schematic (0.85, 0.99 and 0.71 dB, layout document). Pending: ``make crossed`` on the extracted cells, and the lane's share in ``tap_layout_cost``.
    * - C3
      - The crossed corners ran on the schematic before the layout, and the lane at ``slow_cold`` never ran because its clock-latency search met non-monotonic slicer decisions. The bias unit current spans 35 to 70 uA over the crossings and the section gain falls 28 % at ``slow_bcs``.
      - serious
@@ -280,7 +280,7 @@ This round read the circuits, logic, model and board views as built at release f
      - The extraction holds capacitance only, so the summing straps' resistance is unseen. A 0.4 um Metal3 strap 200 um long is about 44 ohm, and 3.6 mA fed from one end drops about 80 mV of the slow corner's headroom.
      - serious
      - The compact array of release six shortens the straps, and their drop and current density are worked out from the kit's sheet resistance and current rules in the layout document.
-     - Release six: the layout document. Pending: ``summing_strap_current``.
+     - Release six: the layout document, which finds every stretch of the summing path within the kit's current rules and at most 21 mV of drop.
    * - C5
      - The jitter ratio of 0.02 counts the clock path's device noise only. The CMOS clock buffer moves an estimated 0.14 ps per mV of supply at typical, and more at slow, so 10 to 20 mV rms of supply noise on an accelerator die could use much of the 8 ps.
      - serious

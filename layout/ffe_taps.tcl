@@ -254,8 +254,7 @@ proc join_index {bit} { return [expr {$bit eq "ref" ? 5 : $bit - 1}] }
 proc src_join_y {bit} { return [expr {$::LY(join) + 0.6 * [join_index $bit]}] }
 proc sw_join_y {bit} { return [band_y [expr {7 + [join_index $bit]}]] }
 
-# x of the metal4 tracks in a slot, from its left edge: the three rows'
-# tails and the slot's own bit
+# x of the three rows' tail tracks in a slot, from its left edge
 proc slot_tracks {k} {
     set w [slot_width $k]
     return [list 0.5 1.1 [expr {$w - 0.55}]]
@@ -275,8 +274,9 @@ proc make_leg_devices {k} {
     device tp_sw$k sg13_lv_nmos [list w 2 l 0.13 nf $k guard 0 doports 0 topc 0 botc 1 viagate 0]
 }
 
-# One slot of k units: leg, resistor and switch. Returns the x of its bit
-# drop. A reference slot has its leg's drain on the line strap and no tail.
+# One slot of k units: leg, resistor and switch. Returns where its bit drop
+# starts and the x of its joins. A reference slot has its leg's drain on
+# the line strap and no tail.
 proc leg_slot {x0 k kind bit} {
     global LY
     make_leg_devices $k
@@ -433,8 +433,8 @@ set pair_first {m {2 5 0 3 4 1} 0 {5 0 4 2 1 3} p {3 4 2 1 0 5}}
 proc pair_units {bit} { return [expr {$bit == 0 ? 1 : 1 << ($bit - 1)}] }
 
 # One strip of units from column c0, in row y0 turned by dir (+1 puts the
-# a gates and sum_n above the diffusion). Columns of even index are drains,
-# of the side start at c0. segments: {tail units} from left to right.
+# a gates and sum_n above the diffusion). Even columns are drains, the
+# first of side start. segments: {tail units} from left to right.
 proc pair_strip {c0 y0 dir start segments} {
     global pitch_col strap_y
     set P $pitch_col
@@ -515,7 +515,7 @@ proc pair_strip {c0 y0 dir start segments} {
     return $tails
 }
 
-# The array, in cell tp_pairs: rows from the top, row r at y = -2.4 r.
+# The array, in cell tp_pairs: rows from the top, row r at y = -row_pitch r.
 # Returns, for every tail segment, {tap bit row first_column last_column}.
 proc pair_array {} {
     global pair_taps pair_first row_pitch pitch_col strap_y
@@ -567,7 +567,7 @@ proc pair_array {} {
             set u0 [lindex $strip 0 1]
             set segments {}
             foreach run $strip { lappend segments [list [lindex $run 0] [lindex $run 2]] }
-            # drains alternate a and b, so a strip that starts at an odd unit starts on the other side
+            # drains alternate a and b, so a strip from an odd unit starts on the other side
             set side [expr {$u0 % 2 == 0 ? $start : ($start eq "a" ? "b" : "a")}]
             foreach t [pair_strip [expr {2 * $u0}] $y0 $dir $side $segments] {
                 lassign $t bit c1 c2
@@ -1055,8 +1055,8 @@ proc draw_load {ends} {
 
 # Every tail segment of the array takes a metal4 track (first strips, the
 # upper three rows) or a metal5 track (second strips, the lower three)
-# straight up to the tail bus, a segment of bit 5 two of them. All tracks lie on the column grid and no two
-# share a column. A leg's tail comes down into the same bus, so a track
+# straight up to the tail bus, a segment of bit 5 two of them. All tracks
+# lie on the column grid and no two share a column. A leg's tail comes down into the same bus, so a track
 # that rises past the bottom of a leg's tail keeps 0.56 um from it
 # (forbidden: {x bottom} of every leg tail). Segments with the fewest
 # columns are placed first.

@@ -22,7 +22,7 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u $ s
 .ends ffe_taps_inv
 
 * Pass gate ahead of the fingers' gates. The delay line's outputs sit near
-* 1 V, where the PMOS carries the gate and the NMOS is nearly off; the NMOS
+* 1 V, where the PMOS carries the signal and the NMOS is nearly off. The NMOS
 * passes an input pulled low.
 .subckt ffe_taps_gate a b on onb vdd vss
 xn a on b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -74,7 +74,7 @@ xpin turn turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u p
 xpref line turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ matches xpin
 
 * summing load
-xrlp vdd sum_p vss rppd w=2u l=3.2u $ 0.48 kohm, so the summing node's pole stays near 2 GHz
+xrlp vdd sum_p vss rppd w=2u l=3.2u $ 0.45 kohm, so the summing node's pole stays near 2 GHz
 xrln vdd sum_n vss rppd w=2u l=3.2u $ matches xrlp
 xpsp sum_p pg vdd vdd sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=13.7p pd=63u ps=72u $ the weights' current beyond the resistors, wide for 0.3 V of Vsd at slow
 xpsn sum_n pg vdd vdd sg13_lv_pmos w=60u l=0.18u ng=8 ad=11.4p as=13.7p pd=63u ps=72u $ matches xpsp
@@ -100,7 +100,7 @@ xrb6 rb5 rb6 vss rhigh w=0.5u l=12u
 xrb7 rb6 rb7 vss rhigh w=0.5u l=12u
 xrb8 rb7 rb8 vss rhigh w=0.5u l=12u
 xrb9 rb8 ref2 vss rhigh w=0.5u l=12u
-xrd ref2 ref vss rhigh w=0.5u l=12u m=5 $ 6.6 kohm, about 17 mV between the loops
+xrd ref2 ref vss rhigh w=0.5u l=12u m=5 $ 6.6 kohm, about 18 mV between the loops
 xrc1 ref rc1 vss rhigh w=0.5u l=12u
 xrc2 rc1 rc2 vss rhigh w=0.5u l=12u
 xrc3 rc2 rc3 vss rhigh w=0.5u l=12u

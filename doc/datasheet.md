@@ -173,8 +173,8 @@ The source column says what was simulated. "Extracted" is the transistor lane or
 | AMI library's inner eye against the transistors' | 5.5 % | 7.8 % | 6.7 % | at most 20 % | lane, AMI library against extracted |
 | Training from reset to lock | 100.1 us | 100.1 us | 100.1 us | at most 150 us (stretch) | model, logic on the model |
 | Trained codes: pre, main, post, h1, dlev, spacing | -13, 63, -18, 12, 55, 2 | -12, 63, -22, 9, 44, 0 | -13, 63, -22, 8, 51, 2 | | model, logic on the model |
-| FFE boost at 1 GHz over DC, largest weight code | 21.7 dB | 12.8 dB | 25.8 dB | at least 9 dB | ffe bench, extracted |
-| Tap spacing after trim | 501.6 ps | 504.8 ps | 495.4 ps | 460 to 540 ps | ffe bench, extracted |
+| FFE boost at 1 GHz over DC, largest weight code | 24.26 dB | 14.62 dB | 28.50 dB | at least 9 dB | ffe bench, extracted, in `signoff run signoff/ffe_taps.toml` on commit 14804d8 |
+| Tap spacing after trim | 497.9 ps | 505.1 ps | 500.0 ps | 460 to 540 ps | ffe bench, extracted, in the same run |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV | | | at most 10 mV | slicer bench, schematic |
 | Slicer offset trim range, smaller direction, worst of 20 seeds | 246 mV | | | at least 40 mV | slicer bench, schematic |
 | Differential input return loss up to 1 GHz, pads and ESD included | 23.6 dB | 21.9 dB | 22.8 dB | at least 10 dB | rx_input bench, schematic |
@@ -182,7 +182,7 @@ The source column says what was simulated. "Extracted" is the transistor lane or
 | Termination, each leg to the centre tap | 49.96 ohm | 54.15 ohm | 45.97 ohm | | IBIS sweeps, schematic |
 | Noise at the summing node over the model's allowance | 1.80 | 2.40 | 1.64 | at most 1 (not met) | budget bench, front end extracted, slicer schematic |
 | Clock-path jitter over the model's 8 ps rms, device noise only (the row's 10 mV rms of supply noise is not counted yet) | 0.024 | 0.032 | 0.016 | at most 1 | budget bench, clock buffer schematic |
-| FFE tap cells: area, wiring capacitance | 85,299 um2, 7,520 fF | | | | layout, extracted |
+| FFE tap cells: area, wiring capacitance | 27,359 um2, 3,624 fF | | | | layout, extracted |
 
 The power row is the lane bench's energy per bit times 2 Gb/s. The lane's eyes, the model's margins and the trained codes belong to the 16 dB channel unless the row names the 19 dB channel.
 
@@ -252,7 +252,7 @@ Bring-up on the model at typical: the tap codes, h1, dlev and the spacing code f
 
 ![Training trace](img/training_typical.png)
 
-The layout of the FFE tap cells (`ffe_taps`, 85,299 um2), drawn in Magic. The three tap rows run left to right into the summing load at the right.
+The layout of the FFE tap cells (`ffe_taps`, 27,359 um2), drawn in Magic. The pair array of the three taps sits beside the summing load along the bottom edge, with the input-swap switches to its left, and the three rows of mirror legs fill the top under the loops' compensation capacitors.
 
 ![Tap cells](img/ffe_taps_layout.png)
 
@@ -261,7 +261,6 @@ The layout of the FFE tap cells (`ffe_taps`, 85,299 um2), drawn in Magic. The th
 Every figure of the specification that is not met is listed in `signoff/pending` with its reason. For an integrator these matter most:
 
 - The noise at the summing node is 1.80, 2.40 and 1.64 times what the model's 1 mV rms at the pads gives there, at typical, slow and fast, against a ratio of 1. The slicer's own input noise (0.77 to 0.90 mV rms) alone exceeds the allowance (0.45 to 0.61 mV rms), and the front end's (0.61 to 0.65 mV rms) does at typical and slow. The timing margin at that simulated noise is still 0.35 to 0.43 UI, because the eye is large.
-- The drawn tap cells cost the FFE about 4 dB of boost at 1 GHz against the schematic, over the 1 dB target, because the summing node's wiring adds about 300 fF a side.
 - Training takes 100 us from reset on the model. The trained codes lie 3 to 6 steps from the codes that the model rates best along the line where c+1 and h1 share the first post-cursor, and the spacing search can keep a code whose eye is up to 16 mV below the best one's at fast; the margins at those codes are 0.46 UI or more. A host that knows the channel can force the spacing code and lock in about 63 us.
 - Some block budgets of the plan are missed without a miss in the lane: the slicer resolves a 20 mV input in 314 ps at slow against 250 ps, which costs the model's slow margin about 0.07 UI, the first delay section compresses 1.02 dB at 350 mVppd at fast against 1 dB, and the CML common modes follow the supply.
 - Four crossed corners were run by hand on typical's codes (slow devices at -20 C, fast devices at 1.14 V and 105 C, and slow and fast devices each with the other corner's resistors and capacitors). The lane carried PRBS7 without error at three of them. At slow devices and -20 C its clock-latency search stopped, so that lane did not run.

@@ -7,4 +7,4 @@ Checked against the kit's current rules (SG13G2 Process Specification, section 2
 - The leg rows' vss straps, 0.4 um of Metal3, each carry a whole tap's 1.6 mA to the left spine through one via, and the load's vdd rail, 0.8 um, carried up to 5 mA to the right spine.
 - Half of bit 5 carries 0.42 mA through one via at each end of its tail.
 
-Trunks and spines are now 1.5 um wide, with nine vias where a trunk meets its spine and three where a strap does; every summing drop has two vias or more; the vss straps are 0.9 um with six vias onto a 1.4 um spine; a 2.8 um Metal5 strap over the load takes vdd to the right spine; and bit 5's tails come down on two tracks each. The layout document lists each path with its current and limit.
+Trunks and spines are now 1.5 um wide, with nine vias where a trunk meets its spine and three where a strap does, and every summing drop has two vias or more. The vss straps are 0.9 um wide with six vias onto a 1.4 um spine, a 2.8 um Metal5 strap over the load takes vdd to the right spine, and bit 5's tails come down on two tracks each. The layout document lists each path with its current and limit.
