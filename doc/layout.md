@@ -63,6 +63,7 @@ The kit's limits are those of the SG13G2 Process Specification, section 2.15 (Ma
 | Drain column (two fingers) | contact, via1, via2, Metal2 0.2 um | 26 uA | 0.3 mA |
 | Summing source drain column, its drop | Metal2 0.2 um, 2 vias each level, Metal4 0.3 um | up to 0.5 mA | 0.6 mA, 0.8 mA |
 | Load resistor drop (0.9 mA at reset at fast) | Metal2 1 um, 4 vias each end | 0.9 mA | 2.0 mA, 1.6 mA |
+| Sink drain column and its drop (0.9 mA a side at reset at fast, on two columns) | Metal2 0.3 um, 2 vias | 0.45 mA | 0.6 mA, 0.8 mA |
 
 The supplies follow the same rules. Each leg row's vss strap carries its tap's full-scale current to the left spine on 0.9 um of Metal3 (1.8 mA) and six vias (2.4 mA). The sources and load resistors take up to 5 mA from the load's vdd rail, which a 2.8 um Metal5 strap (5.6 mA) carries to the right spine through stacks of four vias at each level over the PMOS. Half of bit 5 carries 0.42 mA, more than one via takes, so its tails come down on two tracks each.
 
