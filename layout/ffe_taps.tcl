@@ -788,10 +788,10 @@ proc reach {net x} { lappend ::reached($net) $x }
 # A shelf device of nf fingers, its left diffusion edge at x0. nets gives
 # each contact column's net, gates one net for all fingers or one a
 # finger. Returns the x where the next device may start.
-proc shelf_device {name kind w l nf x0 nets gates} {
+proc shelf_device {name kind w l nf x0 nets gates {extra {}}} {
     global LD
     set pmos [expr {$kind eq "sg13_lv_pmos"}]
-    device $name $kind [list w $w l $l nf $nf guard 0 doports 0 gate_to_polycont 0.30 viagate 0]
+    device $name $kind [dict merge [list w $w l $l nf $nf guard 0 doports 0 gate_to_polycont 0.30 viagate 0] $extra]
     set layer [expr {$pmos ? "pdiffc" : "ndiffc"}]
     lassign [columns $name $layer] cols ylo yhi
     set xc [expr {$x0 + 0.15 - [lindex $cols 0]}]
@@ -952,19 +952,22 @@ proc draw_load {ends} {
     set n_end $x
 
     # PMOS shelf
+    # The summing sources' contacts and via1 cover a fifth of each column,
+    # which still carries its 0.5 mA, because full-length metal2 beside the
+    # vdd columns put 16 fF on each summing net.
     set x 9.6
     set p_start $x
-    foreach {name w l nf nets gates} {
-        ld_ps 7.5 0.18 16 {vdd sum_p vdd sum_n vdd sum_n vdd sum_p vdd sum_p vdd sum_n vdd sum_n vdd sum_p vdd} pg
-        ld_md 2 0.18 1 {pg vdd} pg
-        ld_m34 5 0.5 4 {od vdd o1 vdd od} od
-        ld_mx 5 0.5 2 {n2 vdd n2} o1
-        ld_k34 5 0.5 4 {kd vdd ko vdd kd} kd
-        ld_ky 5 0.5 2 {n3 vdd n3} ko
-        ld_pvx 4 1 2 {vx vdd vamp} pbias
-        ld_pturn 8 1 4 {turn vdd line vdd turn} turn
+    foreach {name w l nf nets gates extra} {
+        ld_ps 7.5 0.18 16 {vdd sum_p vdd sum_n vdd sum_n vdd sum_p vdd sum_p vdd sum_n vdd sum_n vdd sum_p vdd} pg {diffcov 20 viasrc 20 viadrn 20}
+        ld_md 2 0.18 1 {pg vdd} pg {}
+        ld_m34 5 0.5 4 {od vdd o1 vdd od} od {}
+        ld_mx 5 0.5 2 {n2 vdd n2} o1 {}
+        ld_k34 5 0.5 4 {kd vdd ko vdd kd} kd {}
+        ld_ky 5 0.5 2 {n3 vdd n3} ko {}
+        ld_pvx 4 1 2 {vx vdd vamp} pbias {}
+        ld_pturn 8 1 4 {turn vdd line vdd turn} turn {}
     } {
-        set x [shelf_device $name sg13_lv_pmos $w $l $nf $x $nets $gates]
+        set x [shelf_device $name sg13_lv_pmos $w $l $nf $x $nets $gates $extra]
         lappend p_gaps [expr {$x - 0.4}]
     }
     set p_end $x
