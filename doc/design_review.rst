@@ -158,7 +158,7 @@ Release three
      - Each summing net reaches 756 drains along three rows about 200 um long, and its wiring (about 300 fF, 100 fF of it to the other summing net) moves the summing node's pole below 1 GHz. The drawn tap cells cost about 4 dB of boost at 1 GHz against the schematic, where 1 dB was allowed.
      - serious
      - Two attempts took the sum_p to sum_n coupling from 250 to 100 fF (straps 1.4 um apart, long drain drops 1.55 um apart). The fix we would try next is a floorplan with each group's pair fingers gathered next to the summing load and fed from the mirror rows through their tails.
-     - ``ffe`` bench on ``signoff/ffe_taps.toml``. Release six redrew the cells with that floorplan, and they cost 0.85, 0.99 and 0.71 dB of boost at typical, slow and fast (layout document).
+     - ``ffe`` bench on ``signoff/ffe_taps.toml``. Release six redrew the cells with that floorplan, and they cost 0.78, 0.91 and 0.65 dB of boost at typical, slow and fast (layout document).
 
 Release four
 ------------
@@ -270,7 +270,7 @@ This round read the circuits, logic, model and board views as built at release f
      - The drawn tap cells put 378 drain fingers a side on the summing node along three 200 um rows, because each binary group sits beside its mirror leg. The node carries about 720 fF against 220 fF on the schematic, its pole falls to about 0.8 GHz and the boost loses 4 dB, so at ``slow_bcs`` the schematic's 9.29 dB less that loss would be under the 9 dB row.
      - serious
      - Sign by swapping the tap's inputs, so one set of fingers serves both signs, the fingers of all taps in one common-centroid array beside the load, and the mirror legs away from it, joined by the tails (release six).
-     - Release six: ``ffe_boost`` on the extracted cells, and the boost within 1 dB of the schematic (0.85, 0.99 and 0.71 dB, layout document). Pending: ``make crossed`` on the extracted cells, and the lane's share in ``tap_layout_cost``.
+     - Release six: ``ffe_boost`` on the extracted cells, and the boost within 1 dB of the schematic (0.78, 0.91 and 0.65 dB, layout document). Pending: ``make crossed`` on the extracted cells, and the lane's share in ``tap_layout_cost``.
    * - C3
      - The crossed corners ran on the schematic before the layout, and the lane at ``slow_cold`` never ran because its clock-latency search met non-monotonic slicer decisions. The bias unit current spans 35 to 70 uA over the crossings and the section gain falls 28 % at ``slow_bcs``.
      - serious

@@ -34,18 +34,18 @@ The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench
 | Trained codes: pre, main, post, h1, dlev, spacing | -13, 63, -18, 12, 55, 2 | -12, 63, -22, 9, 44, 0 | -13, 63, -22, 8, 51, 2 | | `model` |
 | Noise at the summing node against the model's allowance | 1.03 / 0.57 mV, ratio 1.80 | 1.09 / 0.45 mV, ratio 2.40 | 1.00 / 0.61 mV, ratio 1.64 | ratio 1 | `budget`, `.noise` with the tap cells extracted and the slicer's impulse sensitivities |
 | Clock-path jitter against 8 ps, device noise only | 0.19 ps, ratio 0.024 | 0.25 ps, ratio 0.032 | 0.13 ps, ratio 0.016 | ratio 1 | `budget`, schematic |
-| FFE boost at 1 GHz, largest weight code | 24.26 dB | 14.62 dB | 28.50 dB | 9 dB | `ffe` in `signoff run signoff/ffe_taps.toml` on commit 14804d8, redrawn tap cells extracted |
-| The same on the schematic | 25.12 dB | 15.60 dB | 29.21 dB | | `signoff sim signoff/ffe_taps.toml ffe --schematic` on commit 7201e8e, the same schematic |
-| Tap spacing after trim | 497.9 ps | 505.1 ps | 500.0 ps | 460 to 540 ps | `ffe` in the same run as the boost, redrawn tap cells extracted |
+| FFE boost at 1 GHz, largest weight code | 24.33 dB | 14.69 dB | 28.57 dB | 9 dB | `ffe` in `signoff run signoff/ffe_taps.toml` on commit 582a195, redrawn tap cells extracted |
+| The same on the schematic | 25.12 dB | 15.60 dB | 29.21 dB | | `signoff sim signoff/ffe_taps.toml ffe --schematic` on commit 7201e8e, the same schematic but for comments |
+| Tap spacing after trim | 498.1 ps | 505.3 ps | 500.1 ps | 460 to 540 ps | `ffe` in the same run as the boost, redrawn tap cells extracted |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, trim range at least 246 mV | | | 10 mV, range 40 mV | `slicer`, schematic |
 | Differential input return loss to 1 GHz | 23.6 dB | 21.9 dB | 22.8 dB | 10 dB | `rx_input`, schematic |
 | Pad capacitance (IBIS C_comp) and termination leg | 397.7 fF, 49.96 ohm | 421.7 fF, 54.15 ohm | 377.1 fF, 45.97 ohm | | `make ibis-build` in the same CI run, schematic (`doc/ibis.md`) |
-| Tap cells: area, wiring capacitance | 27,359 um2, 3,624 fF (85,299 um2 and 7,520 fF before the redraw) | | | 30,000 um2 | `signoff run signoff/ffe_taps.toml` on commit 14804d8 (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
+| Tap cells: area, wiring capacitance | 27,359 um2, 3,597 fF (85,299 um2 and 7,520 fF before the redraw) | | | 30,000 um2 | `signoff run signoff/ffe_taps.toml` on commit 582a195 (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
 | Logic bench and reset test | 11 cases, 0 failures, 8 listed misses; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
 | Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.309 ns, 0.233 ns | 1.874 ns, 0.057 ns | 0 ns | `flow`, routed (`doc/flow.md`) |
 | Routed logic: DRC, antenna and unrouted-net violations; cells; die | 0; 5,996 cells; 478.6 um square | | | 0 | `flow` |
 
-Release six redrew the tap cells around the new tap schematic (`doc/layout.md`). The pair fingers of all three taps lie in one common-centroid array of six strips beside the summing load, the mirror legs in three rows of their own above a tail bus, and the input-swap switches next to the array. The cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Each summing net carries about 77 fF of wiring, 7 fF of it between sum_p and sum_n, against about 300 fF and 100 fF before, and the cells cost the FFE 0.85, 0.99 and 0.71 dB of boost at 1 GHz at typical, slow and fast against the schematic, within the 1 dB target. The main tap's bandwidth on the extracted cells is 1.46, 1.32 and 1.60 GHz at typical, slow and fast against the 2 GHz budget, and 1.66, 1.50 and 1.80 GHz on the schematic (`make ffe-sweeps`, `doc/runs/ffe_sweeps.txt`), which the pending list carries. The other figures of this table come from the CI run on commit 1ad7fb6, on release five's circuits, and the lane has not been run on the redrawn cells yet.
+Release six redrew the tap cells around the new tap schematic (`doc/layout.md`). The pair fingers of all three taps lie in one common-centroid array of six strips beside the summing load, the mirror legs in three rows of their own above a tail bus, and the input-swap switches next to the array. The cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Each summing net carries about 65 fF of wiring, 8 fF of it between sum_p and sum_n, against about 300 fF and 100 fF before, and the cells cost the FFE 0.78, 0.91 and 0.65 dB of boost at 1 GHz at typical, slow and fast against the schematic, within the 1 dB target. The main tap's bandwidth on the extracted cells is 1.50, 1.36 and 1.64 GHz at typical, slow and fast against the 2 GHz budget, and 1.66, 1.50 and 1.80 GHz on the schematic (`make ffe-sweeps`, `doc/runs/ffe_sweeps.txt`), which the pending list carries. The other figures of this table come from the CI run on commit 1ad7fb6, on release five's circuits, and the lane has not been run on the redrawn cells yet.
 
 Release five changed the training and the model, not the circuits. The main tap and the data level now form one gain loop towards the register `swing`, whose reset of 74 steps keeps the main cursor 10 % inside the summing node's 1 dB linear range at slow (`doc/logic.md`, `doc/runs/ffe_linear_range.txt`). The FFE cannot reach that level through the 16 dB channel, so the main tap trains to full code at every corner and the data level follows the main cursor. Against release four, where the data level held a start value of 40 steps, the inner eye grew from 111.3, 94.0 and 112.5 mV to the figures above, and the noise ratio fell from 2.28, 2.84 and 1.94, since the front end's noise now meets a larger signal. The model compresses after the buffer, after each delay section and at each tap, and counts a sample that the slicer resolves later than the selection latch allows against its margin (`doc/model.md`), and its eye now lies within 8 % of the transistors' at every corner, against 13.6, 8.2 and 17.9 % before. Its margin fell by 0.04 UI at typical and 0.01 UI at fast: at full main code the model's noise at the summing node is 0.59 mV against 0.43 mV at release four's codes, and the compression takes part of the larger swing (model at the typical fit of this run, 0.44 UI at release four's codes against 0.40 UI at this run's). A coarse and fine search of the spacing code brought training from about 400 us to 100.1 us at every corner.
 

@@ -173,8 +173,8 @@ The source column says what was simulated. "Extracted" is the transistor lane or
 | AMI library's inner eye against the transistors' | 5.5 % | 7.8 % | 6.7 % | at most 20 % | lane, AMI library against extracted |
 | Training from reset to lock | 100.1 us | 100.1 us | 100.1 us | at most 150 us (stretch) | model, logic on the model |
 | Trained codes: pre, main, post, h1, dlev, spacing | -13, 63, -18, 12, 55, 2 | -12, 63, -22, 9, 44, 0 | -13, 63, -22, 8, 51, 2 | | model, logic on the model |
-| FFE boost at 1 GHz over DC, largest weight code | 24.26 dB | 14.62 dB | 28.50 dB | at least 9 dB | ffe bench, extracted, in `signoff run signoff/ffe_taps.toml` on commit 14804d8 |
-| Tap spacing after trim | 497.9 ps | 505.1 ps | 500.0 ps | 460 to 540 ps | ffe bench, extracted, in the same run |
+| FFE boost at 1 GHz over DC, largest weight code | 24.33 dB | 14.69 dB | 28.57 dB | at least 9 dB | ffe bench, extracted, in `signoff run signoff/ffe_taps.toml` on commit 582a195 |
+| Tap spacing after trim | 498.1 ps | 505.3 ps | 500.1 ps | 460 to 540 ps | ffe bench, extracted, in the same run |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV | | | at most 10 mV | slicer bench, schematic |
 | Slicer offset trim range, smaller direction, worst of 20 seeds | 246 mV | | | at least 40 mV | slicer bench, schematic |
 | Differential input return loss up to 1 GHz, pads and ESD included | 23.6 dB | 21.9 dB | 22.8 dB | at least 10 dB | rx_input bench, schematic |
@@ -182,7 +182,7 @@ The source column says what was simulated. "Extracted" is the transistor lane or
 | Termination, each leg to the centre tap | 49.96 ohm | 54.15 ohm | 45.97 ohm | | IBIS sweeps, schematic |
 | Noise at the summing node over the model's allowance | 1.80 | 2.40 | 1.64 | at most 1 (not met) | budget bench, front end extracted, slicer schematic |
 | Clock-path jitter over the model's 8 ps rms, device noise only (the row's 10 mV rms of supply noise is not counted yet) | 0.024 | 0.032 | 0.016 | at most 1 | budget bench, clock buffer schematic |
-| FFE tap cells: area, wiring capacitance | 27,359 um2, 3,624 fF | | | | layout, extracted |
+| FFE tap cells: area, wiring capacitance | 27,359 um2, 3,597 fF | | | | layout, extracted |
 
 The power row is the lane bench's energy per bit times 2 Gb/s. The lane's eyes, the model's margins and the trained codes belong to the 16 dB channel unless the row names the 19 dB channel.
 

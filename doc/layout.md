@@ -94,33 +94,33 @@ Much of the wiring capacitance is the coupling between neighbouring columns of o
 
 ## Results
 
-The figures below come from `signoff run -j 1 signoff/ffe_taps.toml` on commit 14804d8 (SIGNOFF PASS, with DRC, LVS, the extraction, the `ffe` bench at every corner and the layout fault), on the extracted cells, and from `signoff sim signoff/ffe_taps.toml ffe --corner CORNER --schematic` on commit 7201e8e, whose schematic and bench are the same.
+The figures below come from `signoff run -j 1 signoff/ffe_taps.toml` on commit 582a195 (SIGNOFF PASS, with DRC, LVS, the extraction, the `ffe` bench at every corner and the layout fault), on the extracted cells, and from `signoff sim signoff/ffe_taps.toml ffe --corner CORNER --schematic` on commit 7201e8e, whose schematic differs from it in comments only and whose bench is the same.
 
 | Figure | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
-| FFE boost at 1 GHz, largest weight code, extracted | 24.26 dB | 14.62 dB | 28.50 dB | 9 dB |
+| FFE boost at 1 GHz, largest weight code, extracted | 24.33 dB | 14.69 dB | 28.57 dB | 9 dB |
 | The same on the schematic | 25.12 dB | 15.60 dB | 29.21 dB | |
-| Boost the layout costs | 0.85 dB | 0.99 dB | 0.71 dB | 1 dB |
-| Tap spacing after trim, extracted | 497.9 ps | 505.1 ps | 500.0 ps | 460 to 540 ps |
+| Boost the layout costs | 0.78 dB | 0.91 dB | 0.65 dB | 1 dB |
+| Tap spacing after trim, extracted | 498.1 ps | 505.3 ps | 500.1 ps | 460 to 540 ps |
 
 | Figure | Redrawn cells | Release five's cells |
 |---|---|---|
 | Area (`ffe_taps.area_um2`) | 27,359 um2 | 85,299 um2 |
-| Wiring capacitance (`ffe_taps.wiring_fF`) | 3,624 fF | 7,520 fF |
-| Wiring on sum_p and sum_n | 76 and 78 fF | about 300 fF each |
-| Wiring between sum_p and sum_n | 7 fF | 100 fF |
+| Wiring capacitance (`ffe_taps.wiring_fF`) | 3,597 fF | 7,520 fF |
+| Wiring on sum_p and sum_n | 64 and 66 fF | about 300 fF each |
+| Wiring between sum_p and sum_n | 8 fF | 100 fF |
 | Wiring on a tap's gate net (ga or gb) | 23 to 28 fF | |
 
-The wiring of single nets is summed from the capacitors of the merged netlist that `make extract` wrote for commit e85a779, whose drawing commit 14804d8 keeps. Of each summing net's wiring, about 29 fF is to the tails, 16 fF to vdd and 7 fF to the other summing net.
+The wiring of single nets is summed from the capacitors of the merged netlist that `make extract` wrote for commit 582a195. Of each summing net's wiring, about 29 fF is to the tails, 12 to 14 fF to vss, 8 fF to the other summing net and 4 fF to vdd.
 
 The kit's DRC deck finds nothing, the extraction matches the schematic, and the planted layout fault (`tests/faults/layout_ref_drain_contact.patch`, the reference leg's drain contact left out) fails the match, in the sign-off run above and by hand on a copy of commit 14804d8 (`make layout`, then `signoff run signoff/ffe_taps.toml --only lvs`, which found 105 NMOS against 104 and the reference leg's nets unmatched).
 
-The main tap's bandwidth, from its input to the summing node (`bw_ghz` of the `ffe_sweeps` bench, `make ffe-sweeps` on commit 14804d8, recorded in `doc/runs/ffe_sweeps.txt`), misses the block's 2 GHz at every corner, on the schematic too (`signoff sim benches/design.toml ffe_sweeps --corner CORNER --schematic` on the same commit). The bench loads each summing net with six slicers (60 fF) and the slice's 20 fF wire estimate, where release six puts the amplifiers.
+The main tap's bandwidth, from its input to the summing node (`bw_ghz` of the `ffe_sweeps` bench, `make ffe-sweeps` on commit 582a195, recorded in `doc/runs/ffe_sweeps.txt`), misses the block's 2 GHz at every corner, on the schematic too (`signoff sim benches/design.toml ffe_sweeps --corner CORNER --schematic` on commit 14804d8, whose schematic differs in comments only). The bench loads each summing net with six slicers (60 fF) and the slice's 20 fF wire estimate, where release six puts the amplifiers.
 
 | Figure | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
-| Main tap bandwidth, extracted | 1.46 GHz | 1.32 GHz | 1.60 GHz | 2 GHz |
+| Main tap bandwidth, extracted | 1.50 GHz | 1.36 GHz | 1.64 GHz | 2 GHz |
 | The same on the schematic | 1.66 GHz | 1.50 GHz | 1.80 GHz | |
 | Full-scale current of the pre, main and post taps, extracted | 1524, 1533, 1533 uA | 1459, 1498, 1498 uA | 1642, 1649, 1649 uA | |
 
-The layout takes 12 % of the bandwidth at every corner, through its wiring on the summing nets. The rest of the miss is the schematic's, whose pole at the bench's load lies below 2 GHz, and the pending list carries it (`tap_bandwidth`). With all three taps at full weight each summing net carries half the three full-scale currents, 2.47 mA at fast, the current of the tables above.
+The layout takes 9 to 10 % of the bandwidth at every corner, through its wiring on the summing nets. The rest of the miss is the schematic's, whose pole at the bench's load lies below 2 GHz, and the pending list carries it (`tap_bandwidth`). With all three taps at full weight each summing net carries half the three full-scale currents, 2.47 mA at fast, the current of the tables above.
