@@ -123,4 +123,4 @@ The main tap's bandwidth, from its input to the summing node (`bw_ghz` of the `f
 | The same on the schematic | 1.66 GHz | 1.50 GHz | 1.80 GHz | |
 | Full-scale current of the pre, main and post taps, extracted | 1524, 1533, 1533 uA | 1459, 1498, 1498 uA | 1642, 1649, 1649 uA | |
 
-The layout takes 9 to 10 % of the bandwidth at every corner, through its wiring on the summing nets. The tap-cell deck of the taps branch at commit e7efa35 (`benches/ffe_taps.sp`, the `ffe_taps` bench of its `benches/design.toml`), which drives one tap from ideal sources into the same load, gives 1.67, 1.53 and 1.88 GHz at typical, slow and fast on the extracted cells of commit 582a195 against 2.07, 1.88 and 2.34 GHz on the schematic in that branch's record, so there the layout takes 19 to 20 %. The same runs give each tap's input capacitance as 110 fF extracted against 85 fF on the schematic. The rest of the miss is the schematic's, whose pole at the bench's load lies below 2 GHz, and the pending list carries it (`tap_bandwidth`). With all three taps at full weight each summing net carries half the three full-scale currents, 2.47 mA at fast, the current of the tables above.
+The layout takes 9 to 10 % of the bandwidth at every corner, through its wiring on the summing nets. The tap-cell deck of the taps branch at commit e7efa35 (`benches/ffe_taps.sp`, the `ffe_taps` bench of its `benches/design.toml`), which drives one tap from ideal sources into the same load, gives 1.67, 1.53 and 1.88 GHz at typical, slow and fast on the extracted cells of commit 582a195 against 2.07, 1.88 and 2.34 GHz on the schematic in that branch's record, so there the layout takes 19 to 20 %. The same runs give each tap's input capacitance as 110 fF extracted against 85 fF on the schematic. The rest of the miss is the schematic's own, which the `ffe_sweeps` bench puts below 2 GHz at every corner and the tap-cell deck at slow, and the pending list carries it (`tap_bandwidth`). With all three taps at full weight each summing net carries half the three full-scale currents, 2.47 mA at fast, the current of the tables above.
