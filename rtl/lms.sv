@@ -152,13 +152,16 @@ module lms (
   endfunction
 
   // The main tap keeps its sign, because the decisions follow it.
+  // A dlev at its top rail that still votes to rise means a main cursor beyond the threshold
+  // word, so c0 steps down whatever swing asks for.
   function automatic logic signed [6:0] move_main(input logic signed [6:0] code,
                                                   input logic [6:0] measured,
                                                   input logic [6:0] target,
+                                                  input logic       beyond,
                                                   input logic [2:0] size);
     logic signed [8:0] next;
     next = 9'(code);
-    if (measured > target)
+    if (beyond || measured > target)
       next = next - 9'(size);
     else if (measured < target)
       next = next + 9'(size);
@@ -282,7 +285,7 @@ module lms (
         UPDATE: begin
           if (!scanning) begin
             dlev  <= move_level(dlev, sum_0, step);
-            tap_0 <= move_main(tap_0, dlev, swing, step);
+            tap_0 <= move_main(tap_0, dlev, swing, dlev == 7'd127 && sum_0 > 13'sd0, step);
 
             if (sum_0 != 13'sd0) begin
               vote_seen     <= 1'b1;

@@ -85,16 +85,14 @@ module regs (
   localparam logic [5:0] AMP_TRIM_EVEN = 6'h25;
   localparam logic [5:0] AMP_TRIM_ODD  = 6'h26;
 
-  // 0.9 x linear_mv(slow) x G / step at the slicer input: the summing node's 1 dB range from the
-  // ffe bench at slow, the binding corner, through the amplifier's gain, in threshold steps.
-  // G and the step are the amplifier's and the slicer's targets until their benches measure them.
-  // The product is formed in this order so that it stays within 32 bits.
-  localparam int LINEAR_RANGE_SLOW_UV = 159800;
-  localparam int AMP_GAIN_PERCENT     = 250;
-  localparam int THRESHOLD_STEP_UV    = 4000;
-  localparam int HEADROOM_PERCENT     = 90;
-  localparam int SWING_LEVEL_UV       = HEADROOM_PERCENT * LINEAR_RANGE_SLOW_UV / 100 * AMP_GAIN_PERCENT / 100;
-  localparam logic [6:0] SWING_RESET  = 7'(SWING_LEVEL_UV / THRESHOLD_STEP_UV);
+  // Data level's target, in threshold steps. The linear range does not bind: 0.9 of the amplifier's
+  // 1 dB range at fast (195 mV at its input) through its gain (2.13) is 183 steps of 2.04 mV at the
+  // slicer input, beyond the 8-bit threshold word. The threshold range binds instead, 127 steps less
+  // room for h1 (24 steps) and for a slicer's trim (14 steps).
+  localparam int THRESHOLD_STEPS = 127;
+  localparam int H1_ROOM_STEPS   = 24;
+  localparam int TRIM_ROOM_STEPS = 14;
+  localparam logic [6:0] SWING_RESET = 7'(THRESHOLD_STEPS - H1_ROOM_STEPS - TRIM_ROOM_STEPS);
 
   // writes
   always_ff @(posedge clk_word or posedge reset) begin

@@ -34,9 +34,11 @@ xnin turn nbias vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.6
 xpin turn turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ wide, so xnin keeps its Vds at slow
 xpline line turn vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u $ matches xpin
 xnline line line vss vss sg13_lv_nmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ eight NMOS units
-xtail tail line vss vss sg13_lv_nmos w=2u l=1u m=190 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1.19 mA, saturated down to 0.2 V at slow
+xtail tail line vss vss sg13_lv_nmos w=2u l=1u m=159 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ with the DAC's 93 units the pair's 1.58 mA at code 0, saturated down to 0.2 V at slow
 
-* offset DAC, a quarter of Iu a step
+* offset DAC, three eighths of Iu a step
+* The range holds the FFE's offset at the start weights, where the main tap's full code carries
+* more of it than the trained weights do, with the amplifier's own and the error slicer's over G.
 * A leg whose bit is clear sinks its current from the tail, so it only adds
 * to the pair's common current. A set bit takes it from one output instead,
 * so the output common mode stays where it was at every code.
@@ -108,9 +110,9 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u $ s
 
 * One DAC leg of n steps on the tail line, steered by its bit and the sign.
 .subckt slicer_amp_leg out_p out_n tail bit bitb pos neg line vss n=1
-xleg d line vss vss sg13_lv_nmos w=2u l=1u m={2*n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two eighths of Iu a step
-xoff d bitb tail vss sg13_lv_nmos w=1u l=0.13u m={n} ad=0.34p as=0.34p pd=2.68u ps=2.68u $ to the tail while the bit is clear
-xon d bit m vss sg13_lv_nmos w=0.5u l=0.13u m={n} ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsp m pos out_n vss sg13_lv_nmos w=0.5u l=0.13u m={n} ad=0.17p as=0.17p pd=1.68u ps=1.68u $ a positive code pulls out_n down
-xsn m neg out_p vss sg13_lv_nmos w=0.5u l=0.13u m={n} ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xleg d line vss vss sg13_lv_nmos w=2u l=1u m={3*n} ad=0.68p as=0.68p pd=4.68u ps=4.68u $ three eighths of Iu a step
+xoff d bitb tail vss sg13_lv_nmos w=1.5u l=0.13u m={n} ad=0.51p as=0.51p pd=3.68u ps=3.68u $ to the tail while the bit is clear
+xon d bit m vss sg13_lv_nmos w=0.75u l=0.13u m={n} ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xsp m pos out_n vss sg13_lv_nmos w=0.75u l=0.13u m={n} ad=0.255p as=0.255p pd=2.18u ps=2.18u $ a positive code pulls out_n down
+xsn m neg out_p vss sg13_lv_nmos w=0.75u l=0.13u m={n} ad=0.255p as=0.255p pd=2.18u ps=2.18u
 .ends slicer_amp_leg
