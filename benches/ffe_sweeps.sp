@@ -52,9 +52,13 @@ xffe pad_p pad_n sum_p sum_n cal sp0 sp1 sp2 sp3
 + cm0 cm1 cm2 cm3 cm4 cm5 cm_neg c00 c01 c02 c03 c04 c05 c0_neg cp0 cp1 cp2 cp3 cp4 cp5 cp_neg
 + vcm nbias pbias vdd_f 0 ffe
 
-* six slicer inputs, 10 fF a side each
-cslicer_p sum_p 0 60f
-cslicer_n sum_n 0 60f
+* both amplifiers at offset code 0, each with its three slicers' inputs
+xamp_e sum_n sum_p se_n se_p 0 0 0 0 0 0 nbias pbias vdd 0 slicer_amp
+xamp_o sum_n sum_p so_n so_p 0 0 0 0 0 0 nbias pbias vdd 0 slicer_amp
+cse_p se_p 0 23f
+cse_n se_n 0 23f
+cso_p so_p 0 23f
+cso_n so_n 0 23f
 
 * a second tap block for each tap's own large-signal curve
 * Its inputs come from ideal sources at the CM of the buffer and section

@@ -303,7 +303,9 @@ def lane_deck(context, codes, sequence, clock_delay, reset_time, stop):
              *amp_hints([(f"xslice.xamp_{letter}.", (f"xslice.{plus}", f"xslice.{minus}"))
                          for letter, plus, minus, _ in PHASE_NETS.values()]),
              # Trapezoidal integration stalled on the pads' ESD diodes at the fast corner, so the lane uses Gear.
-             ".option method=gear", ".option klu", ".control",
+             # KLU stops the whole slice's transient at its first step since the redrawn tap cells and the
+             # amplifiers, so the lane keeps the default solver.
+             ".option method=gear", ".control",
              f"tran 5p {stop:.6e} 0 25p",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.txt v(xslice.sum_p) v(xslice.sum_n) " + " ".join(SLICER_INPUT_VECTORS) + " v(clk_word) "

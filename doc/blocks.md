@@ -222,7 +222,7 @@ Every register is one 16-bit word, and unused bits read as 0. A write to a code 
 | 0x24 | `search_misses` | 12 | read | 0 | misses of the chosen spacing code at the search's level |
 | 0x25, 0x26 | `amp_trim[0..1]` | 6 | read, write | 0 | offset codes of the even and odd amplifiers, -31 to 31; a read returns the code applied now, and a write sets it while no calibration runs, until the next calibration (-32 is taken as -31) |
 
-`SWING_RESET` is the one place in `rtl/regs.sv` that holds the reset of `swing`, 89 steps from the summing node's linear range at slow through the amplifier's gain (Training logic, section The reset value of swing).
+`SWING_RESET` is the one place in `rtl/regs.sv` that holds the reset of `swing`, 89 steps, the threshold word less room for h1 and a trim (Training logic, section The reset value of swing).
 
 The settling wait of 20 words (80 ns) covers the threshold DAC's settling to 1 LSB after a full-range step, 65, 79 and 54 ns at typical, slow and fast (`python3 -m mekar.fit`, schematic). The latency of 6 words counts the input capture, the one word the LMS holds to see d(k+1), the word in flight in the demux and the three register stages from the loop state to the pin.
 

@@ -60,7 +60,7 @@ When `swing` is beyond what the channel gives, c0 stays at 63 and dlev follows t
 
 ### The reset value of swing
 
-The reset of `swing` is `SWING_RESET` in `rtl/regs.sv`. `swing` counts threshold steps at the slicer input, behind the amplifier, while the linear limit lies at the summing node, so the reset is 0.9 x linear_mv(slow) x G / step at the slicer input. `rtl/regs.sv` computes it from named constants: the `ffe` bench's 1 dB linear range at slow (159.8 mV with the main tap alone at +63), G = 2.5 and a step of 4 mV, which give 89 steps. The ranges were 180.0, 159.8 and 189.6 mV at typical, slow and fast (`make ffe-linear-range`, `doc/runs/ffe_linear_range.txt`, tap cells extracted, release five's circuits), and G and the step are resistor ratios and a fraction of the supply, so slow binds. G and the step are the amplifier's and the slicer's targets, not measured figures, and the constants must be set again from the benches of the new amplifier, slicer and tap cells. The bench reads `swing` from the register after reset rather than keeping a copy.
+The reset of `swing` is `SWING_RESET` in `rtl/regs.sv`, 89 steps. `swing` counts threshold steps at the slicer input, behind the amplifier. The linear range no longer binds it. The summing node is linear to 300.5 mV at slow (`ffe` bench on the schematic of release six, with both amplifiers attached) and the amplifier to 195 mV at its input at fast (`make slicer-amp`), and 0.9 of the smaller through the amplifier's gain of 2.13 is 183 steps of 2.04 mV, beyond the 8-bit threshold word. The threshold word binds instead: the error slicer's threshold is trim + dlev + h1, so `SWING_RESET` is 127 steps less room for h1 (24 steps) and for a slicer's trim (14 steps), and `rtl/regs.sv` forms it from those named constants. A host that writes a larger `swing` makes dlev reach its top rail while the main cursor is still above it, and the gain loop then steps c0 down as long as dlev at 127 still votes to rise (`swing_high`). The bench reads `swing` from the register after reset rather than keeping a copy.
 
 ## Spacing search
 
