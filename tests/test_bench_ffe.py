@@ -24,11 +24,12 @@ FAKES = {
     "ffe_buf": "fake_ffe_buf.sp",
     "ffe_delay": "fake_ffe_delay.sp",
     "ffe_taps": "fake_ffe_taps.sp",
+    "slicer_amp": "fake_slicer_amp.sp",
 }
 BASE = {"vdd": 1.2, "gu": 20e-6, "v0m": 0.3, "v00": 0.35, "v0p": 0.4, "kcm": 0.004, "kpre": 0.0, "kpost": 0.0,
         "cin": 30e-15, "bit5": 32, "gsec": 0.9, "cbase": 100e-15, "cunit": 4e-15,
         "iu_m": 20e-6, "iu_0": 25e-6, "iu_p": 30e-6, "neg0": 1.0}
-LOAD_F = 20e-15 + 60e-15 + 20e-15  # fake's own, six slicers, summing bus in spice/ffe.sp
+LOAD_F = 20e-15 + 60e-15 + 20e-15  # fake's own, two fake amplifiers, summing bus in spice/ffe.sp
 
 
 def run(tmp_path, bench, cells, params, status=None):
@@ -370,7 +371,7 @@ def test_sweeps_bench_flags_a_range_beyond_the_sweep(tmp_path):
 # ffe_taps bench
 
 def test_taps_bench_known_answers(tmp_path):
-    figures, _ = run(tmp_path, "ffe_taps.sp", ["bias", "ffe_taps"], BASE)
+    figures, _ = run(tmp_path, "ffe_taps.sp", ["bias", "ffe_taps", "slicer_amp"], BASE)
     gain = 2 * BASE["gu"] * 63 * 1e3
     assert figure(figures, "current_ma") == pytest.approx(1.5, rel=1e-3)
     assert figure(figures, "monotonic") == 1
@@ -396,6 +397,6 @@ def test_taps_bench_known_answers(tmp_path):
 
 def test_taps_bench_flags_a_short_msb(tmp_path):
     # Bit 5 worth 30 units makes code 32 weigh less than code 31.
-    figures, _ = run(tmp_path, "ffe_taps.sp", ["bias", "ffe_taps"], dict(BASE, bit5=30))
+    figures, _ = run(tmp_path, "ffe_taps.sp", ["bias", "ffe_taps", "slicer_amp"], dict(BASE, bit5=30))
     assert figure(figures, "monotonic") == 0
     assert figure(figures, "step_min_lsb") < 0
