@@ -15,72 +15,56 @@ MEKAR is a 2 Gb/s NRZ receive slice in IHP SG13G2 1.2 V CMOS, built as IP for an
 
 ## Results
 
-The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit 1ad7fb6 (exit 0, 32 minutes 23 s and 209.7 CPU minutes, 644 unit tests passed), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed) side by side, except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 128 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
+The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench and the lane simulate their extracted netlist; the other blocks are simulated from their schematics. The figures below were made by `.ci/run` on a clean clone of commit 2c3f174 (exit 0, 40 minutes 11 s and 213.3 CPU minutes with two design runs beside it on the machine, 751 unit tests passed), which ran `signoff run` on `signoff/ffe_taps.toml` (SIGNOFF PASS) and on `signoff/mekar.toml` (SIGNOFF OPEN, the noise ratio being the one row missed) side by side, except where another run is named. The lane compares the bits at the demux outputs with the PRBS7 that was sent; 128 bits prove no low error rate. Model error rates are estimates under the noise and jitter that they assume. The datasheet (`doc/datasheet.md`) gathers these figures for an integrator.
 
-![Summing-node eyes of the lane at typical, slow and fast](doc/img/eye_corners.png)
+![Eyes at the slicer inputs of the lane at typical, slow and fast](doc/img/eye_corners.png)
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 16 dB channel, bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | `lane`, tap cells extracted |
-| Inner eye at the slicer inputs after h1 | 142.9 mV | 122.5 mV | 140.4 mV | 50 mV at slow | `lane`, tap cells extracted |
-| Model's inner eye, and its difference from the transistors' | 150.7 mV, 5.4 % | 132.1 mV, 7.9 % | 149.7 mV, 6.7 % | 20 % | `lane`, model against transistors |
-| AMI library's inner eye, and its difference from the transistors' | 150.7 mV, 5.5 % | 132.1 mV, 7.8 % | 149.9 mV, 6.7 % | 20 % | `lane`, AMI library in pyibis-ami against transistors (`doc/ami.md`) |
-| Main cursor and h1, transistors against model | 107.3 / 110.6 mV, 31.0 / 27.8 mV | 86.5 / 95.9 mV, 20.0 / 22.1 mV | 106.1 / 108.0 mV, 24.8 / 20.5 mV | | `lane`, `model` |
-| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.9 pJ/bit | 15.6 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
-| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.40 UI | 0.36 UI | 0.44 UI | 0.2 UI | `model` |
-| The same at the simulated noise | 0.40 UI | 0.35 UI | 0.43 UI | | `budget`, at its own codes |
-| Timing margin on the 19 dB channel (stretch) | 0.34 UI | 0.30 UI | 0.35 UI | 0.2 UI | `model` |
-| Training from reset to lock (stretch) | 100.1 us | 100.1 us | 100.1 us | 150 us | `model`, logic on the model |
-| Trained codes: pre, main, post, h1, dlev, spacing | -13, 63, -18, 12, 55, 2 | -12, 63, -22, 9, 44, 0 | -13, 63, -22, 8, 51, 2 | | `model` |
-| Noise at the summing node against the model's allowance | 1.03 / 0.57 mV, ratio 1.80 | 1.09 / 0.45 mV, ratio 2.40 | 1.00 / 0.61 mV, ratio 1.64 | ratio 1 | `budget`, `.noise` with the tap cells extracted and the slicer's impulse sensitivities |
+| Inner eye at the slicer inputs after h1 | 225.9 mV | 195.3 mV | 284.0 mV | 50 mV at slow | `lane`, tap cells extracted |
+| Model's inner eye, and its difference from the transistors' | 240.7 mV, 6.6 % | 208.7 mV, 6.9 % | 319.1 mV, 12.4 % | 20 % | `lane`, model against transistors |
+| AMI library's inner eye, and its difference from the transistors' | 239.9 mV, 6.2 % | 208.8 mV, 6.9 % | 319.4 mV, 12.4 % | 20 % | `lane`, AMI library in pyibis-ami against transistors (`doc/ami.md`) |
+| Main cursor and h1 at the slicer inputs, transistors (error against the model) | 151.9 mV (15.0 %), 17.9 mV (44.4 %) | 138.9 mV (17.9 %), 44.9 mV (6.3 %) | 206.1 mV (10.1 %), 44.9 mV (18.4 %) | | `lane`, `model` |
+| Energy per bit, clock buffer included | 14.4 pJ/bit | 13.0 pJ/bit | 16.0 pJ/bit | 40 pJ/bit at typical | `lane`, tap cells extracted |
+| Supply current: FFE, amplifiers, slicers, clock buffer, bias, demux, selection latches; total | 18.65, 3.36, 0.80, 0.50, 0.41, 0.16, 0.08; 23.97 mA | 17.73, 3.35, 0.74, 0.44, 0.39, 0.14, 0.08; 22.88 mA | 19.58, 3.61, 0.89, 0.63, 0.46, 0.17, 0.09; 25.43 mA | | `lane`, each block's own supply meter |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.44 UI | 0.28 UI | 0.45 UI | 0.2 UI | `model` |
+| The same at the simulated noise | 0.44 UI | 0.28 UI | 0.44 UI | | `budget`, at its own codes |
+| Timing margin on the 19 dB channel (stretch) | 0.32 UI | 0.31 UI | 0.39 UI | 0.2 UI | `model` |
+| Training from reset to lock (stretch) | 103.0 us | 111.6 us | 111.6 us | 150 us | `model`, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -8, 35, -15, 9, 91, 0 | -8, 32, -10, 20, 89, 7 | -9, 47, -16, 9, 85, 5 | | `model` |
+| Noise at the summing node: front end, amplifier, slicer over G; total against the allowance | 0.568, 0.147, 0.388; 0.704 / 0.499 mV, ratio 1.41 | 0.566, 0.171, 0.441; 0.737 / 0.405 mV, ratio 1.82 | 0.609, 0.127, 0.361; 0.719 / 0.603 mV, ratio 1.19 | ratio 1 | `budget`, `.noise` with the tap cells extracted and the slicer's impulse sensitivities |
 | Clock-path jitter against 8 ps, device noise only | 0.19 ps, ratio 0.024 | 0.25 ps, ratio 0.032 | 0.13 ps, ratio 0.016 | ratio 1 | `budget`, schematic |
-| FFE boost at 1 GHz, largest weight code | 24.33 dB | 14.69 dB | 28.57 dB | 9 dB | `ffe` in `signoff run signoff/ffe_taps.toml` on commit 582a195, redrawn tap cells extracted |
-| The same on the schematic | 25.12 dB | 15.60 dB | 29.21 dB | | `signoff sim signoff/ffe_taps.toml ffe --schematic` on commit 7201e8e, the same schematic but for comments |
-| Tap spacing after trim | 498.1 ps | 505.3 ps | 500.1 ps | 460 to 540 ps | `ffe` in the same run as the boost, redrawn tap cells extracted |
+| FFE boost at 1 GHz, largest weight code | 23.73 dB | 14.18 dB | 27.92 dB | 9 dB | `ffe`, tap cells extracted, both amplifiers on the summing node |
+| Tap spacing after trim, and its code | 496.6 ps, 3 | 504.1 ps, 1 | 498.7 ps, 7 | 460 to 540 ps | `ffe`, tap cells extracted |
+| Summing-node common mode at reset, start, trained, light and retrain weights | 0.841 to 0.861 V | 0.818 to 0.841 V | 0.867 to 0.886 V | 0.85 +-0.05 V | `ffe`, tap cells extracted |
+| Summing node's 1 dB range, and the load's own noise | 299.5 mV, 0.210 mV | 300.5 mV, 0.252 mV | 266.3 mV, 0.178 mV | load noise 0.25 mV | `ffe`, tap cells extracted |
+| Slicer amplifier: gain, bandwidth with its slicers, noise at code 0 | 2.08, 3.98 GHz, 0.147 mV | 2.06, 3.83 GHz, 0.171 mV | 2.13, 3.66 GHz, 0.128 mV | 2 to 3, 2.5 GHz, 0.2 mV | `make slicer-amp` on commit ee5ab78, schematic (`doc/runs/slicer_amp.txt`) |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV, trim range at least 246 mV | | | 10 mV, range 40 mV | `slicer`, schematic |
 | Differential input return loss to 1 GHz | 23.6 dB | 21.9 dB | 22.8 dB | 10 dB | `rx_input`, schematic |
-| Pad capacitance (IBIS C_comp) and termination leg | 397.7 fF, 49.96 ohm | 421.7 fF, 54.15 ohm | 377.1 fF, 45.97 ohm | | `make ibis-build` in the same CI run, schematic (`doc/ibis.md`) |
-| Tap cells: area, wiring capacitance | 27,359 um2, 3,597 fF (85,299 um2 and 7,520 fF before the redraw) | | | 30,000 um2 | `signoff run signoff/ffe_taps.toml` on commit 582a195 (`ffe_taps.area_um2`, `ffe_taps.wiring_fF`) |
-| Logic bench and reset test | 11 cases, 0 failures, 8 listed misses; 0 of 384 output bits unknown | | | | `logic`, `logic_reset` |
-| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.309 ns, 0.233 ns | 1.874 ns, 0.057 ns | 0 ns | `flow`, routed (`doc/flow.md`) |
-| Routed logic: DRC, antenna and unrouted-net violations; cells; die | 0; 5,996 cells; 478.6 um square | | | 0 | `flow` |
+| Tap cells: area, wiring capacitance | 27,359 um2, 3,597 fF (85,299 um2 and 7,520 fF at release four) | | | 30,000 um2 | `signoff/ffe_taps.toml` in the same run (`ffe_taps.area_um2`); wiring from `signoff run` on commit 582a195 (`ffe_taps.wiring_fF`) |
+| Logic bench and reset test | 12 cases, 0 failures, 9 listed misses; 0 of 420 output bits unknown | | | | `logic`, `logic_reset` |
+| Routed logic at 4 ns with a 5 % derate: worst setup, hold slack | | 0.226 ns | 0.058 ns hold | 0 ns | `flow`, routed (`doc/flow.md`) |
 
-Release six redrew the tap cells around the new tap schematic (`doc/layout.md`). The pair fingers of all three taps lie in one common-centroid array of six strips beside the summing load, the mirror legs in three rows of their own above a tail bus, and the input-swap switches next to the array. The cells pass the kit's DRC with no error, match their schematic, and the planted layout fault (a missing contact on the reference leg) is caught. Each summing net carries about 65 fF of wiring, 8 fF of it between sum_p and sum_n, against about 300 fF and 100 fF before, and the cells cost the FFE 0.78, 0.91 and 0.65 dB of boost at 1 GHz at typical, slow and fast against the schematic, within the 1 dB target. The main tap's bandwidth on the extracted cells is 1.50, 1.36 and 1.64 GHz at typical, slow and fast against the 2 GHz budget, and 1.66, 1.50 and 1.80 GHz on the schematic (`make ffe-sweeps`, `doc/runs/ffe_sweeps.txt`), which the pending list carries. The other figures of this table come from the CI run on commit 1ad7fb6, on release five's circuits, and the lane has not been run on the redrawn cells yet.
+Release six puts one amplifier per phase between the summing node and that phase's three slicers (`slicer_amp`, gain 2.06 to 2.13), so the lane's eye, the model's pulses and the thresholds are taken at the slicer inputs, and the inner eye at slow rose from 122.5 mV to 195.3 mV. The tap cells set each weight's sign by swapping the tap's inputs, so one set of pair fingers serves both signs, and they carry no twin legs and no dummy pair. A sink loop beside the source loop holds the summing node's common mode from reset through training. They are redrawn as one common-centroid pair array beside the summing load with the mirror legs in rows of their own, in 27,359 um2 against 85,299 um2, and cost the FFE 0.78, 0.91 and 0.65 dB of boost against their schematic (`signoff run signoff/ffe_taps.toml` on commit 582a195 against `signoff sim ... --schematic` on commit 7201e8e, before the amplifiers were put on the summing node in the benches). `doc/layout.md` works out the summing straps' drop (at most 21 mV) and current density from the kit's rules.
 
-Release five changed the training and the model, not the circuits. The main tap and the data level now form one gain loop towards the register `swing`, whose reset of 74 steps keeps the main cursor 10 % inside the summing node's 1 dB linear range at slow (`doc/logic.md`, `doc/runs/ffe_linear_range.txt`). The FFE cannot reach that level through the 16 dB channel, so the main tap trains to full code at every corner and the data level follows the main cursor. Against release four, where the data level held a start value of 40 steps, the inner eye grew from 111.3, 94.0 and 112.5 mV to the figures above, and the noise ratio fell from 2.28, 2.84 and 1.94, since the front end's noise now meets a larger signal. The model compresses after the buffer, after each delay section and at each tap, and counts a sample that the slicer resolves later than the selection latch allows against its margin (`doc/model.md`), and its eye now lies within 8 % of the transistors' at every corner, against 13.6, 8.2 and 17.9 % before. Its margin fell by 0.04 UI at typical and 0.01 UI at fast: at full main code the model's noise at the summing node is 0.59 mV against 0.43 mV at release four's codes, and the compression takes part of the larger swing (model at the typical fit of this run, 0.44 UI at release four's codes against 0.40 UI at this run's). A coarse and fine search of the spacing code brought training from about 400 us to 100.1 us at every corner.
+The logic searches each amplifier's offset code on its error slicer before the slicer trims, and the data level's target `swing` (89 steps) is now bound by the 8-bit threshold word rather than by the linear range. The logic bench lists nine misses apart from its failures: six trained code sets more than two steps from the model evaluator's best, the eye at the chosen spacing code at slow and fast, and one mismatch seed whose slicers end 11.6 mV from their trimmed zero after the short LMS (`doc/logic.md`, pending `logic_codes_check`).
 
-The logic bench checks each trained lane's codes against the codes that the model's evaluator finds best, and the eye at the chosen spacing code against the best code's. Both are listed misses, printed and counted apart from the bench's failures, since sign-sign LMS settles c+1 3 to 6 codes from the widest eye and the ranking at one level ties codes whose eyes differ by up to 16 mV at fast (`doc/logic.md`, pending `logic_codes_check`). The margins at the trained codes stay at 0.46 UI or more on the committed parameter files.
+The noise ratio is the one row of the specification not met. Release six's amplifier divided the slicer's share by its gain and took the ratio from 1.80, 2.40 and 1.64 to 1.41, 1.82 and 1.19, the fourth recorded attempt (`doc/notes/noise-budget-amplifier-attempt.md`). The front end alone is now 1.14, 1.40 and 1.01 times the allowance, so the row stays on the pending list with these figures as its best. The slicer's threshold circuit, the spacing trim's centring, the bias over the crossed corners, the main tap's bandwidth with both amplifiers attached (1.19 to 1.32 GHz against 2 GHz) and the CI time are not met either and are on the pending list. `signoff run --release` has not been run, because a binding row is still open, and the release is not cut: the crosstalk aggressor lane and the self-training AMI library are not built either.
 
-The noise ratio is the one row of the specification not met. Three recorded attempts took it from 2.74, 3.23 and 2.66 (release one) to 2.12, 2.59 and 1.65 on the schematic (release two); with the tap cells extracted and the gain loop it is 1.80, 2.40 and 1.64 (`budget` bench), and it stays on the pending list. The jitter ratio counts the clock path's own device noise only, where the locked row also counts 10 mV rms of supply noise, and that term is on the pending list too.
-
-The eye, bathtub and training plots were drawn by `make plots`' commands (`python3 -m mekar.plots`) from the lane and model bench folders of the same CI run (1ad7fb6). Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
+The eye, bathtub and training plots were drawn by `python3 -m mekar.plots` from the lane and model bench folders of the same CI run (2c3f174). Each title says what the transistors were, as the run recorded it. The bathtubs use the codes that the logic trained on each channel and the model evaluator's default noise and jitter (1 mV rms at the pads, 8 ps rms). `make -j3 plot-runs` then `make plots` draws them from fresh runs under `build/plots/`.
 
 ![Bathtubs of the model at typical](doc/img/bathtub_typical.png)
 
 ![Bring-up on the model at typical](doc/img/training_typical.png)
+
+![Tap cells as drawn](doc/img/ffe_taps_layout.png)
 
 ![Loss of the board channels](doc/img/channel_loss.png)
 
 The channel plot is an ngspice AC run of the two subcircuits in `channel/` (`python3 -m mekar.plots channel build/plots/channel`, which `make channel` and `make plots` run), with the distributed line that they were fitted to drawn dotted. The 16 dB channel loses 16.00 dB at 1 GHz and the 19 dB channel 18.68 dB.
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built, with its reason. `make test` prints it at the end.
-
-### Release six at typical, with the amplifiers
-
-Release six puts one amplifier per phase between the summing node and that phase's three slicers (`slicer_amp`, gain about 2.1), so the lane's eye, the model's pulses and the thresholds are all taken at the slicer inputs. The figures below come from single benches at typical through `signoff sim`, one at a time on two cores, with the tap cells extracted, the amplifier as first drawn (its own branch at 890b2c5) and release five's slicer, whose threshold step is 2.15 mV at its input (`doc/runs/amp_slice_typical.txt`, commits 04c73a9 to 7d17b55). They are not a CI run, and slow and fast have not been run.
-
-| Figure | Typical | Limit | Source |
-|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 128 | 0 in at least 127 | `lane`, tap cells extracted |
-| Inner eye at the slicer inputs after h1 | 217.9 mV | 50 mV at slow | `lane`, tap cells extracted |
-| Model's inner eye, and its difference from the transistors' | 245.1 mV, 12.5 % | 20 % | `lane`, model against transistors |
-| Main cursor and h1 at the slicer inputs, transistors against model | 170.5 / 201.0 mV, 45.0 / 47.6 mV | | `lane` |
-| Energy per bit | 16.2 pJ/bit | 40 pJ/bit | `lane`, tap cells extracted |
-| Supply current: FFE, amplifiers, slicers, clock buffer, bias, demux, selection latches; total | 21.67, 3.36, 0.80, 0.51, 0.41, 0.16, 0.08 mA; 26.99 mA | | `lane`, tap cells extracted |
-| Timing margin at an estimated BER of 1e-12, 16 dB and 19 dB channels | 0.37 UI, 0.04 UI (19 dB without lock, status 15) | 0.2 UI | `model` |
-| Noise ratio: front end, amplifier and slicer over G at the summing node, against the allowance | 0.580, 0.151 and 0.388 mV against 0.498 mV, ratio 1.43 | 1 | `budget` |
-
-The summing node's samples times the amplifier's gain give a main cursor of 198 mV at the sampling instant, against the model's 201 mV. At the slicer inputs the same bits read about 192 mV 40 ps earlier and 170.5 mV at the instant, because the slicers' own regeneration kicks their amplifier's output back just as the lane reads it. The model holds no kickback, and this dip is most of the 12.5 % between the eyes. With the amplifier as redrawn since (neutralization capacitors, its own branch at a6fa83a) the fit gives the same gain and offset step, but the lane bench stopped before its transistor run, because the logic's spacing search chose code 15 and the lock check failed twice (status 15). The same fit locks once the threshold step is 3 or 4 mV, as release six's slicer is to give, and the 19 dB channel's training behaves the same way. `swing` is set for that step, so these runs keep dlev at 87 to 92 steps of 2.15 mV.
 
 ## Use
 
@@ -90,7 +74,7 @@ Two commands do everything. The first runs the transistor lane at the typical co
 make lane
 ```
 
-It keeps its run in `build/lane-run/CORNER` (`CORNER=slow` or `fast` runs another corner). On the clean clone of the CI run on commit a6c89ca it took 18 minutes 46 s and 21 CPU minutes, most of it the transistor lane on one core, and printed the same figures as that run's lane bench at typical. `make lane` itself has not been run on this release's commits. The same bench through `signoff sim` at typical on commit 34a72f1, with 128 bits compared, took 16.4 minutes and 18.8 CPU minutes on a nearly idle machine, and the CI run on commit 1ad7fb6 gives its figures at this release's codes above.
+It keeps its run in `build/lane-run/CORNER` (`CORNER=slow` or `fast` runs another corner). On the clean clone of the CI run on commit a6c89ca it took 18 minutes 46 s and 21 CPU minutes, most of it the transistor lane on one core, and printed the same figures as that run's lane bench at typical. `make lane` itself has not been run on this release's commits. The same bench through `signoff sim` at typical on commit 4d72202 (the amplifiers in place, the lane without KLU) printed the figures that the CI run on commit 2c3f174 gives above, its transistor lane taking 12.1 minutes beside other runs.
 
 While it runs, the bench names each stage on standard error as it reaches it: the build of the model and the logic, the fit at its corner, the training on the model, the transistor lane with the time it simulates, the lane's wall time when it ends, and the AMI library. The sign-off keeps these lines in the run's `command.log`, and `make lane` shows them from there. `make budget` does the same for the budget bench's stages, and `python3 -m mekar.train` (the `model` bench) names its own. The figures stay alone on standard output.
 
@@ -100,21 +84,20 @@ The second runs the unit tests, draws and extracts the tap cells and sweeps the 
 make test
 ```
 
-In the CI run on commit 1ad7fb6, `.ci/run` took 32 minutes 23 s and 209.7 CPU minutes on 8 cores, 2.4 minutes over the 30-minute aim and 9.7 CPU minutes over the 200 CPU-minute budget, which the pending list carries (`doc/notes/ci-time-out.md`). Its benches took the times below, read from their run folders. The sign-off starts them in the order of the locked rows.
+In the CI run on commit 2c3f174, `.ci/run` took 40 minutes 11 s and 213.3 CPU minutes on 8 cores, over the 30-minute aim and the 200 CPU-minute budget, which the pending list carries (`doc/notes/ci-time-out.md`). Two design runs of one core each shared the machine with it, so these times are longer than on an idle machine. The bench times below come from the modification times of that run's files.
 
 | Bench | Typical | Slow | Fast | Minutes |
 |---|---|---|---|---|
-| `lane` | 20.2 min | 18.9 min | 22.1 min | 50 |
-| `budget` | 12.4 min | 11.7 min | 11.4 min | 36 |
-| `model` | 3.7 min | 4.5 min | 4.7 min | 20 |
-| `ffe` of `signoff/mekar.toml` | 0.6 min | 1.0 min | 4.2 min | 10 |
-| `ffe` of `signoff/ffe_taps.toml` | 0.9 min | 1.8 min | 4.5 min | 10 |
-| `slicer`, 20 mismatch samples at typical | 1.5 min a sample at most, 6.6 min in all | | | 10 |
+| `lane` | 28.2 min | 25.2 min | 29.1 min | 60 |
+| `budget` | 17.9 min | 14.4 min | 13.9 min | 36 |
+| `model` | 7.1 min | 5.6 min | 7.8 min | 20 |
+| `ffe` of `signoff/mekar.toml` | 5.6 min | 1.8 min | 4.4 min | 14 |
+| `ffe` of `signoff/ffe_taps.toml` | 6.4 min | 2.8 min | 4.2 min | 14 |
 | `rx_input` | under 0.1 min | under 0.1 min | under 0.1 min | 4 |
-| `flow`, `logic`, `logic_reset` | 10.2, 2.5 and under 0.1 min | | | 40, 12, 4 |
-| faults: `model` at every corner (clock buffer), `slicer` (threshold DAC), `logic` (search) | 2.8 to 3.2 min, 20 samples, 1.5 min | | | |
+| `flow`, `logic`, `logic_reset` | 12.6, 2.4 and under 0.1 min | | | 40, 12, 4 |
+| faults: `model` at every corner (clock buffer), `slicer` (threshold DAC), `logic` (search) | 6.8, 6.9 and 1.8 min | | | |
 
-The `ffe` bench's minutes were raised from 8 to 10 in both configurations after that run, since its fast run took 4.2 and 4.5 minutes, more than half of 8; nothing else changed in the configurations.
+The lane's minutes went from 50 to 60 and the `ffe` bench's from 10 to 14 in both configurations after that run, since the lane at fast took 29.1 minutes without KLU (`doc/notes/lane-klu-first-step.md`) and the `ffe` bench at typical 5.6 and 6.4 minutes, more than half of their old minutes; nothing else changed in the configurations.
 
 Both need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, matplotlib, pytest and pyibis-ami (`.ci/run` installs them), and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 
