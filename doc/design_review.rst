@@ -265,7 +265,7 @@ This round read the circuits, logic, model and board views as built at release f
      - The slicer alone breaks the noise rule. Its 0.80, 0.90 and 0.77 mV rms against allowances of 0.43, 0.36 and 0.48 mV give ratios of 1.9, 2.5 and 1.6, because its threshold pair equals its input pair (0.44 mV) and its latch adds 0.48 mV. More gain ahead of the taps does not help, since LMS holds the main cursor at the data level and the main weight trains lower.
      - serious
      - A CML amplifier per phase between the summing node and its slicers (gain 2 to 3), a smaller threshold pair, the summing node without dummy current, and the data level trained to the largest linear swing (release six; the gain loop of release five trains the data level towards ``swing``).
-     - Release six: ``noise_budget`` at every corner, and the ``slicer_amp`` bench's noise, gain and range. Pending: ``noise_budget``, ``slicer_noise``, ``slicer_amp``.
+     - ``noise_budget`` at every corner and the ``slicer_amp`` bench. In the CI run on commit 2c3f174 the amplifier (gain 2.06 to 2.13) took the ratio from 1.80, 2.40 and 1.64 to 1.41, 1.82 and 1.19, the slicer's share now divided by G; the front end alone is 1.14, 1.40 and 1.01 times the allowance (``doc/notes/noise-budget-amplifier-attempt.md``). The smaller threshold pair is not built. Pending: ``noise_budget``, ``slicer_noise``, ``slicer_threshold``, ``slicer_amp``.
    * - C2
      - The drawn tap cells put 378 drain fingers a side on the summing node along three 200 um rows, because each binary group sits beside its mirror leg. The node carries about 720 fF against 220 fF on the schematic, its pole falls to about 0.8 GHz and the boost loses 4 dB, so at ``slow_bcs`` the schematic's 9.29 dB less that loss would be under the 9 dB row.
      - serious
@@ -275,7 +275,7 @@ This round read the circuits, logic, model and board views as built at release f
      - The crossed corners ran on the schematic before the layout, and the lane at ``slow_cold`` never ran because its clock-latency search met non-monotonic slicer decisions. The bias unit current spans 35 to 70 uA over the crossings and the section gain falls 28 % at ``slow_bcs``.
      - serious
      - The crossed corners rerun on the extracted cells with codes trained at each crossing, and the bias holds the CML gain within 15 % there (release six).
-     - Release six: ``make crossed`` and ``make crossed-lane``, recorded under ``doc/runs/``. Pending: the ``crossed_*`` rows.
+     - ``make crossed`` and ``make crossed-lane``, recorded under ``doc/runs/``. Not rerun on the redrawn tap cells, and the bias is not revised in this release. Pending: the ``crossed_*`` rows, ``spacing_trim_centre``.
    * - C4
      - The extraction holds capacitance only, so the summing straps' resistance is unseen. A 0.4 um Metal3 strap 200 um long is about 44 ohm, and 3.6 mA fed from one end drops about 80 mV of the slow corner's headroom.
      - serious
@@ -332,17 +332,17 @@ This round worked cases through the plan as revised after the third round.
      - With an amplifier of gain G ahead of the slicers, the threshold is G (dlev + h1) plus a trim that must also hold G times the FFE's offset (sigma 18.5 mV, worst -38.6 mV over 20 seeds). At 2 mV a step, G = 2 needs about 141 steps and G = 3 about 211 against the DAC's 127, so the calibration search would rail a healthy part, and a larger step puts the ladder's nodes above the slow supply.
      - fatal
      - An offset DAC in ``slicer_amp`` cancels the FFE's and the amplifier's offset ahead of the slicers, calibrated first on the error slicer. The threshold range is stated at the summing node, with the ladder inside the slow supply or the threshold injected as current (release six).
-     - Release six: the ``slicer_amp`` and ``slicer`` benches' range and step, the ``logic`` bench's ``mismatch`` case with the amplifier's offset, and ``slicer_trim_range``. The logic searches the amplifiers' codes first and flags an amplifier on its rail (``amp_cal_fail`` case). With the amplifier's target step of 1.6 mV the ``mismatch`` case fails at one seed of 20, whose even amplifier needs 51.0 mV at its input against the DAC's 49.6 mV, since the code also takes up the error slicer's own offset over G (``doc/notes/logic-amp-dac-range-mismatch.md``). Pending: ``slicer_amp``, ``amp_dac_range``.
+     - The ``slicer_amp`` bench, the ``logic`` bench's ``mismatch`` and ``amp_cal_fail`` cases, and ``slicer_trim_range``. The amplifier's DAC first had 1.82 mV steps (56.5 mV of range), and one mismatch seed railed at the start weights; at three eighths of the bias unit a step (2.77 mV, 85.8 mV of range at typical, ``make slicer-amp`` on commit ee5ab78) every seed of 20 locks (``make logic-bench`` on commit a5c0a3d, ``doc/notes/logic-amp-dac-range-mismatch.md``). The slicer's threshold range stays at 127 steps of 2.0 to 2.3 mV, which binds the data level's target. Pending: ``slicer_amp``, ``slicer_threshold``.
    * - X2
      - Without dummy current the summing node's PMOS sources can only add current. Each load resistor needs 0.33 to 0.41 mA, so the common-mode loop holds only while the weights sum to at least 53 to 64 units. The trained weights of release four (sum 48 at typical) and the start weights at fast leave the node at 0.91 to 0.93 V, outside 0.85 +- 0.05 V, and at reset it rises to the supply.
      - serious
      - The loop sinks as well as sources (or a bleed turns on only at light weights), and the common mode is held from reset through training and the retrain (release six).
-     - The ``ffe`` bench prints ``cm_reset_v``, ``cm_start_v``, ``cm_trained_v``, ``cm_light_v`` (a weight sum of 40) and ``cm_retrain_v`` at every corner, each group at its case farthest from 0.85 V. On the tap cells' schematic they lie within 0.818 to 0.886 V (``make ffe-linear-range SCHEMATIC=1`` on commit 1ed7530, ``doc/runs/ffe_linear_range_schematic.txt``), and hand operating points put the sinks' current under 2 nA at the trained weights. Pending: the extracted cells, ``ffe_taps_redraw``.
+     - The ``ffe`` bench prints ``cm_reset_v``, ``cm_start_v``, ``cm_trained_v``, ``cm_light_v`` (a weight sum of 40) and ``cm_retrain_v`` at every corner, each group at its case farthest from 0.85 V. On the tap cells' schematic they lie within 0.818 to 0.886 V (``make ffe-linear-range SCHEMATIC=1`` on commit 1ed7530, ``doc/runs/ffe_linear_range_schematic.txt``), and hand operating points put the sinks' current under 2 nA at the trained weights. In the CI run on commit 2c3f174, on the extracted cells with both amplifiers attached, they lie within 0.818 to 0.886 V at every corner.
    * - X3
      - ``swing`` counts steps at the slicer input while the linear limit lies at the summing node, so a target set at typical overdrives the node by 7.5 % at slow and 32 % at ``slow_bcs`` if G follows the CML gain. A data level that climbs one step a block from low leaves the other loops training against a one-sided error.
      - serious
      - G is a resistor ratio within 5 % (release six). ``swing``'s reset value leaves 10 % to the 1 dB limit at the worst corner, ``dlev`` starts at ``swing``, and the other loops wait until the error has changed sign both ways (release five).
-     - The ``logic`` bench's ``swing_high`` case; ``agreement`` at every corner; the ``ffe`` bench's ``linear_mv``. ``swing`` is 89 steps, 0.9 x 159.8 mV at slow (``doc/runs/ffe_linear_range.txt``) x G / step at the slicer input, with G = 2.5 and a 4 mV step as targets until their benches measure them.
+     - The ``logic`` bench's ``swing_high`` case; ``agreement`` at every corner; the ``ffe`` bench's ``linear_mv``. G is 2.06 to 2.13 over the corners (within 5 %). ``swing`` is 89 steps, bound by the threshold word (127 steps less room for h1 and a trim), since the linear limit would allow 183; a host that writes more makes dlev rail, and c0 then steps down (``doc/notes/logic-gain-loop-dlev-rail.md``). Agreement was 6.6, 6.9 and 12.4 % in the CI run on commit 2c3f174.
    * - X4
      - The rows of ``mekar.toml`` alone took 30 minutes of release four's 72, and the crosstalk lane at three corners would add about 39 CPU minutes with its own fits.
      - serious
