@@ -135,7 +135,7 @@ After `rst` is released and `clk_word` runs, the logic leaves reset on the secon
 
 The far end must send random data, such as PRBS7, from before the release of `rst` until `locked`, because the LMS loops and the eye scan need it. After lock, `word` carries the data, and the PRBS checker counts errors in `prbs_errors` while the far end sends PRBS7 (or PRBS31 with `prbs_mode` set). Writing 1 to bit 0 of `control` restarts the bring-up and keeps the register settings. A calibration that leaves a trim or an amplifier code on a rail stops with code 8 or 9, and `rail` names the slicers and amplifiers. A failure code holds until `rst` or a restart, and the codes stay as they were.
 
-On the model, bring-up from reset to lock takes 103 to 112 us with the amplifier passes, and 65.5 us with a forced spacing code (logic bench on commit feaaebf, on the committed parameter files with the amplifier's target keys added), and took 100.1 us at every corner in the CI run on commit 1ad7fb6, before the amplifier passes.
+On the model, bring-up from reset to lock takes 103 to 112 us with the amplifier passes, and 65.5 us with a forced spacing code (logic bench on commit a5c0a3d), and took 103.0, 111.6 and 111.6 us at typical, slow and fast in the CI run on commit 2c3f174.
 
 The status codes are listed below. Each time-out is counted in words from the state's entry.
 
@@ -160,30 +160,32 @@ The status codes are listed below. Each time-out is counted in words from the st
 
 ## Electrical characteristics
 
-The corners are those of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, worst-case resistors and capacitors) and fast (ff, 1.26 V, -20 C, best-case resistors and capacitors). Unless another run is named, the figures come from `.ci/run` on a clean clone of commit 1ad7fb6, which ran `signoff run` on `signoff/mekar.toml` and `signoff/ffe_taps.toml`.
+The corners are those of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, worst-case resistors and capacitors) and fast (ff, 1.26 V, -20 C, best-case resistors and capacitors). Unless another run is named, the figures come from `.ci/run` on a clean clone of commit 2c3f174, which ran `signoff run` on `signoff/mekar.toml` and `signoff/ffe_taps.toml`.
 
 The source column says what was simulated. "Extracted" is the transistor lane or a block bench with the FFE tap cells from their extracted layout and every other block from its schematic. "Schematic" is every block from its schematic. "Model" is the C++ lane model, whose parameters are measured from the transistor blocks at that corner in the same run. A lane run compares 128 bits of PRBS7, which proves no low error rate, and an error rate from the model is an estimate under the 1 mV rms noise at the pads and 8 ps rms jitter that the model assumes.
 
 | Parameter | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the 16 dB channel at 2 Gb/s, bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | lane, extracted |
-| Inner eye at the slicer inputs after h1, trained codes | 142.9 mV | 122.5 mV | 140.4 mV | at least 50 mV at slow | lane, extracted |
-| Energy per bit, clock buffer included | 14.2 pJ/bit | 12.9 pJ/bit | 15.6 pJ/bit | at most 40 pJ/bit at typical | lane, extracted |
-| Power at 2 Gb/s (energy per bit times the bit rate) | 28.4 mW | 25.7 mW | 31.3 mW | | lane, extracted |
-| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.40 UI | 0.36 UI | 0.44 UI | at least 0.2 UI | model |
-| Timing margin at an estimated BER of 1e-12, 19 dB channel (2.4 m) | 0.34 UI | 0.30 UI | 0.35 UI | at least 0.2 UI (stretch) | model |
-| Model's inner eye against the transistors' | 5.4 % | 7.9 % | 6.7 % | at most 20 % | lane, model against extracted |
-| AMI library's inner eye against the transistors' | 5.5 % | 7.8 % | 6.7 % | at most 20 % | lane, AMI library against extracted |
-| Training from reset to lock | 100.1 us | 100.1 us | 100.1 us | at most 150 us (stretch) | model, logic on the model |
-| Trained codes: pre, main, post, h1, dlev, spacing | -13, 63, -18, 12, 55, 2 | -12, 63, -22, 9, 44, 0 | -13, 63, -22, 8, 51, 2 | | model, logic on the model |
-| FFE boost at 1 GHz over DC, largest weight code | 24.33 dB | 14.69 dB | 28.57 dB | at least 9 dB | ffe bench, extracted, in `signoff run signoff/ffe_taps.toml` on commit 582a195 |
-| Tap spacing after trim | 498.1 ps | 505.3 ps | 500.1 ps | 460 to 540 ps | ffe bench, extracted, in the same run |
+| Inner eye at the slicer inputs after h1, trained codes | 225.9 mV | 195.3 mV | 284.0 mV | at least 50 mV at slow | lane, extracted |
+| Energy per bit, clock buffer included | 14.4 pJ/bit | 13.0 pJ/bit | 16.0 pJ/bit | at most 40 pJ/bit at typical | lane, extracted |
+| Power at 2 Gb/s (energy per bit times the bit rate) | 28.8 mW | 26.1 mW | 32.0 mW | | lane, extracted |
+| Timing margin at an estimated BER of 1e-12, 16 dB channel | 0.44 UI | 0.28 UI | 0.45 UI | at least 0.2 UI | model |
+| Timing margin at an estimated BER of 1e-12, 19 dB channel (2.4 m) | 0.32 UI | 0.31 UI | 0.39 UI | at least 0.2 UI (stretch) | model |
+| Model's inner eye against the transistors' | 6.6 % | 6.9 % | 12.4 % | at most 20 % | lane, model against extracted |
+| AMI library's inner eye against the transistors' | 6.2 % | 6.9 % | 12.4 % | at most 20 % | lane, AMI library against extracted |
+| Training from reset to lock | 103.0 us | 111.6 us | 111.6 us | at most 150 us (stretch) | model, logic on the model |
+| Trained codes: pre, main, post, h1, dlev, spacing | -8, 35, -15, 9, 91, 0 | -8, 32, -10, 20, 89, 7 | -9, 47, -16, 9, 85, 5 | | model, logic on the model |
+| FFE boost at 1 GHz over DC, largest weight code | 23.73 dB | 14.18 dB | 27.92 dB | at least 9 dB | ffe bench, extracted, both amplifiers on the summing node |
+| Tap spacing after trim | 496.6 ps | 504.1 ps | 498.7 ps | 460 to 540 ps | ffe bench, extracted |
+| Summing-node common mode, reset to retrain weights | 0.841 to 0.861 V | 0.818 to 0.841 V | 0.867 to 0.886 V | 0.85 +-0.05 V | ffe bench, extracted |
+| Slicer amplifier gain, summing node to slicer inputs | 2.08 | 2.06 | 2.13 | 2 to 3 | make slicer-amp on commit ee5ab78, schematic |
 | Slicer offset after trim, worst of 20 mismatch seeds | 1.0 mV | | | at most 10 mV | slicer bench, schematic |
 | Slicer offset trim range, smaller direction, worst of 20 seeds | 246 mV | | | at least 40 mV | slicer bench, schematic |
 | Differential input return loss up to 1 GHz, pads and ESD included | 23.6 dB | 21.9 dB | 22.8 dB | at least 10 dB | rx_input bench, schematic |
 | Pad capacitance C_comp, 100 MHz to 1 GHz | 397.7 fF | 421.7 fF | 377.1 fF | | IBIS sweeps, schematic |
 | Termination, each leg to the centre tap | 49.96 ohm | 54.15 ohm | 45.97 ohm | | IBIS sweeps, schematic |
-| Noise at the summing node over the model's allowance | 1.80 | 2.40 | 1.64 | at most 1 (not met) | budget bench, front end extracted, slicer schematic |
+| Noise at the summing node over the model's allowance | 1.41 | 1.82 | 1.19 | at most 1 (not met) | budget bench, front end extracted, amplifier and slicer schematic |
 | Clock-path jitter over the model's 8 ps rms, device noise only (the row's 10 mV rms of supply noise is not counted yet) | 0.024 | 0.032 | 0.016 | at most 1 | budget bench, clock buffer schematic |
 | FFE tap cells: area, wiring capacitance | 27,359 um2, 3,597 fF | | | | layout, extracted |
 
@@ -191,19 +193,19 @@ The power row is the lane bench's energy per bit times 2 Gb/s. The lane's eyes, 
 
 ### Supply current by block
 
-The lane bench reads each block's current through the 0 V sources of `mekar_slice` and prints its mean over the compared words (`current_*_ma`). The figures are from the lane bench at typical with the amplifiers of release six, tap cells extracted (`signoff sim signoff/mekar.toml lane --corner typical`, commit 836b1ab, `doc/runs/amp_slice_typical.txt`). Slow and fast have not been run with them.
+The lane bench reads each block's current through the 0 V sources of `mekar_slice` and prints its mean over the compared words (`current_*_ma`). The figures are from the lane bench of the CI run on commit 2c3f174, tap cells extracted.
 
-| Block | Current at typical |
-|---|---|
-| FFE (`ffe_buf`, both `ffe_delay` sections, `ffe_taps`) | 21.67 mA |
-| Amplifiers (`slicer_amp`, both) | 3.36 mA |
-| Slicers (all six) | 0.80 mA |
-| Clock buffer (`clk_buf`) | 0.51 mA |
-| Bias (`bias`) | 0.41 mA |
-| Demux (`demux`) | 0.16 mA |
-| Selection latches (`dfe_select`) | 0.08 mA |
-| Termination (`rx_term`) | below 1 nA |
-| Total, 16.2 pJ/bit | 26.99 mA |
+| Block | Typical | Slow | Fast |
+|---|---|---|---|
+| FFE (`ffe_buf`, both `ffe_delay` sections, `ffe_taps`) | 18.65 mA | 17.73 mA | 19.58 mA |
+| Amplifiers (`slicer_amp`, both) | 3.36 mA | 3.35 mA | 3.61 mA |
+| Slicers (all six) | 0.80 mA | 0.74 mA | 0.89 mA |
+| Clock buffer (`clk_buf`) | 0.50 mA | 0.44 mA | 0.63 mA |
+| Bias (`bias`) | 0.41 mA | 0.39 mA | 0.46 mA |
+| Demux (`demux`) | 0.16 mA | 0.14 mA | 0.17 mA |
+| Selection latches (`dfe_select`) | 0.08 mA | 0.08 mA | 0.09 mA |
+| Termination (`rx_term`) | below 1 nA | below 1 nA | below 1 nA |
+| Total | 23.97 mA | 22.88 mA | 25.43 mA |
 
 ## Board models
 
@@ -279,11 +281,12 @@ The layout of the FFE tap cells (`ffe_taps`, 27,359 um2), drawn in Magic. The pa
 
 Every figure of the specification that is not met is listed in `signoff/pending` with its reason. For an integrator these matter most:
 
-- The noise at the summing node is 1.80, 2.40 and 1.64 times what the model's 1 mV rms at the pads gives there, at typical, slow and fast, against a ratio of 1. The slicer's own input noise (0.77 to 0.90 mV rms) alone exceeds the allowance (0.45 to 0.61 mV rms), and the front end's (0.61 to 0.65 mV rms) does at typical and slow. The timing margin at that simulated noise is still 0.35 to 0.43 UI, because the eye is large.
-- Training takes 100 us from reset on the model. The trained codes lie 3 to 6 steps from the codes that the model rates best along the line where c+1 and h1 share the first post-cursor, and the spacing search can keep a code whose eye is up to 16 mV below the best one's at fast; the margins at those codes are 0.46 UI or more. A host that knows the channel can force the spacing code and lock in about 63 us.
+- The noise at the summing node is 1.41, 1.82 and 1.19 times what the model's 1 mV rms at the pads gives there, at typical, slow and fast, against a ratio of 1. The front end's own 0.57 to 0.61 mV rms alone exceeds the allowance (0.41 to 0.60 mV rms) at typical and slow, and the slicers add 0.36 to 0.44 mV through the amplifiers. The timing margin at that simulated noise is still 0.28 to 0.44 UI, because the eye is large.
+- Training takes 103 to 112 us from reset on the model. The trained codes lie up to 8 steps from the codes that the model rates best along the line where c+1 and h1 share the first post-cursor, and the spacing search can keep a code whose eye is up to 17 mV below the best one's; the margins at those codes are 0.37 UI or more. A host that knows the channel can force the spacing code and lock in about 66 us.
+- The main tap's bandwidth to the summing node with both amplifiers attached is 1.19 to 1.32 GHz on the extracted cells against the plan's 2 GHz; the boost at 1 GHz still meets its row.
+- The data level's target is bound by the slicers' 8-bit threshold word (89 steps of 2.0 to 2.3 mV at the slicer inputs), since the slicers' threshold circuit has not been revised for the amplifiers' gain.
 - Some block budgets of the plan are missed without a miss in the lane: the slicer resolves a 20 mV input in 314 ps at slow against 250 ps, which costs the model's slow margin about 0.07 UI, the first delay section compresses 1.02 dB at 350 mVppd at fast against 1 dB, and the CML common modes follow the supply.
 - Four crossed corners were run by hand on typical's codes (slow devices at -20 C, fast devices at 1.14 V and 105 C, and slow and fast devices each with the other corner's resistors and capacitors). The lane carried PRBS7 without error at three of them. At slow devices and -20 C its clock-latency search stopped, so that lane did not run.
-- The current density of the summing straps has not been checked against the kit's electromigration rules.
 - The IBIS file leaves out the package and the termination's common-mode path, and the AMI library leaves out noise, jitter and offsets.
 - Only the FFE tap cells are drawn. Every other block is a schematic with estimated wire loads.
 
