@@ -157,31 +157,27 @@ The codes file holds `tap_m1`, `tap_0` and `tap_p1` as signed integers, `spacing
 
 ## Results
 
-The committed `model/params/` files were fitted before the amplifier and hold none of its keys, so the model refuses them and every case of `make logic-bench` fails on them. `make logic-bench LOGIC_PARAMS=build/params-amp` ran on commit feaaebf on copies of them with `amp_gain` 2.5, `amp_dac_lsb_v` 1.6 mV and `amp_offset_sigma_v` 4 mV added, the amplifier's targets, and the reset values of every register (`swing` 89), all on the model, in 36 s of wall time (`doc/runs/logic_bench.txt`, which gives the command that made the copies). The pulses and the threshold step of these files are still those of the summing node without the amplifier, about 2 mV a step, so the codes below show the logic at work on a lane like the last release's, with the amplifiers' offsets and DACs in place. It printed `failures = 1`, `cases = 12` and `misses = 8`.
+`make logic-bench` ran on commit a5c0a3d on the committed `model/params/` files, fitted by `make params` on the amplifiers and the redrawn tap cells, with every register at its reset (`swing` 89), all on the model (`doc/runs/logic_bench.txt`). It printed `failures = 0`, `cases = 12` and `misses = 9`.
 
 | Case | Result |
 |---|---|
-| `bring_up_typical` | lock in 111.6 us at spacing 6 with taps -9, 63, -16, h1 11, dlev 69, margin 0.510 UI, no error; miss: the best is -7, 63, -22, h1 6 |
-| `bring_up_slow` | lock in 103.0 us at spacing 2 with taps -7, 63, -20, h1 4, dlev 60, margin 0.476 UI, no error; miss: the best is -7, 63, -22, h1 7 |
-| `bring_up_fast` | lock in 111.6 us at spacing 6 with taps -9, 63, -21, h1 6, dlev 64, margin 0.517 UI, no error; miss: the best is -8, 63, -26, h1 1 |
-| `spacing_choice` | the ranked codes and the choice follow the rule at every corner (6, 2 and 6); misses: the eye at the chosen code is 229.7 mV against 234.3 mV at code 2 at typical, 184.7 mV against 189.9 mV at code 0 at slow and 229.8 mV against 233.1 mV at code 3 at fast |
-| `prbs31` | lock in 103.0 us at spacing 2 with taps -9, 63, -21, h1 2, margin 0.546 UI, no PRBS31 error, 211 errors with the PRBS7 checker, the generator on its recurrence |
+| `bring_up_typical` | lock in 111.6 us at spacing 8 with taps -7, 33, -11, h1 16, dlev 86, margin 0.443 UI, no error; miss: the best is -6, 35, -14, h1 12 |
+| `bring_up_slow` | lock in 111.6 us at spacing 3 with taps -7, 35, -12, h1 16, dlev 86, margin 0.372 UI, no error; miss: the best is -5, 32, -14, h1 13 |
+| `bring_up_fast` | lock in 103.0 us at spacing 1 with taps -8, 36, -17, h1 6, dlev 88, margin 0.444 UI, no error; miss: the best is -7, 44, -21, h1 0 |
+| `spacing_choice` | the ranked codes and the choice follow the rule at every corner (8, 3 and 1); misses: the eye at the chosen code is 277.7 mV against 294.4 mV at code 0 at slow and 219.9 mV against 226.6 mV at code 15 at fast |
+| `prbs31` | lock in 103.0 us at spacing 14 with taps -8, 36, -10, h1 23, margin 0.388 UI, no PRBS31 error, 211 errors with the PRBS7 checker, the generator on its recurrence; miss on the codes |
 | `cal_fail` | code 8 after 2,079 words (time-out 8192), only slicer 1 flagged |
 | `amp_cal_fail` | code 8 after 371 words, only the even amplifier flagged with its code at 31; the host's codes -5 and 7 read back and reach the pins, and -32 reads -31 |
-| `reset_in_lms` | outputs cleared, second lock in 103.0 us at spacing 0 with taps -8, 63, -16, h1 5, margin 0.536 UI, no error, codes within two steps of the best |
-| `forced_spacing` | no search, lock at code 5 in 65.5 us with taps -8, 63, -17, h1 8, margin 0.515 UI, no error; miss: the best is -8, 63, -21, h1 6 |
-| `swing_high` | lock in 111.6 us at spacing 4 with the main tap at 63 and dlev 68, margin 0.481 UI, no error; miss: the best is -8, 63, -21, h1 5 at swing 127 |
-| `false_lock` | the check found taps 56, 1, -5 with h1 12 and dlev 90 and retrained; 8 blocks of retrain and 8 of short LMS left the main tap at 23 with the other loops still held, and the bring-up ended in code 15 |
-| `mismatch` | fail: 19 of 20 seeds; seed 1 ends in code 9 with the even amplifier's code on its rail at 31 (odd 28); worst residual offset 4.0 mV, offsets at the amplifiers' inputs up to 46.5 mV, codes -12 to 31, and up to 128.4 mV at a slicer with the amplifier codes at zero |
+| `reset_in_lms` | outputs cleared, second lock in 103.0 us at spacing 0 with taps -7, 34, -14, h1 9, margin 0.447 UI, no error; miss on the codes |
+| `forced_spacing` | no search, lock at code 5 in 65.5 us with taps -6, 35, -11, h1 17, margin 0.440 UI, no error; miss on the codes |
+| `swing_high` | `swing` written to 127: dlev reaches its rail, c0 steps down from it, and the bring-up ends in code 15 with taps 0, 49, -18, h1 57, dlev 127 |
+| `false_lock` | the check found taps 63, 1, 0 with h1 0 and dlev 105 and retrained, and the bring-up ended in code 15 with taps 0, 23, 0 |
+| `mismatch` | all 20 seeds lock with no PRBS7 error; amplifier codes -5 to 16, offsets at the amplifiers' inputs up to 32.5 mV and at a slicer up to 82.6 mV with the amplifier codes at zero; miss: seed 1 ends with every slicer 9.4 to 11.6 mV from its trimmed zero |
 
-The `mismatch` failure is the amplifier DAC's range, not the search (note Logic bench: one mismatch seed rails the even amplifier at the second calibration). At the trained weights seed 1 needs 51.0 mV at the even amplifier's input, the FFE's and the amplifier's offset with the error slicer's own offset divided by G, against the 31 x 1.6 = 49.6 mV that the DAC reaches. The same binary on copies with a step of 2.0 mV locks all 20 seeds with codes from -10 to 26 and a worst residual of 3.8 mV (`doc/runs/logic_mismatch_amp_step.txt`). The case stays as it is, and the amplifier's range must cover that sum.
+The code misses are one effect (note LMS: c+1 settles short of the widest eye). The post tap sits one UI after the main tap, so c+1 moves the first post-cursor about as much as h1 does, and the two part along a line where a larger |c+1| and a smaller h1 cancel that cursor together. The eye misses of `spacing_choice` come from the ranking, which counts misses at one level and ties codes whose eyes differ by a few millivolts. The `mismatch` miss is the FFE's offset drifting with the short LMS's weights after the second calibration, multiplied by the amplifier's gain (note Logic bench: a residual offset over 10 mV after the short LMS).
 
-The five code misses are one effect (note LMS: c+1 settles short of the widest eye). The post tap sits one UI after the main tap, so c+1 moves the first post-cursor about as much as h1 does, and the two part along a line where a larger |c+1| and a smaller h1 cancel that cursor together. Sign-sign LMS settles c+1 where the error no longer depends on d(k-2), while the widest inner eye lies 2 to 7 codes along that line. On commit fd0cb88, training four times longer (384 main LMS blocks, 216 us) left the slow codes where they were, so the time is not the cause. The margins at the trained codes stay at 0.47 UI or more.
-
-The eye misses of `spacing_choice` come from the ranking, which counts misses at one level and ties codes whose eyes differ by a few millivolts. The chosen codes lie 3.3 to 5.2 mV below the best of the 16 at the trained taps and h1, against a DAC step of about 2 mV.
-
-The main tap saturates at every corner, since the FFE cannot reach a main cursor of 89 steps through the 16 dB channel, the path that `swing_high` takes on purpose. Against release five's run on commit fd0cb88, every lock takes 2.9 us longer for the two amplifier passes.
+With the amplifiers the main tap no longer saturates: it trains to 32 to 47, where the main cursor at the slicer inputs meets the 89 steps of `swing`.
 
 The planted logic fault (`tests/faults/logic_search_first_code.patch`) makes the search keep the first code it ranks. Applied to a copy of commit feaaebf and run on the same copies, the bench gives `failures = 2`: `spacing_choice` finds the ranked codes 0, 5, 10, 15, 1, 2 at typical and fast where the rule asks for 3, 4, 6 and 7 around code 5, and the chosen code 0 at every corner where the rule keeps 1, 2 and 5 (`doc/runs/logic_fault.txt`). The second failure is the `mismatch` case above. Every lock still carries no PRBS error with a margin of 0.44 UI or more, so only the check of the search's rule catches the fault. A slip that regresses c+1 on d(k-1) moves c+1 to -11 against -17 to -25 (commit fd0cb88), which only the code check against the evaluator's best sees, and that check is a listed miss for now, so it is not the planted fault.
 
-`make logic-reset` on commit feaaebf found 0 of 140 output bits unknown at each of its three checks, 420 bits in all (`doc/runs/logic_reset.txt`). `make flow-bench` on the same commit met 4 ns with 0.179 ns of setup and 0.063 ns of hold slack and no violation (Logic through the OpenROAD flow, Results).
+`make logic-reset` on commit a5c0a3d found 0 of 140 output bits unknown at each of its three checks, 420 bits in all (`doc/runs/logic_reset.txt`). The `flow` bench of the CI run on commit 2c3f174 met 4 ns with 0.226 ns of setup and 0.058 ns of hold slack and no violation (Logic through the OpenROAD flow, Results). In the same run the logic fault was caught (the sign-off's faults, 3 of 3); its record under `doc/runs/logic_fault.txt` is from commit feaaebf.
