@@ -55,3 +55,7 @@ Release five left the run about as long as release four's, 32 min 23 s and 209.7
 | 4 | 1ad7fb6 | 32 min 23 s | 209.7 min | exit 0: SIGNOFF PASS on `signoff/ffe_taps.toml`, SIGNOFF OPEN on `signoff/mekar.toml` (the noise ratio), faults 3 of 3 |
 
 The CPU time grows with the load. Under the sign-off's 7 and 2 jobs, the fits' three ngspice runs and the budget's two, about 14 processes share the 8 cores, and the transistor lanes of run 2 took 20.3 to 24.5 minutes against 13.0 alone, with every other bench slowed the same way. An estimate from single runs of each bench puts their sum near 200 CPU minutes; the rest is the contention. The levers not yet pulled are the slicer bench's search plan (92 transients a sample, 20 samples, and 20 more in its fault), the clock-jitter run's 4 ps noise steps (8 ps gave 0.202 against 0.193 ps at typical in 240 s against 338 s, but the doc's account of the breakpoint offset would need redoing), fewer parallel jobs so that the load stays near the core count, and a fit shared by the benches of one corner, which the plan rules out today.
+
+## Release six
+
+The one run of release six, `.ci/run` on a clean clone of commit 2c3f174, exited 0 in 40 minutes 11 s and 213.3 CPU minutes, with `signoff/mekar.toml` taking 2,290 s and `signoff/ffe_taps.toml` 446 s. Two design runs of one core each ran beside it, so the load stood at 12 to 14 on the 8 cores for most of it. The lane bench took 25.2 to 29.1 minutes a corner against 18.9 to 22.1 at release five: the slice now holds two amplifiers, and the lane runs without KLU, which stopped its transient at the first step (`doc/notes/lane-klu-first-step.md`). The budget bench took 13.9 to 17.9 minutes and the model bench 5.6 to 7.8. The lane's minutes were raised to 60 and the `ffe` bench's to 14 after the run, to keep each at twice its slowest run. How much of the overrun the shared machine caused is not known, since the run was not repeated on an idle machine.
