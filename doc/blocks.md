@@ -57,7 +57,7 @@ Within a word, `dout0` is the earliest bit. Even decisions go to even indices, s
 
 `slicer_amp` takes the summing node to one phase's three slicers, so the slicers' noise is divided by its gain and their kickback and input capacitance stay off the summing node. It is a CML pair on rppd loads with light source degeneration to a common tail. The pair's current comes from the constant-gm bias through an NMOS unit turned round by a PMOS pair, so its gm follows the rppd sheet and the gain, which is mostly gm x RL, stays within 2.4 % of typical over the corners. The loads meet at one node that a single PMOS feeds under a common-mode loop, whose reference is the same divider as the summing node's loop. The loop's own noise therefore reaches the outputs in common mode only, and the slicers keep the input common mode they had. A 20 fF capacitor from each input to the output that its own device does not drive cancels the slicers' differential kickback and the Miller part of the input capacitance.
 
-The offset DAC is sign and magnitude. Each step is a leg of a quarter of the bias unit current. A leg whose bit is clear sinks its current from the tail, and a set bit takes it from `out_n` for a positive code or from `out_p` while `a_neg` is high, so the output common mode is the same at every code and a positive code raises `out_p - out_n`. A set bit's current no longer flows through the pair, so the gain falls with the code's magnitude, to 1.78 to 1.84 at code 31.
+The offset DAC is sign and magnitude. Each step is a leg of three eighths of the bias unit current, so that its range holds the FFE's offset at the start weights. A leg whose bit is clear sinks its current from the tail, and a set bit takes it from `out_n` for a positive code or from `out_p` while `a_neg` is high, so the output common mode is the same at every code and a positive code raises `out_p - out_n`. A set bit's current no longer flows through the pair, so the gain falls with the code's magnitude, to 1.62 to 1.66 at code 31.
 
 | Pin | Direction | Meaning |
 |---|---|---|
@@ -68,24 +68,24 @@ The offset DAC is sign and magnitude. Each step is a leg of a quarter of the bia
 | `nbias`, `pbias` | in | bias unit gates |
 | `vdd`, `vss` | | supply |
 
-The figures below are the schematic's, from `make slicer-amp` on commit 456e187 (`doc/runs/slicer_amp.txt`), with three clocked slicers on the amplifier under test and the other phase's amplifier and slicers on the same summing node.
+The figures below are the schematic's, from `make slicer-amp` on commit ee5ab78 (`doc/runs/slicer_amp.txt`), with three clocked slicers on the amplifier under test and the other phase's amplifier and slicers on the same summing node.
 
 | Figure | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|
-| Gain, slicer input over summing node (`gain`) | 2.085 | 2.059 | 2.134 | 2 to 3, within 5 % |
-| Bandwidth with the slicers clocked (`bandwidth_ghz`) | 4.14 GHz | 4.00 GHz | 3.83 GHz | 2.5 GHz |
-| Bandwidth with the slicers in precharge (`bandwidth_ac_ghz`) | 5.75 GHz | 5.28 GHz | 6.28 GHz | |
-| Input capacitance a side at 1 GHz (`input_cap_ff`) | 75.6 fF | 69.1 fF | 82.7 fF | |
-| 1 dB range, peak differential at the input (`linear_mv`) | 207.1 mV | 232.6 mV | 195.0 mV | about 200 mV |
-| Offset DAC step at the input (`dac_step_mv`) | 1.82 mV | 1.95 mV | 1.80 mV | |
-| Offset DAC range at the input (`dac_range_mv`) | 56.5 mV | 60.4 mV | 55.8 mV | 47.9 mV |
+| Gain, slicer input over summing node (`gain`) | 2.084 | 2.058 | 2.133 | 2 to 3, within 5 % |
+| Bandwidth with the slicers clocked (`bandwidth_ghz`) | 3.98 GHz | 3.83 GHz | 3.66 GHz | 2.5 GHz |
+| Bandwidth with the slicers in precharge (`bandwidth_ac_ghz`) | 5.41 GHz | 4.96 GHz | 5.91 GHz | |
+| Input capacitance a side at 1 GHz (`input_cap_ff`) | 75.4 fF | 69.0 fF | 82.4 fF | |
+| 1 dB range, peak differential at the input (`linear_mv`) | 207.0 mV | 232.6 mV | 194.9 mV | about 200 mV |
+| Offset DAC step at the input (`dac_step_mv`) | 2.77 mV | 2.96 mV | 2.72 mV | |
+| Offset DAC range at the input (`dac_range_mv`) | 85.8 mV | 91.7 mV | 84.5 mV | 47.9 mV at trained weights, 49.2 mV at the start weights with the error slicer's own over G |
 | Output common mode (`cm_v`) | 0.856 V | 0.829 V | 0.879 V | 0.80 to 0.90 V |
-| Noise to 4 GHz at the input, code 0 (`noise_mv`) | 0.148 mV | 0.173 mV | 0.129 mV | 0.2 mV |
-| The same at code 31 (`noise_full_code_mv`) | 0.192 mV | 0.218 mV | 0.170 mV | 0.2 mV |
-| Kickback at the other phase's instant (`kickback_mv`) | 0.032 mV | 0.012 mV | 0.094 mV | 0.5 mV |
+| Noise to 4 GHz at the input, code 0 (`noise_mv`) | 0.147 mV | 0.171 mV | 0.128 mV | 0.2 mV |
+| The same at code 31 (`noise_full_code_mv`) | 0.220 mV | 0.245 mV | 0.198 mV | 0.2 mV |
+| Kickback at the other phase's instant (`kickback_mv`) | 0.031 mV | 0.014 mV | 0.088 mV | 0.5 mV |
 | Supply current (`current_ma`) | 1.68 mA | 1.67 mA | 1.80 mA | |
 
-Over 20 mismatch samples at typical the amplifier's own offset has a sigma of 4.2 mV and reaches -9.25 mV, and the code nearest to cancelling it leaves at most 0.83 mV. The DAC's range must hold the FFE's worst offset over 20 seeds (38.6 mV) and the amplifier's own, 47.9 mV at the input. The noise at the largest codes is over budget at slow, as the failure note "slicer_amp: noise at the DAC's largest codes is over budget" describes. The model's keys `amp_gain`, `amp_dac_lsb_v` and `amp_offset_sigma_v` are the bench's `gain`, `dac_step_mv` and the offset's sigma.
+Over 20 mismatch samples at typical the amplifier's own offset has a sigma of 4.2 mV and reaches -9.25 mV, and the code nearest to cancelling it leaves at most 1.29 mV with the wider steps. The DAC's range must hold the FFE's worst offset over 20 seeds (38.6 mV) and the amplifier's own, 47.9 mV at the input. The noise at the largest codes is over budget at slow, as the failure note "slicer_amp: noise at the DAC's largest codes is over budget" describes. The model's keys `amp_gain`, `amp_dac_lsb_v` and `amp_offset_sigma_v` are the bench's `gain`, `dac_step_mv` and the offset's sigma.
 
 The bench (`benches/slicer_amp.sp`) drives the summing node from an ideal differential source. The gain, static bandwidth, input capacitance and noise come from AC and `.noise` runs with the slicers in precharge, the noise integrated from 1 MHz to 4 GHz at the output and divided by that code's gain. The 1 dB range is the smaller input of either sign at which the static gain has fallen by 1 dB. The DAC's step is the mean over all 63 codes, and its range the smaller of its two ends, both referred to the input through the gain at code 0. The clocked bandwidth is where the transform of the impulse response, taken from two runs that differ by a 10 mV step at the clock edge on a 60 mV input, falls to 0.7071 of its DC value. For the kickback the summing node is driven through 950 ohm and 200 fF a side, only the amplifier under test has its slicers clocked, and the differential summing node is read against the source over the 100 ps after each of the other phase's clock edges, for inputs of 10 mV of either sign. The offset bench (`benches/slicer_amp_offset.sp`) gives each sample's offset at code 0, the code nearest to cancelling it and what is left.
 
