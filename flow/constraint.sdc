@@ -21,8 +21,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X $data_inputs
 set_load 0.010 [all_outputs]
 
 # Slice samples. The demux changes dout and eout after the falling edge of clk_word, 69.72 to
-# 137.21 ps later at slow and 34.3 to 71.37 ps at fast (backend bench, schematic, at slow and fast),
-# so the latest figure at slow is the max and the earliest at fast the min.
+# 137.21 ps later at slow and 34.3 to 71.37 ps at fast (backend bench, schematic, at slow and fast,
+# with 20 fF on clk_word and 5 fF on each output), so the latest figure at slow is the max and the
+# earliest at fast the min.
 set slice_inputs [get_ports {dout[*] eout[*]}]
 set_input_delay -clock clk_word -clock_fall -max 0.13721 $slice_inputs
 set_input_delay -clock clk_word -clock_fall -min 0.0343 $slice_inputs

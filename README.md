@@ -35,7 +35,7 @@ The tap cells (`ffe_taps`) are drawn in Magic (`doc/layout.md`), and every bench
 | Trained codes: pre, main, post, h1, dlev, spacing | -8, 35, -15, 9, 91, 0 | -8, 32, -10, 20, 89, 7 | -9, 47, -16, 9, 85, 5 | | `model` |
 | Noise at the summing node: front end, amplifier, slicer over G; total against the allowance | 0.568, 0.147, 0.388; 0.704 / 0.499 mV, ratio 1.41 | 0.566, 0.171, 0.441; 0.737 / 0.405 mV, ratio 1.82 | 0.609, 0.127, 0.361; 0.719 / 0.603 mV, ratio 1.19 | ratio 1 | `budget`, `.noise` with the tap cells extracted and the slicer's impulse sensitivities |
 | Clock-path jitter against 8 ps, device noise only | 0.19 ps, ratio 0.024 | 0.25 ps, ratio 0.032 | 0.13 ps, ratio 0.016 | ratio 1 | `budget`, schematic |
-| FFE boost at 1 GHz, largest weight code | 23.73 dB | 14.18 dB | 27.92 dB | 9 dB | `ffe`, tap cells extracted, both amplifiers on the summing node |
+| FFE boost, main +63, post -63, pre 0, 1 GHz over 1 MHz | 23.73 dB | 14.18 dB | 27.92 dB | 9 dB | `ffe`, tap cells extracted, both amplifiers on the summing node |
 | Tap spacing after trim, and its code | 496.6 ps, 3 | 504.1 ps, 1 | 498.7 ps, 7 | 460 to 540 ps | `ffe`, tap cells extracted |
 | Summing-node common mode at reset, start, trained, light and retrain weights | 0.841 to 0.861 V | 0.818 to 0.841 V | 0.867 to 0.886 V | 0.85 +-0.05 V | `ffe`, tap cells extracted |
 | Summing node's 1 dB range, and the load's own noise | 299.5 mV, 0.210 mV | 300.5 mV, 0.252 mV | 266.3 mV, 0.178 mV | load noise 0.25 mV | `ffe`, tap cells extracted |

@@ -185,7 +185,7 @@ The training logic is SystemVerilog in `rtl/`, one module a file, with `mekar_lo
 | `word_valid` | out | 1 | high for the one `clk_word` cycle in two that follows a new `word` (125 MHz) |
 | `prbs_pattern` | out | 16 | PRBS generator word in the mode of `prbs_mode`, bit 0 the earliest |
 | `status` | out | 4 | sequencer state or failure code |
-| `locked` | out | 1 | `status` is 6 |
+| `locked` | out | 1 | high in lock, one `clk_word` ahead of `status` reading 6; it also falls one `clk_word` before `status` leaves 6, except at `rst`, which clears both at once |
 
 ### Registers
 

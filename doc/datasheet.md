@@ -56,7 +56,7 @@ The logic (`mekar_logic` in `rtl/mekar_logic.sv`) has these ports. Every registe
 | `word_valid` | out | 1 | high for the one `clk_word` cycle in two that follows a new `word` |
 | `prbs_pattern` | out | 16 | the PRBS generator's word, for a far end or a loopback check |
 | `status` | out | 4 | bring-up state or failure code |
-| `locked` | out | 1 | `status` is 6 |
+| `locked` | out | 1 | high in lock, one `clk_word` ahead of `status` reading 6; it also falls one `clk_word` before `status` leaves 6, except at `rst`, which clears both at once |
 
 On the die, the logic's code outputs drive the slice's code pins bit for bit:
 
@@ -176,7 +176,7 @@ The source column says what was simulated. "Extracted" is the transistor lane or
 | AMI library's inner eye against the transistors' | 6.2 % | 6.9 % | 12.4 % | at most 20 % | lane, AMI library against extracted |
 | Training from reset to lock | 103.0 us | 111.6 us | 111.6 us | at most 150 us (stretch) | model, logic on the model |
 | Trained codes: pre, main, post, h1, dlev, spacing | -8, 35, -15, 9, 91, 0 | -8, 32, -10, 20, 89, 7 | -9, 47, -16, 9, 85, 5 | | model, logic on the model |
-| FFE boost at 1 GHz over DC, largest weight code | 23.73 dB | 14.18 dB | 27.92 dB | at least 9 dB | ffe bench, extracted, both amplifiers on the summing node |
+| FFE boost, main +63, post -63, pre 0, 1 GHz over 1 MHz | 23.73 dB | 14.18 dB | 27.92 dB | at least 9 dB | ffe bench, extracted, both amplifiers on the summing node |
 | Tap spacing after trim | 496.6 ps | 504.1 ps | 498.7 ps | 460 to 540 ps | ffe bench, extracted |
 | Summing-node common mode, reset to retrain weights | 0.841 to 0.861 V | 0.818 to 0.841 V | 0.867 to 0.886 V | 0.85 +-0.05 V | ffe bench, extracted |
 | Slicer amplifier gain, summing node to slicer inputs | 2.08 | 2.06 | 2.13 | 2 to 3 | make slicer-amp on commit ee5ab78, schematic |
@@ -241,7 +241,7 @@ The library refuses a missing or out-of-range parameter and a missing or garbled
 
 ## Logic implementation
 
-The logic goes through the stock OpenROAD flow for IHP SG13G2 (`make flow`) at 4 ns with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate. The inputs `dout` and `eout` are constrained from the demux's output delay after the falling edge of `clk_word`, 34 to 137 ps over the fast and slow corners (backend bench, schematic). The host port and the outputs get a quarter of the period outside the block. `rst` is asynchronous and goes through two-stage synchronisers.
+The logic goes through the stock OpenROAD flow for IHP SG13G2 (`make flow`) at 4 ns with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate. The inputs `dout` and `eout` are constrained from the demux's output delay after the falling edge of `clk_word`, 34 to 137 ps over the fast and slow corners (backend bench, schematic, with 20 fF on `clk_word` and 5 fF on each output). The host port and the outputs get a quarter of the period outside the block. `rst` is asynchronous and goes through two-stage synchronisers.
 
 | Logic figure | Slow | Fast | Limit |
 |---|---|---|---|

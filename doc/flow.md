@@ -35,7 +35,7 @@ The post-CTS hook sets `::clock_tree_built`, sources the SDC again (its path is 
 
 | Ports | Constraint | Source |
 |---|---|---|
-| `dout[7:0]`, `eout[1:0]` | input delay after the falling edge of `clk_word`, max 137.21 ps, min 34.3 ps | `dout_delay_max_ps` at slow and `dout_delay_min_ps` at fast of the backend bench on the schematic (`make design-benches`, "backend slow" and "backend fast") |
+| `dout[7:0]`, `eout[1:0]` | input delay after the falling edge of `clk_word`, max 137.21 ps, min 34.3 ps, with 20 fF on `clk_word` and 5 fF on each output | `dout_delay_max_ps` at slow and `dout_delay_min_ps` at fast of the backend bench on the schematic (`make design-benches`, "backend slow" and "backend fast") |
 | `host_address`, `host_write`, `host_write_data` | input delay max 1.0 ns, min 0 | the host's registers on `clk_word`, a quarter of the period outside |
 | every output | output delay max 1.0 ns, min 0 | the host on `clk_word`, and the DACs and switches of the slice, a quarter of the period outside |
 | `rst` | false path | asynchronous, see below |

@@ -98,7 +98,7 @@ The figures below come from `signoff run -j 1 signoff/ffe_taps.toml` on commit 5
 
 | Figure | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
-| FFE boost at 1 GHz, largest weight code, extracted | 24.33 dB | 14.69 dB | 28.57 dB | 9 dB |
+| FFE boost, main +63, post -63, pre 0, 1 GHz over 1 MHz, extracted | 24.33 dB | 14.69 dB | 28.57 dB | 9 dB |
 | The same on the schematic | 25.12 dB | 15.60 dB | 29.21 dB | |
 | Boost the layout costs | 0.78 dB | 0.91 dB | 0.65 dB | 1 dB |
 | Tap spacing after trim, extracted | 498.1 ps | 505.3 ps | 500.1 ps | 460 to 540 ps |
