@@ -347,7 +347,7 @@ This round worked cases through the plan as revised after the third round.
      - The rows of ``mekar.toml`` alone took 30 minutes of release four's 72, and the crosstalk lane at three corners would add about 39 CPU minutes with its own fits.
      - serious
      - The crosstalk transistor lane runs at the slow corner only and the model's crosstalk margin at every corner. The fits are short, the noise and jitter budget is a bench of its own so that the model-row fault reruns only the fit, training and margins, the analog configuration's row runs a short AC deck, benches with no row are make targets, the configurations run side by side, and 200 CPU minutes is the hard budget.
-     - The wall and CPU time that ``.ci/run`` prints. The run on commit 1ad7fb6 took 32 min 23 s and 209.7 CPU minutes, over the 30-minute aim and the 200 CPU-minute budget (``ci_time`` pending, ``doc/notes/ci-time-out.md``). The run on commit 2c3f174, with the amplifiers and without KLU in the lane, took 40 min 11 s and 213.3 CPU minutes on a machine shared with two design runs. The run on commit 508fb84, which changed documents only, took 27 min 43 s and 185.1 CPU minutes with nothing else on the machine.
+     - The wall and CPU time that ``.ci/run`` prints. The run on commit 1ad7fb6 took 32 min 23 s and 209.7 CPU minutes, over the 30-minute aim and the 200 CPU-minute budget (``ci_time`` pending, ``doc/notes/ci-time-out.md``). The run on commit 2c3f174, with the amplifiers and without KLU in the lane, took 40 min 11 s and 213.3 CPU minutes on a machine shared with two design runs. The run on commit 508fb84, which changed documents only, took 27 min 43 s and 185.1 CPU minutes with nothing else on the machine, and the run on commit e5fdd17, which changed only ``signoff/pending`` and this review, 31 min 24 s and 203.3 CPU minutes.
    * - X5
      - An AMI library that trains itself without noise, while the model trains with 1 mV at the pads, lands on other codes, and the ``ami_agreement`` row (18.0 % at fast against 20 %) would then compare two code sets.
      - serious
